@@ -1,0 +1,50 @@
+#------------------------------------------------------------------------------
+# Makefile  build, benches and checks of letdiv
+#------------------------------------------------------------------------------
+
+SHELL   := bash
+CONFIG  := signoff/letdiv.toml
+SIGNOFF ?= signoff
+
+.PHONY: all check loop vco divider bringup plots clean
+
+all: tools
+
+include tools/tools.mk
+include tables/tables.mk
+
+#------------------------------------------------------------------------------
+# sign-off
+#------------------------------------------------------------------------------
+
+# Only SIGNOFF PASS is signed off; OPEN lists what stands in signoff/pending.
+check: tools test-tools
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+	$(SIGNOFF) run $(CONFIG)
+
+#------------------------------------------------------------------------------
+# single benches at the typical corner
+#------------------------------------------------------------------------------
+
+loop: tools
+	$(SIGNOFF) sim $(CONFIG) loop --corner typical
+
+vco:
+	$(SIGNOFF) sim $(CONFIG) vco --corner typical
+
+divider: tools
+	$(SIGNOFF) sim $(CONFIG) divider --corner typical --samples 0
+
+#------------------------------------------------------------------------------
+# bring-up and plots
+#------------------------------------------------------------------------------
+
+bringup: tools
+	bash bench/bringup/swap.sh all
+
+plots: tools
+	bash doc/plots/make_plots.sh
+
+clean:
+	rm -rf build

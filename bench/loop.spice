@@ -1,0 +1,104 @@
+* loop.spice
+*------------------------------------------------------------------------------
+* loop.spice  closed letdiv loop from a preset band and vtune
+*------------------------------------------------------------------------------
+* Run by bench/loop.sh in its run folder, which writes loop_params.spice
+* (corner header, cells, top level, band, vtune, reference delay, run length).
+
+.include loop_params.spice
+
+*------------------------------------------------------------------------------
+* supplies
+*------------------------------------------------------------------------------
+
+vcc   vcc_pin 0 {vcc}
+vdd   vdd_pin 0 {vdd}
+rvcc  vcc_pin vcc 0.05
+rvdd  vdd_pin vdd 0.05
+cvcc  vcc 0 1n
+cvdd  vdd 0 1n
+
+*------------------------------------------------------------------------------
+* reference, 320 MHz with 30 ps edges through 50 ohm
+*------------------------------------------------------------------------------
+
+vref  ref_src 0 pulse(0 {vdd} {ref_delay} 30p 30p {0.5/320e6 - 30p} {1/320e6})
+rref  ref_src ref 50
+
+*------------------------------------------------------------------------------
+* controls, 1.2 V levels through 1 kohm
+*------------------------------------------------------------------------------
+
+.subckt control out level=0
+vlevel in 0 {level}
+rout   in out 1k
+.ends control
+
+xband0   band0    control level={band_bit0*vdd}
+xband1   band1    control level={band_bit1*vdd}
+xband2   band2    control level={band_bit2*vdd}
+xband3   band3    control level={band_bit3*vdd}
+xgm0     gm_code0 control level={gm_bit0*vdd}
+xgm1     gm_code1 control level={gm_bit1*vdd}
+xgm2     gm_code2 control level={gm_bit2*vdd}
+xgm3     gm_code3 control level={gm_bit3*vdd}
+xsc0     strobe_code0 control level=0
+xsc1     strobe_code1 control level=0
+xsc2     strobe_code2 control level=0
+xsc3     strobe_code3 control level=0
+xenable  enable   control level={vdd}
+xrf      rf_enable control level={vdd}
+xdivrst  div_reset control level=0
+xrelease release  control level=0
+xchain   chain_enable control level=0
+xfll     fll_enable control level=0
+xpfdrst  pfd_reset control level=0
+xhold    hold     control level=0
+xpreset  preset   control level=0
+xtap0    tap_select0 control level={vdd}
+xtap1    tap_select1 control level={vdd}
+xtap2    tap_select2 control level={vdd}
+
+* gm pump enabled once the VCO amplitude has settled
+vgm   gm_src 0 pwl(0 0 {t_close} 0 {t_close + 50p} {vdd})
+rgm   gm_src gm_enable 1k
+
+*------------------------------------------------------------------------------
+* the IP
+*------------------------------------------------------------------------------
+
+xdut vcc vdd 0 ref band0 band1 band2 band3 gm_code0 gm_code1 gm_code2 gm_code3
++ strobe_code0 strobe_code1 strobe_code2 strobe_code3
++ enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
++ hold preset tap_select0 tap_select1 tap_select2
++ clk_out strobe_out up dn inner outer vtune letdiv
+
+* output loads
+xcclk clk_out    0 cap_cmim w=8u l=8u
+xcstb strobe_out 0 cap_cmim w=8u l=8u
+
+* Preset vtune; the operating point then charges C2 to the same voltage.
+* The small tank offset kicks the VCO so that it starts.
+.ic v(vtune)={vtune_preset}
+.ic v(xdut.coil_p)={vcc + 0.02} v(xdut.coil_n)={vcc - 0.02}
+
+.option method=trap
+.tran {t_step} {t_stop} 0 {t_step}
+
+.meas tran icc       avg i(vcc)   from={t_stop - t_power} to={t_stop}
+.meas tran idd       avg i(vdd)   from={t_stop - t_power} to={t_stop}
+.meas tran vtune_end avg v(vtune) from={t_stop - t_power} to={t_stop}
+.meas tran inner_avg avg v(inner) from={t_stop - t_power} to={t_stop}
+.meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
+.meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
+.meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=17 from={t_meas}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n)
+.endc
+.end

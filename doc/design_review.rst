@@ -1,0 +1,85 @@
+..
+   design_review.rst  findings of the plan's review and their cover
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete
+case against the plan and the specification, and the plan was changed where the case held. The table
+gives the case, its severity, the fix, and the test or run that covers it. "None yet" means that the
+part which would show the case is not built, and the case is on the list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The copy's output can only sit an even number of VCO half-cycles from the main output, so odd
+       strobe codes land 312.5 ps off.
+     - high
+     - Release after r = k (even k) or (k + 5) mod 10 (odd k) half-cycles and take the copy's
+       complement for odd k, with a matched polarity selector twin in the clock path.
+     - Divider bench, all ten codes (row strobe_delay); ``make test-tools`` checks the code table
+       against a half-cycle event model.
+   * - 2
+     - The FLL divider is clocked by the main divider, so holding the dividers in reset during band
+       search gives zero counts and every cold start ends in cal_fail.
+     - high
+     - Both dividers run freely while counting, then are reset and released together on a retimed
+       reference edge.
+     - None yet (logic bench).
+   * - 3
+     - With both pumps on, the FLL and the sub-sampling detector balance at a false point near 100 ps.
+     - high
+     - One pump at a time: FLL first with the gm pump gated off, handover inside the 30 ps inner
+       window, FLL again only outside the 62.5 ps outer window.
+     - PFD window flags are built and printed by the loop bench; the handover sweeps wait for the
+       model.
+   * - 4
+     - A relock that starts at the detector's null (half a VCO period) has no restoring force and
+       does not settle in time.
+     - high
+     - The FLL is engaged first on wake, so the sub-sampling loop starts inside the inner window.
+     - None yet (model relock sweep).
+   * - 5
+     - One count in 256 reference cycles is 31.25 MHz, so a kept band can sit with only a few MHz of
+       tuning left.
+     - high
+     - 4096-cycle counts at 0.4 and 0.8 V must bracket 8 GHz with 20 MHz to spare; loss of lock that
+       the FLL can't clear within 10 us restarts calibration.
+     - None yet (logic bench).
+   * - 6
+     - A 4 MHz crossover with the zero at f_c/4 and the pole at 4 f_c gives a 6.1 MHz closed-loop
+       bandwidth, and the gain spread exceeds what plus or minus 30% allows.
+     - high
+     - Bandwidth is the closed-loop -3 dB frequency, f_c is set near 2.6 MHz, K_VCO is counted 0.1 V
+       either side of the lock voltage.
+     - None yet (model bench).
+   * - 7
+     - A release from a reference-clocked kit flip-flop lands on an undefined VCO edge at some corner.
+     - high
+     - Two CML flip-flops on the main 1.6 GHz output synchronise the request, and the chain starts
+       from the next main toggle edge.
+     - Divider bench, code changes at request times stepped by T_vco/8.
+   * - 8
+     - At 0.44 mA a gate the clear path has no margin; at 0.9 mA with the chain running, power is
+       about 127 mW.
+     - medium
+     - Clear-path gates sized from the slow-corner delay table, chain powered down once the copy
+       runs, power budget 80.8 mW.
+     - Divider bench prints clear_hold_ps and clear_release_ps; loop bench prints power_mw.
+   * - 9
+     - The transistor loop may not fit its run time.
+     - high
+     - The loop's CPU time is measured at its first run; above 30 minutes a corner the two-run
+       substitute takes its place.
+     - Loop bench prints cpu_s.

@@ -1,0 +1,828 @@
+//------------------------------------------------------------------------------
+// test_measure.cpp  known-answer and bad-input tests of letdiv-measure
+//------------------------------------------------------------------------------
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double pi = 3.14159265358979323846;
+
+std::string measure_binary;
+std::string scratch;
+
+//------------------------------------------------------------------------------
+// waveforms
+//------------------------------------------------------------------------------
+
+// Square wave from alternating edge centres, the first one rising, with
+// linear transitions that cross the mid level exactly at each centre.
+struct EdgeTrain {
+    std::vector<double> edges;
+    double low;
+    double high;
+    double transition;
+
+    double operator()(double t) const
+    {
+        auto next = std::upper_bound(edges.begin(), edges.end(), t + transition / 2);
+        if (next == edges.begin())
+            return low;
+
+        std::size_t index = next - edges.begin() - 1;
+        bool rising = index % 2 == 0;
+        double offset = t - edges[index];
+        if (offset >= transition / 2)
+            return rising ? high : low;
+
+        double fraction = 0.5 + offset / transition;
+        return rising ? low + (high - low) * fraction : high - (high - low) * fraction;
+    }
+};
+
+// one rise and fall a cycle, high for duty x period
+std::vector<double> clock_edges(double first_rise, double period, const std::vector<double>& duties)
+{
+    std::vector<double> edges;
+    for (std::size_t i = 0; i < duties.size(); ++i) {
+        double rise = first_rise + i * period;
+        edges.push_back(rise);
+        edges.push_back(rise + duties[i] * period);
+    }
+    return edges;
+}
+
+EdgeTrain cmos(const std::vector<double>& edges)
+{
+    return {edges, 0.0, 1.2, 20 * ps};
+}
+
+struct Column {
+    std::string name;
+    std::function<double(double)> value;
+};
+
+std::vector<double> uniform_times(double end, double step)
+{
+    std::vector<double> times;
+    long points = std::lround(end / step);
+    for (long i = 0; i <= points; ++i)
+        times.push_back(i * step);
+    return times;
+}
+
+// same layout as ngspice wrdata with wr_singlescale and wr_vecnames
+std::string write_wrdata(const std::string& name, const std::vector<double>& times,
+                         const std::vector<Column>& columns)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, " %-15s", "time");
+    for (const Column& column : columns)
+        std::fprintf(file, " %-15s", column.name.c_str());
+    std::fprintf(file, " \n");
+    for (double t : times) {
+        std::fprintf(file, " %.8e ", t);
+        for (const Column& column : columns)
+            std::fprintf(file, " %.8e ", column.value(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path;
+}
+
+std::string seconds(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9e", value);
+    return text;
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = scratch + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::vector<std::string> read_lines(const std::string& path)
+{
+    std::vector<std::string> lines;
+    std::ifstream file(path);
+    std::string line;
+    while (std::getline(file, line))
+        lines.push_back(line);
+    return lines;
+}
+
+// copy of a file with one line replaced
+std::string with_line(const std::string& source, const std::string& name,
+                      std::size_t index, const std::string& replacement)
+{
+    std::vector<std::string> lines = read_lines(source);
+    lines.at(index) = replacement;
+    std::string text;
+    for (const std::string& line : lines)
+        text += line + "\n";
+    return write_text(name, text);
+}
+
+//------------------------------------------------------------------------------
+// running the tool
+//------------------------------------------------------------------------------
+
+struct Result {
+    int status = -1;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+    bool well_formed = true;
+};
+
+std::string quoted(const std::string& text)
+{
+    std::string result = "'";
+    for (char c : text)
+        result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return result + "'";
+}
+
+Result run(const std::vector<std::string>& arguments)
+{
+    std::string err_path = scratch + "/stderr.txt";
+    std::string command = quoted(measure_binary);
+    for (const std::string& argument : arguments)
+        command += " " + quoted(argument);
+    command += " 2>" + quoted(err_path);
+
+    Result result;
+    std::FILE* pipe = popen(command.c_str(), "r");
+    char buffer[4096];
+    std::size_t read;
+    while ((read = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        result.out.append(buffer, read);
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+
+    std::ifstream err(err_path);
+    std::stringstream text;
+    text << err.rdbuf();
+    result.err = text.str();
+    while (!result.err.empty() && result.err.back() == '\n')
+        result.err.pop_back();
+
+    // every stdout line must be name = number
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string name;
+        std::string equals;
+        double value = 0;
+        std::string rest;
+        if (fields >> name >> equals >> value && equals == "=" && !(fields >> rest))
+            result.figures[name] = value;
+        else
+            result.well_formed = false;
+    }
+    return result;
+}
+
+//------------------------------------------------------------------------------
+// checking
+//------------------------------------------------------------------------------
+
+int passed = 0;
+int failed = 0;
+
+class Case {
+public:
+    explicit Case(const std::string& name) : name_(name) {}
+
+    void succeeds(const Result& result)
+    {
+        if ((result.status != 0 || !result.well_formed) && !run_failed_) {
+            run_failed_ = true;
+            problem("exit " + std::to_string(result.status) + ", stderr: " + result.err);
+        }
+    }
+
+    void near(const Result& result, const std::string& figure, double expected, double tolerance)
+    {
+        succeeds(result);
+        auto found = result.figures.find(figure);
+        if (found == result.figures.end()) {
+            if (!run_failed_)
+                problem(figure + " not printed");
+            return;
+        }
+        if (!(std::fabs(found->second - expected) <= tolerance)) {
+            char text[160];
+            std::snprintf(text, sizeof text, "%s = %.6g, expected %.6g +- %.3g", figure.c_str(),
+                          found->second, expected, tolerance);
+            problem(text);
+        }
+    }
+
+    void fails(const Result& result)
+    {
+        if (result.status != 2)
+            problem("exit " + std::to_string(result.status) + ", expected 2");
+        if (!result.out.empty())
+            problem("printed: " + result.out);
+        if (result.err.empty())
+            problem("no message on stderr");
+    }
+
+    void check(bool condition, const std::string& what)
+    {
+        if (!condition)
+            problem(what);
+    }
+
+    void finish()
+    {
+        if (problems_.empty()) {
+            std::printf("PASS measure: %s\n", name_.c_str());
+            ++passed;
+        } else {
+            std::printf("FAIL measure: %s: %s\n", name_.c_str(), problems_.c_str());
+            ++failed;
+        }
+    }
+
+private:
+    void problem(const std::string& text)
+    {
+        if (!problems_.empty())
+            problems_ += "; ";
+        problems_ += text;
+    }
+
+    std::string name_;
+    std::string problems_;
+    bool run_failed_ = false;
+};
+
+void expect_failure(const std::string& name, const std::vector<std::string>& arguments)
+{
+    Case test(name);
+    test.fails(run(arguments));
+    test.finish();
+}
+
+//------------------------------------------------------------------------------
+// duty
+//------------------------------------------------------------------------------
+
+constexpr double clock_period = 625 * ps;
+constexpr double duty_first_rise = 50 * ps;
+constexpr int duty_cycles = 40;
+
+double duty_rise(int cycle)
+{
+    return duty_first_rise + cycle * clock_period;
+}
+
+std::string duty_file(const std::string& name, std::vector<double> duties)
+{
+    EdgeTrain clock = cmos(clock_edges(duty_first_rise, clock_period, duties));
+    return write_wrdata(name, uniform_times(duty_cycles * clock_period, 1 * ps),
+                        {{"v(clk_out)", clock}});
+}
+
+std::string test_duty()
+{
+    std::string steady = duty_file("duty_47.txt", std::vector<double>(duty_cycles, 0.47));
+    std::vector<std::string> whole = {"duty", steady, "--signal", "v(clk_out)", "--threshold", "0.6"};
+
+    {
+        Case test("duty of a 1.6 GHz clock with 47% duty reads 47.0");
+        Result result = run(whole);
+        test.near(result, "duty_pct", 47.0, 0.01);
+        test.near(result, "duty_min_pct", 47.0, 0.01);
+        test.near(result, "duty_max_pct", 47.0, 0.01);
+        test.near(result, "period_ps", 625.0, 0.01);
+        test.near(result, "cycles", 39, 0);
+        test.finish();
+    }
+
+    std::string from = seconds(duty_rise(5) - 100 * ps);
+    std::string to = seconds(duty_rise(15) + 100 * ps);
+    {
+        Case test("duty counts only whole periods inside --from and --to");
+        Result result = run({"duty", steady, "--signal", "v(clk_out)", "--threshold", "0.6",
+                             "--from", from, "--to", to});
+        test.near(result, "cycles", 10, 0);
+        test.near(result, "duty_pct", 47.0, 0.01);
+        test.finish();
+    }
+
+    // one short and one long cycle, in both orders
+    for (bool short_first : {true, false}) {
+        std::vector<double> duties(duty_cycles, 0.47);
+        duties[3] = short_first ? 0.44 : 0.51;
+        duties[30] = short_first ? 0.51 : 0.44;
+        std::string path = duty_file(short_first ? "duty_short_first.txt" : "duty_long_first.txt", duties);
+
+        Case test(std::string("duty min and max with the ") + (short_first ? "short" : "long") +
+                  " cycle early");
+        Result result = run({"duty", path, "--signal", "v(clk_out)", "--threshold", "0.6"});
+        test.near(result, "duty_min_pct", 44.0, 0.01);
+        test.near(result, "duty_max_pct", 51.0, 0.01);
+        test.near(result, "duty_pct", (37 * 47.0 + 44.0 + 51.0) / 39, 0.01);
+        test.finish();
+
+        Case window(std::string("duty window leaves out the ") + (short_first ? "short" : "long") +
+                    " cycle before it and the other after it");
+        result = run({"duty", path, "--signal", "v(clk_out)", "--threshold", "0.6",
+                      "--from", from, "--to", to});
+        window.near(result, "duty_min_pct", 47.0, 0.01);
+        window.near(result, "duty_max_pct", 47.0, 0.01);
+        window.finish();
+    }
+
+    return steady;
+}
+
+//------------------------------------------------------------------------------
+// bad input, shown on the duty command
+//------------------------------------------------------------------------------
+
+void test_bad_input(const std::string& good)
+{
+    auto duty = [](const std::string& path) {
+        return std::vector<std::string>{"duty", path, "--signal", "v(clk_out)", "--threshold", "0.6"};
+    };
+
+    expect_failure("missing file fails", duty(scratch + "/no_such_file.txt"));
+    expect_failure("missing column fails",
+                   {"duty", good, "--signal", "v(clk_in)", "--threshold", "0.6"});
+
+    // line 500 holds the 499 ps point
+    std::string time_field = " 4.99000000e-10";
+    expect_failure("non-numeric field fails",
+                   duty(with_line(good, "bad_field.txt", 500, time_field + "  0.6x")));
+    expect_failure("row with a missing field fails",
+                   duty(with_line(good, "short_row.txt", 500, time_field)));
+    expect_failure("nan field fails",
+                   duty(with_line(good, "nan_field.txt", 500, time_field + "  nan")));
+    expect_failure("time going backwards fails",
+                   duty(with_line(good, "backwards.txt", 500, " 1.00000000e-12  0.0")));
+    expect_failure("header without data fails",
+                   duty(write_text("header_only.txt", " time  v(clk_out)\n")));
+    expect_failure("first column other than time fails",
+                   duty(with_line(good, "no_time.txt", 0, " frequency  v(clk_out)")));
+    expect_failure("empty window fails",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "0.6",
+                    "--from", "10e-9", "--to", "5e-9"});
+    expect_failure("window past the end of the record fails",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "0.6",
+                    "--from", "10e-9", "--to", "40e-9"});
+    expect_failure("single rising edge in the window fails",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "0.6",
+                    "--from", "0", "--to", "0.6e-9"});
+    expect_failure("threshold above the swing fails (no edges)",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "1.5"});
+    expect_failure("missing --threshold fails", {"duty", good, "--signal", "v(clk_out)"});
+    expect_failure("non-numeric --threshold fails",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "0.6V"});
+    expect_failure("unknown option fails",
+                   {"duty", good, "--signal", "v(clk_out)", "--threshold", "0.6", "--edge", "rise"});
+    expect_failure("unknown command fails", {"skew", good});
+}
+
+//------------------------------------------------------------------------------
+// strobe
+//------------------------------------------------------------------------------
+
+constexpr double strobe_first_rise = 100 * ps;
+constexpr int cycles_per_code = 8;
+constexpr double code_step = 62.5 * ps;
+
+double strobe_clock_rise(int cycle)
+{
+    return strobe_first_rise + cycle * clock_period;
+}
+
+// Each code owns 8 clock cycles and pulses the strobe in cycles 1 to 6 of
+// them, so code changes never overlap pulses. The clock stops after
+// clock_cycles when that is short of the whole record.
+std::string strobe_file(const std::string& name, const std::vector<int>& codes,
+                        const std::vector<double>& offsets, int clock_cycles)
+{
+    int cycles = cycles_per_code * (codes.size() + 1);
+    std::vector<double> clock = clock_edges(strobe_first_rise, clock_period,
+                                            std::vector<double>(clock_cycles, 0.5));
+    std::vector<double> strobe;
+    for (std::size_t j = 0; j < codes.size(); ++j) {
+        for (int m = 1; m <= 6; ++m) {
+            double rise = strobe_clock_rise(cycles_per_code * j + m) + codes[j] * code_step + offsets[j];
+            strobe.push_back(rise);
+            strobe.push_back(rise + clock_period / 2);
+        }
+    }
+    return write_wrdata(name, uniform_times(cycles * clock_period, 1 * ps),
+                        {{"v(clk_out)", cmos(clock)}, {"v(strobe_out)", cmos(strobe)}});
+}
+
+std::string code_line(int code, int slot)
+{
+    char text[96];
+    std::snprintf(text, sizeof text, "%d %.6e %.6e\n", code,
+                  strobe_clock_rise(cycles_per_code * slot + 1) - 200 * ps,
+                  strobe_clock_rise(cycles_per_code * slot + 7) + 300 * ps);
+    return text;
+}
+
+std::string code_file(const std::string& name, const std::vector<int>& codes)
+{
+    std::string text = "# k t_from t_to\n";
+    for (std::size_t j = 0; j < codes.size(); ++j)
+        text += code_line(codes[j], j);
+    return write_text(name, text);
+}
+
+std::vector<std::string> strobe_arguments(const std::string& data, const std::string& codes)
+{
+    return {"strobe", data, "--clock", "v(clk_out)", "--strobe", "v(strobe_out)",
+            "--threshold", "0.6", "--period", "625e-12", "--codes", codes};
+}
+
+void test_strobe()
+{
+    std::vector<int> codes = {0, 1, 2, 3, 4, 5, 6, 7, 8, 9};
+    std::string codes_path = code_file("codes.txt", codes);
+
+    // Code 0 runs 7 ps early, so its delay wraps across the clock edge.
+    std::vector<double> worst_first = {-7.0, 1.5, -2.25, 3.0, -1.0, 2.5, -3.5, 0.75, -4.0, 5.0};
+    std::vector<double> worst_last = {-1.0, 1.5, -2.25, 3.0, -1.0, 2.5, -3.5, 0.75, -4.0, 7.5};
+    int all_cycles = cycles_per_code * (codes.size() + 1);
+
+    for (bool first : {true, false}) {
+        const std::vector<double>& offsets = first ? worst_first : worst_last;
+        std::vector<double> offset_seconds;
+        for (double offset : offsets)
+            offset_seconds.push_back(offset * ps);
+        std::string data = strobe_file(first ? "strobe_worst_first.txt" : "strobe_worst_last.txt",
+                                       codes, offset_seconds, all_cycles);
+
+        Result result = run(strobe_arguments(data, codes_path));
+        Case test(std::string("strobe delay and signed error of every code, worst code ") +
+                  (first ? "first" : "last"));
+        for (int k : codes) {
+            std::string suffix = "_k" + std::to_string(k);
+            test.near(result, "delay_ps" + suffix, k * 62.5 + offsets[k], 0.01);
+            test.near(result, "error_ps" + suffix, offsets[k], 0.01);
+        }
+        test.near(result, "strobe_error_ps", first ? 7.0 : 7.5, 0.01);
+        test.near(result, "strobe_worst_code", first ? 0 : 9, 0);
+        test.finish();
+    }
+
+    std::vector<double> exact(codes.size(), 0.0);
+    std::string data = strobe_file("strobe_exact.txt", codes, exact, all_cycles);
+
+    expect_failure("strobe with a missing code file fails",
+                   strobe_arguments(data, scratch + "/no_such_codes.txt"));
+    expect_failure("strobe with a garbled code line fails",
+                   strobe_arguments(data, write_text("codes_garbled.txt", "3 1.0e-9\n")));
+    expect_failure("strobe with code 10 fails",
+                   strobe_arguments(data, write_text("codes_ten.txt", "10 1e-9 4e-9\n")));
+    expect_failure("strobe with a code listed twice fails",
+                   strobe_arguments(data, write_text("codes_twice.txt",
+                                                     code_line(2, 2) + code_line(2, 2))));
+    expect_failure("strobe window without strobe edges fails",
+                   strobe_arguments(data, write_text("codes_empty.txt", code_line(0, 10))));
+    expect_failure("strobe with a missing clock column fails",
+                   {"strobe", data, "--clock", "v(clk)", "--strobe", "v(strobe_out)",
+                    "--threshold", "0.6", "--period", "625e-12", "--codes", codes_path});
+
+    std::string stopped = strobe_file("strobe_clock_stops.txt", codes, exact, 30);
+    expect_failure("strobe with the clock stopped fails",
+                   strobe_arguments(stopped, write_text("codes_late.txt", code_line(6, 6))));
+}
+
+//------------------------------------------------------------------------------
+// phase
+//------------------------------------------------------------------------------
+
+constexpr double ref_period = 3.125 * ns;
+constexpr double ref_rise = 70 * ps;
+constexpr double ref_fall = 1625 * ps;
+constexpr int ref_cycles = 50;
+constexpr double vco_frequency = 8e9;
+
+double sample_time(int cycle)
+{
+    return cycle * ref_period + ref_fall;
+}
+
+// The VCO phase moves to the next cycle's value between 300 ps and 1300 ps
+// of each reference cycle, away from both reference edges.
+std::function<double(double)> stepped_phase(const std::vector<double>& phases)
+{
+    return [phases](double t) {
+        int cycle = std::min(static_cast<int>(t / ref_period), ref_cycles - 1);
+        double within = t - cycle * ref_period;
+        double previous = phases[std::max(cycle - 1, 0)];
+        double fraction = std::clamp((within - 300 * ps) / (1000 * ps), 0.0, 1.0);
+        return previous + fraction * (phases[cycle] - previous);
+    };
+}
+
+std::string phase_file(const std::string& name, std::function<double(double)> phase, double amplitude)
+{
+    std::vector<double> ref_edges;
+    for (int n = 0; n < ref_cycles; ++n) {
+        ref_edges.push_back(n * ref_period + ref_rise);
+        ref_edges.push_back(n * ref_period + ref_fall);
+    }
+    EdgeTrain ref{ref_edges, 0.0, 1.2, 30 * ps};
+
+    auto swing = [phase, amplitude](double t) {
+        return amplitude * std::sin(2 * pi * vco_frequency * (t - phase(t)));
+    };
+    return write_wrdata(name, uniform_times(ref_cycles * ref_period, 2.5 * ps),
+                        {{"v(ref)", ref},
+                         {"v(clk_p)", [swing](double t) { return 3.15 + swing(t); }},
+                         {"v(clk_n)", [swing](double t) { return 3.15 - swing(t); }}});
+}
+
+std::vector<std::string> phase_arguments(const std::string& data, const std::string& edge)
+{
+    return {"phase", data, "--ref", "v(ref)", "--ref-threshold", "0.6", "--edge", edge,
+            "--vco-p", "v(clk_p)", "--vco-n", "v(clk_n)", "--vco-period", "125e-12"};
+}
+
+void test_phase()
+{
+    std::string late = phase_file("phase_plus20.txt", [](double) { return 20 * ps; }, 0.15);
+    std::string csv = scratch + "/phase_plus20.csv";
+    {
+        Case test("phase error of +20 ps at falling reference edges reads +20");
+        std::vector<std::string> arguments = phase_arguments(late, "fall");
+        arguments.insert(arguments.end(), {"--csv", csv});
+        Result result = run(arguments);
+        test.near(result, "samples", ref_cycles, 0);
+        test.near(result, "final_phase_ps", 20.0, 0.02);
+        test.near(result, "start_error_ps", 0.0, 0.02);
+        test.near(result, "lock_error_ps", 0.0, 0.02);
+        test.near(result, "drift_ps_per_us", 0.0, 0.05);
+        test.finish();
+
+        Case file("phase --csv writes one row a sample");
+        std::vector<std::string> lines = read_lines(csv);
+        file.check(lines.size() == ref_cycles + 1, std::to_string(lines.size()) + " lines");
+        file.check(!lines.empty() && lines[0] == "time_s,phase_ps", "header");
+        double time = 0;
+        double phase = 0;
+        bool parsed = lines.size() > 1 && std::sscanf(lines[1].c_str(), "%lf,%lf", &time, &phase) == 2;
+        file.check(parsed && std::fabs(time - sample_time(0)) < 0.01 * ps &&
+                       std::fabs(phase - 20.0) < 0.02,
+                   "first row " + (lines.size() > 1 ? lines[1] : std::string()));
+        file.finish();
+    }
+    {
+        // crossings sit 20 ps after the falls, so 50 ps before the rises
+        Case test("phase at rising reference edges reads -50, not the falling edge's +20");
+        Result result = run(phase_arguments(late, "rise"));
+        test.near(result, "final_phase_ps", -50.0, 0.02);
+        test.finish();
+    }
+    {
+        std::string early = phase_file("phase_minus20.txt", [](double) { return -20 * ps; }, 0.15);
+        Case test("phase error of -20 ps reads -20");
+        Result result = run(phase_arguments(early, "fall"));
+        test.near(result, "final_phase_ps", -20.0, 0.02);
+        test.finish();
+    }
+
+    // Settling from 60 ps to 10 ps. Cycle 9 lies just outside the lock window
+    // and carries the largest deviation, which must not count.
+    for (bool large_early : {true, false}) {
+        std::vector<double> phases = {60, 45, 35, 28, 22, 18, 15, 13, 12, 30};
+        phases.resize(ref_cycles, 10.0);
+        phases[12] = large_early ? 16.0 : 13.0;
+        phases[40] = large_early ? 7.0 : 4.0;
+        for (double& phase : phases)
+            phase *= ps;
+
+        std::string data = phase_file(large_early ? "phase_settle_early.txt" : "phase_settle_late.txt",
+                                      stepped_phase(phases), 0.15);
+        Case test(std::string("phase lock error with the largest deviation ") +
+                  (large_early ? "early (+6 ps)" : "late (-6 ps)") + " in the window");
+        Result result = run(phase_arguments(data, "fall"));
+        test.near(result, "samples", ref_cycles, 0);
+        test.near(result, "start_error_ps", 50.0, 0.02);
+        test.near(result, "final_phase_ps", 10.0, 0.02);
+        test.near(result, "lock_error_ps", 6.0, 0.02);
+        test.finish();
+    }
+
+    // The loop closes after the first three samples (60, 45, 35 ps), so the
+    // start error counts from 28 ps.
+    {
+        std::vector<double> phases = {60, 45, 35, 28, 22, 18, 15, 13, 12};
+        phases.resize(ref_cycles, 10.0);
+        for (double& phase : phases)
+            phase *= ps;
+        std::string data = phase_file("phase_from.txt", stepped_phase(phases), 0.15);
+        std::vector<std::string> arguments = phase_arguments(data, "fall");
+        arguments.insert(arguments.end(), {"--from", seconds(sample_time(3) - 10 * ps)});
+        Case test("phase --from skips the open-loop samples before it");
+        Result result = run(arguments);
+        test.near(result, "samples", ref_cycles - 3, 0);
+        test.near(result, "start_error_ps", 18.0, 0.02);
+        test.near(result, "final_phase_ps", 10.0, 0.02);
+        test.finish();
+    }
+
+    {
+        double drift = -40.0 * ps / 1e-6;
+        std::string data = phase_file("phase_drift.txt", [drift](double t) { return 5 * ps + drift * t; }, 0.15);
+
+        double settle_time = 0;
+        for (int n = ref_cycles - 8; n < ref_cycles; ++n)
+            settle_time += sample_time(n) / 8;
+        double final_phase = 5.0 + drift * settle_time / ps;
+        double first_in_window = 5.0 + drift * sample_time(ref_cycles - 40) / ps;
+
+        Case test("phase drift of -40 ps/us reads -40");
+        Result result = run(phase_arguments(data, "fall"));
+        test.near(result, "drift_ps_per_us", -40.0, 0.1);
+        test.near(result, "final_phase_ps", final_phase, 0.02);
+        test.near(result, "lock_error_ps", std::fabs(first_in_window - final_phase), 0.02);
+        test.finish();
+    }
+
+    std::vector<std::string> too_long = phase_arguments(late, "fall");
+    too_long.insert(too_long.end(), {"--window", "60"});
+    expect_failure("phase with fewer samples than --window fails", too_long);
+
+    std::vector<std::string> no_settle = phase_arguments(late, "fall");
+    no_settle.insert(no_settle.end(), {"--settle", "0"});
+    expect_failure("phase with --settle 0 fails", no_settle);
+
+    expect_failure("phase with --edge other than rise or fall fails", phase_arguments(late, "both"));
+
+    std::vector<std::string> missing = phase_arguments(late, "fall");
+    *std::find(missing.begin(), missing.end(), "v(clk_n)") = "v(vco_n)";
+    expect_failure("phase with a missing VCO column fails", missing);
+
+    std::string flat = phase_file("phase_flat.txt", [](double) { return 0.0; }, 0.0);
+    expect_failure("phase with a stopped VCO fails", phase_arguments(flat, "fall"));
+}
+
+//------------------------------------------------------------------------------
+// delay
+//------------------------------------------------------------------------------
+
+constexpr int delay_cycles = 30;
+constexpr double delay_first_rise = 100 * ps;
+
+std::string delay_file(const std::string& name, const std::vector<double>& rise_delays)
+{
+    std::vector<double> clock = clock_edges(delay_first_rise, clock_period,
+                                            std::vector<double>(delay_cycles, 0.5));
+    std::vector<double> output;
+    for (int i = 0; i < delay_cycles; ++i) {
+        output.push_back(clock[2 * i] + rise_delays[i]);
+        output.push_back(clock[2 * i + 1] + 52 * ps);
+    }
+    return write_wrdata(name, uniform_times(19 * ns, 1 * ps),
+                        {{"v(clk)", cmos(clock)},
+                         {"v(out_p)", EdgeTrain{output, 3.0, 3.3, 25 * ps}}});
+}
+
+std::vector<std::string> delay_arguments(const std::string& data, const std::string& from_edge,
+                                         const std::string& to_edge)
+{
+    return {"delay", data, "--from-signal", "v(clk)", "--from-edge", from_edge,
+            "--to-signal", "v(out_p)", "--to-edge", to_edge,
+            "--threshold", "0.6", "--to-threshold", "3.15"};
+}
+
+void test_delay()
+{
+    for (bool short_first : {true, false}) {
+        std::vector<double> delays(delay_cycles, 37 * ps);
+        delays[4] = short_first ? 30 * ps : 45 * ps;
+        delays[20] = short_first ? 45 * ps : 30 * ps;
+        std::string data = delay_file(short_first ? "delay_short_first.txt" : "delay_long_first.txt",
+                                      delays);
+
+        Case test(std::string("delay rise to rise, shortest ") + (short_first ? "early" : "late"));
+        Result result = run(delay_arguments(data, "rise", "rise"));
+        test.near(result, "delay_min_ps", 30.0, 0.01);
+        test.near(result, "delay_max_ps", 45.0, 0.01);
+        test.near(result, "delay_mean_ps", (28 * 37.0 + 75.0) / 30, 0.01);
+        test.near(result, "count", delay_cycles, 0);
+        test.finish();
+
+        if (!short_first)
+            continue;
+
+        Case fall("delay rise to fall reads 364.5, not a rise-to-rise delay");
+        result = run(delay_arguments(data, "rise", "fall"));
+        fall.near(result, "delay_min_ps", 364.5, 0.01);
+        fall.near(result, "delay_max_ps", 364.5, 0.01);
+        fall.finish();
+
+        Case from_fall("delay fall to rise pairs each fall with the next rise");
+        result = run(delay_arguments(data, "fall", "rise"));
+        from_fall.near(result, "delay_min_ps", 342.5, 0.01);
+        from_fall.near(result, "delay_max_ps", 357.5, 0.01);
+        from_fall.near(result, "count", delay_cycles - 1, 0);
+        from_fall.finish();
+
+        Case window("delay counts only from-edges inside --from and --to");
+        std::vector<std::string> arguments = delay_arguments(data, "rise", "rise");
+        arguments.insert(arguments.end(),
+                         {"--from", seconds(delay_first_rise + 9.5 * clock_period),
+                          "--to", seconds(delay_first_rise + 19.5 * clock_period)});
+        result = run(arguments);
+        window.near(result, "count", 10, 0);
+        window.near(result, "delay_min_ps", 37.0, 0.01);
+        window.near(result, "delay_max_ps", 37.0, 0.01);
+        window.finish();
+
+        std::vector<std::string> cmos_threshold = delay_arguments(data, "rise", "rise");
+        cmos_threshold.resize(cmos_threshold.size() - 2);
+        expect_failure("delay with no to-edges at the CMOS threshold fails", cmos_threshold);
+
+        std::vector<std::string> bad_edge = delay_arguments(data, "rise", "rising");
+        expect_failure("delay with --to-edge other than rise or fall fails", bad_edge);
+    }
+}
+
+//------------------------------------------------------------------------------
+// average
+//------------------------------------------------------------------------------
+
+void test_average()
+{
+    // ramp to 1 V over 1 ns on a 10 ps grid, then one 1 ns step at 1 V
+    std::vector<double> times = uniform_times(1 * ns, 10 * ps);
+    times.push_back(2 * ns);
+    std::string data = write_wrdata("average.txt", times,
+                                    {{"v(vtune)", [](double t) { return std::min(t / ns, 1.0); }},
+                                     {"i(vdd)", [](double) { return -2.5e-3; }}});
+
+    {
+        Case test("average of an uneven time grid is the time average, 0.75 V");
+        test.near(run({"average", data, "--signal", "v(vtune)"}), "average", 0.75, 1e-6);
+        test.finish();
+    }
+    {
+        double from = 0.505;
+        double expected = ((1 - from * from) / 2 + 0.5) / (1.5 - from);
+        Case test("average cuts the trapezoids at --from and --to");
+        test.near(run({"average", data, "--signal", "v(vtune)", "--from", "0.505e-9", "--to", "1.5e-9"}),
+                  "average", expected, 1e-6);
+        test.finish();
+    }
+    {
+        Case test("average of a negative supply current keeps its sign");
+        test.near(run({"average", data, "--signal", "i(vdd)"}), "average", -2.5e-3, 1e-9);
+        test.finish();
+    }
+
+    expect_failure("average with a window past the record fails",
+                   {"average", data, "--signal", "v(vtune)", "--from", "1e-9", "--to", "3e-9"});
+    expect_failure("average with --from after --to fails",
+                   {"average", data, "--signal", "v(vtune)", "--from", "1.5e-9", "--to", "0.5e-9"});
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_measure LETDIV_MEASURE SCRATCH_DIR\n");
+        return 2;
+    }
+    measure_binary = argv[1];
+    scratch = argv[2];
+
+    std::string duty_data = test_duty();
+    test_bad_input(duty_data);
+    test_strobe();
+    test_phase();
+    test_delay();
+    test_average();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -3,7 +3,8 @@
 * loop.spice  closed letdiv loop from a preset band and vtune
 *------------------------------------------------------------------------------
 * Run by bench/loop.sh in its run folder, which writes loop_params.spice
-* (corner header, cells, top level, band, vtune, reference delay, run length).
+* (corner header, cells or stand-ins, top level, band, vtune, reference
+* delay, run length).
 
 .include loop_params.spice
 
@@ -59,8 +60,9 @@ xtap0    tap_select0 control level={vdd}
 xtap1    tap_select1 control level={vdd}
 xtap2    tap_select2 control level={vdd}
 
-* gm pump enabled once the VCO amplitude has settled
-vgm   gm_src 0 pwl(0 0 {t_close} 0 {t_close + 50p} {vdd})
+* gm pump: off in open-loop runs; in closed runs on from the operating point,
+* because its mirrors take tens of nanoseconds to start from off
+vgm   gm_src 0 pwl(0 {gm_start} {t_close} {gm_start} {t_close + 50p} {vdd})
 rgm   gm_src gm_enable 1k
 
 *------------------------------------------------------------------------------
@@ -92,6 +94,9 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
 .meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
 .meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=17 from={t_meas}
+.meas tran tank_pp pp  v(xdut.coil_p) from={t_meas} to={t_stop}
+.meas tran samp_pp pp  v(xdut.samp_p) from={t_meas} to={t_stop}
+.meas tran samp_cm avg v(xdut.samp_p) from={t_meas} to={t_stop}
 
 .control
 set num_threads=1
@@ -100,5 +105,6 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n)
+wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.fll_clock)
 .endc
 .end

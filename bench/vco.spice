@@ -7,6 +7,7 @@
 .include ../spice/bias.spice
 .include ../spice/vco.spice
 .include ../spice/vco_buffer.spice
+.include ../spice/sampler.spice
 
 .param b0=0 b1=0 b2=0 b3=0 vtune_level=0.3
 
@@ -54,80 +55,21 @@ xbuffer vcc 0 coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
 *------------------------------------------------------------------------------
 * loads
 *------------------------------------------------------------------------------
-* kit capacitors stand in for the sampler and divider inputs
-XLSP    samp_p  0       cap_cmim w=6u l=6u
-XLSN    samp_n  0       cap_cmim w=6u l=6u
+* sampler held in track, its heaviest load on the followers
+vref    ref_src 0       {vdd}
+rref    ref_src ref     50
+xsampler vdd 0 samp_p samp_n ref hold_p hold_n sampler
+
+* kit capacitors stand in for the divider input
 XLCP    clk_p   0       cap_cmim w=5u l=5u
 XLCN    clk_n   0       cap_cmim w=5u l=5u
 
-* start from a differential step on the tank
-.ic v(coil_p)={vcc+0.2} v(coil_n)={vcc-0.2}
+* operating point hints for the bias start-up
+.nodeset v(ib_vco)=1.5 v(ib_buffer)=1.5 v(xvco.tail)=2.45 v(xvco.vref)=1.0
 
-.control
-set num_threads=1
-option method=trap
-let flo = vector(16)
-let fhi = vector(16)
-let amp = vector(16)
-let code = 0
-while code < 16
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  let side = 0
-  while side < 2
-    let vt = 0.3 + 0.6*side
-    alterparam vtune_level = $&vt
-    reset
-    tran 2.5p 5n
-    let vd = v(coil_p) - v(coil_n)
-    let vs = v(samp_p) - v(samp_n)
-    meas tran t_first when vd=0 rise=1 td=2.5n
-    meas tran t_last when vd=0 rise=16 td=2.5n
-    meas tran samp_max max vs from=4n to=5n
-    meas tran samp_min min vs from=4n to=5n
-    let f = 15/(t_last - t_first)
-    if side = 0
-      let flo[code] = f
-    else
-      let fhi[code] = f
-      let amp[code] = (samp_max - samp_min)/2
-    end
-    destroy
-    let side = side + 1
-  end
-  let code = code + 1
-end
-let code = 0
-let overlap = 1e12
-while code < 16
-  let kvco = (fhi[code] - flo[code])/0.6e6
-  let f_lo = flo[code]/1e9
-  let f_hi = fhi[code]/1e9
-  let a = amp[code]
-  echo "f_ghz_b{$&code}_lo = $&f_lo"
-  echo "f_ghz_b{$&code}_hi = $&f_hi"
-  echo "kvco_mhz_per_v_b{$&code} = $&kvco"
-  echo "amp_v_b{$&code} = $&a"
-  if code < 15
-    let gap = fhi[code] - flo[code + 1]
-    if gap < overlap
-      let overlap = gap
-    end
-  end
-  let code = code + 1
-end
-let fmin = flo[0]/1e9
-let fmax = fhi[15]/1e9
-let overlap_mhz = overlap/1e6
-echo "fmin_ghz = $&fmin"
-echo "fmax_ghz = $&fmax"
-echo "overlap_mhz = $&overlap_mhz"
-.endc
+* start-up kick, 120 fC across the tank
+ikick   coil_n  coil_p  pulse(0 2m 0 20p 20p 40p 1)
+
+.include vco_sweep.inc
 
 .end

@@ -36,10 +36,10 @@ open_stop=6.5e-9
 open_from=4.0e-9
 t_close=10e-12
 check_skip=3
-settle_cycles=${LOOP_SETTLE_CYCLES:-150}
+settle_cycles=${LOOP_SETTLE_CYCLES:-160}
 check_cycles=10
 start_offset=-5e-12
-check_offset=20e-12
+check_offset=35e-12
 f_target=8.0e9
 
 [ -x "$measure" ] || { echo "loop.sh: $measure is not built (make tools)" >&2; exit 2; }
@@ -81,6 +81,11 @@ run() {
     fi
     if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$name.log"; then
         echo "loop.sh: ngspice reported an error in run $name, see $dir/$name.log" >&2
+        exit 2
+    fi
+    # The transient fallback of the operating point drops the .ic presets.
+    if grep -q 'Transient op started' "$name.log"; then
+        echo "loop.sh: the operating point of run $name needed the transient fallback, so its presets are lost" >&2
         exit 2
     fi
     mv phase.txt "$name.phase.txt"
@@ -188,8 +193,10 @@ vtune_settled=$(value settle vtune_end)
 #------------------------------------------------------------------------------
 
 # The lock point lies final_phase_ps from the VCO crossing; the run starts
-# check_offset past it, so the held voltage and the vtune step must have
-# opposite signs. The first check_skip cycles let the tank start.
+# check_offset past it, so the held voltage and the pump current must have
+# opposite signs. The pump current is read as the drop across the filter's
+# isolation switch, because the tank's start also moves vtune. The first
+# check_skip cycles let the tank start.
 final_phase=$(figure settle.figures final_phase_ps)
 check_from=$(calc "$check_skip * $t_ref")
 check_stop=$(calc "($check_skip + $check_cycles) * $t_ref")
@@ -199,6 +206,8 @@ run check cells "$band" "$gm_code" "$vtune_settled" "$check_delay" "$t_close" "$
 
 "$measure" average check.check.txt --signal 'v(xdut.hold_p)' --from "$check_from" --to "$check_stop" > hold_p.figures
 "$measure" average check.check.txt --signal 'v(xdut.hold_n)' --from "$check_from" --to "$check_stop" > hold_n.figures
+"$measure" average check.check.txt --signal 'v(xdut.pump)' --from "$check_from" --to "$check_stop" > pump.figures
+"$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$check_stop" > vtune.figures
 "$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$(calc "$check_from + $t_ref")" > vtune_first.figures
 "$measure" average check.check.txt --signal 'v(vtune)' --from "$(calc "$check_stop - $t_ref")" --to "$check_stop" > vtune_last.figures
 "$measure" duty check.check.txt --signal 'v(xdut.fll_clock)' --threshold "$(calc "$vdd / 2")" \
@@ -206,6 +215,7 @@ run check cells "$band" "$gm_code" "$vtune_settled" "$check_delay" "$t_close" "$
 
 hold_mv=$(calc "1e3 * ($(figure hold_p.figures average) - $(figure hold_n.figures average))")
 dvtune_mv=$(calc "1e3 * ($(figure vtune_last.figures average) - $(figure vtune_first.figures average))")
+pump_mv=$(calc "1e3 * ($(figure pump.figures average) - $(figure vtune.figures average))")
 fll_ratio=$(calc "$(figure fll.figures period_ps) * 1e-12 * $(frequency preset)")
 
 #------------------------------------------------------------------------------
@@ -224,8 +234,9 @@ echo "vtune_preset_v = $vlock"
 echo "vtune_settled_v = $vtune_settled"
 calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
 echo "check_hold_mv = $hold_mv"
+echo "check_pump_drop_mv = $pump_mv"
 echo "check_dvtune_mv = $dvtune_mv"
-calc "f'check_correction_sign = {int($hold_mv * $dvtune_mv < 0)}'"
+calc "f'check_correction_sign = {int($hold_mv * $pump_mv < 0)}'"
 calc "f'check_fll_ratio = {$fll_ratio:.4f}'"
 echo "check_inner_flag_avg_v = $(value check inner_avg)"
 echo "check_outer_flag_avg_v = $(value check outer_avg)"

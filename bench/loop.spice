@@ -60,8 +60,8 @@ xtap0    tap_select0 control level={vdd}
 xtap1    tap_select1 control level={vdd}
 xtap2    tap_select2 control level={vdd}
 
-* gm pump: off in open-loop runs; in closed runs on from the operating point,
-* because its mirrors take tens of nanoseconds to start from off
+* gm pump: closed runs enable it from the operating point, so that its
+* start-up does not delay the loop; open-loop runs never enable it
 vgm   gm_src 0 pwl(0 {gm_start} {t_close} {gm_start} {t_close + 50p} {vdd})
 rgm   gm_src gm_enable 1k
 
@@ -105,6 +105,6 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n)
-wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.fll_clock)
+wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
 .endc
 .end

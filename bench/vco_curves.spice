@@ -63,7 +63,7 @@ vref    ref_src 0       {vdd}
 rref    ref_src ref     50
 xsampler vdd 0 samp_p samp_n ref hold_p hold_n sampler
 
-* kit capacitors stand in for the divider input
+* kit capacitors stand in for the divider input, as in bench/vco.spice
 XLCP    clk_p   0       cap_cmim w=5u l=5u
 XLCN    clk_n   0       cap_cmim w=5u l=5u
 

@@ -1,3 +1,4 @@
+* vco_sweep.inc
 *------------------------------------------------------------------------------
 * vco_sweep.inc  band and vtune sweep with range figures
 *------------------------------------------------------------------------------

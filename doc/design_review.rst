@@ -83,3 +83,55 @@ part which would show the case is not built, and the case is on the list in ``si
      - The loop's CPU time is measured at its first run; above 30 minutes a corner the two-run
        substitute takes its place.
      - Loop bench prints cpu_s.
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised five more cases, again without simulation.
+Each was run against the blocks as built where a block could show it; the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - With 130 MHz a band over 0.3 to 0.9 V, 0.4 to 0.8 V covers only about 87 MHz; after 20 MHz of
+       margin at each end, a part whose bands straddle 8 GHz 90 MHz apart has no band that brackets it,
+       and calibration fails.
+     - high
+     - The varactor was widened: K_VCO_FIGURE
+     - VCO bench, per-band kvco_mhz_per_v_bN at every corner.
+   * - 11
+     - In standby the reference runs while the divided clock does not, so the PFD wakes with up set and
+       can read a small lead as a full-period lag, driving vtune to a rail.
+     - high
+     - pfd has a reset port that clears and holds both flip-flops; the wake sequence (hold it until midway
+       between reference edges after the dividers are released) belongs to the logic.
+     - None yet: the logic, the model and a wake bench are not built (pending standby_wake).
+   * - 12
+     - A kept band cannot follow the temperature range after calibration, because series coil loss
+       alone moves the tank 45 MHz from -40 to 105 C.
+     - high
+     - DRIFT_FIGURE
+     - A by-hand run of one fixed band across temperature; no bench row yet (pending
+       temperature_tracking).
+   * - 13
+     - Duty and strobe rows are judged on the schematic, with no layout, extraction or configuration
+       of kind analog planned.
+     - high
+     - Not built yet. The drawn divider, its analog configuration and the extracted divider in the loop
+       are on the pending list, and both rows are reported as schematic figures until then.
+     - None yet (pending divider_layout, analog_configuration).
+   * - 14
+     - vtune is held only on the filter capacitors in standby, so a long standby droops it without
+       bound and relock can exceed 1 us while a 1 ms droop bench still passes.
+     - medium
+     - Open. The loop filter's own leakage at 105 C was measured at 1 to 6 mV/ms (slow and typical
+       processes at 105 C); a stored code and a fine ladder DAC driving the filter in standby are not
+       built.
+     - None yet (pending standby_droop).

@@ -76,3 +76,16 @@ was made. Figures are from the schematic at the corner named.
    After enable fell, the 1.2 V outputs leaked about 0.3 uA for microseconds from slowly decaying gate
    nodes, and the rf level shifter drew 0.5 uA with enable low and rf_enable high. Fix: pull-downs on
    the two NMOS gate lines, and the shifter gated by a NAND2 and a series device.
+
+1.7 gm pump operating point had no solution with enable high
+   While ref is low the pump's input switches join the pair gates to the sampler's hold capacitors, a
+   node with no DC path, so the closed loop's operating point failed gmin and source stepping and fell
+   back to ngspice's transient operating point, which drops the vtune preset. Fix: two long, weak pmos
+   tie the gate nodes to the cascode bias.
+
+1.8 gm pump took 70 ns to start, with the wrong sign first
+   In the closed loop the phase did not move for about 60 ns after the pump was enabled. Disabling
+   starved every branch, so on enable the 300 kohm degeneration, the load diodes and the up-mirror
+   gate charged from zero, and the source path ran ahead of the two-mirror sink path. Fix: the core
+   stays biased while disabled and only drain switches cut the output; the sink comes straight from a
+   mirror through a cascode and the up mirror is smaller. The output now settles to 5% in 8 to 12 ns.

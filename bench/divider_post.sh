@@ -1,0 +1,49 @@
+#!/bin/bash
+#------------------------------------------------------------------------------
+# divider_post.sh  figures of the divider bench from its waveforms
+#------------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+measure=$root/build/bin/letdiv-measure
+cd "$SIGNOFF_DIR"
+data=divider_out.txt
+
+# slot timing, as in bench/divider.spice
+start=12e-9
+slot=5.5e-9
+settle=3.6e-9
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
+
+# clock duty after the receivers have settled
+"$measure" duty "$data" --signal 'v(clk_out)' --threshold "$threshold" --from "$start" \
+    | grep '^duty_pct'
+
+# strobe delay of every code in its own window
+codes=codes.txt
+: > "$codes"
+for k in 0 1 2 3 4 5 6 7 8 9; do
+    awk -v k="$k" -v s="$start" -v w="$slot" -v d="$settle" \
+        'BEGIN { printf "%d %.4e %.4e\n", k, s + k * w + d, s + (k + 1) * w - 0.05e-9 }' >> "$codes"
+done
+"$measure" strobe "$data" --clock 'v(clk_out)' --strobe 'v(strobe_out)' --threshold "$threshold" \
+    --period 625e-12 --codes "$codes" | grep -E '^(delay_ps_k[0-9]|strobe_error_ps) '
+
+# clear margins: the clear must outlast the close of the window that the
+# spurious edge opens, and be gone before the next counted edge
+hold=()
+release=()
+for part in main copy; do
+    while read -r k from to; do
+        if [ "$part" = main ]; then from=$start; to=$(awk -v s="$start" -v w="$slot" 'BEGIN { printf "%.4e", s + 10 * w }'); fi
+        h=$("$measure" delay "$data" --from-signal "x_$part" --from-edge fall --to-signal "clear_$part" \
+            --to-edge fall --threshold 0 --from "$from" --to "$to" | awk '$1 == "delay_min_ps" { print $3 }')
+        r=$("$measure" delay "$data" --from-signal "clear_$part" --from-edge fall --to-signal "x_$part" \
+            --to-edge rise --threshold 0 --from "$from" --to "$to" | awk '$1 == "delay_min_ps" { print $3 }')
+        hold+=("$h")
+        release+=("$r")
+        [ "$part" = main ] && break
+    done < "$codes"
+done
+printf '%s\n' "${hold[@]}" | sort -g | head -1 | awk '{ print "clear_hold_ps = " $1 }'
+printf '%s\n' "${release[@]}" | sort -g | head -1 | awk '{ print "clear_release_ps = " $1 }'

@@ -9,8 +9,9 @@
 # The whole transistor deck costs far more than 30 minutes a corner to settle
 # (figure full_settle_cpu_estimate_s), so the two runs of the specification
 # stand in for it:
-#   fit       open-loop runs of the transistor deck: band, vtune for 8 GHz,
-#             K_VCO and the tank and sampler-side swings
+#   fit       open-loop runs of the transistor deck with the idle divider
+#             chain stand-in (the chain loads only its own buffer branch):
+#             band, vtune for 8 GHz, K_VCO and the tank and sampler swings
 #   settling  the deck with the oscillator and the divider chain replaced by
 #             stand-ins fitted at this corner (bench/standins), every other
 #             block on transistors, from the preset with the first sample
@@ -54,12 +55,17 @@ calc() { python3 -c "import math; print($1)"; }
 
 # run NAME CELLS BAND GM_CODE VTUNE REF_DELAY T_CLOSE T_STOP
 run() {
+    attempt "$@" || exit 2
+}
+
+# attempt: as run, but returns 1 on a failed simulation instead of exiting
+attempt() {
     local name=$1 cells=$2 band=$3 code=$4 vtune=$5 delay=$6 close=$7 stop=$8
     {
         echo ".include \"$header\""
         [ -s fit.spice ] && echo ".include \"$dir/fit.spice\""
         [ "$cells" = standins ] && echo ".include \"$root/bench/standins/oscillator.spice\""
-        [ "$cells" = standins ] && echo ".include \"$root/bench/standins/dividers.spice\""
+        [ "$cells" != transistors ] && echo ".include \"$root/bench/standins/dividers.spice\""
         echo ".include \"$netlist\""
         echo ".include \"$root/spice/coil.spice\""
         echo ".include \"$root/spice/letdiv.spice\""
@@ -77,16 +83,16 @@ run() {
     TIMEFORMAT=%U
     if ! { time ngspice -b loop.spice > "$name.log" 2>&1; } 2> "$name.cpu"; then
         echo "loop.sh: ngspice failed in run $name, see $dir/$name.log" >&2
-        exit 2
+        return 1
     fi
     if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$name.log"; then
         echo "loop.sh: ngspice reported an error in run $name, see $dir/$name.log" >&2
-        exit 2
+        return 1
     fi
     # The transient fallback of the operating point drops the .ic presets.
     if grep -q 'Transient op started' "$name.log"; then
         echo "loop.sh: the operating point of run $name needed the transient fallback, so its presets are lost" >&2
-        exit 2
+        return 1
     fi
     mv phase.txt "$name.phase.txt"
     mv check.txt "$name.check.txt"
@@ -140,7 +146,7 @@ EOF
 
 band=${LOOP_BAND:-8}
 for step in 1 2 3; do
-    run "band$band" cells "$band" 8 0.6 0 1 "$open_stop"
+    run "band$band" fit "$band" 8 0.6 0 1 "$open_stop"
     f=$(frequency "band$band")
     echo "band $band at 0.6 V: $f Hz" >> runs.txt
     # within 60 MHz the band's tuning range holds 8 GHz well inside 0.3 to 0.9 V
@@ -150,8 +156,8 @@ for step in 1 2 3; do
     band=$next
 done
 
-run low cells "$band" 8 0.45 0 1 "$open_stop"
-run high cells "$band" 8 0.75 0 1 "$open_stop"
+run low fit "$band" 8 0.45 0 1 "$open_stop"
+run high fit "$band" 8 0.75 0 1 "$open_stop"
 f_low=$(frequency low)
 f_high=$(frequency high)
 kvco=$(calc "($f_high - $f_low) / 0.3")
@@ -165,7 +171,7 @@ fi
 # product, as the calibration will set it.
 gm_code=$(calc "max(0, min(15, round(7.5 + 15 * math.log2(400e6 / $kvco))))")
 
-run preset cells "$band" "$gm_code" "$vlock" 0 1 "$open_stop"
+run preset fit "$band" "$gm_code" "$vlock" 0 1 "$open_stop"
 {
     echo "* fitted at this corner from runs low, high and preset"
     echo ".param fit_f_low=$f_low fit_kvco=$kvco fit_v_low=0.45"
@@ -202,7 +208,31 @@ check_from=$(calc "$check_skip * $t_ref")
 check_stop=$(calc "($check_skip + $check_cycles) * $t_ref")
 check_delay=$(delay_for "$(value preset tc_a)" "$(calc "1 / $(frequency preset)")" \
     "$final_phase * 1e-12 + $check_offset" "$check_from")
-run check cells "$band" "$gm_code" "$vtune_settled" "$check_delay" "$t_close" "$check_stop"
+
+#------------------------------------------------------------------------------
+# figures of the fit and settling runs
+#------------------------------------------------------------------------------
+
+grep -E '^(start_error_ps|lock_error_ps|final_phase_ps|drift_ps_per_us|samples) = ' settle.figures
+echo "band = $band"
+echo "gm_code = $gm_code"
+echo "vtune_preset_v = $vlock"
+echo "vtune_settled_v = $vtune_settled"
+calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
+echo "settle_cpu_s = $(cat settle.cpu)"
+
+# The fit deck lacks only the divider chain, so its cost a nanosecond scaled
+# to the settling run's length is a lower bound for the whole deck.
+calc "f'fit_deck_settle_cpu_estimate_s = {$(cat preset.cpu) / $open_stop * $settle_stop:.0f}'"
+
+#------------------------------------------------------------------------------
+# check run figures; a failed check run prints check_ran = 0 and no more
+#------------------------------------------------------------------------------
+
+if ! attempt check transistors "$band" "$gm_code" "$vtune_settled" "$check_delay" "$t_close" "$check_stop"; then
+    echo "check_ran = 0"
+    exit 0
+fi
 
 "$measure" average check.check.txt --signal 'v(xdut.hold_p)' --from "$check_from" --to "$check_stop" > hold_p.figures
 "$measure" average check.check.txt --signal 'v(xdut.hold_n)' --from "$check_from" --to "$check_stop" > hold_n.figures
@@ -217,22 +247,13 @@ hold_mv=$(calc "1e3 * ($(figure hold_p.figures average) - $(figure hold_n.figure
 dvtune_mv=$(calc "1e3 * ($(figure vtune_last.figures average) - $(figure vtune_first.figures average))")
 pump_mv=$(calc "1e3 * ($(figure pump.figures average) - $(figure vtune.figures average))")
 fll_ratio=$(calc "$(figure fll.figures period_ps) * 1e-12 * $(frequency preset)")
-
-#------------------------------------------------------------------------------
-# figures
-#------------------------------------------------------------------------------
-
-grep -E '^(start_error_ps|lock_error_ps|final_phase_ps|drift_ps_per_us|samples) = ' settle.figures
 icc=$(value check icc)
 idd=$(value check idd)
+
+echo "check_ran = 1"
 calc "f'power_mw = {1e3 * (abs($icc) * $vcc + abs($idd) * $vdd):.3f}'"
 calc "f'icc_ma = {1e3 * abs($icc):.3f}'"
 calc "f'idd_ma = {1e3 * abs($idd):.3f}'"
-echo "band = $band"
-echo "gm_code = $gm_code"
-echo "vtune_preset_v = $vlock"
-echo "vtune_settled_v = $vtune_settled"
-calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
 echo "check_hold_mv = $hold_mv"
 echo "check_pump_drop_mv = $pump_mv"
 echo "check_dvtune_mv = $dvtune_mv"
@@ -240,12 +261,5 @@ calc "f'check_correction_sign = {int($hold_mv * $pump_mv < 0)}'"
 calc "f'check_fll_ratio = {$fll_ratio:.4f}'"
 echo "check_inner_flag_avg_v = $(value check inner_avg)"
 echo "check_outer_flag_avg_v = $(value check outer_avg)"
-
-# CPU time of each part, and the whole transistor deck scaled to the
-# settling run's length from the check run's cost a reference cycle
-settle_cpu=$(cat settle.cpu)
-check_cpu=$(cat check.cpu)
-echo "cpu_s = $(awk '{s += $NF} END {print s}' <(sed -n 's/.* \([0-9.]*\) s cpu$/\1/p' runs.txt))"
-echo "settle_cpu_s = $settle_cpu"
-echo "check_cpu_s = $check_cpu"
-calc "f'full_settle_cpu_estimate_s = {$check_cpu * $settle_cycles / ($check_skip + $check_cycles):.0f}'"
+echo "check_cpu_s = $(cat check.cpu)"
+calc "f'full_settle_cpu_estimate_s = {$(cat check.cpu) * $settle_cycles / ($check_skip + $check_cycles):.0f}'"

@@ -49,7 +49,9 @@ xsc2     strobe_code2 control level=0
 xsc3     strobe_code3 control level=0
 xenable  enable   control level={vdd}
 xrf      rf_enable control level={vdd}
-xdivrst  div_reset control level=0
+* dividers held in reset through the operating point, released at 1 ns
+vdivrst  divrst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rdivrst  divrst_src div_reset 1k
 xrelease release  control level=0
 xchain   chain_enable control level=0
 xfll     fll_enable control level=0
@@ -84,7 +86,7 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .ic v(vtune)={vtune_preset}
 .ic v(xdut.coil_p)={vcc + 0.02} v(xdut.coil_n)={vcc - 0.02}
 
-.option method=trap
+.option method=trap rshunt=1e10
 .tran {t_step} {t_stop} 0 {t_step}
 
 .meas tran icc       avg i(vcc)   from={t_stop - t_power} to={t_stop}

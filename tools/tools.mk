@@ -56,7 +56,8 @@ $(MEASURE_TEST): tests/measure/test_measure.cpp
 test-tools: $(LETDIV_MEASURE) $(STROBE_TEST) $(MEASURE_TEST)
 	@mkdir -p $(TOOLS_SCRATCH)
 	@sh tests/run_tool_tests.sh "$(STROBE_TEST)" \
-		"$(MEASURE_TEST) $(LETDIV_MEASURE) $(TOOLS_SCRATCH)"
+		"$(MEASURE_TEST) $(LETDIV_MEASURE) $(TOOLS_SCRATCH)" \
+		"bash tests/cases/vco_sweep/run.sh"
 
 -include $(TOOLS_DEPENDS)
 

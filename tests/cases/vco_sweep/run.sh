@@ -54,5 +54,5 @@ if [ -n "$(figure "$work/stopped.log" fmin_ghz)" ]; then
     failed=1
 fi
 
-[ $failed = 0 ] && echo "vco_sweep: all checks passed"
+[ $failed = 0 ] && echo "PASS vco_sweep: known-answer and stopped-band checks of the sweep figures"
 exit $failed

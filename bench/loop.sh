@@ -15,8 +15,8 @@
 #   settling  the deck with the oscillator and the divider chain replaced by
 #             stand-ins fitted at this corner (bench/standins), every other
 #             block on transistors, from the preset with the first sample
-#             5 ps after a tank crossing, which is the sampler's aperture
-#             delay and more away from the lock point
+#             10 ps ahead of a tank crossing; the lock point lies the
+#             sampler's aperture delay and more past the crossing
 #   check     the whole transistor deck for ten reference cycles, started near
 #             the lock point: FLL divide ratio and the sign of the correction
 
@@ -37,9 +37,9 @@ open_stop=6.5e-9
 open_from=4.0e-9
 t_close=10e-12
 check_skip=3
-settle_cycles=${LOOP_SETTLE_CYCLES:-160}
+settle_cycles=${LOOP_SETTLE_CYCLES:-200}
 check_cycles=10
-start_offset=-5e-12
+start_offset=10e-12
 check_offset=35e-12
 f_target=8.0e9
 
@@ -168,8 +168,10 @@ if [ "$(calc "int(0.3 <= $vlock <= 0.9)")" != 1 ]; then
 fi
 
 # Pump code from the measured gain, so that K_VCO x gm stays at its nominal
-# product, as the calibration will set it.
-gm_code=$(calc "max(0, min(15, round(7.5 + 15 * math.log2(400e6 / $kvco))))")
+# product, as the calibration will set it. The product puts the crossover
+# near 2.6 MHz with the sampler's 0.28 V detector gain at typical, which is
+# the middle code at 563 MHz/V.
+gm_code=$(calc "max(0, min(15, round(7.5 + 15 * math.log2(563e6 / $kvco))))")
 
 run preset fit "$band" "$gm_code" "$vlock" 0 1 "$open_stop"
 {

@@ -104,7 +104,11 @@ Each was run against the blocks as built where a block could show it; the table 
        margin at each end, a part whose bands straddle 8 GHz 90 MHz apart has no band that brackets it,
        and calibration fails.
      - high
-     - The varactor was widened: K_VCO_FIGURE
+     - The varactor was widened to ten AC-coupled sg13_lv_nmos units a side: K_VCO is 379 to 563
+       MHz/V over the bands at typical, and 0.4 to 0.8 V covers 182 to 252 MHz a band against 164 MHz
+       needed (97 MHz widest spacing, 40 MHz of margins, 27 MHz of drift). At the slow corner it covers
+       only 135 to 149 MHz (bands 11 to 14, by-hand run), so the case stays open there (pending
+       band_coverage_slow).
      - VCO bench, per-band kvco_mhz_per_v_bN at every corner.
    * - 11
      - In standby the reference runs while the divided clock does not, so the PFD wakes with up set and
@@ -117,7 +121,10 @@ Each was run against the blocks as built where a block could show it; the table 
      - A kept band cannot follow the temperature range after calibration, because series coil loss
        alone moves the tank 45 MHz from -40 to 105 C.
      - high
-     - DRIFT_FIGURE
+     - The varactor's gate bias comes from a 1.3 x VBE multiplier that tracks the varactor threshold,
+       which cut the drift of one band at fixed vtune from about 105 MHz to 19 to 27 MHz between -40
+       and 105 C (typical process, by-hand run); at typical that fits inside the margin above. The keep
+       margin of the calibration is not yet set from it, because the logic is not built.
      - A by-hand run of one fixed band across temperature; no bench row yet (pending
        temperature_tracking).
    * - 13

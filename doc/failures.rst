@@ -89,3 +89,87 @@ was made. Figures are from the schematic at the corner named.
    gate charged from zero, and the source path ran ahead of the two-mirror sink path. Fix: the core
    stays biased while disabled and only drain switches cut the output; the sink comes straight from a
    mirror through a cascode and the up mirror is smaller. The output now settles to 5% in 8 to 12 ns.
+
+3. Oscillator
+=============
+
+3.1 Varactor Q of 2 to 4
+   One large rfmode varactor had a Q of 2 to 4, because the kit's gate-resistance offset applies once
+   per instance. Fix: ten 10 um instances a side, Q about 10.
+
+3.2 Varactor stuck in inversion
+   With its gate biased from the tail mirror's diode (1.44 V) the varactor exceeded 1.32 V and tuned
+   only 110 MHz. Fix: a separate gate reference near 1.0 V.
+
+3.3 Band drifted 105 MHz over temperature
+   A gate reference from an lv stack on a PTAT current moved -0.3 mV/K while the varactor threshold
+   moves about -1 mV/K. Fix: a 1.3 x VBE multiplier, drift 19 to 27 MHz from -40 to 105 C.
+
+3.4 Operating points failed and NaN at 105 C
+   Two of 32 band runs failed their operating point after a start from .ic, and the VBIC temperature
+   limiter gave NaN at 105 C. Fix: a start-up kick, nodesets and an explicit op before each transient;
+   self-heating off in the oscillator's npn13G2.
+
+3.5 Fast-corner range too high
+   Corners shift the range by +6.3% (fast) and -5.6% (slow), leaving fmin only 17 MHz under 7.8 GHz at
+   fast. Fix: the bank grown 3.7% and the range re-centred (fast fmin 7.717 GHz, slow fmax 8.290 GHz).
+
+3.6 Limiter VCE over 1.5 V
+   A DC-coupled limiter after the divider-branch followers would have seen 1.6 to 1.75 V VCE. Fix: AC
+   coupling with the bases 0.25 V below vcc.
+
+4. Divider
+==========
+
+4.1 Divided by 7 at the slow corner
+   With one XOR on the master output, the path from the end of the clear through the toggle and the
+   XOR to the counter took longer than half a VCO period. Fix: a second XOR on the toggle stage's
+   master output clocks the latch that makes the clear, so its end is set by a clean clock edge.
+
+4.2 Copy's counter glitched
+   The clear's off level sat only 100 mV below the clock high. Fix: 0.4 V swing on the clear latch and
+   0.5 V on the hold node.
+
+4.3 Chain added a whole cycle
+   Release-chain latches at 0.3 mA added a full cycle instead of half. Fix: 0.6 mA a latch.
+
+4.4 Taps held the copy, main divider never left reset
+   The tap pairs' collectors were swapped, and the hv nmos reset switches had their resistors on the
+   source side and could not pull the static nodes down. Fix: collectors swapped back, resistors moved
+   to the drain side.
+
+4.5 Master preset weaker than the latch
+   The hv preset sinks took 0.20 mA at slow and 0.38 mA at typical against a 0.4 mA latch, so the
+   latch kept more than one DC state and the whole deck's operating point failed. Fix: the master tail
+   is switched off during preset and the sinks let go only after it returns. Open: the off tail then
+   sees 1.79 V VCE at fast (pending divider_ratings).
+
+4.6 Floating nodes in the tap decode
+   Nodes between two off lv pmos in the decode stacks had no DC path, which gave code-dependent
+   operating-point failures. Fix: 550 kohm bleeds to vss.
+
+4.7 Balanced clock at DC
+   At the operating point the tank is at rest and the buffer's limiter is AC-coupled, so every clock
+   pair sat half-steered. Fix: the n-side clock follower is parked while reset is high. Open: the
+   divider bench still has no operating point at typical, and in the whole deck the FLL divider's
+   transient stops at its first step (pending clock_duty, strobe_delay, loop_check_ran).
+
+5. Loop bring-up
+================
+
+5.1 Whole transistor deck far too slow to settle
+   The deck costs about 18 ms of CPU a 2.5 ps step without the divider chain (PSP evaluations about
+   10 us each, three Newton iterations a step), so a 500 ns settle takes well over an hour a corner.
+   Fix: the specification's two runs, a settling run with the oscillator and divider chain replaced by
+   stand-ins fitted at the corner, and a ten-cycle run of the whole deck.
+
+5.2 Settling run started near the detector's null
+   The first settling run placed the reference from the transistor VCO's crossing times, but the
+   stand-in oscillator starts at its own phase, so the loop started 55 ps from lock and slid the long
+   way round. Fix: the stand-in's crossings are computed from its start at the tank's positive peak.
+
+5.3 Loop slew-limited
+   The pump code was chosen for the plan's 0.4 V detector gain, so with the sampler's 0.28 V and K_VCO
+   near 550 MHz/V it clamped at code 0; the largest proportional correction was then 1.8 MHz and a
+   47 ps start took 300 ns to pull in, with a slow overshoot. Fix: the code is chosen for a 2.6 MHz
+   crossover with the sampler's detector gain at typical (code 8 at 563 MHz/V).

@@ -236,32 +236,40 @@ if ! attempt check transistors "$band" "$gm_code" "$vtune_settled" "$check_delay
     exit 0
 fi
 
-"$measure" average check.check.txt --signal 'v(xdut.hold_p)' --from "$check_from" --to "$check_stop" > hold_p.figures
-"$measure" average check.check.txt --signal 'v(xdut.hold_n)' --from "$check_from" --to "$check_stop" > hold_n.figures
-"$measure" average check.check.txt --signal 'v(xdut.pump)' --from "$check_from" --to "$check_stop" > pump.figures
-"$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$check_stop" > vtune.figures
-"$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$(calc "$check_from + $t_ref")" > vtune_first.figures
-"$measure" average check.check.txt --signal 'v(vtune)' --from "$(calc "$check_stop - $t_ref")" --to "$check_stop" > vtune_last.figures
-"$measure" duty check.check.txt --signal 'v(xdut.fll_clock)' --threshold "$(calc "$vdd / 2")" \
-    --from "$check_from" --to "$check_stop" > fll.figures
-
-hold_mv=$(calc "1e3 * ($(figure hold_p.figures average) - $(figure hold_n.figures average))")
-dvtune_mv=$(calc "1e3 * ($(figure vtune_last.figures average) - $(figure vtune_first.figures average))")
-pump_mv=$(calc "1e3 * ($(figure pump.figures average) - $(figure vtune.figures average))")
-fll_ratio=$(calc "$(figure fll.figures period_ps) * 1e-12 * $(frequency preset)")
-icc=$(value check icc)
-idd=$(value check idd)
-
 echo "check_ran = 1"
-calc "f'power_mw = {1e3 * (abs($icc) * $vcc + abs($idd) * $vdd):.3f}'"
-calc "f'icc_ma = {1e3 * abs($icc):.3f}'"
-calc "f'idd_ma = {1e3 * abs($idd):.3f}'"
-echo "check_hold_mv = $hold_mv"
-echo "check_pump_drop_mv = $pump_mv"
-echo "check_dvtune_mv = $dvtune_mv"
-calc "f'check_correction_sign = {int($hold_mv * $pump_mv < 0)}'"
-calc "f'check_fll_ratio = {$fll_ratio:.4f}'"
-echo "check_inner_flag_avg_v = $(value check inner_avg)"
-echo "check_outer_flag_avg_v = $(value check outer_avg)"
 echo "check_cpu_s = $(cat check.cpu)"
 calc "f'full_settle_cpu_estimate_s = {$(cat check.cpu) * $settle_cycles / ($check_skip + $check_cycles):.0f}'"
+
+# Each figure of the check run stands alone: one that can't be measured is
+# left out, so its row fails, and the others are still printed.
+(
+    icc=$(value check icc)
+    idd=$(value check idd)
+    calc "f'power_mw = {1e3 * (abs($icc) * $vcc + abs($idd) * $vdd):.3f}'"
+    calc "f'icc_ma = {1e3 * abs($icc):.3f}'"
+    calc "f'idd_ma = {1e3 * abs($idd):.3f}'"
+) || echo "loop.sh: no power figure from the check run" >&2
+(
+    "$measure" average check.check.txt --signal 'v(xdut.hold_p)' --from "$check_from" --to "$check_stop" > hold_p.figures
+    "$measure" average check.check.txt --signal 'v(xdut.hold_n)' --from "$check_from" --to "$check_stop" > hold_n.figures
+    "$measure" average check.check.txt --signal 'v(xdut.pump)' --from "$check_from" --to "$check_stop" > pump.figures
+    "$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$check_stop" > vtune.figures
+    "$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$(calc "$check_from + $t_ref")" > vtune_first.figures
+    "$measure" average check.check.txt --signal 'v(vtune)' --from "$(calc "$check_stop - $t_ref")" --to "$check_stop" > vtune_last.figures
+    hold_mv=$(calc "1e3 * ($(figure hold_p.figures average) - $(figure hold_n.figures average))")
+    dvtune_mv=$(calc "1e3 * ($(figure vtune_last.figures average) - $(figure vtune_first.figures average))")
+    pump_mv=$(calc "1e3 * ($(figure pump.figures average) - $(figure vtune.figures average))")
+    echo "check_hold_mv = $hold_mv"
+    echo "check_pump_drop_mv = $pump_mv"
+    echo "check_dvtune_mv = $dvtune_mv"
+    calc "f'check_correction_sign = {int($hold_mv * $pump_mv < 0)}'"
+) || echo "loop.sh: no correction figures from the check run" >&2
+(
+    "$measure" duty check.check.txt --signal 'v(xdut.fll_clock)' --threshold "$(calc "$vdd / 2")" \
+        --from "$check_from" --to "$check_stop" > fll.figures
+    calc "f'check_fll_ratio = {$(figure fll.figures period_ps) * 1e-12 * $(frequency preset):.4f}'"
+) || echo "loop.sh: no FLL ratio from the check run" >&2
+(
+    echo "check_inner_flag_avg_v = $(value check inner_avg)"
+    echo "check_outer_flag_avg_v = $(value check outer_avg)"
+) || echo "loop.sh: no PFD flag figures from the check run" >&2

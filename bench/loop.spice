@@ -108,5 +108,7 @@ option numdgt=12
 run
 wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n)
 wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
+* Batch mode runs the netlist's .tran a second time unless the control block quits.
+quit
 .endc
 .end

@@ -28,8 +28,8 @@ part which would show the case is not built, and the case is on the list in ``si
      - high
      - Release after r = k (even k) or (k + 5) mod 10 (odd k) half-cycles and take the copy's
        complement for odd k, with a matched polarity selector twin in the clock path.
-     - Divider bench, all ten codes (row strobe_delay); ``make test-tools`` checks the code table
-       against a half-cycle event model.
+     - ``make test-tools`` checks the code table against a half-cycle event model; the divider bench
+       (row strobe_delay) covers all ten codes once it runs to the end.
    * - 2
      - The FLL divider is clocked by the main divider, so holding the dividers in reset during band
        search gives zero counts and every cold start ends in cal_fail.
@@ -42,8 +42,8 @@ part which would show the case is not built, and the case is on the list in ``si
      - high
      - One pump at a time: FLL first with the gm pump gated off, handover inside the 30 ps inner
        window, FLL again only outside the 62.5 ps outer window.
-     - PFD window flags are built and printed by the loop bench; the handover sweeps wait for the
-       model.
+     - None yet. The PFD and its window flags are built; the handover sweeps wait for the model, and
+       the loop bench's whole-deck run, which prints the flags, does not run yet.
    * - 4
      - A relock that starts at the detector's null (half a VCO period) has no restoring force and
        does not settle in time.
@@ -69,20 +69,23 @@ part which would show the case is not built, and the case is on the list in ``si
      - high
      - Two CML flip-flops on the main 1.6 GHz output synchronise the request, and the chain starts
        from the next main toggle edge.
-     - Divider bench, code changes at request times stepped by T_vco/8.
+     - Divider bench, code changes at request times stepped by T_vco/8 (written; it does not run to
+       the end yet).
    * - 8
      - At 0.44 mA a gate the clear path has no margin; at 0.9 mA with the chain running, power is
        about 127 mW.
      - medium
      - Clear-path gates sized from the slow-corner delay table, chain powered down once the copy
        runs, power budget 80.8 mW.
-     - Divider bench prints clear_hold_ps and clear_release_ps; loop bench prints power_mw.
+     - The divider bench is written to print clear_hold_ps and clear_release_ps, and the loop bench
+       power_mw, but neither runs to the end yet (pending clock_duty, power).
    * - 9
      - The transistor loop may not fit its run time.
      - high
      - The loop's CPU time is measured at its first run; above 30 minutes a corner the two-run
        substitute takes its place.
-     - Loop bench prints cpu_s.
+     - Loop bench prints the CPU time of each run; the two-run substitute stands in (pending
+       full_transistor_settling).
 
 2. Second review
 ================

@@ -173,3 +173,41 @@ was made. Figures are from the schematic at the corner named.
    near 550 MHz/V it clamped at code 0; the largest proportional correction was then 1.8 MHz and a
    47 ps start took 300 ns to pull in, with a slow overshoot. Fix: the code is chosen for a 2.6 MHz
    crossover with the sampler's detector gain at typical (code 8 at 563 MHz/V).
+
+6. Clock receivers, FLL divider, PFD and FLL pump
+=================================================
+
+6.1 cml2cmos fold saturated the pair
+   An hv pmos current fold needed 1.47 V of VSG at 165 uA, which saturated the input pair. Fix: a
+   resistor fold with cascodes, later replaced by fix 6.3.
+
+6.2 Single-ended and DC-coupled receivers missed duty
+   A single-ended inverter chain gave 46.5% duty because its crossings sat off the trip point, and a
+   DC-coupled current-mode front end gave 4 to 5% of duty error under mismatch, because lv load and
+   sink mismatch met a sense slope of only about 5 mV/ps. Fix: AC coupling into inverters, each biased
+   at its own trip point through 200 kohm from its own output, then a cross-coupled stage. Worst duty
+   under ten mismatch seeds is now 48.94% (slow, by-hand bench), still more than planned for this block.
+
+6.3 Trip-point replica bias settled too slowly
+   Biasing the AC-coupled inputs from a replica took over 80 ns to settle and kept the replica's
+   offset. Fix: self-bias from each inverter's own output, settling in about 10 ns.
+
+6.4 FLL divider reset did not hold
+   An hv nmos reset switch with its gate at 1.2 V did not hold at the slow and cold corner. Fix: a
+   mirrored current switched by an lv nmos under an hv cascode.
+
+6.5 Thermal NaN in the operating point
+   The FLL divider's operating point failed with NaN in the npn13G2 thermal nodes. Fix: self-heating
+   off in fll_divider and cml2cmos (1 to 2 K at these currents).
+
+6.6 PFD flags always set
+   Window flags sampled by flip-flops were always set, because their setup time (over 50 ps) exceeded
+   the window. Fix: NAND arbiters decide lead or lag, so only the window delay enters. Inverter-chain
+   windows then spread +55% / -23% and loaded each other; RC windows replaced them, with the spread
+   listed as open.
+
+6.7 FLL pump mismatch
+   Plain mirrors gave about 10% up/down mismatch, and a cascode gate driven through a pmos never turned
+   on. Fix: every mirror device at the same drain voltage under its own cascode, switches driven to the
+   cascode levels, and a matched cascode dump. Open: short equal pulses still leave a -1.0 uA average
+   offset at 320 MHz (pending fll_acquisition).

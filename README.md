@@ -42,7 +42,26 @@ because the divider's operating point does not converge in the whole deck.
 The table gives each figure with its corner and the run that made it. Every figure is from the
 schematic (no layout is extracted yet) and comes from `signoff sim` of the named bench.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Slow | Fast | Run | Status |
+|---|---|---|---|---|---|---|
+| VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.287 GHz | 6.898 GHz | 7.717 GHz | vco bench | met |
+| VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.774 GHz | 8.290 GHz | 9.244 GHz | vco bench | met |
+| Least overlap of adjacent bands | 1 MHz or more | 168 MHz | 99 MHz | 228 MHz | vco bench | met |
+| Settled phase error, last 40 reference cycles | 2 ps or less | 0.59 ps | 1.89 ps | 0.29 ps | loop bench, settling run | met |
+| Phase error at the start of the loop run | 20 ps or more | 27.1 ps | 39.8 ps | 19.4 ps | loop bench, settling run | met at typical and slow, missed at fast |
+| Clock duty under mismatch | 50 +- 1.5% | not measured | not measured | not measured | divider bench (no operating point) | pending |
+| Strobe delay error, worst code, under mismatch | 6 ps or less | not measured | not measured | not measured | divider bench (no operating point) | pending |
+| Power at typical | 100 mW or less | not measured | | | loop bench, whole-deck run (does not run) | pending |
+| Loop bandwidth, relock, jitter, model agreement | as specified | | | | C++ model (not built) | pending |
+| Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
+| Logic bench, reset test, flow slack and violations | as specified | | | | logic and flow (not built) | pending |
+
+The settling run starts with its first sample 10 ps ahead of a tank crossing and preset vtune, with
+the gm pump code chosen from the fitted K_VCO (code 7 at typical), and runs 200 reference cycles
+(630 ns, 1476 s of CPU at typical). Its lock error is the largest distance of the last 40 samples
+from the mean of the last 8, and it still drifts by -5 ps/us at the end of the run at typical. The
+transient of that run at typical is `doc/plots/lock_transient.png`, and the VCO tuning curves at
+typical (by-hand deck `bench/vco_curves.spice`) are `doc/plots/vco_tuning.png`.
 
 ## 3. Use
 

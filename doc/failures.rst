@@ -202,12 +202,11 @@ was made. Figures are from the schematic at the corner named.
 
 6.6 PFD flags always set
    Window flags sampled by flip-flops were always set, because their setup time (over 50 ps) exceeded
-   the window. Fix: NAND arbiters decide lead or lag, so only the window delay enters. Inverter-chain
-   windows then spread +55% / -23% and loaded each other; RC windows replaced them, with the spread
-   listed as open.
+   the window. Fix: NAND arbiters decide lead or lag, so only the window delay enters. The windows are
+   inverter chains, which spread +55% / -23% over corners (pending pfd_windows).
 
-6.7 FLL pump mismatch
-   Plain mirrors gave about 10% up/down mismatch, and a cascode gate driven through a pmos never turned
-   on. Fix: every mirror device at the same drain voltage under its own cascode, switches driven to the
-   cascode levels, and a matched cascode dump. Open: short equal pulses still leave a -1.0 uA average
-   offset at 320 MHz (pending fll_acquisition).
+6.7 Improved PFD and FLL pump broke the loop's operating point (open)
+   A PFD with RC windows and a fully cascoded FLL pump, each better on its own bench, made the loop
+   deck's operating point fail at typical and fast (gmin and source stepping fail in the bias core).
+   The earlier PFD and a plain switched FLL pump (49 uA up and 47 uA down into 0.6 V at typical) are
+   kept until that is understood.

@@ -12,51 +12,50 @@
 * dividers are released. Otherwise the up state left by standby, when the
 * reference runs and the divided clock does not, turns the first small lead
 * after wake into a full-period lag.
-XUP    up         ref        vdd        clear_b    vdd        vss        sg13g2_dfrbpq_1
-XDN    dn         div        vdd        clear_b    vdd        vss        sg13g2_dfrbpq_1
+XUP   up         ref        vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
+XDN   dn         div        vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
 
 * reset delay, long enough for the window decisions to be captured first
-XBOTH  both       up         dn         vdd        vss        sg13g2_and2_1
-XRD1   both_1     both       vdd        vss        sg13g2_inv_1
-XRD2   both_2     both_1     vdd        vss        sg13g2_inv_1
-XRD3   both_3     both_2     vdd        vss        sg13g2_inv_1
-XRD4   both_4     both_3     vdd        vss        sg13g2_inv_1
-XRD5   both_5     both_4     vdd        vss        sg13g2_inv_1
-XRD6   both_6     both_5     vdd        vss        sg13g2_inv_1
-XRD7   both_7     both_6     vdd        vss        sg13g2_inv_1
-XRD8   both_late  both_7     vdd        vss        sg13g2_inv_1
-XCLR   clear_b    both_late  reset      vdd        vss        sg13g2_nor2_1
+XBOTH both       up         dn         vdd   vss  sg13g2_and2_1
+XRD1  both_1     both       vdd   vss  sg13g2_inv_1
+XRD2  both_2     both_1     vdd   vss  sg13g2_inv_1
+XRD3  both_3     both_2     vdd   vss  sg13g2_inv_1
+XRD4  both_4     both_3     vdd   vss  sg13g2_inv_1
+XRD5  both_5     both_4     vdd   vss  sg13g2_inv_1
+XRD6  both_6     both_5     vdd   vss  sg13g2_inv_1
+XRD7  both_7     both_6     vdd   vss  sg13g2_inv_1
+XRD8  both_late  both_7     vdd   vss  sg13g2_inv_1
+XCLR  clear_b    both_late  reset      vdd   vss  sg13g2_nor2_1
 
 *==============================================================================
 * Window delays
 *==============================================================================
 * Both sides are buffered alike first, so that the up and dn loads do not
-* enter the windows. Each window is an RC delay between two inverters, less a
-* matched pair of inverters without it, so it spreads with rppd and MIM only.
-XUB1   up_b       up         vdd        vss        sg13g2_inv_1
-XUB2   up_0       up_b       vdd        vss        sg13g2_inv_2
-XUF1   up_f1      up_0       vdd        vss        sg13g2_inv_2
-XUF2   up_fast    up_f1      vdd        vss        sg13g2_inv_1
-XUS1   up_s1      up_0       vdd        vss        sg13g2_inv_2
-XUSR   up_s1      up_s2      vss                   rppd         w=0.5u l=2.5u b=0
-XUSC   up_s2      vss                              cap_cmim     w=1.6u l=1.6u
-XUS2   up_inner   up_s2      vdd        vss        sg13g2_inv_1
-XUO1   up_o1      up_0       vdd        vss        sg13g2_inv_2
-XUOR   up_o1      up_o2      vss                   rppd         w=0.5u l=10u b=0
-XUOC   up_o2      vss                              cap_cmim     w=1.6u l=1.6u
-XUO2   up_outer   up_o2      vdd        vss        sg13g2_inv_1
-XDB1   dn_b       dn         vdd        vss        sg13g2_inv_1
-XDB2   dn_0       dn_b       vdd        vss        sg13g2_inv_2
-XDF1   dn_f1      dn_0       vdd        vss        sg13g2_inv_2
-XDF2   dn_fast    dn_f1      vdd        vss        sg13g2_inv_1
-XDS1   dn_s1      dn_0       vdd        vss        sg13g2_inv_2
-XDSR   dn_s1      dn_s2      vss                   rppd         w=0.5u l=2.5u b=0
-XDSC   dn_s2      vss                              cap_cmim     w=1.6u l=1.6u
-XDS2   dn_inner   dn_s2      vdd        vss        sg13g2_inv_1
-XDO1   dn_o1      dn_0       vdd        vss        sg13g2_inv_2
-XDOR   dn_o1      dn_o2      vss                   rppd         w=0.5u l=10u b=0
-XDOC   dn_o2      vss                              cap_cmim     w=1.6u l=1.6u
-XDO2   dn_outer   dn_o2      vdd        vss        sg13g2_inv_1
+* enter the windows. The inner window is a slow inverter pair less a fast
+* pair, and the outer window adds a second fast pair to the slow one, so the
+* outer stays one fast pair above the inner at every corner.
+XUB1  up_b       up         vdd   vss  sg13g2_inv_1
+XUB2  up_0       up_b       vdd   vss  sg13g2_inv_2
+XUF1  up_f1      up_0       vdd   vss  sg13g2_inv_2
+XUF2  up_fast    up_f1      vdd   vss  sg13g2_inv_2
+XUS1  up_s1      up_0       vdd   vss  sg13g2_inv_1
+XUS2  up_inner   up_s1      vdd   vss  sg13g2_inv_1
+XUL   up_load    up_s1      vdd   vss  sg13g2_inv_1
+XUO1  up_o1      up_0       vdd   vss  sg13g2_inv_1
+XUO2  up_o2      up_o1      vdd   vss  sg13g2_inv_2
+XUO3  up_o3      up_o2      vdd   vss  sg13g2_inv_2
+XUO4  up_outer   up_o3      vdd   vss  sg13g2_inv_2
+XDB1  dn_b       dn         vdd   vss  sg13g2_inv_1
+XDB2  dn_0       dn_b       vdd   vss  sg13g2_inv_2
+XDF1  dn_f1      dn_0       vdd   vss  sg13g2_inv_2
+XDF2  dn_fast    dn_f1      vdd   vss  sg13g2_inv_2
+XDS1  dn_s1      dn_0       vdd   vss  sg13g2_inv_1
+XDS2  dn_inner   dn_s1      vdd   vss  sg13g2_inv_1
+XDL   dn_load    dn_s1      vdd   vss  sg13g2_inv_1
+XDO1  dn_o1      dn_0       vdd   vss  sg13g2_inv_1
+XDO2  dn_o2      dn_o1      vdd   vss  sg13g2_inv_2
+XDO3  dn_o3      dn_o2      vdd   vss  sg13g2_inv_2
+XDO4  dn_outer   dn_o3      vdd   vss  sg13g2_inv_2
 
 *==============================================================================
 * Arbiters
@@ -64,25 +63,24 @@ XDO2   dn_outer   dn_o2      vdd        vss        sg13g2_inv_1
 * Each NAND pair settles low on the side whose edge came first. A delayed up
 * edge that still beats dn means a lead beyond the window, and likewise for
 * lag, so the window is the inverter delay alone and no setup time enters.
-XAL1   lead_i_b   up_inner   lead_i_x   vdd        vss        sg13g2_nand2_1
-XAL2   lead_i_x   dn_fast    lead_i_b   vdd        vss        sg13g2_nand2_1
-XAG1   lag_i_b    dn_inner   lag_i_x    vdd        vss        sg13g2_nand2_1
-XAG2   lag_i_x    up_fast    lag_i_b    vdd        vss        sg13g2_nand2_1
-XBL1   lead_o_b   up_outer   lead_o_x   vdd        vss        sg13g2_nand2_1
-XBL2   lead_o_x   dn_fast    lead_o_b   vdd        vss        sg13g2_nand2_1
-XBG1   lag_o_b    dn_outer   lag_o_x    vdd        vss        sg13g2_nand2_1
-XBG2   lag_o_x    up_fast    lag_o_b    vdd        vss        sg13g2_nand2_1
+XAL1  lead_i_b   up_inner   lead_i_x   vdd   vss  sg13g2_nand2_1
+XAL2  lead_i_x   dn_fast    lead_i_b   vdd   vss  sg13g2_nand2_1
+XAG1  lag_i_b    dn_inner   lag_i_x    vdd   vss  sg13g2_nand2_1
+XAG2  lag_i_x    up_fast    lag_i_b    vdd   vss  sg13g2_nand2_1
+XBL1  lead_o_b   up_outer   lead_o_x   vdd   vss  sg13g2_nand2_1
+XBL2  lead_o_x   dn_fast    lead_o_b   vdd   vss  sg13g2_nand2_1
+XBG1  lag_o_b    dn_outer   lag_o_x    vdd   vss  sg13g2_nand2_1
+XBG2  lag_o_x    up_fast    lag_o_b    vdd   vss  sg13g2_nand2_1
 
 *==============================================================================
 * Flags
 *==============================================================================
 * Captured once a reference cycle as the PFD resets, before the arbiters are
 * released, so the flags are steady levels through every reference edge.
-XNI    any_inner  lead_i_b   lag_i_b    vdd        vss        sg13g2_nand2_1
-XNO    any_outer  lead_o_b   lag_o_b    vdd        vss        sg13g2_nand2_1
-XFI    inner      both_late  any_inner  reset_b    vdd        vss        sg13g2_dfrbpq_1
-XFO    outer      both_late  any_outer  reset_b    vdd        vss        sg13g2_dfrbpq_1
-XRB    reset_b    reset      vdd        vss        sg13g2_inv_1
+XNI   any_inner  lead_i_b   lag_i_b    vdd   vss  sg13g2_nand2_1
+XNO   any_outer  lead_o_b   lag_o_b    vdd   vss  sg13g2_nand2_1
+XFI   inner      both_late  any_inner  reset_b    vdd   vss  sg13g2_dfrbpq_1
+XFO   outer      both_late  any_outer  reset_b    vdd   vss  sg13g2_dfrbpq_1
+XRB   reset_b    reset      vdd   vss  sg13g2_inv_1
 
 .ends pfd
-

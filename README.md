@@ -34,8 +34,12 @@ The whole transistor deck costs far more than 30 minutes of CPU a corner to sett
 runs the specification's two runs in its place. The settling run replaces the oscillator and the
 divider chain with behavioural stand-ins fitted to the transistor deck at the same corner
 (`bench/standins/`), with every other block on transistors. The check run simulates the whole
-transistor deck for ten reference cycles near the lock point. The check run does not start yet,
-because the divider's operating point does not converge in the whole deck.
+transistor deck for ten reference cycles near the lock point. It runs at the fast corner, where it
+shows the FLL clock at 25.009 VCO periods, a gm pump current that opposes the held phase error (held
+-134 mV, drop across the filter switch +0.17 mV) and 71.5 mW from both supplies (532 s of CPU for
+13 reference cycles, about 8200 s scaled to the settling run). At typical and slow it stops with an
+ngspice error in its first steps, because of the divider chain's DC state, so the power row has no
+typical figure yet.
 
 ## 2. Results
 
@@ -51,7 +55,7 @@ schematic (no layout is extracted yet) and comes from `signoff sim` of the named
 | Phase error at the start of the loop run | 20 ps or more | 27.1 ps | 39.8 ps | 19.4 ps | loop bench, settling run | met at typical and slow, missed at fast |
 | Clock duty under mismatch | 50 +- 1.5% | not measured | not measured | not measured | divider bench (no operating point) | pending |
 | Strobe delay error, worst code, under mismatch | 6 ps or less | not measured | not measured | not measured | divider bench (no operating point) | pending |
-| Power at typical | 100 mW or less | not measured | | | loop bench, whole-deck run (does not run) | pending |
+| Power at typical | 100 mW or less | not measured | | (71.5 mW) | loop bench, whole-deck check run | pending |
 | Loop bandwidth, relock, jitter, model agreement | as specified | | | | C++ model (not built) | pending |
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Logic bench, reset test, flow slack and violations | as specified | | | | logic and flow (not built) | pending |

@@ -3,7 +3,7 @@
 * vco_curves.spice  VCO tuning curves of every band at typical
 *------------------------------------------------------------------------------
 * Run by hand from a run folder holding the kit .spiceinit, with PDK set:
-*   ngspice -b /work/main/bench/vco_curves.spice
+*   ngspice -b PROJECT/bench/vco_curves.spice  (PROJECT is this repository)
 * Writes vco_tuning.txt (band, vtune in V, frequency in GHz, amplitude in V).
 
 .lib cornerMOSlv.lib mos_tt

@@ -99,18 +99,7 @@ attempt() {
     echo "$name: $(( SECONDS - started )) s wall, $(cat "$name.cpu") s cpu" >> runs.txt
 }
 
-# value NAME FIGURE: a measure from a run's log, or failure
-value() {
-    local found
-    found=$(awk -v key="$2" '$1 == key && $2 == "=" {print $3}' "$1.log" | tail -n 1)
-    if [[ ! $found =~ ^[-+0-9.eE]+$ ]]; then
-        echo "loop.sh: no value of $2 in run $1" >&2
-        exit 2
-    fi
-    echo "$found"
-}
-
-# figure FILE NAME: a figure that letdiv-measure printed, or failure
+# figure FILE NAME: a number printed as NAME = number in FILE, or failure
 figure() {
     local found
     found=$(awk -v key="$2" '$1 == key && $2 == "=" {print $3}' "$1" | tail -n 1)
@@ -119,6 +108,11 @@ figure() {
         exit 2
     fi
     echo "$found"
+}
+
+# value NAME FIGURE: a measure from the log of run NAME
+value() {
+    figure "$1.log" "$2"
 }
 
 # frequency NAME: VCO frequency from 16 periods of an open-loop run

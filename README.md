@@ -44,7 +44,8 @@ typical figure yet.
 ## 2. Results
 
 The table gives each figure with its corner and the run that made it. Every figure is from the
-schematic (no layout is extracted yet) and comes from `signoff sim` of the named bench.
+schematic (no layout is extracted yet) and comes from the named bench in a whole `signoff run` of
+`make check` on a clean clone.
 
 | Row | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|

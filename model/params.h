@@ -1,0 +1,72 @@
+//------------------------------------------------------------------------------
+// params.h  loop model parameters and their reader
+//------------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <istream>
+#include <stdexcept>
+#include <string>
+
+namespace letdiv {
+
+constexpr int band_count = 16;
+constexpr int code_count = 16;
+constexpr int shape_first_tap = 3;
+constexpr int shape_tap_count = 7;
+
+struct Params {
+    double f_ref_hz = 0;
+    int    n_div = 0;
+
+    std::array<double, band_count>      vco_f_lo_hz{};
+    std::array<double, band_count>      vco_f_hi_hz{};
+    std::array<double, shape_tap_count> vco_shape{};
+    int    vco_band_lock = 0;
+    double vco_drift_hz_hot_to_cold = 0;
+
+    double sampler_amplitude_v = 0;
+    double sampler_delay_s = 0;
+
+    std::array<double, code_count> pump_gm_s{};
+    double pump_offset_a = 0;
+
+    double filter_r_ohm = 0;
+    double filter_c1_f = 0;
+    double filter_c2_f = 0;
+
+    double fll_pump_up_a = 0;
+    double fll_pump_dn_a = 0;
+
+    double pfd_inner_s = 0;
+    double pfd_outer_s = 0;
+    double pfd_offset_s = 0;
+
+    double dac_step_v = 0;
+    double dac_offset_v = 0;
+    double dac_drift_v = 0;
+
+    double noise_vco_dbc_hz_1mhz = 0;
+    double noise_vco_flicker_corner_hz = 0;
+    double noise_sampler_v2_hz = 0;
+    double noise_pump_a2_hz = 0;
+    double noise_divider_s_rms = 0;
+    double temp_c = 0;
+};
+
+// Key groups: every mode needs the loop keys, relock and jitter add theirs.
+enum KeyGroup : unsigned {
+    keys_loop   = 1u,
+    keys_relock = 2u,
+    keys_jitter = 4u,
+};
+
+class ParamError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+Params parse_params(std::istream& input, const std::string& source, unsigned groups);
+Params read_params(const std::string& path, unsigned groups);
+
+}  // namespace letdiv

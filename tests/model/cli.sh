@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+#------------------------------------------------------------------------------
+# cli.sh  letdiv-model exit codes and figures on good and bad inputs
+#------------------------------------------------------------------------------
+# usage: tests/model/cli.sh LETDIV_MODEL
+
+set -euo pipefail
+model=$1
+good=tests/cases/model/typical.txt
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+# expect NAME STATUS COMMAND...: the command's exit status must be STATUS
+expect() {
+    local name=$1 status=$2
+    shift 2
+    local got=0
+    "$@" > "$scratch/out" 2> "$scratch/err" || got=$?
+    if [ "$got" -eq "$status" ]; then
+        echo "PASS $name: exit $got"
+    else
+        echo "FAIL $name: exit $got, expected $status ($(head -c 200 "$scratch/err"))"
+    fi
+}
+
+grep -v '^filter_r_ohm' "$good" > "$scratch/missing.txt"
+{ cat "$good"; echo "filter_r2_ohm = 1"; } > "$scratch/unknown.txt"
+sed 's/^filter_c1_f .*/filter_c1_f = 24pF/' "$good" > "$scratch/garbled.txt"
+{ cat "$good"; echo "filter_c1_f = 24e-12"; } > "$scratch/duplicated.txt"
+grep -v '^noise_pump_a2_hz' "$good" > "$scratch/no_pump_noise.txt"
+
+expect "missing key" 2 "$model" "$scratch/missing.txt" bandwidth
+expect "unknown key" 2 "$model" "$scratch/unknown.txt" bandwidth
+expect "garbled value" 2 "$model" "$scratch/garbled.txt" bandwidth
+expect "duplicated key" 2 "$model" "$scratch/duplicated.txt" bandwidth
+expect "missing file" 2 "$model" "$scratch/none.txt" bandwidth
+expect "unknown mode" 2 "$model" "$good" lock
+expect "jitter needs its noise keys" 2 "$model" "$scratch/no_pump_noise.txt" jitter
+expect "bandwidth without noise keys" 0 "$model" "$scratch/no_pump_noise.txt" bandwidth
+expect "garbled option" 2 "$model" "$good" step --step-ps 1x
+
+# figures come out as name = number
+"$model" "$good" bandwidth > "$scratch/figures" 2>&1 || true
+if grep -qE '^bandwidth_mhz = [0-9.e+-]+$' "$scratch/figures"; then
+    echo "PASS bandwidth figure printed: $(grep '^bandwidth_mhz' "$scratch/figures")"
+else
+    echo "FAIL bandwidth figure printed: $(tail -1 "$scratch/figures")"
+fi
+
+"$model" "$good" step --step-ps 10 --csv "$scratch/step.csv" > /dev/null 2>&1 || true
+rows=$(($(cat "$scratch/step.csv" 2> /dev/null | wc -l) - 1))
+if [ "$(head -1 "$scratch/step.csv")" = "time_s,phase_error_ps" ] && [ "$rows" -eq 640 ]; then
+    echo "PASS step trajectory: $rows rows of time_s,phase_error_ps"
+else
+    echo "FAIL step trajectory: $rows rows, header $(head -1 "$scratch/step.csv")"
+fi

@@ -1,0 +1,425 @@
+//------------------------------------------------------------------------------
+// test_model.cpp  loop model equations against known answers
+//------------------------------------------------------------------------------
+#include "../../model/linear.h"
+#include "../../model/measure.h"
+#include "../../model/params.h"
+#include "../../model/plant.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace letdiv;
+
+namespace {
+
+constexpr double pi = 3.141592653589793;
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail)
+{
+    std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.c_str());
+    (ok ? passed : failed)++;
+}
+
+std::string format(const char* pattern, double a, double b)
+{
+    char text[200];
+    std::snprintf(text, sizeof text, pattern, a, b);
+    return text;
+}
+
+//------------------------------------------------------------------------------
+// a complete parameter set in memory
+//------------------------------------------------------------------------------
+
+std::string parameter_text()
+{
+    std::ostringstream text;
+    text << "# test parameters\nf_ref_hz = 320e6\nn_div = 25\n";
+    for (int b = 0; b < band_count; ++b)
+        text << "vco_f_lo_hz_b" << b << " = " << 7.3e9 + b * 80e6 << "\n"
+             << "vco_f_hi_hz_b" << b << " = " << 7.6e9 + b * 80e6 << "\n";
+    for (int t = 3; t <= 9; ++t)
+        text << "vco_shape_t" << t << " = " << (t - 3) / 6.0 << "\n";
+    text << "vco_band_lock = 7\nvco_drift_hz_hot_to_cold = 23e6\n"
+         << "sampler_amplitude_v = 0.28\nsampler_delay_s = 15e-12\n";
+    for (int c = 0; c < code_count; ++c)
+        text << "pump_gm_s_c" << c << " = " << 1.6e-6 << "\n";
+    text << "pump_offset_a = 0\nfilter_r_ohm = 10e3\nfilter_c1_f = 24e-12\nfilter_c2_f = 1.5e-12\n"
+         << "fll_pump_up_a = 49e-6\nfll_pump_dn_a = 47e-6\n"
+         << "pfd_inner_s = 30e-12\npfd_outer_s = 62.5e-12\npfd_offset_s = 0\n"
+         << "dac_step_v = 2.35e-3\ndac_offset_v = 15e-3\ndac_drift_v = 2e-3\n"
+         << "noise_vco_dbc_hz_1mhz = -112\nnoise_vco_flicker_corner_hz = 100e3\n"
+         << "noise_sampler_v2_hz = 5e-16\nnoise_pump_a2_hz = 7e-25\nnoise_divider_s_rms = 0.3e-12\n"
+         << "temp_c = 27\n";
+    return text.str();
+}
+
+Params parse(const std::string& text, unsigned groups)
+{
+    std::istringstream input(text);
+    return parse_params(input, "test", groups);
+}
+
+bool rejects(const std::string& text, unsigned groups, std::string& message)
+{
+    try {
+        parse(text, groups);
+    } catch (const ParamError& error) {
+        message = error.what();
+        return true;
+    }
+    message = "accepted";
+    return false;
+}
+
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line)
+{
+    std::istringstream input(text);
+    std::ostringstream output;
+    std::string current;
+    while (std::getline(input, current)) {
+        if (current.rfind(key + " ", 0) == 0)
+            output << line;
+        else
+            output << current << "\n";
+    }
+    return output.str();
+}
+
+//------------------------------------------------------------------------------
+// parameter reader
+//------------------------------------------------------------------------------
+
+void test_reader()
+{
+    const std::string good = parameter_text();
+    std::string message;
+
+    bool ok = !rejects(good, keys_loop | keys_relock | keys_jitter, message);
+    check(ok, "reader accepts a complete file", message);
+
+    Params p = parse(good, keys_loop);
+    check(p.n_div == 25 && p.vco_f_hi_hz[15] == 7.6e9 + 15 * 80e6 && p.filter_c1_f == 24e-12,
+          "reader values", format("n_div %g, c1 %g", p.n_div, p.filter_c1_f));
+
+    std::string missing = replace_line(good, "filter_r_ohm", "");
+    check(rejects(missing, keys_loop, message) && message.find("filter_r_ohm") != std::string::npos,
+          "reader fails on a missing key", message);
+
+    std::string missing_noise = replace_line(good, "noise_pump_a2_hz", "");
+    check(!rejects(missing_noise, keys_loop, message), "noise key not needed outside jitter", message);
+    check(rejects(missing_noise, keys_loop | keys_jitter, message), "jitter needs its noise keys", message);
+
+    check(rejects(good + "filter_r3_ohm = 5\n", keys_loop, message) &&
+              message.find("unknown") != std::string::npos,
+          "reader fails on an unknown key", message);
+    check(rejects(good + "filter_r_ohm = 5\n", keys_loop, message) &&
+              message.find("duplicated") != std::string::npos,
+          "reader fails on a duplicated key", message);
+    check(rejects(replace_line(good, "filter_c2_f", "filter_c2_f = 1.5p\n"), keys_loop, message),
+          "reader fails on a garbled value", message);
+    check(rejects(replace_line(good, "filter_c2_f", "filter_c2_f 1.5e-12\n"), keys_loop, message),
+          "reader fails on a line with no equals sign", message);
+    check(rejects(replace_line(good, "n_div", "n_div = 25.5\n"), keys_loop, message),
+          "reader fails on a fractional integer", message);
+    check(rejects(replace_line(good, "filter_r_ohm", "filter_r_ohm = nan\n"), keys_loop, message),
+          "reader fails on a non-finite value", message);
+}
+
+//------------------------------------------------------------------------------
+// filter step response
+//------------------------------------------------------------------------------
+// From rest with a constant current I:
+// vtune(t) = I t / (C1 + C2) + I R (C1 / (C1 + C2))^2 (1 - exp(-t / tau_p))
+
+void test_filter()
+{
+    Filter filter;
+    filter.r = 10e3;
+    filter.c1 = 24e-12;
+    filter.c2 = 1.5e-12;
+    const double current = 1e-6;
+    const double tau = filter.r * filter.c1 * filter.c2 / (filter.c1 + filter.c2);
+    const double step = 0.1e-9;
+    double worst = 0;
+    for (int k = 1; k <= 200; ++k) {
+        filter.advance(step, current);
+        double t = k * step;
+        double share = filter.c1 / (filter.c1 + filter.c2);
+        double expected = current * t / (filter.c1 + filter.c2) +
+                          current * filter.r * share * share * (1 - std::exp(-t / tau));
+        worst = std::max(worst, std::fabs(filter.v2 - expected) / expected);
+    }
+    check(worst < 1e-9, "filter step response against its closed form",
+          format("worst relative error %.3g (limit %g)", worst, 1e-9));
+
+    // charge is shared at rest: C1 at 1 V, C2 at 0 V settles to C1 / (C1 + C2)
+    filter.v1 = 1;
+    filter.v2 = 0;
+    filter.advance(1e-6, 0);
+    double shared = filter.c1 / (filter.c1 + filter.c2);
+    check(std::fabs(filter.v2 - shared) < 1e-9 && std::fabs(filter.v1 - shared) < 1e-9,
+          "filter charge sharing", format("vtune %.9f, expected %.9f", filter.v2, shared));
+}
+
+//------------------------------------------------------------------------------
+// VCO phase at a constant frequency
+//------------------------------------------------------------------------------
+
+void test_vco_phase()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    Plant plant(params);
+    Controls controls;
+    controls.enable = controls.rf_enable = true;
+    controls.preset = true;
+    controls.tap_select = 4;  // 0.7 V
+    controls.band = 9;
+    const double f = plant.vco.frequency(9, 0.7);
+    const double expected_f = 7.3e9 + 9 * 80e6 + 300e6 * (0.4 / 0.6);
+
+    std::vector<double> edges;
+    std::vector<double> errors;
+    for (int k = 0; k < 2000; ++k) {
+        plant.run_interval(controls);
+        for (double t : plant.divided_edges())
+            edges.push_back(t);
+        if (plant.phase_valid())
+            errors.push_back(plant.phase_error_s());
+    }
+    double spacing = (edges.back() - edges[10]) / (edges.size() - 11);
+    check(std::fabs(f - expected_f) < 1e3 && std::fabs(spacing / (25 / f) - 1) < 1e-12,
+          "VCO divided edges at a constant frequency",
+          format("period %.12g ns, expected %.12g ns", spacing * 1e9, 25 / f * 1e9));
+
+    // phase error grows by (f T_ref - 25) VCO periods each reference cycle
+    double slope = (errors.back() - errors.front()) / (errors.size() - 1);
+    double expected = (f / params.f_ref_hz - 25) / (params.f_ref_hz * 25);
+    check(std::fabs(slope - expected) < 1e-6 * std::fabs(expected), "VCO phase error slope",
+          format("%.6g ps a cycle, expected %.6g ps", slope * 1e12, expected * 1e12));
+}
+
+//------------------------------------------------------------------------------
+// dividers, PFD windows, FLL pump and comparator
+//------------------------------------------------------------------------------
+
+void test_dividers_and_pfd()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    VcoTable vco(params);
+    double vlock = vco.lock_voltage(7, 8e9);
+
+    // no divided edges in reset; the release restarts within one VCO cycle
+    Plant plant(params);
+    Controls controls;
+    controls.enable = controls.rf_enable = true;
+    controls.preset = true;
+    controls.tap_select = 3;
+    controls.band = 7;
+    controls.div_reset = true;
+    std::size_t edges_in_reset = 0;
+    for (int k = 0; k < 50; ++k) {
+        plant.run_interval(controls);
+        edges_in_reset += plant.divided_edges().size();
+    }
+    controls.div_reset = false;
+    plant.run_interval(controls);
+    edges_in_reset += plant.divided_edges().size();
+    plant.run_interval(controls);
+    double first = plant.phase_error_s();
+    check(edges_in_reset == 0 && plant.phase_valid() && first <= 0 && first > -125e-12,
+          "divider holds in reset and restarts within a VCO cycle",
+          format("%g edges in reset or before the first divided period, first error %.2f ps",
+                 edges_in_reset, first * 1e12));
+
+    // windows: 40 ps from lock sets inner, not outer; 70 ps sets both
+    for (double start : {40e-12, -70e-12}) {
+        Plant windows(params);
+        Controls fixed;
+        fixed.enable = fixed.rf_enable = true;
+        fixed.pfd_reset = false;
+        fixed.band = 7;
+        windows.start_locked(7, 7, vlock, start);
+        windows.run_interval(fixed);
+        bool expected_outer = std::fabs(start) > params.pfd_outer_s;
+        check(windows.inner() && windows.outer() == expected_outer, "PFD window flags",
+              format("at %.0f ps: inner + 2 outer = %g", start * 1e12, windows.inner() + 2 * windows.outer()));
+    }
+
+    // the FLL alone pulls either sign of error back toward the lock point
+    for (double start : {50e-12, -50e-12}) {
+        Plant fll(params);
+        Controls pulling;
+        pulling.enable = pulling.rf_enable = pulling.fll_enable = true;
+        pulling.pfd_reset = false;
+        pulling.band = 7;
+        fll.start_locked(7, 7, vlock, start);
+        double smallest = INFINITY;
+        for (int k = 0; k < 200; ++k) {
+            fll.run_interval(pulling);
+            smallest = std::min(smallest, std::fabs(fll.phase_error_s()));
+        }
+        check(smallest < 5e-12, "FLL pulls the phase toward lock",
+              format("start %.0f ps, closest %.2f ps", start * 1e12, smallest * 1e12));
+    }
+
+    // comparator: 1 only when vtune is above the DAC level
+    for (int code : {100, 160}) {
+        Plant dac(params);
+        Controls store;
+        store.enable = true;
+        store.dac_enable = true;
+        store.dac_code = code;
+        dac.filter.v1 = dac.filter.v2 = 0.6;
+        dac.run_interval(store);
+        bool above = 0.6 > 0.3 + code * 0.6 / 255;
+        check(dac.compare() == above, "comparator against the DAC level",
+              format("code %g gives %g", code, dac.compare()));
+    }
+}
+
+//------------------------------------------------------------------------------
+// bandwidth of a case with a closed-form answer
+//------------------------------------------------------------------------------
+// With C2 far below C1 the loop is the classic second-order type 2 loop:
+// wn^2 = Kd 2 pi K / C1, 2 zeta wn = Kd 2 pi K R, and
+// w3dB = wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+// The pump's hold over each reference period adds about 2% here.
+
+void test_bandwidth()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    params.filter_c2_f = params.filter_c1_f / 2000;
+    const double kvco = 500e6;
+    const double gm = 1.6e-6;
+    LinearLoop loop(params, kvco, gm);
+
+    double gain = gm * params.sampler_amplitude_v * 2 * pi * kvco;
+    double wn = std::sqrt(gain / params.filter_c1_f);
+    double zeta = gain * params.filter_r_ohm / (2 * wn);
+    double a = 1 + 2 * zeta * zeta;
+    double expected = wn * std::sqrt(a + std::sqrt(a * a + 1)) / (2 * pi);
+    double got = loop.bandwidth_hz();
+    check(std::fabs(got / expected - 1) < 0.03, "bandwidth against the second-order closed form",
+          format("%.4f MHz, expected %.4f MHz within 3%%", got / 1e6, expected / 1e6));
+
+    // the event model follows the same loop on a small phase step
+    VcoTable vco(params);
+    double vlock = vco.lock_voltage(7, 8e9);
+    LockPoint lock = lock_point(params, vco, 7, vlock, 7);
+    LinearLoop matched(params, lock.kvco_hz_per_v, params.pump_gm_s[7]);
+    Trajectory event = run_without_logic(params, 7, 7, vlock, 1e-12, 400);
+    std::vector<double> linear = matched.step_response(1e-12, 400);
+    double worst = 0;
+    for (std::size_t k = 0; k < linear.size(); ++k)
+        worst = std::max(worst, std::fabs(event.error[k] - linear[k]));
+    check(worst < 0.01e-12, "event model step response against the linearised loop",
+          format("worst difference %.4f ps of a 1 ps step (limit %g ps)", worst * 1e12, 0.01));
+
+    // the correction has the right sign: the error shrinks and does not flip
+    check(std::fabs(event.error[100]) < 0.5e-12 && std::fabs(event.error.back()) < 0.01e-12,
+          "event model step settles toward zero",
+          format("%.4f ps after 100 cycles, %.5f ps at the end", event.error[100] * 1e12,
+                 event.error.back() * 1e12));
+}
+
+//------------------------------------------------------------------------------
+// settling time and worst-case pick
+//------------------------------------------------------------------------------
+
+void test_relock_measure()
+{
+    // 20 ps decaying by 0.9 a cycle leaves the 2 ps band after sample 21
+    Trajectory decay;
+    for (int k = 0; k < 400; ++k) {
+        decay.time.push_back(k * 1e-9);
+        decay.error.push_back(20e-12 * std::pow(0.9, k));
+        decay.valid.push_back(true);
+    }
+    double t = settle_time(decay, 0, 2e-12, 64);
+    check(std::fabs(t - 22e-9) < 1e-15, "settle time of a known decay", format("%.3g ns, expected %.3g ns", t * 1e9, 22));
+
+    // a late excursion and samples with no phase error count as outside
+    Trajectory late = decay;
+    late.error[200] = -3e-12;
+    late.valid[10] = false;
+    t = settle_time(late, 0, 2e-12, 64);
+    check(std::fabs(t - 201e-9) < 1e-15, "settle time after a late excursion", format("%.4g ns, expected %.4g ns", t * 1e9, 201));
+
+    Trajectory unsettled = decay;
+    unsettled.error[390] = 5e-12;
+    check(std::isnan(settle_time(unsettled, 0, 2e-12, 64)), "unsettled run gives no time", "");
+
+    std::vector<double> first_worst = {7, 3, 5};
+    std::vector<double> last_worst = {3, 5, 7};
+    std::vector<double> middle_worst = {3, 7, 5};
+    std::vector<double> with_nan = {3, NAN, 9};
+    check(worst_index(first_worst) == 0 && worst_index(last_worst) == 2 && worst_index(middle_worst) == 1,
+          "worst relock case picked in either order",
+          format("indices %g and %g", worst_index(first_worst), worst_index(last_worst)));
+    check(worst_index(with_nan) == 1, "a case that never settles is the worst", "");
+}
+
+//------------------------------------------------------------------------------
+// jitter integration
+//------------------------------------------------------------------------------
+
+void test_jitter_integration()
+{
+    // flat 1e-14 rad^2/Hz from 10 kHz to 40 MHz on a log grid
+    std::vector<double> f, s;
+    for (int i = 0; i < 500; ++i) {
+        f.push_back(10e3 * std::pow(4000.0, i / 499.0));
+        s.push_back(1e-14);
+    }
+    double got = integrate_spectrum(f, s);
+    double expected = 1e-14 * (40e6 - 10e3);
+    check(std::fabs(got / expected - 1) < 1e-9, "flat spectrum integral",
+          format("%.6g rad^2, expected %.6g rad^2", got, expected));
+
+    // and through the jitter estimate: reference alone, loop wide open
+    Params params = parse(parameter_text(), keys_loop | keys_jitter);
+    params.noise_vco_dbc_hz_1mhz = -400;
+    params.noise_sampler_v2_hz = 0;
+    params.noise_pump_a2_hz = 0;
+    params.noise_divider_s_rms = 0.5e-12;
+    params.temp_c = -273.15;
+    LinearLoop loop(params, 500e6, 1.6e-6);
+    JitterResult result = jitter(params, loop);
+    double reference = 0;
+    for (const auto& source : result.sources)
+        if (source.name == "reference")
+            reference = source.jitter_s;
+
+    // -122 dBc/Hz at 8 GHz over the band, shaped by |H|^2 near 1 up to a few MHz,
+    // so the result must lie below the unshaped figure and above its first 2 MHz
+    double flat = std::sqrt(2 * std::pow(10.0, -122.0412 / 10) * (40e6 - 10e3)) / (2 * pi * 8e9);
+    double in_band = std::sqrt(2 * std::pow(10.0, -122.0412 / 10) * 2e6) / (2 * pi * 8e9);
+    check(reference < flat && reference > in_band, "reference jitter between its bounds",
+          format("%.4f ps, bounds %.4f ps", reference * 1e12, flat * 1e12));
+    double total = std::sqrt(reference * reference + 0.25e-24);
+    check(std::fabs(result.total_s / total - 1) < 1e-9, "divider jitter added in quadrature",
+          format("%.5f ps, expected %.5f ps", result.total_s * 1e12, total * 1e12));
+}
+
+}  // namespace
+
+int main()
+{
+    test_reader();
+    test_filter();
+    test_vco_phase();
+    test_dividers_and_pfd();
+    test_bandwidth();
+    test_relock_measure();
+    test_jitter_integration();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

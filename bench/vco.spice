@@ -1,6 +1,6 @@
 * vco.spice
 *------------------------------------------------------------------------------
-* vco.spice  VCO range, overlap, gain and amplitude over all bands
+* vco.spice  VCO range, coverage, gain and drift over all bands
 *------------------------------------------------------------------------------
 
 .include ../spice/coil.spice

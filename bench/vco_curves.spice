@@ -11,7 +11,8 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* found through the sourcepath of the kit .spiceinit
+.include sg13g2_stdcell.spice
 
 .include ../spice/coil.spice
 .include ../spice/bias.spice
@@ -88,15 +89,22 @@ while code < 16
     let vt = 0.3 + 0.1*step
     alterparam vtune_level = $&vt
     reset
-    op
-    tran 2.5p 3.5n
+    tran 2.5p 2.8n
     let vd = v(coil_p) - v(coil_n)
     let vs = v(samp_p) - v(samp_n)
-    meas tran t_first when vd=0 rise=1 td=1.6n
-    meas tran t_last when vd=0 rise=13 td=1.6n
-    meas tran samp_max max vs from=2.5n to=3.5n
-    meas tran samp_min min vs from=2.5n to=3.5n
-    let f = 12/(t_last - t_first)/1e9
+
+    * same window as bench/vco_sweep.inc, a failed meas leaves its start value
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when vd=0 rise=1 td=1.4n
+    meas tran t_last when vd=0 rise=9 td=1.4n
+    meas tran samp_max max vs from=1.8n to=2.8n
+    meas tran samp_min min vs from=1.8n to=2.8n
+    if t_first < 0 or t_last <= t_first
+      echo "vco_curves: band $&code at $&vt V has no frequency"
+      quit 1
+    end
+    let f = 8/(t_last - t_first)/1e9
     let a = (samp_max - samp_min)/2
     echo "$&code $&vt $&f $&a" >> vco_tuning.txt
     destroy

@@ -28,7 +28,7 @@ struct LockPoint {
 };
 
 // K_mid and the code ratio of the shared pump code rule
-constexpr double kvco_mid_hz_per_v = 476e6;
+constexpr double kvco_mid_hz_per_v = 715e6;
 constexpr double code_steps_per_octave = 12;
 
 int pump_code_for(double kvco_hz_per_v);

@@ -10,13 +10,17 @@
 * filter
 *------------------------------------------------------------------------------
 
-* C1 1.5 pF, R 10 kohm, C2 24 pF
-XC1    vtune   vss                       cap_cmim w=31.6u l=31.6u
-XR1    vtune   zero         vss          rppd w=1u l=38.5u b=0
-XC2    zero    vss                       cap_cmim w=63.25u l=63.25u
-XC3    zero    vss                       cap_cmim w=63.25u l=63.25u
-XC4    zero    vss                       cap_cmim w=63.25u l=63.25u
-XC5    zero    vss                       cap_cmim w=63.25u l=63.25u
+* Shunt 1.5 pF at vtune, 12.5 kohm in series with 12.2 pF to ground. The zero
+* near 1 MHz sits at 0.35 to 0.4 of the loop's crossover and the FLL's, so that
+* neither loop keeps a slow tail on the integrating capacitor after a wake.
+* The shunt stays at 1.5 pF, because it alone sets the ripple at the
+* reference from the pump's charge each cycle.
+XC1    vtune   vss                       cap_cmim w=31.6u l=31.6u   ; 1.5 pF shunt
+XR1    vtune   zero         vss          rppd w=1u l=48.1u b=0      ; 12.5 kohm zero resistor
+XC2    zero    vss                       cap_cmim w=45u l=45u       ; 4 x 3.05 pF in series with R
+XC3    zero    vss                       cap_cmim w=45u l=45u
+XC4    zero    vss                       cap_cmim w=45u l=45u
+XC5    zero    vss                       cap_cmim w=45u l=45u
 
 *------------------------------------------------------------------------------
 * control inverters
@@ -79,7 +83,7 @@ XMP12  tap     sel_b2       high_b  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0
 * preset switch
 *------------------------------------------------------------------------------
 
-* small for leakage, about 1.5 us time constant at the slow corner
+* small for leakage, 0.66 us to 90% of a 0.6 V step at the slow corner
 XMN10  vtune   preset       tap     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP13  vtune   pre_b        tap     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

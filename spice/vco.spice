@@ -22,17 +22,34 @@ XMT     tail    ngate   st      vss     sg13_hv_nmos w=108u l=1u ng=54 as=21.1p 
 XRT     st      sw      vss     rppd w=10u l=1.9u
 XMS     sw      enable  vss     vss     sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
-* varactor gate reference, 10 uA into a 1.3 x VBE multiplier
-* Its -1.3 mV/K follows the varactor threshold, so a band drifts about 20 MHz
-* from -40 to 105 C. It is kept near 1.0 V when cold, because the gate swings
-* 0.3 V above it and must stay under 1.32 V.
+* varactor gate reference
+* Two shunt references on 9 uA PTAT mirrors are averaged: a 1.3 x VBE
+* multiplier, flat over process, and a 2.85 x VGS multiplier on an lv nmos, which
+* follows the varactor threshold over process. The mean moves with about 1.4
+* times the threshold and falls about 1.4 mV/K, so the steepest part of the
+* varactor curve stays near 0.6 V at every corner and the coil's loss, which
+* pulls the frequency down when hot, is offset. At 0.92 to 0.98 V over the corners
+* it keeps the gate peak at 1.27 V or less on the bands that hold 8 GHz, but
+* the top bands at the fast corner reach 1.37 V at 0.9 V.
 XMR     pref    ibias   rs      vss     sg13_hv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRR     rs      vss     vss     rppd w=0.5u l=40u
 XMP1    pref    pref    vcc     vcc     sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP2    vref    pref    vcc     vcc     sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XQV     vref    vbb     vss     vss     npn13G2 Nx=1 selft=0
-XRV2    vref    vbb     vss     rhigh w=0.5u l=22u
+XMP2    vbe     pref    vcc     vcc     sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP3    vth     pref    vcc     vcc     sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* VBE multiplier
+XQV     vbe     vbb     vss     vss     npn13G2 Nx=1 selft=0
+XRV2    vbe     vbb     vss     rhigh w=0.5u l=22u
 XRV1    vbb     vss     vss     rhigh w=0.5u l=74u
+
+* VGS multiplier, same length as the varactor, -0.45 mV/K a VGS
+XNV     vth     vgv     vss     vss     sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRV4    vth     vgv     vss     rhigh w=0.5u l=277u
+XRV3    vgv     vss     vss     rhigh w=0.5u l=150u
+
+* mean of the two, 0.32 Mohm each way
+XRA     vbe     vref    vss     rhigh w=0.5u l=100u
+XRB     vth     vref    vss     rhigh w=0.5u l=100u
 XCR     vref    vss     cap_cmim w=20u l=20u
 
 *------------------------------------------------------------------------------
@@ -53,17 +70,20 @@ XCVN    coil_n  gate_n  cap_cmim w=25u l=25u
 XRVP    vref    gate_p  vss     rppd w=0.5u l=40u
 XRVN    vref    gate_n  vss     rppd w=0.5u l=40u
 
-* five 10 um devices a side, each with its own gate contact for Q near 10
+* six 10 um devices a side, each with its own gate contact for Q near 10
+* Six give 0.4 to 0.8 V enough span at the lowest band of the slow corner.
 XV1P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV2P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV3P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV4P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV5P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
+XV6P    vtune   gate_p  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV1N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV2N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV3N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV4N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 XV5N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
+XV6N    vtune   gate_n  vtune   vss     sg13_lv_nmos w=10u l=0.25u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u rfmode=1
 
 *------------------------------------------------------------------------------
 * switched bank
@@ -106,9 +126,9 @@ XR3G    enable  g3      vss     rppd w=0.5u l=20u
 *------------------------------------------------------------------------------
 * fixed capacitance
 *------------------------------------------------------------------------------
-* 0.71 pF a side sets the top band near 8.75 GHz
-XCXP    coil_p  vss     cap_cmim w=21.75u l=21.75u
-XCXN    coil_n  vss     cap_cmim w=21.75u l=21.75u
+* 0.70 pF a side sets the top band near 8.77 GHz
+XCXP    coil_p  vss     cap_cmim w=21.6u l=21.6u
+XCXN    coil_n  vss     cap_cmim w=21.6u l=21.6u
 
 *------------------------------------------------------------------------------
 * wire loads

@@ -23,7 +23,7 @@ expect() {
     fi
 }
 
-for case in low_gap high_gap stopped; do
+for case in low_gap high_gap coverage_low coverage_high stopped stopped_hot; do
     (cd "$here" && ngspice -b "$case.spice") > "$work/$case.log" 2>&1
     echo $? > "$work/$case.status"
 done
@@ -40,19 +40,69 @@ for case in low_gap high_gap; do
     expect "$log" f_ghz_b2_hi 7.70 0.001
     expect "$log" amp_v_b0 0.30 0.002
     expect "$log" amp_v_b15 0.45 0.002
+    expect "$log" coverage_mhz_b2 160 0.2
+    expect "$log" coverage_least_mhz 160 0.2
+    expect "$log" spacing_widest_mhz 210 0.2
+    expect "$log" kvco_lock_mhz_per_v 400 2
+    expect "$log" drift_mhz 0 0.1
+    expect "$log" keep_margin_mhz 20 0.1
+    expect "$log" coverage_margin_mhz -94 0.3
 done
 expect "$work/low_gap.log" f_ghz_b4_lo 7.75 0.001
 expect "$work/high_gap.log" f_ghz_b4_lo 7.62 0.001
+expect "$work/low_gap.log" lock_band 6 0
+expect "$work/high_gap.log" lock_band 7 0
 
-# a band without oscillation must fail the run, never print a figure
-if [ "$(cat "$work/stopped.status")" = 0 ] && ! grep -qi '^error' "$work/stopped.log"; then
-    echo "FAIL stopped: the run passed"
-    failed=1
-fi
-if [ -n "$(figure "$work/stopped.log" fmin_ghz)" ]; then
-    echo "FAIL stopped: fmin_ghz was printed"
-    failed=1
-fi
+# bands pivoting at 0.6 V, 500 MHz/V but one at 450 MHz/V, least coverage and
+# widest gap swapped between the two cases, drift falling or curved with temperature
+for case in coverage_low coverage_high; do
+    log=$work/$case.log
+    expect "$log" fmin_ghz 7.27 0.001
+    expect "$log" coverage_least_mhz 180 0.2
+    expect "$log" lock_band 7 0
+    expect "$log" kvco_lock_mhz_per_v 500 2
+done
+log=$work/coverage_low.log
+expect "$log" fmax_ghz 8.79 0.001
+expect "$log" overlap_mhz 200 1
+expect "$log" coverage_mhz_b2 180 0.2
+expect "$log" coverage_mhz_b13 200 0.2
+expect "$log" spacing_widest_mhz 100 0.2
+expect "$log" f_lock_room_ghz 7.98 0.001
+expect "$log" f_lock_cold_ghz 7.9934 0.0002
+expect "$log" f_lock_hot_ghz 7.9644 0.0002
+expect "$log" drift_mhz 29 0.2
+expect "$log" drift_hot_to_cold_mhz 29 0.2
+expect "$log" keep_margin_mhz 33 0.2
+expect "$log" coverage_margin_mhz 10 0.5
+log=$work/coverage_high.log
+expect "$log" fmax_ghz 8.80 0.001
+expect "$log" overlap_mhz 190 1
+expect "$log" coverage_mhz_b2 200 0.2
+expect "$log" coverage_mhz_b13 180 0.2
+expect "$log" spacing_widest_mhz 110 0.2
+expect "$log" f_lock_room_ghz 8.01 0.001
+expect "$log" f_lock_cold_ghz 8.0123 0.0002
+expect "$log" f_lock_hot_ghz 8.0300 0.0002
+expect "$log" drift_mhz 19.97 0.2
+expect "$log" drift_hot_to_cold_mhz -17.69 0.2
+expect "$log" keep_margin_mhz 23.97 0.2
+expect "$log" coverage_margin_mhz 18.06 0.5
 
-[ $failed = 0 ] && echo "PASS vco_sweep: known-answer and stopped-band checks of the sweep figures"
+# a band without oscillation, at every vtune or only at 105 C, must fail the
+# run and never print a figure
+for case in stopped stopped_hot; do
+    if [ "$(cat "$work/$case.status")" = 0 ] && ! grep -qi '^error' "$work/$case.log"; then
+        echo "FAIL $case: the run passed"
+        failed=1
+    fi
+    for name in fmin_ghz coverage_margin_mhz drift_mhz; do
+        if [ -n "$(figure "$work/$case.log" $name)" ]; then
+            echo "FAIL $case: $name was printed"
+            failed=1
+        fi
+    done
+done
+
+[ $failed = 0 ] && echo "PASS vco_sweep: known-answer and stopped-band checks of the sweep, coverage and drift figures"
 exit $failed

@@ -12,13 +12,16 @@ all: tools
 
 include tools/tools.mk
 include tables/tables.mk
+include rtl/rtl.mk
+include model/model.mk
+include bench/model.mk
 
 #------------------------------------------------------------------------------
 # sign-off
 #------------------------------------------------------------------------------
 
 # Only SIGNOFF PASS is signed off; OPEN lists what stands in signoff/pending.
-check: tools test-tools
+check: tools test-tools model test-model rtl-lint
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run $(CONFIG)

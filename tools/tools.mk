@@ -57,7 +57,8 @@ test-tools: $(LETDIV_MEASURE) $(STROBE_TEST) $(MEASURE_TEST)
 	@mkdir -p $(TOOLS_SCRATCH)
 	@sh tests/run_tool_tests.sh "$(STROBE_TEST)" \
 		"$(MEASURE_TEST) $(LETDIV_MEASURE) $(TOOLS_SCRATCH)" \
-		"bash tests/cases/vco_sweep/run.sh"
+		"bash tests/cases/vco_sweep/run.sh" \
+		"bash tests/cases/model_bench/run.sh"
 
 -include $(TOOLS_DEPENDS)
 

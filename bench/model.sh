@@ -1,0 +1,935 @@
+#!/usr/bin/env bash
+#------------------------------------------------------------------------------
+# model.sh  block characterisation and loop model at one corner
+#------------------------------------------------------------------------------
+
+set -euo pipefail
+
+#------------------------------------------------------------------------------
+# measurements on the runs' waveforms and printed values
+#------------------------------------------------------------------------------
+
+IFS= read -r -d '' measure_program <<'PYTHON' || true
+import math, sys, re, os
+
+def fail(msg):
+    sys.stderr.write("measure: " + msg + "\n")
+    sys.exit(2)
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        fail("%s is not a number: %r" % (what, text))
+    if not math.isfinite(value):
+        fail("%s is not finite" % what)
+    return value
+
+def columns(path, count):
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    rows = []
+    for line in open(path):
+        if not line.strip():
+            continue
+        cells = line.split()
+        if len(cells) < count:
+            fail("%s: a row has %d columns, %d expected" % (path, len(cells), count))
+        rows.append([number(c, path) for c in cells[:count]])
+    if len(rows) < 3:
+        fail(path + " holds too few rows")
+    return [list(c) for c in zip(*rows)]
+
+def figures(path):
+    found = {}
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    for line in open(path):
+        cells = line.split()
+        if len(cells) == 3 and cells[1] == "=":
+            found[cells[0]] = number(cells[2], cells[0])
+    return found
+
+def need(table, key):
+    if key not in table:
+        fail("missing figure " + key)
+    return table[key]
+
+def crossings(t, v, level=0.0, rising=True):
+    found = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            found.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return found
+
+shown = []
+
+
+def show(name, value):
+    shown.append("%s = %.6e" % (name, value))
+
+# frequency FILE A:B ...  mean frequency from rising crossings in each window
+def frequency(args):
+    t, v = columns(args[0], 2)
+    rising = crossings(t, v)
+    for k, window in enumerate(args[1:]):
+        start, stop = (number(x, "window") for x in window.split(":"))
+        inside = [c for c in rising if start <= c <= stop]
+        if len(inside) < 3:
+            fail("%s: fewer than 3 crossings in %s" % (args[0], window))
+        show("f%d_hz" % k, (len(inside) - 1) / (inside[-1] - inside[0]))
+
+def taps(table):
+    voltages, freqs = [], []
+    band = int(need(table, "vco_band_lock"))
+    low, high = need(table, "vco_f_lo_hz_b%d" % band), need(table, "vco_f_hi_hz_b%d" % band)
+    for tap in range(3, 10):
+        voltages.append(0.1 * tap)
+        freqs.append(low + need(table, "vco_shape_t%d" % tap) * (high - low))
+    return voltages, freqs
+
+# lock-band FIGURES TARGET  band whose mid-range frequency is nearest the target
+def lock_band(args):
+    table, target = figures(args[0]), number(args[1], "target")
+    best = min(range(16), key=lambda b: abs(0.5 * (need(table, "vco_f_lo_hz_b%d" % b)
+                                                  + need(table, "vco_f_hi_hz_b%d" % b)) - target))
+    print(best)
+
+# lock-vtune FIGURES TARGET  vtune for the target on the lock band's taps
+def lock_vtune(args):
+    table, target = figures(args[0]), number(args[1], "target")
+    voltages, freqs = taps(table)
+    for k in range(len(freqs) - 1):
+        if (freqs[k] - target) * (freqs[k + 1] - target) <= 0 and freqs[k] != freqs[k + 1]:
+            print("%.4f" % (voltages[k] + 0.1 * (target - freqs[k]) / (freqs[k + 1] - freqs[k])))
+            return
+    fail("the lock band does not reach %.4g Hz between 0.3 and 0.9 V" % target)
+
+# kvco FIGURES VTUNE  gain across the taps either side of the nearest one
+def kvco(args):
+    table, vtune = figures(args[0]), number(args[1], "vtune")
+    voltages, freqs = taps(table)
+    tap = min(max(int(round(vtune * 10)), 4), 8) - 3
+    print("%.6e" % ((freqs[tap + 1] - freqs[tap - 1]) / 0.2))
+
+def kick_times(start, period, count):
+    return [start + (3 * k + k / count) * period for k in range(count)]
+
+# kick-source START PERIOD COUNT CHARGE ON  triangle kicks of 10 ps across the tank
+def kick_source(args):
+    start, period = number(args[0], "start"), number(args[1], "period")
+    count, charge, on = int(args[2]), number(args[3], "charge"), args[4] == "1"
+    peak = charge / 5e-12 if on else 0.0
+    points = ["0 0"]
+    for t in kick_times(start, period, count):
+        points.append("%.6e 0 %.6e %.6e %.6e 0" % (t, t + 5e-12, peak, t + 10e-12))
+    print("ikicks coil_n coil_p pwl(" + points[0])
+    for p in points[1:]:
+        print("+ " + p)
+    print("+ )")
+
+def periodic(phases, values, phase):
+    pairs = sorted(zip(phases, values))
+    xs = [p for p, _ in pairs]
+    ys = [v for _, v in pairs]
+    xs = [xs[-1] - 1] + xs + [xs[0] + 1]
+    ys = [ys[-1]] + ys + [ys[0]]
+    phase %= 1.0
+    for k in range(len(xs) - 1):
+        if xs[k] <= phase <= xs[k + 1]:
+            return ys[k] + (ys[k + 1] - ys[k]) * (phase - xs[k]) / (xs[k + 1] - xs[k])
+    fail("phase outside the table")
+
+# isf KICKED QUIET START PERIOD COUNT CHARGE L_DIFF  impulse sensitivity
+def isf(args):
+    kicked, quiet = columns(args[0], 4), columns(args[1], 4)
+    start, period = number(args[2], "start"), number(args[3], "period")
+    count, charge, inductance = int(args[4]), number(args[5], "charge"), number(args[6], "inductance")
+    ck, cq = crossings(kicked[0], kicked[1]), crossings(quiet[0], quiet[1])
+    if len(cq) < 3 * count or abs(len(ck) - len(cq)) > 1:
+        fail("kicked and quiet runs have %d and %d crossings" % (len(ck), len(cq)))
+    late = [i for i, t in enumerate(quiet[0]) if t >= start - 4 * period]
+    amplitude = 0.5 * (max(quiet[1][i] for i in late) - min(quiet[1][i] for i in late))
+    common = sum(0.5 * (quiet[2][i] + quiet[3][i]) for i in late) / len(late)
+    tail = [c for c in cq if c >= start - 4 * period]
+    local = (tail[-1] - tail[0]) / (len(tail) - 1)
+    omega = 2 * math.pi / local
+    qmax = amplitude / (omega ** 2 * inductance)
+    def shift(t):
+        reference = min(cq, key=lambda c: abs(c - t))
+        partner = min(ck, key=lambda c: abs(c - reference))
+        if abs(partner - reference) > 0.25 * local:
+            fail("no kicked crossing near %.4g s" % reference)
+        return partner - reference
+    phases, gammas = [], []
+    for k, t in enumerate(kick_times(start, period, count)):
+        centre = t + 5e-12
+        before = max(c for c in cq if c <= centre)
+        phases.append(((centre - before) / local) % 1.0)
+        delay = shift(centre + 2.5 * local) - shift(centre - 0.5 * local)
+        gammas.append(-2 * math.pi * delay / local * qmax / charge)
+    show("tank_amplitude_v", amplitude)
+    show("tank_cm_v", common)
+    show("f_lock_hz", 1 / local)
+    show("qmax_c", qmax)
+    show("gamma_rms", math.sqrt(sum(g * g for g in gammas) / count))
+    show("gamma_dc", sum(gammas) / count)
+    for k in range(count):
+        show("isf_phase_%d" % k, phases[k])
+        show("isf_gamma_%d" % k, gammas[k])
+
+def spectrum(path):
+    f, density = columns(path, 2)
+    return f, [d * d for d in density]
+
+def at(f, s, where):
+    if where <= f[0] or where >= f[-1]:
+        fail("%.3g Hz is outside the noise sweep" % where)
+    for k in range(len(f) - 1):
+        if f[k] <= where <= f[k + 1]:
+            w = math.log(where / f[k]) / math.log(f[k + 1] / f[k])
+            return math.exp((1 - w) * math.log(s[k]) + w * math.log(s[k + 1]))
+
+# vco-noise ISF_FIGURES F0 FILES...  phase noise at 1 MHz and flicker corner
+def vco_noise(args):
+    table, f0 = figures(args[0]), number(args[1], "f0")
+    count = len([k for k in table if k.startswith("isf_phase_")])
+    if count < 8:
+        fail("fewer than 8 impulse sensitivity points")
+    phases = [table["isf_phase_%d" % k] for k in range(count)]
+    gammas = [table["isf_gamma_%d" % k] for k in range(count)]
+    qmax = need(table, "qmax_c")
+    sweeps = [spectrum(p) for p in args[2:]]
+    points = len(sweeps)
+    weight = [periodic(phases, gammas, j / points) for j in range(points)]
+    white = sum(weight[j] ** 2 * at(*sweeps[j], need(table, "f_lock_hz")) for j in range(points)) / points
+    offset = 1e6
+    show("noise_vco_dbc_hz_1mhz", 10 * math.log10(white / (2 * qmax ** 2 * (2 * math.pi * offset) ** 2)))
+    f = sweeps[0][0]
+    def upconverted(k):
+        return (sum(weight[j] * math.sqrt(sweeps[j][1][k]) for j in range(points)) / points) ** 2
+    corner = None
+    for k in range(len(f) - 1, 0, -1):
+        if f[k] > f0 / 10:
+            continue
+        if upconverted(k - 1) >= white > upconverted(k):
+            w = math.log(white / upconverted(k)) / math.log(upconverted(k - 1) / upconverted(k))
+            corner = f[k] * (f[k - 1] / f[k]) ** w
+            break
+    if corner is None:
+        corner = f[0] * upconverted(0) / white
+        show("noise_vco_flicker_extrapolated", 1)
+    show("noise_vco_flicker_corner_hz", corner)
+    show("noise_vco_white_a2_hz", white / max(g * g for g in weight))
+
+# filter FILE  C2 shunt, R in series with C1, and a leak, fitted to the admittance
+def filter_fit(args):
+    f, real, imag = columns(args[0], 3)
+    samples = []
+    for k in range(len(f)):
+        if 1e3 <= f[k] <= 1e8:
+            z = complex(real[k], imag[k])
+            if z == 0:
+                fail("zero impedance at %.3g Hz" % f[k])
+            samples.append((2 * math.pi * f[k], 1 / z))
+    if len(samples) < 8:
+        fail("too few points from 1 kHz to 100 MHz")
+    low, high = samples[0], samples[-1]
+    total = low[1].imag / low[0]
+    shunt = high[1].imag / high[0]
+    resistance = 1 / max(high[1].real, 1e-12)
+    leak = max(low[1].real * 0.5, 1e-15)
+    x = [math.log(shunt), math.log(max(total - shunt, shunt * 1e-3)), math.log(resistance), math.log(leak)]
+    def model(p, w):
+        c2, c1, r, g = (math.exp(v) for v in p)
+        return complex(g, w * c2) + 1j * w * c1 / (1 + 1j * w * r * c1)
+    def residuals(p):
+        out = []
+        for w, y in samples:
+            e = (model(p, w) - y) / abs(y)
+            out += [e.real, e.imag]
+        return out
+    damping = 1e-3
+    for _ in range(200):
+        r0 = residuals(x)
+        jac = []
+        for i in range(4):
+            step = list(x)
+            step[i] += 1e-6
+            jac.append([(a - b) / 1e-6 for a, b in zip(residuals(step), r0)])
+        a = [[sum(jac[i][n] * jac[j][n] for n in range(len(r0))) for j in range(4)] for i in range(4)]
+        b = [-sum(jac[i][n] * r0[n] for n in range(len(r0))) for i in range(4)]
+        for i in range(4):
+            a[i][i] *= 1 + damping
+        m = [row + [b[i]] for i, row in enumerate(a)]
+        for i in range(4):
+            pivot = max(range(i, 4), key=lambda r: abs(m[r][i]))
+            m[i], m[pivot] = m[pivot], m[i]
+            if m[i][i] == 0:
+                fail("filter fit is singular")
+            for r in range(4):
+                if r != i:
+                    factor = m[r][i] / m[i][i]
+                    m[r] = [u - factor * v for u, v in zip(m[r], m[i])]
+        delta = [m[i][4] / m[i][i] for i in range(4)]
+        trial = [u + v for u, v in zip(x, delta)]
+        if sum(e * e for e in residuals(trial)) < sum(e * e for e in r0):
+            x, damping = trial, damping / 3
+        else:
+            damping *= 10
+        if max(abs(d) for d in delta) < 1e-9:
+            break
+    error = max(abs(e) for e in residuals(x))
+    if error > 0.05:
+        fail("filter fit misses the admittance by %.1f%%" % (100 * error))
+    c2, c1, r, g = (math.exp(v) for v in x)
+    show("filter_r_ohm", r)
+    show("filter_c1_f", c1)
+    show("filter_c2_f", c2)
+    show("filter_fit_error", error)
+
+# sampler FILE F_REF SKIP VDD  detector gain and aperture delay, pump current
+def sampler(args):
+    t, ref, tank, held, pump, hold_p, hold_n, node_p = columns(args[0], 8)
+    t_ref, skip, vdd = 1 / number(args[1], "f_ref"), int(args[2]), number(args[3], "vdd")
+    falls = crossings(t, ref, vdd / 2, rising=False)
+    rising = crossings(t, tank)
+    def average(values, start, stop):
+        chosen = [values[i] for i in range(len(t)) if start <= t[i] <= stop]
+        if not chosen:
+            fail("no samples from %.4g to %.4g s" % (start, stop))
+        return sum(chosen) / len(chosen)
+    rows = []
+    for fall in falls:
+        if fall + t_ref > t[-1]:
+            break
+        before = [c for c in rising if c <= fall]
+        after = [c for c in rising if c > fall]
+        if len(before) < 2 or not after:
+            fail("no tank crossing around the edge at %.4g s" % fall)
+        period = after[0] - before[-1]
+        phase = (fall - before[-1]) / period
+        v = average(held, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2)
+        i = average(pump, fall + 0.05 * t_ref, fall + 1.05 * t_ref) if fall + 1.05 * t_ref <= t[-1] else None
+        cm = 0.5 * (average(hold_p, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2)
+                    + average(hold_n, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2))
+        rows.append((phase, v, i, cm, period))
+    if skip < 1 or len(rows) < skip + 6:
+        fail("fewer than 6 sampled cycles after the first %d" % skip)
+    rows = rows[skip:]
+    phases = [2 * math.pi * r[0] for r in rows]
+    basis = [[math.sin(p), math.cos(p), 1.0] for p in phases]
+    a, b, c = solve([[sum(u[i] * u[j] for u in basis) for j in range(3)] for i in range(3)],
+                    [sum(u[i] * r[1] for u, r in zip(basis, rows)) for i in range(3)])
+    amplitude = math.hypot(a, b)
+    period = sum(r[4] for r in rows) / len(rows)
+    delay = (math.atan2(b, a) / (2 * math.pi)) % 1.0
+    if delay > 0.75:
+        delay -= 1.0
+    miss = max(abs(a * u[0] + b * u[1] + c - r[1]) for u, r in zip(basis, rows))
+    if miss > 0.2 * amplitude:
+        fail("held values miss the fitted sine by %.3g V" % miss)
+    pairs = [(r[1], r[2]) for r in rows if r[2] is not None]
+    n = len(pairs)
+    mv, mi = sum(p[0] for p in pairs) / n, sum(p[1] for p in pairs) / n
+    slope = sum((p[0] - mv) * (p[1] - mi) for p in pairs) / sum((p[0] - mv) ** 2 for p in pairs)
+    late = [i for i in range(len(t)) if t[i] >= falls[skip - 1]]
+    node = 0.5 * (max(tank[i] for i in late) - min(tank[i] for i in late))
+    show("sampler_amplitude_raw_v", amplitude)
+    show("sampler_tank_node_v", node)
+    show("sampler_delay_s", delay * period)
+    show("sampler_offset_v", c)
+    show("sampler_fit_miss_v", miss)
+    show("pump_gm_transient_s", -slope)
+    show("pump_offset_a", mi - slope * mv)
+    show("hold_cm_v", sum(r[3] for r in rows) / len(rows))
+
+def solve(a, b):
+    n = len(b)
+    m = [list(row) + [b[i]] for i, row in enumerate(a)]
+    for i in range(n):
+        pivot = max(range(i, n), key=lambda r: abs(m[r][i]))
+        m[i], m[pivot] = m[pivot], m[i]
+        if m[i][i] == 0:
+            fail("singular fit")
+        for r in range(n):
+            if r != i:
+                factor = m[r][i] / m[i][i]
+                m[r] = [u - factor * v for u, v in zip(m[r], m[i])]
+    return [m[i][n] / m[i][i] for i in range(n)]
+
+def printed(path):
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    for line in open(path):
+        match = re.match(r"\s*\S+\s*=\s*(\S+)", line)
+        if match:
+            return number(match.group(1), path)
+    fail(path + " holds no printed value")
+
+def pump_states(code):
+    states = [(code, 0.0, 0, 0)]
+    for c in range(16):
+        states += [(c, -0.05, 0, 0), (c, 0.05, 0, 0)]
+    return states + [(code, 0.0, 1, 0), (code, 0.0, 0, 1)]
+
+
+# pump-source CODE DWELL HOLD_CM VDD  stepped codes, held levels and FLL states
+def pump_source(args):
+    code, dwell, cm, vdd = int(args[0]), number(args[1], "dwell"), number(args[2], "hold_cm"), number(args[3], "vdd")
+    states = pump_states(code)
+    def source(name, nodes, value):
+        points = ["0 %.6g" % value(states[0])]
+        for k in range(1, len(states)):
+            points.append("%.6e %.6g %.6e %.6g" % (k * dwell, value(states[k - 1]), k * dwell + 1e-9, value(states[k])))
+        print("%s %s pwl(%s" % (name, nodes, points[0]))
+        for p in points[1:]:
+            print("+ " + p)
+        print("+ )")
+    for bit in range(4):
+        source("vgm%d" % bit, "gm%d_src 0" % bit, lambda s, b=bit: vdd * ((s[0] >> b) & 1))
+    source("vhold_p", "hold_p 0", lambda s: cm + s[1] / 2)
+    source("vhold_n", "hold_n 0", lambda s: cm - s[1] / 2)
+    source("vup", "up_src 0", lambda s: vdd * s[2])
+    source("vdn", "dn_src 0", lambda s: vdd * s[3])
+
+
+# pumps FILE CODE DWELL NOISE  gm of every code, FLL currents, pump noise at 1 MHz
+def pumps(args):
+    t, gm_current, fll_current = columns(args[0], 3)
+    code, dwell = int(args[1]), number(args[2], "dwell")
+    states = pump_states(code)
+    if t[-1] < (len(states) - 0.2) * dwell:
+        fail("%s stops before its last state" % args[0])
+    def value(column, k):
+        when = (k + 0.9) * dwell
+        i = min(range(len(t)), key=lambda j: abs(t[j] - when))
+        return column[i]
+    show("pump_offset_dc_a", value(gm_current, 0))
+    for c in range(16):
+        show("pump_gm_s_c%d" % c, (value(gm_current, 1 + 2 * c) - value(gm_current, 2 + 2 * c)) / 0.1)
+    show("fll_pump_up_a", value(fll_current, len(states) - 2))
+    show("fll_pump_dn_a", -value(fll_current, len(states) - 1))
+    f, s = spectrum(args[3])
+    show("noise_pump_a2_hz", at(f, s, 1e6))
+
+# sampler-noise FILE F_REF  tracked noise held once a reference cycle
+def sampler_noise(args):
+    f, s = spectrum(args[0])
+    variance = sum(0.5 * (s[k] + s[k + 1]) * (f[k + 1] - f[k]) for k in range(len(f) - 1))
+    show("sampler_noise_rms_v", math.sqrt(variance))
+    show("noise_sampler_v2_hz", 2 * variance / number(args[1], "f_ref"))
+
+def pfd_delays(t_ref, cycles, step):
+    return [(k - cycles // 2) * step for k in range(cycles)]
+
+# pfd-source T_REF CYCLES STEP VDD  divided edges stepped against the reference
+def pfd_source(args):
+    t_ref, cycles, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[3], "vdd")
+    print("vdiv div_src 0 pwl(0 0")
+    for k, d in enumerate(pfd_delays(t_ref, cycles, step)):
+        rise = (k + 1.25) * t_ref + d
+        print("+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" % (rise, rise + 30e-12, vdd, rise + t_ref / 2, vdd, rise + t_ref / 2 + 30e-12))
+    print("+ )")
+
+# pfd FILE T_REF CYCLES STEP VDD SAMPLER_DELAY T_VCO  window half-widths
+def pfd(args):
+    t, inner, outer = columns(args[0], 3)
+    t_ref, cycles, step, vdd = number(args[1], "t_ref"), int(args[2]), number(args[3], "step"), number(args[4], "vdd")
+    sampler_delay, t_vco = number(args[5], "sampler delay"), number(args[6], "t_vco")
+    def level(values, when):
+        i = min(range(len(t)), key=lambda j: abs(t[j] - when))
+        return 1 if values[i] > vdd / 2 else 0
+    delays = pfd_delays(t_ref, cycles, step)
+    results = {}
+    for name, values in (("inner", inner), ("outer", outer)):
+        flags = [level(values, (k + 2.1) * t_ref) for k in range(cycles)]
+        lag = [d for d, f in zip(delays, flags) if d > 0]
+        lead = [d for d, f in zip(delays, flags) if d < 0]
+        # An arbiter near balance can resolve either way, so the edge is
+        # taken from the number of clear flags on a side rather than from
+        # the first set one.
+        def edge(side, ordered):
+            seen = [f for d, f in zip(delays, flags) if d in ordered]
+            clear = seen.count(0)
+            if clear == 0 or clear == len(seen):
+                fail("%s window: the %s side never changes from clear to set" % (name, side))
+            return (clear + 0.5) * step
+        lag_edge, lead_edge = edge("lag", lag), edge("lead", lead)
+        show("pfd_%s_s" % name, 0.5 * (lag_edge + lead_edge))
+        show("pfd_%s_lag_s" % name, lag_edge)
+        show("pfd_%s_lead_s" % name, lead_edge)
+        results[name] = 0.5 * (lag_edge - lead_edge)
+    centre = 0.5 * (results["inner"] + results["outer"])
+    show("pfd_centre_s", centre)
+    offset = (centre - sampler_delay + t_vco / 2) % t_vco - t_vco / 2
+    show("pfd_offset_s", offset)
+
+# receiver AC_FILE NOISE_FILE F_CLOCK SWING  cml2cmos jitter: noise referred to
+# the input over the passband, against the input slope of a sine of the CML
+# swing at the clock frequency
+def receiver(args):
+    f, gain = columns(args[0], 2)
+    fn, s = spectrum(args[1])
+    clock, swing = number(args[2], "clock"), number(args[3], "swing")
+    if min(gain) <= 0:
+        fail("no gain")
+    inside = [k for k in range(len(fn)) if f[0] < fn[k] < f[-1]]
+    if len(inside) < 8:
+        fail("gain and noise sweeps overlap in fewer than 8 points")
+    fn = [fn[k] for k in inside]
+    s = [s[k] for k in inside]
+    g = [at(f, gain, x) for x in fn]
+    peak = max(g)
+    band = [k for k in range(len(fn)) if g[k] >= peak / math.sqrt(2)]
+    if len(band) < 2:
+        fail("passband holds fewer than two points")
+    referred = [s[k] / g[k] ** 2 for k in range(len(fn))]
+    variance = sum(0.5 * (referred[k] + referred[k + 1]) * (fn[k + 1] - fn[k])
+                   for k in range(band[0], band[-1]))
+    f = fn
+    slope = 2 * math.pi * clock * swing
+    show("receiver_gain", peak)
+    show("receiver_band_hz", f[band[-1]])
+    show("receiver_input_noise_rms_v", math.sqrt(variance))
+    show("noise_divider_s_rms", math.sqrt(variance) / slope)
+
+# band-law FILE  every band from simulated ones (lines: band f_low f_high),
+# with 1/f^2 linear in the four bank bits at each vtune end
+def band_law(args):
+    if not os.path.isfile(args[0]):
+        fail("no file " + args[0])
+    measured = {}
+    for line in open(args[0]):
+        cells = line.split()
+        if len(cells) != 3:
+            fail("%s: a line has %d fields, 3 expected" % (args[0], len(cells)))
+        measured[int(cells[0])] = (number(cells[1], "f_low"), number(cells[2], "f_high"))
+    if len(measured) < 6:
+        fail("fewer than 6 simulated bands")
+    worst = 0.0
+    for side, name in ((0, "lo"), (1, "hi")):
+        rows = [[1.0] + [float((b >> i) & 1) for i in range(4)] for b in measured]
+        values = [1 / measured[b][side] ** 2 for b in measured]
+        law = solve([[sum(r[i] * r[j] for r in rows) for j in range(5)] for i in range(5)],
+                    [sum(r[i] * v for r, v in zip(rows, values)) for i in range(5)])
+        for band in range(16):
+            inverse = law[0] + sum(law[i + 1] * ((band >> i) & 1) for i in range(4))
+            if inverse <= 0:
+                fail("the bank law gives no frequency for band %d" % band)
+            fitted = 1 / math.sqrt(inverse)
+            if band in measured:
+                worst = max(worst, abs(fitted - measured[band][side]))
+                fitted = measured[band][side]
+            show("vco_f_%s_hz_b%d" % (name, band), fitted)
+    show("vco_band_fit_miss_hz", worst)
+
+commands = {"band-law": band_law, "frequency": frequency, "lock-band": lock_band, "lock-vtune": lock_vtune, "kvco": kvco,
+            "kick-source": kick_source, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
+            "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
+            "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver}
+if len(sys.argv) < 2 or sys.argv[1] not in commands:
+    fail("usage: measure KIND ARGS, KIND one of " + " ".join(sorted(commands)))
+commands[sys.argv[1]](sys.argv[2:])
+for line in shown:
+    print(line)
+PYTHON
+
+measure() {
+    python3 -c "$measure_program" "$@"
+}
+
+root=$(pwd)
+
+# measurements alone, for the tests: model.sh --measure KIND ARGS
+if [ "${1:-}" = --measure ]; then
+    shift
+    measure "$@"
+    exit
+fi
+
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+vcc=${SIGNOFF_VCC:?}
+temp=${SIGNOFF_TEMP:?}
+coil_scale=${SIGNOFF_COIL_SCALE:?}
+corner=${SIGNOFF_CORNER:?}
+out=$(mkdir -p "${1:-$dir}" && cd "${1:-$dir}" && pwd)
+model=$root/build/bin/letdiv-model
+
+# stimulus of the loop
+f_ref=320e6
+n_div=25
+f_target=8.0e9
+t_step=2.5p
+
+work=$out/model_runs
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+cp "$root"/bench/model/*.spice .
+params=$out/model_params.txt
+: > cpu.txt
+
+calc() { python3 -c "import math; print($1)"; }
+
+#------------------------------------------------------------------------------
+# runs and figures
+#------------------------------------------------------------------------------
+
+# setup: the corner, the cells and the coil for every deck
+setup() {
+    {
+        echo ".include \"$header\""
+        echo ".include \"$netlist\""
+        echo ".include \"$root/spice/coil.spice\""
+        echo ".param vtune_lock=${vtune_lock:-0.6} f_ref=$f_ref"
+    } > model_setup.spice
+}
+
+# simulate NAME DECK: one ngspice run, failing on any error or fallback
+simulate() {
+    local name=$1 deck=$2
+    TIMEFORMAT=%U
+    if ! { time ngspice -b "$deck" > "$name.log" 2>&1; } 2> "$name.cpu"; then
+        echo "model.sh: ngspice failed in run $name, see $work/$name.log" >&2
+        exit 2
+    fi
+    if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no simulations run|singular matrix|gmin stepping failed.*source stepping failed' "$name.log"; then
+        echo "model.sh: ngspice reported an error in run $name, see $work/$name.log" >&2
+        exit 2
+    fi
+    if grep -q 'Transient op started' "$name.log"; then
+        echo "model.sh: the operating point of run $name needed the transient fallback" >&2
+        exit 2
+    fi
+    echo "$name $(cat "$name.cpu")" >> cpu.txt
+}
+
+# figure FILE NAME: a number printed as NAME = number in FILE, or failure
+figure() {
+    local found
+    found=$(awk -v key="$2" '$1 == key && $2 == "=" {print $3}' "$1" | tail -n 1)
+    if [[ ! $found =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+        echo "model.sh: no figure $2 in $1" >&2
+        exit 2
+    fi
+    echo "$found"
+}
+
+# bits BAND: band bits of the VCO deck
+bits() {
+    local band=$1
+    echo "alterparam band_bit0=$(( band & 1 ))"
+    echo "alterparam band_bit1=$(( (band >> 1) & 1 ))"
+    echo "alterparam band_bit2=$(( (band >> 2) & 1 ))"
+    echo "alterparam band_bit3=$(( (band >> 3) & 1 ))"
+}
+
+# control: start of a run list
+control() {
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "option numdgt=12"
+    echo "option method=trap"
+}
+
+setup
+
+#------------------------------------------------------------------------------
+# VCO: bands at 0.3 and 0.9 V, one run each with a vtune step
+#------------------------------------------------------------------------------
+
+# Six bands are simulated and the other ten follow from the bank's law,
+# 1/f^2 linear in the four bits, because all sixteen cost more than the
+# bench's CPU budget. The fit's worst miss on the simulated bands is printed.
+# Each band starts from its kick at 0.3 V and steps to 0.9 V at 1.15 ns, and
+# the last 0.45 ns of each level (three VCO periods or more) is measured.
+: > vco.figures
+bands="0 1 2 4 8 15"
+echo "* no kicks" > vco_kicks.spice
+{
+    control
+    echo "alterparam t_first=1.15n"
+    echo "alterparam dwell=1n"
+    echo "alterparam level0=0.3"
+    for level in 1 2 3 4 5 6; do echo "alterparam level$level=0.9"; done
+    for band in $bands; do
+        bits "$band"
+        echo "reset"
+        echo "tran $t_step 1.9n"
+        echo "wrdata vco_band$band.txt v(coil_p,coil_n)"
+        echo "destroy all"
+    done
+    echo "quit"
+    echo ".endc"
+} > vco_runs.spice
+simulate vco_bands vco.spice
+
+for band in $bands; do
+    measure frequency "vco_band$band.txt" 0.7e-9:1.15e-9 1.45e-9:1.9e-9 > "band$band.figures"
+    echo "$band $(figure "band$band.figures" f0_hz) $(figure "band$band.figures" f1_hz)"
+done > bands.txt
+measure band-law bands.txt > bank.figures
+grep -E '^vco_f_(lo|hi)_hz_b' bank.figures > bank_bands.figures
+
+# The lock band is the one whose mid-range frequency, the mean of its ends,
+# lies nearest 8 GHz.
+band_lock=$(measure lock-band bank_bands.figures "$f_target")
+
+#------------------------------------------------------------------------------
+# VCO: shape of the lock band on the taps
+#------------------------------------------------------------------------------
+
+# The lock band's own ends come from this run, so that its shape and ends
+# share one start.
+{
+    control
+    bits "$band_lock"
+    echo "alterparam t_first=1.15n"
+    echo "alterparam dwell=0.65n"
+    for tap in 3 4 5 6 7 8 9; do echo "alterparam level$(( tap - 3 ))=0.$tap"; done
+    echo "reset"
+    echo "tran $t_step 5.05n"
+    echo "wrdata vco_shape.txt v(coil_p,coil_n)"
+    echo "quit"
+    echo ".endc"
+} > vco_runs.spice
+simulate vco_shape vco.spice
+measure frequency vco_shape.txt 0.7e-9:1.15e-9 1.35e-9:1.8e-9 2.0e-9:2.45e-9 2.65e-9:3.1e-9 \
+    3.3e-9:3.75e-9 3.95e-9:4.4e-9 4.6e-9:5.05e-9 > shape.figures
+f_lo=$(figure shape.figures f0_hz)
+f_hi=$(figure shape.figures f6_hz)
+{
+    grep -vE "^vco_f_(lo|hi)_hz_b$band_lock " bank_bands.figures
+    echo "vco_f_lo_hz_b$band_lock = $f_lo"
+    echo "vco_f_hi_hz_b$band_lock = $f_hi"
+    echo "vco_band_lock = $band_lock"
+    for tap in 3 4 5 6 7 8 9; do
+        f=$(figure shape.figures "f$(( tap - 3 ))_hz")
+        calc "f'vco_shape_t$tap = {($f - $f_lo) / ($f_hi - $f_lo):.6f}'"
+    done
+} >> vco.figures
+vtune_lock=$(measure lock-vtune vco.figures "$f_target")
+kvco=$(measure kvco vco.figures "$vtune_lock")
+setup
+
+#------------------------------------------------------------------------------
+# VCO: drift from 105 C to -40 C at the lock band and vtune
+#------------------------------------------------------------------------------
+
+# Only these runs override the corner temperature.
+for hot_cold in 105 -40; do
+    {
+        echo ".temp $hot_cold"
+        control
+        bits "$band_lock"
+        for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
+        echo "reset"
+        echo "tran $t_step 1.15n"
+        echo "wrdata vco_temp$hot_cold.txt v(coil_p,coil_n)"
+        echo "quit"
+        echo ".endc"
+    } > vco_runs.spice
+    simulate "vco_temp$hot_cold" vco.spice
+done
+f_hot=$(figure <(measure frequency vco_temp105.txt 0.7e-9:1.15e-9) f0_hz)
+f_cold=$(figure <(measure frequency vco_temp-40.txt 0.7e-9:1.15e-9) f0_hz)
+calc "f'vco_drift_hz_hot_to_cold = {$f_cold - $f_hot:.6e}'" >> vco.figures
+
+#------------------------------------------------------------------------------
+# VCO: impulse sensitivity at the lock point, kicked against unkicked
+#------------------------------------------------------------------------------
+
+# 8 kicks of 10 fC, three periods apart, each a 1/8 period later in phase
+kicks=8
+kick_charge=10e-15
+period=$(calc "1 / $f_target")
+t_kick=1.0e-9
+measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 1 > vco_kicks.spice
+t_isf=$(calc "$t_kick + (3 * $kicks + 2) * $period")
+isf_runs() {
+    control
+    bits "$band_lock"
+    for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
+    echo "reset"
+    echo "tran $t_step $t_isf"
+    echo "wrdata $1 v(coil_p,coil_n) v(coil_p) v(coil_n)"
+    echo "quit"
+    echo ".endc"
+}
+isf_runs vco_kicked.txt > vco_runs.spice
+simulate vco_kicked vco.spice
+measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 0 > vco_kicks.spice
+isf_runs vco_quiet.txt > vco_runs.spice
+simulate vco_quiet vco.spice
+measure isf vco_kicked.txt vco_quiet.txt "$t_kick" "$period" "$kicks" "$kick_charge" \
+    "$(calc "0.7e-9 * $coil_scale")" > isf.figures
+echo "* no kicks" > vco_kicks.spice
+
+#------------------------------------------------------------------------------
+# VCO: device noise at bias points across the cycle
+#------------------------------------------------------------------------------
+
+tank_cm=$(figure isf.figures tank_cm_v)
+tank_amp=$(figure isf.figures tank_amplitude_v)
+{
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "option numdgt=12"
+    for phase in 0 1 2 3 4 5 6 7; do
+        echo "alterparam tank_swing=$(calc "$tank_amp / 2 * math.sin(2 * math.pi * $phase / 8)")"
+        echo "reset"
+        echo "noise v(tank_noise) vnoise_in dec 10 10 20g"
+        echo "setplot previous"
+        echo "wrdata vco_noise$phase.txt onoise_spectrum"
+        echo "destroy all"
+    done
+    echo "quit"
+    echo ".endc"
+} > noise_runs.spice
+{
+    echo ".param tank_cm=$tank_cm tank_swing=0 vtune_level=$vtune_lock"
+    for bit in 0 1 2 3; do echo ".param band_bit$bit=$(( (band_lock >> bit) & 1 ))"; done
+} > vco_noise_params.spice
+simulate vco_noise vco_noise.spice
+measure vco-noise isf.figures "$f_target" $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
+
+#------------------------------------------------------------------------------
+# loop filter, small signal at the lock vtune
+#------------------------------------------------------------------------------
+
+simulate filter filter.spice
+measure filter filter_ac.txt > filter.figures
+
+#------------------------------------------------------------------------------
+# sampler and gm pump: tank-level sine sliding 1/6 VCO period a cycle
+#------------------------------------------------------------------------------
+
+# The pump code is the calibration's for the measured K_VCO.
+gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / 476e6, 2 ** (1 / 12)))))")
+{
+    echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
+    echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
+    echo ".param f_tank=$(calc "($n_div + 1 / 6) * $f_ref") t_stop=$(calc "7.6 / $f_ref")"
+    for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
+} > sampler_params.spice
+simulate sampler sampler.spice
+measure sampler sampler_tran.txt "$f_ref" 1 "$vdd" > sampler.figures
+
+# The source's resistance leaves the tank node a little below the tank's own
+# swing, and the detector gain scales with that swing.
+calc "f'sampler_amplitude_v = {$(figure sampler.figures sampler_amplitude_raw_v) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> sampler.figures
+
+#------------------------------------------------------------------------------
+# gm pump: every code at two held voltages; FLL pump up and down
+#------------------------------------------------------------------------------
+
+pump_dwell=100e-9
+{
+    echo ".param dwell=$pump_dwell"
+    measure pump-source "$gm_code" "$pump_dwell" "$(figure sampler.figures hold_cm_v)" "$vdd"
+} > pump_params.spice
+simulate pumps pumps.spice
+measure pumps pumps_tran.txt "$gm_code" "$pump_dwell" pump_noise.txt > pumps.figures
+calc "f'pump_gm_transient_ratio = {$(figure sampler.figures pump_gm_transient_s) / $(figure pumps.figures "pump_gm_s_c$gm_code"):.4f}'" >> pumps.figures
+
+#------------------------------------------------------------------------------
+# sampler noise, tracking at the tank's common mode
+#------------------------------------------------------------------------------
+
+echo ".param tank_cm=$tank_cm" > sampler_noise_params.spice
+simulate sampler_noise sampler_noise.spice
+measure sampler-noise sampler_noise.txt "$f_ref" > sampler_noise.figures
+
+#------------------------------------------------------------------------------
+# PFD windows: divided edges stepped against the reference
+#------------------------------------------------------------------------------
+
+pfd_cycles=29
+pfd_step=9e-12
+pfd_period=1.6e-9
+{
+    echo ".param t_ref=$pfd_period cycles=$pfd_cycles"
+    measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd"
+} > pfd_params.spice
+simulate pfd pfd.spice
+measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
+    "$(figure sampler.figures sampler_delay_s)" "$period" > pfd.figures
+
+#------------------------------------------------------------------------------
+# divider and cml2cmos jitter
+#------------------------------------------------------------------------------
+
+simulate receiver receiver.spice
+measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
+
+#------------------------------------------------------------------------------
+# parameter file
+#------------------------------------------------------------------------------
+
+{
+    echo "# letdiv model parameters at the $corner corner, from the block runs of bench/model.sh (schematic)"
+    echo "# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise"
+    echo "# pfd_offset_s is the PFD window centre less the sampler delay; the divider chain delay is not included"
+    echo "f_ref_hz = $f_ref"
+    echo "n_div = $n_div"
+    echo "temp_c = $temp"
+    grep -E '^vco_' vco.figures
+    grep -E '^(sampler_amplitude_v|sampler_delay_s|pump_offset_a) ' sampler.figures
+    grep -E '^(pump_gm_s_c[0-9]+|fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
+    grep -E '^filter_(r_ohm|c1_f|c2_f) ' filter.figures
+    grep -E '^pfd_(inner|outer|offset)_s ' pfd.figures
+    grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
+    grep -E '^noise_pump_a2_hz ' pumps.figures
+    grep -E '^noise_sampler_v2_hz ' sampler_noise.figures
+    grep -E '^noise_divider_s_rms ' receiver.figures
+} > "$params.tmp"
+mv "$params.tmp" "$params"
+
+#------------------------------------------------------------------------------
+# figures
+#------------------------------------------------------------------------------
+
+{
+    awk '$2 == "=" && $1 !~ /^#/' "$params"
+    echo "vtune_lock_v = $vtune_lock"
+    calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
+    echo "gm_code = $gm_code"
+    grep -E '^(tank_amplitude_v|gamma_rms|gamma_dc) ' isf.figures
+    grep -E '^filter_fit_error ' filter.figures
+    grep -E '^vco_band_fit_miss_hz ' bank.figures
+    grep -E '^(pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s) ' pfd.figures
+    grep -E '^(pump_gm_transient_ratio|hold_cm_v) ' sampler.figures pumps.figures | cut -d: -f2
+    awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
+} | tee printed.txt
+
+if [ "${MODEL_PARAMS_ONLY:-0}" = 1 ]; then
+    exit 0
+fi
+
+#------------------------------------------------------------------------------
+# loop model on these parameters
+#------------------------------------------------------------------------------
+
+if [ ! -x "$model" ]; then
+    echo "model.sh: $model is not built (make model), so bandwidth, relock and jitter can't be run" >&2
+    exit 2
+fi
+for mode in bandwidth jitter relock; do
+    if ! "$model" "$params" "$mode" > "model_$mode.figures" 2> "model_$mode.log"; then
+        echo "model.sh: letdiv-model $mode failed, see $work/model_$mode.log" >&2
+        exit 2
+    fi
+    # figures that an earlier mode or the characterisation printed are not repeated
+    awk 'NR == FNR {seen[$1] = 1; next} !($1 in seen)' printed.txt "model_$mode.figures"
+    cat "model_$mode.figures" >> printed.txt
+done
+figure model_bandwidth.figures bandwidth_mhz > /dev/null
+figure model_jitter.figures jitter_ps > /dev/null
+figure model_relock.figures relock_ns > /dev/null

@@ -1,0 +1,160 @@
+#------------------------------------------------------------------------------
+# make_cases.py  synthetic waveforms with known answers for the model bench
+#------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+folder = sys.argv[1]
+
+
+def write(name, rows):
+    with open(os.path.join(folder, name), "w") as out:
+        for row in rows:
+            out.write(" ".join("%.12e" % v for v in row) + "\n")
+
+
+# two tones, 7.9 GHz then 8.2 GHz from 1 ns, phase continuous
+rows, phase = [], 0.0
+for i in range(2001):
+    t = i * 1e-12
+    rows.append((t, 0.5 * math.sin(phase)))
+    phase += 2 * math.pi * (7.9e9 if t < 1e-9 else 8.2e9) * 1e-12
+write("two_tones.txt", rows)
+write("flat.txt", [(i * 1e-12, 0.1) for i in range(2001)])
+
+# lock band taps, 400 MHz/V from 7.90 GHz at 0.3 V
+with open(os.path.join(folder, "taps.figures"), "w") as out:
+    out.write("vco_band_lock = 5\nvco_f_lo_hz_b5 = 7.90e9\nvco_f_hi_hz_b5 = 8.14e9\n")
+    for tap in range(3, 10):
+        out.write("vco_shape_t%d = %.6f\n" % (tap, (tap - 3) / 6))
+
+# filter transimpedance: C2 shunt, R in series with C1, 1 nS leak
+def filter_case(name, r, c1, c2, garble=False):
+    rows = []
+    for k in range(49):
+        f = 1e3 * 10 ** (k / 8)
+        w = 2 * math.pi * f
+        z = 1 / (1e-9 + 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+        rows.append((f, z.real, z.imag))
+    write(name, rows)
+    if garble:
+        with open(os.path.join(folder, name), "a") as out:
+            out.write("1.2e9 overflow -\n")
+
+
+filter_case("filter_nominal.txt", 10e3, 24e-12, 1.5e-12)
+filter_case("filter_half.txt", 5e3, 24e-12, 1.5e-12)
+filter_case("filter_swapped.txt", 10e3, 6e-12, 12e-12)
+filter_case("filter_garbled.txt", 10e3, 24e-12, 1.5e-12, garble=True)
+
+# sampler: 0.28 V gain, 20 ps aperture delay, pump drawing 1.6 uS, -30 nA offset
+t_ref, f_tank, amplitude, delay = 1 / 320e6, (25 + 1 / 8) * 320e6, 0.28, 20e-12
+
+
+def sampler_case(name, cycles):
+    rows = []
+    steps = int(cycles * t_ref / 1e-12)
+    for i in range(steps):
+        t = i * 1e-12
+        k = math.floor(t / t_ref)
+        local = t - k * t_ref
+        ref = 1.2 * min(1, local / 30e-12) if local < t_ref / 2 else 1.2 * max(0, 1 - (local - t_ref / 2) / 30e-12)
+        last_fall = (k + 0.5) * t_ref + 15e-12 if local >= t_ref / 2 + 15e-12 else (k - 0.5) * t_ref + 15e-12
+        held = amplitude * math.sin(2 * math.pi * f_tank * (last_fall + delay)) if last_fall > 0 else 0.0
+        pump = -1.6e-6 * held - 30e-9
+        tank = 0.45 * math.sin(2 * math.pi * f_tank * t)
+        rows.append((t, ref, tank, held, pump, 0.3 + held / 2, 0.3 - held / 2, 3.3 + tank / 2))
+    write(name, rows)
+
+
+sampler_case("sampler.txt", 9)
+sampler_case("sampler_short.txt", 1.2)
+
+# impulse sensitivity 0.2 + 0.8 cos, 24 kicks of 10 fC three periods apart
+f, charge, inductance, swing = 8e9, 10e-15, 0.7e-9, 0.5
+qmax = swing / ((2 * math.pi * f) ** 2 * inductance)
+centres = [1e-9 + (3 * k + k / 24) / f + 5e-12 for k in range(24)]
+jumps = [(0.2 + 0.8 * math.cos(2 * math.pi * ((c * f) % 1))) * charge / qmax for c in centres]
+stop = 1e-9 + (3 * 24 + 2) / f
+quiet, kicked = [], []
+for i in range(int(stop / 1e-12) + 1):
+    t = i * 1e-12
+    phase = sum(j for c, j in zip(centres, jumps) if c <= t)
+    for rows, extra in ((quiet, 0.0), (kicked, phase)):
+        v = swing * math.sin(2 * math.pi * f * t + extra)
+        rows.append((t, v, 3.3 + v / 2, 3.3 - v / 2))
+write("quiet.txt", quiet)
+write("kicked.txt", kicked)
+write("short_tone.txt", quiet[: len(quiet) // 2])
+
+# PFD flags: inner 34 ps lag and 26 ps lead, outer 70 ps and 58 ps
+cycles, step = 40, 4e-12
+
+
+def pfd_case(name, inner_lag, inner_lead, outer_lag, outer_lead):
+    rows = []
+    for i in range(int((cycles + 1.5) * 20)):
+        t = i * t_ref / 20
+        k = math.floor(t / t_ref - 1.55)
+        if k < 0:
+            rows.append((t, 0.0, 0.0))
+            continue
+        d = (min(k, cycles - 1) - cycles // 2) * step
+        inner = 1.2 if d > inner_lag or d < -inner_lead else 0.0
+        outer = 1.2 if d > outer_lag or d < -outer_lead else 0.0
+        rows.append((t, inner, outer))
+    write(name, rows)
+
+
+pfd_case("pfd.txt", 34e-12, 26e-12, 70e-12, 58e-12)
+pfd_case("pfd_never.txt", 1, 1, 70e-12, 58e-12)
+
+# pump codes drawing 1 uS x 2^(code/12) from the filter, 5 nA offset; FLL 41 uA up, 39 uA down,
+# in the state order of the pump run: chosen code, 16 codes at -50 and +50 mV,
+# FLL up, FLL down, 100 ns each
+states = [(5e-9, 0.0)]
+for code in range(16):
+    gm = 1e-6 * 2 ** (code / 12)
+    states += [(0.05 * gm + 5e-9, 0.0), (-0.05 * gm + 5e-9, 0.0)]
+states += [(5e-9, 4.1e-5), (5e-9, -3.9e-5)]
+rows = []
+for k, (gm_current, fll_current) in enumerate(states):
+    for step in range(10):
+        rows.append(((k + step / 10) * 100e-9, gm_current, fll_current))
+write("pumps.txt", rows)
+write("pumps_short.txt", rows[: len(rows) // 2])
+write("pump_noise.txt", [(1e3 * 10 ** (k / 10), 1e-12) for k in range(61)])
+
+# cml2cmos: gain 100 with a pole at 1.1 GHz, 10 nV/rtHz at the input
+sweep = [1e3 * 10 ** (k / 10) for k in range(74)]
+gain = [100 / math.sqrt(1 + (x / 1.1e9) ** 2) for x in sweep]
+write("receiver_ac.txt", [(x, g) for x, g in zip(sweep, gain)])
+write("receiver_noise.txt", [(x, g * 1e-8) for x, g in zip(sweep, gain)])
+write("receiver_noise_short.txt", [(x, g * 1e-8) for x, g in zip(sweep[:5], gain[:5])])
+
+# tracked sampler noise, 1 uV/rtHz flat to 10 GHz
+write("sampler_noise.txt", [(1e3 * 10 ** (k / 10), 1e-6) for k in range(71)])
+
+# VCO: sensitivity 0.5 + cos, device noise 1e-22 A^2/Hz with a 1 MHz corner
+with open(os.path.join(folder, "isf.figures"), "w") as out:
+    out.write("qmax_c = 3e-13\nf_lock_hz = 8e9\n")
+    for k in range(16):
+        out.write("isf_phase_%d = %.6f\nisf_gamma_%d = %.6f\n" % (k, k / 16, k, 0.5 + math.cos(2 * math.pi * k / 16)))
+sweep = [10 * 10 ** (k / 10) for k in range(100)]
+for phase in range(8):
+    write("vco_noise%d.txt" % phase, [(x, math.sqrt(1e-22 * (1 + 1e6 / x))) for x in sweep])
+
+# bank law: 1/f^2 linear in the bits, seven bands simulated
+def band_frequency(band, vtune):
+    capacitance = 1.0 + 0.05 * band + 0.02 * vtune
+    return 7.2e9 / math.sqrt(capacitance / 1.0)
+
+
+with open(os.path.join(folder, "bands.txt"), "w") as out:
+    for band in (0, 1, 2, 4, 7, 8, 15):
+        out.write("%d %.9e %.9e\n" % (band, band_frequency(band, 0.9), band_frequency(band, 0.3)))
+with open(os.path.join(folder, "bands_few.txt"), "w") as out:
+    for band in (0, 1, 2):
+        out.write("%d %.9e %.9e\n" % (band, band_frequency(band, 0.9), band_frequency(band, 0.3)))

@@ -14,7 +14,7 @@ module letdiv_control #(
     parameter int LOSS_WINDOW        = 16,
     parameter int LOSS_COUNT         = 4,
     parameter int RELOCK_CYCLES      = 3200,
-    parameter int DAC_BIT_CYCLES     = 4,
+    parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
     parameter int CHAIN_POWER_CYCLES = 4,
     parameter int CHAIN_RUN_CYCLES   = 32,

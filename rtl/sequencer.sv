@@ -10,7 +10,7 @@ module sequencer #(
     parameter int BAND_SETTLE_CYCLES = 32,
     parameter int DIV_RESET_CYCLES   = 4,
     parameter int RELOCK_CYCLES      = 3200,
-    parameter int DAC_BIT_CYCLES     = 4,
+    parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
     parameter int COUNT_WIDTH        = 13
 ) (
@@ -568,8 +568,9 @@ module sequencer #(
             end
 
             // Successive approximation of the vtune code with the loop still
-            // locked. Each bit settles the DAC, auto-zeroes the comparator for
-            // one cycle, and samples it on the edge after the auto-zero ends.
+            // locked. The comparator auto-zeroes while the ladder settles to
+            // the trial code (about 180 cycles at the slow corner), and is
+            // sampled on the edge after the auto-zero ends.
             STORE: begin
                 if (loss_detected) begin
                     state_next   = FLL;
@@ -702,7 +703,7 @@ module sequencer #(
         // The DAC stays on for one cycle after the preset switch opens.
         dac_code_next   = dac_result_next | dac_bit_next;
         dac_enable_next = state_next == STORE || from_standby_next || from_standby;
-        dac_zero_next   = state_next == STORE && dac_phase_next == PHASE_WIDTH'(DAC_BIT_CYCLES - 2);
+        dac_zero_next   = state_next == STORE && dac_phase_next <= PHASE_WIDTH'(DAC_BIT_CYCLES - 2);
 
         ready_next = ready;
         if (state_next == LOCKED)

@@ -1,0 +1,217 @@
+#!/bin/bash
+#------------------------------------------------------------------------------
+# vtune_dac_post.sh  figures of the vtune_dac bench
+#------------------------------------------------------------------------------
+set -euo pipefail
+
+cd "$SIGNOFF_DIR"
+vdd=$SIGNOFF_VDD
+lsb=$(awk 'BEGIN { printf "%.10e", 0.6 / 255 }')
+
+# reference period and the part of it left for the decision, after the
+# control logic's clock-to-output and the sampling flip-flop's setup
+period=3.125e-9
+window=2.8e-9
+settle_tolerance=$(awk -v l="$lsb" 'BEGIN { printf "%.10e", 0.25 * l }')
+
+for file in run.log ladder.raw compare_above.txt compare_below.txt settle.txt hold.txt; do
+    if [ ! -s "$file" ]; then
+        echo "vtune_dac_post: $file is missing or empty" >&2
+        exit 1
+    fi
+done
+
+# reading NAME: the number that the deck printed as NAME, or failure
+reading() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { print v }' run.log)
+    if ! awk -v v="$value" 'BEGIN { exit !(v ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) }'; then
+        echo "vtune_dac_post: reading $1 is missing or garbled" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+
+#------------------------------------------------------------------------------
+# ladder: largest step and endpoint INL from the 256 tap voltages
+#------------------------------------------------------------------------------
+
+# Tap c lies at the middle of the subtree that the bits above its lowest set
+# bit select; code 0 and code 255 are the ladder's ends.
+awk '
+    /^Variables:/ { part = 1; next }
+    /^Values:/    { part = 2; next }
+    part == 1 && NF >= 2 { name[$1] = $2 }
+    part == 2 {
+        if (NF == 2) { index_now = $1; value = $2 } else { index_now++; value = $1 }
+        level[name[index_now]] = value
+    }
+    END {
+        if (!(("v(xdac.code0)") in level) || !(("v(tap9)") in level)) { print "ladder ends missing" > "/dev/stderr"; exit 1 }
+        tap[0] = level["v(xdac.code0)"]
+        tap[255] = level["v(tap9)"]
+        for (c = 1; c < 255; c++) {
+            low = 0
+            while (int(c / 2^low) % 2 == 0) low++
+            node = "v(xdac.xtree"
+            for (j = 7; j > low; j--) node = node ".x" (int(c / 2^j) % 2)
+            node = node ".mid)"
+            if (!(node in level)) { print "ladder tap " c " missing" > "/dev/stderr"; exit 1 }
+            tap[c] = level[node]
+        }
+        for (c = 0; c < 256; c++) {
+            if (tap[c] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "ladder tap " c " garbled" > "/dev/stderr"; exit 1 }
+            printf "%d %.12e\n", c, tap[c]
+        }
+    }' ladder.raw > ladder_levels.txt
+
+awk '
+    { v[$1] = $2 }
+    END {
+        actual = (v[255] - v[0]) / 255
+        largest = -1e9; smallest = 1e9; inl = 0
+        for (c = 0; c < 255; c++) {
+            step = v[c + 1] - v[c]
+            if (step > largest) largest = step
+            if (step < smallest) smallest = step
+        }
+        for (c = 0; c < 256; c++) {
+            e = (v[c] - v[0] - c * actual) / actual
+            if (e < 0) e = -e
+            if (e > inl) inl = e
+        }
+        printf "dac_step_mv = %.4f\n", largest * 1e3
+        printf "dac_min_step_mv = %.4f\n", smallest * 1e3
+        printf "dac_inl_lsb = %.4f\n", inl
+    }' ladder_levels.txt
+
+#------------------------------------------------------------------------------
+# held vtune against the ideal level
+#------------------------------------------------------------------------------
+
+# Every tap is held against its ideal level, with the largest drop of the
+# hold path measured at codes 128 and 255 added.
+held128=$(reading held_v_c128)
+held255=$(reading held_v_c255)
+awk -v h1="$held128" -v h2="$held255" '
+    function abs(x) { return x < 0 ? -x : x }
+    { v[$1] = $2 }
+    END {
+        drop = abs(h1 - v[128]); if (abs(h2 - v[255]) > drop) drop = abs(h2 - v[255])
+        error = 0
+        for (c = 0; c < 256; c++) {
+            e = abs(v[c] - (0.3 + c * 0.6 / 255)) + drop
+            if (e > error) error = e
+        }
+        printf "dac_output_error_mv = %.4f\n", error * 1e3
+        printf "dac_hold_drop_mv = %.4f\n", drop * 1e3
+    }' ladder_levels.txt
+
+#------------------------------------------------------------------------------
+# ladder drift, standby current
+#------------------------------------------------------------------------------
+
+cold=$(reading cold_v_c255)
+hot=$(reading hot_v_c255)
+awk -v a="$cold" -v b="$hot" 'BEGIN { d = b - a; if (d < 0) d = -d; printf "dac_drift_mv = %.4f\n", d * 1e3 }'
+
+idd=$(reading idd_dac_a)
+ladder=$(reading ladder_a)
+zero_idd=$(reading zero_idd_a)
+awk -v i="$idd" -v l="$ladder" -v z="$zero_idd" 'BEGIN {
+    printf "idd_standby_ua = %.4f\n", (i + l) * 1e6
+    printf "comparator_idd_ua = %.3f\n", z * 1e6
+}'
+
+#------------------------------------------------------------------------------
+# comparator: decision within the window, delay, offset
+#------------------------------------------------------------------------------
+
+# edges FILE RISES: dac_zero fall time, then compare and d1 at the sampling
+# time, the settling time of compare (after it the level stays on the
+# expected side of vdd/2 up to the sampling time, RISES 1 for high), and d1
+# at the fall
+edges() {
+    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" -v window="$window" -v rises="$2" '
+        $1 == "time" { next }
+        NF < 4 || $1 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1; next }
+        {
+            t = $1; z = $2; c = $3; d = $4
+            if (!fallen && n > 0 && zp >= half && z < half) {
+                fallen = 1; tf = tp + (t - tp) * (zp - half) / (zp - z)
+                d1_fall = dp + (d - dp) * (tf - tp) / (t - tp)
+                tw = tf
+            }
+            if (fallen && !sampled) {
+                wrong = rises ? (c < half) : (c > half)
+                if (wrong) tw = t
+                if (t >= tf + window) {
+                    sampled = 1
+                    ts = tf + window
+                    c_s = cp + (c - cp) * (ts - tp) / (t - tp)
+                    d_s = dp + (d - dp) * (ts - tp) / (t - tp)
+                    if (tw > ts) tw = ts
+                }
+            }
+            tp = t; zp = z; cp = c; dp = d; n++
+        }
+        END {
+            if (bad || !fallen || !sampled) exit 1
+            printf "%.6e %.6e %.6e %.6e %.6e\n", tf, c_s, d_s, tw - tf, d1_fall
+        }' "$1"
+}
+
+above=$(edges compare_above.txt 1) || { echo "vtune_dac_post: compare_above.txt has no usable decision record" >&2; exit 1; }
+below=$(edges compare_below.txt 0) || { echo "vtune_dac_post: compare_below.txt has no usable decision record" >&2; exit 1; }
+above_dv=$(reading above_dv)
+below_dv=$(reading below_dv)
+
+awk -v vdd="$vdd" -v lsb="$lsb" -v dp="$above_dv" -v dm="$below_dv" \
+    -v a="$above" -v b="$below" 'BEGIN {
+    split(a, up, " "); split(b, dn, " ")
+    if (dp - dm < lsb) { print "vtune_dac_post: input steps do not straddle the ladder" > "/dev/stderr"; exit 1 }
+    ok = (up[2] > 0.8 * vdd) && (dn[2] < 0.2 * vdd)
+    printf "comparator_decision = %d\n", ok
+    delay = up[4] > dn[4] ? up[4] : dn[4]
+    printf "comparator_delay_ns = %.4f\n", delay * 1e9
+    yp = up[3] - up[5]; ym = dn[3] - dn[5]
+    if (yp == ym) { print "vtune_dac_post: first stage did not respond" > "/dev/stderr"; exit 1 }
+    gain = (yp - ym) / (dp - dm)
+    printf "comparator_offset_mv = %.4f\n", (dp - yp / gain) * 1e3
+    printf "comparator_first_gain = %.3f\n", gain
+}'
+
+#------------------------------------------------------------------------------
+# search timing and held drift
+#------------------------------------------------------------------------------
+
+# The code changes 1 ns into the settling record; the plate must come within
+# a quarter step of the standby level at code 128.
+awk -v target="$held128" -v tolerance="$settle_tolerance" -v period="$period" '
+    $1 == "time" { next }
+    NF < 2 || $1 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1; next }
+    {
+        e = $2 - target; if (e < 0) e = -e
+        if (e > tolerance) last = $1
+        end = $1; n++
+    }
+    END {
+        if (bad || n < 10) { print "vtune_dac_post: settle.txt garbled" > "/dev/stderr"; exit 1 }
+        settled = (last < end)
+        t = last - 1e-9; if (t < 0) t = 0
+        cycles = int(t / period) + (t / period > int(t / period) ? 1 : 0) + 1
+        printf "dac_settled = %d\n", settled
+        printf "dac_settle_ns = %.1f\n", t * 1e9
+        printf "dac_bit_cycles = %d\n", cycles
+    }' settle.txt
+
+awk '
+    $1 == "time" { next }
+    NF < 2 || $1 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1; next }
+    { t[n] = $1; v[n] = $2; n++ }
+    END {
+        if (bad || n < 3 || t[n - 1] < 0.9e-3) { print "vtune_dac_post: hold.txt garbled or short" > "/dev/stderr"; exit 1 }
+        for (k = 0; k < n - 1 && t[k + 1] < 0.5e-3; k++) ;
+        mid = v[k] + (v[k + 1] - v[k]) * (0.5e-3 - t[k]) / (t[k + 1] - t[k])
+        printf "held_drift_mv_per_ms = %.5f\n", (v[n - 1] - mid) * 1e3 / ((t[n - 1] - 0.5e-3) * 1e3)
+    }' hold.txt

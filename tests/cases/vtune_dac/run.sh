@@ -1,0 +1,84 @@
+#!/usr/bin/env bash
+#------------------------------------------------------------------------------
+# run.sh  known-answer tests of the vtune_dac bench figures
+#------------------------------------------------------------------------------
+# Runs from anywhere. Exit status 1 on any failed check.
+
+set -uo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+post=$here/../../../bench/vtune_dac_post.sh
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failed=0
+
+figure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
+
+expect() {
+    local got
+    got=$(figure "$1" "$2")
+    if [ -z "$got" ] || ! awk -v g="$got" -v v="$3" -v t="$4" 'BEGIN { exit !((g - v)^2 <= t^2) }'; then
+        echo "FAIL $(basename "$1" .log): $2 = ${got:-missing}, expected $3 +- $4"
+        failed=1
+    fi
+}
+
+post() { SIGNOFF_DIR=$work/$1 SIGNOFF_VDD=1.2 bash "$post" > "$work/$1.log" 2>&1; echo $? > "$work/$1.status"; }
+
+# the same worst step, drop and figures with the larger value first and last
+bash "$here/make_case.sh" "$work/low_first" 0.0005 0.0002 0.00002 0.00001 0
+bash "$here/make_case.sh" "$work/high_first" 0.0002 0.0005 0.00001 0.00002 0
+post low_first
+post high_first
+for case in low_first high_first; do
+    log=$work/$case.log
+    expect "$log" dac_step_mv 2.8529 0.0002
+    expect "$log" dac_min_step_mv 2.3529 0.0002
+    expect "$log" dac_hold_drop_mv 0.0200 0.0002
+    expect "$log" dac_drift_mv 1.5 0.0001
+    expect "$log" idd_standby_ua 0.605 0.0001
+    expect "$log" comparator_idd_ua 80 0.001
+    expect "$log" comparator_decision 1 0
+    expect "$log" comparator_delay_ns 1.5 0.011
+    expect "$log" comparator_offset_mv 0.5 0.005
+    expect "$log" comparator_first_gain -10 0.01
+    expect "$log" dac_settled 1 0
+    expect "$log" dac_settle_ns 249.4 0.6
+    expect "$log" dac_bit_cycles 81 0
+    expect "$log" held_drift_mv_per_ms 2.0 0.0001
+done
+
+# endpoint INL: -0.1154 step at code 99 (low first), -0.1470 at code 199 (high first)
+expect "$work/low_first.log" dac_inl_lsb 0.1154 0.0002
+expect "$work/high_first.log" dac_inl_lsb 0.1470 0.0002
+# ideal error: the 0.7 mV of bumps at code 255 plus the 0.02 mV drop
+expect "$work/low_first.log" dac_output_error_mv 0.7200 0.0002
+expect "$work/high_first.log" dac_output_error_mv 0.7200 0.0002
+
+# the slower of the two records sets the delay, in either order
+bash "$here/make_case.sh" "$work/late_above" 0 0 0 0 0 2.3e-9
+post late_above
+expect "$work/late_above.log" comparator_delay_ns 1.8 0.011
+expect "$work/late_above.log" comparator_decision 1 0
+
+# swapped comparator records must fail the decision
+bash "$here/make_case.sh" "$work/swapped" 0 0 0 0 1
+post swapped
+expect "$work/swapped.log" comparator_decision 0 0
+
+# a missing file, a missing ladder tap and a garbled reading must fail the run
+bash "$here/make_case.sh" "$work/missing" 0 0 0 0 0
+rm "$work/missing/hold.txt"
+bash "$here/make_case.sh" "$work/no_tap" 0 0 0 0 0
+sed -i 's/xtree\.x0\.x1\.mid/xtree.x0.x1.gone/' "$work/no_tap/ladder.raw"
+bash "$here/make_case.sh" "$work/garbled" 0 0 0 0 0
+sed -i 's/^hot_v_c255 = .*/hot_v_c255 = nan/' "$work/garbled/run.log"
+for case in missing no_tap garbled; do
+    post $case
+    if [ "$(cat "$work/$case.status")" = 0 ]; then
+        echo "FAIL $case: the post script passed"
+        failed=1
+    fi
+done
+
+[ $failed = 0 ] && echo "PASS vtune_dac: known-answer, order and broken-input checks of the bench figures"
+exit $failed

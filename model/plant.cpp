@@ -219,7 +219,7 @@ void Plant::run_interval(const Controls& c)
         edge_next_ = std::numeric_limits<double>::infinity();
     bool connected = c.enable && !c.hold && !c.preset;
     bool forced = c.preset;
-    double forced_v = c.dac_enable ? dac_level(c.dac_code) : tap_base_v + tap_step_v * c.tap_select;
+    double forced_v = c.tap_select == dac_tap_select ? dac_level(c.dac_code) : tap_base_v + tap_step_v * c.tap_select;
     double delay = params.sampler_delay_s;
 
     // up to the sampling instant, the previous held value

@@ -17,6 +17,7 @@ namespace letdiv {
 // Preset ladder taps and the vtune_dac ladder, from the shared control meanings
 constexpr double tap_base_v  = 0.3;
 constexpr double tap_step_v  = 0.1;
+constexpr int    dac_tap_select = 7;   // tap_select code of the standby DAC
 constexpr double dac_base_v  = 0.3;
 constexpr double dac_span_v  = 0.6;
 constexpr int    dac_levels  = 256;

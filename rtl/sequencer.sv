@@ -99,6 +99,7 @@ module sequencer #(
     localparam logic [2:0] TAP_LOW  = 3'd1;
     localparam logic [2:0] TAP_MID  = 3'd3;
     localparam logic [2:0] TAP_HIGH = 3'd5;
+    localparam logic [2:0] TAP_DAC  = 3'd7;
 
     localparam int WAIT_LONGEST = TAP_SETTLE_CYCLES > VCO_START_CYCLES ?
                                   TAP_SETTLE_CYCLES : VCO_START_CYCLES;
@@ -700,9 +701,14 @@ module sequencer #(
             default:          tap_select_next = TAP_MID;
         endcase
 
-        // The DAC stays on for one cycle after the preset switch opens.
+        // The DAC's level goes on the preset switch with the pump isolated,
+        // in the same cycle, so that vtune never sees a ladder tap in standby.
+        if (from_standby_next)
+            tap_select_next = TAP_DAC;
+
+        // The ladder always runs; dac_enable powers the comparator for the search.
         dac_code_next   = dac_result_next | dac_bit_next;
-        dac_enable_next = state_next == STORE || from_standby_next || from_standby;
+        dac_enable_next = state_next == STORE;
         dac_zero_next   = state_next == STORE && dac_phase_next <= PHASE_WIDTH'(DAC_BIT_CYCLES - 2);
 
         ready_next = ready;

@@ -36,7 +36,7 @@ constexpr int status_error    = 1 << 4;
 constexpr long   cold_limit     = 200000;  // 625 us
 constexpr long   hold_cycles    = 2000;    // lock held after it is declared
 constexpr long   relock_limit   = 3200;    // 10 us, the logic's own relock timeout
-constexpr long   standby_cycles = 600;
+constexpr long   standby_cycles = 2400;    // eight store bits of 196 cycles and the entry
 constexpr long   fail_watch     = 20000;   // after cal_fail, lock must stay low
 
 constexpr double count_hz       = 320e6 * 25 / 4096;  // one count of the 4096-cycle window
@@ -275,7 +275,7 @@ void standby_case(const std::string& name, const Params& params, bool by_registe
         bench.loop.standby = true;
     bool asleep = bench.run(standby_cycles, [&] {
         const Controls& c = bench.loop.controls();
-        return !c.rf_enable && c.hold && c.preset && c.dac_enable;
+        return !c.rf_enable && c.hold && c.preset && c.tap_select == dac_tap_select;
     });
     bench.run(64, [] { return false; });
     const Controls& c = bench.loop.controls();

@@ -40,6 +40,19 @@ was made. Figures are from the schematic at the corner named.
    standby. Fix: a small pmos with its drain facing vtune, and the pump node parked on tap6 while hold is
    high.
 
+1.7 gm pump operating point had no solution with enable high
+   While ref is low the pump's input switches join the pair gates to the sampler's hold capacitors, a
+   node with no DC path, so the closed loop's operating point failed gmin and source stepping and fell
+   back to ngspice's transient operating point, which drops the vtune preset. Fix: two long, weak pmos
+   tie the gate nodes to the cascode bias.
+
+1.8 gm pump took 70 ns to start, with the wrong sign first
+   In the closed loop the phase did not move for about 60 ns after the pump was enabled. Disabling
+   starved every branch, so on enable the 300 kohm degeneration, the load diodes and the up-mirror
+   gate charged from zero, and the source path ran ahead of the two-mirror sink path. Fix: the core
+   stays biased while disabled and only drain switches cut the output; the sink comes straight from a
+   mirror through a cascode and the up mirror is smaller. The output now settles to 5% in 8 to 12 ns.
+
 2. Bias
 =======
 
@@ -77,19 +90,6 @@ was made. Figures are from the schematic at the corner named.
    nodes, and the rf level shifter drew 0.5 uA with enable low and rf_enable high. Fix: pull-downs on
    the two NMOS gate lines, and the shifter gated by a NAND2 and a series device.
 
-1.7 gm pump operating point had no solution with enable high
-   While ref is low the pump's input switches join the pair gates to the sampler's hold capacitors, a
-   node with no DC path, so the closed loop's operating point failed gmin and source stepping and fell
-   back to ngspice's transient operating point, which drops the vtune preset. Fix: two long, weak pmos
-   tie the gate nodes to the cascode bias.
-
-1.8 gm pump took 70 ns to start, with the wrong sign first
-   In the closed loop the phase did not move for about 60 ns after the pump was enabled. Disabling
-   starved every branch, so on enable the 300 kohm degeneration, the load diodes and the up-mirror
-   gate charged from zero, and the source path ran ahead of the two-mirror sink path. Fix: the core
-   stays biased while disabled and only drain switches cut the output; the sink comes straight from a
-   mirror through a cascode and the up mirror is smaller. The output now settles to 5% in 8 to 12 ns.
-
 3. Oscillator
 =============
 
@@ -117,6 +117,24 @@ was made. Figures are from the schematic at the corner named.
 3.6 Limiter VCE over 1.5 V
    A DC-coupled limiter after the divider-branch followers would have seen 1.6 to 1.75 V VCE. Fix: AC
    coupling with the bases 0.25 V below vcc.
+
+3.7 Slow-corner band coverage short
+   At ss and 105 C the steep part of the varactor's C-V curve sat below 0.4 V, because the VBE
+   multiplier that biases the varactor gate ignores the MOS threshold's process shift. Band 0 covered
+   99 MHz from 0.4 to 0.8 V and the coverage margin was -71 MHz. Fix: the gate reference is the mean
+   of the VBE multiplier and a 2.85 x VGS multiplier on an lv nmos of the varactor's length, and a
+   sixth varactor device a side. The least margin is now +29.5 MHz at slow (VCO bench).
+
+3.8 Drift split by process
+   A reference tracking three times the threshold drifted 33 MHz at slow (rising with temperature)
+   and 23 MHz at fast (falling). Fix: the mean with the VBE multiplier, about 1.4 times the
+   threshold, which gives 12.9 to 15.2 MHz over -40 to 105 C on the lock band (VCO bench).
+
+3.9 VCO bench over its CPU budget at fast
+   With four vtune points a band the bench took 399 s at fast, because each tran repeated the
+   gmin-stepped operating point after an explicit op. Fix: no separate op, and eight periods from
+   1.4 ns in a 2.8 ns run. The temperature runs set option temp after reset, because reset restores
+   the deck's own temperature.
 
 4. Divider
 ==========
@@ -210,3 +228,104 @@ was made. Figures are from the schematic at the corner named.
    deck's operating point fail at typical and fast (gmin and source stepping fail in the bias core).
    The earlier PFD and a plain switched FLL pump (49 uA up and 47 uA down into 0.6 V at typical) are
    kept until that is understood.
+
+6.8 FLL too slow to pull in the held error
+   The FLL's pull-in rate is I R K_VCO / (2 N), and 48 uA into 10 kohm with the filter zero at
+   0.66 MHz took about 650 ns to pull in a 30 MHz held error, so the model's relock reached 1134 to
+   1412 ns. Fix: about 90 uA into 12.5 kohm with C1 at 12.2 pF. The zero sits near 1 MHz and the FLL
+   crosses over at 2.5 to 3.1 MHz with about 50 degrees of margin (hand calculation).
+
+6.9 FLL pump bench needed the transient fallback at fast
+   With a 2 um nmos mirror in the pump, the operating point of the pump bench failed at fast and at
+   fast with 1.14 V. Fix: the mirror went back to 1 um length with the 4u/1u diode. The bench then
+   reaches its operating point at every corner without the fallback.
+
+6.10 Isolation switch drop at mid-rail
+   At 93 uA and the slow corner the filter's isolation switch adds 0.2 V to the pump node. Fix: the
+   headroom comes from the wider pmos source and switches of the pump, and the isolation switch
+   keeps its size so that standby leakage onto vtune does not rise.
+
+7. Control logic
+================
+
+7.1 Port named after a keyword
+   The strobe copy's release request is called release, which is a SystemVerilog keyword, so the
+   port list did not parse. Fix: the port is the escaped identifier \release, which Verilator, Icarus
+   and Yosys accept under the same name.
+
+7.2 Array parameters in Icarus
+   Icarus 13 refuses unpacked and packed array parameters, so the pump code table did not compile
+   there. Fix: the table is a function of a case statement.
+
+7.3 Setup slack at the slow corner
+   The first RTL had -2.1 ns of slack in generic mapping and -0.55 ns after stock synthesis on the
+   slow library. Causes: a 17-bit divide step, decisions decoded through the next state, and a
+   saturating 13-bit FLL counter. Fix: registered decisions and timer flags, sums and differences
+   split over two cycles, a 10-bit divider and a 14-bit FLL counter clamped on the reference side.
+
+7.4 Store search faster than the ladder
+   The first store search gave each bit four reference cycles, but the ladder needs up to about
+   180 cycles to settle to a new code at the slow corner, and the comparator must auto-zero over the
+   settled level. Fix: 196 cycles a bit with the comparator in auto-zero for all but the last.
+
+7.5 Standby preset from a ladder tap
+   In standby the preset switch was left on the lock tap, so vtune would have been held on the
+   nearest 0.1 V tap rather than on the stored code. Fix: tap code 7 selects vtune_dac, set in the
+   same cycle as the pump is isolated and kept until the FLL is engaged after wake.
+
+8. Loop model
+=============
+
+8.1 Step check off by 22%
+   The model's small-step check against its own linearised loop started from the detector's zero,
+   but the pump's offset moves the lock point by 0.22 ps, so a 1 ps step was measured from the wrong
+   point. Fix: the step starts from the offset lock point, and the two now agree to 0.01%.
+
+8.2 Spurious FLL edge at every divider release
+   The divider's next-edge count survived its reset, which gave one FLL edge before the first sample.
+   Fix: the first edge comes one whole divided period after the restart, with a test.
+
+8.3 False-lock check too strict
+   Judging the phase at lock against the inner window flagged a converging 25.5 ps lock at the fast
+   corner's parameters. Fix: the logic bench checks the outer window at lock and the phase settling at
+   the true point within 2 ps.
+
+9. Model bench
+==============
+
+9.1 PFD windows moved with the time step
+   Steps of 25 to 50 ps moved the PFD's inner and outer thresholds by 4 to 12 ps, because the
+   arbiters' race was resolved too coarsely. Fix: a 10 ps maximum step, checked against a 5 ps run.
+
+9.2 .noise aborted
+   The noise runs stopped because the input source had no AC value. Fix: a separate input source
+   with ac 1.
+
+9.3 Temperature override lost after reset
+   A run's option temp was reset to the header's .temp. Fix: a .temp card in the run's own deck.
+
+10. vtune_dac
+=============
+
+10.1 Inverter chains needed gmin stepping
+   The comparator's lv inverter chains failed direct Newton from zero, which cost 5 to 8 s an
+   operating point. Fix: node hints for the standby state (logic, ladder ends, bias core).
+
+10.2 Disabled comparator fought itself
+   An output pull-down against the stage's pmos drew about 250 uA with enable low. Fix: the reset
+   switches open and the stage input is pulled to vss when disabled.
+
+10.3 Ladder leakage and settling
+   With 3.9 kohm units (0.6 uA) the switch tree's junction leakage moved code 0 by 3 mV at slow, and
+   the string's substrate capacitance gave a settling tail of about 1.6 us. Fix: 1 kohm units at
+   2.35 uA.
+
+10.4 Reset injection
+   The first stage's reset stored -4 mV on its input, about 2.8 mV of input offset. Fix: half-size
+   dummy switches, now about -0.1 mV.
+
+10.5 Input switch kick (open at fast)
+   The vtune and ladder switches kicked the coupling plate by tens of mV and compare glitched for
+   1 to 2 ns. Fix: matched gate phases, dummies, and the vtune switch closing before the ladder switch
+   opens. At the fast corner the later stages' residual offsets still decide a 1 LSB difference
+   wrongly (pending dac_comparator_decision).

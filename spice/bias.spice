@@ -15,12 +15,12 @@
 xinv_en  en_b  enable              vdd vss  sg13g2_inv_1
 xnand_rf rf_b  rf_enable enable    vdd vss  sg13g2_nand2_1
 
-XLE1  len   enable     vss   vss  sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
+XLE1  len   enable     vss   vss  sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLE2  len   len        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLE3  en_h  len        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLE4  en_h  en_b       vss   vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-XLR1  lrf   rf_enable  lrs   vss  sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
+XLR1  lrf   rf_enable  lrs   vss  sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLR5  lrs   enable     vss   vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p  ps=1.3u pd=1.3u
 XLR2  lrf   lrf        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLR3  rf_h  lrf        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
@@ -54,23 +54,24 @@ XMS2  start nfll       stack vss  sg13_lv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.
 XMS3  stack gmn        vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMS4  start en_b       vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
-* kicks
-XMS5  pbias start      vss   vss  sg13_hv_nmos w=0.5u l=1u   ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* kicks, XMS5 sized to start the core within about 20 ns of the supply
+XMS5  pbias start      vss   vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMS6  gmp   start      vss   vss  sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 
 *------------------------------------------------------------------------------
 * 3.3 V PTAT outputs
 *------------------------------------------------------------------------------
-* 20 uA master of its own, so that rf_enable never disturbs the core
-XNM   mdrn  ncas       mq    vss  sg13_hv_nmos w=8u   l=1u   ng=2 as=1.4p  ad=1.4p  ps=10u  pd=10u
-XQM   mq    mq         vss   vss  npn13G2 Nx=2 selft=0
-XSY   pout  rf_h       mdrn  vss  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u
-XPD2  pout  pout       vcc   vcc  sg13_hv_pmos w=20u  l=2u   ng=4 as=3.4p  ad=3.4p  ps=24u  pd=24u
+* 100 uA master of its own, so that rf_enable never disturbs the core. Its
+* current slews the 4 pF of output gates in about 40 ns after power-up.
+XNM   mdrn  ncas       mq    vss  sg13_hv_nmos w=40u  l=1u   ng=10 as=7p   ad=7p   ps=50u  pd=50u
+XQM   mq    mq         vss   vss  npn13G2 Nx=10 selft=0
+XSY   pout  rf_h       mdrn  vss  sg13_hv_nmos w=20u  l=0.45u ng=4 as=3.8p ad=3.4p  ps=29.7u pd=24.8u
+XPD2  pout  pout       vcc   vcc  sg13_hv_pmos w=100u l=2u   ng=20 as=17p  ad=17p  ps=120u pd=120u
 XPRF  pout  rf_h       vcc   vcc  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XPOF  pout  en_h       vcc   vcc  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XWP   pout  vss  cparasitic c=10f
 
-* 50 uA each, 2.35 master widths, within 1% for loads at 0.7 to 2.5 V
+* 50 uA each, 0.47 master widths, within 1% for loads at 0.7 to 2.5 V
 XPO1  ib_vco         pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
 XPO2  ib_buffer      pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
 XPO3  ib_divider     pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u

@@ -36,34 +36,38 @@ part which would show the case is not built, and the case is on the list in ``si
      - high
      - Both dividers run freely while counting, then are reset and released together on a retimed
        reference edge.
-     - None yet (logic bench).
+     - Logic bench case cold_start_counting_stops_in_reset, whose model gives no FLL edge while the
+       divider is in reset (model with the RTL).
    * - 3
      - With both pumps on, the FLL and the sub-sampling detector balance at a false point near 100 ps.
      - high
      - One pump at a time: FLL first with the gm pump gated off, handover inside the 30 ps inner
        window, FLL again only outside the 62.5 ps outer window.
-     - None yet. The PFD and its window flags are built; the handover sweeps wait for the model, and
-       the loop bench's whole-deck run, which prints the flags, does not run yet.
+     - Logic bench handover cases with the lock point's offset at plus and minus 10 ps and the windows
+       25% wide and narrow, from four VCO start phases, at each corner's parameters (model with the
+       RTL).
    * - 4
      - A relock that starts at the detector's null (half a VCO period) has no restoring force and
        does not settle in time.
      - high
      - The FLL is engaged first on wake, so the sub-sampling loop starts inside the inner window.
-     - None yet (model relock sweep).
+     - The model's relock row, swept over 32 starting phases a VCO cycle with exactly half a period
+       included and the held error of both signs, and the logic bench's wake at the detector's null.
    * - 5
      - One count in 256 reference cycles is 31.25 MHz, so a kept band can sit with only a few MHz of
        tuning left.
      - high
      - 4096-cycle counts at 0.4 and 0.8 V must bracket 8 GHz with 20 MHz to spare; loss of lock that
        the FLL can't clear within 10 us restarts calibration.
-     - None yet (logic bench).
+     - Logic bench cases with bands 60, 64 and 68 MHz off either way; the RTL restarts calibration
+       when no relock comes within 3200 reference cycles.
    * - 6
      - A 4 MHz crossover with the zero at f_c/4 and the pole at 4 f_c gives a 6.1 MHz closed-loop
        bandwidth, and the gain spread exceeds what plus or minus 30% allows.
      - high
      - Bandwidth is the closed-loop -3 dB frequency, f_c is set near 2.6 MHz, K_VCO is counted 0.1 V
        either side of the lock voltage.
-     - None yet (model bench).
+     - The model's bandwidth row at every corner, from the block runs of the model bench.
    * - 7
      - A release from a reference-clocked kit flip-flop lands on an undefined VCO edge at some corner.
      - high
@@ -97,51 +101,108 @@ Each was run against the blocks as built where a block could show it; the table 
    :header-rows: 1
    :widths: 5 30 8 30 27
 
-   * - No.
+   * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 10
+   * - 1
      - With 130 MHz a band over 0.3 to 0.9 V, 0.4 to 0.8 V covers only about 87 MHz; after 20 MHz of
        margin at each end, a part whose bands straddle 8 GHz 90 MHz apart has no band that brackets it,
        and calibration fails.
      - high
-     - The varactor was widened to ten AC-coupled sg13_lv_nmos units a side: K_VCO is 379 to 563
-       MHz/V over the bands at typical, and 0.4 to 0.8 V covers 182 to 252 MHz a band against 164 MHz
-       needed (97 MHz widest spacing, 40 MHz of margins, 27 MHz of drift). At the slow corner it covers
-       only 135 to 149 MHz (bands 11 to 14, by-hand run), so the case stays open there (pending
-       band_coverage_slow).
-     - VCO bench, per-band kvco_mhz_per_v_bN at every corner.
-   * - 11
+     - The varactor is six AC-coupled sg13_lv_nmos units a side, and its gate reference is the mean of
+       a VBE multiplier and a VGS multiplier, so that its steepest region sits near 0.6 V at every
+       corner. The least coverage margin (span from 0.4 to 0.8 V less the widest spacing, two keep
+       margins and 4 MHz of count error) is +82.4, +29.5 and +133.5 MHz at typical, slow and fast.
+     - VCO bench, row vco_coverage_margin at every corner (schematic).
+   * - 2
      - In standby the reference runs while the divided clock does not, so the PFD wakes with up set and
        can read a small lead as a full-period lag, driving vtune to a rail.
      - high
-     - pfd has a reset port that clears and holds both flip-flops; the wake sequence (hold it until midway
-       between reference edges after the dividers are released) belongs to the logic.
-     - None yet: the logic, the model and a wake bench are not built (pending standby_wake).
-   * - 12
+     - The logic holds the PFD in reset and the FLL pump off on wake, releases the dividers on a
+       reference edge and lets the PFD go on the following falling edge, midway between reference
+       edges.
+     - Logic bench cases relock_from_standby at each corner's parameters (model with the RTL). The
+       transistor wake run at typical is not built (pending standby_wake).
+   * - 3
      - A kept band cannot follow the temperature range after calibration, because series coil loss
        alone moves the tank 45 MHz from -40 to 105 C.
      - high
-     - The varactor's gate bias comes from a 1.3 x VBE multiplier that tracks the varactor threshold,
-       which cut the drift of one band at fixed vtune from about 105 MHz to 19 to 27 MHz between -40
-       and 105 C (typical process, by-hand run); at typical that fits inside the margin above. The keep
-       margin of the calibration is not yet set from it, because the logic is not built.
-     - A by-hand run of one fixed band across temperature; no bench row yet (pending
-       temperature_tracking).
-   * - 13
+     - The varactor gate reference tracks about 1.4 times the varactor threshold. The lock band drifts
+       12.9, 15.2 and 14.9 MHz from -40 to 105 C at fixed vtune (typical, slow and fast processes),
+       so the keep margin stays at 20 MHz (drift plus count error is below it).
+     - VCO bench figures drift_mhz and keep_margin_mhz at every corner (schematic).
+   * - 4
      - Duty and strobe rows are judged on the schematic, with no layout, extraction or configuration
        of kind analog planned.
      - high
      - Not built yet. The drawn divider, its analog configuration and the extracted divider in the loop
        are on the pending list, and both rows are reported as schematic figures until then.
      - None yet (pending divider_layout, analog_configuration).
-   * - 14
+   * - 5
      - vtune is held only on the filter capacitors in standby, so a long standby droops it without
        bound and relock can exceed 1 us while a 1 ms droop bench still passes.
      - medium
-     - Open. The loop filter's own leakage at 105 C was measured at 1 to 6 mV/ms (slow and typical
-       processes at 105 C); a stored code and a fine ladder DAC driving the filter in standby are not
-       built.
-     - None yet (pending standby_droop).
+     - vtune_dac, an 8-bit rppd ladder over 0.3 to 0.9 V, holds the filter through the preset switch
+       for the whole of standby, with no follower. Its held vtune drifts 0.0003 to 0.0044 mV/ms, and
+       relock is judged from the held error (DAC step, comparator offset, ladder drift and VCO drift)
+       that no standby time changes.
+     - vtune_dac bench rows at every corner, and the model's relock row.
+
+3. Review of the amended plan
+=============================
+
+After the first loop the plan was amended for the standby DAC, the pump code range and the CI
+budget, and read once more against the specification. The five findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The plan still set the pump codes and spur allowance for K_VCO near 200 MHz/V, while the built
+       VCO gave 333 to 681 MHz/V; at 681 MHz/V the crossover would reach 4.3 to 8.9 MHz and the spur
+       allowance was 10 dB short.
+     - high
+     - The measured range is used throughout. After the VCO's coverage fix K_VCO at the lock point is
+       645, 738 and 792 MHz/V (slow, typical, fast), so the pump code rule is centred on 715 MHz/V
+       with codes spaced by 2^(1/12), and the spur allowance at 792 MHz/V is 8.1 mV of ripple.
+     - VCO bench kvco_lock_mhz_per_v at every corner, the model's bandwidth row, and the spur bench
+       (not built yet, pending spur_bench).
+   * - 11
+     - The keep rule leaves no band for part of the frequency grid at the lowest K_VCO and widest
+       spacing.
+     - high
+     - The band plan now meets the span at every corner (case 1 of the second review).
+     - Row vco_coverage_margin at every corner, and the logic bench's cold starts at each corner's
+       fitted parameters.
+   * - 12
+     - The held error left out the comparator's offset and the VCO's drift over a standby entered at
+       105 C and left at -40 C, so the sub-sampling loop could start past its null.
+     - high
+     - The model's relock sweep takes the held error as the DAC step, the comparator offset, the
+       ladder drift and the VCO drift, both ways; the comparator is auto-zeroed; the FLL hands over only
+       after the inner window has held for 8 reference cycles.
+     - Model row relock over 64 cases a corner, and the logic bench's wake cases at the detector's
+       null with the full held error.
+   * - 13
+     - A follower on vtune_dac has no headroom at 1.14 V, and an op-amp follower at -40 C has no input
+       pair that works over the preset range.
+     - high
+     - The ladder holds the filter directly through the preset switch, and the comparator is an
+       auto-zeroed switched-capacitor one with no input common-mode range.
+     - vtune_dac bench at every corner. At the fast corner its comparator still decides a 1 LSB
+       difference wrongly (pending dac_comparator_decision).
+   * - 14
+     - The CI budget is tight once the benches work.
+     - medium
+     - The budget stays at 150 CPU-minutes, which .ci/run prints. The settling run is shortened by
+       count to what the loop needs, block runs for the model are cut to about 2 minutes a corner,
+       and longer sweeps are make targets.
+     - The CPU figure that .ci/run prints.

@@ -1,24 +1,12 @@
 #!/usr/bin/env bash
 #------------------------------------------------------------------------------
-# loop.sh  closed loop at one corner: fit, settling run, transistor run
+# loop.sh  closed loop at one corner: settling, check and model runs
 #------------------------------------------------------------------------------
-# Runs from the project root with the signoff bench environment (SIGNOFF_DIR,
-# SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VCC) and prints its
-# figures as name = number; everything else goes to logs in SIGNOFF_DIR.
-#
 # The whole transistor deck costs far more than 30 minutes a corner to settle
-# (figure full_settle_cpu_estimate_s), so the two runs of the specification
-# stand in for it:
-#   fit       open-loop runs of the transistor deck with the idle divider
-#             chain stand-in (the chain loads only its own buffer branch):
-#             band, vtune for 8 GHz, K_VCO and the tank and sampler swings
-#   settling  the deck with the oscillator and the divider chain replaced by
-#             stand-ins fitted at this corner (bench/standins), every other
-#             block on transistors, from the preset with the first sample
-#             10 ps ahead of a tank crossing; the lock point lies the
-#             sampler's aperture delay and more past the crossing
-#   check     the whole transistor deck for ten reference cycles, started near
-#             the lock point: FLL divide ratio and the sign of the correction
+# (figure full_settle_cpu_estimate_s), so the specification's two runs stand
+# in for it: a settling run with the oscillator and the divider chain replaced
+# by stand-ins fitted at this corner (bench/standins), every other block on
+# transistors, and ten reference cycles of the whole transistor deck.
 
 set -euo pipefail
 
@@ -29,23 +17,52 @@ netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 vcc=${SIGNOFF_VCC:?}
 measure=$root/build/bin/letdiv-measure
+model=$root/build/bin/letdiv-model
 
+#------------------------------------------------------------------------------
 # run lengths, counted in reference cycles and steps
-t_step=2.5e-12
-t_ref=3.125e-9
-open_stop=6.5e-9
-open_from=4.0e-9
-t_close=10e-12
-check_skip=3
-settle_cycles=${LOOP_SETTLE_CYCLES:-200}
-check_cycles=10
-start_offset=10e-12
-check_offset=35e-12
+#------------------------------------------------------------------------------
+
 f_target=8.0e9
+t_ref=3.125e-9
+k_mid=476e6
+
+# Transistor VCO runs take 50 steps a VCO cycle. The stand-in runs take 12.5,
+# because the stand-in's phase is integrated exactly; against 2.5 ps steps
+# the detector's zero moves by 0.6 ps and its gain by 2%, while each cycle
+# costs a third as much.
+transistor_step=2.5e-12
+standin_step=10e-12
+
+# The tank is at full swing within 1 ns of its kick. Open-loop frequencies
+# are read over 25 VCO periods, one reference period, so that the sampler's
+# kick at the reference rate averages out.
+open_stop=5.2e-9
+open_from=1.5e-9
+t_close=10e-12
+
+# keep margin of the calibration, 11 counts of 1.953 MHz
+keep_margin=21.5e6
+
+# The lock point comes from a stand-in whose VCO gains a fifth of a period a
+# reference cycle for six cycles and loses it for six more.
+sweep_slide=5
+sweep_cycles=12
+
+# The filter's zero near 1 MHz leaves a closed-loop pole there, so a 36 ps
+# start keeps a tail of a few ps that takes about 220 reference cycles to
+# drift less than 2 ps/us.
+settle_cycles=${LOOP_SETTLE_CYCLES:-230}
+start_offset=36e-12
+
+check_skip=0.5
+check_cycles=10
+check_offset=35e-12
 
 [ -x "$measure" ] || { echo "loop.sh: $measure is not built (make tools)" >&2; exit 2; }
 cd "$dir"
 cp "$root/bench/loop.spice" loop.spice
+: > runs.txt
 
 calc() { python3 -c "import math; print($1)"; }
 
@@ -53,17 +70,18 @@ calc() { python3 -c "import math; print($1)"; }
 # one ngspice run of the deck
 #------------------------------------------------------------------------------
 
-# run NAME CELLS BAND GM_CODE VTUNE REF_DELAY T_CLOSE T_STOP
+# run NAME CELLS BAND GM_CODE VTUNE REF_DELAY T_CLOSE T_STOP T_STEP [STANDIN]
 run() {
     attempt "$@" || exit 2
 }
 
 # attempt: as run, but returns 1 on a failed simulation instead of exiting
 attempt() {
-    local name=$1 cells=$2 band=$3 code=$4 vtune=$5 delay=$6 close=$7 stop=$8
+    local name=$1 cells=$2 band=$3 code=$4 vtune=$5 delay=$6 close=$7 stop=$8 step=$9
+    local standin=${10:-}
     {
         echo ".include \"$header\""
-        [ -s fit.spice ] && echo ".include \"$dir/fit.spice\""
+        [ -n "$standin" ] && echo ".include \"$dir/$standin\""
         [ "$cells" = standins ] && echo ".include \"$root/bench/standins/oscillator.spice\""
         [ "$cells" != transistors ] && echo ".include \"$root/bench/standins/dividers.spice\""
         echo ".include \"$netlist\""
@@ -74,10 +92,10 @@ attempt() {
             echo ".param gm_bit$bit=$(( (code >> bit) & 1 ))"
         done
         echo ".param vtune_preset=$vtune ref_delay=$delay"
-        echo ".param t_close=$close t_stop=$stop t_step=$t_step"
+        echo ".param t_close=$close t_stop=$stop t_step=$step"
         echo ".param gm_start=$(calc "$vdd if $close < 1e-9 else 0")"
-        echo ".param t_power=$(calc "min(100e-9, $stop - $open_from)")"
-        echo ".param t_meas=$open_from"
+        echo ".param t_power=${power_window:-$(calc "min(100e-9, $stop - $open_from)")}"
+        echo ".param t_meas=${meas_from:-$open_from}"
     } > loop_params.spice
     local started=$SECONDS
     TIMEFORMAT=%U
@@ -96,7 +114,7 @@ attempt() {
     fi
     mv phase.txt "$name.phase.txt"
     mv check.txt "$name.check.txt"
-    echo "$name: $(( SECONDS - started )) s wall, $(cat "$name.cpu") s cpu" >> runs.txt
+    echo "$name $(( SECONDS - started )) $(cat "$name.cpu")" >> runs.txt
 }
 
 # figure FILE NAME: a number printed as NAME = number in FILE, or failure
@@ -115,13 +133,27 @@ value() {
     figure "$1.log" "$2"
 }
 
-# frequency NAME: VCO frequency from 16 periods of an open-loop run
+# frequency NAME: VCO frequency from 25 periods of an open-loop run
 frequency() {
-    calc "16 / ($(value "$1" tc_b) - $(value "$1" tc_a))"
+    calc "25 / ($(value "$1" tc_b) - $(value "$1" tc_a))"
 }
 
-# delay_for CROSSING PERIOD OFFSET FIRST: reference delay that puts the first
-# sampling edge after FIRST OFFSET ahead of a VCO rising crossing, given one
+# cpu NAMES...: CPU seconds of the named runs
+cpu() {
+    local total=0 name seconds
+    for name in "$@"; do
+        seconds=$(awk -v key="$name" '$1 == key {print $3}' runs.txt)
+        if [[ ! $seconds =~ ^[0-9.]+$ ]]; then
+            echo "loop.sh: no CPU time of run $name" >&2
+            return 1
+        fi
+        total=$(calc "$total + $seconds")
+    done
+    calc "round($total, 1)"
+}
+
+# delay_for CROSSING PERIOD PHASE FIRST: reference delay that puts the first
+# sampling edge after FIRST at PHASE before a VCO rising crossing, given one
 # crossing time and the VCO period
 delay_for() {
     python3 - <<EOF
@@ -135,107 +167,244 @@ EOF
 }
 
 #------------------------------------------------------------------------------
-# fit: band nearest 8 GHz at 0.6 V, lock voltage, gain and swings
+# model parameters from the block runs
 #------------------------------------------------------------------------------
 
-band=${LOOP_BAND:-8}
-for step in 1 2 3; do
-    run "band$band" fit "$band" 8 0.6 0 1 "$open_stop"
-    f=$(frequency "band$band")
-    echo "band $band at 0.6 V: $f Hz" >> runs.txt
-    # within 60 MHz the band's tuning range holds 8 GHz well inside 0.3 to 0.9 V
-    [ "$(calc "int(abs($f_target - $f) < 60e6)")" = 1 ] && break
-    next=$(calc "max(0, min(15, $band + round(($f_target - $f) / 90e6)))")
-    [ "$next" = "$band" ] && break
+# Only the parameter file is used here; the model bench prints its figures.
+model_params=$dir/model/model_params.txt
+TIMEFORMAT=%U
+if ! { time (cd "$root" && MODEL_PARAMS_ONLY=1 bash bench/model.sh "$dir/model" \
+        > "$dir/model.figures" 2> "$dir/model.log"); } 2> model.cpu; then
+    echo "loop.sh: bench/model.sh failed, see $dir/model.log; no model comparison" >&2
+    rm -f "$model_params"
+fi
+echo "model_params 0 $(tail -n 1 model.cpu)" >> runs.txt
+
+#------------------------------------------------------------------------------
+# fit: band, lock voltage and gain, on the transistor VCO
+#------------------------------------------------------------------------------
+
+# The idle divider chain stand-in loads only its own buffer branch, so these
+# open-loop runs see the tank, buffer and sampler of the whole deck. Each
+# level is its own run, because the varactor's AC-coupled gates take far
+# longer than a run to follow a vtune step.
+declare -A f_at
+fit_runs=
+
+# level LEVEL: frequency of the band at vtune 0.LEVEL, run once a band
+level() {
+    local name=b${band}_t$1
+    if [ -z "${f_at[$name]:-}" ]; then
+        run "$name" fit "$band" 8 "0.$1" 0 1 "$open_stop" "$transistor_step" >&2
+        fit_runs="$fit_runs $name"
+        f_at[$name]=$(frequency "$name")
+    fi
+}
+
+# The band is kept as the calibration keeps it: 8 GHz with the keep margin to
+# spare between 0.4 and 0.8 V, or the next band is tried.
+band=8
+[ -s "$model_params" ] && band=$(awk '$1 == "vco_band_lock" {print $3}' "$model_params")
+kept=0
+for try in 1 2 3 4; do
+    level 6
+    f6=${f_at[b${band}_t6]}
+    # 130 MHz is 0.2 V at the steepest tuning, so such a band misses the rule
+    if [ "$(calc "int(abs($f6 - $f_target) > 130e6)")" = 1 ]; then
+        next=$(calc "$band + round(($f_target - $f6) / 90e6)")
+    else
+        if [ "$(calc "int($f6 >= $f_target)")" = 1 ]; then
+            level 4
+            if [ "$(calc "int($f6 < $f_target + $keep_margin)")" = 1 ]; then level 8; fi
+        else
+            level 8
+            if [ "$(calc "int($f6 > $f_target - $keep_margin)")" = 1 ]; then level 4; fi
+        fi
+        low=${f_at[b${band}_t4]:-$f6}
+        high=${f_at[b${band}_t8]:-$f6}
+        if [ "$(calc "int($high < $f_target + $keep_margin)")" = 1 ]; then
+            next=$(calc "$band + max(1, round(($f_target - $f6) / 90e6))")
+        elif [ "$(calc "int($low > $f_target - $keep_margin)")" = 1 ]; then
+            next=$(calc "$band - max(1, round(($f6 - $f_target) / 90e6))")
+        else
+            kept=1
+            break
+        fi
+    fi
+    [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
     band=$next
 done
-
-run low fit "$band" 8 0.45 0 1 "$open_stop"
-run high fit "$band" 8 0.75 0 1 "$open_stop"
-f_low=$(frequency low)
-f_high=$(frequency high)
-kvco=$(calc "($f_high - $f_low) / 0.3")
-vlock=$(calc "round(0.45 + ($f_target - $f_low) / $kvco, 4)")
-if [ "$(calc "int(0.3 <= $vlock <= 0.9)")" != 1 ]; then
-    echo "loop.sh: band $band needs vtune $vlock V for 8 GHz, outside 0.3 to 0.9 V" >&2
+if [ "$kept" != 1 ]; then
+    echo "loop.sh: no band keeps 8 GHz between 0.4 and 0.8 V with $keep_margin Hz to spare" >&2
     exit 2
 fi
 
-# Pump code from the measured gain, so that K_VCO x gm stays at its nominal
-# product, as the calibration will set it. The product puts the crossover
-# near 2.6 MHz with the sampler's 0.28 V detector gain at typical, which is
-# the middle code at 563 MHz/V.
-gm_code=$(calc "max(0, min(15, round(7.5 + 15 * math.log2(563e6 / $kvco))))")
+# lock_segment: lock voltage, slope and nearest tap from the levels run so far
+lock_segment() {
+    python3 - <<EOF
+points = sorted((int(name.split("_t")[1]) / 10, f) for name, f in
+                [$(for name in "${!f_at[@]}"; do [[ $name == b${band}_t* ]] && echo "('$name', ${f_at[$name]}),"; done)])
+below = [p for p in points if p[1] <= $f_target]
+above = [p for p in points if p[1] > $f_target]
+(v0, f0), (v1, f1) = below[-1], above[0]
+slope = (f1 - f0) / (v1 - v0)
+vlock = v0 + ($f_target - f0) / slope
+print(f"{vlock:.4f} {slope:.6e} {round(10 * vlock)} {round(10 * v0)} {round(10 * v1)}")
+EOF
+}
 
-run preset fit "$band" "$gm_code" "$vlock" 0 1 "$open_stop"
+# Lock voltage on the segment of taps that holds 8 GHz, and K_VCO between the
+# taps either side of the tap nearest it, as the calibration counts it. The
+# stand-in takes the segment's own slope, as the model does.
+read -r vlock slope tap tap_low tap_high < <(lock_segment)
+if [ $(( tap_high - tap_low )) -gt 1 ]; then
+    level $(( tap_low + 1 ))
+    read -r vlock slope tap tap_low tap_high < <(lock_segment)
+fi
+level $(( tap - 1 ))
+level $(( tap + 1 ))
+kvco=$(calc "(${f_at[b${band}_t$(( tap + 1 ))]} - ${f_at[b${band}_t$(( tap - 1 ))]}) / 0.2")
+
+# The run nearest the lock voltage gives the swings and the tank's phase for
+# the check run, which starts from the same kick.
+nearest=b${band}_t$tap
+level "$tap"
+
+# Pump code as the calibration writes it, so that K_VCO x gm stays at its
+# nominal product: gm_k = gm_0 r^k with r = 2^(1/12), code 7.5 at K_mid.
+gm_exact=$(calc "7.5 - 12 * math.log2($kvco / $k_mid)")
+gm_code=$(calc "max(0, min(15, round($gm_exact)))")
+if [ "$(calc "int(0 <= round($gm_exact) <= 15)")" != 1 ]; then
+    echo "loop.sh: pump code $gm_exact is clamped to $gm_code" >&2
+fi
+
+# The stand-in meets 8 GHz at the lock voltage with the segment's slope.
+tank_pp=$(value "$nearest" tank_pp)
+samp_pp=$(value "$nearest" samp_pp)
+samp_cm=$(value "$nearest" samp_cm)
 {
-    echo "* fitted at this corner from runs low, high and preset"
-    echo ".param fit_f_low=$f_low fit_kvco=$kvco fit_v_low=0.45"
-    echo ".param fit_tank_pp=$(value preset tank_pp)"
-    echo ".param fit_samp_pp=$(value preset samp_pp) fit_samp_cm=$(value preset samp_cm)"
-} > fit.spice
+    echo "* fitted at this corner from runs$fit_runs"
+    echo ".param fit_f_low=$f_target fit_kvco=$slope fit_v_low=$vlock fit_slide=0 fit_reverse=1"
+    echo ".param fit_tank_pp=$tank_pp"
+    echo ".param fit_samp_pp=$samp_pp fit_samp_cm=$samp_cm"
+} > standin.spice
 
 #------------------------------------------------------------------------------
-# settling run: stand-in oscillator and dividers, preset with a phase error
+# lock point of the stand-in loop
+#------------------------------------------------------------------------------
+
+# The same stand-in at a fixed frequency, a fifth of a VCO period a reference
+# cycle fast and then as slow; the held value at each phase gives the
+# detector's stable zero, on its falling slope because a positive held voltage
+# pulls vtune down. A slide one way only leaves the pump's share of the held
+# charge indistinguishable from a phase shift, so the slide turns at the
+# sixth sampling edge.
+sed -e "s/fit_kvco=[^ ]*/fit_kvco=0/" \
+    -e "s/fit_slide=[^ ]*/fit_slide=$(calc "$f_target / (25 * $sweep_slide)")/" \
+    -e "s/fit_reverse=[^ ]*/fit_reverse=$(calc "0.5 * $t_ref + 15e-12 + ($sweep_cycles / 2 - 1) * $t_ref")/" \
+    standin.spice > sweep.spice
+run sweep standins "$band" "$gm_code" "$vlock" 0 "$t_close" \
+    "$(calc "$sweep_cycles * $t_ref")" "$standin_step" sweep.spice
+"$measure" lockpoint sweep.phase.txt --ref 'v(ref)' --ref-threshold "$(calc "$vdd / 2")" \
+    --edge fall --vco-p 'v(xdut.coil_p)' --vco-n 'v(xdut.coil_n)' --vco-period "$(calc "1 / $f_target")" \
+    --held-p 'v(xdut.hold_p)' --held-n 'v(xdut.hold_n)' --slope fall > sweep.figures
+lock_phase=$(figure sweep.figures lock_phase_ps)
+
+#------------------------------------------------------------------------------
+# settling run: stand-in oscillator and dividers, start_offset early
 #------------------------------------------------------------------------------
 
 # The stand-in's tank starts at its positive peak, so it crosses rising a
-# quarter period before each whole period.
+# quarter period before each whole period. Phases are read around the lock
+# point, so the run never crosses the wrap of the phase.
+start_phase=$(calc "$lock_phase * 1e-12 - $start_offset")
 settle_stop=$(calc "$t_close + $settle_cycles * $t_ref")
-settle_delay=$(delay_for "$(calc "0.75 / $f_target")" "$(calc "1 / $f_target")" "$start_offset" 0)
-run settle standins "$band" "$gm_code" "$vlock" "$settle_delay" "$t_close" "$settle_stop"
+settle_delay=$(delay_for "$(calc "0.75 / $f_target")" "$(calc "1 / $f_target")" "$start_phase" 0)
+run settle standins "$band" "$gm_code" "$vlock" "$settle_delay" "$t_close" "$settle_stop" \
+    "$standin_step" standin.spice
 
 "$measure" phase settle.phase.txt --ref 'v(ref)' --ref-threshold "$(calc "$vdd / 2")" \
     --edge fall --vco-p 'v(xdut.coil_p)' --vco-n 'v(xdut.coil_n)' --vco-period "$(calc "1 / $f_target")" \
-    --from "$t_close" --window 40 --settle 8 --csv settle.phase.csv > settle.figures
+    --centre "$(calc "$lock_phase * 1e-12")" --from "$t_close" --window 40 --settle 8 \
+    --csv settle.phase.csv > settle.figures
 vtune_settled=$(value settle vtune_end)
+final_phase=$(figure settle.figures final_phase_ps)
+
+grep -E '^(start_error_ps|lock_error_ps|final_phase_ps|end_drift_ps_per_us|samples) = ' settle.figures
+echo "band = $band"
+echo "gm_code = $gm_code"
+calc "f'gm_code_exact = {$gm_exact:.3f}'"
+calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
+calc "f'kvco_lock_segment_mhz_per_v = {$slope / 1e6:.2f}'"
+echo "vtune_preset_v = $vlock"
+echo "vtune_settled_v = $vtune_settled"
+echo "lock_phase_predicted_ps = $lock_phase"
+calc "f'lock_phase_miss_ps = {abs($final_phase - $lock_phase):.3f}'"
+echo "detector_amplitude_v = $(figure sweep.figures held_amplitude_v)"
+fit_cpu_s=$(cpu $fit_runs)
+echo "fit_cpu_s = $fit_cpu_s"
+sweep_cpu_s=$(cpu sweep)
+echo "sweep_cpu_s = $sweep_cpu_s"
+settle_cpu_s=$(cpu settle)
+echo "settle_cpu_s = $settle_cpu_s"
+
+#------------------------------------------------------------------------------
+# model against the settling run
+#------------------------------------------------------------------------------
+
+# The model counts a VCO ahead of its lock point as positive, and the phase
+# measure counts a crossing after the sampling edge as positive, so the
+# model starts from the negated error and is compared with its sign turned.
+# It starts at its own lock voltage, as the stand-in starts at 8 GHz, so that
+# the two VCO fits' difference in vtune is no frequency step.
+if [ -s "$model_params" ] && [ -x "$model" ]; then
+    start_error=$(calc "$(figure settle.figures first_phase_ps) - $final_phase")
+    if "$model" "$model_params" step --start-phase-ps "$(calc "-($start_error)")" \
+            --band "$band" --code "$gm_code" --cycles "$(figure settle.figures samples)" \
+            --csv model_step.csv > model_step.figures 2> model_step.log \
+        && "$measure" compare settle.phase.csv --column phase_ps --model model_step.csv \
+            --model-column phase_error_ps --model-sign -1 --settle 8 > compare.figures; then
+        echo "model_error_pct = $(figure compare.figures model_error_pct)"
+        echo "model_worst_cycle = $(figure compare.figures worst_row)"
+        echo "model_start_error_ps = $(figure compare.figures model_start_error)"
+        echo "model_vtune_lock_v = $(figure model_step.figures vtune_lock_v)"
+    else
+        echo "loop.sh: the model's step run or its comparison failed, see $dir/model_step.log" >&2
+    fi
+else
+    echo "loop.sh: no model parameters or no $model, so no model comparison" >&2
+fi
+model_params_cpu_s=$(cpu model_params)
+echo "model_params_cpu_s = $model_params_cpu_s"
 
 #------------------------------------------------------------------------------
 # check run: whole transistor deck near the lock point, ten reference cycles
 #------------------------------------------------------------------------------
 
-# The lock point lies final_phase_ps from the VCO crossing; the run starts
-# check_offset past it, so the held voltage and the pump current must have
-# opposite signs. The pump current is read as the drop across the filter's
-# isolation switch, because the tank's start also moves vtune. The first
-# check_skip cycles let the tank start.
-final_phase=$(figure settle.figures final_phase_ps)
+# The run starts check_offset past the stand-in's lock point, so the held
+# voltage and the pump current must have opposite signs. The pump current is
+# read as the drop across the filter's isolation switch, because the tank's
+# start also moves vtune. The first half cycle lets the dividers leave reset.
 check_from=$(calc "$check_skip * $t_ref")
 check_stop=$(calc "($check_skip + $check_cycles) * $t_ref")
-check_delay=$(delay_for "$(value preset tc_a)" "$(calc "1 / $(frequency preset)")" \
+check_delay=$(delay_for "$(value "$nearest" tc_a)" "$(calc "1 / $(frequency "$nearest")")" \
     "$final_phase * 1e-12 + $check_offset" "$check_from")
 
-#------------------------------------------------------------------------------
-# figures of the fit and settling runs
-#------------------------------------------------------------------------------
-
-grep -E '^(start_error_ps|lock_error_ps|final_phase_ps|drift_ps_per_us|samples) = ' settle.figures
-echo "band = $band"
-echo "gm_code = $gm_code"
-echo "vtune_preset_v = $vlock"
-echo "vtune_settled_v = $vtune_settled"
-calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
-echo "settle_cpu_s = $(cat settle.cpu)"
-
-# The fit deck lacks only the divider chain, so its cost a nanosecond scaled
-# to the settling run's length is a lower bound for the whole deck.
-calc "f'fit_deck_settle_cpu_estimate_s = {$(cat preset.cpu) / $open_stop * $settle_stop:.0f}'"
-
-#------------------------------------------------------------------------------
-# check run figures; a failed check run prints check_ran = 0 and no more
-#------------------------------------------------------------------------------
-
-if ! attempt check transistors "$band" "$gm_code" "$vtune_settled" "$check_delay" "$t_close" "$check_stop"; then
+# Each figure of the check run stands alone: one that can't be measured is
+# left out, so its row fails, and the others are still printed.
+if ! power_window=$(calc "$check_cycles * $t_ref") meas_from=$check_from \
+        attempt check transistors "$band" "$gm_code" "$vtune_settled" "$check_delay" \
+        "$t_close" "$check_stop" "$transistor_step"; then
     echo "check_ran = 0"
+    loop_cpu_s=$(cpu model_params $fit_runs sweep settle)
+    echo "loop_cpu_s = $loop_cpu_s"
     exit 0
 fi
 
 echo "check_ran = 1"
-echo "check_cpu_s = $(cat check.cpu)"
-calc "f'full_settle_cpu_estimate_s = {$(cat check.cpu) * $settle_cycles / ($check_skip + $check_cycles):.0f}'"
-
-# Each figure of the check run stands alone: one that can't be measured is
-# left out, so its row fails, and the others are still printed.
+check_cpu_s=$(cpu check)
+echo "check_cpu_s = $check_cpu_s"
+calc "f'full_settle_cpu_estimate_s = {$check_cpu_s * $settle_cycles / ($check_skip + $check_cycles):.0f}'"
 (
     icc=$(value check icc)
     idd=$(value check idd)
@@ -244,26 +413,29 @@ calc "f'full_settle_cpu_estimate_s = {$(cat check.cpu) * $settle_cycles / ($chec
     calc "f'idd_ma = {1e3 * abs($idd):.3f}'"
 ) || echo "loop.sh: no power figure from the check run" >&2
 (
-    "$measure" average check.check.txt --signal 'v(xdut.hold_p)' --from "$check_from" --to "$check_stop" > hold_p.figures
-    "$measure" average check.check.txt --signal 'v(xdut.hold_n)' --from "$check_from" --to "$check_stop" > hold_n.figures
-    "$measure" average check.check.txt --signal 'v(xdut.pump)' --from "$check_from" --to "$check_stop" > pump.figures
-    "$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$check_stop" > vtune.figures
-    "$measure" average check.check.txt --signal 'v(vtune)' --from "$check_from" --to "$(calc "$check_from + $t_ref")" > vtune_first.figures
-    "$measure" average check.check.txt --signal 'v(vtune)' --from "$(calc "$check_stop - $t_ref")" --to "$check_stop" > vtune_last.figures
+    window=(--from "$check_from" --to "$check_stop")
+    "$measure" average check.check.txt --signal 'v(xdut.hold_p)' "${window[@]}" > hold_p.figures
+    "$measure" average check.check.txt --signal 'v(xdut.hold_n)' "${window[@]}" > hold_n.figures
+    "$measure" average check.check.txt --signal 'v(xdut.pump)' "${window[@]}" > pump.figures
+    "$measure" average check.check.txt --signal 'v(vtune)' "${window[@]}" > vtune.figures
     hold_mv=$(calc "1e3 * ($(figure hold_p.figures average) - $(figure hold_n.figures average))")
-    dvtune_mv=$(calc "1e3 * ($(figure vtune_last.figures average) - $(figure vtune_first.figures average))")
     pump_mv=$(calc "1e3 * ($(figure pump.figures average) - $(figure vtune.figures average))")
     echo "check_hold_mv = $hold_mv"
     echo "check_pump_drop_mv = $pump_mv"
-    echo "check_dvtune_mv = $dvtune_mv"
     calc "f'check_correction_sign = {int($hold_mv * $pump_mv < 0)}'"
 ) || echo "loop.sh: no correction figures from the check run" >&2
 (
+    # VCO periods between the first and last FLL clock edges of the second
+    # half of the window, so that both average over the same span while vtune
+    # moves. The divider chain's delay still settles for about four periods
+    # after its reset, which lengthens the first FLL periods by up to 18 ps.
     "$measure" duty check.check.txt --signal 'v(xdut.fll_clock)' --threshold "$(calc "$vdd / 2")" \
-        --from "$check_from" --to "$check_stop" > fll.figures
-    calc "f'check_fll_ratio = {$(figure fll.figures period_ps) * 1e-12 * $(frequency preset):.4f}'"
+        --from "$(calc "$check_from + $check_cycles / 2 * $t_ref")" --to "$check_stop" > fll.figures
+    window=(--from "$(figure fll.figures first_rise_s)" --to "$(figure fll.figures last_rise_s)")
+    "$measure" average check.phase.txt --signal 'v(xdut.coil_p)' "${window[@]}" > coil.figures
+    "$measure" duty check.phase.txt --signal 'v(xdut.coil_p)' --threshold "$(figure coil.figures average)" \
+        "${window[@]}" > vco.figures
+    calc "f'check_fll_ratio = {$(figure fll.figures period_ps) / $(figure vco.figures period_ps):.5f}'"
 ) || echo "loop.sh: no FLL ratio from the check run" >&2
-(
-    echo "check_inner_flag_avg_v = $(value check inner_avg)"
-    echo "check_outer_flag_avg_v = $(value check outer_avg)"
-) || echo "loop.sh: no PFD flag figures from the check run" >&2
+loop_cpu_s=$(cpu model_params $fit_runs sweep settle check)
+echo "loop_cpu_s = $loop_cpu_s"

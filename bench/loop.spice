@@ -95,7 +95,7 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .meas tran inner_avg avg v(inner) from={t_stop - t_power} to={t_stop}
 .meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
 .meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
-.meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=17 from={t_meas}
+.meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=26 from={t_meas}
 .meas tran tank_pp pp  v(xdut.coil_p) from={t_meas} to={t_stop}
 .meas tran samp_pp pp  v(xdut.samp_p) from={t_meas} to={t_stop}
 .meas tran samp_cm avg v(xdut.samp_p) from={t_meas} to={t_stop}
@@ -106,7 +106,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n)
+wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n)
 wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
 * Batch mode runs the netlist's .tran a second time unless the control block quits.
 quit

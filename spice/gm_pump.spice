@@ -10,7 +10,8 @@
 *------------------------------------------------------------------------------
 
 * The core stays biased while enable is low and only the output is cut off,
-* so the 300 kohm network and the mirror gates need not recharge on enable.
+* so the 96 to 161 kohm network and the mirror gates need not recharge on
+* enable.
 * 10 uA in, pin near 0.45 V
 XMN1   ibias   ibias        vss     vss  sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
 XMN2   pbias   ibias        vss     vss  sg13_lv_nmos w=3u l=2u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
@@ -45,23 +46,25 @@ XMK2   vcas    vss          gate_n  vdd  sg13_lv_pmos w=0.15u l=5u as=0.051p ad=
 * degenerated pair
 *------------------------------------------------------------------------------
 
-* 12 uA a side, 11 % modulation at 0.4 V on code 15
+* 12 uA a side, 30 % modulation at 0.4 V held on code 15
 XMP4   src_p   pbias        vdd     vdd  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP5   src_n   pbias        vdd     vdd  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* weak inversion keeps 2/gm near 6 kohm of the 300 kohm degeneration
+* weak inversion keeps 2/gm near 6 kohm of the 96 to 161 kohm degeneration
 XMP6   load_p  gate_p       src_p   vdd  sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMP7   load_n  gate_n       src_n   vdd  sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XR1    src_p   seg_a0       vss          rppd w=0.5u l=112.4u b=0
-XR2    seg_a0  seg_a1       vss          rppd w=0.5u l=9.7u b=0
+XR1    src_p   seg_a0       vss          rppd w=0.5u l=94.2u b=0
+XR2    seg_a0  seg_a1       vss          rppd w=0.5u l=9.6u b=0
 XR3    seg_a1  seg_a2       vss          rppd w=0.5u l=18.4u b=0
-XR4    seg_a2  mid          vss          rppd w=0.5u l=34.8u b=0
-XR5    mid     seg_b2       vss          rppd w=0.5u l=34.8u b=0
+XR4    seg_a2  mid          vss          rppd w=0.5u l=36.5u b=0
+XR5    mid     seg_b2       vss          rppd w=0.5u l=36.5u b=0
 XR6    seg_b2  seg_b1       vss          rppd w=0.5u l=18.4u b=0
-XR7    seg_b1  seg_b0       vss          rppd w=0.5u l=9.7u b=0
-XR8    seg_b0  src_n        vss          rppd w=0.5u l=112.4u b=0
+XR7    seg_b1  seg_b0       vss          rppd w=0.5u l=9.6u b=0
+XR8    seg_b0  src_n        vss          rppd w=0.5u l=94.2u b=0
 
-* Codes 0 to 2 short series segments and code 3 adds 4/9 at the output,
-* which keeps every code within 2.5 % of 1.65 uS x 2^((code - 7.5)/15).
+* Codes 0 to 2 short series segments and code 3 adds 0.63 at the output,
+* which keeps every code within 2 % of 1.95 uS x 2^((code - 7.5)/12) at
+* typical. Code 7.5 gives the nominal loop gain at the calibration's K_mid
+* of 476 MHz/V, and codes 1 to 14 cover K_VCO from 333 to 681 MHz/V.
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP10  seg_a1  code_b1      seg_a2  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP11  seg_a2  code_b2      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -86,11 +89,11 @@ XMI8   code_b2 code2        vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 
 XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=36u l=2u ng=72 as=6.99p ad=6.84p ps=64.96u pd=63.36u
 XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=36u l=2u ng=72 as=6.99p ad=6.84p ps=64.96u pd=63.36u
-* 1/8 mirrors, code 3 branches 4/9 of them
+* 1/8 mirrors, code 3 adds 0.63 of them
 XMN6   up_c    load_p       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
 XMN7   down_c  load_n       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
-XMN8   up_3    load_p       vss     vss  sg13_lv_nmos w=2.03u l=2u ng=4 as=0.5379p ad=0.3857p ps=5.165u pd=3.55u
-XMN9   down_3  load_n       vss     vss  sg13_lv_nmos w=2.03u l=2u ng=4 as=0.5379p ad=0.3857p ps=5.165u pd=3.55u
+XMN8   up_3    load_p       vss     vss  sg13_lv_nmos w=2.82u l=2u ng=4 as=0.7473p ad=0.5358p ps=6.35u pd=4.34u
+XMN9   down_3  load_n       vss     vss  sg13_lv_nmos w=2.82u l=2u ng=4 as=0.7473p ad=0.5358p ps=6.35u pd=4.34u
 XMN10  up_c    code3        up_3    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN11  down_c  code3        down_3  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

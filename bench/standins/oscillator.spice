@@ -4,14 +4,18 @@
 *------------------------------------------------------------------------------
 * Stands in for vco and vco_buffer in the settling run of bench/loop.sh only.
 * bench/loop.sh fits every parameter to the transistor deck at the same corner:
-* the band's frequency at two vtune points, the tank swing and the sampler-side
-* swing and level. The buffer's few picoseconds of delay are left out, which
-* moves the lock point but not the settling.
+* 8 GHz at the lock voltage, the slope of the tap segment that holds it, the
+* tank swing and the sampler-side swing and level. The buffer's few
+* picoseconds of delay are left out, which moves the lock point but not the
+* settling.
 
 .subckt vco vcc vss coil_p coil_n vtune band0 band1 band2 band3 ibias enable
 
-* phase integrates 2 pi f(vtune) from time 0
-bphase vss phase i = time > 0 ? 6.283185307 * (fit_f_low + fit_kvco * (v(vtune, vss) - fit_v_low)) : 0
+* Phase integrates 2 pi f(vtune) from time 0. The lock point run adds
+* fit_slide until fit_reverse and subtracts it after, so that its phase
+* slides one way and then back.
+bphase vss phase i = time > 0 ? 6.283185307 * (fit_f_low + fit_kvco * (v(vtune, vss) - fit_v_low)
++                    + (time < fit_reverse ? fit_slide : -fit_slide)) : 0
 cphase phase vss 1
 rphase phase vss 1e12
 

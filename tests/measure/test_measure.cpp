@@ -326,6 +326,8 @@ std::string test_duty()
                              "--from", from, "--to", to});
         test.near(result, "cycles", 10, 0);
         test.near(result, "duty_pct", 47.0, 0.01);
+        test.near(result, "first_rise_s", duty_rise(5), 1e-15);
+        test.near(result, "last_rise_s", duty_rise(15), 1e-15);
         test.finish();
     }
 
@@ -608,6 +610,19 @@ void test_phase()
         test.near(result, "final_phase_ps", -20.0, 0.02);
         test.finish();
     }
+    {
+        std::string far = phase_file("phase_minus60.txt", [](double) { return -60 * ps; }, 0.15);
+        Case plain("phase of -60 ps reads -60 around zero");
+        plain.near(run(phase_arguments(far, "fall")), "final_phase_ps", -60.0, 0.02);
+        plain.finish();
+
+        // [-22.5, 102.5) ps around a centre of 40 ps
+        std::vector<std::string> arguments = phase_arguments(far, "fall");
+        arguments.insert(arguments.end(), {"--centre", "40e-12"});
+        Case centred("phase of -60 ps reads +65 around a centre of 40 ps");
+        centred.near(run(arguments), "final_phase_ps", 65.0, 0.02);
+        centred.finish();
+    }
 
     // Settling from 60 ps to 10 ps. Cycle 9 lies just outside the lock window
     // and carries the largest deviation, which must not count.
@@ -625,6 +640,7 @@ void test_phase()
                   (large_early ? "early (+6 ps)" : "late (-6 ps)") + " in the window");
         Result result = run(phase_arguments(data, "fall"));
         test.near(result, "samples", ref_cycles, 0);
+        test.near(result, "first_phase_ps", 60.0, 0.02);
         test.near(result, "start_error_ps", 50.0, 0.02);
         test.near(result, "final_phase_ps", 10.0, 0.02);
         test.near(result, "lock_error_ps", 6.0, 0.02);
@@ -659,9 +675,10 @@ void test_phase()
         double final_phase = 5.0 + drift * settle_time / ps;
         double first_in_window = 5.0 + drift * sample_time(ref_cycles - 40) / ps;
 
-        Case test("phase drift of -40 ps/us reads -40");
+        Case test("phase drift of -40 ps/us reads -40, and 40 at the end as a magnitude");
         Result result = run(phase_arguments(data, "fall"));
         test.near(result, "drift_ps_per_us", -40.0, 0.1);
+        test.near(result, "end_drift_ps_per_us", 40.0, 0.1);
         test.near(result, "final_phase_ps", final_phase, 0.02);
         test.near(result, "lock_error_ps", std::fabs(first_in_window - final_phase), 0.02);
         test.finish();
@@ -805,6 +822,334 @@ void test_average()
                    {"average", data, "--signal", "v(vtune)", "--from", "1.5e-9", "--to", "0.5e-9"});
 }
 
+//------------------------------------------------------------------------------
+// lockpoint
+//------------------------------------------------------------------------------
+
+constexpr double sweep_vco_frequency = 8e9 * (1 + 1.0 / 125);
+constexpr double nominal_vco_period = 125 * ps;
+constexpr int sweep_cycles = 12;
+
+// A VCO gaining a fifth of its period a reference cycle, and the held value
+// that a sampler with charge sharing would give: through each low phase of
+// the reference it holds g[k] = carry g[k-1] + (1 - carry) s(phase[k]) with
+// s = amplitude sin(2 pi (lock - phase) / T) + offset, and it tracks a sine of
+// the VCO while the reference is high.
+struct Sweep {
+    double lock = 23 * ps;
+    double amplitude = 0.3;
+    double offset = 0.004;
+    double carry = 0.3;
+    double frequency = sweep_vco_frequency;
+    int cycles = sweep_cycles;
+    int reverse = sweep_cycles;
+};
+
+// The VCO runs at frequency until the reference rise of cycle reverse and
+// as far below 8 GHz after it; its phase in cycles is continuous.
+struct SweepVco {
+    double up;
+    double down;
+    double turn;
+
+    double cycles(double t) const { return t < turn ? up * t : up * turn + down * (t - turn); }
+
+    // time at which the phase reaches n cycles
+    double crossing(double n) const
+    {
+        return n < up * turn ? n / up : turn + (n - up * turn) / down;
+    }
+};
+
+std::string sweep_file(const std::string& name, const Sweep& sweep)
+{
+    SweepVco vco{sweep.frequency, 2 * 8e9 - sweep.frequency, sweep.reverse * ref_period + ref_rise};
+    std::vector<double> ref_edges;
+    std::vector<double> held;
+    double previous = 0;
+    for (int n = 0; n < sweep.cycles; ++n) {
+        double fall = n * ref_period + ref_fall;
+        ref_edges.push_back(n * ref_period + ref_rise);
+        ref_edges.push_back(fall);
+
+        // nearest rising crossing, at whole cycles of the VCO's phase
+        double whole = std::floor(vco.cycles(fall));
+        double before = vco.crossing(whole) - fall;
+        double after = vco.crossing(whole + 1) - fall;
+        double phase = after < -before ? after : before;
+        double sample = sweep.amplitude * std::sin(2 * pi * (sweep.lock - phase) / nominal_vco_period) +
+                        sweep.offset;
+        previous = sweep.carry * previous + (1 - sweep.carry) * sample;
+        held.push_back(previous);
+    }
+    EdgeTrain ref{ref_edges, 0.0, 1.2, 30 * ps};
+
+    auto swing = [vco](double t) { return 0.25 * std::sin(2 * pi * vco.cycles(t)); };
+    auto held_at = [held, swing, sweep](double t) {
+        int cycle = static_cast<int>(t / ref_period);
+        double within = t - cycle * ref_period;
+        if (within < ref_rise + 15 * ps) {
+            cycle -= 1;
+            within += ref_period;
+        }
+        bool holding = within > ref_fall + 15 * ps;
+        if (cycle < 0 || (!holding && within > ref_rise + 15 * ps))
+            return 0.2 * swing(t);
+        return held[std::min(cycle, sweep.cycles - 1)];
+    };
+    return write_wrdata(name, uniform_times(sweep.cycles * ref_period, 2.5 * ps),
+                        {{"v(ref)", ref},
+                         {"v(coil_p)", [swing](double t) { return 3.3 + swing(t); }},
+                         {"v(coil_n)", [swing](double t) { return 3.3 - swing(t); }},
+                         {"v(hold_p)", [held_at](double t) { return 0.3 + held_at(t) / 2; }},
+                         {"v(hold_n)", [held_at](double t) { return 0.3 - held_at(t) / 2; }}});
+}
+
+std::vector<std::string> lockpoint_arguments(const std::string& data, const std::string& slope)
+{
+    return {"lockpoint", data, "--ref", "v(ref)", "--ref-threshold", "0.6", "--edge", "fall",
+            "--vco-p", "v(coil_p)", "--vco-n", "v(coil_n)", "--vco-period", "125e-12",
+            "--held-p", "v(hold_p)", "--held-n", "v(hold_n)", "--slope", slope};
+}
+
+// zero of amplitude sin(2 pi (lock - phase) / T) + offset on the given slope
+double expected_lock(const Sweep& sweep, bool falling)
+{
+    double shift = nominal_vco_period / (2 * pi) * std::asin(sweep.offset / sweep.amplitude);
+    double phase = falling ? sweep.lock + shift : sweep.lock - nominal_vco_period / 2 - shift;
+    return phase / ps;
+}
+
+void test_lockpoint()
+{
+    Sweep nominal;
+    std::string data = sweep_file("sweep_23.txt", nominal);
+    {
+        Case test("lockpoint of a detector zero at +23 ps with 4 mV offset reads +23.27");
+        Result result = run(lockpoint_arguments(data, "fall"));
+        test.near(result, "lock_phase_ps", expected_lock(nominal, true), 0.05);
+        test.near(result, "held_amplitude_v", 0.3, 0.002);
+        test.near(result, "held_offset_v", 0.004, 0.0005);
+        test.near(result, "held_carry", 0.3, 0.002);
+        // the last sampling edge has no release after it in the record
+        test.near(result, "samples", sweep_cycles - 1, 0);
+        test.finish();
+    }
+    {
+        Case test("lockpoint on the rising slope reads -39.77, half a period away");
+        test.near(run(lockpoint_arguments(data, "rise")), "lock_phase_ps",
+                  expected_lock(nominal, false), 0.05);
+        test.finish();
+    }
+    {
+        Sweep doubled = nominal;
+        doubled.lock = 46 * ps;
+        doubled.carry = 0;
+        Case test("lockpoint of a zero at +46 ps without charge sharing reads +46.27");
+        Result result = run(lockpoint_arguments(sweep_file("sweep_46.txt", doubled), "fall"));
+        test.near(result, "lock_phase_ps", expected_lock(doubled, true), 0.05);
+        test.near(result, "held_carry", 0.0, 0.002);
+        test.finish();
+    }
+    {
+        Sweep negative = nominal;
+        negative.lock = -40 * ps;
+        negative.offset = -0.01;
+        Case test("lockpoint of a zero at -40 ps with -10 mV offset reads -40.66");
+        test.near(run(lockpoint_arguments(sweep_file("sweep_minus40.txt", negative), "fall")),
+                  "lock_phase_ps", expected_lock(negative, true), 0.05);
+        test.finish();
+    }
+
+    {
+        Sweep reversed = nominal;
+        reversed.carry = 0.45;
+        reversed.reverse = 6;
+        Case test("lockpoint of a sweep that turns back at cycle 6 reads +23.27 with 0.45 carried");
+        Result result = run(lockpoint_arguments(sweep_file("sweep_reversed.txt", reversed), "fall"));
+        test.near(result, "lock_phase_ps", expected_lock(reversed, true), 0.05);
+        test.near(result, "held_carry", 0.45, 0.002);
+        test.finish();
+    }
+
+    Sweep still = nominal;
+    still.frequency = 8e9;
+    expect_failure("lockpoint with a VCO that does not slide fails",
+                   lockpoint_arguments(sweep_file("sweep_still.txt", still), "fall"));
+
+    Sweep short_run = nominal;
+    short_run.cycles = 5;
+    expect_failure("lockpoint with five held samples fails",
+                   lockpoint_arguments(sweep_file("sweep_short.txt", short_run), "fall"));
+
+    Sweep offset = nominal;
+    offset.offset = 0.35;
+    expect_failure("lockpoint with an offset beyond the amplitude fails",
+                   lockpoint_arguments(sweep_file("sweep_offset.txt", offset), "fall"));
+
+    std::vector<std::string> missing = lockpoint_arguments(data, "fall");
+    *std::find(missing.begin(), missing.end(), "v(hold_n)") = "v(held_n)";
+    expect_failure("lockpoint with a missing held column fails", missing);
+
+    expect_failure("lockpoint with --slope other than rise or fall fails",
+                   lockpoint_arguments(data, "down"));
+
+    // the reference and one VCO side in place of the held pair
+    std::vector<std::string> unrelated = lockpoint_arguments(data, "fall");
+    *std::find(unrelated.begin(), unrelated.end(), "v(hold_p)") = "v(ref)";
+    *std::find(unrelated.begin(), unrelated.end(), "v(hold_n)") = "v(coil_n)";
+    expect_failure("lockpoint with columns that are no held voltage fails", unrelated);
+}
+
+//------------------------------------------------------------------------------
+// compare
+//------------------------------------------------------------------------------
+
+constexpr int compare_rows = 120;
+
+std::string trajectory_file(const std::string& name, const std::string& column,
+                            const std::vector<double>& values)
+{
+    std::string text = "time_s," + column + "\n";
+    char row[96];
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        std::snprintf(row, sizeof row, "%.9e,%.6f\n", k * ref_period, values[k]);
+        text += row;
+    }
+    return write_text(name, text);
+}
+
+// phase error of a 30 ps start decaying with the given time constant in cycles
+std::vector<double> decay(double start, double cycles, double final_value, int rows = compare_rows)
+{
+    std::vector<double> values;
+    for (int k = 0; k < rows; ++k)
+        values.push_back(final_value + start * std::exp(-k / cycles));
+    return values;
+}
+
+std::vector<std::string> compare_arguments(const std::string& run_path, const std::string& model_path)
+{
+    return {"compare", run_path, "--column", "phase_ps", "--model", model_path,
+            "--model-column", "phase_error_ps"};
+}
+
+void test_compare()
+{
+    std::vector<double> run_phase = decay(-30, 20, 10);
+    std::string run_path = trajectory_file("run.csv", "phase_ps", run_phase);
+
+    // the decay is still 0.09 ps above its end over the last 8 rows
+    double settled = 0;
+    for (int k = compare_rows - 8; k < compare_rows; ++k)
+        settled += run_phase[k] / 8;
+    double start = run_phase[0] - settled;
+
+    {
+        std::vector<double> model = decay(-30, 25, 0);
+        double run_final = 0;
+        double model_final = 0;
+        for (int k = compare_rows - 8; k < compare_rows; ++k) {
+            run_final += run_phase[k] / 8;
+            model_final += model[k] / 8;
+        }
+        double worst = 0;
+        for (int k = 0; k < compare_rows; ++k)
+            worst = std::max(worst, std::fabs(run_phase[k] - run_final - model[k] + model_final));
+
+        Case test("compare of decays over 20 and 25 cycles reads their largest gap over 30 ps");
+        Result result = run(compare_arguments(run_path, trajectory_file("model_slow.csv", "phase_error_ps", model)));
+        test.near(result, "model_error_pct", 100 * worst / std::fabs(run_phase[0] - run_final), 0.01);
+        test.near(result, "compared_rows", compare_rows, 0);
+        test.finish();
+    }
+    {
+        Case test("compare of the same error, offset by its own lock point, reads 0");
+        Result result = run(compare_arguments(run_path, trajectory_file("model_same.csv", "phase_error_ps",
+                                                                        decay(-30, 20, -4))));
+        test.near(result, "model_error_pct", 0.0, 0.01);
+        test.near(result, "run_start_error", start, 0.001);
+        test.finish();
+    }
+    {
+        Case test("compare of twice the error reads 100");
+        test.near(run(compare_arguments(run_path, trajectory_file("model_double.csv", "phase_error_ps",
+                                                                  decay(-60, 20, 0)))),
+                  "model_error_pct", 100.0, 0.01);
+        test.finish();
+    }
+
+    std::string swapped = trajectory_file("model_swapped.csv", "phase_error_ps", decay(30, 20, 0));
+    {
+        Case test("compare of the error with its sign swapped reads 200");
+        test.near(run(compare_arguments(run_path, swapped)), "model_error_pct", 200.0, 0.01);
+        test.finish();
+    }
+    {
+        std::vector<std::string> arguments = compare_arguments(run_path, swapped);
+        arguments.insert(arguments.end(), {"--model-sign", "-1"});
+        Case test("compare with --model-sign -1 turns the swapped sign back to 0");
+        Result result = run(arguments);
+        test.near(result, "model_error_pct", 0.0, 0.01);
+        test.near(result, "model_start_error", start, 0.001);
+        test.finish();
+    }
+
+    // a 3 ps bump in one and a 5 ps dip in the other, in both orders
+    for (bool run_first : {true, false}) {
+        std::vector<double> bumped = run_phase;
+        std::vector<double> model = decay(-30, 20, 0);
+        bumped[run_first ? 10 : 30] += 3;
+        model[run_first ? 30 : 10] -= 5;
+        Case test(std::string("compare picks the 5 ps gap at row ") + (run_first ? "30" : "10") +
+                  " over the 3 ps one");
+        Result result = run(compare_arguments(trajectory_file("run_bumped.csv", "phase_ps", bumped),
+                                              trajectory_file("model_dipped.csv", "phase_error_ps", model)));
+        test.near(result, "model_error_pct", 100 * 5.0 / std::fabs(start), 0.01);
+        test.near(result, "worst_row", run_first ? 30 : 10, 0);
+        test.finish();
+    }
+    {
+        Case test("compare of the hand-written trajectories in tests/cases/loop_compare reads 2.778");
+        std::vector<std::string> arguments =
+            compare_arguments("tests/cases/loop_compare/run.csv", "tests/cases/loop_compare/model.csv");
+        arguments.insert(arguments.end(), {"--model-sign", "-1"});
+        Result result = run(arguments);
+        test.near(result, "model_error_pct", 100 * 1.0 / 36, 0.01);
+        test.near(result, "worst_row", 1, 0);
+        test.near(result, "run_start_error", -36.0, 0.001);
+        test.near(result, "model_start_error", -36.0, 0.001);
+        test.near(result, "compared_rows", 20, 0);
+        test.finish();
+    }
+
+    std::string model_path = trajectory_file("model.csv", "phase_error_ps", decay(-30, 20, 0));
+    expect_failure("compare with a missing run file fails",
+                   compare_arguments(scratch + "/no_such_run.csv", model_path));
+    expect_failure("compare with a missing model file fails",
+                   compare_arguments(run_path, scratch + "/no_such_model.csv"));
+    expect_failure("compare with a missing model column fails",
+                   compare_arguments(run_path, trajectory_file("model_named.csv", "error_ps", decay(-30, 20, 0))));
+    expect_failure("compare with a shorter model fails",
+                   compare_arguments(run_path, trajectory_file("model_short.csv", "phase_error_ps",
+                                                               decay(-30, 20, 0, compare_rows - 1))));
+    expect_failure("compare with a garbled model row fails",
+                   compare_arguments(run_path, with_line(model_path, "model_garbled.csv", 40,
+                                                         "1.21e-07,0.3x")));
+    expect_failure("compare with a model row missing a field fails",
+                   compare_arguments(run_path, with_line(model_path, "model_field.csv", 40, "1.21e-07")));
+    expect_failure("compare with an empty model fails",
+                   compare_arguments(run_path, write_text("model_empty.csv", "")));
+    expect_failure("compare of a run that starts at its settled value fails",
+                   compare_arguments(trajectory_file("run_flat.csv", "phase_ps",
+                                                     std::vector<double>(compare_rows, 10.0)),
+                                     model_path));
+
+    std::vector<std::string> bad_sign = compare_arguments(run_path, model_path);
+    bad_sign.insert(bad_sign.end(), {"--model-sign", "2"});
+    expect_failure("compare with --model-sign 2 fails", bad_sign);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -822,6 +1167,8 @@ int main(int argc, char** argv)
     test_phase();
     test_delay();
     test_average();
+    test_lockpoint();
+    test_compare();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

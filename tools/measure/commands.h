@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// commands.h  the five measurements of letdiv-measure
+// commands.h  the measurements of letdiv-measure
 //------------------------------------------------------------------------------
 #pragma once
 
@@ -20,3 +20,5 @@ Figures measure_strobe(const std::vector<std::string>& arguments);
 Figures measure_phase(const std::vector<std::string>& arguments);
 Figures measure_delay(const std::vector<std::string>& arguments);
 Figures measure_average(const std::vector<std::string>& arguments);
+Figures measure_lockpoint(const std::vector<std::string>& arguments);
+Figures measure_compare(const std::vector<std::string>& arguments);

@@ -17,21 +17,29 @@ const char* usage =
     "  duty FILE --signal COL --threshold V [--from T] [--to T]\n"
     "  strobe FILE --clock COL --strobe COL --threshold V --period T --codes CODEFILE\n"
     "  phase FILE --ref COL --ref-threshold V --edge fall|rise --vco-p COL --vco-n COL\n"
-    "             --vco-period T [--from T] [--window N] [--settle N] [--csv OUT]\n"
+    "             --vco-period T [--centre T] [--from T] [--window N] [--settle N]\n"
+    "             [--csv OUT]\n"
     "  delay FILE --from-signal COL --from-edge rise|fall --to-signal COL --to-edge rise|fall\n"
     "             --threshold V [--to-threshold V] [--from T] [--to T]\n"
     "  average FILE --signal COL [--from T] [--to T]\n"
+    "  lockpoint FILE --ref COL --ref-threshold V --edge fall|rise --vco-p COL --vco-n COL\n"
+    "             --vco-period T --held-p COL --held-n COL --slope fall|rise [--from T]\n"
+    "  compare CSV --column NAME --model CSV --model-column NAME [--model-sign 1|-1]\n"
+    "             [--settle N]\n"
     "FILE is ngspice wrdata output with wr_singlescale and wr_vecnames set.\n"
+    "CSV is comma-separated with a header row of column names.\n"
     "Times are in seconds. Errors exit with status 2 and print no figure.\n";
 
 using Command = Figures (*)(const std::vector<std::string>&);
 
 const std::map<std::string, Command> commands = {
-    {"duty",    measure_duty},
-    {"strobe",  measure_strobe},
-    {"phase",   measure_phase},
-    {"delay",   measure_delay},
-    {"average", measure_average},
+    {"duty",      measure_duty},
+    {"strobe",    measure_strobe},
+    {"phase",     measure_phase},
+    {"delay",     measure_delay},
+    {"average",   measure_average},
+    {"lockpoint", measure_lockpoint},
+    {"compare",   measure_compare},
 };
 
 }  // namespace

@@ -525,10 +525,134 @@ def band_law(args):
             show("vco_f_%s_hz_b%d" % (name, band), fitted)
     show("vco_band_fit_miss_hz", worst)
 
+# clocked FILE F_REF VDD START SEGMENT  held voltage and pump current settled
+# at two fixed sampling phases, the first from START, the second from
+# START + SEGMENT, each SEGMENT seconds long
+def clocked(args):
+    t, ref, held, pump = columns(args[0], 4)
+    t_ref, vdd = 1 / number(args[1], "f_ref"), number(args[2], "vdd")
+    start, segment = number(args[3], "start"), number(args[4], "segment")
+    falls = crossings(t, ref, vdd / 2, rising=False)
+    def average(values, start, stop):
+        chosen = [values[i] for i in range(len(t)) if start <= t[i] <= stop]
+        if not chosen:
+            fail("no samples from %.4g to %.4g s" % (start, stop))
+        return sum(chosen) / len(chosen)
+    def cycles(start, stop):
+        found = [(average(held, f + 0.3 * t_ref, f + 0.475 * t_ref), average(pump, f, f + t_ref))
+                 for f in falls if start < f and f + t_ref <= stop]
+        if len(found) < 3:
+            fail("fewer than 3 reference cycles from %.4g to %.4g s" % (start, stop))
+        return found
+    end = start + 2 * segment
+    a, b = cycles(start, start + segment), cycles(start + segment, end - 1e-6 * segment)
+    if t[-1] < end - 1e-3 * segment:
+        fail("%s stops before its second segment ends" % args[0])
+    # The pump settles geometrically after a step, by a third to a half a
+    # cycle, so the settled value is extrapolated from the last three cycles
+    # (Aitken); a segment that does not shrink that way fails.
+    def settled(rows, k, scale, name):
+        x0, x1, x2 = rows[-3][k], rows[-2][k], rows[-1][k]
+        d1, d2 = x1 - x0, x2 - x1
+        if abs(d2) <= 5e-3 * scale:
+            return x2
+        ratio = d2 / d1 if d1 != 0 else 2.0
+        if not 0 < ratio < 0.7:
+            fail("the %s segment is not settling (ratio %.3g a cycle)" % (name, ratio))
+        return x2 + d2 * ratio / (1 - ratio)
+    if len(a) < 3 or len(b) < 3:
+        fail("fewer than 3 cycles a segment")
+    swing_v = abs(a[-1][0] - b[-1][0])
+    swing_a = abs(a[-1][1] - b[-1][1])
+    if swing_v < 1e-3 or swing_a == 0:
+        fail("the two phases hold the same voltage")
+    ha, ia = settled(a, 0, swing_v, "first"), settled(a, 1, swing_a, "first")
+    hb, ib = settled(b, 0, swing_v, "second"), settled(b, 1, swing_a, "second")
+    gm = -(ia - ib) / (ha - hb)
+    show("clocked_held_a_v", ha)
+    show("clocked_held_b_v", hb)
+    show("clocked_current_a_a", ia)
+    show("clocked_current_b_a", ib)
+    show("pump_gm_clocked_s", gm)
+    show("pump_offset_a", 0.5 * (ia + ib) + gm * 0.5 * (ha + hb))
+
+# dac LADDER DRIFT ABOVE BELOW ABOVE_DV BELOW_DV VDD WINDOW  largest ladder
+# step, comparator offset and top code drift from 105 C to -40 C
+def dac(args):
+    ladder = raw_values(args[0])
+    vdd, window = number(args[6], "vdd"), number(args[7], "window")
+    above_dv, below_dv = number(args[4], "above_dv"), number(args[5], "below_dv")
+    # tap c lies at the middle of the subtree that the bits above its lowest
+    # set bit select; code 0 and code 255 are the ladder's ends
+    taps = []
+    for c in range(256):
+        if c == 0:
+            node = "v(xdac.code0)"
+        elif c == 255:
+            node = "v(tap9)"
+        else:
+            low = (c & -c).bit_length() - 1
+            node = "v(xdac.xtree" + "".join(".x%d" % ((c >> j) & 1) for j in range(7, low, -1)) + ".mid)"
+        if node not in ladder:
+            fail("ladder tap %d (%s) missing" % (c, node))
+        taps.append(ladder[node])
+    steps = [taps[c + 1] - taps[c] for c in range(255)]
+    if min(steps) <= 0:
+        fail("the ladder is not monotonic")
+    temperature, held = columns(args[1], 2)
+    if temperature[0] >= temperature[-1]:
+        fail("%s does not run from cold to hot" % args[1])
+    def decision(path, rises):
+        t, zero, compare, first = columns(path, 4)
+        falls = crossings(t, zero, vdd / 2, rising=False)
+        if len(falls) != 1 or falls[0] + window > t[-1]:
+            fail("%s holds no complete decision window" % path)
+        def at(values, when):
+            for k in range(1, len(t)):
+                if t[k] >= when:
+                    return values[k - 1] + (values[k] - values[k - 1]) * (when - t[k - 1]) / (t[k] - t[k - 1])
+        right = (at(compare, falls[0] + window) > vdd / 2) == rises
+        return at(first, falls[0] + window) - at(first, falls[0]), right
+    if above_dv <= 0 or below_dv >= 0:
+        fail("the input steps do not straddle the ladder")
+    (up, right_up), (down, right_down) = decision(args[2], True), decision(args[3], False)
+    if up == down:
+        fail("the first stage did not respond")
+    gain = (up - down) / (above_dv - below_dv)
+    show("dac_step_v", max(steps))
+    show("dac_min_step_v", min(steps))
+    show("dac_offset_v", abs(above_dv - up / gain))
+    show("dac_offset_signed_v", above_dv - up / gain)
+    show("dac_first_gain", gain)
+    show("dac_decisions_right", int(right_up) + int(right_down))
+    show("dac_drift_v", abs(held[-1] - held[0]))
+
+# raw_values FILE  operating point values of an ASCII raw file by name
+def raw_values(path):
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    names, values, part = [], [], None
+    for line in open(path):
+        if line.startswith("Variables:"):
+            part = "names"
+            continue
+        if line.startswith("Values:"):
+            part = "values"
+            continue
+        cells = line.split()
+        if part == "names" and len(cells) >= 2:
+            names.append(cells[1])
+        elif part == "values" and cells:
+            values.append(number(cells[-1], path))
+    if not names or len(values) != len(names):
+        fail("%s holds %d names and %d values" % (path, len(names), len(values)))
+    return dict(zip(names, values))
+
 commands = {"band-law": band_law, "frequency": frequency, "lock-band": lock_band, "lock-vtune": lock_vtune, "kvco": kvco,
             "kick-source": kick_source, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
-            "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver}
+            "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
+            "clocked": clocked, "dac": dac}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     fail("usage: measure KIND ARGS, KIND one of " + " ".join(sorted(commands)))
 commands[sys.argv[1]](sys.argv[2:])
@@ -811,8 +935,10 @@ measure filter filter_ac.txt > filter.figures
 # sampler and gm pump: tank-level sine sliding 1/6 VCO period a cycle
 #------------------------------------------------------------------------------
 
-# The pump code is the calibration's for the measured K_VCO.
-gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / 476e6, 2 ** (1 / 12)))))")
+# The pump code is the calibration's for the measured K_VCO, with K_mid of
+# the logic's threshold table.
+kvco_mid=715e6
+gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / $kvco_mid, 2 ** (1 / 12)))))")
 {
     echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
     echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
@@ -827,6 +953,33 @@ measure sampler sampler_tran.txt "$f_ref" 1 "$vdd" > sampler.figures
 calc "f'sampler_amplitude_v = {$(figure sampler.figures sampler_amplitude_raw_v) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> sampler.figures
 
 #------------------------------------------------------------------------------
+# sampler and gm pump: tank-level sine at two fixed phases, as in lock
+#------------------------------------------------------------------------------
+
+# In the sliding run the pump current lags the held voltage (the pump's pole
+# is near one reference cycle and the hold capacitors keep a share of the
+# last sample), so its slope is a third to a half of the pump's gm. The
+# loop's bandwidth is far below these poles, so gain and gm come from the
+# settled current at two phases either side of the held zero, 6 cycles
+# each, after 6 cycles in which the sampler leaves its operating point.
+clocked_swing=0.03
+clocked_start=$(calc "6 / $f_ref")
+clocked_segment=$(calc "6 / $f_ref")
+# The held zero from the sliding run's aperture delay, against the source's
+# phase at the reference's falling edge (half period plus half its edge).
+phase_zero=$(calc "(-$(figure sampler.figures sampler_delay_s) * $n_div * $f_ref - ($n_div * $f_ref * (0.5 / $f_ref + 15e-12)) % 1) % 1")
+{
+    echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
+    echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
+    echo ".param f_tank=$(calc "$n_div * $f_ref") t_start=$clocked_start t_segment=$clocked_segment"
+    echo ".param phase_a=$(calc "$phase_zero + $clocked_swing") phase_b=$(calc "$phase_zero - $clocked_swing")"
+    for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
+} > clocked_params.spice
+simulate clocked clocked.spice
+measure clocked clocked_tran.txt "$f_ref" "$vdd" "$clocked_start" "$clocked_segment" > clocked.figures
+calc "f'sampler_amplitude_v = {abs($(figure clocked.figures clocked_held_a_v) - $(figure clocked.figures clocked_held_b_v)) / (2 * math.sin(2 * math.pi * $clocked_swing)) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> clocked.figures
+
+#------------------------------------------------------------------------------
 # gm pump: every code at two held voltages; FLL pump up and down
 #------------------------------------------------------------------------------
 
@@ -838,6 +991,22 @@ pump_dwell=100e-9
 simulate pumps pumps.spice
 measure pumps pumps_tran.txt "$gm_code" "$pump_dwell" pump_noise.txt > pumps.figures
 calc "f'pump_gm_transient_ratio = {$(figure sampler.figures pump_gm_transient_s) / $(figure pumps.figures "pump_gm_s_c$gm_code"):.4f}'" >> pumps.figures
+clocked_ratio=$(calc "$(figure clocked.figures pump_gm_clocked_s) / $(figure pumps.figures "pump_gm_s_c$gm_code")")
+echo "pump_gm_clocked_ratio = $clocked_ratio" >> pumps.figures
+
+# The clocked run measures one code; the others follow the DC law across
+# codes, scaled by that code's clocked to DC ratio.
+for code in $(seq 0 15); do
+    calc "f'pump_gm_s_c$code = {$(figure pumps.figures "pump_gm_s_c$code") * $clocked_ratio:.6e}'"
+done > pump_gm.figures
+
+#------------------------------------------------------------------------------
+# vtune_dac: ladder steps, comparator offset, ladder drift
+#------------------------------------------------------------------------------
+
+simulate dac dac.spice
+measure dac dac_ladder.raw dac_drift.txt dac_above.txt dac_below.txt "$(figure dac.log above_dv)" \
+    "$(figure dac.log below_dv)" "$vdd" 2.8e-9 > dac.figures
 
 #------------------------------------------------------------------------------
 # sampler noise, tracking at the tank's common mode
@@ -881,8 +1050,14 @@ measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
     echo "n_div = $n_div"
     echo "temp_c = $temp"
     grep -E '^vco_' vco.figures
-    grep -E '^(sampler_amplitude_v|sampler_delay_s|pump_offset_a) ' sampler.figures
-    grep -E '^(pump_gm_s_c[0-9]+|fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
+    echo "# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)"
+    echo "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code $gm_code"
+    echo "# dac_offset_v is the comparator offset of this one run, not a 3 sigma figure"
+    grep -E '^sampler_delay_s ' sampler.figures
+    grep -E '^(sampler_amplitude_v|pump_offset_a) ' clocked.figures
+    cat pump_gm.figures
+    grep -E '^(fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
+    grep -E '^(dac_step_v|dac_offset_v|dac_drift_v) ' dac.figures
     grep -E '^filter_(r_ohm|c1_f|c2_f) ' filter.figures
     grep -E '^pfd_(inner|outer|offset)_s ' pfd.figures
     grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
@@ -905,7 +1080,10 @@ mv "$params.tmp" "$params"
     grep -E '^filter_fit_error ' filter.figures
     grep -E '^vco_band_fit_miss_hz ' bank.figures
     grep -E '^(pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s) ' pfd.figures
-    grep -E '^(pump_gm_transient_ratio|hold_cm_v) ' sampler.figures pumps.figures | cut -d: -f2
+    grep -E '^(pump_gm_transient_ratio|pump_gm_clocked_ratio|hold_cm_v) ' sampler.figures pumps.figures | cut -d: -f2
+    grep -E '^pump_gm_clocked_s ' clocked.figures
+    grep -E '^sampler_amplitude_v ' sampler.figures | sed 's/^sampler_amplitude_v/sampler_amplitude_sliding_v/'
+    grep -E '^(dac_min_step_v|dac_offset_signed_v|dac_first_gain|dac_decisions_right) ' dac.figures
     awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
 } | tee printed.txt
 

@@ -158,3 +158,79 @@ with open(os.path.join(folder, "bands.txt"), "w") as out:
 with open(os.path.join(folder, "bands_few.txt"), "w") as out:
     for band in (0, 1, 2):
         out.write("%d %.9e %.9e\n" % (band, band_frequency(band, 0.9), band_frequency(band, 0.3)))
+
+# clocked pump: 320 MHz reference, held +50 mV then -40 mV from 25 ns, pump
+# drawing 1.8 uS with -10 nA offset through a one-cycle lag
+def clocked_case(name, first, second, gm, lag_cycles, stop, switch=25e-9):
+    t_ref, rows, current = 1 / 320e6, [], 0.0
+    step = 5e-12
+    for i in range(int(round(stop / step)) + 1):
+        t = i * step
+        phase = (t % t_ref) / t_ref
+        ref = 1.2 if phase < 0.5 else 0.0
+        held = first if t < switch else second
+        current += (-gm * held - 10e-9 - current) * step / (lag_cycles * t_ref)
+        rows.append((t, ref, held, current))
+    write(name, rows)
+
+clocked_case("clocked.txt", 0.05, -0.04, 1.8e-6, 1, 50e-9)
+clocked_case("clocked_reversed.txt", -0.04, 0.05, 1.8e-6, 1, 50e-9)
+clocked_case("clocked_swapped.txt", 0.05, -0.04, -1.8e-6, 1, 50e-9)
+clocked_case("clocked_slow.txt", 0.05, -0.04, 1.8e-6, 4, 50e-9)
+clocked_case("clocked_short.txt", 0.05, -0.04, 1.8e-6, 1, 40e-9)
+with open(os.path.join(folder, "clocked.txt")) as source:
+    lines = source.readlines()
+lines[5000] = lines[5000].replace("e", "x", 1)
+with open(os.path.join(folder, "clocked_garbled.txt"), "w") as out:
+    out.writelines(lines)
+
+# 6 cycles a segment with a 1.5 cycle lag, where the last cycle is still 3% short
+clocked_case("clocked_lagging.txt", 0.05, -0.04, 1.8e-6, 1.5, 37.5e-9, 18.75e-9)
+
+# vtune_dac ladder: 2.35 mV steps from 0.3 V with one double step at code
+# 100, and its operating point as an ngspice ASCII raw file
+def dac_raw(name, skip=None, garble=False):
+    lsb = 0.6 / 255
+    names, values = ["v(vcc_pin)"], [3.3]
+    for c in range(256):
+        if c == skip:
+            continue
+        if c == 0:
+            node = "v(xdac.code0)"
+        elif c == 255:
+            node = "v(tap9)"
+        else:
+            low = (c & -c).bit_length() - 1
+            node = "v(xdac.xtree" + "".join(".x%d" % ((c >> j) & 1) for j in range(7, low, -1)) + ".mid)"
+        names.append(node)
+        values.append(0.3 + c * lsb + (lsb if c > 100 else 0.0))
+    with open(os.path.join(folder, name), "w") as out:
+        out.write("Title: dac\nPlotname: Operating Point\nFlags: real\n")
+        out.write("No. Variables: %d\nNo. Points: 1\nVariables:\n" % len(names))
+        for k, n in enumerate(names):
+            out.write("\t%d\t%s\tvoltage\n" % (k, n))
+        out.write("Values:\n")
+        for k, v in enumerate(values):
+            text = "x%.6e" % v if garble and k == 5 else "%.12e" % v
+            out.write((" 0\t%s\n" if k == 0 else "\t%s\n") % text)
+
+dac_raw("dac_ladder.raw")
+dac_raw("dac_ladder_missing.raw", skip=64)
+dac_raw("dac_ladder_garbled.raw", garble=True)
+write("dac_drift.txt", [(-40, 0.8997), (32.5, 0.8996), (105, 0.8994)])
+
+# comparator: zeroing until 0.5 ns, the first stage moving +10 mV above and
+# -6 mV below over the 2.8 ns window, compare high above and low below
+def dac_decision(name, move, high):
+    rows = []
+    for i in range(721):
+        t = i * 5e-12
+        zero = 1.2 if t < 0.5e-9 else 0.0
+        first = 0.6 + (move * min(1.0, (t - 0.5e-9) / 2.8e-9) if t > 0.5e-9 else 0.0)
+        compare = 1.2 if (high and t > 1.5e-9) else 0.0
+        rows.append((t, zero, compare, first))
+    write(name, rows)
+
+dac_decision("dac_above.txt", 0.010, True)
+dac_decision("dac_below.txt", -0.006, False)
+dac_decision("dac_above_wrong.txt", 0.010, False)

@@ -135,5 +135,44 @@ expect "$work/vco_noise.out" noise_vco_dbc_hz_1mhz -109.77 0.05
 expect "$work/vco_noise.out" noise_vco_flicker_corner_hz 5e5 0.05e5
 refuse vco_noise_missing vco-noise "$work/isf.figures" 8e9 "$work/vco_noise0.txt" "$work/no_such_file.txt"
 
+#------------------------------------------------------------------------------
+# clocked pump at two fixed phases, both orders, swapped sign, unsettled
+#------------------------------------------------------------------------------
+
+measure clocked "$work/clocked.txt" 320e6 1.2 0 25e-9 > "$work/clocked.out"
+expect "$work/clocked.out" pump_gm_clocked_s 1.8e-6 0.02e-6
+expect "$work/clocked.out" pump_offset_a -10e-9 0.5e-9
+expect "$work/clocked.out" clocked_held_a_v 0.05 0.0005
+expect "$work/clocked.out" clocked_held_b_v -0.04 0.0005
+measure clocked "$work/clocked_reversed.txt" 320e6 1.2 0 25e-9 > "$work/clocked_reversed.out"
+expect "$work/clocked_reversed.out" pump_gm_clocked_s 1.8e-6 0.02e-6
+expect "$work/clocked_reversed.out" clocked_held_a_v -0.04 0.0005
+measure clocked "$work/clocked_swapped.txt" 320e6 1.2 0 25e-9 > "$work/clocked_swapped.out"
+expect "$work/clocked_swapped.out" pump_gm_clocked_s -1.8e-6 0.02e-6
+measure clocked "$work/clocked_lagging.txt" 320e6 1.2 0 18.75e-9 > "$work/clocked_lagging.out"
+expect "$work/clocked_lagging.out" pump_gm_clocked_s 1.8e-6 0.02e-6
+refuse clocked_slow clocked "$work/clocked_slow.txt" 320e6 1.2 0 25e-9
+refuse clocked_short clocked "$work/clocked_short.txt" 320e6 1.2 0 25e-9
+refuse clocked_garbled clocked "$work/clocked_garbled.txt" 320e6 1.2 0 25e-9
+refuse clocked_missing clocked "$work/no_such_file.txt" 320e6 1.2 0 25e-9
+
+#------------------------------------------------------------------------------
+# vtune_dac: a double step, comparator offset, drift, broken ladders
+#------------------------------------------------------------------------------
+
+dac_args() { echo "$work/$1" "$work/dac_drift.txt" "$work/$2" "$work/$3" 2.35e-3 -2.35e-3 1.2 2.8e-9; }
+measure dac $(dac_args dac_ladder.raw dac_above.txt dac_below.txt) > "$work/dac.out"
+expect "$work/dac.out" dac_step_v 4.706e-3 0.01e-3
+expect "$work/dac.out" dac_min_step_v 2.353e-3 0.01e-3
+expect "$work/dac.out" dac_offset_signed_v -0.5875e-3 0.01e-3
+expect "$work/dac.out" dac_offset_v 0.5875e-3 0.01e-3
+expect "$work/dac.out" dac_drift_v 0.3e-3 0.001e-3
+expect "$work/dac.out" dac_decisions_right 2 0
+measure dac $(dac_args dac_ladder.raw dac_above_wrong.txt dac_below.txt) > "$work/dac_wrong.out"
+expect "$work/dac_wrong.out" dac_decisions_right 1 0
+refuse dac_swapped dac $(dac_args dac_ladder.raw dac_below.txt dac_above.txt | sed 's/ 2.35e-3 -2.35e-3 / -2.35e-3 2.35e-3 /')
+refuse dac_missing_tap dac $(dac_args dac_ladder_missing.raw dac_above.txt dac_below.txt)
+refuse dac_garbled dac $(dac_args dac_ladder_garbled.raw dac_above.txt dac_below.txt)
+
 [ $failed = 0 ] && echo "PASS model_bench: known answers, both orders and broken inputs of the model bench measurements"
 exit $failed

@@ -134,7 +134,7 @@ xlgm    vdd 0 l_gm           load_gm
 xlpump  0 l_fll_pump         load_fll_pump
 
 * preset ladder into the loop filter, preset and hold off
-xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 loop_filter
+xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 
 .control
 set num_threads=1

@@ -61,7 +61,7 @@ xgm_pump vdd 0 hold_p hold_n ref gm_enable gm_code0 gm_code1 gm_code2 gm_code3 p
 
 * Isolation switch closed and preset open, as during acquisition. vtune is
 * swept by a source, so the pump node sits one switch drop beyond it.
-xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 loop_filter
+xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 vtune   vtune   0       0.6
 
 .control

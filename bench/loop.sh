@@ -25,7 +25,7 @@ model=$root/build/bin/letdiv-model
 
 f_target=8.0e9
 t_ref=3.125e-9
-k_mid=476e6
+k_mid=606e6
 
 # Transistor VCO runs take 50 steps a VCO cycle. The stand-in runs take 12.5,
 # because the stand-in's phase is integrated exactly; against 2.5 ps steps

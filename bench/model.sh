@@ -937,7 +937,7 @@ measure filter filter_ac.txt > filter.figures
 
 # The pump code is the calibration's for the measured K_VCO, with K_mid of
 # the logic's threshold table.
-kvco_mid=715e6
+kvco_mid=606e6
 gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / $kvco_mid, 2 ** (1 / 12)))))")
 {
     echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"

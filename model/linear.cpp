@@ -84,17 +84,24 @@ int pump_code_for(double kvco_hz_per_v)
     return std::clamp(static_cast<int>(std::lround(code)), 0, code_count - 1);
 }
 
-// Counts of 4096 reference cycles at the taps either side of the one nearest
-// the lock voltage, one count being f_ref N / 4096 at the VCO.
-double counted_kvco(const Params& params, const VcoTable& vco, int band, double vtune)
+// The logic's rule: counts of 4096 reference cycles at 0.4 and 0.8 V place
+// the lock voltage by linear interpolation, the nearest tap t rounds half up,
+// and K_VCO is the count difference between taps t+1 and t-1, 0.2 V apart.
+// The tap follows the interpolation, not the true lock voltage, because the
+// logic only knows the counts; one count is f_ref N / 4096 at the VCO.
+double counted_kvco(const Params& params, const VcoTable& vco, int band)
 {
     constexpr int window = 4096;
-    int tap = std::clamp(static_cast<int>(std::lround((vtune - tap_base_v) / tap_step_v)), 1,
-                         shape_tap_count - 2);
+    constexpr int tap_low = 1;
+    constexpr int tap_high = 5;
     double count_hz = params.f_ref_hz * params.n_div / window;
     auto count = [&](int t) {
         return std::floor(vco.frequency(band, tap_base_v + t * tap_step_v) / count_hz);
     };
+    double below = window - count(tap_low);
+    double span = count(tap_high) - count(tap_low);
+    int eighths = std::clamp(static_cast<int>(std::floor(8 * below / span)), 0, 7);
+    int tap = tap_low + (eighths + 1) / 2;
     return (count(tap + 1) - count(tap - 1)) * count_hz / (2 * tap_step_v);
 }
 
@@ -104,7 +111,7 @@ LockPoint lock_point(const Params& params, const VcoTable& vco, int band, double
     lock.band = band;
     lock.vtune = vtune;
     lock.kvco_hz_per_v = vco.slope(band, vtune);
-    lock.kvco_count_hz_per_v = counted_kvco(params, vco, band, vtune);
+    lock.kvco_count_hz_per_v = counted_kvco(params, vco, band);
     lock.gm_code = code >= 0 ? code : pump_code_for(lock.kvco_count_hz_per_v);
     return lock;
 }
@@ -171,9 +178,21 @@ Complex LinearLoop::transfer(double f) const
     return m[2][3] / m[2][2];
 }
 
+// (1 - c) / (1 - c/z) for the hold's carry, p z^-d / (1 - (1 - p)/z) for the
+// pump's delay and pole, from one sample to the next.
+Complex LinearLoop::pump_dynamics(double f) const
+{
+    Complex z = std::polar(1.0, two_pi * f / params_.f_ref_hz);
+    double carry = params_.hold_carry_fraction;
+    double pole = params_.pump_pole_fraction;
+    Complex hold = (1 - carry) / (1.0 - carry / z);
+    Complex pump = pole * std::pow(z, -params_.pump_delay_cycles) / (1.0 - (1 - pole) / z);
+    return hold * pump;
+}
+
 Complex LinearLoop::open(double f) const
 {
-    return detector_a_per_rad * transfer(f);
+    return detector_a_per_rad * pump_dynamics(f) * transfer(f);
 }
 
 Complex LinearLoop::closed(double f) const
@@ -240,9 +259,11 @@ std::vector<double> LinearLoop::step_response(double start_error_s, int cycles) 
 {
     std::array<double, 3> x{0, 0, two_pi * f_vco * start_error_s};
     std::vector<double> errors;
+    PumpDynamics pump(params_);
+    pump.settle(0, 0);
     for (int k = 0; k < cycles; ++k) {
         errors.push_back(x[2] / (two_pi * f_vco));
-        double current = -detector_a_per_rad * x[2];
+        double current = pump.current_after(-detector_a_per_rad * pump.held_after(x[2]));
         std::array<double, 3> next{};
         for (int i = 0; i < 3; ++i) {
             for (int j = 0; j < 3; ++j)
@@ -305,7 +326,10 @@ JitterResult jitter(const Params& params, const LinearLoop& loop)
         result.sources[1].psd.push_back(reference * low_pass);
         result.sources[2].psd.push_back(params.noise_sampler_v2_hz /
                                         std::pow(params.sampler_amplitude_v, 2) * low_pass);
-        result.sources[3].psd.push_back(params.noise_pump_a2_hz / (gm_times_as * gm_times_as) * low_pass);
+        // pump noise enters after the pump's own dynamics
+        double pump_path = std::norm(loop.pump_dynamics(f));
+        result.sources[3].psd.push_back(params.noise_pump_a2_hz / (gm_times_as * gm_times_as) *
+                                        low_pass / pump_path);
         result.sources[4].psd.push_back(resistor_open * high_pass);
     }
 

@@ -24,15 +24,15 @@ struct LockPoint {
     double vtune = 0;
     int    gm_code = 0;
     double kvco_hz_per_v = 0;        // local slope at the lock voltage
-    double kvco_count_hz_per_v = 0;  // as the logic counts it, taps either side
+    double kvco_count_hz_per_v = 0;  // as the logic counts it, taps either side of its tap
 };
 
 // K_mid and the code ratio of the shared pump code rule
-constexpr double kvco_mid_hz_per_v = 715e6;
+constexpr double kvco_mid_hz_per_v = 606e6;
 constexpr double code_steps_per_octave = 12;
 
 int pump_code_for(double kvco_hz_per_v);
-double counted_kvco(const Params& params, const VcoTable& vco, int band, double vtune);
+double counted_kvco(const Params& params, const VcoTable& vco, int band);
 LockPoint lock_point(const Params& params, const VcoTable& vco, int band, double vtune, int code);
 
 //------------------------------------------------------------------------------
@@ -44,6 +44,7 @@ public:
     LinearLoop(const Params& params, double kvco_hz_per_v, double gm_s);
 
     Complex open(double f) const;
+    Complex pump_dynamics(double f) const;  // held sample to pump current, unity at DC
     Complex closed(double f) const;
     double  bandwidth_hz() const;
     double  crossover_hz() const;

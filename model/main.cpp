@@ -26,7 +26,7 @@ namespace {
 
 constexpr long        coldstart_limit     = 200000;  // 625 us
 constexpr long        coldstart_after     = 400;     // kept after lock for the trajectory
-constexpr long        standby_settle      = 400;     // store search and entry
+constexpr long        standby_settle      = 2400;    // 1568-cycle store search and entry
 constexpr long        standby_stay        = 64;
 constexpr long        relock_window       = 3200;    // 10 us after wake
 constexpr int         relock_phases       = 32;      // T_vco/32 steps over one VCO cycle
@@ -433,7 +433,7 @@ int relock(const Params& params, const Options& options)
 int main(int argc, char** argv)
 {
     Options options = parse_options(argc, argv);
-    unsigned groups = keys_loop;
+    unsigned groups = keys_loop | keys_pump;
     if (options.mode == "relock")
         groups |= keys_relock;
     else if (options.mode == "jitter")

@@ -33,12 +33,12 @@ std::map<std::string, Key> key_table(Params& p)
     auto real = [&](const std::string& name, double* field, unsigned group, Range range) {
         keys[name] = Key{field, nullptr, group, range, 0, 0};
     };
-    auto integer = [&](const std::string& name, int* field, int low, int high) {
-        keys[name] = Key{nullptr, field, keys_loop, Range::any, low, high};
+    auto integer = [&](const std::string& name, int* field, unsigned group, int low, int high) {
+        keys[name] = Key{nullptr, field, group, Range::any, low, high};
     };
 
     real("f_ref_hz", &p.f_ref_hz, keys_loop, Range::positive);
-    integer("n_div", &p.n_div, 1, 1000);
+    integer("n_div", &p.n_div, keys_loop, 1, 1000);
 
     for (int b = 0; b < band_count; ++b) {
         real("vco_f_lo_hz_b" + std::to_string(b), &p.vco_f_lo_hz[b], keys_loop, Range::positive);
@@ -46,7 +46,7 @@ std::map<std::string, Key> key_table(Params& p)
     }
     for (int t = 0; t < shape_tap_count; ++t)
         real("vco_shape_t" + std::to_string(t + shape_first_tap), &p.vco_shape[t], keys_loop, Range::any);
-    integer("vco_band_lock", &p.vco_band_lock, 0, band_count - 1);
+    integer("vco_band_lock", &p.vco_band_lock, keys_loop, 0, band_count - 1);
     real("vco_drift_hz_hot_to_cold", &p.vco_drift_hz_hot_to_cold, keys_relock, Range::any);
 
     real("sampler_amplitude_v", &p.sampler_amplitude_v, keys_loop, Range::positive);
@@ -55,6 +55,9 @@ std::map<std::string, Key> key_table(Params& p)
     for (int c = 0; c < code_count; ++c)
         real("pump_gm_s_c" + std::to_string(c), &p.pump_gm_s[c], keys_loop, Range::positive);
     real("pump_offset_a", &p.pump_offset_a, keys_loop, Range::any);
+    integer("pump_delay_cycles", &p.pump_delay_cycles, keys_pump, 0, max_pump_delay_cycles);
+    real("pump_pole_fraction", &p.pump_pole_fraction, keys_pump, Range::positive);
+    real("hold_carry_fraction", &p.hold_carry_fraction, keys_pump, Range::non_negative);
 
     real("filter_r_ohm", &p.filter_r_ohm, keys_loop, Range::positive);
     real("filter_c1_f", &p.filter_c1_f, keys_loop, Range::positive);
@@ -171,6 +174,10 @@ Params parse_params(std::istream& input, const std::string& source, unsigned gro
 
     if (params.pfd_inner_s >= params.pfd_outer_s && (groups & keys_loop))
         throw ParamError(source + ": pfd_inner_s must be below pfd_outer_s");
+    if (params.pump_pole_fraction > 1)
+        throw ParamError(source + ": pump_pole_fraction must be at most 1");
+    if (params.hold_carry_fraction >= 1)
+        throw ParamError(source + ": hold_carry_fraction must be below 1");
     if (params.sampler_delay_s * params.f_ref_hz >= 1 && (groups & keys_loop))
         throw ParamError(source + ": sampler_delay_s must be below one reference period");
     return params;

@@ -14,6 +14,7 @@ constexpr int band_count = 16;
 constexpr int code_count = 16;
 constexpr int shape_first_tap = 3;
 constexpr int shape_tap_count = 7;
+constexpr int max_pump_delay_cycles = 8;
 
 struct Params {
     double f_ref_hz = 0;
@@ -30,6 +31,14 @@ struct Params {
 
     std::array<double, code_count> pump_gm_s{};
     double pump_offset_a = 0;
+
+    // Pump dynamics: the current follows the held voltage pump_delay_cycles
+    // samples late, closing pump_pole_fraction of the gap each cycle, and the
+    // hold keeps hold_carry_fraction of the previous sample. The defaults are
+    // an ideal pump and hold, for readers that don't ask for the keys.
+    int    pump_delay_cycles = 0;
+    double pump_pole_fraction = 1;
+    double hold_carry_fraction = 0;
 
     double filter_r_ohm = 0;
     double filter_c1_f = 0;
@@ -54,11 +63,12 @@ struct Params {
     double temp_c = 0;
 };
 
-// Key groups: every mode needs the loop keys, relock and jitter add theirs.
+// Key groups: every mode needs the loop and pump keys, relock and jitter add theirs.
 enum KeyGroup : unsigned {
     keys_loop   = 1u,
     keys_relock = 2u,
     keys_jitter = 4u,
+    keys_pump   = 8u,
 };
 
 class ParamError : public std::runtime_error {

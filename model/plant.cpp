@@ -112,8 +112,39 @@ double pump_current(const Params& params, const Controls& controls, double held_
     return -params.pump_gm_s[controls.gm_code] * held_v + params.pump_offset_a;
 }
 
+PumpDynamics::PumpDynamics(const Params& params)
+    : carry_(params.hold_carry_fraction), pole_(params.pump_pole_fraction),
+      delayed_(static_cast<std::size_t>(params.pump_delay_cycles), 0.0)
+{
+}
+
+void PumpDynamics::settle(double held_v, double current)
+{
+    held_v_ = held_v;
+    current_ = current;
+    std::fill(delayed_.begin(), delayed_.end(), current);
+}
+
+double PumpDynamics::held_after(double sampled_v)
+{
+    held_v_ = (1 - carry_) * sampled_v + carry_ * held_v_;
+    return held_v_;
+}
+
+double PumpDynamics::current_after(double target_a)
+{
+    double reached = target_a;
+    if (!delayed_.empty()) {
+        reached = delayed_.front();
+        delayed_.erase(delayed_.begin());
+        delayed_.push_back(target_a);
+    }
+    current_ += pole_ * (reached - current_);
+    return current_;
+}
+
 Plant::Plant(const Params& p)
-    : params(p), vco(p), period_(1 / p.f_ref_hz), vco_period_(1 / (p.f_ref_hz * p.n_div))
+    : params(p), vco(p), period_(1 / p.f_ref_hz), vco_period_(1 / (p.f_ref_hz * p.n_div)), pump_(p)
 {
     filter.r = p.filter_r_ohm;
     filter.c1 = p.filter_c1_f;
@@ -139,7 +170,10 @@ void Plant::start_locked(int band, int code, double vtune, double phase_error_s)
     phase_ = error_cycles - f * params.sampler_delay_s;
     target_ = -params.n_div;
     edge_next_ = phase_ < 0 ? 0 : params.n_div;
-    held_v_ = params.sampler_amplitude_v * std::sin(two_pi * error_cycles);
+    // The pump holds the lock point's current, zero, until the first sample
+    // after the start, as after a step of the reference.
+    double lock_cycles = lock_offset_s(code) / vco_period_;
+    pump_.settle(params.sampler_amplitude_v * std::sin(two_pi * lock_cycles), 0);
     referenced_ = true;
     was_reset_ = false;
     vco_on_ = true;
@@ -222,12 +256,13 @@ void Plant::run_interval(const Controls& c)
     double forced_v = c.tap_select == dac_tap_select ? dac_level(c.dac_code) : tap_base_v + tap_step_v * c.tap_select;
     double delay = params.sampler_delay_s;
 
-    // up to the sampling instant, the previous held value
-    double held_current = connected ? pump_current(params, c, held_v_) : 0;
+    // up to the sampling instant, the pump's current from the previous sample
+    double held_current = connected ? pump_.current() : 0;
     integrate(delay, held_current, c, forced, forced_v);
 
     // sample
-    held_v_ = on ? params.sampler_amplitude_v * std::sin(two_pi * phase_) : 0;
+    double held_v = pump_.held_after(on ? params.sampler_amplitude_v * std::sin(two_pi * phase_) : 0);
+    pump_.current_after(pump_current(params, c, held_v));
     phase_valid_ = false;
     if (dividing) {
         if (restarting) {
@@ -257,8 +292,8 @@ void Plant::run_interval(const Controls& c)
         }
     }
 
-    // rest of the period, the new held value
-    held_current = connected ? pump_current(params, c, held_v_) : 0;
+    // rest of the period, the pump's current after this sample
+    held_current = connected ? pump_.current() : 0;
     integrate(width, held_current + fll_current, c, forced, forced_v);
     integrate(period_ - delay - width, held_current, c, forced, forced_v);
 

@@ -81,6 +81,27 @@ struct Controls {
     bool dac_zero = false;
 };
 
+double pump_current(const Params& params, const Controls& controls, double held_v);
+
+// Pump current one sample at a time: the hold's carry, the delay in whole
+// reference cycles, then the pole closing a fraction of the gap each cycle.
+class PumpDynamics {
+public:
+    explicit PumpDynamics(const Params& params);
+
+    void   settle(double held_v, double current);
+    double held_after(double sampled_v);
+    double current_after(double target_a);
+    double current() const { return current_; }
+
+private:
+    double carry_;
+    double pole_;
+    std::vector<double> delayed_;  // targets of the last delay samples, oldest first
+    double held_v_ = 0;
+    double current_ = 0;
+};
+
 class Plant {
 public:
     explicit Plant(const Params& params);
@@ -131,7 +152,7 @@ private:
     bool   referenced_ = false;
     bool   was_reset_ = true;
     bool   vco_on_ = false;
-    double held_v_ = 0;
+    PumpDynamics pump_;
     double frequency_ = 0;
     bool   phase_valid_ = false;
     double phase_error_s_ = 0;
@@ -139,7 +160,6 @@ private:
     std::vector<double> edges_;
 };
 
-double pump_current(const Params& params, const Controls& controls, double held_v);
 
 // The plant alone from start_locked: gm pump on, FLL off, no calibration.
 Trajectory run_without_logic(const Params& params, int band, int code, double vtune,

@@ -118,29 +118,29 @@ module sequencer #(
 
     // Pump code thresholds on the K_VCO count D, taken over KEEP_WINDOW cycles
     // 0.2 V apart, so K_VCO = D x 9.765625 MHz/V. The code is
-    // round(7.5 - 12 log2(K_VCO / 715 MHz/V)), and code c holds for
+    // round(7.5 - 12 log2(K_VCO / 606 MHz/V)), and code c holds for
     // limit(c + 1) < D <= limit(c), with
-    // limit(c) = floor(715 MHz/V x 2^((8 - c)/12) / 9.765625 MHz/V).
+    // limit(c) = floor(606 MHz/V x 2^((8 - c)/12) / 9.765625 MHz/V).
     // D above limit(0) or at most limit(16) rounds outside 0..15.
     function automatic logic [6:0] pump_limit(input int code);
         case (code)
-            0:       return 7'd116;
-            1:       return 7'd109;
-            2:       return 7'd103;
-            3:       return 7'd97;
-            4:       return 7'd92;
-            5:       return 7'd87;
-            6:       return 7'd82;
-            7:       return 7'd77;
-            8:       return 7'd73;
-            9:       return 7'd69;
-            10:      return 7'd65;
-            11:      return 7'd61;
-            12:      return 7'd58;
-            13:      return 7'd54;
-            14:      return 7'd51;
-            15:      return 7'd48;
-            default: return 7'd46;
+            0:       return 7'd98;
+            1:       return 7'd92;
+            2:       return 7'd87;
+            3:       return 7'd82;
+            4:       return 7'd78;
+            5:       return 7'd73;
+            6:       return 7'd69;
+            7:       return 7'd65;
+            8:       return 7'd62;
+            9:       return 7'd58;
+            10:      return 7'd55;
+            11:      return 7'd52;
+            12:      return 7'd49;
+            13:      return 7'd46;
+            14:      return 7'd43;
+            15:      return 7'd41;
+            default: return 7'd39;
         endcase
     endfunction
 

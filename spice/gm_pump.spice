@@ -62,9 +62,12 @@ XR7    seg_b1  seg_b0       vss          rppd w=0.5u l=9.6u b=0
 XR8    seg_b0  src_n        vss          rppd w=0.5u l=94.2u b=0
 
 * Codes 0 to 2 short series segments and code 3 adds 0.63 at the output,
-* which keeps every code within 2 % of 1.95 uS x 2^((code - 7.5)/12) at
-* typical. Code 7.5 gives the nominal loop gain at the calibration's K_mid
-* of 476 MHz/V, and codes 1 to 14 cover K_VCO from 333 to 681 MHz/V.
+* which keeps every code within 2 % of 1.03 uS x 2^((code - 7.5)/12) at
+* typical (DC sweep of the held input into 0.55 V, scaled from the 12.9
+* diodes by 58/68). Code 7.5 gives about 1.05 uS, the nominal loop gain at
+* the calibration's K_mid of 606 MHz/V, the middle of the K_VCO counted
+* between taps, and codes 1 to 14 reach counted K_VCO from about 415 to
+* 885 MHz/V.
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP10  seg_a1  code_b1      seg_a2  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP11  seg_a2  code_b2      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -87,9 +90,11 @@ XMI8   code_b2 code2        vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 * pair loads and mirrors
 *------------------------------------------------------------------------------
 
-XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=36u l=2u ng=72 as=6.99p ad=6.84p ps=64.96u pd=63.36u
-XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=36u l=2u ng=72 as=6.99p ad=6.84p ps=64.96u pd=63.36u
-* 1/8 mirrors, code 3 adds 0.63 of them
+* Diodes 15.1 times the mirrors scale the pump gm. Mirrors and diodes
+* share 0.5 um fingers, so the ratio holds at every corner.
+XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=68u l=2u ng=136 as=13.10p ad=12.92p ps=121.55u pd=119.68u
+XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=68u l=2u ng=136 as=13.10p ad=12.92p ps=121.55u pd=119.68u
+* 1/15.1 mirrors, code 3 adds 0.63 of them
 XMN6   up_c    load_p       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
 XMN7   down_c  load_n       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
 XMN8   up_3    load_p       vss     vss  sg13_lv_nmos w=2.82u l=2u ng=4 as=0.7473p ad=0.5358p ps=6.35u pd=4.34u
@@ -106,7 +111,8 @@ XMN19  sink_d  vcas         down_c  vss  sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad
 * output
 *------------------------------------------------------------------------------
 
-* Small hv pmos keep the up mirror pole near 2 ns at 1.5 uA.
+* Small hv pmos keep the pump's response pole near 3 ns at 0.93 uA
+* (51 MHz at typical on code 7).
 XMH1   up      up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMH2   source  up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

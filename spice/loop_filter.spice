@@ -4,7 +4,7 @@
 *------------------------------------------------------------------------------
 
 .subckt loop_filter vdd vss pump vtune hold preset tap_select0 tap_select1 tap_select2
-+ tap3 tap4 tap5 tap6 tap7 tap8 tap9
++ tap3 tap4 tap5 tap6 tap7 tap8 tap9 dac
 
 *------------------------------------------------------------------------------
 * filter
@@ -66,6 +66,11 @@ XMP5   high_a  tap_select0  tap7    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0
 XMP6   high_a  sel_b0       tap8    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP7   top_a   tap_select0  tap9    vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Code 7 is the standby DAC, anywhere from 0.3 to 0.9 V, so it passes a full
+* transmission gate here and the high branch gains nmos below.
+XMN11  top_a   tap_select0  dac     vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP14  top_a   sel_b0       dac     vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 *------------------------------------------------------------------------------
 * tap tree, second and third levels
 *------------------------------------------------------------------------------
@@ -75,9 +80,11 @@ XMN8   low_b   tap_select1  mid_a   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0
 XMP8   low_b   sel_b1       mid_a   vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP9   high_b  tap_select1  high_a  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP10  high_b  sel_b1       top_a   vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN12  high_b  tap_select1  top_a   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN9   tap     sel_b2       low_b   vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP11  tap     tap_select2  low_b   vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP12  tap     sel_b2       high_b  vdd  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN13  tap     tap_select2  high_b  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *------------------------------------------------------------------------------
 * preset switch

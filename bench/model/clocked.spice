@@ -49,7 +49,7 @@ rgmen   gmen_src gm_enable 1k
 xgm_pump vdd 0 hold_p hold_n ref gm_enable gm_code0 gm_code1 gm_code2 gm_code3 pump_out ib_gm gm_pump
 vgm_sense pump_out pump 0
 
-xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 loop_filter
+xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 vlock   vtune   0       {vtune_lock}
 
 .option method=trap

@@ -15,12 +15,12 @@ rhold   hold_src  hold         1k
 vpreset pre_src   0  pulse({vdd} {vdd} 0 50p 50p 1 2)
 rpreset pre_src   preset       1k
 
-* tap_select 3 puts the filter's tap6 port, here the DAC output, on vtune
+* tap_select 7 puts the filter's dac port on vtune, as in standby
 vts0    ts0_src   0  {vdd}
 rts0    ts0_src   tap_select0  1k
 vts1    ts1_src   0  {vdd}
 rts1    ts1_src   tap_select1  1k
-vts2    ts2_src   0  0
+vts2    ts2_src   0  {vdd}
 rts2    ts2_src   tap_select2  1k
 
 vcode0  c0_src    0  pulse({vdd} {vdd} 0 50p 50p 1 2)
@@ -54,7 +54,7 @@ rpump   pump_src  pump         1meg
 *------------------------------------------------------------------------------
 
 xfilter vdd 0 pump vtune hold preset tap_select0 tap_select1 tap_select2
-+       tap3 tap4 tap5 out tap7 tap8 tap9 loop_filter
++       tap3 tap4 tap5 tap6 tap7 tap8 tap9 out loop_filter
 xdac    vdd 0 tap9 vtune dac_code0 dac_code1 dac_code2 dac_code3
 +       dac_code4 dac_code5 dac_code6 dac_code7 dac_enable dac_zero compare out
 +       vtune_dac

@@ -6,7 +6,7 @@
 .include common.spice
 
 * isolation switch closed, preset open, as in lock
-xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 loop_filter
+xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 
 * The pump is a current source, so 1 A of AC into the pump node gives the
 * transimpedance to vtune. The lock vtune comes through 1 Gohm.

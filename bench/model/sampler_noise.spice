@@ -20,7 +20,7 @@ xsampler vdd 0 samp_p samp_n ref hold_p hold_n sampler
 vgmen   gmen_src 0      {vdd}
 rgmen   gmen_src gm_enable 1k
 xgm_pump vdd 0 hold_p hold_n ref gm_enable 0 0 0 0 pump ib_gm gm_pump
-xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 loop_filter
+xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 vlock   vtune   0       {vtune_lock}
 
 .control

@@ -398,20 +398,42 @@ void strobe_refusal_case(const Params& params)
     report(pass, "strobe_codes_10_to_15_refused", detail);
 }
 
-// Bands 80 MHz apart with 140 MHz from 0.4 to 0.8 V; the band nearest 8 GHz
-// is off by the given amount at 0.6 V, which fails its keep rule.
+// Bands of the typical shape whose K_VCO, counted as the logic counts it, is
+// the pump table's K_mid. The band nearest 8 GHz is off by the given amount
+// at 0.6 V. The spacing is three quarters of the keep rule's window, so that
+// the next band locks well inside it: a band kept near the window's edge
+// locks high on the curve, where its counted K_VCO falls below the table.
+struct BandOffGeometry {
+    double span_hz = 0;      // 0.3 to 0.9 V
+    double spacing_hz = 0;
+    double keep_low_hz = 0;  // offsets at 0.6 V that keep the band, from 8 GHz
+    double keep_high_hz = 0;
+};
+
+BandOffGeometry band_off_geometry(const Params& typical)
+{
+    VcoTable vco(typical);
+    double count_hz = typical.f_ref_hz * typical.n_div / 4096;
+    double margin_hz = keep_margin * count_hz;
+    BandOffGeometry g;
+    g.span_hz = kvco_mid_hz_per_v * 2 * tap_step_v / (vco.shape(0.7) - vco.shape(0.5));
+    g.keep_low_hz = margin_hz - g.span_hz * (vco.shape(0.8) - vco.shape(0.6));
+    g.keep_high_hz = g.span_hz * (vco.shape(0.6) - vco.shape(0.4)) - margin_hz;
+    g.spacing_hz = 0.75 * (g.keep_high_hz - g.keep_low_hz);
+    return g;
+}
+
 void band_off_case(const Params& typical, double off_hz)
 {
     Params params = typical;
-    constexpr double spacing = 80e6;
-    constexpr double span = 195e6;  // 0.3 to 0.9 V
+    BandOffGeometry g = band_off_geometry(typical);
     const int middle = 8;
     VcoTable shape_only(params);
-    double at_06 = (shape_only.shape(0.6));
-    double lo_middle = params.f_ref_hz * params.n_div + off_hz - span * at_06;
+    double at_06 = shape_only.shape(0.6);
+    double lo_middle = params.f_ref_hz * params.n_div + off_hz - g.span_hz * at_06;
     for (int b = 0; b < band_count; ++b) {
-        params.vco_f_lo_hz[b] = lo_middle + (b - middle) * spacing;
-        params.vco_f_hi_hz[b] = params.vco_f_lo_hz[b] + span;
+        params.vco_f_lo_hz[b] = lo_middle + (b - middle) * g.spacing_hz;
+        params.vco_f_hi_hz[b] = params.vco_f_lo_hz[b] + g.span_hz;
     }
     params.vco_band_lock = middle;
 
@@ -469,6 +491,14 @@ int main(int argc, char** argv)
         return 2;
     }
     const Params& typical = corners[0];
+    for (int i = 0; i < 3; ++i)
+        std::printf("pump dynamics at %s: delay %d cycles, pole fraction %g, hold carry %g%s\n", names[i],
+                    corners[i].pump_delay_cycles, corners[i].pump_pole_fraction,
+                    corners[i].hold_carry_fraction,
+                    corners[i].pump_delay_cycles == 0 && corners[i].pump_pole_fraction == 1 &&
+                            corners[i].hold_carry_fraction == 0
+                        ? " (ideal)"
+                        : "");
 
     for (int i = 0; i < 3; ++i)
         cold_start_case(names[i], corners[i]);
@@ -491,12 +521,17 @@ int main(int argc, char** argv)
     loss_rule_case(typical, {0, 4, 8, 12}, true);
     loss_rule_case(typical, {0, 5, 10}, false);
     strobe_refusal_case(typical);
-    for (double off : {60e6, 64e6, 68e6, -60e6, -64e6, -68e6})
-        band_off_case(typical, off);
+    {
+        BandOffGeometry g = band_off_geometry(typical);
+        for (double beyond : {2e6, 6e6, 10e6}) {
+            band_off_case(typical, g.keep_high_hz + beyond);
+            band_off_case(typical, g.keep_low_hz - beyond);
+        }
+    }
     calibration_failure_case(typical, 1e9);
     calibration_failure_case(typical, -1e9);
 
     std::printf("failures = %d\n", failures);
     std::printf("cal_fail_cases = %d\n", cal_fail_cases);
-    return 0;
+    return failures == 0 && cal_fail_cases >= 1 ? 0 : 1;
 }

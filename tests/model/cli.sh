@@ -28,6 +28,7 @@ grep -v '^filter_r_ohm' "$good" > "$scratch/missing.txt"
 sed 's/^filter_c1_f .*/filter_c1_f = 24pF/' "$good" > "$scratch/garbled.txt"
 { cat "$good"; echo "filter_c1_f = 24e-12"; } > "$scratch/duplicated.txt"
 grep -v '^noise_pump_a2_hz' "$good" > "$scratch/no_pump_noise.txt"
+grep -v '^pump_pole_fraction' "$good" > "$scratch/no_pump_pole.txt"
 
 expect "missing key" 2 "$model" "$scratch/missing.txt" bandwidth
 expect "unknown key" 2 "$model" "$scratch/unknown.txt" bandwidth
@@ -37,6 +38,7 @@ expect "missing file" 2 "$model" "$scratch/none.txt" bandwidth
 expect "unknown mode" 2 "$model" "$good" lock
 expect "jitter needs its noise keys" 2 "$model" "$scratch/no_pump_noise.txt" jitter
 expect "bandwidth without noise keys" 0 "$model" "$scratch/no_pump_noise.txt" bandwidth
+expect "pump dynamics needed" 2 "$model" "$scratch/no_pump_pole.txt" step --step-ps 1
 expect "garbled option" 2 "$model" "$good" step --step-ps 1x
 
 # figures come out as name = number

@@ -131,6 +131,83 @@ void test_reader()
           "reader fails on a fractional integer", message);
     check(rejects(replace_line(good, "filter_r_ohm", "filter_r_ohm = nan\n"), keys_loop, message),
           "reader fails on a non-finite value", message);
+
+    // pump dynamics keys
+    const std::string dynamics = "pump_delay_cycles = 2\npump_pole_fraction = 0.3\nhold_carry_fraction = 0.14\n";
+    Params d = parse(good + dynamics, keys_loop | keys_pump);
+    check(d.pump_delay_cycles == 2 && d.pump_pole_fraction == 0.3 && d.hold_carry_fraction == 0.14,
+          "reader takes the pump dynamics", format("delay %g, pole %g", d.pump_delay_cycles, d.pump_pole_fraction));
+    check(rejects(good, keys_loop | keys_pump, message) && message.find("pump_pole_fraction") != std::string::npos,
+          "reader fails on missing pump dynamics", message);
+    check(rejects(replace_line(good + dynamics, "pump_pole_fraction", "pump_pole_fraction = 1.5\n"),
+                  keys_loop | keys_pump, message),
+          "reader fails on a pump pole fraction above 1", message);
+    check(rejects(replace_line(good + dynamics, "hold_carry_fraction", "hold_carry_fraction = 1\n"),
+                  keys_loop | keys_pump, message),
+          "reader fails on a hold carry of 1", message);
+    check(rejects(replace_line(good + dynamics, "pump_delay_cycles", "pump_delay_cycles = 0.5\n"),
+                  keys_loop | keys_pump, message),
+          "reader fails on a fractional pump delay", message);
+}
+
+//------------------------------------------------------------------------------
+// pump dynamics
+//------------------------------------------------------------------------------
+// A unit step of the held voltage at sample 0, through a carry of 0.5, a
+// delay of one sample and a pole of 0.25: the held value is 0.5, 0.75,
+// 0.875; the current after each sample is 0, 0.125, 0.28125.
+
+void test_pump_dynamics()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    params.hold_carry_fraction = 0.5;
+    params.pump_delay_cycles = 1;
+    params.pump_pole_fraction = 0.25;
+    PumpDynamics pump(params);
+    pump.settle(0, 0);
+    double held[3], current[3];
+    for (int k = 0; k < 3; ++k) {
+        held[k] = pump.held_after(1);
+        current[k] = pump.current_after(held[k]);
+    }
+    check(std::fabs(held[2] - 0.875) < 1e-12 && std::fabs(current[0]) < 1e-12 &&
+              std::fabs(current[1] - 0.125) < 1e-12 && std::fabs(current[2] - 0.28125) < 1e-12,
+          "pump dynamics step against the hand count",
+          format("held %.5f, current after the third sample %.5f", held[2], current[2]));
+
+    // the same in the frequency domain: unity at DC, and at half the
+    // reference rate (z = -1): (1 - c)/(1 + c) x p (-1)^-d / (2 - p)
+    LinearLoop loop(params, 500e6, 1.6e-6);
+    Complex dc = loop.pump_dynamics(0);
+    Complex nyquist = loop.pump_dynamics(params.f_ref_hz / 2);
+    double expected = (0.5 / 1.5) * 0.25 * -1 / 1.75;
+    check(std::abs(dc - 1.0) < 1e-12 && std::abs(nyquist - expected) < 1e-9,
+          "pump dynamics transfer at DC and half the reference rate",
+          format("DC %.6f, half rate %.6f", dc.real(), nyquist.real()));
+
+    // event model against the linearised loop with the dynamics
+    params.hold_carry_fraction = 0.14;
+    params.pump_pole_fraction = 0.3;
+    VcoTable vco(params);
+    double vlock = vco.lock_voltage(7, 8e9);
+    LockPoint lock = lock_point(params, vco, 7, vlock, 7);
+    LinearLoop matched(params, lock.kvco_hz_per_v, params.pump_gm_s[7]);
+    Trajectory event = run_without_logic(params, 7, 7, vlock, 1e-12, 400);
+    std::vector<double> linear = matched.step_response(1e-12, 400);
+    double worst = 0;
+    for (std::size_t k = 0; k < linear.size(); ++k)
+        worst = std::max(worst, std::fabs(event.error[k] - linear[k]));
+    check(worst < 0.01e-12, "event model with pump dynamics against the linearised loop",
+          format("worst difference %.4f ps of a 1 ps step (limit %g ps)", worst * 1e12, 0.01));
+
+    // the lag takes phase margin, so the closed loop peaks higher
+    Params ideal_params = params;
+    ideal_params.pump_delay_cycles = 0;
+    ideal_params.pump_pole_fraction = 1;
+    ideal_params.hold_carry_fraction = 0;
+    LinearLoop ideal(ideal_params, lock.kvco_hz_per_v, params.pump_gm_s[7]);
+    check(matched.peaking_db() > ideal.peaking_db() + 0.1, "pump dynamics raise the closed-loop peaking",
+          format("%.3f dB against %.3f dB ideal", matched.peaking_db(), ideal.peaking_db()));
 }
 
 //------------------------------------------------------------------------------
@@ -414,6 +491,7 @@ void test_jitter_integration()
 int main()
 {
     test_reader();
+    test_pump_dynamics();
     test_filter();
     test_vco_phase();
     test_dividers_and_pfd();

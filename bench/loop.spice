@@ -61,16 +61,6 @@ xpreset  preset   control level=0
 xtap0    tap_select0 control level={vdd}
 xtap1    tap_select1 control level={vdd}
 xtap2    tap_select2 control level={vdd}
-xdac0    dac_code0 control level=0
-xdac1    dac_code1 control level=0
-xdac2    dac_code2 control level=0
-xdac3    dac_code3 control level=0
-xdac4    dac_code4 control level=0
-xdac5    dac_code5 control level=0
-xdac6    dac_code6 control level=0
-xdac7    dac_code7 control level=0
-xdacen   dac_enable control level=0
-xdaczero dac_zero control level=0
 
 * gm pump: closed runs enable it from the operating point, so that its
 * start-up does not delay the loop; open-loop runs never enable it
@@ -85,14 +75,11 @@ xdut vcc vdd 0 ref band0 band1 band2 band3 gm_code0 gm_code1 gm_code2 gm_code3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3
 + enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
 + hold preset tap_select0 tap_select1 tap_select2
-+ clk_out strobe_out up dn inner outer vtune
-+ dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7
-+ dac_enable dac_zero compare letdiv
++ clk_out strobe_out up dn inner outer vtune letdiv
 
 * output loads
 xcclk clk_out    0 cap_cmim w=8u l=8u
 xcstb strobe_out 0 cap_cmim w=8u l=8u
-xccmp compare    0 cap_cmim w=2u l=2u
 
 * Preset vtune; the operating point then charges C2 to the same voltage.
 * The small tank offset kicks the VCO so that it starts.

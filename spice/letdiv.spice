@@ -9,8 +9,6 @@
 + enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
 + hold preset tap_select0 tap_select1 tap_select2
 + clk_out strobe_out up dn inner outer vtune
-+ dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7
-+ dac_enable dac_zero compare
 
 * bias and preset ladder
 xbias vcc vdd vss enable rf_enable ib_vco ib_buffer ib_divider ib_fll_divider
@@ -38,10 +36,9 @@ xfll_pump vdd vss up dn fll_enable pump ib_fll_pump fll_pump
 * sub-sampling path
 xsampler vdd vss samp_p samp_n ref hold_p hold_n sampler
 xgm_pump vdd vss hold_p hold_n ref gm_enable gm_code0 gm_code1 gm_code2 gm_code3 pump ib_gm gm_pump
+* vtune_dac is not placed here yet: its 255-cell switch tree would triple the
+* cost of every whole-deck time step. Until a segmented ladder takes its
+* place, the filter's DAC input repeats tap6.
 xfilter vdd vss pump vtune hold preset tap_select0 tap_select1 tap_select2
-+ tap3 tap4 tap5 tap6 tap7 tap8 tap9 dac_out loop_filter
-
-* standby hold of vtune and its store search
-xdac vdd vss tap9 vtune dac_code0 dac_code1 dac_code2 dac_code3
-+ dac_code4 dac_code5 dac_code6 dac_code7 dac_enable dac_zero compare dac_out vtune_dac
++ tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap6 loop_filter
 .ends letdiv

@@ -67,7 +67,7 @@ shown = []
 
 
 def show(name, value):
-    shown.append("%s = %.6e" % (name, value))
+    shown.append(("%s = %d" if isinstance(value, int) else "%s = %.6e") % (name, value))
 
 # frequency FILE A:B ...  mean frequency from rising crossings in each window
 def frequency(args):
@@ -402,10 +402,19 @@ def pumps(args):
     states = pump_states(code)
     if t[-1] < (len(states) - 0.2) * dwell:
         fail("%s stops before its last state" % args[0])
+    # A point read catches any ringing of the pump's output node, so each
+    # state is the time average from half to nine tenths of its dwell.
     def value(column, k):
-        when = (k + 0.9) * dwell
-        i = min(range(len(t)), key=lambda j: abs(t[j] - when))
-        return column[i]
+        start, stop = (k + 0.5) * dwell, (k + 0.9) * dwell
+        total = 0.0
+        for j in range(1, len(t)):
+            low, high = max(start, t[j - 1]), min(stop, t[j])
+            if high > low:
+                slope = (column[j] - column[j - 1]) / (t[j] - t[j - 1])
+                total += (column[j - 1] + slope * (0.5 * (low + high) - t[j - 1])) * (high - low)
+        if t[0] > start or t[-1] < stop:
+            fail("state %d is not covered from %.4g to %.4g s" % (k, start, stop))
+        return total / (stop - start)
     show("pump_offset_dc_a", value(gm_current, 0))
     for c in range(16):
         show("pump_gm_s_c%d" % c, (value(gm_current, 1 + 2 * c) - value(gm_current, 2 + 2 * c)) / 0.1)
@@ -525,10 +534,13 @@ def band_law(args):
             show("vco_f_%s_hz_b%d" % (name, band), fitted)
     show("vco_band_fit_miss_hz", worst)
 
-# clocked FILE F_REF VDD START SEGMENT  held voltage and pump current settled
-# at two fixed sampling phases, the first from START, the second from
-# START + SEGMENT, each SEGMENT seconds long
+# clocked FILE F_REF VDD START SEGMENT RECORD  held voltage and pump current
+# settled at two fixed sampling phases, the first from START, the second from
+# START + SEGMENT, each SEGMENT seconds long; RECORD gets every cycle's
+# segment (0 before START), held voltage and pump current
 def clocked(args):
+    if len(args) != 6:
+        fail("clocked needs FILE F_REF VDD START SEGMENT RECORD")
     t, ref, held, pump = columns(args[0], 4)
     t_ref, vdd = 1 / number(args[1], "f_ref"), number(args[2], "vdd")
     start, segment = number(args[3], "start"), number(args[4], "segment")
@@ -566,6 +578,12 @@ def clocked(args):
     swing_a = abs(a[-1][1] - b[-1][1])
     if swing_v < 1e-3 or swing_a == 0:
         fail("the two phases hold the same voltage")
+    with open(args[5], "w") as out:
+        before = [(average(held, f + 0.3 * t_ref, f + 0.475 * t_ref), average(pump, f, f + t_ref))
+                  for f in falls if f + t_ref <= start]
+        for segment, rows in ((0, before), (1, a), (2, b)):
+            for v, i in rows:
+                out.write("%d %.9e %.9e\n" % (segment, v, i))
     ha, ia = settled(a, 0, swing_v, "first"), settled(a, 1, swing_a, "first")
     hb, ib = settled(b, 0, swing_v, "second"), settled(b, 1, swing_a, "second")
     gm = -(ia - ib) / (ha - hb)
@@ -575,6 +593,124 @@ def clocked(args):
     show("clocked_current_b_a", ib)
     show("pump_gm_clocked_s", gm)
     show("pump_offset_a", 0.5 * (ia + ib) + gm * 0.5 * (ha + hb))
+
+# record FILE  per-cycle rows of segment, held voltage and pump current, the
+# segments 0, 1 and 2 in order
+def record(path):
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    rows = []
+    for line in open(path):
+        cells = line.split()
+        if not cells:
+            continue
+        if len(cells) != 3 or cells[0] not in ("0", "1", "2"):
+            fail("%s: a line is not segment, held, current: %r" % (path, line))
+        rows.append((int(cells[0]), number(cells[1], path), number(cells[2], path)))
+    if [r[0] for r in rows] != sorted(r[0] for r in rows):
+        fail(path + ": segments out of order")
+    for segment, least in ((0, 1), (1, 3), (2, 3)):
+        if len([r for r in rows if r[0] == segment]) < least:
+            fail("%s: segment %d holds fewer than %d cycles" % (path, segment, least))
+    return rows
+
+# The model's pump follows its held voltage h: h(k) = (1 - c) s(k) + c h(k-1)
+# for the sample s, and the current i(k) = i(k-1) + p (g(k-d) - i(k-1)) over
+# the cycle after sample k, g(k) = -gm h(k) + offset. The two steps of
+# segments 1 and 2 are fitted from the cycle before each step.
+def carry_miss(rows, carry, segments=(1, 2)):
+    total = 0.0
+    for segment in segments:
+        steps = [(rows[k][1], rows[k - 1][1]) for k in range(1, len(rows)) if rows[k][0] == segment]
+        level = sum((h - carry * last) / (1 - carry) for h, last in steps) / len(steps)
+        total += sum((h - carry * last - (1 - carry) * level) ** 2 for h, last in steps)
+    return total
+
+def pump_fit(rows, delay, pole, segments=(1, 2), fixed=None):
+    # the current at each cycle is linear in gm and offset once delay and pole are fixed
+    basis, measured = [], []
+    for segment in segments:
+        first = min(k for k in range(len(rows)) if rows[k][0] == segment)
+        last = max(k for k in range(len(rows)) if rows[k][0] == segment)
+        current, held_part, offset_part = rows[first - 1][2], 0.0, 0.0
+        for k in range(first, last + 1):
+            source = rows[max(k - delay, 0)][1]
+            current += pole * (0 - current)
+            held_part += pole * (-source - held_part)
+            offset_part += pole * (1 - offset_part)
+            basis.append((held_part, offset_part, current))
+            measured.append(rows[k][2])
+    a = [[sum(u[i] * u[j] for u in basis) for j in range(2)] for i in range(2)]
+    b = [sum(u[i] * (m - u[2]) for u, m in zip(basis, measured)) for i in range(2)]
+    if fixed:
+        gm, offset = fixed
+    elif a[0][0] * a[1][1] - a[0][1] * a[1][0] == 0:
+        fail("the pump fit is singular")
+    else:
+        gm, offset = solve(a, b)
+    return sum((u[0] * gm + u[1] * offset + u[2] - m) ** 2 for u, m in zip(basis, measured)), gm, offset
+
+def golden(cost, low, high):
+    ratio = (math.sqrt(5) - 1) / 2
+    x1, x2 = high - ratio * (high - low), low + ratio * (high - low)
+    f1, f2 = cost(x1), cost(x2)
+    for _ in range(60):
+        if f1 < f2:
+            high, x2, f2 = x2, x1, f1
+            x1 = high - ratio * (high - low)
+            f1 = cost(x1)
+        else:
+            low, x1, f1 = x1, x2, f2
+            x2 = low + ratio * (high - low)
+            f2 = cost(x2)
+    return 0.5 * (low + high)
+
+# dynamics RECORD  pump delay, pole and hold carry from a clocked record
+def dynamics(args):
+    rows = record(args[0])
+    held_step = min(abs(rows[k][1] - rows[k - 1][1]) for k in range(1, len(rows)) if rows[k][0] != rows[k - 1][0])
+    currents = [r[2] for r in rows if r[0] > 0]
+    if held_step < 1e-3 or max(currents) == min(currents):
+        fail("the record holds no step of the held voltage or current")
+    grid = [k / 100 for k in range(0, 100)]
+    start = min(grid, key=lambda c: carry_miss(rows, c))
+    carry = golden(lambda c: carry_miss(rows, c), max(start - 0.01, 0.0), min(start + 0.01, 0.999))
+    if carry < 2e-4:
+        carry = 0.0
+    held_error = math.sqrt(carry_miss(rows, carry) / len(currents)) / held_step
+    if held_error > 0.1:
+        fail("the held cycles miss the fitted carry by %.1f%% of the step" % (100 * held_error))
+    best = None
+    for delay in range(9):
+        grid = [k / 100 for k in range(1, 101)]
+        start = min(grid, key=lambda p: pump_fit(rows, delay, p)[0])
+        pole = golden(lambda p: pump_fit(rows, delay, p)[0], max(start - 0.01, 1e-4), min(start + 0.01, 1.0))
+        if pole > 0.9998:
+            pole = 1.0
+        miss, gm, offset = pump_fit(rows, delay, pole)
+        # A delay of a whole segment fits the current with the sign of gm
+        # reversed, so only the pump's own sign is taken.
+        if gm > 0 and (best is None or miss < best[0]):
+            best = (miss, delay, pole, gm, offset)
+    if best is None:
+        fail("no delay fits the current with a current falling as the held voltage rises")
+    miss, delay, pole, gm, offset = best
+    swing = max(currents) - min(currents)
+    error = math.sqrt(miss / len(currents)) / swing
+    if error > 0.1:
+        fail("the pump's cycles miss the fitted delay and pole by %.1f%% of the step" % (100 * error))
+    show("pump_delay_cycles", delay)
+    show("pump_pole_fraction", pole)
+    show("hold_carry_fraction", carry)
+    show("pump_dynamics_gm_s", gm)
+    show("pump_dynamics_miss", error)
+    show("hold_carry_miss", held_error)
+    # each step alone, at the joint delay, gm and offset, to show both signs agree
+    for segment in (1, 2):
+        alone = golden(lambda p: pump_fit(rows, delay, p, (segment,), (gm, offset))[0], 1e-4, 1.0)
+        show("pump_pole_fraction_step%d" % segment, alone)
+        alone = golden(lambda c: carry_miss(rows, c, (segment,)), 0.0, 0.999)
+        show("hold_carry_fraction_step%d" % segment, alone)
 
 # dac LADDER DRIFT ABOVE BELOW ABOVE_DV BELOW_DV VDD WINDOW  largest ladder
 # step, comparator offset and top code drift from 105 C to -40 C
@@ -652,7 +788,7 @@ commands = {"band-law": band_law, "frequency": frequency, "lock-band": lock_band
             "kick-source": kick_source, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
             "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
-            "clocked": clocked, "dac": dac}
+            "clocked": clocked, "dynamics": dynamics, "dac": dac}
 if len(sys.argv) < 2 or sys.argv[1] not in commands:
     fail("usage: measure KIND ARGS, KIND one of " + " ".join(sorted(commands)))
 commands[sys.argv[1]](sys.argv[2:])
@@ -976,7 +1112,11 @@ phase_zero=$(calc "(-$(figure sampler.figures sampler_delay_s) * $n_div * $f_ref
     for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
 } > clocked_params.spice
 simulate clocked clocked.spice
-measure clocked clocked_tran.txt "$f_ref" "$vdd" "$clocked_start" "$clocked_segment" > clocked.figures
+measure clocked clocked_tran.txt "$f_ref" "$vdd" "$clocked_start" "$clocked_segment" clocked_record.txt > clocked.figures
+
+# The same run's cycles give the pump's delay and pole behind the held
+# voltage and the hold's carry, from both steps at once.
+measure dynamics clocked_record.txt > dynamics.figures
 calc "f'sampler_amplitude_v = {abs($(figure clocked.figures clocked_held_a_v) - $(figure clocked.figures clocked_held_b_v)) / (2 * math.sin(2 * math.pi * $clocked_swing)) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> clocked.figures
 
 #------------------------------------------------------------------------------
@@ -1055,6 +1195,8 @@ measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
     echo "# dac_offset_v is the comparator offset of this one run, not a 3 sigma figure"
     grep -E '^sampler_delay_s ' sampler.figures
     grep -E '^(sampler_amplitude_v|pump_offset_a) ' clocked.figures
+    echo "# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code $gm_code"
+    grep -E '^(pump_delay_cycles|pump_pole_fraction|hold_carry_fraction) ' dynamics.figures
     cat pump_gm.figures
     grep -E '^(fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
     grep -E '^(dac_step_v|dac_offset_v|dac_drift_v) ' dac.figures
@@ -1082,6 +1224,7 @@ mv "$params.tmp" "$params"
     grep -E '^(pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s) ' pfd.figures
     grep -E '^(pump_gm_transient_ratio|pump_gm_clocked_ratio|hold_cm_v) ' sampler.figures pumps.figures | cut -d: -f2
     grep -E '^pump_gm_clocked_s ' clocked.figures
+    grep -E '^(pump_dynamics_gm_s|pump_dynamics_miss|hold_carry_miss|pump_pole_fraction_step[12]|hold_carry_fraction_step[12]) ' dynamics.figures
     grep -E '^sampler_amplitude_v ' sampler.figures | sed 's/^sampler_amplitude_v/sampler_amplitude_sliding_v/'
     grep -E '^(dac_min_step_v|dac_offset_signed_v|dac_first_gain|dac_decisions_right) ' dac.figures
     awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt

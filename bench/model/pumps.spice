@@ -41,6 +41,9 @@ xfll_pump vdd 0 up dn fll_enable fll_out ib_fll_pump fll_pump
 vfll_sense fll_out fll_vtune 0
 vfll_lock fll_vtune 0   {vtune_lock}
 
+* Gear integration, because the trapezoidal rule rings on the pump's output
+* node by up to a tenth of the step.
+.option method=gear
 .tran 1n {dwell*35} 0 20n
 
 .control

@@ -125,6 +125,15 @@ for k, (gm_current, fll_current) in enumerate(states):
         rows.append(((k + step / 10) * 100e-9, gm_current, fll_current))
 write("pumps.txt", rows)
 write("pumps_short.txt", rows[: len(rows) // 2])
+
+# the same states with numerical ringing of +-8% of each level, alternating
+# every 2 ns
+rows = []
+for k, (gm_current, fll_current) in enumerate(states):
+    for step in range(50):
+        sign = 1.08 if step % 2 == 0 else 0.92
+        rows.append(((k + step / 50) * 100e-9, gm_current * sign, fll_current * sign))
+write("pumps_ringing.txt", rows)
 write("pump_noise.txt", [(1e3 * 10 ** (k / 10), 1e-12) for k in range(61)])
 
 # cml2cmos: gain 100 with a pole at 1.1 GHz, 10 nV/rtHz at the input
@@ -234,3 +243,30 @@ def dac_decision(name, move, high):
 dac_decision("dac_above.txt", 0.010, True)
 dac_decision("dac_below.txt", -0.006, False)
 dac_decision("dac_above_wrong.txt", 0.010, False)
+
+# clocked records: 6 cycles at phase b, 6 at phase a, 6 at b again, the
+# samples +60 mV and -30 mV, pump drawing 1.7 uS with a -5 nA offset
+def dynamics_case(name, delay, pole, carry, first=-0.03, second=0.06):
+    samples = [first] * 6 + [second] * 6 + [first] * 6
+    held, targets, current, rows = first, [], -1.7e-6 * first - 5e-9, []
+    for k, sample in enumerate(samples):
+        held = (1 - carry) * sample + carry * held
+        targets.append(-1.7e-6 * held - 5e-9)
+        current += pole * (targets[max(k - delay, 0)] - current)
+        rows.append((k // 6, held, current))
+    with open(os.path.join(folder, name), "w") as out:
+        for segment, v, i in rows:
+            out.write("%d %.9e %.9e\n" % (segment, v, i))
+
+dynamics_case("dynamics.txt", 1, 0.7, 0.14)
+dynamics_case("dynamics_halved.txt", 2, 0.35, 0.28)
+dynamics_case("dynamics_reversed.txt", 1, 0.7, 0.14, 0.06, -0.03)
+dynamics_case("dynamics_ideal.txt", 0, 1.0, 0.0)
+with open(os.path.join(folder, "dynamics.txt")) as source:
+    lines = source.readlines()
+with open(os.path.join(folder, "dynamics_garbled.txt"), "w") as out:
+    out.writelines(lines[:8] + [lines[8].replace("e", "x", 1)] + lines[9:])
+with open(os.path.join(folder, "dynamics_short.txt"), "w") as out:
+    out.writelines(lines[:14])
+with open(os.path.join(folder, "dynamics_flat.txt"), "w") as out:
+    out.writelines("%d 1.0e-02 -2.2e-08\n" % (k // 6) for k in range(18))

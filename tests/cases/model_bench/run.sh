@@ -119,6 +119,10 @@ expect "$work/pumps.out" pump_offset_dc_a 5e-9 0.1e-9
 expect "$work/pumps.out" fll_pump_up_a 41e-6 0.1e-6
 expect "$work/pumps.out" fll_pump_dn_a 39e-6 0.1e-6
 expect "$work/pumps.out" noise_pump_a2_hz 1e-24 1e-27
+measure pumps "$work/pumps_ringing.txt" 7 100e-9 "$work/pump_noise.txt" > "$work/pumps_ringing.out"
+expect "$work/pumps_ringing.out" pump_gm_s_c0 1e-6 5e-9
+expect "$work/pumps_ringing.out" pump_gm_s_c8 1.587401e-6 8e-9
+expect "$work/pumps_ringing.out" fll_pump_up_a 41e-6 0.2e-6
 refuse pumps_short pumps "$work/pumps_short.txt" 7 100e-9 "$work/pump_noise.txt"
 
 #------------------------------------------------------------------------------
@@ -139,22 +143,56 @@ refuse vco_noise_missing vco-noise "$work/isf.figures" 8e9 "$work/vco_noise0.txt
 # clocked pump at two fixed phases, both orders, swapped sign, unsettled
 #------------------------------------------------------------------------------
 
-measure clocked "$work/clocked.txt" 320e6 1.2 0 25e-9 > "$work/clocked.out"
+measure clocked "$work/clocked.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt" > "$work/clocked.out"
 expect "$work/clocked.out" pump_gm_clocked_s 1.8e-6 0.02e-6
 expect "$work/clocked.out" pump_offset_a -10e-9 0.5e-9
 expect "$work/clocked.out" clocked_held_a_v 0.05 0.0005
 expect "$work/clocked.out" clocked_held_b_v -0.04 0.0005
-measure clocked "$work/clocked_reversed.txt" 320e6 1.2 0 25e-9 > "$work/clocked_reversed.out"
+measure clocked "$work/clocked_reversed.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt" > "$work/clocked_reversed.out"
 expect "$work/clocked_reversed.out" pump_gm_clocked_s 1.8e-6 0.02e-6
 expect "$work/clocked_reversed.out" clocked_held_a_v -0.04 0.0005
-measure clocked "$work/clocked_swapped.txt" 320e6 1.2 0 25e-9 > "$work/clocked_swapped.out"
+measure clocked "$work/clocked_swapped.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt" > "$work/clocked_swapped.out"
 expect "$work/clocked_swapped.out" pump_gm_clocked_s -1.8e-6 0.02e-6
-measure clocked "$work/clocked_lagging.txt" 320e6 1.2 0 18.75e-9 > "$work/clocked_lagging.out"
+measure clocked "$work/clocked_lagging.txt" 320e6 1.2 0 18.75e-9 "$work/clocked_record.txt" > "$work/clocked_lagging.out"
 expect "$work/clocked_lagging.out" pump_gm_clocked_s 1.8e-6 0.02e-6
-refuse clocked_slow clocked "$work/clocked_slow.txt" 320e6 1.2 0 25e-9
-refuse clocked_short clocked "$work/clocked_short.txt" 320e6 1.2 0 25e-9
-refuse clocked_garbled clocked "$work/clocked_garbled.txt" 320e6 1.2 0 25e-9
-refuse clocked_missing clocked "$work/no_such_file.txt" 320e6 1.2 0 25e-9
+refuse clocked_slow clocked "$work/clocked_slow.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt"
+refuse clocked_short clocked "$work/clocked_short.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt"
+refuse clocked_garbled clocked "$work/clocked_garbled.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt"
+refuse clocked_missing clocked "$work/no_such_file.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt"
+refuse clocked_no_record clocked "$work/clocked.txt" 320e6 1.2 0 25e-9
+
+#------------------------------------------------------------------------------
+# pump delay, pole and hold carry from per-cycle records
+#------------------------------------------------------------------------------
+
+# one cycle's delay, 0.7 of the gap a cycle, 14% carry; then twice the delay
+# and carry with half the pole, the steps in the other order, an ideal pump
+measure dynamics "$work/dynamics.txt" > "$work/dynamics.out"
+expect "$work/dynamics.out" pump_delay_cycles 1 0
+expect "$work/dynamics.out" pump_pole_fraction 0.7 0.002
+expect "$work/dynamics.out" hold_carry_fraction 0.14 0.002
+expect "$work/dynamics.out" pump_dynamics_gm_s 1.7e-6 0.01e-6
+measure dynamics "$work/dynamics_halved.txt" > "$work/dynamics_halved.out"
+expect "$work/dynamics_halved.out" pump_delay_cycles 2 0
+expect "$work/dynamics_halved.out" pump_pole_fraction 0.35 0.002
+expect "$work/dynamics_halved.out" hold_carry_fraction 0.28 0.002
+measure dynamics "$work/dynamics_reversed.txt" > "$work/dynamics_reversed.out"
+expect "$work/dynamics_reversed.out" pump_delay_cycles 1 0
+expect "$work/dynamics_reversed.out" pump_pole_fraction 0.7 0.002
+expect "$work/dynamics_reversed.out" hold_carry_fraction 0.14 0.002
+measure dynamics "$work/dynamics_ideal.txt" > "$work/dynamics_ideal.out"
+expect "$work/dynamics_ideal.out" pump_delay_cycles 0 0
+expect "$work/dynamics_ideal.out" pump_pole_fraction 1 0.002
+expect "$work/dynamics_ideal.out" hold_carry_fraction 0 0.002
+
+# the clocked run's record: no cycle before the start, the second segment at -40 mV
+measure clocked "$work/clocked.txt" 320e6 1.2 0 25e-9 "$work/clocked_record.txt" > /dev/null
+awk '$1 == 0 { bad = 1 } $1 == 2 && !seen { seen = 1; if ($2 + 0.04 > 5e-4 || $2 + 0.04 < -5e-4) bad = 1 } END { exit bad || !seen }' \
+    "$work/clocked_record.txt" || { echo "FAIL clocked record: $(head -n 2 "$work/clocked_record.txt")"; failed=1; }
+refuse dynamics_garbled dynamics "$work/dynamics_garbled.txt"
+refuse dynamics_short dynamics "$work/dynamics_short.txt"
+refuse dynamics_flat dynamics "$work/dynamics_flat.txt"
+refuse dynamics_missing dynamics "$work/no_such_file.txt"
 
 #------------------------------------------------------------------------------
 # vtune_dac: a double step, comparator offset, drift, broken ladders

@@ -6,7 +6,7 @@ SHELL   := bash
 CONFIG  := signoff/letdiv.toml
 SIGNOFF ?= signoff
 
-.PHONY: all check loop vco divider bringup plots clean
+.PHONY: all check loop vco divider bias vtune_dac fll_pump model-bench logic bringup plots clean
 
 all: tools
 
@@ -30,7 +30,7 @@ check: tools test-tools model test-model rtl-lint
 # single benches at the typical corner
 #------------------------------------------------------------------------------
 
-loop: tools
+loop: tools model
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 vco:
@@ -38,6 +38,15 @@ vco:
 
 divider: tools
 	$(SIGNOFF) sim $(CONFIG) divider --corner typical --samples 0
+
+bias vtune_dac fll_pump:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
+
+model-bench: tools model
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
+
+logic: model
+	bash bench/logic.sh
 
 #------------------------------------------------------------------------------
 # bring-up and plots

@@ -4,12 +4,16 @@
 *------------------------------------------------------------------------------
 * An 8 GHz tank-level sine drives vco_buffer through the tank's parallel
 * resistance, and the divider outputs reach two cml2cmos receivers loaded by
-* 100 fF each. All ten strobe codes run in one transient, one 5.5 ns slot
-* each. The request of code k comes (k mod 8) x 15.625 ps after the start of
-* its slot.
-* The source starts at its peak and the chain is powered from the start,
-* because with every clock pair balanced the many latches leave the DC
-* solution ill-defined and ngspice does not find it.
+* 100 fF each. All ten strobe codes run in one transient, one 4.5 ns slot
+* each. The request of code k comes 0.5 ns plus (k mod 8) x 15.625 ps after
+* the start of its slot.
+* The deck has no DC solution that ngspice finds, because the divide-by-2.5
+* loop passes the clock through an XOR with its own output and has no stable
+* state with the clock at rest. The operating point therefore holds the
+* divider's nodes at the settled state of the corner, which
+* bench/start/make_states.sh writes from a quiet supply ramp, and solves the
+* rest with the sample's mismatch. Without uic, because the devices' inner
+* nodes can take no .ic and stop a uic start at 0 V. The source starts at once.
 
 .include ../spice/bias.spice
 .include ../spice/vco_buffer.spice
@@ -19,8 +23,20 @@
 .param tvco    = 125p
 .param amp     = 0.3                        ; per side, 0.6 V differential tank swing
 .param rtank   = 176                        ; per side, Q = 10 at 8 GHz on 0.35 nH
-.param slot    = 5.5n
-.param start   = 12n
+.param slot    = 4.5n
+.param start   = 9n
+.param low     = 0.5n                       ; release low before each request
+
+*------------------------------------------------------------------------------
+* divider start state of the corner, chosen by its vcc
+*------------------------------------------------------------------------------
+.if (vcc < 3.2)
+.include start/divider_slow.ic
+.elseif (vcc > 3.4)
+.include start/divider_fast.ic
+.else
+.include start/divider_typical.ic
+.endif
 
 *------------------------------------------------------------------------------
 * supplies
@@ -46,8 +62,8 @@ Rbp     ib_fll_pump     0  40k
 *------------------------------------------------------------------------------
 * tank-level source and clock buffer
 *------------------------------------------------------------------------------
-Vtp     srcv_p  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 90)
-Vtn     srcv_n  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 270)
+Vtp     srcv_p  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 0)
+Vtn     srcv_n  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 180)
 Rtp     srcv_p  tank_p  {rtank}
 Rtn     srcv_n  tank_n  {rtank}
 xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
@@ -58,21 +74,21 @@ xcsn    samp_n  0       cap_cmim w=5u l=5u
 *------------------------------------------------------------------------------
 * controls, 1 kohm from sources at vdd
 *------------------------------------------------------------------------------
-Vrst    rst_s   0       pwl(0 {vdd} 3n {vdd} 3.05n 0)
+Vrst    rst_s   0       pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Rrst    rst_s   reset   1k
 
 * release drops at each slot start and rises at the request
 Vrel    rel_s   0       pwl(0 0
-+ {start+0*slot} 0 {start+0*slot+0.8n+0*tvco/8} 0 {start+0*slot+0.85n+0*tvco/8} {vdd}
-+ {start+1*slot} {vdd} {start+1*slot+0.05n} 0 {start+1*slot+0.8n+1*tvco/8} 0 {start+1*slot+0.85n+1*tvco/8} {vdd}
-+ {start+2*slot} {vdd} {start+2*slot+0.05n} 0 {start+2*slot+0.8n+2*tvco/8} 0 {start+2*slot+0.85n+2*tvco/8} {vdd}
-+ {start+3*slot} {vdd} {start+3*slot+0.05n} 0 {start+3*slot+0.8n+3*tvco/8} 0 {start+3*slot+0.85n+3*tvco/8} {vdd}
-+ {start+4*slot} {vdd} {start+4*slot+0.05n} 0 {start+4*slot+0.8n+4*tvco/8} 0 {start+4*slot+0.85n+4*tvco/8} {vdd}
-+ {start+5*slot} {vdd} {start+5*slot+0.05n} 0 {start+5*slot+0.8n+5*tvco/8} 0 {start+5*slot+0.85n+5*tvco/8} {vdd}
-+ {start+6*slot} {vdd} {start+6*slot+0.05n} 0 {start+6*slot+0.8n+6*tvco/8} 0 {start+6*slot+0.85n+6*tvco/8} {vdd}
-+ {start+7*slot} {vdd} {start+7*slot+0.05n} 0 {start+7*slot+0.8n+7*tvco/8} 0 {start+7*slot+0.85n+7*tvco/8} {vdd}
-+ {start+8*slot} {vdd} {start+8*slot+0.05n} 0 {start+8*slot+0.8n+0*tvco/8} 0 {start+8*slot+0.85n+0*tvco/8} {vdd}
-+ {start+9*slot} {vdd} {start+9*slot+0.05n} 0 {start+9*slot+0.8n+1*tvco/8} 0 {start+9*slot+0.85n+1*tvco/8} {vdd})
++ {start+0*slot} 0 {start+0*slot+low+0*tvco/8} 0 {start+0*slot+low+50p+0*tvco/8} {vdd}
++ {start+1*slot} {vdd} {start+1*slot+0.05n} 0 {start+1*slot+low+1*tvco/8} 0 {start+1*slot+low+50p+1*tvco/8} {vdd}
++ {start+2*slot} {vdd} {start+2*slot+0.05n} 0 {start+2*slot+low+2*tvco/8} 0 {start+2*slot+low+50p+2*tvco/8} {vdd}
++ {start+3*slot} {vdd} {start+3*slot+0.05n} 0 {start+3*slot+low+3*tvco/8} 0 {start+3*slot+low+50p+3*tvco/8} {vdd}
++ {start+4*slot} {vdd} {start+4*slot+0.05n} 0 {start+4*slot+low+4*tvco/8} 0 {start+4*slot+low+50p+4*tvco/8} {vdd}
++ {start+5*slot} {vdd} {start+5*slot+0.05n} 0 {start+5*slot+low+5*tvco/8} 0 {start+5*slot+low+50p+5*tvco/8} {vdd}
++ {start+6*slot} {vdd} {start+6*slot+0.05n} 0 {start+6*slot+low+6*tvco/8} 0 {start+6*slot+low+50p+6*tvco/8} {vdd}
++ {start+7*slot} {vdd} {start+7*slot+0.05n} 0 {start+7*slot+low+7*tvco/8} 0 {start+7*slot+low+50p+7*tvco/8} {vdd}
++ {start+8*slot} {vdd} {start+8*slot+0.05n} 0 {start+8*slot+low+0*tvco/8} 0 {start+8*slot+low+50p+0*tvco/8} {vdd}
++ {start+9*slot} {vdd} {start+9*slot+0.05n} 0 {start+9*slot+low+1*tvco/8} 0 {start+9*slot+low+50p+1*tvco/8} {vdd})
 Rrel    rel_s   release 1k
 
 * chain powered throughout
@@ -115,8 +131,13 @@ xcls    strobe_out 0    cap_cmim w=8u l=8u
 
 .control
 set num_threads=1
-option method=trap rshunt=1e10
-tran 2.5p 67n
+* At the default reltol, or with steps longer than 2.5 ps, npn13G2 devices
+* of the core and the clock buffer stop the run with "timestep too small".
+* The step is not a divisor of the event times: with 2.5 ps, steps land a
+* rounding error short of a breakpoint and the run stops there.
+option method=trap rshunt=1e10 reltol=1e-4
+tran 2.47p 54n
+rusage totcputime
 
 * clear margins, main and copy: clear minus the high level of its clock follower
 let xhm  = (v(xdiv.xmain.xe_p)+v(xdiv.xmain.xe_n))/2 + abs(v(xdiv.xmain.xe_p)-v(xdiv.xmain.xe_n))/2
@@ -129,7 +150,7 @@ let icc = -i(vvcc)
 
 set wr_singlescale
 set wr_vecnames
-wrdata divider_out.txt v(clk_out) v(strobe_out) clear_main clear_copy x_main x_copy icc
+wrdata divider_out.txt v(clk_out) v(strobe_out) clear_main clear_copy x_main x_copy icc v(ib_divider) v(xdiv.vb)
 .endc
 
 .end

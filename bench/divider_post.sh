@@ -10,10 +10,17 @@ cd "$SIGNOFF_DIR"
 data=divider_out.txt
 
 # slot timing, as in bench/divider.spice
-start=12e-9
-slot=5.5e-9
-settle=3.6e-9
+start=9e-9
+slot=4.5e-9
+settle=3.1e-9
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
+
+# The run must start from its state file without the transient fallback of
+# the operating point, and run to its end.
+if [ ! -f run.log ] || grep -q -i -E 'transient op started|timestep too small|simulation\(s\) aborted' run.log; then
+    echo "divider_post.sh: the run did not start cleanly or stopped early, see run.log" >&2
+    exit 1
+fi
 
 # Every measurement runs even when an earlier one fails, so that each figure
 # that exists is printed. A failed one still fails the run at the end.

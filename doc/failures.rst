@@ -53,6 +53,12 @@ was made. Figures are from the schematic at the corner named.
    stays biased while disabled and only drain switches cut the output; the sink comes straight from a
    mirror through a cascode and the up mirror is smaller. The output now settles to 5% in 8 to 12 ns.
 
+1.9 Pump gain set for the old K_VCO
+   The VCO's coverage fix raised K_VCO at the lock point to 645 to 816 MHz/V, and the model's
+   bandwidth came to 6.2 to 6.5 MHz with the pump as drawn. Fix: the pair's load diodes were widened
+   so that the mirrors take 1/15.1 of the pair current, which puts code 7.5 near 1.05 uS for the
+   table centred on 606 MHz/V. The output now settles 14 ns after enable (8.8 ns before).
+
 2. Bias
 =======
 
@@ -89,6 +95,16 @@ was made. Figures are from the schematic at the corner named.
    After enable fell, the 1.2 V outputs leaked about 0.3 uA for microseconds from slowly decaying gate
    nodes, and the rf level shifter drew 0.5 uA with enable low and rf_enable high. Fix: pull-downs on
    the two NMOS gate lines, and the shifter gated by a NAND2 and a series device.
+
+2.8 Start-up took 190 to 240 ns
+   The enable level shifters (L = 10 um) held the core off for 20 ns, the start kick was weak, and a
+   20 uA master slewed about 4 pF of output gates. Fix: L = 2 um, a 2/0.45 um kick and a 100 uA
+   master at the same current density. The bias bench now gives 165, 196 and 149 ns at typical, slow
+   and fast from a 2 ns supply ramp, with the current outputs at 39 to 112 ns.
+
+2.9 Bias bench final values corrupted
+   The last time step's source current jumps by 5%, and trap rings on ib_gm at fast. Fix: gear
+   integration, the final value averaged over the last 100 ns, and the last 2 ns left out.
 
 3. Oscillator
 =============
@@ -172,6 +188,39 @@ was made. Figures are from the schematic at the corner named.
    divider bench still has no operating point at typical, and in the whole deck the FLL divider's
    transient stops at its first step (pending clock_duty, strobe_delay, loop_check_ran).
 
+4.8 Divider bench had no operating point at typical and slow
+   gmin and source stepping failed at every typical and slow seed and at one fast seed, and the
+   transient fallback stopped at its first step on xbias.xq1. The divide-by-2.5 clocks itself through
+   an XOR with its own output, so with the clock at rest it has no stable DC solution. Nodesets of the
+   settled state, gmin and source options, KLU and node shunts all failed. Fix: a generator
+   (bench/start/make_states.sh) ramps the bench with the clock quiet and writes the divider's node
+   voltages at each corner, and the bench holds those nodes through its operating point with .ic,
+   without uic, so that the bias and every other node solve with the sample's own mismatch. Every
+   corner now reaches its operating point without the fallback.
+
+4.9 A uic start from node voltages failed
+   With uic the devices' inner nodes start at 0 V, and the first step failed at 33 fs on the bias
+   npn13G2. Fix: .ic without uic, as above.
+
+4.10 Holding every node left the bias settling
+   With all 1062 nodes held, the bias of a mismatch sample drifted for more than 20 ns (13 mV on
+   ib_divider at slow). Fix: only the divider's own nodes are held, and the bias settles in 2 to 4 ns.
+
+4.11 Time step too small at a release breakpoint
+   With 2.5 ps steps, which divide every event time, the run stopped at the slot-3 release drop with a
+   step near 3e-24 s, and the default reltol stopped it on the core's npn13G2. Fix: 2.47 ps steps and
+   reltol of 1e-4.
+
+4.12 Divider rows at the fast corner
+   At fast, where the bench ran before, duty spanned 48.83 to 51.59% over nine seeds, and in seven of
+   them strobe_out had no edge in the window of code 0; in the other two the worst code was 260 and
+   279 ps off. In the first seed strobe_out stayed high for 6 ns after the first release, then toggled
+   with gaps of up to 2.5 ns. Open: the divider's redesign (pending clock_duty, strobe_delay).
+
+4.13 Post script stopped at the first failed window
+   set -e ended the post script at the first strobe window without edges, so no clear margin or
+   per-code delay was printed. Fix: every measurement runs and the script fails at its end.
+
 5. Loop bring-up
 ================
 
@@ -191,6 +240,34 @@ was made. Figures are from the schematic at the corner named.
    near 550 MHz/V it clamped at code 0; the largest proportional correction was then 1.8 MHz and a
    47 ps start took 300 ns to pull in, with a slow overshoot. Fix: the code is chosen for a 2.6 MHz
    crossover with the sampler's detector gain at typical (code 8 at 563 MHz/V).
+
+5.4 Settling run started from a tank crossing
+   Every settling run started 10 ps from a tank crossing whatever its corner's lock point, so at fast
+   it began only 19.4 ps from lock. Fix: a 12-cycle stand-in run slides the phase one way and back and
+   fits the lock point, and the settling run starts 36 ps before it (37.4 to 38.2 ps measured).
+
+5.5 One-way phase slide gave a wrong lock point
+   The hold capacitors share charge with the pump's gates, so a uniform slide carried over like a
+   phase shift, and the fit was off by 4 ps. Fix: slide one way, then back.
+
+5.6 vtune steps inside one run biased the frequency fit
+   The varactor's AC-coupled gates follow a step slowly, which gave 60 MHz of error at 0.4 V. Fix: one
+   run per vtune level.
+
+5.7 Pump code clamped at every corner
+   K_VCO counted by the calibration's rule came to 863 to 887 MHz/V on the loop deck after the VCO's
+   coverage fix, above a table centred on 476 MHz/V, so the code clamped at 0. Fix: the table is
+   centred on the counted spread (606 MHz/V) and the pump gain scaled with it (1.9).
+
+5.8 vtune_dac in the top level tripled the deck's cost
+   With vtune_dac placed in letdiv.spice, each open-loop fit run of the whole deck took 140 to 210 s
+   against about 40 s, because its 255-cell switch tree adds about 1,000 MOS and 382 resistors to
+   every time step. Fix: vtune_dac stays out of the top level until its ladder is segmented, and the
+   filter's DAC input repeats tap6 there (pending vtune_dac_top_level).
+
+5.9 Settling run drifts at typical
+   With the pump at code 4 the settling run at typical still drifts by 3.04 ps/us over its last 40
+   cycles after 230 cycles (slow 0.077 ps/us). Open (pending loop_settled_drift).
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -303,6 +380,26 @@ was made. Figures are from the schematic at the corner named.
 
 9.3 Temperature override lost after reset
    A run's option temp was reset to the header's .temp. Fix: a .temp card in the run's own deck.
+
+9.4 Sliding-phase pump slope is not the pump's gain
+   A phase sliding 1/6 of a VCO period per cycle read only 0.32 to 0.45 of the pump's DC gm, because
+   the pump current lags the held voltage by a cycle plus a pole and the hold capacitors keep 14% of
+   the last sample. Fix: the gain is measured with the phase held fixed (0.99 to 1.01 of DC gm), and
+   the delay, pole and carry-over are fitted from the same run as model parameters.
+
+9.5 vtune_dac deck had no operating point at -40 C
+   The comparator's inverter chains and the switch tree started far from their levels, and KLU gave
+   NaN. Fix: the deck starts from hints for the standby state at code 255.
+
+9.6 Pump gain read at one time point
+   Under trap the pump's output node rings numerically, and a single-point read caught up to +9.8% at
+   code 8. Fix: gear integration in that deck and a time average over 0.5 to 0.9 of each dwell.
+
+9.7 Calibration failed at slow on the K_VCO count
+   The lock tap comes from a linear interpolation of the 0.4 and 0.8 V counts, and the tuning curve is
+   S-shaped, so at slow the count around tap 0.7 V read 450 MHz/V where the local slope is
+   595 MHz/V, below a table centred on 715 MHz/V, and the model's cold start ended in cal_fail. Fix:
+   the table is centred on the counted spread, 606 MHz/V.
 
 10. vtune_dac
 =============

@@ -19,82 +19,140 @@ k x 62.5 ps (k = 0 to 9).
                │             │ up, down ──► fll_pump ──────────┘
                │             └ inner and outer window flags
                ▼
-            control logic (not built yet)
+            control logic (rtl/, SystemVerilog) ◄── FLL count, window flags, vtune_dac compare
  bias: bandgap-referenced PTAT mirror and preset ladder feeding every block
 ```
 
 ## 1. Status
 
-Every analog block is a hand-written transistor subcircuit under `spice/`, and the sub-sampling loop
-closes and settles at the typical corner. The control logic, the C++ loop model, the divider layout,
-the OpenROAD flow, the fault entries and the datasheet are not built yet. `signoff/pending` lists them
-with every row that is not met, and `make check` prints that list.
+Every analog block is a hand-written transistor subcircuit under `spice/`, the control logic is
+synthesisable SystemVerilog under `rtl/`, and `model/` holds the event-driven C++ loop model built
+around the Verilated logic. The model takes every parameter from block runs of the transistor
+subcircuits at the same corner (`bench/model.sh`), and the logic's self-checking bench closes the
+logic's loops around it at each corner's committed parameters (`model/params/`).
 
 The whole transistor deck costs far more than 30 minutes of CPU a corner to settle, so the loop bench
 runs the specification's two runs in its place. The settling run replaces the oscillator and the
-divider chain with behavioural stand-ins fitted to the transistor deck at the same corner
-(`bench/standins/`), with every other block on transistors. The check run simulates the whole
-transistor deck for ten reference cycles near the lock point. It runs at the fast corner, where it
-shows the FLL clock at 25.009 VCO periods, a gm pump current that opposes the held phase error (held
--134 mV, drop across the filter switch +0.17 mV) and 71.5 mW from both supplies (532 s of CPU for
-13 reference cycles, about 8200 s scaled to the settling run). At typical and slow it stops with an
-ngspice error in its first steps, because of the divider chain's DC state, so the power row has no
-typical figure yet.
+divider chain with stand-ins fitted to the transistor deck at the same corner, with every other block
+on transistors, and starts 36 ps from its own lock point, which a short stand-in run finds first. The
+check run simulates the whole transistor deck for ten reference cycles near the lock point. It still
+has no operating point at typical and slow, so power and the check rows are open there.
+
+The divider bench reaches its operating point at every corner and seed from committed divider states
+(`bench/start/`), but the divider itself misses its rows and costs 420 to 690 s of CPU a run, which
+puts `make check` over its 150 CPU-minute budget. Its redesign and layout are the next piece of work.
+vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
+switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
+spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
+lists them with every row that is not met, and `make check` prints that list.
 
 ## 2. Results
 
-The table gives each figure with its corner and the run that made it. Every figure is from the
-schematic (no layout is extracted yet) and comes from the named bench in a whole `signoff run` of
-`make check` on a clean clone.
+The table gives each figure with its corner, the run that made it and its source. Figures marked
+schematic come from ngspice runs of the transistor subcircuits (no layout is extracted yet), and
+figures marked model come from the C++ loop model on parameters measured from those subcircuits.
 
-| Row | Limit | Typical | Slow | Fast | Run | Status |
+| Row | Limit | Typical | Slow | Fast | Source and run | Status |
 |---|---|---|---|---|---|---|
-| VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.287 GHz | 6.898 GHz | 7.717 GHz | vco bench | met |
-| VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.774 GHz | 8.290 GHz | 9.244 GHz | vco bench | met |
-| Least overlap of adjacent bands | 1 MHz or more | 168 MHz | 99 MHz | 228 MHz | vco bench | met |
-| Settled phase error, last 40 reference cycles | 2 ps or less | 0.59 ps | 1.89 ps | 0.29 ps | loop bench, settling run | met |
-| Phase error at the start of the loop run | 20 ps or more | 27.1 ps | 39.8 ps | 19.4 ps | loop bench, settling run | met at typical and slow, missed at fast |
-| Clock duty under mismatch | 50 +- 1.5% | not measured | not measured | not measured | divider bench (no operating point) | pending |
-| Strobe delay error, worst code, under mismatch | 6 ps or less | not measured | not measured | not measured | divider bench (no operating point) | pending |
-| Power at typical | 100 mW or less | not measured | | (71.5 mW) | loop bench, whole-deck check run | pending |
-| Loop bandwidth, relock, jitter, model agreement | as specified | | | | C++ model (not built) | pending |
+| VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.674 GHz | schematic, vco bench | met |
+| VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.768 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
+| Least overlap of adjacent bands | 1 MHz or more | 209.2 MHz | 158.7 MHz | 265.0 MHz | schematic, vco bench | met |
+| Band coverage margin (project row) | 0 MHz or more | 82.4 MHz | 29.5 MHz | 133.5 MHz | schematic, vco bench | met |
+| Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 20 MHz |
+| K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
+| Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
+| Loop bandwidth | 2.8 to 5.2 MHz | 3.40 MHz | 3.07 MHz | 3.40 MHz | model, model bench | met |
+| Relock from standby | 1000 ns or less | 962.5 ns | 1028.2 ns | 775.0 ns | model, model bench | missed at slow, pending |
+| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.355 ps | 0.446 ps | 0.299 ps | model, model bench | met |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.326 ps | 0.031 ps | see CI | schematic, loop bench settling run | met at typical and slow |
+| Phase error at the start of the run | 20 ps or more | 37.7 ps | 37.4 ps | see CI | schematic, loop bench settling run | met at typical and slow |
+| End drift of the settling run (project row) | 2 ps/us or less | 3.04 ps/us | 0.077 ps/us | see CI | schematic, loop bench settling run | missed at typical, pending |
+| Pump code before limiting (project row) | 0.5 to 14.5 | 4.16 | 6.6 | see CI | schematic, loop bench | met at typical and slow |
+| Model against the settling run | 20% or less | 21.5% | 24.0% | | model and schematic, by-hand comparison on the loop bench's settling runs | pending |
+| Power at typical | 100 mW or less | no operating point | | | schematic, loop bench check run | pending |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | no operating point | no operating point | see CI | schematic, loop bench check run | pending |
+| Clock duty under mismatch | 50 +- 1.5% | 51.27, 51.03% | 52.07, 51.21% | 51.13% | schematic, divider bench, seeds 1 and 2 | pending |
+| Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | no code-0 edge | schematic, divider bench | pending |
+| Logic bench failures | 0 | 0 | | | model with the RTL, logic bench | met |
+| Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
+| Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
+| vtune_dac step, output error, drift | 2.6, 2.35, 2.35 mV | 2.349, 1.544, 0.999 mV | 2.356, 1.170, 1.203 mV | 2.353, 0.325, 0.263 mV | schematic, vtune_dac bench | met |
+| vtune_dac comparator, 1 LSB decision | correct | correct | correct | wrong | schematic, vtune_dac bench | missed at fast, pending |
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
-| Logic bench, reset test, flow slack and violations | as specified | | | | logic and flow (not built) | pending |
+| Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The settling run starts with its first sample 10 ps ahead of a tank crossing and preset vtune, with
-the gm pump code chosen from the fitted K_VCO (code 7 at typical), and runs 200 reference cycles
-(630 ns, 1476 s of CPU at typical). Its lock error is the largest distance of the last 40 samples
-from the mean of the last 8, and it still drifts by -5 ps/us at the end of the run at typical. The
-transient of that run at typical is `doc/plots/lock_transient.png`, and the VCO tuning curves at
-typical (by-hand deck `bench/vco_curves.spice`) are `doc/plots/vco_tuning.png`.
+The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner, the
+model figures from `make model-params` and `letdiv-model` on the parameter files it wrote, and the
+loop figures at typical and slow from `signoff sim signoff/letdiv.toml loop` at those corners. The
+model comparison was taken from the settling runs of those loop runs with the committed parameters,
+because the loop bench's own model run failed in them. The divider figures come from two-seed
+`signoff sim` runs. The whole `signoff run` of `make check` on a clean clone gives every row at every
+corner, and its report (`build/signoff/letdiv/`) is the reference.
 
-## 3. Use
+The model's cold start locks in 113 to 158 us of simulated time (band 8, code 8 at typical) in 0.04 s
+of CPU. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
+transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
+shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,
+schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/phase_noise.png` and
+`doc/plots/coldstart.png` (model, typical), made by `make plots`.
+
+## 3. Control logic
+
+The logic runs on the 320 MHz reference with an asynchronous active-low reset. After reset it counts
+the FLL divider's output against 256 reference cycles in a binary band search, keeps a band only if
+4096-cycle counts at 0.4 and 0.8 V bracket 8 GHz by 11 counts (20 MHz) each way, counts K_VCO between
+the taps either side of the interpolated lock voltage, and writes the pump code from a table centred on
+606 MHz/V. It then presets vtune, releases the dividers on a reference edge and the PFD midway between
+reference edges, runs the FLL until the inner window has held for 8 cycles, hands over to the gm pump,
+and declares lock after 64 clear cycles. The outer flag on 4 of any 16 cycles is loss of lock; no
+relock within 3200 cycles restarts calibration. Standby stores the band and an 8-bit vtune code by a
+successive-approximation search with vtune_dac's comparator, 196 cycles a bit, and holds vtune from
+the DAC through tap code 7.
+
+The register map is given in the next table.
+
+| Address | Register | Access | Content |
+|---|---|---|---|
+| 0 | band | read | [3:0] band in use |
+| 1 | strobe code | read, write | [3:0] code; a write of 10 to 15 is refused, sets the code error bit and keeps the old code |
+| 2 | pump code | read | [3:0] gm pump code |
+| 3 | status | read, write 1 clears bits 1 and 4 | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 ready, 4 strobe code error, 5 standby |
+| 4 | control | read, write | [0] standby request, ORed with the standby pin |
+| 5 | held vtune code | read | [7:0] stored DAC code |
+| 6 | K_VCO count | read | [7:0] count difference D, limited to 255 |
+| 7 | none | read | 0 |
+
+## 4. Use
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make loop` | the loop bench at the typical corner, printing its figures |
-| `make check` | unit tests, then `signoff run signoff/letdiv.toml` |
+| `make check` | unit tests, model tests, RTL lint and synthesis check, then `signoff run signoff/letdiv.toml` |
 
-Other targets are `make vco` and `make divider` (one bench at the typical corner), `make bringup` (the
-loop with blocks swapped to transistors one at a time, against behavioural blocks in
-`bench/bringup/`), `make tables` (the sizing tables) and `make plots` (needs matplotlib from PyPI).
+Other targets are `make vco`, `make divider`, `make bias`, `make vtune_dac`, `make fll_pump` and
+`make model-bench` (one bench at the typical corner), `make logic` (the logic bench), `make reset`
+(the Icarus reset test), `make model-params` (the committed model parameters, from block runs at the
+three corners), `make start-states` (the divider bench's committed start states), `make bringup`,
+`make tables` and `make plots` (needs matplotlib from PyPI).
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of
 this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`. ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT` are also taken from the machine. `.ci/run` installs make, g++, python3 and gawk from
-Debian's packages and runs `make check`.
+that everything that failed stands in `signoff/pending`. ngspice 45, Verilator 5, Icarus Verilog,
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT` are also taken from the machine. `.ci/run` installs
+make, g++, python3 and gawk from Debian's packages, runs `make check` and prints its CPU time.
 
-## 4. Repository
+## 5. Repository
 
 | Folder | Content |
 |---|---|
 | `spice/` | one subcircuit a block, the coil model and the top level `letdiv.spice` |
-| `bench/` | ngspice benches of signoff and their scripts; `bench/standins/` holds the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
+| `rtl/` | the control logic, one module a file, and its lint and synthesis rules |
+| `model/` | the C++ loop model and the committed parameters of each corner |
+| `bench/` | ngspice benches of signoff and their scripts; `bench/model/` the model bench's block decks, `bench/start/` the divider's start states, `bench/standins/` the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
 | `tools/` | the C++ measurement program and the strobe code table with its event model |
 | `tables/` | the sizing-table generator and the tables it wrote |
-| `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
+| `tests/` | unit tests, the logic bench, the reset test and the fault patches; `tests/cases/` holds inputs the project writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |

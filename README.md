@@ -71,8 +71,8 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Model against the settling run | 20% or less | 21.5% | 24.0% | | model and schematic, by-hand comparison on the loop bench's settling runs | pending |
 | Power at typical | 100 mW or less | no operating point | | | schematic, loop bench check run | pending |
 | Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | no operating point | no operating point | see CI | schematic, loop bench check run | pending |
-| Clock duty under mismatch | 50 +- 1.5% | 51.27, 51.03% | 52.07, 51.21% | 51.13% | schematic, divider bench, seeds 1 and 2 | pending |
-| Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | no code-0 edge | schematic, divider bench | pending |
+| Clock duty under mismatch, ten seeds | 50 +- 1.5% | 48.95 to 51.43% | 49.10 to 52.46% | 48.81 to 51.57% | schematic, divider bench | pending |
+| Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
 | Logic bench failures | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
@@ -85,8 +85,8 @@ The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches
 model figures from `make model-params` and `letdiv-model` on the parameter files it wrote, and the
 loop figures at typical and slow from `signoff sim signoff/letdiv.toml loop` at those corners. The
 model comparison was taken from the settling runs of those loop runs with the committed parameters,
-because the loop bench's own model run failed in them. The divider figures come from two-seed
-`signoff sim` runs. The whole `signoff run` of `make check` on a clean clone gives every row at every
+because the loop bench's own model run failed in them. The divider figures come from the clean-clone
+`signoff run`. The whole `signoff run` of `make check` on a clean clone gives every row at every
 corner, and its report (`build/signoff/letdiv/`) is the reference.
 
 The model's cold start locks in 113 to 158 us of simulated time (band 8, code 8 at typical) in 0.04 s

@@ -401,6 +401,12 @@ was made. Figures are from the schematic at the corner named.
    595 MHz/V, below a table centred on 715 MHz/V, and the model's cold start ended in cal_fail. Fix:
    the table is centred on the counted spread, 606 MHz/V.
 
+9.8 DAC deck operating point fragile at slow (open)
+   In the clean-clone run's copy with the filter_zero_half fault planted, the model bench's DAC deck
+   at slow failed gmin and source stepping and fell back to the transient operating point, although
+   the same deck converges at slow in the product. Open: the DAC deck's start needs hints that do not
+   depend on the filter's drawn resistor (pending model_bench_cpu lists the deck's cost).
+
 10. vtune_dac
 =============
 

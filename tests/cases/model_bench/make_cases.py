@@ -198,11 +198,11 @@ clocked_case("clocked_lagging.txt", 0.05, -0.04, 1.8e-6, 1.5, 37.5e-9, 18.75e-9)
 
 # vtune_dac ladder: 2.35 mV steps from 0.3 V with one double step at code
 # 100, and its operating point as an ngspice ASCII raw file
-def dac_raw(name, skip=None, garble=False):
+def dac_raw(name, leave_out=None, garble=False):
     lsb = 0.6 / 255
     names, values = ["v(vcc_pin)"], [3.3]
     for c in range(256):
-        if c == skip:
+        if c == leave_out:
             continue
         if c == 0:
             node = "v(xdac.code0)"
@@ -224,7 +224,7 @@ def dac_raw(name, skip=None, garble=False):
             out.write((" 0\t%s\n" if k == 0 else "\t%s\n") % text)
 
 dac_raw("dac_ladder.raw")
-dac_raw("dac_ladder_missing.raw", skip=64)
+dac_raw("dac_ladder_missing.raw", leave_out=64)
 dac_raw("dac_ladder_garbled.raw", garble=True)
 write("dac_drift.txt", [(-40, 0.8997), (32.5, 0.8996), (105, 0.8994)])
 

@@ -56,7 +56,7 @@ START_STATES := bench/start/divider_typical.ic bench/start/divider_slow.ic bench
 
 start-states: $(START_STATES)
 
-bench/start/divider_%.ic: bench/start/make_states.sh bench/divider.spice spice/bias.spice \
+bench/start/divider_%.ic: bench/start/make_states.sh bench/start/state.awk bench/divider.spice spice/bias.spice \
 		spice/vco_buffer.spice spice/divider.spice spice/cml2cmos.spice
 	bash bench/start/make_states.sh $*
 

@@ -136,6 +136,10 @@ xlpump  0 l_fll_pump         load_fll_pump
 * preset ladder into the loop filter, preset and hold off
 xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 
+* The solver is set by a card, because reset reloads the deck and drops
+* the options set in the control section.
+.option klu
+
 .control
 set num_threads=1
 * Gear integration, because trap rings on the current of ib_gm at the fast

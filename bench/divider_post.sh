@@ -23,7 +23,9 @@ if [ ! -f run.log ] || grep -q -i -E 'transient op started|timestep too small|si
 fi
 
 # Every measurement runs even when an earlier one fails, so that each figure
-# that exists is printed. A failed one still fails the run at the end.
+# that exists is printed. A figure that can't be measured is left out, and
+# signoff fails its row for the missing line; the script fails only when the
+# run itself did not complete, because its exit status drops every figure.
 failed=0
 
 # clock duty after the receivers have settled
@@ -49,6 +51,7 @@ if ! "$measure" strobe "$data" --clock 'v(clk_out)' --strobe 'v(strobe_out)' --t
     done < "$codes"
 fi
 grep -E '^(delay_ps_k[0-9]|strobe_error_ps) ' strobe.figures || failed=1
+echo "strobe_codes_measured = $(grep -c '^delay_ps_k[0-9] ' strobe.figures || true)"
 
 # clear margins: the clear must outlast the close of the window that the
 # spurious edge opens, and be gone before the next counted edge
@@ -71,4 +74,5 @@ done
 [ "${#hold[@]}" -gt 0 ] && printf '%s\n' "${hold[@]}" | sort -g | head -1 | awk '{ print "clear_hold_ps = " $1 }'
 [ "${#release[@]}" -gt 0 ] && printf '%s\n' "${release[@]}" | sort -g | head -1 | awk '{ print "clear_release_ps = " $1 }'
 
-exit "$failed"
+[ "$failed" = 0 ] || echo "divider_post.sh: some figures could not be measured, see above" >&2
+exit 0

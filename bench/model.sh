@@ -736,8 +736,10 @@ def dac(args):
     if min(steps) <= 0:
         fail("the ladder is not monotonic")
     temperature, held = columns(args[1], 2)
-    if temperature[0] >= temperature[-1]:
-        fail("%s does not run from cold to hot" % args[1])
+    if temperature[0] > temperature[-1]:
+        temperature, held = temperature[::-1], held[::-1]
+    if any(b <= a for a, b in zip(temperature, temperature[1:])):
+        fail("%s is not a temperature sweep" % args[1])
     def decision(path, rises):
         t, zero, compare, first = columns(path, 4)
         falls = crossings(t, zero, vdd / 2, rising=False)

@@ -72,6 +72,10 @@ XLCN    clk_n   0       cap_cmim w=5u l=5u
 * start-up kick, 120 fC across the tank
 ikick   coil_n  coil_p  pulse(0 2m 0 20p 20p 40p 1)
 
+* The solver is set by a card, because reset reloads the deck and drops
+* the options set in the control section.
+.option klu
+
 .include vco_sweep.inc
 
 .end

@@ -269,6 +269,16 @@ was made. Figures are from the schematic at the corner named.
    With the pump at code 4 the settling run at typical still drifts by 3.04 ps/us over its last 40
    cycles after 230 cycles (slow 0.077 ps/us). Open (pending loop_settled_drift).
 
+5.10 Whole-deck check run stopped at its first step (open)
+   At typical and slow, source stepping finds an operating point from which the first time step
+   fails (fll_divider at typical, the main divider's master at slow). By hand, a start-state run of
+   the whole deck at typical (supplies ramped from zero in 2 ns with gear and 100 ps steps,
+   reference still, dividers in reset, 300 ns) gave settled node voltages that held the check
+   deck's operating point, but any .ic on the tank nodes then stopped the first step, even at the
+   nodes' own DC values, while a 20 mV kick across the buffer outputs ran. The fll_divider's reset
+   also saturates its hold pair (6.11). Built into the loop bench, the start-state run stopped at
+   104 ns on the bias at all three corners, so the bench still starts as before.
+
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
 
@@ -321,6 +331,13 @@ was made. Figures are from the schematic at the corner named.
    At 93 uA and the slow corner the filter's isolation switch adds 0.2 V to the pump node. Fix: the
    headroom comes from the wider pmos source and switches of the pump, and the isolation switch
    keeps its size so that standby leakage onto vtune does not rise.
+
+6.11 FLL divider reset saturates the hold pair (open)
+   The reset's 300 uA on each slave output pulls it 0.88 V below vcc while the hold pair's base sits
+   at vcc, a base-collector forward bias of 0.86 V, and the whole-deck transient stops there at its
+   first step (and at 102 ns into a trapezoidal supply ramp). By hand, 160 uA with its own
+   degeneration left the output 0.71 V down and let the held check deck take its first steps; not
+   yet in the product, because its whole-deck run is not done.
 
 7. Control logic
 ================
@@ -401,11 +418,12 @@ was made. Figures are from the schematic at the corner named.
    595 MHz/V, below a table centred on 715 MHz/V, and the model's cold start ended in cal_fail. Fix:
    the table is centred on the counted spread, 606 MHz/V.
 
-9.8 DAC deck operating point fragile at slow (open)
+9.8 DAC deck operating point fragile at slow
    In the clean-clone run's copy with the filter_zero_half fault planted, the model bench's DAC deck
-   at slow failed gmin and source stepping and fell back to the transient operating point, although
-   the same deck converges at slow in the product. Open: the DAC deck's start needs hints that do not
-   depend on the filter's drawn resistor (pending model_bench_cpu lists the deck's cost).
+   at slow failed gmin and source stepping at the first point of its temperature sweep (-40 C, on
+   the bias core) and fell back to the transient operating point, although the same deck converges
+   at slow in the product. Fix: the sweep walks down from 105 C in 14.5 C steps, each point starting
+   from the last, and the drift measurement takes a sweep in either direction.
 
 10. vtune_dac
 =============
@@ -432,3 +450,22 @@ was made. Figures are from the schematic at the corner named.
    1 to 2 ns. Fix: matched gate phases, dummies, and the vtune switch closing before the ladder switch
    opens. At the fast corner the later stages' residual offsets still decide a 1 LSB difference
    wrongly (pending dac_comparator_decision).
+
+11. Run cost
+============
+
+11.1 KLU kept out of most decks
+   The KLU solver ran the divider bench's first 12 ns in 106 s of CPU against 190 s at typical, with
+   the same edges. Over the thirty seeds it lost the operating point at slow seed 8 (the transient
+   fallback), and it found another DC state for the receivers' outputs, which moved early strobe
+   edges by up to 3.4 ps. In the model bench's VCO and clocked decks it reported a singular matrix at
+   typical and slow, and in the vtune_dac bench it saved nothing. KLU stays in the VCO and bias
+   benches only, where the figures moved by 2.4e-4 or less, so make check still exceeds its budget
+   (pending divider_cpu). The receivers need start states of their own before KLU can return to the
+   divider bench.
+
+11.2 Options set in a control block are lost at reset
+   A reset reloads the deck and drops every option set in the control block, so the bias bench's
+   10 us ramp after its reset runs with trapezoidal integration and no rshunt, although its comment
+   asks for gear. The same holds for the method set in vco_sweep.inc and in the model bench's VCO
+   runs. Open: those decks must set their method with an .option card.

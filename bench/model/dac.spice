@@ -113,7 +113,10 @@ print level_v
 set level = "$&level_v"
 
 * ladder drift at code 255 from 105 C to -40 C
-dc temp -40 105 72.5
+* The sweep walks down from 105 C in small steps, each from the last
+* point's solution, because a cold first point at ss found no operating
+* point for the bias core.
+dc temp 105 -40 -14.5
 wrdata dac_drift.txt v(vtune)
 destroy
 

@@ -227,6 +227,8 @@ dac_raw("dac_ladder.raw")
 dac_raw("dac_ladder_missing.raw", leave_out=64)
 dac_raw("dac_ladder_garbled.raw", garble=True)
 write("dac_drift.txt", [(-40, 0.8997), (32.5, 0.8996), (105, 0.8994)])
+write("dac_drift_down.txt", [(105, 0.8994), (32.5, 0.8996), (-40, 0.8997)])
+write("dac_drift_unordered.txt", [(-40, 0.8997), (105, 0.8994), (32.5, 0.8996)])
 
 # comparator: zeroing until 0.5 ns, the first stage moving +10 mV above and
 # -6 mV below over the 2.8 ns window, compare high above and low below

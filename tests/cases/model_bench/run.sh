@@ -211,6 +211,9 @@ expect "$work/dac_wrong.out" dac_decisions_right 1 0
 refuse dac_swapped dac $(dac_args dac_ladder.raw dac_below.txt dac_above.txt | sed 's/ 2.35e-3 -2.35e-3 / -2.35e-3 2.35e-3 /')
 refuse dac_missing_tap dac $(dac_args dac_ladder_missing.raw dac_above.txt dac_below.txt)
 refuse dac_garbled dac $(dac_args dac_ladder_garbled.raw dac_above.txt dac_below.txt)
+measure dac $(dac_args dac_ladder.raw dac_above.txt dac_below.txt | sed 's/dac_drift.txt/dac_drift_down.txt/') > "$work/dac_down.out"
+expect "$work/dac_down.out" dac_drift_v 0.3e-3 0.001e-3
+refuse dac_unordered dac $(dac_args dac_ladder.raw dac_above.txt dac_below.txt | sed 's/dac_drift.txt/dac_drift_unordered.txt/')
 
 [ $failed = 0 ] && echo "PASS model_bench: known answers, both orders and broken inputs of the model bench measurements"
 exit $failed

@@ -1,0 +1,45 @@
+#!/bin/bash
+#------------------------------------------------------------------------------
+# run.sh  known answers and broken inputs of bench/start/state.awk
+#------------------------------------------------------------------------------
+set -uo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+script=$here/../../../bench/start/state.awk
+failed=0
+
+state() {
+    awk -f "$script" -v keep='^v\\(xdut\\.' -v drop='samp_n\\)$' -v from=2.9e-7 -v limit=0.02 \
+        -v label=case -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$here/$1"
+}
+
+# last point, kick on samp_p, samp_n dropped, the inner node left out
+out=$(state settled.raw) || { echo "FAIL start_state: settled case refused"; failed=1; }
+expected=$'* case\n.ic v(xdut.a)=1.251\n.ic v(xdut.samp_p)=2.43'
+if [ "$out" = "$expected" ]; then
+    echo "PASS start_state settled: $(echo "$out" | tr '\n' ' ')"
+else
+    echo "FAIL start_state settled: got $(echo "$out" | tr '\n' ' ')"
+    failed=1
+fi
+
+# the negative kick lands on samp_n when it is kept
+out=$(awk -f "$script" -v keep='samp_n\)$' -v from=0 -v limit=1 -v label=case \
+    -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$here/settled.raw")
+if [ "$out" = $'* case\n.ic v(xdut.samp_n)=2.37' ]; then
+    echo "PASS start_state kick sign"
+else
+    echo "FAIL start_state kick sign: got $(echo "$out" | tr '\n' ' ')"
+    failed=1
+fi
+
+# a node still moving, a garbled value, no values: each must fail
+for broken in moving garbled no_values; do
+    if state $broken.raw > /dev/null 2>&1; then
+        echo "FAIL start_state $broken: accepted"
+        failed=1
+    else
+        echo "PASS start_state $broken: refused"
+    fi
+done
+exit $failed

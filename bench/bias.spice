@@ -136,15 +136,14 @@ xlpump  0 l_fll_pump         load_fll_pump
 * preset ladder into the loop filter, preset and hold off
 xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 
-* The solver is set by a card, because reset reloads the deck and drops
-* the options set in the control section.
-.option klu
+* Solver and integration are set by a card, because reset reloads the deck
+* and drops the options set in the control section. Gear integration, because
+* trap rings on the current of ib_gm at the fast corner once the bias has
+* settled.
+.option klu method=gear rshunt=1e10
 
 .control
 set num_threads=1
-* Gear integration, because trap rings on the current of ib_gm at the fast
-* corner once the bias has settled.
-option method=gear rshunt=1e10
 set outputs = ( ib_vco ib_buffer ib_divider ib_fll_divider ib_c2c_clock ib_c2c_strobe ib_c2c_fll ib_gm ib_fll_pump )
 set taps    = ( tap3 tap4 tap5 tap6 tap7 tap8 tap9 )
 
@@ -157,6 +156,7 @@ set taps    = ( tap3 tap4 tap5 tap6 tap7 tap8 tap9 )
 * fast ramp: from both supplies at 90% to the last output within 2%
 *------------------------------------------------------------------------------
 tran 0.05n 1.5u 0 1n
+echo "bias.spice: fast ramp ran with $method integration"
 let n      = length(time) - 1
 let vcc_90 = -1
 let vdd_90 = -1
@@ -223,6 +223,7 @@ echo "startup_ns_last_output = $&which"
 alterparam ramp=10u
 reset
 tran 0.5n 12u 0 5n
+echo "bias.spice: 10 us ramp ran with $method integration"
 let n      = length(time) - 1
 let t_end   = time[n]
 let t_final = t_end - 1e-6

@@ -1244,15 +1244,16 @@ if [ ! -x "$model" ]; then
     echo "model.sh: $model is not built (make model), so bandwidth, relock and jitter can't be run" >&2
     exit 2
 fi
+# A mode that fails prints none of its figures, so its rows fail, and the
+# other modes still print theirs.
+declare -A mode_figure=([bandwidth]=bandwidth_mhz [jitter]=jitter_ps [relock]=relock_ns)
 for mode in bandwidth jitter relock; do
     if ! "$model" "$params" "$mode" > "model_$mode.figures" 2> "model_$mode.log"; then
         echo "model.sh: letdiv-model $mode failed, see $work/model_$mode.log" >&2
-        exit 2
+        continue
     fi
+    figure "model_$mode.figures" "${mode_figure[$mode]}" > /dev/null
     # figures that an earlier mode or the characterisation printed are not repeated
     awk 'NR == FNR {seen[$1] = 1; next} !($1 in seen)' printed.txt "model_$mode.figures"
     cat "model_$mode.figures" >> printed.txt
 done
-figure model_bandwidth.figures bandwidth_mhz > /dev/null
-figure model_jitter.figures jitter_ps > /dev/null
-figure model_relock.figures relock_ns > /dev/null

@@ -70,9 +70,12 @@ XLCN    clk_n   0       cap_cmim w=5u l=5u
 
 ikick   coil_n  coil_p  pulse(0 2m 0 20p 20p 40p 1)
 
+* Integration is set by a card, because each run's reset reloads the deck and
+* drops the options set in the control section.
+.option method=trap
+
 .control
 set num_threads=1
-option method=trap
 echo "band vtune_v f_ghz amp_v" > vco_tuning.txt
 let code = 0
 while code < 16
@@ -112,6 +115,7 @@ while code < 16
   end
   let code = code + 1
 end
+echo "vco_curves: runs used $method integration"
 .endc
 
 .end

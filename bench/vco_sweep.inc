@@ -6,9 +6,12 @@
 * provide coil_p, coil_n, samp_p, samp_n and the parameters b0 to b3 and
 * vtune_level.
 
+* Integration is set by a card, because each run's reset reloads the deck and
+* drops the options set in the control section.
+.option method=trap
+
 .control
 set num_threads=1
-option method=trap
 
 *------------------------------------------------------------------------------
 * run list
@@ -113,6 +116,7 @@ while job < runs
   let job = job + 1
 end
 
+echo "vco_sweep: runs used $method integration"
 if failed > 0 or vecmin(run_f) < 1e9
   echo "vco_sweep: a band has no frequency"
   quit 1

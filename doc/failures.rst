@@ -466,6 +466,12 @@ was made. Figures are from the schematic at the corner named.
 
 11.2 Options set in a control block are lost at reset
    A reset reloads the deck and drops every option set in the control block, so the bias bench's
-   10 us ramp after its reset runs with trapezoidal integration and no rshunt, although its comment
-   asks for gear. The same holds for the method set in vco_sweep.inc and in the model bench's VCO
-   runs. Open: those decks must set their method with an .option card.
+   10 us ramp after its reset ran with trapezoidal integration and no rshunt, although its comment
+   asks for gear. The same held for the method set in vco_sweep.inc, vco_curves.spice and the model
+   bench's VCO runs, where the lost method was trapezoidal, the simulator's default. Fix: each of
+   those decks sets its method with an .option card, which a reset keeps, and the bias and VCO decks
+   print the method of their runs in the log. The bias start-up stays at 165, 196 and 149 ns at
+   typical, slow and fast from the 2 ns ramp (bias bench, schematic) and every output is within 2%
+   before the 10 us ramp ends. Only the 10 us ramp's final values moved, by 1.8e-4 or less, and
+   rshunt alone moved them. The VCO and model bench figures at typical are unchanged to the last
+   printed digit.

@@ -61,5 +61,9 @@ ikick   coil_n  coil_p  pulse(0 6m 0 20p 20p 40p 1)
 * zero charge, so that both runs take the same time steps
 .include vco_kicks.spice
 
+* Integration is set by a card, because each run's reset reloads the deck and
+* drops the options set in the control section.
+.option method=trap
+
 .include vco_runs.spice
 .end

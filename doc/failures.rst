@@ -425,6 +425,14 @@ was made. Figures are from the schematic at the corner named.
    at slow in the product. Fix: the sweep walks down from 105 C in 14.5 C steps, each point starting
    from the last, and the drift measurement takes a sweep in either direction.
 
+9.9 One failed model mode hid every model figure
+   With the filter_zero_half fault planted at slow, the loop does not reach lock within the
+   relock run's count, so the standby request is never granted and the model's relock mode fails.
+   The model bench then exited without printing the bandwidth, and the fault was not caught at that
+   corner. Fix: each model mode (bandwidth, jitter, relock) prints its figures on its own, and a mode
+   that fails leaves only its own rows without a value. In the signoff faults check the fault now
+   moves the bandwidth to 2.14 to 2.59 MHz over the three corners.
+
 10. vtune_dac
 =============
 

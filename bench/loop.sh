@@ -59,6 +59,15 @@ check_skip=0.5
 check_cycles=10
 check_offset=35e-12
 
+# The whole deck's start state comes from a supply ramp at 100 ps steps. The
+# bias settles within 500 ns at every corner, and in the last 20 ns no node
+# outside the VCO may move by more than 5 mV.
+start_stop=500e-9
+start_step=100e-12
+start_window=20e-9
+start_settled_v=5e-3
+start_kick=0.02
+
 [ -x "$measure" ] || { echo "loop.sh: $measure is not built (make tools)" >&2; exit 2; }
 cd "$dir"
 cp "$root/bench/loop.spice" loop.spice
@@ -387,16 +396,58 @@ echo "model_params_cpu_s = $model_params_cpu_s"
 # start also moves vtune. The first half cycle lets the dividers leave reset.
 check_from=$(calc "$check_skip * $t_ref")
 check_stop=$(calc "($check_skip + $check_cycles) * $t_ref")
-check_delay=$(delay_for "$(value "$nearest" tc_a)" "$(calc "1 / $(frequency "$nearest")")" \
-    "$final_phase * 1e-12 + $check_offset" "$check_from")
+
+# Source stepping finds an operating point of the whole deck from which the
+# first time step fails. So the deck first ramps its supplies from zero with
+# gear at long steps, the reference still, the dividers in reset and the gm
+# pump off. The check deck's operating point then holds every node of the IP
+# at that state except those of the tank, the VCO, the gm pump and C2, which
+# it solves. Any .ic on the tank nodes, even at their DC values, stops the
+# first step, so the tank starts from a kick across the buffer outputs. The
+# VCO is left free because its varactor reference settles with a time
+# constant near 400 ns. The tank's phase then differs from the open-loop
+# runs', so a short run from the same state gives the crossing that places
+# the reference.
+{
+    echo ".param supply_ramp=1 tank_kick=0 t_release=1 t_save=$(calc "$start_stop - $start_window")"
+    echo ".option method=gear"
+} > start.spice
+
+# held: start state of the whole deck, as held.spice, or 1
+held() {
+    # reference delay and pump enable at 1 s, so both stay off
+    attempt start transistors "$band" "$gm_code" "$vtune_settled" 1 1 "$start_stop" "$start_step" \
+        start.spice || return 1
+    if ! awk -f "$root/bench/start/state.awk" -v keep='^v\\(xdut\\.' \
+            -v free='^v\\(xdut\\.(coil_|xcoil\\.|xvco\\.)' \
+            -v drop='^v\\(xdut\\.(xgm_pump\\.|pump\\)|xfilter\\.(zero|xc))' \
+            -v from="$(calc "$start_stop - $start_window")" -v limit="$start_settled_v" \
+            -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick="$start_kick" \
+            -v label="start state of the check run" start.raw > start.ic; then
+        echo "loop.sh: the start state of the check run did not settle, see $dir/start.raw" >&2
+        return 1
+    fi
+    rm start.raw
+    { echo ".param tank_kick=0"; echo ".include \"$dir/start.ic\""; } > held.spice
+}
 
 # Each figure of the check run stands alone: one that can't be measured is
 # left out, so its row fails, and the others are still printed.
-if ! power_window=$(calc "$check_cycles * $t_ref") meas_from=$check_from \
+if ! held || ! attempt tank transistors "$band" "$gm_code" "$vtune_settled" 0 "$t_close" \
+        "$open_stop" "$transistor_step" held.spice; then
+    check_ran=0
+else
+    check_delay=$(delay_for "$(value tank tc_a)" "$(calc "1 / $(frequency tank)")" \
+        "$final_phase * 1e-12 + $check_offset" "$check_from")
+    check_ran=1
+    power_window=$(calc "$check_cycles * $t_ref") meas_from=$check_from \
         attempt check transistors "$band" "$gm_code" "$vtune_settled" "$check_delay" \
-        "$t_close" "$check_stop" "$transistor_step"; then
+        "$t_close" "$check_stop" "$transistor_step" held.spice || check_ran=0
+fi
+start_runs=$(awk '$1 == "start" || $1 == "tank" {print $1}' runs.txt)
+if [ "$check_ran" != 1 ]; then
     echo "check_ran = 0"
-    loop_cpu_s=$(cpu model_params $fit_runs sweep settle)
+    loop_cpu_s=$(cpu model_params $fit_runs sweep settle $start_runs)
     echo "loop_cpu_s = $loop_cpu_s"
     exit 0
 fi
@@ -404,6 +455,7 @@ fi
 echo "check_ran = 1"
 check_cpu_s=$(cpu check)
 echo "check_cpu_s = $check_cpu_s"
+echo "check_start_cpu_s = $(cpu start tank)"
 calc "f'full_settle_cpu_estimate_s = {$check_cpu_s * $settle_cycles / ($check_skip + $check_cycles):.0f}'"
 (
     icc=$(value check icc)
@@ -437,5 +489,5 @@ calc "f'full_settle_cpu_estimate_s = {$check_cpu_s * $settle_cycles / ($check_sk
         "${window[@]}" > vco.figures
     calc "f'check_fll_ratio = {$(figure fll.figures period_ps) / $(figure vco.figures period_ps):.5f}'"
 ) || echo "loop.sh: no FLL ratio from the check run" >&2
-loop_cpu_s=$(cpu model_params $fit_runs sweep settle check)
+loop_cpu_s=$(cpu model_params $fit_runs sweep settle start tank check)
 echo "loop_cpu_s = $loop_cpu_s"

@@ -6,14 +6,30 @@
 * (corner header, cells or stand-ins, top level, band, vtune, reference
 * delay, run length).
 
+*------------------------------------------------------------------------------
+* start of the run
+*------------------------------------------------------------------------------
+
+* The check run's start files override these through loop_params.spice,
+* because the last .param and .option given take effect. An .option inside
+* an .if block takes effect whatever the condition, so none is set there.
+* supply_ramp = 1 ramps the supplies from zero, whose operating point is
+* trivial. tank_kick = 0 leaves the tank free for a held start state.
+.param supply_ramp = 0
+.param tank_kick   = 1
+.param t_release   = 1n
+.param t_save      = 0
+.option method=trap rshunt=1e10
+.csparam supply_ramp={supply_ramp}
+
 .include loop_params.spice
 
 *------------------------------------------------------------------------------
 * supplies
 *------------------------------------------------------------------------------
 
-vcc   vcc_pin 0 {vcc}
-vdd   vdd_pin 0 {vdd}
+vcc   vcc_pin 0 pwl(0 {vcc * (1 - supply_ramp)} 2n {vcc})
+vdd   vdd_pin 0 pwl(0 {vdd * (1 - supply_ramp)} 2n {vdd})
 rvcc  vcc_pin vcc 0.05
 rvdd  vdd_pin vdd 0.05
 cvcc  vcc 0 1n
@@ -50,7 +66,7 @@ xsc3     strobe_code3 control level=0
 xenable  enable   control level={vdd}
 xrf      rf_enable control level={vdd}
 * dividers held in reset through the operating point, released at 1 ns
-vdivrst  divrst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vdivrst  divrst_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
 rdivrst  divrst_src div_reset 1k
 xrelease release  control level=0
 xchain   chain_enable control level=0
@@ -84,18 +100,22 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 * Preset vtune; the operating point then charges C2 to the same voltage.
 * The small tank offset kicks the VCO so that it starts.
 .ic v(vtune)={vtune_preset}
+.if (tank_kick == 1)
 .ic v(xdut.coil_p)={vcc + 0.02} v(xdut.coil_n)={vcc - 0.02}
+.endif
 
-.option method=trap rshunt=1e10
-.tran {t_step} {t_stop} 0 {t_step}
+.tran {t_step} {t_stop} {t_save} {t_step}
 
 .meas tran icc       avg i(vcc)   from={t_stop - t_power} to={t_stop}
 .meas tran idd       avg i(vdd)   from={t_stop - t_power} to={t_stop}
 .meas tran vtune_end avg v(vtune) from={t_stop - t_power} to={t_stop}
 .meas tran inner_avg avg v(inner) from={t_stop - t_power} to={t_stop}
 .meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
+* The tank stays still through a ramp from zero.
+.if (supply_ramp == 0)
 .meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
 .meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=26 from={t_meas}
+.endif
 .meas tran tank_pp pp  v(xdut.coil_p) from={t_meas} to={t_stop}
 .meas tran samp_pp pp  v(xdut.samp_p) from={t_meas} to={t_stop}
 .meas tran samp_cm avg v(xdut.samp_p) from={t_meas} to={t_stop}
@@ -108,6 +128,10 @@ option numdgt=12
 run
 wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n)
 wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
+if supply_ramp = 1
+  set filetype=ascii
+  write start.raw
+end
 * Batch mode runs the netlist's .tran a second time unless the control block quits.
 quit
 .endc

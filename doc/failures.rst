@@ -269,15 +269,21 @@ was made. Figures are from the schematic at the corner named.
    With the pump at code 4 the settling run at typical still drifts by 3.04 ps/us over its last 40
    cycles after 230 cycles (slow 0.077 ps/us). Open (pending loop_settled_drift).
 
-5.10 Whole-deck check run stopped at its first step (open)
-   At typical and slow, source stepping finds an operating point from which the first time step
-   fails (fll_divider at typical, the main divider's master at slow). By hand, a start-state run of
-   the whole deck at typical (supplies ramped from zero in 2 ns with gear and 100 ps steps,
-   reference still, dividers in reset, 300 ns) gave settled node voltages that held the check
-   deck's operating point, but any .ic on the tank nodes then stopped the first step, even at the
-   nodes' own DC values, while a 20 mV kick across the buffer outputs ran. The fll_divider's reset
-   also saturates its hold pair (6.11). Built into the loop bench, the start-state run stopped at
-   104 ns on the bias at all three corners, so the bench still starts as before.
+5.10 Whole-deck check run stopped at its first step (fixed)
+   Source stepping found an operating point of the whole deck from which the first time step
+   failed. Fix: the loop bench first ramps the deck's supplies from zero for 500 ns with gear at
+   100 ps steps, the reference still, the dividers in reset and the gm pump off. The ramp starts
+   from the trivial operating point at zero supplies, which also charges C2 to the vtune preset.
+   The check deck's operating point then holds every node of the IP at the end of that ramp except
+   those of the tank, the VCO, the gm pump and C2, and the tank starts from a 20 mV kick across the
+   buffer outputs. Any .ic on the tank nodes, even at their DC values, stops the first step. The
+   VCO is left to the operating point because its varactor reference settles with a time constant
+   near 400 ns. A 5.2 ns run from the same state gives the tank crossing that places the reference
+   35 ps past the lock point. An earlier ramp stopped at 104 ns on the bias because its gear option
+   sat inside an .if block, and ngspice applies every .option card whatever the condition, so the
+   trapezoidal option after it took effect. A uic start lost the vtune preset, because the inner
+   nodes of the kit's capacitors start at zero. At slow the held deck still stopped at its first
+   step until the fix of 6.11.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -332,12 +338,14 @@ was made. Figures are from the schematic at the corner named.
    headroom comes from the wider pmos source and switches of the pump, and the isolation switch
    keeps its size so that standby leakage onto vtune does not rise.
 
-6.11 FLL divider reset saturates the hold pair (open)
-   The reset's 300 uA on each slave output pulls it 0.88 V below vcc while the hold pair's base sits
-   at vcc, a base-collector forward bias of 0.86 V, and the whole-deck transient stops there at its
-   first step (and at 102 ns into a trapezoidal supply ramp). By hand, 160 uA with its own
-   degeneration left the output 0.71 V down and let the held check deck take its first steps; not
-   yet in the product, because its whole-deck run is not done.
+6.11 FLL divider reset saturates the hold pair (fixed)
+   The reset's 300 uA on each slave output, beside the running 120 uA latch, pulled it 0.88 V below
+   vcc while the hold pair's base sat at vcc, and the whole-deck transient stopped at its first
+   step. 160 uA left 0.65 V at typical, enough to start there, but 0.77 V at slow (105 C), where the
+   held deck still stopped. Fix: reset switches the slave latches' tails off and mirrors 120 uA onto
+   each slave output, so the held output sits one swing below vcc (0.28 V at typical, 0.34 V at
+   slow). The held whole deck now starts at all three corners and counts 25 VCO periods per FLL
+   period (loop bench check runs, schematic).
 
 7. Control logic
 ================

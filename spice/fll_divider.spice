@@ -57,7 +57,8 @@ XQS1D2 q1         m1_b       s1_track   vss        npn13G2      Nx=1 selft=0
 XQS1H1 q1_b       q1         s1_hold    vss        npn13G2      Nx=1 selft=0
 XQS1H2 q1         q1_b       s1_hold    vss        npn13G2      Nx=1 selft=0
 XNS1   s1_tail    ibias      s1_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRS1E  s1_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XRS1E  s1_deg     s1_run     vss                   rppd         w=1u l=4.5u b=0
+XMS1   s1_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; 7 mV at 120 uA, off in reset
 XRS1A  vcc        q1         vss                   rppd         w=0.5u l=4.6u b=0
 XRS1B  vcc        q1_b       vss                   rppd         w=0.5u l=4.6u b=0
 
@@ -81,7 +82,8 @@ XQS2D2 q2         m2_b       s2_track   vss        npn13G2      Nx=1 selft=0
 XQS2H1 q2_b       q2         s2_hold    vss        npn13G2      Nx=1 selft=0
 XQS2H2 q2         q2_b       s2_hold    vss        npn13G2      Nx=1 selft=0
 XNS2   s2_tail    ibias      s2_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRS2E  s2_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XRS2E  s2_deg     s2_run     vss                   rppd         w=1u l=4.5u b=0
+XMS2   s2_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRS2A  vcc        q2         vss                   rppd         w=0.5u l=4.6u b=0
 XRS2B  vcc        q2_b       vss                   rppd         w=0.5u l=4.6u b=0
 
@@ -105,23 +107,30 @@ XQS3D2 q3         m3_b       s3_track   vss        npn13G2      Nx=1 selft=0
 XQS3H1 q3_b       q3         s3_hold    vss        npn13G2      Nx=1 selft=0
 XQS3H2 q3         q3_b       s3_hold    vss        npn13G2      Nx=1 selft=0
 XNS3   s3_tail    ibias      s3_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRS3E  s3_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XRS3E  s3_deg     s3_run     vss                   rppd         w=1u l=4.5u b=0
+XMS3   s3_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRS3A  vcc        q3         vss                   rppd         w=0.5u l=4.6u b=0
 XRS3B  vcc        q3_b       vss                   rppd         w=0.5u l=4.6u b=0
 *==============================================================================
 * Reset
 *==============================================================================
-* Reset switches a mirrored 300 uA onto each slave output beside the latch
-* pairs; it adds no level. The hv cascode keeps the thin-oxide switch below
-* 0.8 V. When released the count starts from 000 with the first stage loaded.
-XNR1   q1         ibias      clear_1    vss        sg13_hv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; 300 uA, overrides a 120 uA latch
-XRR1   clear_1    switch_1   vss                   rppd         w=2u l=3.6u b=0                                        ; 0.5 kohm, as the bias diode
+* Reset switches the slave latches' tails off and a mirrored 120 uA onto each
+* slave output, so the held output sits one swing below vcc. A reset current
+* added beside a running latch would have to exceed it, and the output would
+* then sit two swings down, where the hold pair's base-collector junction
+* conducts at 105 C and the whole deck's first time step fails. The hv
+* cascodes keep the thin-oxide switches below 0.8 V. When released the count
+* starts from 000 with the first stage loaded.
+XMI1   run        reset      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; drives six gates
+XMI2   run        reset      vdd        vdd        sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNR1   q1         ibias      clear_1    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u   ; 120 uA, one swing as every latch
+XRR1   clear_1    switch_1   vss                   rppd         w=1u l=4.5u b=0                                        ; 0.15 V as every tail
 XMR1   switch_1   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNR2   q2         ibias      clear_2    vss        sg13_hv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XRR2   clear_2    switch_2   vss                   rppd         w=2u l=3.6u b=0
+XNR2   q2         ibias      clear_2    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XRR2   clear_2    switch_2   vss                   rppd         w=1u l=4.5u b=0
 XMR2   switch_2   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNR3   q3         ibias      clear_3    vss        sg13_hv_nmos w=12u l=1u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XRR3   clear_3    switch_3   vss                   rppd         w=2u l=3.6u b=0
+XNR3   q3         ibias      clear_3    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XRR3   clear_3    switch_3   vss                   rppd         w=1u l=4.5u b=0
 XMR3   switch_3   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 *==============================================================================

@@ -1,11 +1,12 @@
 #------------------------------------------------------------------------------
 # state.awk  .ic lines from the last point of an ngspice ascii raw file
 #------------------------------------------------------------------------------
-# Variables: keep (regex of vectors to print), drop (regex left out), from
-# (start of the settling test, s), limit (largest move allowed after from, V),
-# label (first line), kick_p and kick_n (vectors offset by +kick and -kick).
-# Every voltage without # takes part in the settling test; device-internal
-# nodes can't take an .ic.
+# Variables: keep (regex of vectors to print), drop (regex left out), free
+# (regex left out and kept out of the settling test), from (start of the
+# settling test, s), limit (largest move allowed after from, V), label (first
+# line), kick_p and kick_n (vectors offset by +kick and -kick). Every other
+# voltage without # takes part in the settling test; device-internal nodes
+# can't take an .ic.
 
 function fail(message) {
     print "state.awk: " message > "/dev/stderr"
@@ -62,7 +63,7 @@ END {
     print "* " label
     worst = 0
     for (i = 1; i < count; i++) {
-        if (kind[i] != "voltage" || name[i] ~ /#/)
+        if (kind[i] != "voltage" || name[i] ~ /#/ || (free != "" && name[i] ~ free))
             continue
         if (high[i] - low[i] > worst) {
             worst = high[i] - low[i]

@@ -9,8 +9,10 @@ script=$here/../../../bench/start/state.awk
 failed=0
 
 state() {
+    local raw=$1
+    shift
     awk -f "$script" -v keep='^v\\(xdut\\.' -v drop='samp_n\\)$' -v from=2.9e-7 -v limit=0.02 \
-        -v label=case -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$here/$1"
+        -v label=case -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$@" "$here/$raw"
 }
 
 # last point, kick on samp_p, samp_n dropped, the inner node left out
@@ -31,6 +33,21 @@ if [ "$out" = $'* case\n.ic v(xdut.samp_n)=2.37' ]; then
 else
     echo "FAIL start_state kick sign: got $(echo "$out" | tr '\n' ' ')"
     failed=1
+fi
+
+# a moving node left free is neither printed nor tested, any other still is
+out=$(state moving.raw -v free='samp_p\\)$') || { echo "FAIL start_state free: moving free node refused"; failed=1; }
+if [ "$out" = $'* case\n.ic v(xdut.a)=1.251' ]; then
+    echo "PASS start_state free: $(echo "$out" | tr '\n' ' ')"
+else
+    echo "FAIL start_state free: got $(echo "$out" | tr '\n' ' ')"
+    failed=1
+fi
+if state moving.raw -v free='samp_n\\)$' > /dev/null 2>&1; then
+    echo "FAIL start_state free: a moving node that is not free was accepted"
+    failed=1
+else
+    echo "PASS start_state free: a moving node that is not free is refused"
 fi
 
 # a node still moving, a garbled value, no values: each must fail

@@ -136,8 +136,10 @@ set num_threads=1
 * The step is not a divisor of the event times: with 2.5 ps, steps land a
 * rounding error short of a breakpoint and the run stops there.
 option method=trap rshunt=1e10 reltol=1e-4
+* only the vectors that bench/divider_post.sh reads
+save v(clk_out) v(strobe_out) v(xdiv.xmain.clr) v(xdiv.xcopy.clr)
+save v(xdiv.xmain.xe_p) v(xdiv.xmain.xe_n) v(xdiv.xcopy.xe_p) v(xdiv.xcopy.xe_n)
 tran 2.47p 54n
-rusage totcputime
 
 * clear margins, main and copy: clear minus the high level of its clock follower
 let xhm  = (v(xdiv.xmain.xe_p)+v(xdiv.xmain.xe_n))/2 + abs(v(xdiv.xmain.xe_p)-v(xdiv.xmain.xe_n))/2
@@ -146,11 +148,10 @@ let clear_main = v(xdiv.xmain.clr) - xhm
 let clear_copy = v(xdiv.xcopy.clr) - xhc
 let x_main = v(xdiv.xmain.xe_p) - v(xdiv.xmain.xe_n)
 let x_copy = v(xdiv.xcopy.xe_p) - v(xdiv.xcopy.xe_n)
-let icc = -i(vvcc)
 
 set wr_singlescale
 set wr_vecnames
-wrdata divider_out.txt v(clk_out) v(strobe_out) clear_main clear_copy x_main x_copy icc v(ib_divider) v(xdiv.vb)
+wrdata divider_out.txt v(clk_out) v(strobe_out) clear_main clear_copy x_main x_copy
 .endc
 
 .end

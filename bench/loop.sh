@@ -49,11 +49,18 @@ keep_margin=21.5e6
 sweep_slide=5
 sweep_cycles=12
 
-# The filter's zero near 1 MHz leaves a closed-loop pole there, so a 36 ps
-# start keeps a tail of a few ps that takes about 220 reference cycles to
-# drift less than 2 ps/us.
-settle_cycles=${LOOP_SETTLE_CYCLES:-230}
-start_offset=36e-12
+# The filter's zero near 1 MHz and the crossover near 2 MHz leave a ringing
+# tail of a few ps, which takes about 270 to 320 reference cycles from a
+# 33 ps start to drift less than 2 ps/us. The settling run is checked
+# every settle_chunk cycles from settle_first on, and stops at the first
+# check where the last 40 cycles and the 40 before them both drift less than
+# settle_drift, or at settle_cap. Two windows are needed, because one window
+# at a turn of the ringing reads almost no drift.
+settle_cap=${LOOP_SETTLE_CYCLES:-320}
+settle_first=$(( settle_cap < 160 ? settle_cap : 160 ))
+settle_chunk=16
+settle_drift=2
+start_offset=33e-12
 
 check_skip=0.5
 check_cycles=10
@@ -69,6 +76,10 @@ start_settled_v=5e-3
 start_kick=0.02
 
 [ -x "$measure" ] || { echo "loop.sh: $measure is not built (make tools)" >&2; exit 2; }
+if [ "$settle_cap" -lt 80 ]; then
+    echo "loop.sh: a settling run of $settle_cap cycles has no two drift windows of 40" >&2
+    exit 2
+fi
 cd "$dir"
 cp "$root/bench/loop.spice" loop.spice
 : > runs.txt
@@ -80,6 +91,7 @@ calc() { python3 -c "import math; print($1)"; }
 #------------------------------------------------------------------------------
 
 # run NAME CELLS BAND GM_CODE VTUNE REF_DELAY T_CLOSE T_STOP T_STEP [STANDIN]
+# (deck=FILE runs another deck than loop.spice)
 run() {
     attempt "$@" || exit 2
 }
@@ -108,7 +120,7 @@ attempt() {
     } > loop_params.spice
     local started=$SECONDS
     TIMEFORMAT=%U
-    if ! { time ngspice -b loop.spice > "$name.log" 2>&1; } 2> "$name.cpu"; then
+    if ! { time ngspice -b "${deck:-loop.spice}" > "$name.log" 2>&1; } 2> "$name.cpu"; then
         echo "loop.sh: ngspice failed in run $name, see $dir/$name.log" >&2
         return 1
     fi
@@ -327,19 +339,91 @@ lock_phase=$(figure sweep.figures lock_phase_ps)
 # quarter period before each whole period. Phases are read around the lock
 # point, so the run never crosses the wrap of the phase.
 start_phase=$(calc "$lock_phase * 1e-12 - $start_offset")
-settle_stop=$(calc "$t_close + $settle_cycles * $t_ref")
+settle_stop=$(calc "$t_close + $settle_cap * $t_ref")
 settle_delay=$(delay_for "$(calc "0.75 / $f_target")" "$(calc "1 / $f_target")" "$start_phase" 0)
-run settle standins "$band" "$gm_code" "$vlock" "$settle_delay" "$t_close" "$settle_stop" \
-    "$standin_step" standin.spice
+phase_options=(--ref 'v(ref)' --ref-threshold "$(calc "$vdd / 2")" --edge fall
+               --vco-p 'v(xdut.coil_p)' --vco-n 'v(xdut.coil_n)' --vco-period "$(calc "1 / $f_target")"
+               --centre "$(calc "$lock_phase * 1e-12")" --from "$t_close" --window 40 --settle 8)
 
-"$measure" phase settle.phase.txt --ref 'v(ref)' --ref-threshold "$(calc "$vdd / 2")" \
-    --edge fall --vco-p 'v(xdut.coil_p)' --vco-n 'v(xdut.coil_n)' --vco-period "$(calc "1 / $f_target")" \
-    --centre "$(calc "$lock_phase * 1e-12")" --from "$t_close" --window 40 --settle 8 \
-    --csv settle.phase.csv > settle.figures
+# check between chunks, which ngspice runs at each stop
+{
+    echo "set -u"
+    echo "more=1"
+    printf 'if %q phase phase.txt' "$measure"
+    printf ' %q' "${phase_options[@]}"
+    echo ' > settle_check.figures 2>> settle_check.log; then'
+    echo "    more=\$(awk -v limit=$settle_drift '"
+    echo '        $2 == "=" { value[$1] = $3 }'
+    echo '        END {'
+    echo '            settled = ("drift_ps_per_us" in value) && ("prior_drift_ps_per_us" in value) &&'
+    echo '                      value["drift_ps_per_us"]^2 <= limit^2 && value["prior_drift_ps_per_us"]^2 <= limit^2'
+    echo '            print value["samples"], value["drift_ps_per_us"], value["prior_drift_ps_per_us"] >> "settle_checks.txt"'
+    echo '            print settled ? 0 : 1'
+    echo "        }' settle_check.figures)"
+    echo 'else'
+    echo '    echo "the phase measure failed between chunks" > settle_check.failed'
+    echo '    more=0'
+    echo 'fi'
+    echo 'printf "*ng_script\nlet more = %s\n" "$more" > settle_decision.sp'
+} > settle_check.sh
+rm -f settle_checks.txt settle_check.failed settle_check.log
+
+# loop.spice with a control block that stops at each check
+{
+    sed '/^\.control/,$d' loop.spice
+    cat <<EOF
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let more = 1
+let next_stop = $(calc "$t_close + $settle_first * $t_ref")
+let last_stop = $settle_stop
+stop when time > \$&next_stop
+run
+while more > 0
+  wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n)
+  shell bash settle_check.sh
+  source settle_decision.sp
+  if next_stop > last_stop - 1e-12
+    let more = 0
+  end
+  if more > 0
+    let next_stop = next_stop + $(calc "$settle_chunk * $t_ref")
+    delete all
+    if next_stop < last_stop - 1e-12
+      stop when time > \$&next_stop
+    end
+    resume
+  end
+end
+let power_from = next_stop - 100e-9
+meas tran vtune_end avg v(vtune) from=\$&power_from to=\$&next_stop
+wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
+quit
+.endc
+.end
+EOF
+} > settle.spice
+
+deck=settle.spice run settle standins "$band" "$gm_code" "$vlock" "$settle_delay" "$t_close" \
+    "$settle_stop" "$standin_step" standin.spice
+if [ -e settle_check.failed ]; then
+    echo "loop.sh: $(cat settle_check.failed) in run settle, see $dir/settle_check.log" >&2
+    exit 2
+fi
+
+"$measure" phase settle.phase.txt "${phase_options[@]}" --csv settle.phase.csv > settle.figures
 vtune_settled=$(value settle vtune_end)
 final_phase=$(figure settle.figures final_phase_ps)
+settle_cycles=$(figure settle.figures samples)
+settle_prior_drift=$(figure settle.figures prior_drift_ps_per_us)
 
 grep -E '^(start_error_ps|lock_error_ps|final_phase_ps|end_drift_ps_per_us|samples) = ' settle.figures
+calc "f'settle_prior_drift_ps_per_us = {abs($settle_prior_drift):.4f}'"
+calc "f'settle_settled = {int(abs($(figure settle.figures drift_ps_per_us)) <= $settle_drift and abs($settle_prior_drift) <= $settle_drift)}'"
+echo "settle_checks = $(wc -l < settle_checks.txt)"
 echo "band = $band"
 echo "gm_code = $gm_code"
 calc "f'gm_code_exact = {$gm_exact:.3f}'"
@@ -369,11 +453,12 @@ echo "settle_cpu_s = $settle_cpu_s"
 if [ -s "$model_params" ] && [ -x "$model" ]; then
     start_error=$(calc "$(figure settle.figures first_phase_ps) - $final_phase")
     if "$model" "$model_params" step --start-phase-ps "$(calc "-($start_error)")" \
-            --band "$band" --code "$gm_code" --cycles "$(figure settle.figures samples)" \
+            --band "$band" --code "$gm_code" --cycles "$(( settle_cycles > 128 ? settle_cycles : 128 ))" \
             --csv model_step.csv > model_step.figures 2> model_step.log \
         && "$measure" compare settle.phase.csv --column phase_ps --model model_step.csv \
             --model-column phase_error_ps --model-sign -1 --settle 8 > compare.figures; then
         echo "model_error_pct = $(figure compare.figures model_error_pct)"
+        echo "model_step_settled = $(figure model_step.figures step_settled)"
         echo "model_worst_cycle = $(figure compare.figures worst_row)"
         echo "model_start_error_ps = $(figure compare.figures model_start_error)"
         echo "model_vtune_lock_v = $(figure model_step.figures vtune_lock_v)"

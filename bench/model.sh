@@ -947,23 +947,24 @@ band_lock=$(measure lock-band bank_bands.figures "$f_target")
 # VCO: shape of the lock band on the taps
 #------------------------------------------------------------------------------
 
-# The lock band's own ends come from this run, so that its shape and ends
-# share one start.
-{
-    control
-    bits "$band_lock"
-    echo "alterparam t_first=1.15n"
-    echo "alterparam dwell=0.65n"
-    for tap in 3 4 5 6 7 8 9; do echo "alterparam level$(( tap - 3 ))=0.$tap"; done
-    echo "reset"
-    echo "tran $t_step 5.05n"
-    echo "wrdata vco_shape.txt v(coil_p,coil_n)"
-    echo "quit"
-    echo ".endc"
-} > vco_runs.spice
-simulate vco_shape vco.spice
-measure frequency vco_shape.txt 0.7e-9:1.15e-9 1.35e-9:1.8e-9 2.0e-9:2.45e-9 2.65e-9:3.1e-9 \
-    3.3e-9:3.75e-9 3.95e-9:4.4e-9 4.6e-9:5.05e-9 > shape.figures
+# Each tap is its own run from its own operating point, because the
+# varactor's AC-coupled gates lag a vtune step within a run by far more than
+# a dwell, which read the middle of the curve 13% flat at typical. The lock
+# band's own ends come from these runs, so that its shape and ends agree.
+for tap in 3 4 5 6 7 8 9; do
+    {
+        control
+        bits "$band_lock"
+        for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=0.$tap"; done
+        echo "reset"
+        echo "tran $t_step 1.9n"
+        echo "wrdata vco_shape_t$tap.txt v(coil_p,coil_n)"
+        echo "quit"
+        echo ".endc"
+    } > vco_runs.spice
+    simulate "vco_shape_t$tap" vco.spice
+    echo "f$(( tap - 3 ))_hz = $(figure <(measure frequency "vco_shape_t$tap.txt" 0.7e-9:1.9e-9) f0_hz)"
+done > shape.figures
 f_lo=$(figure shape.figures f0_hz)
 f_hi=$(figure shape.figures f6_hz)
 {

@@ -267,7 +267,7 @@ was made. Figures are from the schematic at the corner named.
 
 5.9 Settling run drifts at typical
    With the pump at code 4 the settling run at typical still drifts by 3.04 ps/us over its last 40
-   cycles after 230 cycles (slow 0.077 ps/us). Open (pending loop_settled_drift).
+   cycles after 230 cycles (slow 0.077 ps/us). Fixed by 5.14.
 
 5.10 Whole-deck check run stopped at its first step (fixed)
    Source stepping found an operating point of the whole deck from which the first time step
@@ -284,6 +284,40 @@ was made. Figures are from the schematic at the corner named.
    trapezoidal option after it took effect. A uic start lost the vtune preset, because the inner
    nodes of the kit's capacitors start at zero. At slow the held deck still stopped at its first
    step until the fix of 6.11.
+
+5.11 Counted K_VCO far above the VCO bench's band gain
+   The loop deck counts K_VCO at 863 to 887 MHz/V, against the VCO bench's 566 MHz/V for band 9 at
+   typical. The VCO bench's figure spans 0.3 to 0.9 V of an S-shaped tuning curve. Separate runs of
+   its deck on band 9 at typical give 918, 863, 642 and 355 MHz/V on the 0.1 V segments from 0.4 to
+   0.8 V, so 891 MHz/V between 0.4 and 0.6 V, as the loop deck counts it. The counts are right, and
+   the pump codes of 0.9 to 1.4 follow from them.
+
+5.12 Model bench read the tuning curve flat
+   The shape run stepped vtune through the seven taps in one run, and the varactor's AC-coupled gates
+   lagged each step (as in 5.6). It read 772 MHz/V between 0.4 and 0.6 V at typical against
+   891 MHz/V from separate runs, and put the lock at 0.53 V instead of 0.49 V, so the model's loop
+   gain was about 13% low and the step comparison read 27.4% at fast. Fix: one run a tap from its own
+   operating point. The comparison now reads 10.9% at typical (model by hand on the loop bench's
+   settling run), 8.1% at slow and 19.2% at fast (loop bench, schematic).
+
+5.13 Calibration fails at slow on the true tuning curve (open)
+   With the shape from one run a tap, the model's calibration at slow keeps band 13. It interpolates
+   the lock voltage to 0.66 V against a true 0.58 V, and counts K_VCO between 0.6 and 0.8 V on the
+   flat top of the curve (362 MHz/V), below the table. It then raises cal_fail, so the model bench
+   has no relock figure at slow (its bandwidth, 3.27 MHz, and jitter, 0.47 ps, come from the fitted
+   parameters without the cold start). The counts span 362 to 891 MHz/V, more than the 2.38x of
+   sixteen codes at 2^(1/12), so no table centre holds every corner with a code to spare. Open
+   (pending pump_code_range): the count must follow the local slope at the lock voltage, or the
+   table must widen.
+
+5.14 Settling run ended on a ringing tail
+   A fixed run of 230 reference cycles left 3.24, 2.70 and 6.22 ps/us of drift at typical, slow and
+   fast. The closed loop (crossover near 2 MHz, filter zero near 1 MHz, about 3.5 dB of peaking)
+   rings for about 300 cycles after the start, and one 40-cycle window can read little drift at a
+   turn of that ringing. Fix: the run starts 33 ps from its lock point and is checked every 16
+   cycles from cycle 160 to a cap of 320. It stops when the last 40 cycles and the 40 before them
+   both drift less than 2 ps/us. It now stops at 319, 271 and 303 cycles with 0.17, 1.57 and
+   0.50 ps/us (loop bench, schematic, one run a corner).
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -392,6 +426,11 @@ was made. Figures are from the schematic at the corner named.
    corner's parameters. Fix: the logic bench checks the outer window at lock and the phase settling at
    the true point within 2 ps.
 
+8.4 Model step run refused unsettled runs
+   The step mode failed when its run did not settle within 2 ps, so the loop bench's comparison gave
+   no figure at typical and slow. Fix: the mode prints step_settled as 0 or 1 and keeps the
+   trajectory either way.
+
 9. Model bench
 ==============
 
@@ -491,3 +530,23 @@ was made. Figures are from the schematic at the corner named.
    before the 10 us ramp ends. Only the 10 us ramp's final values moved, by 1.8e-4 or less, and
    rshunt alone moved them. The VCO and model bench figures at typical are unchanged to the last
    printed digit.
+
+11.3 Divider operating point paid for its held nodes (open)
+   At typical one divider run cost 355 s of CPU, 133 s of it in the operating point. In every
+   iteration ngspice clears the row of each of the 881 held nodes with a pass over all 4,375 circuit
+   nodes, so an iteration there cost about 69 ms against 1.4 ms in the transient. Holding only the
+   263 divider nodes, with the inner nodes of the kit's npn13G2 and resistors left free, cut the
+   operating point to 54 s at typical, 35 s at slow and 17 s at fast with every figure of seeds 1
+   and 2 within 0.065 ps, but at typical seed 9 every gmin and source step then failed and the
+   transient fallback stopped at xbias.xq1, so the full hold stays. KLU with the shorter hold gave
+   the same figures at typical seed 1 in 211 s and again lost the operating point at slow seed 8.
+   Fix so far: the run saves only the eight vectors the post script reads, with identical waveforms
+   and 42 MB resident against 588 MB. Open: a start state that needs fewer held nodes.
+
+11.4 Divider bench start and slots set its duty figure (open)
+   The clock receiver's AC-coupled inputs are still settling at the 9 ns start. The cycle at 9.5 ns
+   has 54.1% duty and the level is reached near 14 ns, so duty_pct from 9 ns is 0.17 to 0.48% above
+   its value from 14 ns (typical and slow, seeds 1 and 2). Each slot start moves one or two clk_out
+   cycles to periods of 592 to 664 ps and duties of 46.2 to 54.1% (typical seed 1). A shorter start
+   or slot changes duty_pct by more than 0.05%, so the bench keeps its 54 ns. Open: judging the duty
+   after the receiver has settled and away from the slot starts.

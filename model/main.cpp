@@ -206,13 +206,15 @@ int step(const Params& params, const Options& options)
         for (std::size_t k = 0; k < trajectory.time.size(); ++k)
             csv << trajectory.time[k] << "," << trajectory.error[k] * 1e12 << "\n";
     }
+    // A run too short to settle still gives its trajectory for a comparison,
+    // so it prints step_settled = 0 and no settling time.
     double settle = settle_time(trajectory, trajectory.time.front(), relock_band_s, final_samples);
     print_lock(lock);
     figure("step_start_ps", start_error_s * 1e12);
     figure("step_final_ps", final_value(trajectory, final_samples) * 1e12);
-    if (std::isnan(settle))
-        failure("the phase error does not settle within 2 ps in the run");
-    figure("step_settle_ns", settle * 1e9);
+    figure("step_settled", std::isnan(settle) ? 0 : 1);
+    if (!std::isnan(settle))
+        figure("step_settle_ns", settle * 1e9);
     figure("step_cpu_s", cpu_seconds());
     return 0;
 }

@@ -684,6 +684,37 @@ void test_phase()
         test.finish();
     }
 
+    // A ramp of -40 ps/us in one of the last two 20-cycle windows and a
+    // flat phase in the other, both orders
+    for (bool ramp_last : {true, false}) {
+        // -40 ps/us is -0.125 ps a reference cycle
+        int ramp_from = ramp_last ? ref_cycles - 20 : ref_cycles - 40;
+        int ramp_to = ramp_from + 20;
+        std::vector<double> phases(ref_cycles);
+        for (int n = 0; n < ref_cycles; ++n)
+            phases[n] = (10.0 - 0.125 * std::clamp(n - ramp_from, 0, ramp_to - 1 - ramp_from)) * ps;
+        std::string data = phase_file(ramp_last ? "phase_ramp_last.txt" : "phase_ramp_prior.txt",
+                                      stepped_phase(phases), 0.15);
+        std::vector<std::string> arguments = phase_arguments(data, "fall");
+        arguments.insert(arguments.end(), {"--window", "20"});
+        Case test(std::string("phase drift of -40 ps/us in the ") + (ramp_last ? "last" : "prior") +
+                  " window only");
+        Result result = run(arguments);
+        test.near(result, "drift_ps_per_us", ramp_last ? -40.0 : 0.0, 0.1);
+        test.near(result, "prior_drift_ps_per_us", ramp_last ? 0.0 : -40.0, 0.1);
+        test.finish();
+    }
+
+    {
+        std::vector<std::string> arguments = phase_arguments(late, "fall");
+        arguments.insert(arguments.end(), {"--window", "30"});
+        Case test("phase gives no prior drift with fewer than two windows of samples");
+        Result result = run(arguments);
+        test.check(result.figures.count("prior_drift_ps_per_us") == 0, "no prior_drift_ps_per_us");
+        test.near(result, "drift_ps_per_us", 0.0, 0.05);
+        test.finish();
+    }
+
     std::vector<std::string> too_long = phase_arguments(late, "fall");
     too_long.insert(too_long.end(), {"--window", "60"});
     expect_failure("phase with fewer samples than --window fails", too_long);

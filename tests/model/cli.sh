@@ -49,6 +49,19 @@ else
     echo "FAIL bandwidth figure printed: $(tail -1 "$scratch/figures")"
 fi
 
+# step_settled tells a settled 30 ps step from one cut short, which still
+# exits 0
+step_figures() {
+    "$model" "$good" step --step-ps 30 --cycles "$1" > "$scratch/step_$1" 2>&1 || echo "exit $?" >> "$scratch/step_$1"
+    echo "$(grep -E '^step_settled = ' "$scratch/step_$1") $(grep -cE '^step_settle_ns = ' "$scratch/step_$1") $(grep -c '^exit' "$scratch/step_$1")"
+}
+if [ "$(step_figures 640)" = "step_settled = 1 1 0" ] && [ "$(step_figures 128)" = "step_settled = 0 0 0" ]; then
+    echo "PASS step_settled: 1 after 640 cycles, 0 with no settling time after 128"
+else
+    echo "FAIL step_settled: '$(step_figures 640)' after 640 cycles, '$(step_figures 128)' after 128"
+fi
+expect "step shorter than 128 cycles" 2 "$model" "$good" step --step-ps 10 --cycles 127
+
 "$model" "$good" step --step-ps 10 --csv "$scratch/step.csv" > /dev/null 2>&1 || true
 rows=$(($(cat "$scratch/step.csv" 2> /dev/null | wc -l) - 1))
 if [ "$(head -1 "$scratch/step.csv")" = "time_s,phase_error_ps" ] && [ "$rows" -eq 640 ]; then

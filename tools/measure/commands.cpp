@@ -389,6 +389,28 @@ Figures measure_strobe(const std::vector<std::string>& arguments)
 // phase
 //------------------------------------------------------------------------------
 
+// Least-squares slope of phases[first, last) against their sample times, in
+// ps/us.
+static double least_squares_drift(const std::vector<double>& times, const std::vector<double>& phases,
+                           std::size_t first, std::size_t last)
+{
+    std::vector<double> x;
+    std::vector<double> y(phases.begin() + first, phases.begin() + last);
+    for (std::size_t i = first; i < last; ++i)
+        x.push_back((times[i] - times[first]) * microseconds);
+    double x_mean = mean(x);
+    double y_mean = mean(y);
+    double sxy = 0;
+    double sxx = 0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        sxy += (x[i] - x_mean) * (y[i] - y_mean);
+        sxx += (x[i] - x_mean) * (x[i] - x_mean);
+    }
+    if (sxx <= 0)
+        throw MeasureError("reference edges in the lock window share one time");
+    return sxy / sxx;
+}
+
 Figures measure_phase(const std::vector<std::string>& arguments)
 {
     Options options(arguments, {"ref", "ref-threshold", "edge", "vco-p", "vco-n",
@@ -432,22 +454,13 @@ Figures measure_phase(const std::vector<std::string>& arguments)
     for (std::size_t i = first; i < samples; ++i)
         lock_error = std::max(lock_error, std::fabs(phases[i] - final_phase));
 
-    // least-squares drift over the lock window
-    std::vector<double> x;
-    std::vector<double> y(phases.begin() + first, phases.end());
-    for (std::size_t i = first; i < samples; ++i)
-        x.push_back((times[i] - times[first]) * microseconds);
-    double x_mean = mean(x);
-    double y_mean = mean(y);
-    double sxy = 0;
-    double sxx = 0;
-    for (std::size_t i = 0; i < x.size(); ++i) {
-        sxy += (x[i] - x_mean) * (y[i] - y_mean);
-        sxx += (x[i] - x_mean) * (x[i] - x_mean);
-    }
-    if (sxx <= 0)
-        throw MeasureError("reference edges in the lock window share one time");
-    double drift = sxy / sxx;
+    // least-squares drift over the lock window, and over the window before it
+    // where the run is long enough, so that a ringing tail can be told from a
+    // settled one
+    double drift = least_squares_drift(times, phases, first, samples);
+    std::optional<double> prior_drift;
+    if (samples >= 2 * window)
+        prior_drift = least_squares_drift(times, phases, first - window, first);
 
     if (csv) {
         std::ofstream out(*csv);
@@ -459,7 +472,7 @@ Figures measure_phase(const std::vector<std::string>& arguments)
             throw MeasureError("cannot write " + *csv);
     }
 
-    return {
+    Figures figures = {
         {"samples",         count(samples)},
         {"first_phase_ps",  fixed(phases.front(), 3)},
         {"start_error_ps",  fixed(start_error, 3)},
@@ -468,6 +481,9 @@ Figures measure_phase(const std::vector<std::string>& arguments)
         {"drift_ps_per_us", fixed(drift, 4)},
         {"end_drift_ps_per_us", fixed(std::fabs(drift), 4)},
     };
+    if (prior_drift)
+        figures.push_back({"prior_drift_ps_per_us", fixed(*prior_drift, 4)});
+    return figures;
 }
 
 //------------------------------------------------------------------------------

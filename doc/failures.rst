@@ -305,10 +305,13 @@ was made. Figures are from the schematic at the corner named.
    the lock voltage to 0.66 V against a true 0.58 V, and counts K_VCO between 0.6 and 0.8 V on the
    flat top of the curve (362 MHz/V), below the table. It then raises cal_fail, so the model bench
    has no relock figure at slow (its bandwidth, 3.27 MHz, and jitter, 0.47 ps, come from the fitted
-   parameters without the cold start). The counts span 362 to 891 MHz/V, more than the 2.38x of
-   sixteen codes at 2^(1/12), so no table centre holds every corner with a code to spare. Open
-   (pending pump_code_range): the count must follow the local slope at the lock voltage, or the
-   table must widen.
+   parameters without the cold start). A sequencer that counts once more at 0.6 V, interpolates on
+   the half of 0.4 to 0.8 V that holds the locked frequency and counts K_VCO one tap either side of
+   the nearest tap was tried with the model. It kept band 13 at slow, counted 645 MHz/V against a
+   local 783 MHz/V, wrote code 6 and relocked in 965.7 ns, with typical (915.7 ns, code 4) and fast
+   (884.4 ns, code 3) unchanged and every count from 645 to 879 MHz/V inside the table (model bench,
+   schematic parameters). It is not in the product, because with the matched code the logic bench
+   then fails one handover case (5.15). Open (pending pump_code_range).
 
 5.14 Settling run ended on a ringing tail
    A fixed run of 230 reference cycles left 3.24, 2.70 and 6.22 ps/us of drift at typical, slow and
@@ -318,6 +321,15 @@ was made. Figures are from the schematic at the corner named.
    cycles from cycle 160 to a cap of 320. It stops when the last 40 cycles and the 40 before them
    both drift less than 2 ps/us. It now stops at 319, 271 and 303 cycles with 0.17, 1.57 and
    0.50 ps/us (loop bench, schematic, one run a corner).
+
+5.15 Handover at the window extremes with a matched pump code (open)
+   With the calibration of 5.13 and the pump code from the local slope, the logic bench's handover
+   case at typical with a -10 ps offset, the inner window 25% narrow and the outer window 25% wide
+   declares lock at 49.6 ps and loses it 143 cycles later. The FLL hands over while still moving,
+   the filter's charge step leaves the VCO 1.2 MHz low, and the sub-sampling loop at nominal gain
+   lets the phase reach -57 ps. One code more gm passes with 43 ps at lock. The present calibration
+   passes that case only through a pump code three steps above the local slope's. Open: the handover
+   must leave a smaller frequency step, or the loop gain must carry a stated margin.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================

@@ -34,9 +34,12 @@ logic's loops around it at each corner's committed parameters (`model/params/`).
 The whole transistor deck costs far more than 30 minutes of CPU a corner to settle, so the loop bench
 runs the specification's two runs in its place. The settling run replaces the oscillator and the
 divider chain with stand-ins fitted to the transistor deck at the same corner, with every other block
-on transistors, and starts 36 ps from its own lock point, which a short stand-in run finds first. The
-check run simulates the whole transistor deck for ten reference cycles near the lock point. It still
-has no operating point at typical and slow, so power and the check rows are open there.
+on transistors, and starts 33 ps from its own lock point, which a short stand-in run finds first. It
+is checked every 16 reference cycles from cycle 160 and stops once two successive 40-cycle windows
+drift less than 2 ps/us, or at 320 cycles. The check run simulates the whole transistor deck for ten
+reference cycles near the lock point. It starts from the state at the end of a 500 ns supply ramp of
+the same deck, with every node of the IP held except the tank, the VCO, the gm pump and the filter
+capacitor, and the tank kicked by 20 mV across the buffer outputs.
 
 The divider bench reaches its operating point at every corner and seed from committed divider states
 (`bench/start/`), but the divider itself misses its rows and costs 420 to 690 s of CPU a run, which
@@ -61,16 +64,16 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 20 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
-| Loop bandwidth | 2.8 to 5.2 MHz | 3.40 MHz | 3.07 MHz | 3.40 MHz | model, model bench | met |
-| Relock from standby | 1000 ns or less | 962.5 ns | 1028.2 ns | 775.0 ns | model, model bench | missed at slow, pending |
-| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.355 ps | 0.446 ps | 0.299 ps | model, model bench | met |
-| Settled phase error, last 40 cycles | 2 ps or less | 0.321 ps | 0.368 ps | 0.705 ps | schematic, loop bench settling run | met |
-| Phase error at the start of the run | 20 ps or more | 37.3 ps | 36.9 ps | 38.0 ps | schematic, loop bench settling run | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 3.24 ps/us | 2.70 ps/us | 6.22 ps/us | schematic, loop bench settling run | pending |
-| Pump code before limiting (project row) | 0.5 to 14.5 | 0.91 | 1.28 | 1.38 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 21.5% (by hand) | 24.0% (by hand) | no figure | model and schematic; the loop bench's own comparison gave no figure | pending |
-| Power at typical | 100 mW or less | no operating point | | 71.88 mW | schematic, loop bench check run | pending |
-| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | no operating point | no operating point | 1, 1, 25.0001 | schematic, loop bench check run | pending |
+| Loop bandwidth | 2.8 to 5.2 MHz | 3.33 MHz | 3.27 MHz | 3.50 MHz | model, model bench | met |
+| Relock from standby | 1000 ns or less | 915.7 ns | no figure (cal_fail) | 884.4 ns | model, model bench | no figure at slow, pending |
+| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.384 ps | 0.473 ps | 0.330 ps | model, model bench | met |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.025 ps | 0.170 ps | 0.052 ps | schematic, loop bench settling run | met |
+| Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.1 ps | 35.1 ps | schematic, loop bench settling run | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.17 ps/us | 1.56 ps/us | 0.50 ps/us | schematic, loop bench settling run (319, 271 and 303 cycles) | met |
+| Pump code before limiting (project row) | 0.5 to 14.5 | 0.91 | 1.28 | 1.37 | schematic, loop bench | met |
+| Model against the settling run | 20% or less | 10.9% | 8.1% | 19.2% | model and schematic, loop bench | met |
+| Power at typical | 100 mW or less | 70.39 mW | 69.16 mW | 71.76 mW | schematic, loop bench check run | met |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0011 | 1, 1, 25.0033 | 1, 1, 24.9999 | schematic, loop bench check run | met |
 | Clock duty under mismatch, ten seeds | 50 +- 1.5% | 48.95 to 51.43% | 49.10 to 52.46% | 48.81 to 51.57% | schematic, divider bench | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
 | Logic bench failures | 0 | 0 | | | model with the RTL, logic bench | met |
@@ -81,15 +84,14 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner, the
-model figures from `make model-params` and `letdiv-model` on the parameter files it wrote, and the
-loop figures at typical and slow from `signoff sim signoff/letdiv.toml loop` at those corners. The
-model comparison was taken from the settling runs of those loop runs with the committed parameters,
-because the loop bench's own model run failed in them. The divider figures come from the clean-clone
-`signoff run`. The whole `signoff run` of `make check` on a clean clone gives every row at every
-corner, and its report (`build/signoff/letdiv/`) is the reference.
+The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
+model and loop figures are from `signoff sim signoff/letdiv.toml model` and `loop` at each corner on
+the commit that introduced the checked settling run; a loop bench run costs 1,770 to 1,990 s of CPU
+a corner (settling run 763 to 938 s, check run with its start 670 to 773 s). The divider figures
+come from the clean-clone `signoff run`. The whole `signoff run` of `make check` on a clean clone
+gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
-The model's cold start locks in 113 to 158 us of simulated time (band 8, code 8 at typical) in 0.04 s
+The model's cold start locks in 113 to 158 us of simulated time in 0.04 s
 of CPU. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,

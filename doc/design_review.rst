@@ -81,8 +81,9 @@ part which would show the case is not built, and the case is on the list in ``si
      - medium
      - Clear-path gates sized from the slow-corner delay table, chain powered down once the copy
        runs, power budget 80.8 mW.
-     - The divider bench is written to print clear_hold_ps and clear_release_ps, and the loop bench
-       power_mw, but neither runs to the end yet (pending clock_duty, power).
+     - The divider bench prints clear_hold_ps and clear_release_ps at every corner and seed, and the
+       loop bench's whole-deck check run gives 70.39 mW at typical (schematic, loop bench at each
+       corner); the divider's own rows are still open (pending clock_duty, strobe_delay).
    * - 9
      - The transistor loop may not fit its run time.
      - high
@@ -171,8 +172,9 @@ budget, and read once more against the specification. The five findings are belo
        allowance was 10 dB short.
      - high
      - The measured range is used throughout. After the VCO's coverage fix K_VCO at the lock point is
-       645, 738 and 792 MHz/V (slow, typical, fast), so the pump code rule is centred on 715 MHz/V
-       with codes spaced by 2^(1/12), and the spur allowance at 792 MHz/V is 8.1 mV of ripple.
+       645, 738 and 792 MHz/V (slow, typical, fast). The pump code rule is centred on 606 MHz/V, the
+       middle of the spread that the calibration counts, with codes spaced by 2^(1/12), and the spur
+       allowance at 792 MHz/V is 8.1 mV of ripple.
      - VCO bench kvco_lock_mhz_per_v at every corner, the model's bandwidth row, and the spur bench
        (not built yet, pending spur_bench).
    * - 11
@@ -202,7 +204,8 @@ budget, and read once more against the specification. The five findings are belo
    * - 14
      - The CI budget is tight once the benches work.
      - medium
-     - The budget stays at 150 CPU-minutes, which .ci/run prints. The settling run is shortened by
-       count to what the loop needs, block runs for the model are cut to about 2 minutes a corner,
-       and longer sweeps are make targets.
-     - The CPU figure that .ci/run prints.
+     - The budget stays at 150 CPU-minutes, which .ci/run prints. The settling run stops by count
+       once two 40-cycle windows drift less than 2 ps/us (cap 320 cycles), block runs for the model
+       are cut to about 2 to 4 minutes a corner, and longer sweeps are make targets.
+     - The CPU figure that .ci/run prints: 285.8 CPU-minutes in the clean-clone run, over the
+       budget, most of it the thirty divider runs and the loop bench (pending divider_cpu).

@@ -42,8 +42,9 @@ the same deck, with every node of the IP held except the tank, the VCO, the gm p
 capacitor, and the tank kicked by 20 mV across the buffer outputs.
 
 The divider bench reaches its operating point at every corner and seed from committed divider states
-(`bench/start/`), but the divider itself misses its rows and costs 420 to 690 s of CPU a run, which
-puts `make check` over its 150 CPU-minute budget. Its redesign and layout are the next piece of work.
+(`bench/start/`), but the divider itself misses its rows and takes 245 to 533 s on one core a run.
+The thirty runs are about 158 of the 285.8 CPU-minutes that `make check` took in the clean-clone
+run, over its 150 CPU-minute budget. Its redesign and layout are the next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
@@ -87,7 +88,8 @@ figures marked model come from the C++ loop model on parameters measured from th
 The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
 model and loop figures are from `signoff sim signoff/letdiv.toml model` and `loop` at each corner on
 the commit that introduced the checked settling run; a loop bench run costs 1,770 to 1,990 s of CPU
-a corner (settling run 763 to 938 s, check run with its start 670 to 773 s). The divider figures
+a corner (settling run 763 to 938 s, check run with its start 670 to 773 s), and the clean-clone
+`signoff run` gave the same figures. The divider figures
 come from the clean-clone `signoff run`. The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""make_cases.py  writes the ascii raw files read by run.sh (generated, kept in git).
+"""make_cases.py  writes the ascii raw files that run.sh reads
 
 Before 2.9e-7 s the nodes move far (the settling test must ignore that);
 after it they move under the 20 mV limit, except in moving.raw.

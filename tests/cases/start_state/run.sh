@@ -8,11 +8,16 @@ here=$(cd "$(dirname "$0")" && pwd)
 script=$here/../../../bench/start/state.awk
 failed=0
 
+# raw files written afresh by make_cases.py
+cases=$(mktemp -d)
+trap 'rm -rf "$cases"' EXIT
+(cd "$cases" && python3 "$here/make_cases.py") || { echo "FAIL start_state: make_cases.py"; exit 1; }
+
 state() {
     local raw=$1
     shift
     awk -f "$script" -v keep='^v\\(xdut\\.' -v drop='samp_n\\)$' -v from=2.9e-7 -v limit=0.02 \
-        -v label=case -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$@" "$here/$raw"
+        -v label=case -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$@" "$cases/$raw"
 }
 
 # last point, kick on samp_p, samp_n dropped, the inner node left out
@@ -27,7 +32,7 @@ fi
 
 # the negative kick lands on samp_n when it is kept
 out=$(awk -f "$script" -v keep='samp_n\)$' -v from=0 -v limit=1 -v label=case \
-    -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$here/settled.raw")
+    -v kick_p='v(xdut.samp_p)' -v kick_n='v(xdut.samp_n)' -v kick=0.02 "$cases/settled.raw")
 if [ "$out" = $'* case\n.ic v(xdut.samp_n)=2.37' ]; then
     echo "PASS start_state kick sign"
 else

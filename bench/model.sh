@@ -897,7 +897,6 @@ control() {
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "option numdgt=12"
-    echo "option method=trap"
 }
 
 setup

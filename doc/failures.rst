@@ -289,28 +289,30 @@ was made. Figures are from the schematic at the corner named.
    The loop deck counts K_VCO at 863 to 887 MHz/V, against the VCO bench's 566 MHz/V for band 9 at
    typical. The VCO bench's figure spans 0.3 to 0.9 V of an S-shaped tuning curve. Separate runs of
    its deck on band 9 at typical give 918, 863, 642 and 355 MHz/V on the 0.1 V segments from 0.4 to
-   0.8 V, so 891 MHz/V between 0.4 and 0.6 V, as the loop deck counts it. The counts are right, and
-   the pump codes of 0.9 to 1.4 follow from them.
+   0.8 V, so 891 MHz/V between 0.4 and 0.6 V, as the loop deck counts it (VCO deck one run a tap and
+   loop bench fits, schematic). The counts are right, and the pump codes of 0.9 to 1.4 follow from
+   them.
 
 5.12 Model bench read the tuning curve flat
    The shape run stepped vtune through the seven taps in one run, and the varactor's AC-coupled gates
    lagged each step (as in 5.6). It read 772 MHz/V between 0.4 and 0.6 V at typical against
    891 MHz/V from separate runs, and put the lock at 0.53 V instead of 0.49 V, so the model's loop
-   gain was about 13% low and the step comparison read 27.4% at fast. Fix: one run a tap from its own
-   operating point. The comparison now reads 10.9% at typical (model by hand on the loop bench's
-   settling run), 8.1% at slow and 19.2% at fast (loop bench, schematic).
+   gain was about 13% low and the step comparison read 27.4% at fast (loop bench, model against the
+   schematic settling run). Fix: one run a tap from its own operating point. The comparison now
+   reads 10.9%, 8.1% and 19.2% at typical, slow and fast (loop bench in the clean-clone signoff run,
+   model against the schematic settling run).
 
 5.13 Calibration fails at slow on the true tuning curve (open)
    With the shape from one run a tap, the model's calibration at slow keeps band 13. It interpolates
    the lock voltage to 0.66 V against a true 0.58 V, and counts K_VCO between 0.6 and 0.8 V on the
    flat top of the curve (362 MHz/V), below the table. It then raises cal_fail, so the model bench
    has no relock figure at slow (its bandwidth, 3.27 MHz, and jitter, 0.47 ps, come from the fitted
-   parameters without the cold start). A sequencer that counts once more at 0.6 V, interpolates on
+   parameters without the cold start; model bench in the clean-clone signoff run). A sequencer that counts once more at 0.6 V, interpolates on
    the half of 0.4 to 0.8 V that holds the locked frequency and counts K_VCO one tap either side of
    the nearest tap was tried with the model. It kept band 13 at slow, counted 645 MHz/V against a
    local 783 MHz/V, wrote code 6 and relocked in 965.7 ns, with typical (915.7 ns, code 4) and fast
-   (884.4 ns, code 3) unchanged and every count from 645 to 879 MHz/V inside the table (model bench,
-   schematic parameters). It is not in the product, because with the matched code the logic bench
+   (884.4 ns, code 3) unchanged and every count from 645 to 879 MHz/V inside the table (model on the
+   model bench's parameters from the schematic, one run a corner). It is not in the product, because with the matched code the logic bench
    then fails one handover case (5.15). Open (pending pump_code_range).
 
 5.14 Settling run ended on a ringing tail
@@ -327,7 +329,8 @@ was made. Figures are from the schematic at the corner named.
    case at typical with a -10 ps offset, the inner window 25% narrow and the outer window 25% wide
    declares lock at 49.6 ps and loses it 143 cycles later. The FLL hands over while still moving,
    the filter's charge step leaves the VCO 1.2 MHz low, and the sub-sampling loop at nominal gain
-   lets the phase reach -57 ps. One code more gm passes with 43 ps at lock. The present calibration
+   lets the phase reach -57 ps (logic bench, model with the RTL on the typical parameters). One code
+   more gm passes with 43 ps at lock. The present calibration
    passes that case only through a pump code three steps above the local slope's. Open: the handover
    must leave a smaller frequency step, or the loop gain must carry a stated margin.
 
@@ -390,7 +393,7 @@ was made. Figures are from the schematic at the corner named.
    step. 160 uA left 0.65 V at typical, enough to start there, but 0.77 V at slow (105 C), where the
    held deck still stopped. Fix: reset switches the slave latches' tails off and mirrors 120 uA onto
    each slave output, so the held output sits one swing below vcc (0.28 V at typical, 0.34 V at
-   slow). The held whole deck now starts at all three corners and counts 25 VCO periods per FLL
+   slow, in the whole deck's held start state, schematic). The held whole deck now starts at all three corners and counts 25 VCO periods per FLL
    period (loop bench check runs, schematic).
 
 7. Control logic
@@ -544,7 +547,8 @@ was made. Figures are from the schematic at the corner named.
    printed digit.
 
 11.3 Divider operating point paid for its held nodes (open)
-   At typical one divider run cost 355 s of CPU, 133 s of it in the operating point. In every
+   At typical one divider run cost 355 s of CPU, 133 s of it in the operating point (divider bench
+   by hand, schematic, seed 1). In every
    iteration ngspice clears the row of each of the 881 held nodes with a pass over all 4,375 circuit
    nodes, so an iteration there cost about 69 ms against 1.4 ms in the transient. Holding only the
    263 divider nodes, with the inner nodes of the kit's npn13G2 and resistors left free, cut the
@@ -558,7 +562,7 @@ was made. Figures are from the schematic at the corner named.
 11.4 Divider bench start and slots set its duty figure (open)
    The clock receiver's AC-coupled inputs are still settling at the 9 ns start. The cycle at 9.5 ns
    has 54.1% duty and the level is reached near 14 ns, so duty_pct from 9 ns is 0.17 to 0.48% above
-   its value from 14 ns (typical and slow, seeds 1 and 2). Each slot start moves one or two clk_out
+   its value from 14 ns (divider bench by hand, schematic, typical and slow, seeds 1 and 2). Each slot start moves one or two clk_out
    cycles to periods of 592 to 664 ps and duties of 46.2 to 54.1% (typical seed 1). A shorter start
    or slot changes duty_pct by more than 0.05%, so the bench keeps its 54 ns. Open: judging the duty
    after the receiver has settled and away from the slot starts.

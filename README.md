@@ -93,8 +93,11 @@ a corner (settling run 763 to 938 s, check run with its start 670 to 773 s), and
 come from the clean-clone `signoff run`. The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
-The model's cold start locks in 113 to 158 us of simulated time in 0.04 s
-of CPU. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
+On the committed parameter files (`model/params/`, written before the model bench read its tuning
+curve one run a tap) the model's cold start locks in 113 to 158 us of simulated time in 0.04 s of
+CPU. On the clean-clone run's parameter files it locks in 157.9 us at typical and 113.0 us at fast,
+and at slow its calibration ends in cal_fail (pending pump_code_range), so the committed files, which
+the logic bench reads, are not yet replaced. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,
 schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/phase_noise.png` and

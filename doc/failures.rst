@@ -302,18 +302,17 @@ was made. Figures are from the schematic at the corner named.
    reads 10.9%, 8.1% and 19.2% at typical, slow and fast (loop bench in the clean-clone signoff run,
    model against the schematic settling run).
 
-5.13 Calibration fails at slow on the true tuning curve (open)
-   With the shape from one run a tap, the model's calibration at slow keeps band 13. It interpolates
-   the lock voltage to 0.66 V against a true 0.58 V, and counts K_VCO between 0.6 and 0.8 V on the
-   flat top of the curve (362 MHz/V), below the table. It then raises cal_fail, so the model bench
-   has no relock figure at slow (its bandwidth, 3.27 MHz, and jitter, 0.47 ps, come from the fitted
-   parameters without the cold start; model bench in the clean-clone signoff run). A sequencer that counts once more at 0.6 V, interpolates on
-   the half of 0.4 to 0.8 V that holds the locked frequency and counts K_VCO one tap either side of
-   the nearest tap was tried with the model. It kept band 13 at slow, counted 645 MHz/V against a
-   local 783 MHz/V, wrote code 6 and relocked in 965.7 ns, with typical (915.7 ns, code 4) and fast
-   (884.4 ns, code 3) unchanged and every count from 645 to 879 MHz/V inside the table (model on the
-   model bench's parameters from the schematic, one run a corner). It is not in the product, because with the matched code the logic bench
-   then fails one handover case (5.15). Open (pending pump_code_range).
+5.13 Calibration fails at slow on the true tuning curve (fixed)
+   With the shape from one run a tap, the model's calibration at slow kept band 13. It interpolated
+   the lock voltage to 0.66 V against a true 0.58 V and counted K_VCO on the flat top of the curve
+   (362 MHz/V, below the table). It then raised cal_fail, so the model bench had no relock figure at
+   slow. Fix: after the keep rule the sequencer counts once more at 0.6 V. It interpolates the lock
+   voltage on the half of 0.4 to 0.8 V that holds the target count, and counts K_VCO one tap either
+   side of the nearest tap. At slow the cold start keeps band 13 and counts 644.5 MHz/V against a
+   local 783 MHz/V (code 6). Typical (752.0 MHz/V, code 4) and fast (781.2 MHz/V, code 3) keep
+   their codes (model with the RTL on the model bench's parameters, schematic). The third count adds
+   22.4 us to the cold start. Without the handover of 5.15 the model relocks in 915.65, 965.66 and
+   884.39 ns at typical, slow and fast.
 
 5.14 Settling run ended on a ringing tail
    A fixed run of 230 reference cycles left 3.24, 2.70 and 6.22 ps/us of drift at typical, slow and
@@ -324,15 +323,27 @@ was made. Figures are from the schematic at the corner named.
    both drift less than 2 ps/us. It now stops at 319, 271 and 303 cycles with 0.17, 1.57 and
    0.50 ps/us (loop bench, schematic, one run a corner).
 
-5.15 Handover at the window extremes with a matched pump code (open)
-   With the calibration of 5.13 and the pump code from the local slope, the logic bench's handover
-   case at typical with a -10 ps offset, the inner window 25% narrow and the outer window 25% wide
-   declares lock at 49.6 ps and loses it 143 cycles later. The FLL hands over while still moving,
-   the filter's charge step leaves the VCO 1.2 MHz low, and the sub-sampling loop at nominal gain
-   lets the phase reach -57 ps (logic bench, model with the RTL on the typical parameters). One code
-   more gm passes with 43 ps at lock. The present calibration
-   passes that case only through a pump code three steps above the local slope's. Open: the handover
-   must leave a smaller frequency step, or the loop gain must carry a stated margin.
+5.15 Handover at the window extremes with a matched pump code (fixed in the logic, relock open)
+   With the calibration of 5.13, the handover case at typical (-10 ps offset, inner window 25%
+   narrow, outer 25% wide) declared lock at 49.6 ps and lost it 143 cycles later. The FLL's pulses
+   leave C1 short of the lock voltage by about R I_fll e / T_ref, where e is the PFD error at the
+   handover. That is 5 to 8 mV, two to three times the gm pump's largest correction R gm A_s (2.5 to
+   2.9 mV). It decays only with R C1 (150 to 190 ns), because the FLL is overdamped. Holding the
+   inner window one cycle longer passed the bench's four start phases but failed 26 of 112 runs at
+   16 start phases over seven window and offset cases. Fix: once the inner window has held 8
+   cycles, the FLL stays on 32 more cycles with the window clear, and a flag in that time restarts
+   the hold. The case now declares lock at 6.9 to 7.8 ps over eight start phases. None of 224 runs
+   (32 start phases, seven cases) fails, against 11 of 224 with the calibration alone (logic bench
+   and a start-phase sweep, model with the RTL, committed typical parameters). The logic bench now
+   runs eight start phases and checks that every handover follows at least 40 clear FLL cycles.
+   Open: the dwell carries the phase to the PFD's centre, which the model bench measures 19 to 34 ps
+   from the sampler's lock point, and at slow a 45 ps inner window and a slower tail leave the dwell
+   too short. Model relock rises to 1078.15 ns at typical and 1246.91 ns at slow against the
+   1000 ns row, and is 850.02 ns at fast (model bench, schematic parameters). With the PFD centre
+   put at 0 or +-10 ps, relock is 909 to 934 ns at typical, 538 to 816 ns at fast and 1059 to
+   1172 ns at slow. Gating the FLL pump to one cycle in two or four inside the outer window passed
+   every handover run but raised relock to as much as 1894 ns at slow, and coasting with both
+   pumps off before the handover was worse.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -566,3 +577,23 @@ was made. Figures are from the schematic at the corner named.
    cycles to periods of 592 to 664 ps and duties of 46.2 to 54.1% (typical seed 1). A shorter start
    or slot changes duty_pct by more than 0.05%, so the bench keeps its 54 ns. Open: judging the duty
    after the receiver has settled and away from the slot starts.
+
+11.5 Divider runs cut by solver, step and hold without a result at every seed (open)
+   Three ways to cut the thirty divider runs were tried on copies of the clean-clone run's decks
+   (schematic, divider bench by hand). The run is bound by its 2.47 ps step: the first 14 ns take
+   5,702 time points of 4.35 iterations at 1.3 ms each, 80% of it in the models of 241 npn13G2,
+   about 160 MOS and 164 kit resistors with their thermal nodes, so the 54 ns transient costs 160
+   to 190 s whatever the solver. First, KLU cut typical seed 30001 from 290 to 197 s with duty
+   50.7211% against 50.7228% and every delay within 0.04 ps, but lost the operating point at slow
+   seed 8. With gmin at 1e-10 slow seed 8 converged and typical seed 9 lost it (operating points of
+   all thirty decks). Second, a 4.93 ps step ran typical seed 30001 in 149 s with KLU and moved duty
+   by 0.001% and the delays by 0.2 ps or less, but with SPARSE it stopped slow seed 8 at 5.08 ns
+   (timestep too small at xdiv.xmain.xm2.xq4), and a 9.87 ps step moved delay_ps_k6 by 129 ps.
+   Third, holding the start state through 881 switches that open at the first step, instead of
+   .ic, cut the operating point from 64 to 2.4 s at typical seed 30001 and added 14% to the
+   transient, with every clk_out edge from 9.5 ns on within 0.1 ps. Typical seed 9 then lost the
+   operating point, because source stepping scales the hold sources too. Nodesets on the held
+   nodes brought it back in about 24 s, and with KLU as well fast seeds 4 and 8 lost it. None
+   holds at every seed, so the bench keeps SPARSE, 2.47 ps and .ic, and make check stays over its
+   budget (pending divider_cpu). Open: a divider with fewer devices and a DC state of its own,
+   which needs no held start.

@@ -84,24 +84,26 @@ int pump_code_for(double kvco_hz_per_v)
     return std::clamp(static_cast<int>(std::lround(code)), 0, code_count - 1);
 }
 
-// The logic's rule: counts of 4096 reference cycles at 0.4 and 0.8 V place
-// the lock voltage by linear interpolation, the nearest tap t rounds half up,
-// and K_VCO is the count difference between taps t+1 and t-1, 0.2 V apart.
-// The tap follows the interpolation, not the true lock voltage, because the
-// logic only knows the counts; one count is f_ref N / 4096 at the VCO.
+// The logic's rule: counts of 4096 reference cycles at 0.4, 0.6 and 0.8 V,
+// the lock voltage interpolated linearly on the half of 0.4 to 0.8 V that
+// holds the target, the nearest tap t rounded half up, and K_VCO the count
+// difference between taps t+1 and t-1, 0.2 V apart. The tap follows the
+// interpolation, not the true lock voltage, because the logic only knows the
+// counts; one count is f_ref N / 4096 at the VCO.
 double counted_kvco(const Params& params, const VcoTable& vco, int band)
 {
     constexpr int window = 4096;
     constexpr int tap_low = 1;
-    constexpr int tap_high = 5;
+    constexpr int tap_middle = 3;
     double count_hz = params.f_ref_hz * params.n_div / window;
     auto count = [&](int t) {
         return std::floor(vco.frequency(band, tap_base_v + t * tap_step_v) / count_hz);
     };
-    double below = window - count(tap_low);
-    double span = count(tap_high) - count(tap_low);
+    int base = count(tap_middle) >= window ? tap_low : tap_middle;
+    double below = window - count(base);
+    double span = count(base + 2) - count(base);
     int eighths = std::clamp(static_cast<int>(std::floor(8 * below / span)), 0, 7);
-    int tap = tap_low + (eighths + 1) / 2;
+    int tap = base + (eighths / 2 + 1) / 2;
     return (count(tap + 1) - count(tap - 1)) * count_hz / (2 * tap_step_v);
 }
 

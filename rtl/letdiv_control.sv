@@ -16,6 +16,7 @@ module letdiv_control #(
     parameter int RELOCK_CYCLES      = 3200,
     parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
+    parameter int FLL_SETTLE_CYCLES  = 32,
     parameter int CHAIN_POWER_CYCLES = 4,
     parameter int CHAIN_RUN_CYCLES   = 32,
     parameter int COUNT_WIDTH        = 13
@@ -169,6 +170,7 @@ module letdiv_control #(
         .RELOCK_CYCLES      (RELOCK_CYCLES),
         .DAC_BIT_CYCLES     (DAC_BIT_CYCLES),
         .VCO_START_CYCLES   (VCO_START_CYCLES),
+        .FLL_SETTLE_CYCLES  (FLL_SETTLE_CYCLES),
         .COUNT_WIDTH        (COUNT_WIDTH)
     ) control (
         .ref_clk         (ref_clk),

@@ -12,6 +12,7 @@ module sequencer #(
     parameter int RELOCK_CYCLES      = 3200,
     parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
+    parameter int FLL_SETTLE_CYCLES  = 32,
     parameter int COUNT_WIDTH        = 13
 ) (
     input  logic                   ref_clk,
@@ -60,7 +61,7 @@ module sequencer #(
     // constants
     //--------------------------------------------------------------------------
 
-    typedef enum logic [4:0] {
+    typedef enum logic [5:0] {
         POWER_UP,
         SEARCH_SETTLE,
         SEARCH_COUNT,
@@ -72,6 +73,11 @@ module sequencer #(
         KEEP_COMBINE,
         KEEP_DIRECTION,
         KEEP_DECIDE,
+        MIDDLE_SETTLE,
+        MIDDLE_COUNT,
+        HALF_MEASURE,
+        HALF_COMBINE,
+        HALF_DIVIDE,
         INTERPOLATE,
         TAP_CHOOSE,
         KVCO_LOW_SETTLE,
@@ -86,6 +92,7 @@ module sequencer #(
         DIVIDER_RESET,
         DIVIDER_RELEASE,
         FLL,
+        FLL_SETTLE,
         TRACK,
         LOCKED,
         STORE,
@@ -375,24 +382,18 @@ module sequencer #(
                 end
             end
 
-            // Lock voltage 0.4 V + 0.4 V x below / span, from the two counts
+            // keep rule on the 0.4 and 0.8 V counts
             KEEP_MEASURE: begin
-                state_next        = KEEP_COMBINE;
-                low_ok_next       = count_low <= LOW_LIMIT;
-                high_ok_next      = count_high >= HIGH_LIMIT;
-                count_sum_next    = (COUNT_WIDTH + 1)'(sum_low[LOW_BITS-1:0]);
-                below_next        = COUNT_WIDTH'(below_low[LOW_BITS-1:0]);
-                span_next         = COUNT_WIDTH'(span_low[LOW_BITS-1:0]);
-                sum_carry_next    = sum_low[LOW_BITS];
-                below_borrow_next = below_low[LOW_BITS];
-                span_borrow_next  = span_low[LOW_BITS];
+                state_next     = KEEP_COMBINE;
+                low_ok_next    = count_low <= LOW_LIMIT;
+                high_ok_next   = count_high >= HIGH_LIMIT;
+                count_sum_next = (COUNT_WIDTH + 1)'(sum_low[LOW_BITS-1:0]);
+                sum_carry_next = sum_low[LOW_BITS];
             end
 
             KEEP_COMBINE: begin
                 state_next     = KEEP_DIRECTION;
                 count_sum_next = {sum_high, count_sum[LOW_BITS-1:0]};
-                below_next     = {below_high, below[LOW_BITS-1:0]};
-                span_next      = {span_high[HIGH_BITS-1:0], span[LOW_BITS-1:0]};
             end
 
             // the next band the counts point to, unless it is off the end or tried
@@ -402,17 +403,15 @@ module sequencer #(
                 band_blocked_next = (move_down && band == 4'd0) ||
                                     (!move_down && band == 4'd15) ||
                                     tried[band_target_next];
-                remainder_next    = DIVIDE_WIDTH'(scale_down ? below >> SCALE_SHIFT : below);
-                divisor_next      = DIVIDE_WIDTH'(scale_down ? span >> SCALE_SHIFT : span);
-                step_next         = 2'd2;
-                quotient_next     = '0;
             end
 
             // keep, move one band, or give up
             KEEP_DECIDE: begin
                 tried_next = tried | (16'd1 << band);
                 if (low_ok && high_ok) begin
-                    state_next = INTERPOLATE;
+                    state_next  = MIDDLE_SETTLE;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
                 end else if (band_blocked) begin
                     state_next = CAL_FAILED;
                 end else begin
@@ -423,8 +422,56 @@ module sequencer #(
                 end
             end
 
-            // The nearest tap rounds 4 x below / span half up, which is
-            // (q + 1) / 2 for q = floor(8 x below / span).
+            // The tuning curve is S-shaped, so a line through the 0.4 and
+            // 0.8 V counts misplaces the lock by up to 0.1 V. A third count at
+            // 0.6 V picks the half that holds the target, and the lock is
+            // interpolated on that half alone, from base tap lock_tap.
+            MIDDLE_SETTLE: begin
+                if (timer_done) begin
+                    state_next       = MIDDLE_COUNT;
+                    count_start_next = 1'b1;
+                    count_long_next  = 1'b1;
+                end
+            end
+
+            MIDDLE_COUNT: begin
+                if (count_done) begin
+                    state_next = HALF_MEASURE;
+                    if (count_value >= WINDOW_COUNT) begin
+                        count_high_next = count_value;
+                        lock_tap_next   = TAP_LOW;
+                    end else begin
+                        count_low_next = count_value;
+                        lock_tap_next  = TAP_MID;
+                    end
+                end
+            end
+
+            // lock voltage at the base tap + 0.2 V x below / span
+            HALF_MEASURE: begin
+                state_next        = HALF_COMBINE;
+                below_next        = COUNT_WIDTH'(below_low[LOW_BITS-1:0]);
+                span_next         = COUNT_WIDTH'(span_low[LOW_BITS-1:0]);
+                below_borrow_next = below_low[LOW_BITS];
+                span_borrow_next  = span_low[LOW_BITS];
+            end
+
+            HALF_COMBINE: begin
+                state_next = HALF_DIVIDE;
+                below_next = {below_high, below[LOW_BITS-1:0]};
+                span_next  = {span_high[HIGH_BITS-1:0], span[LOW_BITS-1:0]};
+            end
+
+            HALF_DIVIDE: begin
+                state_next     = INTERPOLATE;
+                remainder_next = DIVIDE_WIDTH'(scale_down ? below >> SCALE_SHIFT : below);
+                divisor_next   = DIVIDE_WIDTH'(scale_down ? span >> SCALE_SHIFT : span);
+                step_next      = 2'd2;
+                quotient_next  = '0;
+            end
+
+            // The nearest tap rounds 2 x below / span half up, which is
+            // (q / 2 + 1) / 2 for q = floor(8 x below / span).
             INTERPOLATE: begin
                 quotient_next = {quotient[1:0], !trial_difference[DIVIDE_WIDTH+1]};
                 if (trial_difference[DIVIDE_WIDTH+1])
@@ -438,7 +485,7 @@ module sequencer #(
 
             TAP_CHOOSE: begin
                 state_next    = KVCO_LOW_SETTLE;
-                lock_tap_next = TAP_LOW + 3'((4'(quotient) + 4'd1) >> 1);
+                lock_tap_next = lock_tap + 3'((3'(quotient[2:1]) + 3'd1) >> 1);
                 timer_load    = 1'b1;
                 timer_value   = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
             end
@@ -535,6 +582,26 @@ module sequencer #(
                     timer_load  = 1'b1;
                     timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
                 end else if (inner_settled) begin
+                    state_next  = FLL_SETTLE;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(FLL_SETTLE_CYCLES - 1);
+                end
+            end
+
+            // The FLL's last pulses leave C1 short of the lock voltage by about
+            // R x I_fll x (phase error) / T_ref, two to three times the largest
+            // correction of the gm pump, and the shortfall decays only with
+            // R C1. The FLL therefore stays on FLL_SETTLE_CYCLES more with the
+            // inner window still clear, and a flag in that time restarts the hold.
+            FLL_SETTLE: begin
+                relock_count = 1'b1;
+                if (relock_done) begin
+                    state_next  = POWER_UP;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
+                end else if (!inner_settled) begin
+                    state_next = FLL;
+                end else if (timer_done) begin
                     state_next   = TRACK;
                     lock_restart = 1'b1;
                 end
@@ -658,12 +725,13 @@ module sequencer #(
         rf_enable_next   = state_next != STANDBY;
         div_reset_next   = state_next == DIVIDER_RESET || state_next == STANDBY ||
                            state_next == WAKE;
-        fll_enable_next  = state_next == FLL;
+        fll_enable_next  = state_next == FLL || state_next == FLL_SETTLE;
         gm_enable_next   = state_next == TRACK || state_next == LOCKED || state_next == STORE;
         pfd_request_next = !(state_next == DIVIDER_RELEASE || state_next == FLL ||
-                             state_next == TRACK || state_next == LOCKED || state_next == STORE);
-        preset_next      = !(state_next == FLL || state_next == TRACK ||
+                             state_next == FLL_SETTLE || state_next == TRACK ||
                              state_next == LOCKED || state_next == STORE);
+        preset_next      = !(state_next == FLL || state_next == FLL_SETTLE ||
+                             state_next == TRACK || state_next == LOCKED || state_next == STORE);
         hold_next        = from_standby_next;
         lock_next        = state_next == LOCKED || state_next == STORE;
         cal_fail_next    = state_next == CAL_FAILED;
@@ -677,9 +745,9 @@ module sequencer #(
             KEEP_MEASURE,
             KEEP_COMBINE,
             KEEP_DIRECTION,
-            KEEP_DECIDE,
-            INTERPOLATE,
-            TAP_CHOOSE:       tap_select_next = TAP_HIGH;
+            KEEP_DECIDE:      tap_select_next = TAP_HIGH;
+            MIDDLE_SETTLE,
+            MIDDLE_COUNT:     tap_select_next = TAP_MID;
             KVCO_LOW_SETTLE,
             KVCO_LOW_COUNT:   tap_select_next = lock_tap - 1'b1;
             KVCO_HIGH_SETTLE,
@@ -692,6 +760,7 @@ module sequencer #(
             DIVIDER_RESET,
             DIVIDER_RELEASE,
             FLL,
+            FLL_SETTLE,
             TRACK,
             LOCKED,
             STORE,

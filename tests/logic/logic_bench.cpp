@@ -72,6 +72,8 @@ struct Watch {
     long   edges = 0;
     bool   lock_seen = false;
     bool   cal_fail_seen = false;
+    long   fll_clear_run = 0;         // FLL cycles since the inner flag was last set
+    long   shortest_handover_run = -1;  // fewest of them at a handover to the gm pump
 };
 
 class Bench {
@@ -81,8 +83,20 @@ public:
     void step()
     {
         bool was_locked = loop.lock();
+        bool was_tracking = loop.controls().gm_enable;
         long edges_before = loop.fll_edges;
         loop.step();
+
+        // the inner flag of the last period, as the logic samples it
+        if (loop.controls().gm_enable && !was_tracking) {
+            long run = watch.fll_clear_run;
+            if (watch.shortest_handover_run < 0 || run < watch.shortest_handover_run)
+                watch.shortest_handover_run = run;
+        }
+        if (!loop.controls().fll_enable || loop.plant.inner())
+            watch.fll_clear_run = 0;
+        else
+            ++watch.fll_clear_run;
         long edges = loop.fll_edges - edges_before;
         watch.edges += edges;
         if (loop.controls().div_reset)
@@ -216,7 +230,23 @@ void counting_stops_in_reset_case(const Params& params)
     report(pass, "cold_start_counting_stops_in_reset", detail);
 }
 
-// window and offset extremes, four VCO start phases
+// The gm pump takes over only after the inner window has held 8 cycles and
+// the FLL has run 32 more with it clear, so every handover follows at least
+// 40 clear FLL cycles.
+void handover_waits_case(const Params& params)
+{
+    constexpr long inner_hold_cycles = 8;
+    constexpr long fll_settle_cycles = 32;
+    Bench bench(params);
+    bool locked = bench.cold_start();
+    long run = bench.watch.shortest_handover_run;
+    bool pass = locked && run >= inner_hold_cycles + fll_settle_cycles;
+    report(pass, "handover_after_fll_settle",
+           text(" lock %g, fewest clear FLL cycles before a handover %g, at least %g;", locked, run,
+                inner_hold_cycles + fll_settle_cycles));
+}
+
+// window and offset extremes, eight VCO start phases
 void handover_case(const Params& typical)
 {
     struct Variant {
@@ -236,11 +266,11 @@ void handover_case(const Params& typical)
         params.pfd_outer_s = 62.5e-12 * v.outer_scale;
         bool pass = true;
         std::string detail;
-        for (int j = 0; j < 4; ++j) {
+        for (int j = 0; j < 8; ++j) {
             Bench bench(params);
-            bench.loop.plant.vco_start_phase = 0.25 * j;
+            bench.loop.plant.vco_start_phase = 0.125 * j;
             bool locked = bench.cold_start();
-            detail += text(" start %.2f:", 0.25 * j);
+            detail += text(" start %.3f:", 0.125 * j);
             if (!locked) {
                 detail += " no lock;";
                 pass = false;
@@ -503,6 +533,7 @@ int main(int argc, char** argv)
     for (int i = 0; i < 3; ++i)
         cold_start_case(names[i], corners[i]);
     counting_stops_in_reset_case(typical);
+    handover_waits_case(typical);
     handover_case(typical);
     for (int i = 0; i < 3; ++i)
         standby_case(std::string("relock_from_standby_") + names[i], corners[i], false);

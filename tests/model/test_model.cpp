@@ -408,6 +408,42 @@ void test_bandwidth()
 }
 
 //------------------------------------------------------------------------------
+// counted K_VCO on an S-shaped tuning curve
+//------------------------------------------------------------------------------
+// Band 7 of the test bands reaches 7.89, 8.04 and 8.151 GHz at 0.4, 0.6 and
+// 0.8 V, so 8 GHz lies in the lower half, 0.733 of the way up, and the nearest
+// tap is 0.5 V. A line through the two outer counts would give 0.6 V. Band 6
+// reaches 7.96 GHz at 0.6 V, so its half is the upper one and its tap 0.7 V.
+
+void test_counted_kvco()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    const double shape[] = {0, 0.1, 0.3, 0.6, 0.85, 0.97, 1.0};
+    for (int t = 0; t < shape_tap_count; ++t)
+        params.vco_shape[t] = shape[t];
+    VcoTable vco(params);
+    double count_hz = params.f_ref_hz * params.n_div / 4096;
+    auto across = [&](int band, double low_v, double high_v) {
+        return (std::floor(vco.frequency(band, high_v) / count_hz) -
+                std::floor(vco.frequency(band, low_v) / count_hz)) * count_hz / (high_v - low_v);
+    };
+
+    double lower = counted_kvco(params, vco, 7);
+    double lower_expected = across(7, 0.4, 0.6);
+    check(std::fabs(lower - lower_expected) < 1e3 && std::fabs(lower_expected / 1e6 - 750) < 15,
+          "counted K_VCO, lock in the lower half",
+          format("%.2f MHz/V, expected %.2f MHz/V from the taps at 0.4 and 0.6 V", lower / 1e6,
+                 lower_expected / 1e6));
+
+    double upper = counted_kvco(params, vco, 6);
+    double upper_expected = across(6, 0.6, 0.8);
+    check(std::fabs(upper - upper_expected) < 1e3 && std::fabs(upper_expected / 1e6 - 555) < 15,
+          "counted K_VCO, lock in the upper half",
+          format("%.2f MHz/V, expected %.2f MHz/V from the taps at 0.6 and 0.8 V", upper / 1e6,
+                 upper_expected / 1e6));
+}
+
+//------------------------------------------------------------------------------
 // settling time and worst-case pick
 //------------------------------------------------------------------------------
 
@@ -496,6 +532,7 @@ int main()
     test_vco_phase();
     test_dividers_and_pfd();
     test_bandwidth();
+    test_counted_kvco();
     test_relock_measure();
     test_jitter_integration();
     std::printf("%d passed, %d failed\n", passed, failed);

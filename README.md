@@ -66,7 +66,7 @@ figures marked model come from the C++ loop model on parameters measured from th
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
 | Loop bandwidth | 2.8 to 5.2 MHz | 3.33 MHz | 3.27 MHz | 3.50 MHz | model, model bench | met |
-| Relock from standby | 1000 ns or less | 915.7 ns | no figure (cal_fail) | 884.4 ns | model, model bench | no figure at slow, pending |
+| Relock from standby | 1000 ns or less | 1078.2 ns | 1246.9 ns | 850.0 ns | model, model bench | missed at typical and slow, pending |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.384 ps | 0.473 ps | 0.330 ps | model, model bench | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.025 ps | 0.170 ps | 0.052 ps | schematic, loop bench settling run | met |
 | Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.1 ps | 35.1 ps | schematic, loop bench settling run | met |
@@ -94,10 +94,11 @@ come from the clean-clone `signoff run`. The whole `signoff run` of `make check`
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
 On the committed parameter files (`model/params/`, written before the model bench read its tuning
-curve one run a tap) the model's cold start locks in 113 to 158 us of simulated time in 0.04 s of
-CPU. On the clean-clone run's parameter files it locks in 157.9 us at typical and 113.0 us at fast,
-and at slow its calibration ends in cal_fail (pending pump_code_range), so the committed files, which
-the logic bench reads, are not yet replaced. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
+curve one run a tap) the model's cold start locks in 135.6, 180.6 and 135.7 us of simulated time at
+typical, slow and fast, 22.4 us of it the third calibration count at 0.6 V. On the model bench's own
+files the logic bench's cold start at slow declares lock and drops it again, because the slow PFD's
+window centre sits 33.9 ps from the sampler's lock point (pending model_parameter_files and
+pfd_windows), so the committed files, which the logic bench reads, are not yet replaced. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,
 schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/phase_noise.png` and
@@ -107,11 +108,13 @@ schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/p
 
 The logic runs on the 320 MHz reference with an asynchronous active-low reset. After reset it counts
 the FLL divider's output against 256 reference cycles in a binary band search, keeps a band only if
-4096-cycle counts at 0.4 and 0.8 V bracket 8 GHz by 11 counts (20 MHz) each way, counts K_VCO between
-the taps either side of the interpolated lock voltage, and writes the pump code from a table centred on
-606 MHz/V. It then presets vtune, releases the dividers on a reference edge and the PFD midway between
-reference edges, runs the FLL until the inner window has held for 8 cycles, hands over to the gm pump,
-and declares lock after 64 clear cycles. The outer flag on 4 of any 16 cycles is loss of lock; no
+4096-cycle counts at 0.4 and 0.8 V bracket 8 GHz by 11 counts (20 MHz) each way, counts once more at
+0.6 V to find the half of that range holding the lock, counts K_VCO between the taps either side of the
+lock voltage interpolated on that half, and writes the pump code from a table centred on 606 MHz/V. It
+then presets vtune, releases the dividers on a reference edge and the PFD midway between reference
+edges, and runs the FLL until the inner window has held for 8 cycles. The FLL stays on for 32 more
+cycles with the inner window clear, so that its last pulses have left the filter before the gm pump
+takes over, and lock follows after 64 clear cycles. The outer flag on 4 of any 16 cycles is loss of lock; no
 relock within 3200 cycles restarts calibration. Standby stores the band and an 8-bit vtune code by a
 successive-approximation search with vtune_dac's comparator, 196 cycles a bit, and holds vtune from
 the DAC through tap code 7.

@@ -66,11 +66,13 @@ check_skip=0.5
 check_cycles=10
 check_offset=35e-12
 
-# The whole deck's start state comes from a supply ramp at 100 ps steps. The
+# The whole deck's start state comes from a supply ramp at 200 ps steps. The
 # bias settles within 500 ns at every corner, and in the last 20 ns no node
-# outside the VCO may move by more than 5 mV.
+# outside the VCO may move by more than 5 mV. Against 100 ps steps the held
+# state moves by 7.3 mV at most, on an inner node of the PFD at fast, and the
+# check run's held voltage by 6 nV.
 start_stop=500e-9
-start_step=100e-12
+start_step=200e-12
 start_window=20e-9
 start_settled_v=5e-3
 start_kick=0.02
@@ -104,6 +106,10 @@ attempt() {
         echo ".include \"$header\""
         [ -n "$standin" ] && echo ".include \"$dir/$standin\""
         [ "$cells" = standins ] && echo ".include \"$root/bench/standins/oscillator.spice\""
+        # KLU only in the stand-in runs. In the open-loop transistor runs it
+        # finds the PFD's inner flag low at typical and slow, where SPARSE
+        # finds it high, and it is slower to the held operating point.
+        [ "$cells" = standins ] && echo ".option klu"
         [ "$cells" != transistors ] && echo ".include \"$root/bench/standins/dividers.spice\""
         echo ".include \"$netlist\""
         echo ".include \"$root/spice/coil.spice\""
@@ -191,10 +197,11 @@ EOF
 # model parameters from the block runs
 #------------------------------------------------------------------------------
 
-# Only the parameter file is used here; the model bench prints its figures.
+# Only the keys of the model's step mode are used here, so its drift, noise,
+# DAC and kicked VCO runs are left out. The model bench prints the figures.
 model_params=$dir/model/model_params.txt
 TIMEFORMAT=%U
-if ! { time (cd "$root" && MODEL_PARAMS_ONLY=1 bash bench/model.sh "$dir/model" \
+if ! { time (cd "$root" && MODEL_PARAMS_ONLY=step bash bench/model.sh "$dir/model" \
         > "$dir/model.figures" 2> "$dir/model.log"); } 2> model.cpu; then
     echo "loop.sh: bench/model.sh failed, see $dir/model.log; no model comparison" >&2
     rm -f "$model_params"

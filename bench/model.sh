@@ -141,6 +141,22 @@ def periodic(phases, values, phase):
             return ys[k] + (ys[k + 1] - ys[k]) * (phase - xs[k]) / (xs[k + 1] - xs[k])
     fail("phase outside the table")
 
+# tank_level QUIET START PERIOD  amplitude and common mode from four periods
+# before START on
+def tank_level(quiet, start, period):
+    late = [i for i, t in enumerate(quiet[0]) if t >= start - 4 * period]
+    if len([c for c in crossings(quiet[0], quiet[1]) if c >= start - 4 * period]) < 8:
+        fail("the tank has fewer than 8 crossings from %.4g s" % (start - 4 * period))
+    amplitude = 0.5 * (max(quiet[1][i] for i in late) - min(quiet[1][i] for i in late))
+    common = sum(0.5 * (quiet[2][i] + quiet[3][i]) for i in late) / len(late)
+    return amplitude, common
+
+# tank QUIET START PERIOD  tank amplitude and common mode of the unkicked run
+def tank(args):
+    amplitude, common = tank_level(columns(args[0], 4), number(args[1], "start"), number(args[2], "period"))
+    show("tank_amplitude_v", amplitude)
+    show("tank_cm_v", common)
+
 # isf KICKED QUIET START PERIOD COUNT CHARGE L_DIFF  impulse sensitivity
 def isf(args):
     kicked, quiet = columns(args[0], 4), columns(args[1], 4)
@@ -149,9 +165,7 @@ def isf(args):
     ck, cq = crossings(kicked[0], kicked[1]), crossings(quiet[0], quiet[1])
     if len(cq) < 3 * count or abs(len(ck) - len(cq)) > 1:
         fail("kicked and quiet runs have %d and %d crossings" % (len(ck), len(cq)))
-    late = [i for i, t in enumerate(quiet[0]) if t >= start - 4 * period]
-    amplitude = 0.5 * (max(quiet[1][i] for i in late) - min(quiet[1][i] for i in late))
-    common = sum(0.5 * (quiet[2][i] + quiet[3][i]) for i in late) / len(late)
+    amplitude, common = tank_level(quiet, start, period)
     tail = [c for c in cq if c >= start - 4 * period]
     local = (tail[-1] - tail[0]) / (len(tail) - 1)
     omega = 2 * math.pi / local
@@ -431,7 +445,9 @@ def sampler_noise(args):
     show("noise_sampler_v2_hz", 2 * variance / number(args[1], "f_ref"))
 
 def pfd_delays(t_ref, cycles, step):
-    return [(k - cycles // 2) * step for k in range(cycles)]
+    # The reference input's centring delay puts the windows' centre near the
+    # sampler delay, so the steps run from well below zero to well above it.
+    return [(k - cycles // 2 + 4) * step for k in range(cycles)]
 
 # pfd-source T_REF CYCLES STEP VDD  divided edges stepped against the reference
 def pfd_source(args):
@@ -454,22 +470,20 @@ def pfd(args):
     results = {}
     for name, values in (("inner", inner), ("outer", outer)):
         flags = [level(values, (k + 2.1) * t_ref) for k in range(cycles)]
-        lag = [d for d, f in zip(delays, flags) if d > 0]
-        lead = [d for d, f in zip(delays, flags) if d < 0]
-        # An arbiter near balance can resolve either way, so the edge is
-        # taken from the number of clear flags on a side rather than from
-        # the first set one.
-        def edge(side, ordered):
-            seen = [f for d, f in zip(delays, flags) if d in ordered]
-            clear = seen.count(0)
-            if clear == 0 or clear == len(seen):
-                fail("%s window: the %s side never changes from clear to set" % (name, side))
-            return (clear + 0.5) * step
-        lag_edge, lead_edge = edge("lag", lag), edge("lead", lead)
-        show("pfd_%s_s" % name, 0.5 * (lag_edge + lead_edge))
-        show("pfd_%s_lag_s" % name, lag_edge)
-        show("pfd_%s_lead_s" % name, lead_edge)
-        results[name] = 0.5 * (lag_edge - lead_edge)
+        if flags[0] == 0 or flags[-1] == 0:
+            fail("%s window: a flag at the end of the steps is clear" % name)
+        # An arbiter near balance can resolve either way, so the width is
+        # taken from the number of clear flags and the centre from their mean
+        # rather than from the first set one on each side.
+        clear = [d for d, f in zip(delays, flags) if f == 0]
+        if not clear:
+            fail("%s window: no step is clear" % name)
+        half = 0.5 * len(clear) * step
+        centre = sum(clear) / len(clear)
+        show("pfd_%s_s" % name, half)
+        show("pfd_%s_lag_s" % name, centre + half)
+        show("pfd_%s_lead_s" % name, half - centre)
+        results[name] = centre
     centre = 0.5 * (results["inner"] + results["outer"])
     show("pfd_centre_s", centre)
     offset = (centre - sampler_delay + t_vco / 2) % t_vco - t_vco / 2
@@ -787,7 +801,7 @@ def raw_values(path):
     return dict(zip(names, values))
 
 commands = {"band-law": band_law, "frequency": frequency, "lock-band": lock_band, "lock-vtune": lock_vtune, "kvco": kvco,
-            "kick-source": kick_source, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
+            "kick-source": kick_source, "tank": tank, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
             "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
             "clocked": clocked, "dynamics": dynamics, "dac": dac}
@@ -835,6 +849,12 @@ cd "$work"
 cp "$root"/bench/model/*.spice .
 params=$out/model_params.txt
 : > cpu.txt
+
+# MODEL_PARAMS_ONLY=step writes only the keys that the model's step mode
+# reads, for the loop bench, and skips the drift, noise, DAC and kicked VCO
+# runs.
+step_only=0
+[ "${MODEL_PARAMS_ONLY:-0}" = step ] && step_only=1
 
 calc() { python3 -c "import math; print($1)"; }
 
@@ -985,23 +1005,25 @@ setup
 #------------------------------------------------------------------------------
 
 # Only these runs override the corner temperature.
-for hot_cold in 105 -40; do
-    {
-        echo ".temp $hot_cold"
-        control
-        bits "$band_lock"
-        for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
-        echo "reset"
-        echo "tran $t_step 1.15n"
-        echo "wrdata vco_temp$hot_cold.txt v(coil_p,coil_n)"
-        echo "quit"
-        echo ".endc"
-    } > vco_runs.spice
-    simulate "vco_temp$hot_cold" vco.spice
-done
-f_hot=$(figure <(measure frequency vco_temp105.txt 0.7e-9:1.15e-9) f0_hz)
-f_cold=$(figure <(measure frequency vco_temp-40.txt 0.7e-9:1.15e-9) f0_hz)
-calc "f'vco_drift_hz_hot_to_cold = {$f_cold - $f_hot:.6e}'" >> vco.figures
+if [ "$step_only" = 0 ]; then
+    for hot_cold in 105 -40; do
+        {
+            echo ".temp $hot_cold"
+            control
+            bits "$band_lock"
+            for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
+            echo "reset"
+            echo "tran $t_step 1.15n"
+            echo "wrdata vco_temp$hot_cold.txt v(coil_p,coil_n)"
+            echo "quit"
+            echo ".endc"
+        } > vco_runs.spice
+        simulate "vco_temp$hot_cold" vco.spice
+    done
+    f_hot=$(figure <(measure frequency vco_temp105.txt 0.7e-9:1.15e-9) f0_hz)
+    f_cold=$(figure <(measure frequency vco_temp-40.txt 0.7e-9:1.15e-9) f0_hz)
+    calc "f'vco_drift_hz_hot_to_cold = {$f_cold - $f_hot:.6e}'" >> vco.figures
+fi
 
 #------------------------------------------------------------------------------
 # VCO: impulse sensitivity at the lock point, kicked against unkicked
@@ -1012,7 +1034,6 @@ kicks=8
 kick_charge=10e-15
 period=$(calc "1 / $f_target")
 t_kick=1.0e-9
-measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 1 > vco_kicks.spice
 t_isf=$(calc "$t_kick + (3 * $kicks + 2) * $period")
 isf_runs() {
     control
@@ -1024,13 +1045,21 @@ isf_runs() {
     echo "quit"
     echo ".endc"
 }
-isf_runs vco_kicked.txt > vco_runs.spice
-simulate vco_kicked vco.spice
+# The step mode needs only the tank's level, which the quiet run gives.
+if [ "$step_only" = 0 ]; then
+    measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 1 > vco_kicks.spice
+    isf_runs vco_kicked.txt > vco_runs.spice
+    simulate vco_kicked vco.spice
+fi
 measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 0 > vco_kicks.spice
 isf_runs vco_quiet.txt > vco_runs.spice
 simulate vco_quiet vco.spice
-measure isf vco_kicked.txt vco_quiet.txt "$t_kick" "$period" "$kicks" "$kick_charge" \
-    "$(calc "0.7e-9 * $coil_scale")" > isf.figures
+if [ "$step_only" = 0 ]; then
+    measure isf vco_kicked.txt vco_quiet.txt "$t_kick" "$period" "$kicks" "$kick_charge" \
+        "$(calc "0.7e-9 * $coil_scale")" > isf.figures
+else
+    measure tank vco_quiet.txt "$t_kick" "$period" > isf.figures
+fi
 echo "* no kicks" > vco_kicks.spice
 
 #------------------------------------------------------------------------------
@@ -1039,28 +1068,30 @@ echo "* no kicks" > vco_kicks.spice
 
 tank_cm=$(figure isf.figures tank_cm_v)
 tank_amp=$(figure isf.figures tank_amplitude_v)
-{
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "option numdgt=12"
-    for phase in 0 1 2 3 4 5 6 7; do
-        echo "alterparam tank_swing=$(calc "$tank_amp / 2 * math.sin(2 * math.pi * $phase / 8)")"
-        echo "reset"
-        echo "noise v(tank_noise) vnoise_in dec 10 10 20g"
-        echo "setplot previous"
-        echo "wrdata vco_noise$phase.txt onoise_spectrum"
-        echo "destroy all"
-    done
-    echo "quit"
-    echo ".endc"
-} > noise_runs.spice
-{
-    echo ".param tank_cm=$tank_cm tank_swing=0 vtune_level=$vtune_lock"
-    for bit in 0 1 2 3; do echo ".param band_bit$bit=$(( (band_lock >> bit) & 1 ))"; done
-} > vco_noise_params.spice
-simulate vco_noise vco_noise.spice
-measure vco-noise isf.figures "$f_target" $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
+if [ "$step_only" = 0 ]; then
+    {
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set wr_singlescale"
+        echo "option numdgt=12"
+        for phase in 0 1 2 3 4 5 6 7; do
+            echo "alterparam tank_swing=$(calc "$tank_amp / 2 * math.sin(2 * math.pi * $phase / 8)")"
+            echo "reset"
+            echo "noise v(tank_noise) vnoise_in dec 10 10 20g"
+            echo "setplot previous"
+            echo "wrdata vco_noise$phase.txt onoise_spectrum"
+            echo "destroy all"
+        done
+        echo "quit"
+        echo ".endc"
+    } > noise_runs.spice
+    {
+        echo ".param tank_cm=$tank_cm tank_swing=0 vtune_level=$vtune_lock"
+        for bit in 0 1 2 3; do echo ".param band_bit$bit=$(( (band_lock >> bit) & 1 ))"; done
+    } > vco_noise_params.spice
+    simulate vco_noise vco_noise.spice
+    measure vco-noise isf.figures "$f_target" $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
+fi
 
 #------------------------------------------------------------------------------
 # loop filter, small signal at the lock vtune
@@ -1146,17 +1177,21 @@ done > pump_gm.figures
 # vtune_dac: ladder steps, comparator offset, ladder drift
 #------------------------------------------------------------------------------
 
-simulate dac dac.spice
-measure dac dac_ladder.raw dac_drift.txt dac_above.txt dac_below.txt "$(figure dac.log above_dv)" \
-    "$(figure dac.log below_dv)" "$vdd" 2.8e-9 > dac.figures
+if [ "$step_only" = 0 ]; then
+    simulate dac dac.spice
+    measure dac dac_ladder.raw dac_drift.txt dac_above.txt dac_below.txt "$(figure dac.log above_dv)" \
+        "$(figure dac.log below_dv)" "$vdd" 2.8e-9 > dac.figures
+fi
 
 #------------------------------------------------------------------------------
 # sampler noise, tracking at the tank's common mode
 #------------------------------------------------------------------------------
 
-echo ".param tank_cm=$tank_cm" > sampler_noise_params.spice
-simulate sampler_noise sampler_noise.spice
-measure sampler-noise sampler_noise.txt "$f_ref" > sampler_noise.figures
+if [ "$step_only" = 0 ]; then
+    echo ".param tank_cm=$tank_cm" > sampler_noise_params.spice
+    simulate sampler_noise sampler_noise.spice
+    measure sampler-noise sampler_noise.txt "$f_ref" > sampler_noise.figures
+fi
 
 #------------------------------------------------------------------------------
 # PFD windows: divided edges stepped against the reference
@@ -1177,8 +1212,10 @@ measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
 # divider and cml2cmos jitter
 #------------------------------------------------------------------------------
 
-simulate receiver receiver.spice
-measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
+if [ "$step_only" = 0 ]; then
+    simulate receiver receiver.spice
+    measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
+fi
 
 #------------------------------------------------------------------------------
 # parameter file
@@ -1186,7 +1223,11 @@ measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
 
 {
     echo "# letdiv model parameters at the $corner corner, from the block runs of bench/model.sh (schematic)"
-    echo "# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise"
+    if [ "$step_only" = 1 ]; then
+        echo "# only the keys of the model's step mode, without the drift, noise, DAC and kicked VCO runs"
+    else
+        echo "# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise"
+    fi
     echo "# pfd_offset_s is the PFD window centre less the sampler delay; the divider chain delay is not included"
     echo "f_ref_hz = $f_ref"
     echo "n_div = $n_div"
@@ -1194,22 +1235,30 @@ measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
     grep -E '^vco_' vco.figures
     echo "# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)"
     echo "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code $gm_code"
-    echo "# dac_offset_v is the comparator offset of this one run, not a 3 sigma figure"
+    [ "$step_only" = 1 ] || echo "# dac_offset_v is the comparator offset of this one run, not a 3 sigma figure"
     grep -E '^sampler_delay_s ' sampler.figures
     grep -E '^(sampler_amplitude_v|pump_offset_a) ' clocked.figures
     echo "# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code $gm_code"
     grep -E '^(pump_delay_cycles|pump_pole_fraction|hold_carry_fraction) ' dynamics.figures
     cat pump_gm.figures
     grep -E '^(fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
-    grep -E '^(dac_step_v|dac_offset_v|dac_drift_v) ' dac.figures
+    [ "$step_only" = 1 ] || grep -E '^(dac_step_v|dac_offset_v|dac_drift_v) ' dac.figures
     grep -E '^filter_(r_ohm|c1_f|c2_f) ' filter.figures
     grep -E '^pfd_(inner|outer|offset)_s ' pfd.figures
-    grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
-    grep -E '^noise_pump_a2_hz ' pumps.figures
-    grep -E '^noise_sampler_v2_hz ' sampler_noise.figures
-    grep -E '^noise_divider_s_rms ' receiver.figures
+    if [ "$step_only" = 0 ]; then
+        grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
+        grep -E '^noise_pump_a2_hz ' pumps.figures
+        grep -E '^noise_sampler_v2_hz ' sampler_noise.figures
+        grep -E '^noise_divider_s_rms ' receiver.figures
+    fi
 } > "$params.tmp"
 mv "$params.tmp" "$params"
+
+if [ "$step_only" = 1 ]; then
+    awk '$2 == "=" && $1 !~ /^#/' "$params"
+    awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
+    exit 0
+fi
 
 #------------------------------------------------------------------------------
 # figures

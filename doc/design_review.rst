@@ -42,11 +42,11 @@ part which would show the case is not built, and the case is on the list in ``si
      - With both pumps on, the FLL and the sub-sampling detector balance at a false point near 100 ps.
      - high
      - One pump at a time: FLL first with the gm pump gated off, handover inside the 30 ps inner
-       window, FLL again only outside the 62.5 ps outer window. The FLL stays on for 32 cycles after
+       window, FLL again only outside the 62.5 ps outer window. The FLL stays on for 96 cycles after
        the inner window has held for 8, so that its last pulses leave no frequency step at handover.
      - Logic bench handover cases with the lock point's offset at plus and minus 10 ps and the windows
        25% wide and narrow, from eight VCO start phases, and a case that every handover follows at
-       least 40 clear FLL cycles, at each corner's parameters (model with the RTL).
+       least 104 clear FLL cycles, at each corner's parameters (model with the RTL).
    * - 4
      - A relock that starts at the detector's null (half a VCO period) has no restoring force and
        does not settle in time.

@@ -323,7 +323,7 @@ was made. Figures are from the schematic at the corner named.
    both drift less than 2 ps/us. It now stops at 319, 271 and 303 cycles with 0.17, 1.57 and
    0.50 ps/us (loop bench, schematic, one run a corner).
 
-5.15 Handover at the window extremes with a matched pump code (fixed in the logic, relock open)
+5.15 Handover at the window extremes with a matched pump code (fixed)
    With the calibration of 5.13, the handover case at typical (-10 ps offset, inner window 25%
    narrow, outer 25% wide) declared lock at 49.6 ps and lost it 143 cycles later. The FLL's pulses
    leave C1 short of the lock voltage by about R I_fll e / T_ref, where e is the PFD error at the
@@ -331,19 +331,22 @@ was made. Figures are from the schematic at the corner named.
    2.9 mV). It decays only with R C1 (150 to 190 ns), because the FLL is overdamped. Holding the
    inner window one cycle longer passed the bench's four start phases but failed 26 of 112 runs at
    16 start phases over seven window and offset cases. Fix: once the inner window has held 8
-   cycles, the FLL stays on 32 more cycles with the window clear, and a flag in that time restarts
-   the hold. The case now declares lock at 6.9 to 7.8 ps over eight start phases. None of 224 runs
-   (32 start phases, seven cases) fails, against 11 of 224 with the calibration alone (logic bench
-   and a start-phase sweep, model with the RTL, committed typical parameters). The logic bench now
-   runs eight start phases and checks that every handover follows at least 40 clear FLL cycles.
-   Open: the dwell carries the phase to the PFD's centre, which the model bench measures 19 to 34 ps
-   from the sampler's lock point, and at slow a 45 ps inner window and a slower tail leave the dwell
-   too short. Model relock rises to 1078.15 ns at typical and 1246.91 ns at slow against the
-   1000 ns row, and is 850.02 ns at fast (model bench, schematic parameters). With the PFD centre
-   put at 0 or +-10 ps, relock is 909 to 934 ns at typical, 538 to 816 ns at fast and 1059 to
-   1172 ns at slow. Gating the FLL pump to one cycle in two or four inside the outer window passed
-   every handover run but raised relock to as much as 1894 ns at slow, and coasting with both
-   pumps off before the handover was worse.
+   cycles, the FLL stays on with the window clear, and a flag in that time restarts the hold. With
+   32 cycles no run of 224 (32 start phases, seven cases) failed, against 11 of 224 with the
+   calibration alone (logic bench and a start-phase sweep, model with the RTL, typical
+   parameters). The logic bench runs eight start phases and checks the fewest clear FLL cycles
+   before any handover. With 32 cycles and the PFD centre 19 to 34 ps from the sampler's lock point
+   (before 6.12) model relock rose to 1078.2 ns at typical and 1246.9 ns at slow; with the PFD
+   centred it was 881.3, 1056.3 and 518.8 ns at typical, slow and fast. At slow the worst case
+   (held error +44.1 mV, start phase 0) ended the dwell 23 ps from lock, and the shortfall on C1,
+   about 0.39 mV per ps of error, drove the phase past the 81 ps outer window, so the FLL acquired
+   again. Over PFD offsets of -10, 0 and +10 ps and both windows scaled by 0.75, 1 and 1.25 the
+   worst relock was 1362, 1125, 1034 and 1131 ns with dwells of 32, 64, 96 and 128 cycles (model
+   with the RTL, model bench parameter files of each corner). The dwell is therefore 96 cycles,
+   which gives 806.3, 918.8 and 440.6 ns at the measured windows and offset, and up to 1034 ns at
+   the fast corner's -10 ps extreme. The FLL pump at half or a quarter inside the inner window
+   (1353 and 1191 ns at slow), the gm pump on through the dwell (1166 ns) and gating the FLL pump
+   to one cycle in two or four (up to 1894 ns) were worse.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -406,6 +409,34 @@ was made. Figures are from the schematic at the corner named.
    each slave output, so the held output sits one swing below vcc (0.28 V at typical, 0.34 V at
    slow, in the whole deck's held start state, schematic). The held whole deck now starts at all three corners and counts 25 VCO periods per FLL
    period (loop bench check runs, schematic).
+
+6.12 PFD windows centred on the PFD's zero (fixed)
+   The windows sat about 2 ps from the PFD's zero, so their centre was 25.7, 33.9 and 19.3 ps from
+   the sampler's lock point at typical, slow and fast against the plan's +-10 ps, and on the model
+   bench's own files the logic bench's slow cold start declared lock at 42.8 ps and dropped it 58
+   cycles later. Any CMOS pair adds over 30 ps into the flip-flop at typical, more than the 28 ps
+   sampler delay, so a delay in the reference input alone overshoots. Fix: the reference passes a
+   buf_1 (58 ps at typical) and the divided clock a pair of inv_4 (33 ps), a difference of 25, 36
+   and 17 ps at typical, slow and fast that follows the sampler's 28, 38 and 19 ps, and a buf_1
+   input loads each fast pair, which narrows both windows by about 6 ps. The centre now sits -1.0,
+   +2.1 and -1.3 ps from the lock point, with windows of 31.5 and 58.5, 45 and 81, 22.5 and 49.5 ps
+   (model bench, schematic, 9 ps steps), and the logic bench's slow cold start on those files holds
+   lock. The spread at slow is +44 to +52%, beyond the 25% of the plan, though both of the plan's
+   conditions hold at every corner (pending pfd_windows).
+
+6.13 Window measurement assumed windows about the PFD's zero (fixed)
+   The model bench counted clear flags on each side of zero and failed when a side had none. With
+   the centring delay the inner window runs from about -2 to 56 ps at typical, and the measurement
+   stopped with "inner window: the lead side never changes from clear to set". Fix: steps from -90
+   to 162 ps, the width from the count of clear steps and the centre from their mean, and a failure
+   when a flag at either end of the steps is clear. Windows about zero give the old figures, and the
+   known-answer tests hold a case centred off zero.
+
+6.14 Stepped PFD deck stopped on a time step at the FLL pump's load (open)
+   Stepped runs of 131 cycles at typical, made by hand, stopped with "Timestep too small" at the
+   ideal source that holds the FLL pump's output, in five of seven PFD versions on steps from
+   -80 ps. The same decks on steps from -79 ps ran, and so did the model bench's 29-cycle deck at
+   every corner. A resistor between the pump and that source is not tried.
 
 7. Control logic
 ================
@@ -526,11 +557,20 @@ was made. Figures are from the schematic at the corner named.
    The first stage's reset stored -4 mV on its input, about 2.8 mV of input offset. Fix: half-size
    dummy switches, now about -0.1 mV.
 
-10.5 Input switch kick (open at fast)
+10.5 Input switch kick and stored stage transients (open at fast)
    The vtune and ladder switches kicked the coupling plate by tens of mV and compare glitched for
-   1 to 2 ns. Fix: matched gate phases, dummies, and the vtune switch closing before the ladder switch
-   opens. At the fast corner the later stages' residual offsets still decide a 1 LSB difference
-   wrongly (pending dac_comparator_decision).
+   1 to 2 ns. Fix: matched gate phases, dummies, and the vtune switch closing before the ladder
+   switch opens. The fast corner still decides a 1 LSB difference wrongly. The stage resets open
+   two gate delays (about 30 ps) apart while each stage rings for about 0.15 ns from its own reset,
+   so the second and third stages store that transient, and the decision threshold sits 3.0 to
+   3.5 mV above the ladder (threshold sweeps by hand, schematic). A delay of a 0.6 um long inverter
+   before the second and third resets, 0.21 ns at fast and 0.40 ns at slow, brought the threshold
+   to about +1.0 mV at typical, -0.04 to +0.46 mV at slow and +0.5 to +0.75 mV at fast, and 0 to
+   +1.05 mV over six mismatch samples at fast, with decision delays of 1.42, 2.23 and 0.97 ns in a
+   2.8 ns window and every other vtune_dac row unchanged (vtune_dac bench, schematic). It is not in
+   the product, because with it the model bench's DAC run at fast meets a singular matrix at the
+   ladder's switch-tree nodes during its temperature sweep, which that bench refuses as an error.
+   Open (pending dac_comparator_decision).
 
 11. Run cost
 ============
@@ -544,6 +584,19 @@ was made. Figures are from the schematic at the corner named.
    benches only, where the figures moved by 2.4e-4 or less, so make check still exceeds its budget
    (pending divider_cpu). The receivers need start states of their own before KLU can return to the
    divider bench.
+   In the loop bench KLU now runs the lock point sweep and the settling run, whose oscillator and
+   dividers are stand-ins. There every settling check and every printed figure stayed the same at
+   all three corners (loop bench, schematic), and a 20-cycle settling run at typical took 50.2 s of
+   CPU against 54.2 s with SPARSE (by hand, schematic). Loading the devices takes 88% of that run
+   and the factor and solve 7%, so no solver saves more there. At slow the first Newton attempt of
+   these runs meets a singular matrix at a noise node of the filter's PMOS, and dynamic gmin
+   stepping then reaches the same operating point as SPARSE. In the open-loop fit runs KLU finds
+   the PFD's inner flag low at typical and slow, where SPARSE finds it high. The start run meets
+   singular matrices on its way to the same operating point, and to the held operating point of the
+   tank and check runs KLU took 415 iterations and 69 s against 277 and 59 s at typical (by hand,
+   schematic). Those runs keep SPARSE. In the model bench KLU needed the transient fallback in the
+   sampler deck at slow, lost the operating point of the DAC deck at slow and saved no CPU in the
+   PFD deck (by hand, schematic, on the clean-clone run's inputs), so the model bench keeps SPARSE.
 
 11.2 Options set in a control block are lost at reset
    A reset reloads the deck and drops every option set in the control block, so the bias bench's
@@ -597,3 +650,17 @@ was made. Figures are from the schematic at the corner named.
    holds at every seed, so the bench keeps SPARSE, 2.47 ps and .ic, and make check stays over its
    budget (pending divider_cpu). Open: a divider with fewer devices and a DC state of its own,
    which needs no held start.
+
+11.6 Loop bench above its share of the CPU budget (open)
+   The loop bench took 1,542, 1,420 and 1,566 s of CPU at typical, slow and fast (loop bench,
+   schematic, one run a corner) against about 1,000 s wanted. Its model step now reads a parameter
+   file holding only the keys of the step mode, which leaves out the drift, noise, DAC and kicked
+   VCO runs (106 to 128 s against 164 to 205 s), and the start run steps at 200 ps (48 to 61 s
+   against 73 to 93 s), with every figure unchanged except the check run's held voltage by 6 nV.
+   Device loading sets the rest. The settling run spends 88% of its CPU evaluating devices at 3.85
+   Newton iterations a step, and the held operating point of the tank and check runs costs about
+   59 s each at typical, nearly all of it in gmin stepping with 1,383 held nodes. Skipping the
+   first Newton attempt or raising its limit to 1,000 iterations did not shorten it. A stand-in
+   step of 12.5 ps cut the settling run by 16 to 18% but moved the stand-in's lock point by up to
+   0.52 ps, its detector gain by up to 2.1% and model_error_pct from 19.22 to 18.11 at fast, so the
+   bench keeps 10 ps. Open.

@@ -16,7 +16,8 @@ module letdiv_control #(
     parameter int RELOCK_CYCLES      = 3200,
     parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
-    parameter int FLL_SETTLE_CYCLES  = 32,
+    // least worst relock over PFD offset +-10 ps and windows +-25%
+    parameter int FLL_SETTLE_CYCLES  = 96,
     parameter int CHAIN_POWER_CYCLES = 4,
     parameter int CHAIN_RUN_CYCLES   = 32,
     parameter int COUNT_WIDTH        = 13

@@ -12,7 +12,7 @@ module sequencer #(
     parameter int RELOCK_CYCLES      = 3200,
     parameter int DAC_BIT_CYCLES     = 196,
     parameter int VCO_START_CYCLES   = 12,
-    parameter int FLL_SETTLE_CYCLES  = 32,
+    parameter int FLL_SETTLE_CYCLES  = 96,
     parameter int COUNT_WIDTH        = 13
 ) (
     input  logic                   ref_clk,

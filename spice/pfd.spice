@@ -6,14 +6,29 @@
 .subckt pfd vdd vss ref div reset up dn inner outer
 
 *==============================================================================
+* Centring delay
+*==============================================================================
+* The reference passes a slow buffer and the divided clock a fast inverter
+* pair, so the windows are centred one sampler delay after the reference edge,
+* where the sub-sampling loop locks. Any CMOS pair adds over 30 ps at typical,
+* more than the sampler delay, hence a pair on both inputs. The difference is
+* 25 ps at typical, 36 ps at slow and 17 ps at fast, and follows the sampler.
+
+* smallest kit buffer, 58 ps into the flip-flop at typical
+XREF  ref_late   ref        vdd   vss  sg13g2_buf_1
+* fastest pair tried, 33 ps into the flip-flop at typical
+XDV1  div_b      div        vdd   vss  sg13g2_inv_4
+XDV2  div_late   div_b      vdd   vss  sg13g2_inv_4
+
+*==============================================================================
 * Phase-frequency detector
 *==============================================================================
 * The logic holds reset high until midway between reference edges after the
 * dividers are released. Otherwise the up state left by standby, when the
 * reference runs and the divided clock does not, turns the first small lead
 * after wake into a full-period lag.
-XUP   up         ref        vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
-XDN   dn         div        vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
+XUP   up         ref_late   vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
+XDN   dn         div_late   vdd        clear_b    vdd   vss  sg13g2_dfrbpq_1
 
 * reset delay, long enough for the window decisions to be captured first
 XBOTH both       up         dn         vdd   vss  sg13g2_and2_1
@@ -33,11 +48,14 @@ XCLR  clear_b    both_late  reset      vdd   vss  sg13g2_nor2_1
 * Both sides are buffered alike first, so that the up and dn loads do not
 * enter the windows. The inner window is a slow inverter pair less a fast
 * pair, and the outer window adds a second fast pair to the slow one, so the
-* outer stays one fast pair above the inner at every corner.
+* outer stays one fast pair above the inner at every corner. A buffer's input,
+* three quarters of the smallest inverter's gate, loads each fast pair and
+* narrows both windows by about 6 ps, to near 30 and 62.5 ps at typical.
 XUB1  up_b       up         vdd   vss  sg13g2_inv_1
 XUB2  up_0       up_b       vdd   vss  sg13g2_inv_2
 XUF1  up_f1      up_0       vdd   vss  sg13g2_inv_2
 XUF2  up_fast    up_f1      vdd   vss  sg13g2_inv_2
+XUFL  up_f_load  up_f1      vdd   vss  sg13g2_buf_1
 XUS1  up_s1      up_0       vdd   vss  sg13g2_inv_1
 XUS2  up_inner   up_s1      vdd   vss  sg13g2_inv_1
 XUL   up_load    up_s1      vdd   vss  sg13g2_inv_1
@@ -49,6 +67,7 @@ XDB1  dn_b       dn         vdd   vss  sg13g2_inv_1
 XDB2  dn_0       dn_b       vdd   vss  sg13g2_inv_2
 XDF1  dn_f1      dn_0       vdd   vss  sg13g2_inv_2
 XDF2  dn_fast    dn_f1      vdd   vss  sg13g2_inv_2
+XDFL  dn_f_load  dn_f1      vdd   vss  sg13g2_buf_1
 XDS1  dn_s1      dn_0       vdd   vss  sg13g2_inv_1
 XDS2  dn_inner   dn_s1      vdd   vss  sg13g2_inv_1
 XDL   dn_load    dn_s1      vdd   vss  sg13g2_inv_1

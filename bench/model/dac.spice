@@ -94,7 +94,8 @@ XLC     compare   0  cap_cmim w=2u l=2u
 *------------------------------------------------------------------------------
 
 * The ladder's taps do not depend on the code, so the standby run at code
-* 255 gives every step and the top code's drift.
+* 255 gives every step and the top code's drift. SPARSE stays, because with
+* KLU the operating point at slow fails.
 .control
 set num_threads=1
 set wr_singlescale

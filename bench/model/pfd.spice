@@ -35,6 +35,7 @@ vfll_lock fll_out 0     {vtune_lock}
 xload_inner inner_b inner vdd 0 sg13g2_inv_1
 xload_outer outer_b outer vdd 0 sg13g2_inv_1
 
+* SPARSE stays, because KLU gave the same waveforms in the same CPU time
 .tran 5p {(cycles + 1.5)*t_ref} 0 10p
 
 .control

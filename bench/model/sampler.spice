@@ -49,6 +49,7 @@ vgm_sense pump_out pump 0
 xfilter vdd 0 pump vtune 0 0 0 0 0 tap3 tap4 tap5 tap6 tap7 tap8 tap9 0 loop_filter
 vlock   vtune   0       {vtune_lock}
 
+* SPARSE stays, because KLU needs the transient fallback at slow
 .option method=trap
 .tran 2.5p {t_stop} 0 10p
 

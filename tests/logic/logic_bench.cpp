@@ -231,12 +231,12 @@ void counting_stops_in_reset_case(const Params& params)
 }
 
 // The gm pump takes over only after the inner window has held 8 cycles and
-// the FLL has run 32 more with it clear, so every handover follows at least
-// 40 clear FLL cycles.
+// the FLL has run 96 more with it clear, so every handover follows at least
+// 104 clear FLL cycles.
 void handover_waits_case(const Params& params)
 {
     constexpr long inner_hold_cycles = 8;
-    constexpr long fll_settle_cycles = 32;
+    constexpr long fll_settle_cycles = 96;
     Bench bench(params);
     bool locked = bench.cold_start();
     long run = bench.watch.shortest_handover_run;

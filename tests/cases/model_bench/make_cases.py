@@ -89,7 +89,8 @@ write("quiet.txt", quiet)
 write("kicked.txt", kicked)
 write("short_tone.txt", quiet[: len(quiet) // 2])
 
-# PFD flags: inner 34 ps lag and 26 ps lead, outer 70 ps and 58 ps
+# PFD flags: inner 34 ps lag and 26 ps lead, outer 70 ps and 58 ps, on steps
+# from -64 to 92 ps as in the bench
 cycles, step = 40, 4e-12
 
 
@@ -101,7 +102,7 @@ def pfd_case(name, inner_lag, inner_lead, outer_lag, outer_lead):
         if k < 0:
             rows.append((t, 0.0, 0.0))
             continue
-        d = (min(k, cycles - 1) - cycles // 2) * step
+        d = (min(k, cycles - 1) - cycles // 2 + 4) * step
         inner = 1.2 if d > inner_lag or d < -inner_lead else 0.0
         outer = 1.2 if d > outer_lag or d < -outer_lead else 0.0
         rows.append((t, inner, outer))
@@ -110,6 +111,9 @@ def pfd_case(name, inner_lag, inner_lead, outer_lag, outer_lead):
 
 pfd_case("pfd.txt", 34e-12, 26e-12, 70e-12, 58e-12)
 pfd_case("pfd_never.txt", 1, 1, 70e-12, 58e-12)
+# centred off zero, inner -2 to 58 ps and outer -34 to 86 ps
+pfd_case("pfd_centred.txt", 58e-12, 2e-12, 86e-12, 34e-12)
+pfd_case("pfd_open.txt", 58e-12, 2e-12, 120e-12, 34e-12)
 
 # pump codes drawing 1 uS x 2^(code/12) from the filter, 5 nA offset; FLL 41 uA up, 39 uA down,
 # in the state order of the pump run: chosen code, 16 codes at -50 and +50 mV,

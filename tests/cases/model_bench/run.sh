@@ -96,6 +96,14 @@ expect "$work/isf.out" gamma_rms 0.6 0.03
 expect "$work/isf.out" tank_amplitude_v 0.5 0.002
 refuse isf_swapped isf "$work/quiet.txt" "$work/short_tone.txt" 1e-9 125e-12 24 10e-15 0.7e-9
 
+# tank level alone, from the quiet tone of 0.5 V at 3.3 V
+measure tank "$work/quiet.txt" 1e-9 125e-12 > "$work/tank.out"
+expect "$work/tank.out" tank_amplitude_v 0.5 0.002
+expect "$work/tank.out" tank_cm_v 3.3 0.001
+refuse tank_after_end tank "$work/quiet.txt" 1e-6 125e-12
+refuse tank_flat tank "$work/flat.txt" 1e-9 125e-12
+refuse tank_missing tank "$work/no_such_file.txt" 1e-9 125e-12
+
 #------------------------------------------------------------------------------
 # PFD windows, lag and lead unequal
 #------------------------------------------------------------------------------
@@ -107,6 +115,14 @@ expect "$work/pfd.out" pfd_inner_s 30e-12 0.1e-12
 expect "$work/pfd.out" pfd_outer_lag_s 70e-12 0.1e-12
 expect "$work/pfd.out" pfd_outer_lead_s 58e-12 0.1e-12
 refuse pfd_never pfd "$work/pfd_never.txt" 3.125e-9 40 4e-12 1.2 20e-12 125e-12
+measure pfd "$work/pfd_centred.txt" 3.125e-9 40 4e-12 1.2 20e-12 125e-12 > "$work/pfd_centred.out"
+expect "$work/pfd_centred.out" pfd_inner_s 30e-12 0.1e-12
+expect "$work/pfd_centred.out" pfd_inner_lag_s 58e-12 0.1e-12
+expect "$work/pfd_centred.out" pfd_inner_lead_s 2e-12 0.1e-12
+expect "$work/pfd_centred.out" pfd_outer_s 60e-12 0.1e-12
+expect "$work/pfd_centred.out" pfd_centre_s 27e-12 0.1e-12
+expect "$work/pfd_centred.out" pfd_offset_s 7e-12 0.1e-12
+refuse pfd_open pfd "$work/pfd_open.txt" 3.125e-9 40 4e-12 1.2 20e-12 125e-12
 
 #------------------------------------------------------------------------------
 # pump codes and FLL currents

@@ -43,8 +43,11 @@ capacitor, and the tank kicked by 20 mV across the buffer outputs.
 
 The divider bench reaches its operating point at every corner and seed from committed divider states
 (`bench/start/`), but the divider itself misses its rows and takes 245 to 533 s on one core a run.
-The thirty runs are about 158 of the 285.8 CPU-minutes that `make check` took in the clean-clone
-run, over its 150 CPU-minute budget. Its redesign and layout are the next piece of work.
+The thirty runs were about 139 of the 252.8 CPU-minutes that `make check` took in the last recorded
+clean-clone run, over its 150 CPU-minute budget. KLU, a longer step and a switched hold in place of
+.ic each cut a run but lost the operating point or the run at some seed (design failure note 11.5),
+and the loop bench's cuts leave it at 1,424 to 1,653 s a corner (note 11.6). The divider's redesign
+with fewer devices and a DC state of its own, and its layout, are the next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
@@ -66,14 +69,14 @@ figures marked model come from the C++ loop model on parameters measured from th
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
 | Loop bandwidth | 2.8 to 5.2 MHz | 3.33 MHz | 3.27 MHz | 3.50 MHz | model, model bench | met |
-| Relock from standby | 1000 ns or less | 1078.2 ns | 1246.9 ns | 850.0 ns | model, model bench | missed at typical and slow, pending |
+| Relock from standby | 1000 ns or less | 806.3 ns | 918.8 ns | 440.6 ns | model, model bench | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.384 ps | 0.473 ps | 0.330 ps | model, model bench | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.025 ps | 0.170 ps | 0.052 ps | schematic, loop bench settling run | met |
-| Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.1 ps | 35.1 ps | schematic, loop bench settling run | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 0.17 ps/us | 1.56 ps/us | 0.50 ps/us | schematic, loop bench settling run (319, 271 and 303 cycles) | met |
+| Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.0 ps | 35.1 ps | schematic, loop bench settling run | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.17 ps/us | 1.56 ps/us | 0.49 ps/us | schematic, loop bench settling run (319, 271 and 303 cycles) | met |
 | Pump code before limiting (project row) | 0.5 to 14.5 | 0.91 | 1.28 | 1.37 | schematic, loop bench | met |
 | Model against the settling run | 20% or less | 10.9% | 8.1% | 19.2% | model and schematic, loop bench | met |
-| Power at typical | 100 mW or less | 70.39 mW | 69.16 mW | 71.76 mW | schematic, loop bench check run | met |
+| Power at typical | 100 mW or less | 70.42 mW | 69.19 mW | 71.79 mW | schematic, loop bench check run | met |
 | Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0011 | 1, 1, 25.0033 | 1, 1, 24.9999 | schematic, loop bench check run | met |
 | Clock duty under mismatch, ten seeds | 50 +- 1.5% | 48.95 to 51.43% | 49.10 to 52.46% | 48.81 to 51.57% | schematic, divider bench | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
@@ -87,18 +90,14 @@ figures marked model come from the C++ loop model on parameters measured from th
 
 The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
 model and loop figures are from `signoff sim signoff/letdiv.toml model` and `loop` at each corner on
-the commit that introduced the checked settling run; a loop bench run costs 1,770 to 1,990 s of CPU
-a corner (settling run 763 to 938 s, check run with its start 670 to 773 s), and the clean-clone
-`signoff run` gave the same figures. The divider figures
+the commit that centred the PFD; a loop bench run costs 1,424 to 1,653 s of CPU a corner (settling
+run 682 to 821 s, check run with its start 518 to 624 s). The divider figures
 come from the clean-clone `signoff run`. The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
-On the committed parameter files (`model/params/`, written before the model bench read its tuning
-curve one run a tap) the model's cold start locks in 135.6, 180.6 and 135.7 us of simulated time at
-typical, slow and fast, 22.4 us of it the third calibration count at 0.6 V. On the model bench's own
-files the logic bench's cold start at slow declares lock and drops it again, because the slow PFD's
-window centre sits 33.9 ps from the sampler's lock point (pending model_parameter_files and
-pfd_windows), so the committed files, which the logic bench reads, are not yet replaced. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
+The committed parameter files (`model/params/`, written by `make model-params` from the same block
+runs as the model bench) give a model cold start that locks in 180.6, 180.6 and 135.7 us of simulated
+time at typical, slow and fast, in 0.04 to 0.05 s of CPU. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,
 schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/phase_noise.png` and
@@ -112,7 +111,7 @@ the FLL divider's output against 256 reference cycles in a binary band search, k
 0.6 V to find the half of that range holding the lock, counts K_VCO between the taps either side of the
 lock voltage interpolated on that half, and writes the pump code from a table centred on 606 MHz/V. It
 then presets vtune, releases the dividers on a reference edge and the PFD midway between reference
-edges, and runs the FLL until the inner window has held for 8 cycles. The FLL stays on for 32 more
+edges, and runs the FLL until the inner window has held for 8 cycles. The FLL stays on for 96 more
 cycles with the inner window clear, so that its last pulses have left the filter before the gm pump
 takes over, and lock follows after 64 clear cycles. The outer flag on 4 of any 16 cycles is loss of lock; no
 relock within 3200 cycles restarts calibration. Standby stores the band and an 8-bit vtune code by a

@@ -43,10 +43,10 @@ capacitor, and the tank kicked by 20 mV across the buffer outputs.
 
 The divider bench reaches its operating point at every corner and seed from committed divider states
 (`bench/start/`), but the divider itself misses its rows and takes 245 to 533 s on one core a run.
-The thirty runs were about 139 of the 252.8 CPU-minutes that `make check` took in the last recorded
-clean-clone run, over its 150 CPU-minute budget. KLU, a longer step and a switched hold in place of
+The thirty runs were about 137 of the 245.7 CPU-minutes that `make check` took in the clean-clone
+run of the commit that centred the PFD (49 minutes on 8 cores), over its 150 CPU-minute budget. KLU, a longer step and a switched hold in place of
 .ic each cut a run but lost the operating point or the run at some seed (design failure note 11.5),
-and the loop bench's cuts leave it at 1,424 to 1,653 s a corner (note 11.6). The divider's redesign
+and the loop bench's cuts leave it at 1,350 to 1,569 s a corner in that run (note 11.6). The divider's redesign
 with fewer devices and a DC state of its own, and its layout, are the next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the

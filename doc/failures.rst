@@ -427,9 +427,9 @@ was made. Figures are from the schematic at the corner named.
 6.13 Window measurement assumed windows about the PFD's zero (fixed)
    The model bench counted clear flags on each side of zero and failed when a side had none. With
    the centring delay the inner window runs from about -2 to 56 ps at typical, and the measurement
-   stopped with "inner window: the lead side never changes from clear to set". Fix: steps from -90
-   to 162 ps, the width from the count of clear steps and the centre from their mean, and a failure
-   when a flag at either end of the steps is clear. Windows about zero give the old figures, and the
+   stopped because no step on the early side of zero saw the inner flag go from clear to set. Fix:
+   steps from -90 to 162 ps, the width from the count of clear steps and the centre from their
+   mean, and a failure when a flag at either end of the steps is clear. Windows about zero give the old figures, and the
    known-answer tests hold a case centred off zero.
 
 6.14 Stepped PFD deck stopped on a time step at the FLL pump's load (open)

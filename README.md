@@ -44,10 +44,11 @@ capacitor, and the tank kicked by 20 mV across the buffer outputs.
 The divider bench reaches its operating point at every corner and seed from committed divider states
 (`bench/start/`), but the divider itself misses its rows and takes 245 to 533 s on one core a run.
 The thirty runs were about 137 of the 245.7 CPU-minutes that `make check` took in the clean-clone
-run of the commit that centred the PFD (49 minutes on 8 cores), over its 150 CPU-minute budget. KLU, a longer step and a switched hold in place of
-.ic each cut a run but lost the operating point or the run at some seed (design failure note 11.5),
-and the loop bench's cuts leave it at 1,350 to 1,569 s a corner in that run (note 11.6). The divider's redesign
-with fewer devices and a DC state of its own, and its layout, are the next piece of work.
+run of the commit that centred the PFD (49 minutes on 8 cores), over its 150 CPU-minute budget. KLU,
+a longer step and a switched hold in place of .ic each cut a run but lost the operating point or the
+run at some seed (design failure note 11.5), and the loop bench took 1,350 to 1,569 s a corner in
+that run (note 11.6). The divider's redesign with fewer devices and a DC state of its own, and its
+layout, are the next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
@@ -89,15 +90,16 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
 The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
-model and loop figures are from `signoff sim signoff/letdiv.toml model` and `loop` at each corner on
-the commit that centred the PFD; a loop bench run costs 1,424 to 1,653 s of CPU a corner (settling
-run 682 to 821 s, check run with its start 518 to 624 s). The divider figures
-come from the clean-clone `signoff run`. The whole `signoff run` of `make check` on a clean clone
+model, loop and divider figures are from the clean-clone `signoff run` of the commit that centred the
+PFD, whose model and loop figures match `signoff sim` runs of the same benches to the printed digit.
+There a loop bench run cost 1,350 to 1,569 s of CPU a corner (settling run 653 to 791 s, check run
+with its start 493 to 601 s). The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block
 runs as the model bench) give a model cold start that locks in 180.6, 180.6 and 135.7 us of simulated
-time at typical, slow and fast, in 0.04 to 0.05 s of CPU. Its jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
+time at typical, slow and fast, in 0.04 to 0.05 s of CPU (model, `letdiv-model FILE coldstart` by
+hand). The model's jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,
 schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/phase_noise.png` and

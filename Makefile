@@ -15,13 +15,14 @@ include tables/tables.mk
 include rtl/rtl.mk
 include model/model.mk
 include bench/model.mk
+include bench/analysis/analysis.mk
 
 #------------------------------------------------------------------------------
 # sign-off
 #------------------------------------------------------------------------------
 
 # Only SIGNOFF PASS is signed off; OPEN lists what stands in signoff/pending.
-check: tools test-tools model test-model rtl-lint
+check: tools test-tools test-analysis model test-model rtl-lint
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run -j $$(nproc) $(CONFIG)

@@ -140,5 +140,8 @@ bool LogicLoop::loss_of_lock() const { return logic_->loss_of_lock; }
 bool LogicLoop::cal_fail() const { return logic_->cal_fail; }
 bool LogicLoop::ready() const { return logic_->ready; }
 int  LogicLoop::strobe_code() const { return logic_->strobe_code; }
+bool LogicLoop::strobe_hold() const { return logic_->strobe_hold; }
+bool LogicLoop::strobe_request() const { return logic_->strobe_request; }
+bool LogicLoop::chain_enable() const { return logic_->chain_enable; }
 
 }  // namespace letdiv

@@ -32,6 +32,9 @@ public:
     bool cal_fail() const;
     bool ready() const;
     int  strobe_code() const;
+    bool strobe_hold() const;
+    bool strobe_request() const;
+    bool chain_enable() const;
 
     Plant plant;
     bool  standby = false;

@@ -19,7 +19,7 @@ VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 # Verilated control logic
 #------------------------------------------------------------------------------
 
-RTL_SOURCES     := $(sort $(wildcard rtl/*.sv))
+RTL_SOURCES     := rtl/letdiv_plan_pkg.sv $(filter-out rtl/letdiv_plan_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 VERILATED_LIBS  := $(VERILATED_DIR)/libVletdiv_control.a $(VERILATED_DIR)/libverilated.a
 VERILATED_STAMP := $(VERILATED_DIR)/.built
 

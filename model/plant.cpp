@@ -181,13 +181,12 @@ void Plant::start_locked(int band, int code, double vtune, double phase_error_s)
 }
 
 void Plant::integrate(double dt, double current, const Controls& controls, bool forced,
-                      double forced_v)
+                      double forced_v, bool dividing)
 {
     if (dt <= 0)
         return;
     int steps = std::max(1, static_cast<int>(std::ceil(dt * substeps_per_period / period_)));
     double h = dt / steps;
-    bool dividing = vco_on_ && !controls.div_reset;
 
     for (int s = 0; s < steps; ++s) {
         double f0, f_mid, f1;
@@ -236,7 +235,7 @@ void Plant::run_interval(const Controls& c)
     now_ = time_;
 
     // VCO start keeps the dividers' own count state
-    bool on = c.enable && c.rf_enable;
+    bool on = c.enable && c.rf_enable && !vco_held_off;
     if (on && !vco_on_) {
         double shift = std::floor(phase_) + vco_start_phase - phase_;
         phase_ += shift;
@@ -247,7 +246,8 @@ void Plant::run_interval(const Controls& c)
 
     // A released divider gives its first edge a whole divided period after
     // the restart, never from the count that the reset held.
-    bool dividing = on && !c.div_reset;
+    bool held = c.div_reset || dividers_held;
+    bool dividing = on && !held;
     bool restarting = dividing && (was_reset_ || !referenced_);
     if (restarting)
         edge_next_ = std::numeric_limits<double>::infinity();
@@ -258,7 +258,7 @@ void Plant::run_interval(const Controls& c)
 
     // up to the sampling instant, the pump's current from the previous sample
     double held_current = connected ? pump_.current() : 0;
-    integrate(delay, held_current, c, forced, forced_v);
+    integrate(delay, held_current, c, forced, forced_v, dividing);
 
     // sample
     double held_v = pump_.held_after(on ? params.sampler_amplitude_v * std::sin(two_pi * phase_) : 0);
@@ -278,8 +278,11 @@ void Plant::run_interval(const Controls& c)
 
     // PFD windows and the FLL pump's pulse. The dead zone is the outer
     // window, through the logic, which engages the FLL only once outer is set;
-    // the pulse itself is the whole phase error, clipped at the period.
-    inner_ = outer_ = false;
+    // the pulse itself is the whole phase error, clipped at the period. The
+    // flags read as set while the PFD is in reset, and keep the last
+    // comparison while no divided edge arrives.
+    if (c.pfd_reset)
+        inner_ = outer_ = true;
     double fll_current = 0;
     double width = 0;
     if (phase_valid_ && !c.pfd_reset) {
@@ -294,11 +297,11 @@ void Plant::run_interval(const Controls& c)
 
     // rest of the period, the pump's current after this sample
     held_current = connected ? pump_.current() : 0;
-    integrate(width, held_current + fll_current, c, forced, forced_v);
-    integrate(period_ - delay - width, held_current, c, forced, forced_v);
+    integrate(width, held_current + fll_current, c, forced, forced_v, dividing);
+    integrate(period_ - delay - width, held_current, c, forced, forced_v, dividing);
 
     compare_ = c.dac_enable && !c.dac_zero && filter.v2 > dac_level(c.dac_code);
-    was_reset_ = c.div_reset;
+    was_reset_ = held;
     time_ += period_;
     rebase();
 }

@@ -5,6 +5,7 @@
 
 #include "measure.h"
 #include "params.h"
+#include "plan.h"
 
 #include <vector>
 
@@ -15,9 +16,9 @@ namespace letdiv {
 //------------------------------------------------------------------------------
 
 // Preset ladder taps and the vtune_dac ladder, from the shared control meanings
-constexpr double tap_base_v  = 0.3;
-constexpr double tap_step_v  = 0.1;
-constexpr int    dac_tap_select = 7;   // tap_select code of the standby DAC
+constexpr double tap_base_v     = plan::tap_base_v;
+constexpr double tap_step_v     = plan::tap_step_v;
+constexpr int    dac_tap_select = plan::tap_dac;  // tap_select code of the standby DAC
 constexpr double dac_base_v  = 0.3;
 constexpr double dac_span_v  = 0.6;
 constexpr int    dac_levels  = 256;
@@ -137,9 +138,12 @@ public:
     Filter        filter;
     double        vco_start_phase = 0;  // VCO phase at each start, cycles
     double        dac_error_v = 0;      // held error added to the DAC ladder
+    bool          vco_held_off = false; // VCO kept from starting whatever the controls
+    bool          dividers_held = false;  // dividers kept in reset, no divided edge
 
 private:
-    void integrate(double dt, double current, const Controls& controls, bool forced, double forced_v);
+    void integrate(double dt, double current, const Controls& controls, bool forced, double forced_v,
+                   bool dividing);
     void rebase();
 
     double period_;
@@ -156,7 +160,7 @@ private:
     double frequency_ = 0;
     bool   phase_valid_ = false;
     double phase_error_s_ = 0;
-    bool   inner_ = false, outer_ = false, compare_ = false;
+    bool   inner_ = true, outer_ = true, compare_ = false;
     std::vector<double> edges_;
 };
 

@@ -3,9 +3,6 @@
 //------------------------------------------------------------------------------
 
 module letdiv_control #(
-    parameter int SEARCH_WINDOW      = 256,
-    parameter int KEEP_WINDOW        = 4096,
-    parameter int KEEP_MARGIN        = 11,
     parameter int TAP_SETTLE_CYCLES  = 3072,
     parameter int BAND_SETTLE_CYCLES = 32,
     parameter int DIV_RESET_CYCLES   = 4,
@@ -18,7 +15,7 @@ module letdiv_control #(
     parameter int VCO_START_CYCLES   = 12,
     // least worst relock over PFD offset +-10 ps and windows +-25%
     parameter int FLL_SETTLE_CYCLES  = 96,
-    parameter int CHAIN_POWER_CYCLES = 4,
+    parameter int STROBE_SETTLE      = 4,
     parameter int CHAIN_RUN_CYCLES   = 32,
     parameter int COUNT_WIDTH        = 13
 ) (
@@ -39,8 +36,8 @@ module letdiv_control #(
     output logic       enable,
     output logic       rf_enable,
     output logic       div_reset,
-    // The port keeps the interface's name, a keyword, as an escaped identifier.
-    output logic       \release ,
+    output logic       strobe_hold,
+    output logic       strobe_request,
     output logic       chain_enable,
     output logic       gm_enable,
     output logic       fll_enable,
@@ -62,11 +59,11 @@ module letdiv_control #(
     logic                   standby_synchronised;
     logic                   standby_control;
     logic                   count_start;
-    logic                   count_long;
+    logic [1:0]             count_length;
     logic                   count_done;
     logic [COUNT_WIDTH-1:0] count_value;
+    logic                   count_clear;
     logic                   window;
-    logic                   window_open;
     logic [COUNT_WIDTH:0]   fll_count;
     logic                   lock_restart;
     logic                   outer_flag;
@@ -76,7 +73,7 @@ module letdiv_control #(
     logic                   loss_event;
     logic                   in_standby;
     logic                   strobe_allow;
-    logic [3:0]             strobe_request;
+    logic [3:0]             code_request;
     logic [7:0]             held_code;
     logic [7:0]             kvco_count;
 
@@ -113,27 +110,25 @@ module letdiv_control #(
     fll_counter #(
         .COUNT_WIDTH (COUNT_WIDTH + 1)
     ) counter (
-        .fll_clock   (fll_clock),
-        .reset_n     (fll_reset_n),
-        .window      (window),
-        .window_open (window_open),
-        .count       (fll_count)
+        .fll_clock (fll_clock),
+        .reset_n   (fll_reset_n),
+        .clear     (count_clear),
+        .window    (window),
+        .count     (fll_count)
     );
 
     count_window #(
-        .SEARCH_WINDOW (SEARCH_WINDOW),
-        .KEEP_WINDOW   (KEEP_WINDOW),
-        .COUNT_WIDTH   (COUNT_WIDTH)
+        .COUNT_WIDTH (COUNT_WIDTH)
     ) windowing (
-        .ref_clk     (ref_clk),
-        .reset_n     (ref_reset_n),
-        .start       (count_start),
-        .long_window (count_long),
-        .window      (window),
-        .window_open (window_open),
-        .fll_count   (fll_count),
-        .done        (count_done),
-        .count       (count_value)
+        .ref_clk   (ref_clk),
+        .reset_n   (ref_reset_n),
+        .start     (count_start),
+        .length    (count_length),
+        .clear     (count_clear),
+        .window    (window),
+        .fll_count (fll_count),
+        .done      (count_done),
+        .count     (count_value)
     );
 
     //--------------------------------------------------------------------------
@@ -162,9 +157,6 @@ module letdiv_control #(
     //--------------------------------------------------------------------------
 
     sequencer #(
-        .SEARCH_WINDOW      (SEARCH_WINDOW),
-        .KEEP_WINDOW        (KEEP_WINDOW),
-        .KEEP_MARGIN        (KEEP_MARGIN),
         .TAP_SETTLE_CYCLES  (TAP_SETTLE_CYCLES),
         .BAND_SETTLE_CYCLES (BAND_SETTLE_CYCLES),
         .DIV_RESET_CYCLES   (DIV_RESET_CYCLES),
@@ -177,7 +169,7 @@ module letdiv_control #(
         .ref_clk         (ref_clk),
         .reset_n         (ref_reset_n),
         .count_start     (count_start),
-        .count_long      (count_long),
+        .count_length    (count_length),
         .count_done      (count_done),
         .count_value     (count_value),
         .lock_restart    (lock_restart),
@@ -216,15 +208,16 @@ module letdiv_control #(
     //--------------------------------------------------------------------------
 
     strobe_release #(
-        .CHAIN_POWER_CYCLES (CHAIN_POWER_CYCLES),
-        .CHAIN_RUN_CYCLES   (CHAIN_RUN_CYCLES)
+        .SETTLE_CYCLES    (STROBE_SETTLE),
+        .CHAIN_RUN_CYCLES (CHAIN_RUN_CYCLES)
     ) strobe (
         .ref_clk        (ref_clk),
         .reset_n        (ref_reset_n),
         .allow          (strobe_allow),
-        .strobe_request (strobe_request),
+        .code_request   (code_request),
         .strobe_code    (strobe_code),
-        .release_copy   (\release ),
+        .strobe_hold    (strobe_hold),
+        .strobe_request (strobe_request),
         .chain_enable   (chain_enable)
     );
 
@@ -244,7 +237,7 @@ module letdiv_control #(
         .cal_fail        (cal_fail),
         .ready           (ready),
         .in_standby      (in_standby),
-        .strobe_request  (strobe_request),
+        .code_request    (code_request),
         .loss_of_lock    (loss_of_lock),
         .standby_control (standby_control)
     );

@@ -29,16 +29,21 @@ module lock_detector #(
     logic [LOSS_WINDOW-1:0] outer_history;
     logic [LOSS_WIDTH-1:0]  outer_total;
 
-    // flags sampled once a reference cycle
-    always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            inner_flag <= 1'b1;
-            outer_flag <= 1'b1;
-        end else begin
-            inner_flag <= inner;
-            outer_flag <= outer;
-        end
-    end
+    // The flags come from the PFD's own reset, so they cross through two
+    // stages; both read as set until the PFD has compared.
+    synchroniser #(.RESET_VALUE(1'b1)) inner_sync (
+        .clock   (ref_clk),
+        .reset_n (reset_n),
+        .d       (inner),
+        .q       (inner_flag)
+    );
+
+    synchroniser #(.RESET_VALUE(1'b1)) outer_sync (
+        .clock   (ref_clk),
+        .reset_n (reset_n),
+        .d       (outer),
+        .q       (outer_flag)
+    );
 
     // consecutive clear cycles
     always_ff @(posedge ref_clk or negedge reset_n) begin

@@ -18,7 +18,7 @@ module registers (
     input  logic       cal_fail,
     input  logic       ready,
     input  logic       in_standby,
-    output logic [3:0] strobe_request,
+    output logic [3:0] code_request,
     output logic       loss_of_lock,
     output logic       standby_control
 );
@@ -46,11 +46,11 @@ module registers (
     // strobe code and its refusal flag
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
-            strobe_request <= '0;
-            code_error     <= 1'b0;
+            code_request <= '0;
+            code_error   <= 1'b0;
         end else if (write_strobe) begin
             if (reg_write_data <= 8'd9)
-                strobe_request <= reg_write_data[3:0];
+                code_request <= reg_write_data[3:0];
             else
                 code_error <= 1'b1;
         end else if (write_status && reg_write_data[STATUS_ERROR]) begin
@@ -80,7 +80,7 @@ module registers (
     always_comb begin
         case (reg_address)
             ADDRESS_BAND:    reg_read_data = {4'b0, band};
-            ADDRESS_STROBE:  reg_read_data = {4'b0, strobe_request};
+            ADDRESS_STROBE:  reg_read_data = {4'b0, code_request};
             ADDRESS_PUMP:    reg_read_data = {4'b0, gm_code};
             ADDRESS_STATUS:  reg_read_data = {2'b0, in_standby, code_error, ready, cal_fail,
                                               loss_of_lock, lock};

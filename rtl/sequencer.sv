@@ -2,10 +2,9 @@
 // sequencer.sv  calibration, acquisition, lock and standby sequencer
 //------------------------------------------------------------------------------
 
-module sequencer #(
-    parameter int SEARCH_WINDOW      = 256,
-    parameter int KEEP_WINDOW        = 4096,
-    parameter int KEEP_MARGIN        = 11,
+module sequencer
+    import letdiv_plan_pkg::*;
+#(
     parameter int TAP_SETTLE_CYCLES  = 3072,
     parameter int BAND_SETTLE_CYCLES = 32,
     parameter int DIV_RESET_CYCLES   = 4,
@@ -19,7 +18,7 @@ module sequencer #(
     input  logic                   reset_n,
 
     output logic                   count_start,
-    output logic                   count_long,
+    output logic [1:0]             count_length,
     input  logic                   count_done,
     input  logic [COUNT_WIDTH-1:0] count_value,
 
@@ -99,19 +98,31 @@ module sequencer #(
         ISOLATE,
         STANDBY,
         WAKE,
+        LOCK_COUNT,
+        STANDBY_COLD,
         CAL_FAILED
     } state_t;
 
     // ladder taps: code c selects 0.3 + 0.1 c volts
-    localparam logic [2:0] TAP_LOW  = 3'd1;
-    localparam logic [2:0] TAP_MID  = 3'd3;
-    localparam logic [2:0] TAP_HIGH = 3'd5;
-    localparam logic [2:0] TAP_DAC  = 3'd7;
+    localparam logic [2:0] TAP_LOW       = 3'(KEEP_TAP_LOW);
+    localparam logic [2:0] TAP_MID       = 3'(KEEP_TAP_MIDDLE);
+    localparam logic [2:0] TAP_HIGH      = 3'(KEEP_TAP_HIGH);
+    localparam logic [2:0] TAP_DAC_CODE  = 3'(TAP_DAC);
+    localparam logic [2:0] KVCO_TAP_LOW  = 3'(KVCO_LOCK_TAP_LOW);
+    localparam logic [2:0] KVCO_TAP_HIGH = 3'(KVCO_LOCK_TAP_HIGH);
+    localparam logic [2:0] KVCO_OFFSET   = 3'(KVCO_TAP_OFFSET);
+
+    // count lengths of count_window
+    localparam logic [1:0] LENGTH_SEARCH = 2'd0;
+    localparam logic [1:0] LENGTH_KEEP   = 2'd1;
+    localparam logic [1:0] LENGTH_KVCO   = 2'd2;
+    localparam logic [1:0] LENGTH_LOCK   = 2'd3;
 
     localparam int WAIT_LONGEST = TAP_SETTLE_CYCLES > VCO_START_CYCLES ?
                                   TAP_SETTLE_CYCLES : VCO_START_CYCLES;
     localparam int WAIT_WIDTH   = $clog2(WAIT_LONGEST + 1);
     localparam int RELOCK_WIDTH = $clog2(RELOCK_CYCLES + 1);
+    localparam int REPEAT_WIDTH = $clog2(LOCK_REPEAT + 1);
     localparam int PHASE_WIDTH  = $clog2(DAC_BIT_CYCLES + 1);
     localparam int LOW_BITS     = 7;
     localparam int HIGH_BITS    = COUNT_WIDTH - LOW_BITS;
@@ -119,37 +130,11 @@ module sequencer #(
     localparam int SCALE_SHIFT  = COUNT_WIDTH - DIVIDE_WIDTH;
 
     localparam logic [COUNT_WIDTH-1:0] SEARCH_TARGET = COUNT_WIDTH'(SEARCH_WINDOW);
-    localparam logic [COUNT_WIDTH-1:0] LOW_LIMIT     = COUNT_WIDTH'(KEEP_WINDOW - KEEP_MARGIN);
-    localparam logic [COUNT_WIDTH-1:0] HIGH_LIMIT    = COUNT_WIDTH'(KEEP_WINDOW + KEEP_MARGIN);
+    localparam logic [COUNT_WIDTH-1:0] LOW_LIMIT     = COUNT_WIDTH'(KEEP_WINDOW - KEEP_MARGIN_COUNTS);
+    localparam logic [COUNT_WIDTH-1:0] HIGH_LIMIT    = COUNT_WIDTH'(KEEP_WINDOW + KEEP_MARGIN_COUNTS);
     localparam logic [COUNT_WIDTH-1:0] WINDOW_COUNT  = COUNT_WIDTH'(KEEP_WINDOW);
-
-    // Pump code thresholds on the K_VCO count D, taken over KEEP_WINDOW cycles
-    // 0.2 V apart, so K_VCO = D x 9.765625 MHz/V. The code is
-    // round(7.5 - 12 log2(K_VCO / 606 MHz/V)), and code c holds for
-    // limit(c + 1) < D <= limit(c), with
-    // limit(c) = floor(606 MHz/V x 2^((8 - c)/12) / 9.765625 MHz/V).
-    // D above limit(0) or at most limit(16) rounds outside 0..15.
-    function automatic logic [6:0] pump_limit(input int code);
-        case (code)
-            0:       return 7'd98;
-            1:       return 7'd92;
-            2:       return 7'd87;
-            3:       return 7'd82;
-            4:       return 7'd78;
-            5:       return 7'd73;
-            6:       return 7'd69;
-            7:       return 7'd65;
-            8:       return 7'd62;
-            9:       return 7'd58;
-            10:      return 7'd55;
-            11:      return 7'd52;
-            12:      return 7'd49;
-            13:      return 7'd46;
-            14:      return 7'd43;
-            15:      return 7'd41;
-            default: return 7'd39;
-        endcase
-    endfunction
+    localparam logic [COUNT_WIDTH-1:0] LOCK_LOW      = COUNT_WIDTH'(LOCK_WINDOW - LOCK_TOLERANCE);
+    localparam logic [COUNT_WIDTH-1:0] LOCK_HIGH     = COUNT_WIDTH'(LOCK_WINDOW + LOCK_TOLERANCE);
 
     //--------------------------------------------------------------------------
     // registers
@@ -184,6 +169,7 @@ module sequencer #(
     logic [1:0]              step,         step_next;
     logic [2:0]              quotient,     quotient_next;
     logic [2:0]              lock_tap,     lock_tap_next;
+    logic                    lower_half,   lower_half_next;
     logic signed [COUNT_WIDTH:0] kvco_difference, kvco_difference_next;
     logic                        kvco_in_table,   kvco_in_table_next;
     logic [3:0]                  pump_code,       pump_code_next;
@@ -193,8 +179,14 @@ module sequencer #(
     logic [7:0]              dac_bit,      dac_bit_next;
     logic [PHASE_WIDTH-1:0]  dac_phase,    dac_phase_next;
     logic                    from_standby, from_standby_next;
+    logic [REPEAT_WIDTH-1:0] repeat_timer, repeat_timer_next;
+    logic                    repeat_done,  repeat_done_next;
+    logic                    repeat_load;
+    logic                    compare_registered;
+    logic                    lock_count_ok;
+    logic                    in_standby_next;
     logic                    count_start_next;
-    logic                    count_long_next;
+    logic [1:0]              count_length_next;
     logic                    ready_next;
     logic                    strobe_allow_next;
 
@@ -206,6 +198,7 @@ module sequencer #(
     logic                    hold_next;
     logic                    preset_next;
     logic [2:0]              tap_select_next;
+    logic [2:0]              tap_rounded;
     logic [7:0]              dac_code_next;
     logic                    dac_enable_next;
     logic                    dac_zero_next;
@@ -253,6 +246,12 @@ module sequencer #(
     assign doubled          = {remainder, 1'b0};
     assign trial_difference = {1'b0, doubled} - {2'b0, divisor};
 
+    // lock count within the tolerance
+    assign lock_count_ok = count_value >= LOCK_LOW && count_value <= LOCK_HIGH;
+
+    // nearest tap, kept where both K_VCO taps lie inside 0.4 to 0.8 V
+    assign tap_rounded = lock_tap + 3'((3'(quotient[2:1]) + 3'd1) >> 1);
+
     // thresholds fall with the code, so the last one met is the code
     assign kvco_low_bits  = kvco_difference[6:0];
     assign kvco_saturated = kvco_difference < 0   ? 8'd0 :
@@ -261,7 +260,7 @@ module sequencer #(
     always_comb begin
         kvco_code = '0;
         for (int c = 1; c < 16; c++)
-            if (kvco_low_bits <= pump_limit(c))
+            if (kvco_low_bits <= 7'(pump_limit(c)))
                 kvco_code = 4'(c);
     end
 
@@ -304,9 +303,11 @@ module sequencer #(
         dac_bit_next         = dac_bit;
         dac_phase_next       = dac_phase;
         from_standby_next    = from_standby;
+        lower_half_next      = lower_half;
+        repeat_load          = 1'b0;
         count_start_next     = 1'b0;
         lock_restart         = 1'b0;
-        count_long_next      = 1'b0;
+        count_length_next    = LENGTH_SEARCH;
         loss_event           = 1'b0;
 
         case (state)
@@ -354,7 +355,7 @@ module sequencer #(
                 if (timer_done) begin
                     state_next       = KEEP_LOW_COUNT;
                     count_start_next = 1'b1;
-                    count_long_next  = 1'b1;
+                    count_length_next = LENGTH_KEEP;
                 end
             end
 
@@ -371,7 +372,7 @@ module sequencer #(
                 if (timer_done) begin
                     state_next       = KEEP_HIGH_COUNT;
                     count_start_next = 1'b1;
-                    count_long_next  = 1'b1;
+                    count_length_next = LENGTH_KEEP;
                 end
             end
 
@@ -430,13 +431,14 @@ module sequencer #(
                 if (timer_done) begin
                     state_next       = MIDDLE_COUNT;
                     count_start_next = 1'b1;
-                    count_long_next  = 1'b1;
+                    count_length_next = LENGTH_KEEP;
                 end
             end
 
             MIDDLE_COUNT: begin
                 if (count_done) begin
                     state_next = HALF_MEASURE;
+                    lower_half_next = count_value >= WINDOW_COUNT;
                     if (count_value >= WINDOW_COUNT) begin
                         count_high_next = count_value;
                         lock_tap_next   = TAP_LOW;
@@ -484,10 +486,15 @@ module sequencer #(
             end
 
             TAP_CHOOSE: begin
-                state_next    = KVCO_LOW_SETTLE;
-                lock_tap_next = lock_tap + 3'((3'(quotient[2:1]) + 3'd1) >> 1);
-                timer_load    = 1'b1;
-                timer_value   = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
+                state_next  = KVCO_LOW_SETTLE;
+                timer_load  = 1'b1;
+                timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
+                if (tap_rounded < KVCO_TAP_LOW)
+                    lock_tap_next = KVCO_TAP_LOW;
+                else if (tap_rounded > KVCO_TAP_HIGH)
+                    lock_tap_next = KVCO_TAP_HIGH;
+                else
+                    lock_tap_next = tap_rounded;
             end
 
             // K_VCO counts one tap either side of the lock tap
@@ -495,7 +502,7 @@ module sequencer #(
                 if (timer_done) begin
                     state_next       = KVCO_LOW_COUNT;
                     count_start_next = 1'b1;
-                    count_long_next  = 1'b1;
+                    count_length_next = LENGTH_KVCO;
                 end
             end
 
@@ -512,7 +519,7 @@ module sequencer #(
                 if (timer_done) begin
                     state_next       = KVCO_HIGH_COUNT;
                     count_start_next = 1'b1;
-                    count_long_next  = 1'b1;
+                    count_length_next = LENGTH_KVCO;
                 end
             end
 
@@ -534,22 +541,33 @@ module sequencer #(
                 kvco_difference_next = signed'({span_high, span[LOW_BITS-1:0]});
             end
 
+            // A lock in the upper half of the band means the next band up
+            // locks lower on its curve, and the reverse.
             KVCO_CHECK: begin
                 state_next         = KVCO_DECIDE;
+                band_target_next   = lower_half ? band - 1'b1 : band + 1'b1;
+                band_blocked_next  = (lower_half && band == 4'd0) || (!lower_half && band == 4'd15) ||
+                                     tried[lower_half ? band - 1'b1 : band + 1'b1];
                 kvco_count_next    = kvco_saturated;
                 pump_code_next     = kvco_code;
                 kvco_in_table_next = kvco_difference > (COUNT_WIDTH + 1)'(pump_limit(16)) &&
                                      kvco_difference <= (COUNT_WIDTH + 1)'(pump_limit(0));
             end
 
+            // a K_VCO outside the pump table refuses the band
             KVCO_DECIDE: begin
                 if (kvco_in_table) begin
                     state_next   = PRESET;
                     gm_code_next = pump_code;
                     timer_load   = 1'b1;
                     timer_value  = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
-                end else begin
+                end else if (band_blocked) begin
                     state_next = CAL_FAILED;
+                end else begin
+                    state_next  = KEEP_LOW_SETTLE;
+                    band_next   = band_target;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
                 end
             end
 
@@ -617,12 +635,37 @@ module sequencer #(
                     state_next   = FLL;
                     lock_restart = 1'b1;
                 end else if (outer_settled) begin
-                    state_next = LOCKED;
+                    state_next       = LOCK_COUNT;
+                    count_start_next = 1'b1;
+                    count_length_next = LENGTH_LOCK;
                 end
             end
 
+            // a count of the divided clock confirms the flags
+            LOCK_COUNT: begin
+                relock_count = 1'b1;
+                if (relock_done) begin
+                    state_next  = POWER_UP;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
+                end else if (outer_flag || (count_done && !lock_count_ok)) begin
+                    state_next   = FLL;
+                    lock_restart = 1'b1;
+                end else if (count_done) begin
+                    state_next  = LOCKED;
+                    repeat_load = 1'b1;
+                end
+            end
+
+            // The PFD raises no flag without divided edges, so the count is
+            // repeated while locked, and a wrong one is loss of lock.
             LOCKED: begin
-                if (loss_detected) begin
+                if (repeat_done) begin
+                    count_start_next  = 1'b1;
+                    count_length_next = LENGTH_LOCK;
+                    repeat_load       = 1'b1;
+                end
+                if (loss_detected || (count_done && !lock_count_ok)) begin
                     state_next   = FLL;
                     lock_restart = 1'b1;
                     loss_event   = 1'b1;
@@ -640,14 +683,24 @@ module sequencer #(
             // the trial code (about 180 cycles at the slow corner), and is
             // sampled on the edge after the auto-zero ends.
             STORE: begin
-                if (loss_detected) begin
-                    state_next   = FLL;
-                    lock_restart = 1'b1;
-                    loss_event   = 1'b1;
-                    relock_load  = 1'b1;
-                    dac_bit_next = '0;
+                if (repeat_done) begin
+                    count_start_next  = 1'b1;
+                    count_length_next = LENGTH_LOCK;
+                    repeat_load       = 1'b1;
+                end
+                if (loss_detected || (count_done && !lock_count_ok)) begin
+                    state_next      = FLL;
+                    lock_restart    = 1'b1;
+                    loss_event      = 1'b1;
+                    relock_load     = 1'b1;
+                    dac_result_next = '0;
+                    dac_bit_next    = '0;
+                end else if (!standby_request) begin
+                    state_next      = LOCKED;
+                    dac_result_next = '0;
+                    dac_bit_next    = '0;
                 end else if (dac_phase == PHASE_WIDTH'(DAC_BIT_CYCLES - 1)) begin
-                    if (compare)
+                    if (compare_registered)
                         dac_result_next = dac_result | dac_bit;
                     dac_bit_next   = dac_bit >> 1;
                     dac_phase_next = '0;
@@ -680,6 +733,15 @@ module sequencer #(
                 end
             end
 
+            // nothing held, so the wake calibrates from the start
+            STANDBY_COLD: begin
+                if (!standby_request) begin
+                    state_next  = POWER_UP;
+                    timer_load  = 1'b1;
+                    timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
+                end
+            end
+
             CAL_FAILED: ;
 
             default: begin
@@ -688,6 +750,16 @@ module sequencer #(
                 timer_value = WAIT_WIDTH'(TAP_SETTLE_CYCLES - 1);
             end
         endcase
+
+        // Standby outside lock stores nothing and drops what was held.
+        if (standby_request && !(state == LOCKED || state == STORE || state == ISOLATE ||
+                                 state == STANDBY || state == STANDBY_COLD)) begin
+            state_next        = STANDBY_COLD;
+            from_standby_next = 1'b0;
+            dac_result_next   = '0;
+            dac_bit_next      = '0;
+            count_start_next  = 1'b0;
+        end
     end
 
     //--------------------------------------------------------------------------
@@ -703,6 +775,14 @@ module sequencer #(
         end else begin
             timer_next      = timer_done ? timer : timer - 1'b1;
             timer_done_next = timer_done || timer == WAIT_WIDTH'(1);
+        end
+
+        if (repeat_load) begin
+            repeat_timer_next = REPEAT_WIDTH'(LOCK_REPEAT - 1);
+            repeat_done_next  = 1'b0;
+        end else begin
+            repeat_timer_next = repeat_done ? repeat_timer : repeat_timer - 1'b1;
+            repeat_done_next  = repeat_done || repeat_timer == REPEAT_WIDTH'(1);
         end
 
         if (relock_load) begin
@@ -722,19 +802,21 @@ module sequencer #(
     //--------------------------------------------------------------------------
 
     always_comb begin
-        rf_enable_next   = state_next != STANDBY;
+        rf_enable_next   = !(state_next == STANDBY || state_next == STANDBY_COLD);
         div_reset_next   = state_next == DIVIDER_RESET || state_next == STANDBY ||
-                           state_next == WAKE;
+                           state_next == STANDBY_COLD || state_next == WAKE;
         fll_enable_next  = state_next == FLL || state_next == FLL_SETTLE;
-        gm_enable_next   = state_next == TRACK || state_next == LOCKED || state_next == STORE;
+        gm_enable_next   = state_next == TRACK || state_next == LOCK_COUNT ||
+                           state_next == LOCKED || state_next == STORE;
         pfd_request_next = !(state_next == DIVIDER_RELEASE || state_next == FLL ||
                              state_next == FLL_SETTLE || state_next == TRACK ||
-                             state_next == LOCKED || state_next == STORE);
-        preset_next      = !(state_next == FLL || state_next == FLL_SETTLE ||
-                             state_next == TRACK || state_next == LOCKED || state_next == STORE);
+                             state_next == LOCK_COUNT || state_next == LOCKED || state_next == STORE);
+        preset_next      = !(state_next == FLL || state_next == FLL_SETTLE || state_next == TRACK ||
+                             state_next == LOCK_COUNT || state_next == LOCKED || state_next == STORE);
         hold_next        = from_standby_next;
         lock_next        = state_next == LOCKED || state_next == STORE;
         cal_fail_next    = state_next == CAL_FAILED;
+        in_standby_next  = state_next == ISOLATE || state_next == STANDBY || state_next == STANDBY_COLD;
 
         // The tap follows the state one cycle later, well inside every settling wait.
         case (state)
@@ -749,19 +831,20 @@ module sequencer #(
             MIDDLE_SETTLE,
             MIDDLE_COUNT:     tap_select_next = TAP_MID;
             KVCO_LOW_SETTLE,
-            KVCO_LOW_COUNT:   tap_select_next = lock_tap - 1'b1;
+            KVCO_LOW_COUNT:   tap_select_next = lock_tap - KVCO_OFFSET;
             KVCO_HIGH_SETTLE,
             KVCO_HIGH_COUNT,
             KVCO_MEASURE,
             KVCO_COMBINE,
             KVCO_CHECK,
-            KVCO_DECIDE:      tap_select_next = lock_tap + 1'b1;
+            KVCO_DECIDE:      tap_select_next = lock_tap + KVCO_OFFSET;
             PRESET,
             DIVIDER_RESET,
             DIVIDER_RELEASE,
             FLL,
             FLL_SETTLE,
             TRACK,
+            LOCK_COUNT,
             LOCKED,
             STORE,
             ISOLATE,
@@ -773,24 +856,26 @@ module sequencer #(
         // The DAC's level goes on the preset switch with the pump isolated,
         // in the same cycle, so that vtune never sees a ladder tap in standby.
         if (from_standby_next)
-            tap_select_next = TAP_DAC;
+            tap_select_next = TAP_DAC_CODE;
 
         // The ladder always runs; dac_enable powers the comparator for the search.
         dac_code_next   = dac_result_next | dac_bit_next;
         dac_enable_next = state_next == STORE;
-        dac_zero_next   = state_next == STORE && dac_phase_next <= PHASE_WIDTH'(DAC_BIT_CYCLES - 2);
+        // The comparator's output is registered once, so auto-zero ends two
+        // cycles before each bit is taken.
+        dac_zero_next   = state_next == STORE && dac_phase_next <= PHASE_WIDTH'(DAC_BIT_CYCLES - 3);
 
         ready_next = ready;
         if (state_next == LOCKED)
             ready_next = 1'b1;
-        else if (state_next == POWER_UP || state_next == CAL_FAILED)
+        else if (state_next == POWER_UP || state_next == CAL_FAILED || state_next == STANDBY_COLD)
             ready_next = 1'b0;
 
         strobe_allow_next = strobe_allow;
         if (state_next == LOCKED)
             strobe_allow_next = 1'b1;
-        else if (state_next == POWER_UP || state_next == DIVIDER_RESET ||
-                 state_next == ISOLATE || state_next == CAL_FAILED)
+        else if (state_next == POWER_UP || state_next == DIVIDER_RESET || state_next == ISOLATE ||
+                 state_next == STANDBY_COLD || state_next == CAL_FAILED)
             strobe_allow_next = 1'b0;
     end
 
@@ -834,10 +919,15 @@ module sequencer #(
             dac_bit         <= '0;
             dac_phase       <= '0;
             from_standby    <= 1'b0;
+            lower_half      <= 1'b0;
+            repeat_timer    <= '0;
+            repeat_done     <= 1'b0;
+            compare_registered <= 1'b0;
+            in_standby      <= 1'b0;
             ready           <= 1'b0;
             strobe_allow    <= 1'b0;
             count_start     <= 1'b0;
-            count_long      <= 1'b0;
+            count_length    <= LENGTH_SEARCH;
 
             enable          <= 1'b0;
             rf_enable       <= 1'b0;
@@ -888,10 +978,15 @@ module sequencer #(
             dac_bit         <= dac_bit_next;
             dac_phase       <= dac_phase_next;
             from_standby    <= from_standby_next;
+            lower_half      <= lower_half_next;
+            repeat_timer    <= repeat_timer_next;
+            repeat_done     <= repeat_done_next;
+            compare_registered <= compare;
+            in_standby      <= in_standby_next;
             ready           <= ready_next;
             strobe_allow    <= strobe_allow_next;
             count_start     <= count_start_next;
-            count_long      <= count_long_next;
+            count_length    <= count_length_next;
 
             enable          <= 1'b1;
             rf_enable       <= rf_enable_next;
@@ -919,7 +1014,6 @@ module sequencer #(
             pfd_reset <= pfd_request;
     end
 
-    assign held_code  = dac_result;
-    assign in_standby = hold;
+    assign held_code = dac_result;
 
 endmodule

@@ -10,8 +10,9 @@ module reset_test;
     localparam int REF_HALF_PERIOD = 1563;
     localparam int FLL_HALF_PERIOD = 1601;
 
+    logic       clocks_on      = 1'b0;
     logic       ref_clk        = 1'b0;
-    logic       reset_n        = 1'b0;
+    logic       reset_n;
     logic       fll_clock      = 1'b0;
     logic       inner          = 1'b0;
     logic       outer          = 1'b0;
@@ -28,7 +29,8 @@ module reset_test;
     wire       enable;
     wire       rf_enable;
     wire       div_reset;
-    wire       release_copy;
+    wire       strobe_hold;
+    wire       strobe_request;
     wire       chain_enable;
     wire       gm_enable;
     wire       fll_enable;
@@ -62,7 +64,8 @@ module reset_test;
         .enable         (enable),
         .rf_enable      (rf_enable),
         .div_reset      (div_reset),
-        .\release       (release_copy),
+        .strobe_hold    (strobe_hold),
+        .strobe_request (strobe_request),
         .chain_enable   (chain_enable),
         .gm_enable      (gm_enable),
         .fll_enable     (fll_enable),
@@ -83,22 +86,29 @@ module reset_test;
     // clocks
     //--------------------------------------------------------------------------
 
-    always #REF_HALF_PERIOD ref_clk = !ref_clk;
-    always #FLL_HALF_PERIOD fll_clock = !fll_clock;
+    // Both clocks stay still until clocks_on, so the first reset must define
+    // every output by itself, as an asynchronous reset does.
+    always #REF_HALF_PERIOD if (clocks_on) ref_clk = !ref_clk;
+    always #FLL_HALF_PERIOD if (clocks_on) fll_clock = !fll_clock;
 
     //--------------------------------------------------------------------------
     // checks
     //--------------------------------------------------------------------------
 
-    localparam int SIGNALS = 29;
+    localparam int SIGNALS      = 30;
+    localparam int WATCH_CYCLES = 4096;
 
     logic [7:0] unknown [SIGNALS];
-    int         checks = 0;
-    int         total  = 0;
+    logic [7:0] value_at_reset [SIGNALS];
+    logic [7:0] value_now [SIGNALS];
+    int         checks     = 0;
+    int         total      = 0;
+    int         mismatches = 0;
 
     // one output, bit by bit, counted once however often it is unknown
     task automatic check_signal(input int index, input string name, input logic [7:0] value,
                                 input int width, input string when);
+        value_now[index] = value;
         for (int i = 0; i < width; i++) begin
             if (value[i] !== 1'b0 && value[i] !== 1'b1) begin
                 if (unknown[index][i] !== 1'b1) begin
@@ -126,7 +136,8 @@ module reset_test;
         check_signal(11, "enable",       {7'b0, enable},       1, when);
         check_signal(12, "rf_enable",    {7'b0, rf_enable},    1, when);
         check_signal(13, "div_reset",    {7'b0, div_reset},    1, when);
-        check_signal(14, "release",      {7'b0, release_copy}, 1, when);
+        check_signal(14, "strobe_hold",  {7'b0, strobe_hold},  1, when);
+        check_signal(29, "strobe_request", {7'b0, strobe_request}, 1, when);
         check_signal(15, "chain_enable", {7'b0, chain_enable}, 1, when);
         check_signal(16, "gm_enable",    {7'b0, gm_enable},    1, when);
         check_signal(17, "fll_enable",   {7'b0, fll_enable},   1, when);
@@ -144,14 +155,31 @@ module reset_test;
         checks++;
     endtask
 
+    // every output against its value in the first reset
+    task automatic compare_with_reset(input string when);
+        for (int k = 0; k < SIGNALS; k++) begin
+            if (value_now[k] !== value_at_reset[k]) begin
+                $display("reset value: signal %0d is %b, %b in the first reset, %s", k, value_now[k],
+                         value_at_reset[k], when);
+                mismatches++;
+            end
+        end
+    endtask
+
     initial begin
         for (int k = 0; k < SIGNALS; k++)
             unknown[k] = '0;
 
+        // first reset with both clocks still, from an unknown level as at power-up
+        #100 reset_n = 1'b0;
         #10000;
-        check_outputs("in reset");
+        check_outputs("in reset with the clocks still");
+        for (int k = 0; k < SIGNALS; k++)
+            value_at_reset[k] = value_now[k];
 
-        @(negedge ref_clk);
+        // clocks, then release between reference edges
+        clocks_on = 1'b1;
+        repeat (4) @(negedge ref_clk);
         reset_n = 1'b1;
         repeat (4) @(negedge ref_clk);
         check_outputs("4 clocks after reset");
@@ -159,14 +187,25 @@ module reset_test;
         repeat (60) @(negedge ref_clk);
         check_outputs("64 clocks after reset");
 
-        // Asserting reset again must define every output at once.
+        // past power-up, with a standby request on the pin for a while
+        for (int cycle = 0; cycle < WATCH_CYCLES; cycle++) begin
+            @(negedge ref_clk);
+            standby = cycle >= 1000 && cycle < 1100;
+            if (cycle % 16 == 0)
+                check_outputs($sformatf("%0d clocks after reset", 68 + cycle));
+        end
+
+        // Asserting reset again must define every output at once, to its
+        // reset value.
         @(posedge ref_clk);
         #100 reset_n = 1'b0;
         #10;
         check_outputs("just after a second reset");
+        compare_with_reset("just after a second reset");
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", total);
+        $display("reset_mismatches = %0d", mismatches);
         $finish;
     end
 

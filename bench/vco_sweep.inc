@@ -10,6 +10,9 @@
 * drops the options set in the control section.
 .option method=trap
 
+* keep margin and count window of the logic's plan
+.include plan.spice
+
 .control
 set num_threads=1
 
@@ -164,21 +167,18 @@ end
 *------------------------------------------------------------------------------
 * lock band gain and temperature drift
 *------------------------------------------------------------------------------
-* Keep margin is the larger of 20 MHz and the drift plus 4 MHz of count error,
-* and the coverage margin holds the least coverage against the widest spacing,
-* a keep margin on each side and the count error.
+* The coverage margin holds the least span from 0.4 to 0.8 V against the
+* widest spacing and the logic's keep margin on each side, which already
+* carries the count error at the window edges.
 let kvco_lock = (run_f[65] - run_f[64])/0.2e6
 let f_cold = run_f[66]/1e9
 let f_room = run_f[67]/1e9
 let f_hot = run_f[68]/1e9
 let drift = (vecmax(run_f[66,68]) - vecmin(run_f[66,68]))/1e6
 let drift_hot_to_cold = (run_f[66] - run_f[68])/1e6
-let keep = drift + 4
-if keep < 20
-  let keep = 20
-end
+let keep = keep_margin_hz/1e6
 let spacing_mhz = spacing/1e6
-let margin = coverage - (spacing_mhz + 2*keep + 4)
+let margin = coverage - (spacing_mhz + 2*keep)
 
 let fmin = run_f[0]/1e9
 let fmax = run_f[63]/1e9

@@ -45,8 +45,8 @@ for case in low_gap high_gap; do
     expect "$log" spacing_widest_mhz 210 0.2
     expect "$log" kvco_lock_mhz_per_v 400 2
     expect "$log" drift_mhz 0 0.1
-    expect "$log" keep_margin_mhz 20 0.1
-    expect "$log" coverage_margin_mhz -94 0.3
+    expect "$log" keep_margin_mhz 25.39 0.01
+    expect "$log" coverage_margin_mhz -100.78 0.3
 done
 expect "$work/low_gap.log" f_ghz_b4_lo 7.75 0.001
 expect "$work/high_gap.log" f_ghz_b4_lo 7.62 0.001
@@ -54,7 +54,8 @@ expect "$work/low_gap.log" lock_band 6 0
 expect "$work/high_gap.log" lock_band 7 0
 
 # bands pivoting at 0.6 V, 500 MHz/V but one at 450 MHz/V, least coverage and
-# widest gap swapped between the two cases, drift falling or curved with temperature
+# widest gap swapped between the two cases, drift falling or curved with
+# temperature; the keep margin is the plan's whatever the drift
 for case in coverage_low coverage_high; do
     log=$work/$case.log
     expect "$log" fmin_ghz 7.27 0.001
@@ -73,8 +74,8 @@ expect "$log" f_lock_cold_ghz 7.9934 0.0002
 expect "$log" f_lock_hot_ghz 7.9644 0.0002
 expect "$log" drift_mhz 29 0.2
 expect "$log" drift_hot_to_cold_mhz 29 0.2
-expect "$log" keep_margin_mhz 33 0.2
-expect "$log" coverage_margin_mhz 10 0.5
+expect "$log" keep_margin_mhz 25.39 0.01
+expect "$log" coverage_margin_mhz 29.22 0.5
 log=$work/coverage_high.log
 expect "$log" fmax_ghz 8.80 0.001
 expect "$log" overlap_mhz 190 1
@@ -86,8 +87,8 @@ expect "$log" f_lock_cold_ghz 8.0123 0.0002
 expect "$log" f_lock_hot_ghz 8.0300 0.0002
 expect "$log" drift_mhz 19.97 0.2
 expect "$log" drift_hot_to_cold_mhz -17.69 0.2
-expect "$log" keep_margin_mhz 23.97 0.2
-expect "$log" coverage_margin_mhz 18.06 0.5
+expect "$log" keep_margin_mhz 25.39 0.01
+expect "$log" coverage_margin_mhz 19.22 0.5
 
 # a band without oscillation, at every vtune or only at 105 C, must fail the
 # run and never print a figure

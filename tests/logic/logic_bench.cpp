@@ -4,13 +4,16 @@
 #include "../../model/linear.h"
 #include "../../model/loop.h"
 #include "../../model/params.h"
+#include "../../model/plan.h"
 #include "../../model/plant.h"
 
 #include "Vletdiv_control.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -23,11 +26,17 @@ namespace {
 //------------------------------------------------------------------------------
 
 constexpr int address_strobe  = 1;
+constexpr int address_pump    = 2;
 constexpr int address_status  = 3;
 constexpr int address_control = 4;
+constexpr int address_held    = 5;
+constexpr int address_kvco    = 6;
 constexpr int status_lock     = 1 << 0;
 constexpr int status_loss     = 1 << 1;
+constexpr int status_cal_fail = 1 << 2;
+constexpr int status_ready    = 1 << 3;
 constexpr int status_error    = 1 << 4;
+constexpr int status_standby  = 1 << 5;
 
 //------------------------------------------------------------------------------
 // run lengths, in reference cycles
@@ -38,12 +47,15 @@ constexpr long   hold_cycles    = 2000;    // lock held after it is declared
 constexpr long   relock_limit   = 3200;    // 10 us, the logic's own relock timeout
 constexpr long   standby_cycles = 2400;    // eight store bits of 196 cycles and the entry
 constexpr long   fail_watch     = 20000;   // after cal_fail, lock must stay low
+constexpr long   stop_watch     = 40000;   // a stopped clock must never show lock
+constexpr long   count_late     = 4096 + 256 + 16;  // longest wait for the repeated lock count
 
-constexpr double count_hz       = 320e6 * 25 / 4096;  // one count of the 4096-cycle window
-constexpr int    keep_margin    = 11;
+constexpr double count_hz       = plan::count_hz;
+constexpr int    keep_margin    = plan::keep_margin_counts;
 constexpr double settled_band_s = 2e-12;
 
 int failures = 0;
+int misses = 0;
 int cal_fail_cases = 0;
 
 void report(bool pass, const std::string& name, const std::string& detail)
@@ -52,6 +64,15 @@ void report(bool pass, const std::string& name, const std::string& detail)
     std::fflush(stdout);
     if (!pass)
         ++failures;
+}
+
+// A case that the design does not meet yet; it is printed and counted apart.
+void report_known(bool pass, const std::string& name, const std::string& detail)
+{
+    std::printf("%s %s: %s\n", pass ? "PASS" : "MISS", name.c_str(), detail.c_str());
+    std::fflush(stdout);
+    if (!pass)
+        ++misses;
 }
 
 std::string text(const char* pattern, double a = 0, double b = 0, double c = 0)
@@ -74,6 +95,13 @@ struct Watch {
     bool   cal_fail_seen = false;
     long   fll_clear_run = 0;         // FLL cycles since the inner flag was last set
     long   shortest_handover_run = -1;  // fewest of them at a handover to the gm pump
+
+    // strobe copy interface, every cycle
+    long        strobe_faults = 0;
+    std::string first_strobe_fault;
+    bool        last_hold = true, last_request = false, last_chain = false;
+    bool        last_must_hold = true;
+    int         last_code = 0;
 };
 
 class Bench {
@@ -113,6 +141,34 @@ public:
         }
         watch.lock_seen = watch.lock_seen || loop.lock();
         watch.cal_fail_seen = watch.cal_fail_seen || loop.cal_fail();
+        check_strobe();
+    }
+
+    // The hold covers reset, cold start, acquisition and standby; the request
+    // rises only a cycle after the hold fell, with the chain on; the code in
+    // use changes only while the copy is held.
+    void check_strobe()
+    {
+        const Controls& c = loop.controls();
+        bool hold = loop.strobe_hold(), request = loop.strobe_request(), chain = loop.chain_enable();
+        int code = loop.strobe_code();
+        auto fault = [&](const char* what) {
+            if (watch.strobe_faults++ == 0)
+                watch.first_strobe_fault = std::string(" ") + what + text(" at cycle %g;", loop.cycle);
+        };
+        if (hold && request)
+            fault("hold and request both high");
+        if (request && !watch.last_request && (watch.last_hold || !chain))
+            fault("request rose with the hold high or the chain off");
+        if (code != watch.last_code && !(hold && watch.last_hold))
+            fault("code changed with the copy released");
+        if (!hold && watch.last_must_hold)
+            fault("hold low in reset, cold start, acquisition or standby");
+        watch.last_hold = hold;
+        watch.last_request = request;
+        watch.last_chain = chain;
+        watch.last_code = code;
+        watch.last_must_hold = !loop.ready() || !c.rf_enable || c.div_reset || loop.cal_fail();
     }
 
     // steps until done() or limit; true if done
@@ -174,6 +230,79 @@ bool no_false_lock(const Bench& bench, std::string& detail)
     return false;
 }
 
+bool strobe_clean(const Bench& bench, std::string& detail)
+{
+    if (bench.watch.strobe_faults == 0)
+        return true;
+    detail += text(" %g strobe interface faults, first:", bench.watch.strobe_faults) + bench.watch.first_strobe_fault;
+    return false;
+}
+
+//------------------------------------------------------------------------------
+// the calibration rule on the VCO table, as the plan states it
+//------------------------------------------------------------------------------
+
+// pump code of a K_VCO count, -1 below the table and 16 above
+int code_for_count(int count)
+{
+    if (count > plan::pump_limits[0])
+        return -1;
+    for (int c = 0; c < plan::pump_code_count; ++c)
+        if (count > plan::pump_limits[c + 1])
+            return c;
+    return plan::pump_code_count;
+}
+
+// Each count may be one off, so a band is surely kept when the rule holds
+// with every count one count against it, and possibly kept when it holds
+// with one count for it.
+struct RuleVerdict {
+    bool bracket_surely = false, bracket_possibly = false;
+    bool surely = false, possibly = false;
+    int  lock_tap = 0;   // from the counts as they are
+    int  kvco = 0;       // count difference at that tap
+};
+
+RuleVerdict apply_rule(const VcoTable& vco, int band)
+{
+    auto count = [&](int tap) {
+        return static_cast<int>(std::floor(vco.frequency(band, plan::tap_base_v + tap * plan::tap_step_v) / count_hz));
+    };
+    const int window = plan::keep_window;
+    int low = count(plan::keep_tap_low), high = count(plan::keep_tap_high);
+    RuleVerdict v;
+    v.bracket_surely = low <= window - keep_margin - 1 && high >= window + keep_margin + 1;
+    v.bracket_possibly = low <= window - keep_margin + 1 && high >= window + keep_margin - 1;
+
+    // lock tap from the counts, for every one-count error of the three counts
+    std::set<int> taps;
+    for (int error = -1; error <= 1; ++error) {
+        int middle = count(plan::keep_tap_middle) + error;
+        int base = middle >= window ? plan::keep_tap_low : plan::keep_tap_middle;
+        for (int e_low = -1; e_low <= 1; ++e_low)
+            for (int e_high = -1; e_high <= 1; ++e_high) {
+                double below = window - (count(base) + e_low);
+                double span = count(base + 2) + e_high - (count(base) + e_low);
+                int eighths = span > 0 ? std::clamp(static_cast<int>(std::floor(8 * below / span)), 0, 7) : 0;
+                int tap = std::clamp(base + (eighths / 2 + 1) / 2, plan::kvco_lock_tap_low, plan::kvco_lock_tap_high);
+                taps.insert(tap);
+                if (error == 0 && e_low == 0 && e_high == 0) {
+                    v.lock_tap = tap;
+                    v.kvco = count(tap + plan::kvco_tap_offset) - count(tap - plan::kvco_tap_offset);
+                }
+            }
+    }
+    bool all_in = true, any_in = false;
+    for (int tap : taps) {
+        int d = count(tap + plan::kvco_tap_offset) - count(tap - plan::kvco_tap_offset);
+        all_in = all_in && d - 1 > plan::pump_limits[plan::pump_code_count] && d + 1 <= plan::pump_limits[0];
+        any_in = any_in || (d + 1 > plan::pump_limits[plan::pump_code_count] && d - 1 <= plan::pump_limits[0]);
+    }
+    v.surely = v.bracket_surely && all_in;
+    v.possibly = v.bracket_possibly && any_in;
+    return v;
+}
+
 // keep rule on the table: 4096-cycle counts at 0.4 and 0.8 V bracket 8 GHz by
 // the keep margin, less one count for the gate's own error
 bool band_kept_rightly(const Params& params, int band, std::string& detail)
@@ -203,19 +332,23 @@ void cold_start_case(const std::string& corner, const Params& params)
         detail = lock_summary(bench);
         pass = band_kept_rightly(params, bench.loop.controls().band, detail) && pass;
 
-        // pump code from the band's counted K_VCO, one code either way for the count
+        // pump code exactly from the K_VCO count read back, and that count
+        // within one of the table's at the rule's tap
         VcoTable vco(params);
-        double vlock = vco.lock_voltage(bench.loop.controls().band, params.f_ref_hz * params.n_div);
-        int expected = lock_point(params, vco, bench.loop.controls().band, vlock, -1).gm_code;
+        RuleVerdict rule = apply_rule(vco, bench.loop.controls().band);
+        int counted = bench.loop.read_register(address_kvco);
+        int expected = code_for_count(counted);
         int code = bench.loop.controls().gm_code;
-        detail += text(" pump code %g against %g from the table;", code, expected);
-        pass = std::abs(code - expected) <= 1 && pass;
+        detail += text(" K_VCO count %g (table %g), pump code %g", counted, rule.kvco, code) +
+                  text(" against %g from the count, register %g;", expected, bench.loop.read_register(address_pump));
+        pass = code == expected && bench.loop.read_register(address_pump) == code &&
+               std::abs(counted - rule.kvco) <= 1 && pass;
         pass = bench.holds(hold_cycles, detail) && pass;
         pass = bench.loop.ready() && pass;
         if (!bench.loop.ready())
             detail += " ready low in lock;";
     }
-    pass = no_false_lock(bench, detail) && pass;
+    pass = no_false_lock(bench, detail) && strobe_clean(bench, detail) && pass;
     report(pass, "cold_start_" + corner, detail);
 }
 
@@ -359,7 +492,8 @@ void loss_of_lock_phase_case(const Params& params)
 // outer forced on given cycles of a 16-cycle window, phase otherwise locked
 void loss_rule_case(const Params& params, const std::vector<int>& outer_cycles, bool must_clear)
 {
-    std::string name = text("loss_of_lock_outer_%g_of_16", outer_cycles.size());
+    std::string name = text("loss_of_lock_outer_%g_flags_over_%g_cycles", outer_cycles.size(),
+                            outer_cycles.back() + 1);
     Bench bench(params);
     if (!bench.cold_start()) {
         report(false, name, " no lock before the disturbance;");
@@ -367,7 +501,7 @@ void loss_rule_case(const Params& params, const std::vector<int>& outer_cycles, 
     }
     bench.run(200, [] { return false; });
     bool cleared = false;
-    for (int k = 0; k < 16; ++k) {
+    for (int k = 0; k < 24; ++k) {
         bench.loop.force_outer = false;
         for (int c : outer_cycles)
             bench.loop.force_outer = bench.loop.force_outer || c == k;
@@ -502,6 +636,432 @@ void calibration_failure_case(const Params& typical, double shift_hz)
                 failed, bench.watch.lock_seen));
 }
 
+
+//------------------------------------------------------------------------------
+// band grid position, refused K_VCO and the pump table's reach
+//------------------------------------------------------------------------------
+
+Params shifted(const Params& params, double shift_hz)
+{
+    Params p = params;
+    for (int b = 0; b < band_count; ++b) {
+        p.vco_f_lo_hz[b] += shift_hz;
+        p.vco_f_hi_hz[b] += shift_hz;
+    }
+    return p;
+}
+
+// Widest spacing at 0.4 V, the grid's period around 8 GHz.
+double widest_spacing(const Params& params)
+{
+    VcoTable vco(params);
+    double widest = 0;
+    for (int b = 0; b + 1 < band_count; ++b)
+        widest = std::max(widest, vco.frequency(b + 1, 0.4) - vco.frequency(b, 0.4));
+    return widest;
+}
+
+// The grid moved across one widest spacing either way. Calibration may end in
+// cal_fail only where no band is surely kept, and locks only on a band that
+// is possibly kept, with the pump code of its count.
+void band_grid_case(const std::string& corner, const Params& params, int& refusals)
+{
+    constexpr int positions = 41;
+    double spacing = widest_spacing(params);
+    int locked_count = 0, failed_count = 0, wrong = 0;
+    std::string detail;
+    for (int i = 0; i < positions; ++i) {
+        double shift = spacing * (2.0 * i / (positions - 1) - 1);
+        Params p = shifted(params, shift);
+        VcoTable vco(p);
+        bool some_surely = false;
+        for (int b = 0; b < band_count; ++b) {
+            RuleVerdict v = apply_rule(vco, b);
+            some_surely = some_surely || v.surely;
+            int code = code_for_count(v.kvco);
+            if (v.bracket_surely && (code < 0 || code >= plan::pump_code_count))
+                ++refusals;
+        }
+
+        Bench bench(p);
+        bench.loop.reset(4);
+        bench.run(cold_limit, [&] { return bench.loop.lock() || bench.loop.cal_fail(); });
+        bool locked = bench.loop.lock();
+        std::string what;
+        if (locked) {
+            ++locked_count;
+            int band = bench.loop.controls().band;
+            RuleVerdict v = apply_rule(vco, band);
+            int counted = bench.loop.read_register(address_kvco);
+            bool right = v.possibly && bench.loop.controls().gm_code == code_for_count(counted);
+            std::string hold_detail;
+            right = bench.holds(hold_cycles / 4, hold_detail) && right;
+            if (!right)
+                what = text(" band %g count %g code %g", band, counted, bench.loop.controls().gm_code) + hold_detail;
+        } else if (bench.loop.cal_fail()) {
+            ++failed_count;
+            if (some_surely)
+                what = " cal_fail with a band surely kept";
+        } else {
+            what = " neither lock nor cal_fail";
+        }
+
+        if (!what.empty()) {
+            ++wrong;
+            detail += text(" %+.1f MHz:", shift / 1e6) + what + ";";
+        }
+    }
+    report(wrong == 0, "band_grid_sweep_" + corner,
+           text(" %g positions over +-%.1f MHz, %g locked, ", positions, spacing / 1e6, locked_count) +
+               text("%g cal_fail with no band surely kept;", failed_count) + detail);
+}
+
+// Over the same sweep, every band kept by the bracket shows a K_VCO count
+// inside codes 1 to 14, so a kept band never needs the end codes.
+void pump_table_reach_case(const std::string& corner, const Params& params)
+{
+    double spacing = widest_spacing(params);
+    int lowest = 1 << 20, highest = 0;
+    for (int i = 0; i <= 200; ++i) {
+        Params p = shifted(params, spacing * (i / 100.0 - 1));
+        VcoTable vco(p);
+        for (int b = 0; b < band_count; ++b) {
+            RuleVerdict v = apply_rule(vco, b);
+            if (!v.bracket_surely)
+                continue;
+            lowest = std::min(lowest, v.kvco);
+            highest = std::max(highest, v.kvco);
+        }
+    }
+    int floor_count = plan::pump_limits[plan::pump_code_count - 1] + 1;
+    int ceiling_count = plan::pump_limits[1];
+    report_known(lowest >= floor_count && highest <= ceiling_count, "pump_table_reach_" + corner,
+                 text(" kept bands count K_VCO %g to %g, codes 1 to 14 take %g", lowest, highest, floor_count) +
+                     text(" to %g (%.0f to %.0f MHz/V);", ceiling_count, lowest * plan::kvco_count_hz_per_v / 1e6,
+                          highest * plan::kvco_count_hz_per_v / 1e6));
+}
+
+//------------------------------------------------------------------------------
+// lock needs divided edges
+//------------------------------------------------------------------------------
+
+// Lock and standby by the pin, then the fault before the wake.
+bool asleep_after_lock(Bench& bench)
+{
+    if (!bench.cold_start())
+        return false;
+    bench.run(200, [] { return false; });
+    bench.loop.standby = true;
+    return bench.run(standby_cycles, [&] { return !bench.loop.controls().rf_enable; });
+}
+
+void no_edges_at_wake_case(const Params& params, bool vco_off)
+{
+    std::string name = vco_off ? "no_lock_vco_held_off_at_wake" : "no_lock_divided_clock_never_started_after_wake";
+    Bench bench(params);
+    bool asleep = asleep_after_lock(bench);
+    if (vco_off)
+        bench.loop.plant.vco_held_off = true;
+    else
+        bench.loop.plant.dividers_held = true;
+    bench.loop.standby = false;
+    bench.watch.lock_seen = false;
+    long edges = bench.loop.fll_edges;
+    bench.run(stop_watch, [] { return false; });
+    bool pass = asleep && !bench.watch.lock_seen && !bench.loop.ready();
+    report(pass, name,
+           text(" standby %g, FLL edges after wake %g, lock in %g cycles after wake", asleep,
+                bench.loop.fll_edges - edges, stop_watch) +
+               text(" %g,", bench.watch.lock_seen) +
+               text(" ready at the end %g, cal_fail %g;", bench.loop.ready(), bench.loop.cal_fail()));
+}
+
+void dividers_held_after_calibration_case(const Params& params)
+{
+    Bench bench(params);
+    bench.loop.reset(4);
+    bool running = bench.run(16, [&] { return !bench.loop.controls().div_reset; });
+    bool calibrated = running && bench.run(cold_limit, [&] { return bench.loop.controls().div_reset; });
+    bench.loop.plant.dividers_held = true;
+    long edges = bench.loop.fll_edges;
+    bench.run(stop_watch, [] { return false; });
+    bool pass = calibrated && !bench.watch.lock_seen;
+    report(pass, "no_lock_dividers_held_after_calibration",
+           text(" calibration done %g at %.1f us, FLL edges after %g,", calibrated,
+                (bench.loop.cycle - stop_watch) * bench.loop.plant.period() * 1e6, bench.loop.fll_edges - edges) +
+               text(" lock in %g cycles %g;", stop_watch, bench.watch.lock_seen));
+}
+
+void divided_clock_stops_case(const Params& params)
+{
+    Bench bench(params);
+    std::string detail;
+    if (!bench.cold_start()) {
+        report(false, "loss_of_lock_divided_clock_stopped", " no lock before the stop;");
+        return;
+    }
+    bench.run(200, [] { return false; });
+    bench.loop.plant.dividers_held = true;
+    long start = bench.loop.cycle;
+    bool cleared = bench.run(count_late, [&] { return !bench.loop.lock(); });
+    long after = bench.loop.cycle - start;
+    int status = bench.loop.read_register(address_status);
+    bench.watch.lock_seen = false;
+    bench.run(stop_watch, [] { return false; });
+    bool pass = cleared && (status & status_loss) && !bench.watch.lock_seen;
+    report(pass, "loss_of_lock_divided_clock_stopped",
+           text(" lock cleared %g after %g cycles (at most %g),", cleared, after, count_late) +
+               text(" loss bit %g, lock again while stopped %g;", (status & status_loss) != 0, bench.watch.lock_seen));
+}
+
+//------------------------------------------------------------------------------
+// standby from every state
+//------------------------------------------------------------------------------
+
+// Pin high at the first cycle where when() holds, low again after asleep
+// cycles. Standby must take the VCO down within a few cycles with no store,
+// and the wake must calibrate afresh and lock.
+void cold_standby_case(const std::string& name, const Params& params, const std::function<bool(Bench&)>& when,
+                       bool by_register = false)
+{
+    constexpr long asleep_cycles = 5000;
+    constexpr long entry_cycles = 8;  // two synchroniser stages and the state change
+    Bench bench(params);
+    bench.loop.reset(4);
+    bool reached = bench.run(cold_limit, [&] { return when(bench); });
+    bool was_cal_fail = bench.loop.cal_fail();
+    if (by_register)
+        bench.loop.write_register(address_control, 1);
+    else
+        bench.loop.standby = true;
+    bool off = bench.run(entry_cycles, [&] { return !bench.loop.controls().rf_enable; });
+    bool stored = false, woke = false, locked = false;
+    for (long k = 0; k < asleep_cycles; ++k) {
+        bench.step();
+        stored = stored || bench.loop.controls().dac_enable;
+        woke = woke || bench.loop.controls().rf_enable || bench.loop.lock();
+    }
+    int status = bench.loop.read_register(address_status);
+    if (by_register)
+        bench.loop.write_register(address_control, 0);
+    else
+        bench.loop.standby = false;
+    long wake = bench.loop.cycle;
+    bench.watch.lock_seen = false;
+    bench.watch.cal_fail_seen = false;
+    bench.run(cold_limit, [&] { return bench.loop.lock() || bench.loop.cal_fail(); });
+    locked = bench.loop.lock();
+    double calibration_us = (bench.loop.cycle - wake) * bench.loop.plant.period() * 1e6;
+
+    // a wake that failed calibration before fails it again, the rest lock
+    bool pass = reached && off && !stored && !woke && (status & status_standby) &&
+                (was_cal_fail ? bench.loop.cal_fail() : locked) && calibration_us > 40;
+    std::string detail = text(" reached %g, VCO off %g, comparator used %g,", reached, off, stored) +
+             text(" VCO on or lock while asleep %g, standby bit %g,", woke, (status & status_standby) != 0) +
+             std::string(locked ? " lock" : bench.loop.cal_fail() ? " cal_fail" : " neither lock nor cal_fail") +
+             text(" %.1f us after the wake, by a full calibration;", calibration_us);
+    if (locked)
+        pass = bench.holds(hold_cycles / 4, detail) && pass;
+    pass = strobe_clean(bench, detail) && pass;
+    report(pass, name, detail);
+}
+
+// A request withdrawn during the store returns to lock with the comparator
+// off and nothing held; the loop is never torn down.
+void store_withdrawn_case(const Params& params, long request_cycles)
+{
+    std::string name = text("standby_withdrawn_after_%g_cycles_of_the_store", request_cycles);
+    Bench bench(params);
+    if (!bench.cold_start()) {
+        report(false, name, " no lock before the request;");
+        return;
+    }
+    bench.run(200, [] { return false; });
+    bench.loop.standby = true;
+    bool storing = bench.run(16, [&] { return bench.loop.controls().dac_enable; });
+    bench.run(request_cycles, [] { return false; });
+    bench.loop.standby = false;
+    bool lock_kept = true, down = false;
+    bool comparator_off = bench.run(16, [&] { return !bench.loop.controls().dac_enable; });
+    for (long k = 0; k < standby_cycles; ++k) {
+        bench.step();
+        lock_kept = lock_kept && bench.loop.lock();
+        down = down || !bench.loop.controls().rf_enable || bench.loop.controls().hold ||
+               bench.loop.controls().dac_enable;
+    }
+    int held = bench.loop.read_register(address_held);
+    std::string detail = text(" store begun %g, comparator off %g, lock kept %g,", storing, comparator_off, lock_kept) +
+                         text(" VCO off, pump held or comparator on after %g, held code %g;", down, held);
+    bool pass = storing && comparator_off && lock_kept && !down && held == 0;
+    pass = bench.holds(hold_cycles / 4, detail) && strobe_clean(bench, detail) && pass;
+    report(pass, name, detail);
+}
+
+// The pin and the register bit are ORed: standby lasts while either is set.
+void pin_and_register_case(const Params& params, bool register_first)
+{
+    std::string name = register_first ? "standby_register_then_pin_ored" : "standby_pin_then_register_ored";
+    Bench bench(params);
+    if (!bench.cold_start()) {
+        report(false, name, " no lock before standby;");
+        return;
+    }
+    bench.run(200, [] { return false; });
+    auto set_first = [&](bool on) {
+        if (register_first)
+            bench.loop.write_register(address_control, on);
+        else
+            bench.loop.standby = on;
+    };
+    auto set_second = [&](bool on) {
+        if (register_first)
+            bench.loop.standby = on;
+        else
+            bench.loop.write_register(address_control, on);
+    };
+    set_first(true);
+    bool asleep = bench.run(standby_cycles, [&] { return !bench.loop.controls().rf_enable; });
+    set_second(true);
+    bench.run(100, [] { return false; });
+    set_first(false);
+    bool stayed = true;
+    for (int k = 0; k < 1000; ++k) {
+        bench.step();
+        stayed = stayed && !bench.loop.controls().rf_enable;
+    }
+    set_second(false);
+    bool relocked = bench.run(relock_limit, [&] { return bench.loop.lock(); });
+    std::string detail = text(" asleep %g, still asleep with the second request alone %g, relock %g;", asleep,
+                              stayed, relocked);
+    bool pass = asleep && stayed && relocked;
+    pass = bench.holds(hold_cycles / 4, detail) && strobe_clean(bench, detail) && pass;
+    report(pass, name, detail);
+}
+
+//------------------------------------------------------------------------------
+// relock timeout
+//------------------------------------------------------------------------------
+
+// Outer forced on from lock: loss at once, no relock, and 3200 cycles after
+// the loss calibration starts again with ready dropped.
+void recalibration_timeout_case(const Params& params)
+{
+    Bench bench(params);
+    if (!bench.cold_start()) {
+        report(false, "relock_timeout_recalibrates", " no lock before the disturbance;");
+        return;
+    }
+    bench.run(200, [] { return false; });
+    bench.loop.force_outer = true;
+    bool lost = bench.run(64, [&] { return !bench.loop.lock(); });
+    long loss = bench.loop.cycle;
+    bool ready_kept = true;
+    bool dropped = bench.run(relock_limit + 64, [&] {
+        if (bench.loop.cycle - loss < relock_limit - 8)
+            ready_kept = ready_kept && bench.loop.ready();
+        return !bench.loop.ready();
+    });
+    long after = bench.loop.cycle - loss;
+    bench.loop.force_outer = false;
+    bench.watch.lock_seen = false;
+    bool relocked = bench.run(cold_limit, [&] { return bench.loop.lock(); });
+    double relock_us = (bench.loop.cycle - loss) * bench.loop.plant.period() * 1e6;
+    std::string detail = text(" loss %g, ready kept until the timeout %g, dropped %g", lost, ready_kept, dropped) +
+                         text(" %g cycles after the loss (%g expected), lock again", after, relock_limit) +
+                         text(" after a calibration %g at %.1f us;", relocked, relock_us);
+    bool pass = lost && ready_kept && dropped && std::abs(after - relock_limit) <= 8 && relocked && relock_us > 40;
+    report(pass, "relock_timeout_recalibrates", detail);
+}
+
+//------------------------------------------------------------------------------
+// strobe code written during a release
+//------------------------------------------------------------------------------
+
+// Codes written 1 to 39 cycles after the last, so that each lands in another
+// phase of the release; the interface must stay clean and the last code run.
+void strobe_release_case(const Params& params)
+{
+    Bench bench(params);
+    std::string detail;
+    bool pass = bench.cold_start();
+    bool held_before = true;
+    if (!pass)
+        detail += " no lock;";
+    int code = 0;
+    for (int gap = 1; gap < 40; ++gap) {
+        code = 7 * gap % 10;
+        bench.loop.write_register(address_strobe, code);
+        bench.run(gap, [] { return false; });
+    }
+    bool running = bench.run(200, [&] {
+        return bench.loop.strobe_code() == code && !bench.loop.strobe_hold() && bench.loop.strobe_request() &&
+               !bench.loop.chain_enable();
+    });
+    held_before = bench.watch.strobe_faults == 0;
+    detail += text(" last code %g running %g, in use %g;", code, running, bench.loop.strobe_code());
+    pass = running && held_before && strobe_clean(bench, detail) && pass;
+    report(pass, "strobe_code_written_during_release", detail);
+}
+
+//------------------------------------------------------------------------------
+// mode changes at every stage of a cold start
+//------------------------------------------------------------------------------
+
+// A standby pulse, a strobe code or a stopped divided clock, applied at
+// stepped times from reset through lock. Standby must take the VCO down and
+// the wake relock; a code must never break the interface; a stopped clock
+// must never show lock.
+void mode_change_sweep_case(const Params& params)
+{
+    constexpr long step_cycles = 2500;
+    Bench reference(params);
+    reference.cold_start();
+    long lock_cycle = reference.loop.cycle;
+    int points = 0, wrong = 0;
+    std::string detail;
+    // from the first cycle after the reset synchronisers let go
+    for (long at = 3; at < lock_cycle + 3 * step_cycles; at += step_cycles) {
+        for (int kind = 0; kind < 3; ++kind) {
+            ++points;
+            Bench bench(params);
+            bench.loop.reset(4);
+            bench.run(at, [] { return false; });
+            std::string what;
+            if (kind == 0) {
+                bench.loop.standby = true;
+                bool off = bench.run(standby_cycles + 16, [&] { return !bench.loop.controls().rf_enable; });
+                bench.run(500, [] { return false; });
+                bool quiet = !bench.loop.lock() && !bench.loop.controls().rf_enable;
+                bench.loop.standby = false;
+                bool locked = bench.run(cold_limit, [&] { return bench.loop.lock(); });
+                if (!(off && quiet && locked))
+                    what = text("standby: off %g, quiet %g, lock after %g", off, quiet, locked);
+            } else if (kind == 1) {
+                bench.loop.write_register(address_strobe, 7);
+                bool locked = bench.run(cold_limit, [&] { return bench.loop.lock(); });
+                bool taken = bench.run(400, [&] { return bench.loop.strobe_code() == 7 && bench.loop.strobe_request(); });
+                if (!(locked && taken))
+                    what = text("code: lock %g, code 7 running %g", locked, taken);
+            } else {
+                bench.loop.plant.dividers_held = true;
+                bench.run(count_late, [] { return false; });
+                bench.watch.lock_seen = false;
+                bench.run(count_late * 2, [] { return false; });
+                if (bench.watch.lock_seen)
+                    what = "stopped clock: lock shown";
+            }
+            if (bench.watch.strobe_faults)
+                what += bench.watch.first_strobe_fault;
+            if (!what.empty()) {
+                ++wrong;
+                detail += text(" cycle %g ", at) + what + ";";
+            }
+        }
+    }
+    report(wrong == 0, "mode_changes_through_cold_start",
+           text(" %g changes at %g-cycle steps to %g cycles past lock;", points, step_cycles, 3 * step_cycles) + detail);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -562,6 +1122,54 @@ int main(int argc, char** argv)
     calibration_failure_case(typical, 1e9);
     calibration_failure_case(typical, -1e9);
 
+    // band grid position and the pump table
+    int refusals = 0;
+    for (int i = 0; i < 3; ++i)
+        band_grid_case(names[i], corners[i], refusals);
+    std::printf("band grid: %d kept bands with a K_VCO outside the pump table met in the sweeps\n", refusals);
+    for (int i = 0; i < 3; ++i)
+        pump_table_reach_case(names[i], corners[i]);
+
+    // lock needs divided edges
+    no_edges_at_wake_case(typical, true);
+    no_edges_at_wake_case(typical, false);
+    dividers_held_after_calibration_case(typical);
+    divided_clock_stops_case(typical);
+
+    // standby from every state
+    cold_standby_case("standby_during_band_search", typical,
+                      [](Bench& b) { return b.loop.cycle >= 5000; });
+    cold_standby_case("standby_during_keep_counts", typical,
+                      [](Bench& b) { return b.loop.cycle >= 30000; });
+    cold_standby_case("standby_during_acquisition", typical,
+                      [](Bench& b) { return b.loop.controls().fll_enable; });
+    cold_standby_case("standby_during_acquisition_by_register", typical,
+                      [](Bench& b) { return b.loop.controls().fll_enable; }, true);
+    cold_standby_case("standby_during_relock", typical, [](Bench& b) {
+        if (b.loop.lock() && b.loop.cycle % 1000 == 0)
+            b.loop.plant.shift_vco_phase(0.7);
+        return b.watch.lock_seen && !b.loop.lock();
+    });
+    cold_standby_case("standby_from_reset", typical, [](Bench& b) { return b.loop.cycle >= 1000; });
+    {
+        Params failing = shifted(typical, 1e9);
+        cold_standby_case("standby_from_cal_fail", failing, [](Bench& b) { return b.loop.cal_fail(); });
+        cold_standby_case("standby_from_cal_fail_by_register", failing,
+                          [](Bench& b) { return b.loop.cal_fail(); }, true);
+    }
+    store_withdrawn_case(typical, 10);
+    store_withdrawn_case(typical, 700);
+    pin_and_register_case(typical, false);
+    pin_and_register_case(typical, true);
+
+    // loss window length, timeout and strobe
+    loss_rule_case(typical, {0, 5, 10, 15}, true);
+    loss_rule_case(typical, {0, 5, 11, 16}, false);
+    recalibration_timeout_case(typical);
+    strobe_release_case(typical);
+    mode_change_sweep_case(typical);
+
+    std::printf("misses = %d\n", misses);
     std::printf("failures = %d\n", failures);
     std::printf("cal_fail_cases = %d\n", cal_fail_cases);
 

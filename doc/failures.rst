@@ -466,6 +466,51 @@ was made. Figures are from the schematic at the corner named.
    nearest 0.1 V tap rather than on the stored code. Fix: tap code 7 selects vtune_dac, set in the
    same cycle as the pump is isolated and kept until the FLL is engaged after wake.
 
+7.6 Window flags read as clear with no divided edge
+   The PFD's flag flip-flops reset to "inside" and are clocked only by the PFD's own reset, so with
+   the dividers held or the VCO off the logic saw both windows clear and declared lock. A by-hand
+   deck of pfd.spice alone (schematic, typical) read both flags at 0 V from reset through four
+   reference cycles with no divided edge. Fix: each flop holds "inside" and the flag is its inverted
+   output, so both read as set until a comparison has completed; the same deck at typical, slow and
+   fast then read them at the supply until the first comparison, and as before after it.
+
+7.7 Lock kept with the divided clock stopped
+   The FLL count was handed over by a handshake and held in the FLL clock's domain, and lock was never
+   checked by a count, so a stalled divider left lock and ready high. Fix: the count is cleared from
+   the reference domain at each window's start and read a fixed eight cycles after its end, lock needs
+   a 256-cycle count of 256 plus or minus 1, and the count is repeated every 4096 cycles while locked.
+   A copy of the logic without the count check kept lock through 40,000 cycles with the divider
+   stopped (logic bench, typical parameters); the logic now drops it after 4,163 cycles.
+
+7.8 Calibration failed on one band's flat end
+   A K_VCO count outside the pump table sent the sequencer to cal_fail, and the K_VCO taps could reach
+   0.9 V. A copy of the logic with that path ended in cal_fail at 14 of 41 grid positions at slow with
+   a band that the rule keeps (logic bench band grid sweep, slow parameters). Fix: the lock tap is kept
+   within 0.5 to 0.7 V so both taps lie inside 0.4 to 0.8 V, and a refused K_VCO tries the next band,
+   up when the lock lies in the band's upper half and down otherwise.
+
+7.9 Standby honoured only from lock
+   Standby during calibration, acquisition, relock or cal_fail left the VCO running, and a request
+   withdrawn during the store still ran all eight bits. A copy of the logic without the standby path
+   failed eleven cases of the logic bench (typical parameters). Fix: standby from any other state
+   powers down with nothing stored and the wake calibrates afresh, and a withdrawn request returns to
+   lock with the comparator off and the store dropped.
+
+7.10 Pump table short of the kept bands' K_VCO
+   With the lock tap kept inside 0.5 to 0.7 V, bands that the keep rule accepts count K_VCO from 48 to
+   94 at typical and 36 to 92 at slow over the band grid sweep, against 42 to 92 for codes 1 to 14
+   (logic bench, pump_table_reach cases, model parameters). Sixteen codes a twelfth of an octave apart
+   span 2.24 times, and the kept bands need 2.6. Such a band is refused and the next one kept, so no
+   sweep position ends in cal_fail, but the table does not cover every kept band with a code to spare.
+   The case stays in the logic bench as a listed miss.
+
+7.11 Reset test passed a synchronous reset
+   The test ran both clocks through reset, and reset_n started at 0 with no edge, so a flop with a
+   synchronous reset was defined by the first clock edge. The old test gave 0 unknown outputs on the
+   strobe register made synchronous. Fix: the first reset comes from an unknown level with both clocks
+   still, and a second reset checks every output against its reset value; the same patch now gives 5
+   unknown outputs.
+
 8. Loop model
 =============
 

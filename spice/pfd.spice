@@ -95,11 +95,13 @@ XBG2  lag_o_x    up_fast    lag_o_b    vdd   vss  sg13g2_nand2_1
 * Flags
 *==============================================================================
 * Captured once a reference cycle as the PFD resets, before the arbiters are
-* released, so the flags are steady levels through every reference edge.
-XNI   any_inner  lead_i_b   lag_i_b    vdd   vss  sg13g2_nand2_1
-XNO   any_outer  lead_o_b   lag_o_b    vdd   vss  sg13g2_nand2_1
-XFI   inner      both_late  any_inner  reset_b    vdd   vss  sg13g2_dfrbpq_1
-XFO   outer      both_late  any_outer  reset_b    vdd   vss  sg13g2_dfrbpq_1
+* released, so the flags are steady levels through every reference edge. Each
+* flop holds "inside" and the flag is its inverted output, so the reset reads
+* as set until a comparison has completed.
+XNI   inside_i   lead_i_b   lag_i_b    vdd   vss  sg13g2_and2_1
+XNO   inside_o   lead_o_b   lag_o_b    vdd   vss  sg13g2_and2_1
+XFI   held_i     inner      both_late  inside_i   reset_b    vdd   vss  sg13g2_dfrbp_1
+XFO   held_o     outer      both_late  inside_o   reset_b    vdd   vss  sg13g2_dfrbp_1
 XRB   reset_b    reset      vdd   vss  sg13g2_inv_1
 
 .ends pfd

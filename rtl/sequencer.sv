@@ -182,7 +182,7 @@ module sequencer
     logic [REPEAT_WIDTH-1:0] repeat_timer, repeat_timer_next;
     logic                    repeat_done,  repeat_done_next;
     logic                    repeat_load;
-    logic                    compare_registered;
+    logic                    compare_sampled;
     logic                    lock_count_ok;
     logic                    in_standby_next;
     logic                    count_start_next;
@@ -353,8 +353,8 @@ module sequencer
             // keep rule counts at 0.4 and 0.8 V
             KEEP_LOW_SETTLE: begin
                 if (timer_done) begin
-                    state_next       = KEEP_LOW_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = KEEP_LOW_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_KEEP;
                 end
             end
@@ -370,8 +370,8 @@ module sequencer
 
             KEEP_HIGH_SETTLE: begin
                 if (timer_done) begin
-                    state_next       = KEEP_HIGH_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = KEEP_HIGH_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_KEEP;
                 end
             end
@@ -429,8 +429,8 @@ module sequencer
             // interpolated on that half alone, from base tap lock_tap.
             MIDDLE_SETTLE: begin
                 if (timer_done) begin
-                    state_next       = MIDDLE_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = MIDDLE_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_KEEP;
                 end
             end
@@ -500,8 +500,8 @@ module sequencer
             // K_VCO counts one tap either side of the lock tap
             KVCO_LOW_SETTLE: begin
                 if (timer_done) begin
-                    state_next       = KVCO_LOW_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = KVCO_LOW_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_KVCO;
                 end
             end
@@ -517,8 +517,8 @@ module sequencer
 
             KVCO_HIGH_SETTLE: begin
                 if (timer_done) begin
-                    state_next       = KVCO_HIGH_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = KVCO_HIGH_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_KVCO;
                 end
             end
@@ -635,8 +635,8 @@ module sequencer
                     state_next   = FLL;
                     lock_restart = 1'b1;
                 end else if (outer_settled) begin
-                    state_next       = LOCK_COUNT;
-                    count_start_next = 1'b1;
+                    state_next        = LOCK_COUNT;
+                    count_start_next  = 1'b1;
                     count_length_next = LENGTH_LOCK;
                 end
             end
@@ -700,7 +700,7 @@ module sequencer
                     dac_result_next = '0;
                     dac_bit_next    = '0;
                 end else if (dac_phase == PHASE_WIDTH'(DAC_BIT_CYCLES - 1)) begin
-                    if (compare_registered)
+                    if (compare_sampled)
                         dac_result_next = dac_result | dac_bit;
                     dac_bit_next   = dac_bit >> 1;
                     dac_phase_next = '0;
@@ -922,7 +922,7 @@ module sequencer
             lower_half      <= 1'b0;
             repeat_timer    <= '0;
             repeat_done     <= 1'b0;
-            compare_registered <= 1'b0;
+            compare_sampled <= 1'b0;
             in_standby      <= 1'b0;
             ready           <= 1'b0;
             strobe_allow    <= 1'b0;
@@ -981,7 +981,7 @@ module sequencer
             lower_half      <= lower_half_next;
             repeat_timer    <= repeat_timer_next;
             repeat_done     <= repeat_done_next;
-            compare_registered <= compare;
+            compare_sampled <= compare;
             in_standby      <= in_standby_next;
             ready           <= ready_next;
             strobe_allow    <= strobe_allow_next;

@@ -112,6 +112,10 @@ module sequencer
     localparam logic [2:0] KVCO_TAP_HIGH = 3'(KVCO_LOCK_TAP_HIGH);
     localparam logic [2:0] KVCO_OFFSET   = 3'(KVCO_TAP_OFFSET);
 
+    // band search from the middle of the bank
+    localparam logic [3:0] FIRST_BAND    = 4'(SEARCH_FIRST_BAND);
+    localparam logic [3:0] TOP_BAND      = 4'(BAND_COUNT - 1);
+
     // count lengths of count_window
     localparam logic [1:0] LENGTH_SEARCH = 2'd0;
     localparam logic [1:0] LENGTH_KEEP   = 2'd1;
@@ -316,7 +320,7 @@ module sequencer
                 tried_next = '0;
                 if (timer_done) begin
                     state_next      = SEARCH_SETTLE;
-                    band_next       = 4'b1000;
+                    band_next       = FIRST_BAND;
                     search_bit_next = 4'b1000;
                     timer_load      = 1'b1;
                     timer_value     = WAIT_WIDTH'(BAND_SETTLE_CYCLES - 1);
@@ -402,7 +406,7 @@ module sequencer
                 state_next        = KEEP_DECIDE;
                 band_target_next  = move_down ? band - 1'b1 : band + 1'b1;
                 band_blocked_next = (move_down && band == 4'd0) ||
-                                    (!move_down && band == 4'd15) ||
+                                    (!move_down && band == TOP_BAND) ||
                                     tried[band_target_next];
             end
 
@@ -546,7 +550,7 @@ module sequencer
             KVCO_CHECK: begin
                 state_next         = KVCO_DECIDE;
                 band_target_next   = lower_half ? band - 1'b1 : band + 1'b1;
-                band_blocked_next  = (lower_half && band == 4'd0) || (!lower_half && band == 4'd15) ||
+                band_blocked_next  = (lower_half && band == 4'd0) || (!lower_half && band == TOP_BAND) ||
                                      tried[lower_half ? band - 1'b1 : band + 1'b1];
                 kvco_count_next    = kvco_saturated;
                 pump_code_next     = kvco_code;
@@ -890,7 +894,7 @@ module sequencer
             timer_done      <= TAP_SETTLE_CYCLES == 1;
             relock_timer    <= '0;
             relock_done     <= 1'b1;
-            band            <= 4'b1000;
+            band            <= FIRST_BAND;
             search_bit      <= 4'b1000;
             tried           <= '0;
             count_low       <= '0;

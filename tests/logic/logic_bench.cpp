@@ -1126,7 +1126,7 @@ int main(int argc, char** argv)
     int refusals = 0;
     for (int i = 0; i < 3; ++i)
         band_grid_case(names[i], corners[i], refusals);
-    std::printf("band grid: %d kept bands with a K_VCO outside the pump table met in the sweeps\n", refusals);
+    std::printf("band grid: %d bands passing the keep counts with a K_VCO outside the pump table, over the sweeps\n", refusals);
     for (int i = 0; i < 3; ++i)
         pump_table_reach_case(names[i], corners[i]);
 

@@ -210,3 +210,125 @@ budget, and read once more against the specification. The five findings are belo
        are cut to about 2 to 4 minutes a corner, and longer sweeps are make targets.
      - The CPU figure that .ci/run prints: 285.8 CPU-minutes in the clean-clone run, over the
        budget, most of it the thirty divider runs and the loop bench (pending divider_cpu).
+
+4. Review of the release, lock count, standby and loop gain amendments
+=======================================================================
+
+After the third landing the plan's strobe release, lock condition, standby states, keep rule and loop
+gain were amended, and the amended plan was read once more against the specification, by reading,
+arithmetic, a half-cycle event model of the divider and an AC run of a pass-switch crossbar. The
+table gives the five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Taps half a VCO cycle apart give only three distinct strobe delays, because a released copy
+       changes state only at its counted edges, once a VCO period.
+     - high
+     - A ten-latch chain with five taps one VCO period apart on one clock phase, after latches 2, 4,
+       6, 8 and 10.
+     - @F15@
+   * - 16
+     - With the copy's reset made only of the release gate, the copy is unforced at DC and released
+       during cold start, and an unpowered CML tap has both outputs at vcc.
+     - high
+     - The copy's reset is the release pulse ORed with a hold from the logic, asserted at DC and
+       through cold start, acquisition, standby and every parity change; each tap has a keeper.
+     - @F16@
+   * - 17
+     - The pump table was off centre and the loop gain's spread over its budget, so the bandwidth
+       reached 4.9 to 6.0 MHz.
+     - high
+     - The table is centred on the K_VCO that calibration counts, with A_s taken at 1.20x, and
+       bandwidth is judged at the calibrated lock point.
+     - @F17@
+   * - 18
+     - The keep margin and the coverage rule differed, so a VCO that just met the rule left holes
+       between bands and about 7.5% of parts ended in cal_fail.
+     - medium
+     - One rule, stated once in tools/plan/generate.py: a band's span from 0.4 to 0.8 V at the
+       lowest slope must reach the widest spacing plus twice the keep margin of 13 counts
+       (25.4 MHz). The RTL, the model and the VCO bench take it from the generated files.
+     - @F18@
+   * - 19
+     - A stopped divided clock goes unreported, because the lock count lives in the divided clock's
+       domain and a stale 256 is read.
+     - medium
+     - The count is cleared from the reference domain at each window's start and read at a fixed
+       time after its end; a missing or wrong count is loss of lock.
+     - @F19@
+
+5. Review of the built design at its third landing
+===================================================
+
+The landed design was then read block by block, and its benches and model were run in copies. The
+table gives the eight findings, each shown by such a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The strobe copy was never released cleanly: its reset node sat within 44 mV of the clock's
+       high level because the tap tail was starved through a pmos decode stack, and with that mended
+       three of seven slow seeds ran a whole VCO cycle off, because the release was an RC node.
+     - high
+     - Release as section 2.3 of the plan now has it, timed by the selected tap's VCO edge.
+     - @F20@
+   * - 21
+     - The AC-coupled receiver drifted to its trip point after a static input, went blind for 2.4 ns
+       and then crept by 100 ps, and the pair of receivers differed by 3.05 ps sigma.
+     - high
+     - @F21FIX@
+     - @F21@
+   * - 22
+     - The divider bench's own start and slot starts set the duty figure (76% to 52% settling at
+       slow, one 25 to 46% cycle at each slot start).
+     - medium
+     - Duty is judged after the receiver has settled and away from code changes, and no tail is
+       switched in the release path.
+     - @F22@
+   * - 23
+     - Good parts ended in cal_fail when a kept band's K_VCO taps landed on its flat top and the
+       count fell outside the pump table.
+     - high
+     - A K_VCO outside the table means the band is not kept and the next band is tried, and the
+       K_VCO taps stay inside 0.4 to 0.8 V.
+     - @F23@
+   * - 24
+     - Lock was declared with no divided edges, because the PFD's flags reset to inside.
+     - high
+     - The flags read as set until a comparison has completed (pfd.spice and the model), and lock
+       needs a 256-cycle count of 256 plus or minus 1, repeated every 4096 cycles.
+     - @F24@
+   * - 25
+     - Standby was honoured only from lock.
+     - high
+     - Standby from every state; from any state but lock nothing is stored and the wake starts a
+       full calibration; a withdrawn request returns to lock; pin and register are ORed.
+     - @F25@
+   * - 26
+     - The model was judged at a lock point the part never uses, and the fast bandwidth fell to
+       3.00 MHz at the logic's own lock point.
+     - high
+     - Bandwidth, jitter and relock are judged at the calibrated lock point and the worst kept band.
+     - @F26@
+   * - 27
+     - Relock rested on a PFD offset that left out the divider chain and on a nominal DAC offset.
+     - high
+     - The offset is measured through the divider chain at each corner, relock is judged at both ends
+       of the plus or minus 10 ps budget, and the DAC's held error takes its 3-sigma mismatch
+       figures.
+     - @F27@

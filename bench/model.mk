@@ -10,7 +10,7 @@ MODEL_CELLS        := bias vco vco_buffer divider fll_divider cml2cmos sampler \
 MODEL_KIT          := $(PDK_ROOT)/ihp-sg13g2
 MODEL_LIBS         := $(MODEL_KIT)/libs.tech/ngspice/models
 
-.PHONY: model-params test-model-bench
+.PHONY: model-params
 
 #------------------------------------------------------------------------------
 # corners, as in signoff/letdiv.limits.toml
@@ -41,7 +41,7 @@ endef
 
 model-params: $(MODEL_CORNERS:%=$(MODEL_PARAMS_DIR)/%.txt)
 
-$(MODEL_PARAMS_DIR)/%.txt: FORCE_MODEL_PARAMS
+$(MODEL_PARAMS_DIR)/%.txt: FORCE_MODEL_PARAMS $(LETDIV_MODEL)
 	@mkdir -p $(MODEL_PARAMS_BUILD)/$* $(MODEL_PARAMS_DIR)
 	cp $(MODEL_KIT)/libs.tech/ngspice/.spiceinit $(MODEL_PARAMS_BUILD)/$*/.spiceinit
 	@$(call model_header,$*,$(MODEL_PARAMS_BUILD)/$*/header.spice)
@@ -61,10 +61,3 @@ $(MODEL_PARAMS_DIR)/%.txt: FORCE_MODEL_PARAMS
 
 .PHONY: FORCE_MODEL_PARAMS
 FORCE_MODEL_PARAMS:
-
-#------------------------------------------------------------------------------
-# tests of the bench's own measurements
-#------------------------------------------------------------------------------
-
-test-model-bench:
-	bash tests/cases/model_bench/run.sh

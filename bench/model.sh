@@ -5,825 +5,17 @@
 
 set -euo pipefail
 
-#------------------------------------------------------------------------------
-# measurements on the runs' waveforms and printed values
-#------------------------------------------------------------------------------
-
-IFS= read -r -d '' measure_program <<'PYTHON' || true
-import math, sys, re, os
-
-def fail(msg):
-    sys.stderr.write("measure: " + msg + "\n")
-    sys.exit(2)
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        fail("%s is not a number: %r" % (what, text))
-    if not math.isfinite(value):
-        fail("%s is not finite" % what)
-    return value
-
-def columns(path, count):
-    if not os.path.isfile(path):
-        fail("no file " + path)
-    rows = []
-    for line in open(path):
-        if not line.strip():
-            continue
-        cells = line.split()
-        if len(cells) < count:
-            fail("%s: a row has %d columns, %d expected" % (path, len(cells), count))
-        rows.append([number(c, path) for c in cells[:count]])
-    if len(rows) < 3:
-        fail(path + " holds too few rows")
-    return [list(c) for c in zip(*rows)]
-
-def figures(path):
-    found = {}
-    if not os.path.isfile(path):
-        fail("no file " + path)
-    for line in open(path):
-        cells = line.split()
-        if len(cells) == 3 and cells[1] == "=":
-            found[cells[0]] = number(cells[2], cells[0])
-    return found
-
-def need(table, key):
-    if key not in table:
-        fail("missing figure " + key)
-    return table[key]
-
-def crossings(t, v, level=0.0, rising=True):
-    found = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            found.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
-    return found
-
-shown = []
-
-
-def show(name, value):
-    shown.append(("%s = %d" if isinstance(value, int) else "%s = %.6e") % (name, value))
-
-# frequency FILE A:B ...  mean frequency from rising crossings in each window
-def frequency(args):
-    t, v = columns(args[0], 2)
-    rising = crossings(t, v)
-    for k, window in enumerate(args[1:]):
-        start, stop = (number(x, "window") for x in window.split(":"))
-        inside = [c for c in rising if start <= c <= stop]
-        if len(inside) < 3:
-            fail("%s: fewer than 3 crossings in %s" % (args[0], window))
-        show("f%d_hz" % k, (len(inside) - 1) / (inside[-1] - inside[0]))
-
-def taps(table):
-    voltages, freqs = [], []
-    band = int(need(table, "vco_band_lock"))
-    low, high = need(table, "vco_f_lo_hz_b%d" % band), need(table, "vco_f_hi_hz_b%d" % band)
-    for tap in range(3, 10):
-        voltages.append(0.1 * tap)
-        freqs.append(low + need(table, "vco_shape_t%d" % tap) * (high - low))
-    return voltages, freqs
-
-# lock-band FIGURES TARGET  band whose mid-range frequency is nearest the target
-def lock_band(args):
-    table, target = figures(args[0]), number(args[1], "target")
-    best = min(range(16), key=lambda b: abs(0.5 * (need(table, "vco_f_lo_hz_b%d" % b)
-                                                  + need(table, "vco_f_hi_hz_b%d" % b)) - target))
-    print(best)
-
-# lock-vtune FIGURES TARGET  vtune for the target on the lock band's taps
-def lock_vtune(args):
-    table, target = figures(args[0]), number(args[1], "target")
-    voltages, freqs = taps(table)
-    for k in range(len(freqs) - 1):
-        if (freqs[k] - target) * (freqs[k + 1] - target) <= 0 and freqs[k] != freqs[k + 1]:
-            print("%.4f" % (voltages[k] + 0.1 * (target - freqs[k]) / (freqs[k + 1] - freqs[k])))
-            return
-    fail("the lock band does not reach %.4g Hz between 0.3 and 0.9 V" % target)
-
-# kvco FIGURES VTUNE  gain across the taps either side of the nearest one
-def kvco(args):
-    table, vtune = figures(args[0]), number(args[1], "vtune")
-    voltages, freqs = taps(table)
-    tap = min(max(int(round(vtune * 10)), 4), 8) - 3
-    print("%.6e" % ((freqs[tap + 1] - freqs[tap - 1]) / 0.2))
-
-def kick_times(start, period, count):
-    return [start + (3 * k + k / count) * period for k in range(count)]
-
-# kick-source START PERIOD COUNT CHARGE ON  triangle kicks of 10 ps across the tank
-def kick_source(args):
-    start, period = number(args[0], "start"), number(args[1], "period")
-    count, charge, on = int(args[2]), number(args[3], "charge"), args[4] == "1"
-    peak = charge / 5e-12 if on else 0.0
-    points = ["0 0"]
-    for t in kick_times(start, period, count):
-        points.append("%.6e 0 %.6e %.6e %.6e 0" % (t, t + 5e-12, peak, t + 10e-12))
-    print("ikicks coil_n coil_p pwl(" + points[0])
-    for p in points[1:]:
-        print("+ " + p)
-    print("+ )")
-
-def periodic(phases, values, phase):
-    pairs = sorted(zip(phases, values))
-    xs = [p for p, _ in pairs]
-    ys = [v for _, v in pairs]
-    xs = [xs[-1] - 1] + xs + [xs[0] + 1]
-    ys = [ys[-1]] + ys + [ys[0]]
-    phase %= 1.0
-    for k in range(len(xs) - 1):
-        if xs[k] <= phase <= xs[k + 1]:
-            return ys[k] + (ys[k + 1] - ys[k]) * (phase - xs[k]) / (xs[k + 1] - xs[k])
-    fail("phase outside the table")
-
-# tank_level QUIET START PERIOD  amplitude and common mode from four periods
-# before START on
-def tank_level(quiet, start, period):
-    late = [i for i, t in enumerate(quiet[0]) if t >= start - 4 * period]
-    if len([c for c in crossings(quiet[0], quiet[1]) if c >= start - 4 * period]) < 8:
-        fail("the tank has fewer than 8 crossings from %.4g s" % (start - 4 * period))
-    amplitude = 0.5 * (max(quiet[1][i] for i in late) - min(quiet[1][i] for i in late))
-    common = sum(0.5 * (quiet[2][i] + quiet[3][i]) for i in late) / len(late)
-    return amplitude, common
-
-# tank QUIET START PERIOD  tank amplitude and common mode of the unkicked run
-def tank(args):
-    amplitude, common = tank_level(columns(args[0], 4), number(args[1], "start"), number(args[2], "period"))
-    show("tank_amplitude_v", amplitude)
-    show("tank_cm_v", common)
-
-# isf KICKED QUIET START PERIOD COUNT CHARGE L_DIFF  impulse sensitivity
-def isf(args):
-    kicked, quiet = columns(args[0], 4), columns(args[1], 4)
-    start, period = number(args[2], "start"), number(args[3], "period")
-    count, charge, inductance = int(args[4]), number(args[5], "charge"), number(args[6], "inductance")
-    ck, cq = crossings(kicked[0], kicked[1]), crossings(quiet[0], quiet[1])
-    if len(cq) < 3 * count or abs(len(ck) - len(cq)) > 1:
-        fail("kicked and quiet runs have %d and %d crossings" % (len(ck), len(cq)))
-    amplitude, common = tank_level(quiet, start, period)
-    tail = [c for c in cq if c >= start - 4 * period]
-    local = (tail[-1] - tail[0]) / (len(tail) - 1)
-    omega = 2 * math.pi / local
-    qmax = amplitude / (omega ** 2 * inductance)
-    def shift(t):
-        reference = min(cq, key=lambda c: abs(c - t))
-        partner = min(ck, key=lambda c: abs(c - reference))
-        if abs(partner - reference) > 0.25 * local:
-            fail("no kicked crossing near %.4g s" % reference)
-        return partner - reference
-    phases, gammas = [], []
-    for k, t in enumerate(kick_times(start, period, count)):
-        centre = t + 5e-12
-        before = max(c for c in cq if c <= centre)
-        phases.append(((centre - before) / local) % 1.0)
-        delay = shift(centre + 2.5 * local) - shift(centre - 0.5 * local)
-        gammas.append(-2 * math.pi * delay / local * qmax / charge)
-    show("tank_amplitude_v", amplitude)
-    show("tank_cm_v", common)
-    show("f_lock_hz", 1 / local)
-    show("qmax_c", qmax)
-    show("gamma_rms", math.sqrt(sum(g * g for g in gammas) / count))
-    show("gamma_dc", sum(gammas) / count)
-    for k in range(count):
-        show("isf_phase_%d" % k, phases[k])
-        show("isf_gamma_%d" % k, gammas[k])
-
-def spectrum(path):
-    f, density = columns(path, 2)
-    return f, [d * d for d in density]
-
-def at(f, s, where):
-    if where <= f[0] or where >= f[-1]:
-        fail("%.3g Hz is outside the noise sweep" % where)
-    for k in range(len(f) - 1):
-        if f[k] <= where <= f[k + 1]:
-            w = math.log(where / f[k]) / math.log(f[k + 1] / f[k])
-            return math.exp((1 - w) * math.log(s[k]) + w * math.log(s[k + 1]))
-
-# vco-noise ISF_FIGURES F0 FILES...  phase noise at 1 MHz and flicker corner
-def vco_noise(args):
-    table, f0 = figures(args[0]), number(args[1], "f0")
-    count = len([k for k in table if k.startswith("isf_phase_")])
-    if count < 8:
-        fail("fewer than 8 impulse sensitivity points")
-    phases = [table["isf_phase_%d" % k] for k in range(count)]
-    gammas = [table["isf_gamma_%d" % k] for k in range(count)]
-    qmax = need(table, "qmax_c")
-    sweeps = [spectrum(p) for p in args[2:]]
-    points = len(sweeps)
-    weight = [periodic(phases, gammas, j / points) for j in range(points)]
-    white = sum(weight[j] ** 2 * at(*sweeps[j], need(table, "f_lock_hz")) for j in range(points)) / points
-    offset = 1e6
-    show("noise_vco_dbc_hz_1mhz", 10 * math.log10(white / (2 * qmax ** 2 * (2 * math.pi * offset) ** 2)))
-    f = sweeps[0][0]
-    def upconverted(k):
-        return (sum(weight[j] * math.sqrt(sweeps[j][1][k]) for j in range(points)) / points) ** 2
-    corner = None
-    for k in range(len(f) - 1, 0, -1):
-        if f[k] > f0 / 10:
-            continue
-        if upconverted(k - 1) >= white > upconverted(k):
-            w = math.log(white / upconverted(k)) / math.log(upconverted(k - 1) / upconverted(k))
-            corner = f[k] * (f[k - 1] / f[k]) ** w
-            break
-    if corner is None:
-        corner = f[0] * upconverted(0) / white
-        show("noise_vco_flicker_extrapolated", 1)
-    show("noise_vco_flicker_corner_hz", corner)
-    show("noise_vco_white_a2_hz", white / max(g * g for g in weight))
-
-# filter FILE  C2 shunt, R in series with C1, and a leak, fitted to the admittance
-def filter_fit(args):
-    f, real, imag = columns(args[0], 3)
-    samples = []
-    for k in range(len(f)):
-        if 1e3 <= f[k] <= 1e8:
-            z = complex(real[k], imag[k])
-            if z == 0:
-                fail("zero impedance at %.3g Hz" % f[k])
-            samples.append((2 * math.pi * f[k], 1 / z))
-    if len(samples) < 8:
-        fail("too few points from 1 kHz to 100 MHz")
-    low, high = samples[0], samples[-1]
-    total = low[1].imag / low[0]
-    shunt = high[1].imag / high[0]
-    resistance = 1 / max(high[1].real, 1e-12)
-    leak = max(low[1].real * 0.5, 1e-15)
-    x = [math.log(shunt), math.log(max(total - shunt, shunt * 1e-3)), math.log(resistance), math.log(leak)]
-    def model(p, w):
-        c2, c1, r, g = (math.exp(v) for v in p)
-        return complex(g, w * c2) + 1j * w * c1 / (1 + 1j * w * r * c1)
-    def residuals(p):
-        out = []
-        for w, y in samples:
-            e = (model(p, w) - y) / abs(y)
-            out += [e.real, e.imag]
-        return out
-    damping = 1e-3
-    for _ in range(200):
-        r0 = residuals(x)
-        jac = []
-        for i in range(4):
-            step = list(x)
-            step[i] += 1e-6
-            jac.append([(a - b) / 1e-6 for a, b in zip(residuals(step), r0)])
-        a = [[sum(jac[i][n] * jac[j][n] for n in range(len(r0))) for j in range(4)] for i in range(4)]
-        b = [-sum(jac[i][n] * r0[n] for n in range(len(r0))) for i in range(4)]
-        for i in range(4):
-            a[i][i] *= 1 + damping
-        m = [row + [b[i]] for i, row in enumerate(a)]
-        for i in range(4):
-            pivot = max(range(i, 4), key=lambda r: abs(m[r][i]))
-            m[i], m[pivot] = m[pivot], m[i]
-            if m[i][i] == 0:
-                fail("filter fit is singular")
-            for r in range(4):
-                if r != i:
-                    factor = m[r][i] / m[i][i]
-                    m[r] = [u - factor * v for u, v in zip(m[r], m[i])]
-        delta = [m[i][4] / m[i][i] for i in range(4)]
-        trial = [u + v for u, v in zip(x, delta)]
-        if sum(e * e for e in residuals(trial)) < sum(e * e for e in r0):
-            x, damping = trial, damping / 3
-        else:
-            damping *= 10
-        if max(abs(d) for d in delta) < 1e-9:
-            break
-    error = max(abs(e) for e in residuals(x))
-    if error > 0.05:
-        fail("filter fit misses the admittance by %.1f%%" % (100 * error))
-    c2, c1, r, g = (math.exp(v) for v in x)
-    show("filter_r_ohm", r)
-    show("filter_c1_f", c1)
-    show("filter_c2_f", c2)
-    show("filter_fit_error", error)
-
-# sampler FILE F_REF SKIP VDD  detector gain and aperture delay, pump current
-def sampler(args):
-    t, ref, tank, held, pump, hold_p, hold_n, node_p = columns(args[0], 8)
-    t_ref, skip, vdd = 1 / number(args[1], "f_ref"), int(args[2]), number(args[3], "vdd")
-    falls = crossings(t, ref, vdd / 2, rising=False)
-    rising = crossings(t, tank)
-    def average(values, start, stop):
-        chosen = [values[i] for i in range(len(t)) if start <= t[i] <= stop]
-        if not chosen:
-            fail("no samples from %.4g to %.4g s" % (start, stop))
-        return sum(chosen) / len(chosen)
-    rows = []
-    for fall in falls:
-        if fall + t_ref > t[-1]:
-            break
-        before = [c for c in rising if c <= fall]
-        after = [c for c in rising if c > fall]
-        if len(before) < 2 or not after:
-            fail("no tank crossing around the edge at %.4g s" % fall)
-        period = after[0] - before[-1]
-        phase = (fall - before[-1]) / period
-        v = average(held, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2)
-        i = average(pump, fall + 0.05 * t_ref, fall + 1.05 * t_ref) if fall + 1.05 * t_ref <= t[-1] else None
-        cm = 0.5 * (average(hold_p, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2)
-                    + average(hold_n, fall + 0.6 * t_ref / 2, fall + 0.95 * t_ref / 2))
-        rows.append((phase, v, i, cm, period))
-    if skip < 1 or len(rows) < skip + 6:
-        fail("fewer than 6 sampled cycles after the first %d" % skip)
-    rows = rows[skip:]
-    phases = [2 * math.pi * r[0] for r in rows]
-    basis = [[math.sin(p), math.cos(p), 1.0] for p in phases]
-    a, b, c = solve([[sum(u[i] * u[j] for u in basis) for j in range(3)] for i in range(3)],
-                    [sum(u[i] * r[1] for u, r in zip(basis, rows)) for i in range(3)])
-    amplitude = math.hypot(a, b)
-    period = sum(r[4] for r in rows) / len(rows)
-    delay = (math.atan2(b, a) / (2 * math.pi)) % 1.0
-    if delay > 0.75:
-        delay -= 1.0
-    miss = max(abs(a * u[0] + b * u[1] + c - r[1]) for u, r in zip(basis, rows))
-    if miss > 0.2 * amplitude:
-        fail("held values miss the fitted sine by %.3g V" % miss)
-    pairs = [(r[1], r[2]) for r in rows if r[2] is not None]
-    n = len(pairs)
-    mv, mi = sum(p[0] for p in pairs) / n, sum(p[1] for p in pairs) / n
-    slope = sum((p[0] - mv) * (p[1] - mi) for p in pairs) / sum((p[0] - mv) ** 2 for p in pairs)
-    late = [i for i in range(len(t)) if t[i] >= falls[skip - 1]]
-    node = 0.5 * (max(tank[i] for i in late) - min(tank[i] for i in late))
-    show("sampler_amplitude_raw_v", amplitude)
-    show("sampler_tank_node_v", node)
-    show("sampler_delay_s", delay * period)
-    show("sampler_offset_v", c)
-    show("sampler_fit_miss_v", miss)
-    show("pump_gm_transient_s", -slope)
-    show("pump_offset_a", mi - slope * mv)
-    show("hold_cm_v", sum(r[3] for r in rows) / len(rows))
-
-def solve(a, b):
-    n = len(b)
-    m = [list(row) + [b[i]] for i, row in enumerate(a)]
-    for i in range(n):
-        pivot = max(range(i, n), key=lambda r: abs(m[r][i]))
-        m[i], m[pivot] = m[pivot], m[i]
-        if m[i][i] == 0:
-            fail("singular fit")
-        for r in range(n):
-            if r != i:
-                factor = m[r][i] / m[i][i]
-                m[r] = [u - factor * v for u, v in zip(m[r], m[i])]
-    return [m[i][n] / m[i][i] for i in range(n)]
-
-def printed(path):
-    if not os.path.isfile(path):
-        fail("no file " + path)
-    for line in open(path):
-        match = re.match(r"\s*\S+\s*=\s*(\S+)", line)
-        if match:
-            return number(match.group(1), path)
-    fail(path + " holds no printed value")
-
-def pump_states(code):
-    states = [(code, 0.0, 0, 0)]
-    for c in range(16):
-        states += [(c, -0.05, 0, 0), (c, 0.05, 0, 0)]
-    return states + [(code, 0.0, 1, 0), (code, 0.0, 0, 1)]
-
-
-# pump-source CODE DWELL HOLD_CM VDD  stepped codes, held levels and FLL states
-def pump_source(args):
-    code, dwell, cm, vdd = int(args[0]), number(args[1], "dwell"), number(args[2], "hold_cm"), number(args[3], "vdd")
-    states = pump_states(code)
-    def source(name, nodes, value):
-        points = ["0 %.6g" % value(states[0])]
-        for k in range(1, len(states)):
-            points.append("%.6e %.6g %.6e %.6g" % (k * dwell, value(states[k - 1]), k * dwell + 1e-9, value(states[k])))
-        print("%s %s pwl(%s" % (name, nodes, points[0]))
-        for p in points[1:]:
-            print("+ " + p)
-        print("+ )")
-    for bit in range(4):
-        source("vgm%d" % bit, "gm%d_src 0" % bit, lambda s, b=bit: vdd * ((s[0] >> b) & 1))
-    source("vhold_p", "hold_p 0", lambda s: cm + s[1] / 2)
-    source("vhold_n", "hold_n 0", lambda s: cm - s[1] / 2)
-    source("vup", "up_src 0", lambda s: vdd * s[2])
-    source("vdn", "dn_src 0", lambda s: vdd * s[3])
-
-
-# pumps FILE CODE DWELL NOISE  gm of every code, FLL currents, pump noise at 1 MHz
-def pumps(args):
-    t, gm_current, fll_current = columns(args[0], 3)
-    code, dwell = int(args[1]), number(args[2], "dwell")
-    states = pump_states(code)
-    if t[-1] < (len(states) - 0.2) * dwell:
-        fail("%s stops before its last state" % args[0])
-    # A point read catches any ringing of the pump's output node, so each
-    # state is the time average from half to nine tenths of its dwell.
-    def value(column, k):
-        start, stop = (k + 0.5) * dwell, (k + 0.9) * dwell
-        total = 0.0
-        for j in range(1, len(t)):
-            low, high = max(start, t[j - 1]), min(stop, t[j])
-            if high > low:
-                slope = (column[j] - column[j - 1]) / (t[j] - t[j - 1])
-                total += (column[j - 1] + slope * (0.5 * (low + high) - t[j - 1])) * (high - low)
-        if t[0] > start or t[-1] < stop:
-            fail("state %d is not covered from %.4g to %.4g s" % (k, start, stop))
-        return total / (stop - start)
-    show("pump_offset_dc_a", value(gm_current, 0))
-    for c in range(16):
-        show("pump_gm_s_c%d" % c, (value(gm_current, 1 + 2 * c) - value(gm_current, 2 + 2 * c)) / 0.1)
-    show("fll_pump_up_a", value(fll_current, len(states) - 2))
-    show("fll_pump_dn_a", -value(fll_current, len(states) - 1))
-    f, s = spectrum(args[3])
-    show("noise_pump_a2_hz", at(f, s, 1e6))
-
-# sampler-noise FILE F_REF  tracked noise held once a reference cycle
-def sampler_noise(args):
-    f, s = spectrum(args[0])
-    variance = sum(0.5 * (s[k] + s[k + 1]) * (f[k + 1] - f[k]) for k in range(len(f) - 1))
-    show("sampler_noise_rms_v", math.sqrt(variance))
-    show("noise_sampler_v2_hz", 2 * variance / number(args[1], "f_ref"))
-
-def pfd_delays(t_ref, cycles, step):
-    # The reference input's centring delay puts the windows' centre near the
-    # sampler delay, so the steps run from well below zero to well above it.
-    return [(k - cycles // 2 + 4) * step for k in range(cycles)]
-
-# pfd-source T_REF CYCLES STEP VDD  divided edges stepped against the reference
-def pfd_source(args):
-    t_ref, cycles, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[3], "vdd")
-    print("vdiv div_src 0 pwl(0 0")
-    for k, d in enumerate(pfd_delays(t_ref, cycles, step)):
-        rise = (k + 1.25) * t_ref + d
-        print("+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" % (rise, rise + 30e-12, vdd, rise + t_ref / 2, vdd, rise + t_ref / 2 + 30e-12))
-    print("+ )")
-
-# pfd FILE T_REF CYCLES STEP VDD SAMPLER_DELAY T_VCO  window half-widths
-def pfd(args):
-    t, inner, outer = columns(args[0], 3)
-    t_ref, cycles, step, vdd = number(args[1], "t_ref"), int(args[2]), number(args[3], "step"), number(args[4], "vdd")
-    sampler_delay, t_vco = number(args[5], "sampler delay"), number(args[6], "t_vco")
-    def level(values, when):
-        i = min(range(len(t)), key=lambda j: abs(t[j] - when))
-        return 1 if values[i] > vdd / 2 else 0
-    delays = pfd_delays(t_ref, cycles, step)
-    results = {}
-    for name, values in (("inner", inner), ("outer", outer)):
-        flags = [level(values, (k + 2.1) * t_ref) for k in range(cycles)]
-        if flags[0] == 0 or flags[-1] == 0:
-            fail("%s window: a flag at the end of the steps is clear" % name)
-        # An arbiter near balance can resolve either way, so the width is
-        # taken from the number of clear flags and the centre from their mean
-        # rather than from the first set one on each side.
-        clear = [d for d, f in zip(delays, flags) if f == 0]
-        if not clear:
-            fail("%s window: no step is clear" % name)
-        half = 0.5 * len(clear) * step
-        centre = sum(clear) / len(clear)
-        show("pfd_%s_s" % name, half)
-        show("pfd_%s_lag_s" % name, centre + half)
-        show("pfd_%s_lead_s" % name, half - centre)
-        results[name] = centre
-    centre = 0.5 * (results["inner"] + results["outer"])
-    show("pfd_centre_s", centre)
-    offset = (centre - sampler_delay + t_vco / 2) % t_vco - t_vco / 2
-    show("pfd_offset_s", offset)
-
-# receiver AC_FILE NOISE_FILE F_CLOCK SWING  cml2cmos jitter: noise referred to
-# the input over the passband, against the input slope of a sine of the CML
-# swing at the clock frequency
-def receiver(args):
-    f, gain = columns(args[0], 2)
-    fn, s = spectrum(args[1])
-    clock, swing = number(args[2], "clock"), number(args[3], "swing")
-    if min(gain) <= 0:
-        fail("no gain")
-    inside = [k for k in range(len(fn)) if f[0] < fn[k] < f[-1]]
-    if len(inside) < 8:
-        fail("gain and noise sweeps overlap in fewer than 8 points")
-    fn = [fn[k] for k in inside]
-    s = [s[k] for k in inside]
-    g = [at(f, gain, x) for x in fn]
-    peak = max(g)
-    band = [k for k in range(len(fn)) if g[k] >= peak / math.sqrt(2)]
-    if len(band) < 2:
-        fail("passband holds fewer than two points")
-    referred = [s[k] / g[k] ** 2 for k in range(len(fn))]
-    variance = sum(0.5 * (referred[k] + referred[k + 1]) * (fn[k + 1] - fn[k])
-                   for k in range(band[0], band[-1]))
-    f = fn
-    slope = 2 * math.pi * clock * swing
-    show("receiver_gain", peak)
-    show("receiver_band_hz", f[band[-1]])
-    show("receiver_input_noise_rms_v", math.sqrt(variance))
-    show("noise_divider_s_rms", math.sqrt(variance) / slope)
-
-# band-law FILE  every band from simulated ones (lines: band f_low f_high),
-# with 1/f^2 linear in the four bank bits at each vtune end
-def band_law(args):
-    if not os.path.isfile(args[0]):
-        fail("no file " + args[0])
-    measured = {}
-    for line in open(args[0]):
-        cells = line.split()
-        if len(cells) != 3:
-            fail("%s: a line has %d fields, 3 expected" % (args[0], len(cells)))
-        measured[int(cells[0])] = (number(cells[1], "f_low"), number(cells[2], "f_high"))
-    if len(measured) < 6:
-        fail("fewer than 6 simulated bands")
-    worst = 0.0
-    for side, name in ((0, "lo"), (1, "hi")):
-        rows = [[1.0] + [float((b >> i) & 1) for i in range(4)] for b in measured]
-        values = [1 / measured[b][side] ** 2 for b in measured]
-        law = solve([[sum(r[i] * r[j] for r in rows) for j in range(5)] for i in range(5)],
-                    [sum(r[i] * v for r, v in zip(rows, values)) for i in range(5)])
-        for band in range(16):
-            inverse = law[0] + sum(law[i + 1] * ((band >> i) & 1) for i in range(4))
-            if inverse <= 0:
-                fail("the bank law gives no frequency for band %d" % band)
-            fitted = 1 / math.sqrt(inverse)
-            if band in measured:
-                worst = max(worst, abs(fitted - measured[band][side]))
-                fitted = measured[band][side]
-            show("vco_f_%s_hz_b%d" % (name, band), fitted)
-    show("vco_band_fit_miss_hz", worst)
-
-# clocked FILE F_REF VDD START SEGMENT RECORD  held voltage and pump current
-# settled at two fixed sampling phases, the first from START, the second from
-# START + SEGMENT, each SEGMENT seconds long; RECORD gets every cycle's
-# segment (0 before START), held voltage and pump current
-def clocked(args):
-    if len(args) != 6:
-        fail("clocked needs FILE F_REF VDD START SEGMENT RECORD")
-    t, ref, held, pump = columns(args[0], 4)
-    t_ref, vdd = 1 / number(args[1], "f_ref"), number(args[2], "vdd")
-    start, segment = number(args[3], "start"), number(args[4], "segment")
-    falls = crossings(t, ref, vdd / 2, rising=False)
-    def average(values, start, stop):
-        chosen = [values[i] for i in range(len(t)) if start <= t[i] <= stop]
-        if not chosen:
-            fail("no samples from %.4g to %.4g s" % (start, stop))
-        return sum(chosen) / len(chosen)
-    def cycles(start, stop):
-        found = [(average(held, f + 0.3 * t_ref, f + 0.475 * t_ref), average(pump, f, f + t_ref))
-                 for f in falls if start < f and f + t_ref <= stop]
-        if len(found) < 3:
-            fail("fewer than 3 reference cycles from %.4g to %.4g s" % (start, stop))
-        return found
-    end = start + 2 * segment
-    a, b = cycles(start, start + segment), cycles(start + segment, end - 1e-6 * segment)
-    if t[-1] < end - 1e-3 * segment:
-        fail("%s stops before its second segment ends" % args[0])
-    # The pump settles geometrically after a step, by a third to a half a
-    # cycle, so the settled value is extrapolated from the last three cycles
-    # (Aitken); a segment that does not shrink that way fails.
-    def settled(rows, k, scale, name):
-        x0, x1, x2 = rows[-3][k], rows[-2][k], rows[-1][k]
-        d1, d2 = x1 - x0, x2 - x1
-        if abs(d2) <= 5e-3 * scale:
-            return x2
-        ratio = d2 / d1 if d1 != 0 else 2.0
-        if not 0 < ratio < 0.7:
-            fail("the %s segment is not settling (ratio %.3g a cycle)" % (name, ratio))
-        return x2 + d2 * ratio / (1 - ratio)
-    if len(a) < 3 or len(b) < 3:
-        fail("fewer than 3 cycles a segment")
-    swing_v = abs(a[-1][0] - b[-1][0])
-    swing_a = abs(a[-1][1] - b[-1][1])
-    if swing_v < 1e-3 or swing_a == 0:
-        fail("the two phases hold the same voltage")
-    with open(args[5], "w") as out:
-        before = [(average(held, f + 0.3 * t_ref, f + 0.475 * t_ref), average(pump, f, f + t_ref))
-                  for f in falls if f + t_ref <= start]
-        for segment, rows in ((0, before), (1, a), (2, b)):
-            for v, i in rows:
-                out.write("%d %.9e %.9e\n" % (segment, v, i))
-    ha, ia = settled(a, 0, swing_v, "first"), settled(a, 1, swing_a, "first")
-    hb, ib = settled(b, 0, swing_v, "second"), settled(b, 1, swing_a, "second")
-    gm = -(ia - ib) / (ha - hb)
-    show("clocked_held_a_v", ha)
-    show("clocked_held_b_v", hb)
-    show("clocked_current_a_a", ia)
-    show("clocked_current_b_a", ib)
-    show("pump_gm_clocked_s", gm)
-    show("pump_offset_a", 0.5 * (ia + ib) + gm * 0.5 * (ha + hb))
-
-# record FILE  per-cycle rows of segment, held voltage and pump current, the
-# segments 0, 1 and 2 in order
-def record(path):
-    if not os.path.isfile(path):
-        fail("no file " + path)
-    rows = []
-    for line in open(path):
-        cells = line.split()
-        if not cells:
-            continue
-        if len(cells) != 3 or cells[0] not in ("0", "1", "2"):
-            fail("%s: a line is not segment, held, current: %r" % (path, line))
-        rows.append((int(cells[0]), number(cells[1], path), number(cells[2], path)))
-    if [r[0] for r in rows] != sorted(r[0] for r in rows):
-        fail(path + ": segments out of order")
-    for segment, least in ((0, 1), (1, 3), (2, 3)):
-        if len([r for r in rows if r[0] == segment]) < least:
-            fail("%s: segment %d holds fewer than %d cycles" % (path, segment, least))
-    return rows
-
-# The model's pump follows its held voltage h: h(k) = (1 - c) s(k) + c h(k-1)
-# for the sample s, and the current i(k) = i(k-1) + p (g(k-d) - i(k-1)) over
-# the cycle after sample k, g(k) = -gm h(k) + offset. The two steps of
-# segments 1 and 2 are fitted from the cycle before each step.
-def carry_miss(rows, carry, segments=(1, 2)):
-    total = 0.0
-    for segment in segments:
-        steps = [(rows[k][1], rows[k - 1][1]) for k in range(1, len(rows)) if rows[k][0] == segment]
-        level = sum((h - carry * last) / (1 - carry) for h, last in steps) / len(steps)
-        total += sum((h - carry * last - (1 - carry) * level) ** 2 for h, last in steps)
-    return total
-
-def pump_fit(rows, delay, pole, segments=(1, 2), fixed=None):
-    # the current at each cycle is linear in gm and offset once delay and pole are fixed
-    basis, measured = [], []
-    for segment in segments:
-        first = min(k for k in range(len(rows)) if rows[k][0] == segment)
-        last = max(k for k in range(len(rows)) if rows[k][0] == segment)
-        current, held_part, offset_part = rows[first - 1][2], 0.0, 0.0
-        for k in range(first, last + 1):
-            source = rows[max(k - delay, 0)][1]
-            current += pole * (0 - current)
-            held_part += pole * (-source - held_part)
-            offset_part += pole * (1 - offset_part)
-            basis.append((held_part, offset_part, current))
-            measured.append(rows[k][2])
-    a = [[sum(u[i] * u[j] for u in basis) for j in range(2)] for i in range(2)]
-    b = [sum(u[i] * (m - u[2]) for u, m in zip(basis, measured)) for i in range(2)]
-    if fixed:
-        gm, offset = fixed
-    elif a[0][0] * a[1][1] - a[0][1] * a[1][0] == 0:
-        fail("the pump fit is singular")
-    else:
-        gm, offset = solve(a, b)
-    return sum((u[0] * gm + u[1] * offset + u[2] - m) ** 2 for u, m in zip(basis, measured)), gm, offset
-
-def golden(cost, low, high):
-    ratio = (math.sqrt(5) - 1) / 2
-    x1, x2 = high - ratio * (high - low), low + ratio * (high - low)
-    f1, f2 = cost(x1), cost(x2)
-    for _ in range(60):
-        if f1 < f2:
-            high, x2, f2 = x2, x1, f1
-            x1 = high - ratio * (high - low)
-            f1 = cost(x1)
-        else:
-            low, x1, f1 = x1, x2, f2
-            x2 = low + ratio * (high - low)
-            f2 = cost(x2)
-    return 0.5 * (low + high)
-
-# dynamics RECORD  pump delay, pole and hold carry from a clocked record
-def dynamics(args):
-    rows = record(args[0])
-    held_step = min(abs(rows[k][1] - rows[k - 1][1]) for k in range(1, len(rows)) if rows[k][0] != rows[k - 1][0])
-    currents = [r[2] for r in rows if r[0] > 0]
-    if held_step < 1e-3 or max(currents) == min(currents):
-        fail("the record holds no step of the held voltage or current")
-    grid = [k / 100 for k in range(0, 100)]
-    start = min(grid, key=lambda c: carry_miss(rows, c))
-    carry = golden(lambda c: carry_miss(rows, c), max(start - 0.01, 0.0), min(start + 0.01, 0.999))
-    if carry < 2e-4:
-        carry = 0.0
-    held_error = math.sqrt(carry_miss(rows, carry) / len(currents)) / held_step
-    if held_error > 0.1:
-        fail("the held cycles miss the fitted carry by %.1f%% of the step" % (100 * held_error))
-    best = None
-    for delay in range(9):
-        grid = [k / 100 for k in range(1, 101)]
-        start = min(grid, key=lambda p: pump_fit(rows, delay, p)[0])
-        pole = golden(lambda p: pump_fit(rows, delay, p)[0], max(start - 0.01, 1e-4), min(start + 0.01, 1.0))
-        if pole > 0.9998:
-            pole = 1.0
-        miss, gm, offset = pump_fit(rows, delay, pole)
-        # A delay of a whole segment fits the current with the sign of gm
-        # reversed, so only the pump's own sign is taken.
-        if gm > 0 and (best is None or miss < best[0]):
-            best = (miss, delay, pole, gm, offset)
-    if best is None:
-        fail("no delay fits the current with a current falling as the held voltage rises")
-    miss, delay, pole, gm, offset = best
-    swing = max(currents) - min(currents)
-    error = math.sqrt(miss / len(currents)) / swing
-    if error > 0.1:
-        fail("the pump's cycles miss the fitted delay and pole by %.1f%% of the step" % (100 * error))
-    show("pump_delay_cycles", delay)
-    show("pump_pole_fraction", pole)
-    show("hold_carry_fraction", carry)
-    show("pump_dynamics_gm_s", gm)
-    show("pump_dynamics_miss", error)
-    show("hold_carry_miss", held_error)
-    # each step alone, at the joint delay, gm and offset, to show both signs agree
-    for segment in (1, 2):
-        alone = golden(lambda p: pump_fit(rows, delay, p, (segment,), (gm, offset))[0], 1e-4, 1.0)
-        show("pump_pole_fraction_step%d" % segment, alone)
-        alone = golden(lambda c: carry_miss(rows, c, (segment,)), 0.0, 0.999)
-        show("hold_carry_fraction_step%d" % segment, alone)
-
-# dac LADDER DRIFT ABOVE BELOW ABOVE_DV BELOW_DV VDD WINDOW  largest ladder
-# step, comparator offset and top code drift from 105 C to -40 C
-def dac(args):
-    ladder = raw_values(args[0])
-    vdd, window = number(args[6], "vdd"), number(args[7], "window")
-    above_dv, below_dv = number(args[4], "above_dv"), number(args[5], "below_dv")
-    # tap c lies at the middle of the subtree that the bits above its lowest
-    # set bit select; code 0 and code 255 are the ladder's ends
-    taps = []
-    for c in range(256):
-        if c == 0:
-            node = "v(xdac.code0)"
-        elif c == 255:
-            node = "v(tap9)"
-        else:
-            low = (c & -c).bit_length() - 1
-            node = "v(xdac.xtree" + "".join(".x%d" % ((c >> j) & 1) for j in range(7, low, -1)) + ".mid)"
-        if node not in ladder:
-            fail("ladder tap %d (%s) missing" % (c, node))
-        taps.append(ladder[node])
-    steps = [taps[c + 1] - taps[c] for c in range(255)]
-    if min(steps) <= 0:
-        fail("the ladder is not monotonic")
-    temperature, held = columns(args[1], 2)
-    if temperature[0] > temperature[-1]:
-        temperature, held = temperature[::-1], held[::-1]
-    if any(b <= a for a, b in zip(temperature, temperature[1:])):
-        fail("%s is not a temperature sweep" % args[1])
-    def decision(path, rises):
-        t, zero, compare, first = columns(path, 4)
-        falls = crossings(t, zero, vdd / 2, rising=False)
-        if len(falls) != 1 or falls[0] + window > t[-1]:
-            fail("%s holds no complete decision window" % path)
-        def at(values, when):
-            for k in range(1, len(t)):
-                if t[k] >= when:
-                    return values[k - 1] + (values[k] - values[k - 1]) * (when - t[k - 1]) / (t[k] - t[k - 1])
-        right = (at(compare, falls[0] + window) > vdd / 2) == rises
-        return at(first, falls[0] + window) - at(first, falls[0]), right
-    if above_dv <= 0 or below_dv >= 0:
-        fail("the input steps do not straddle the ladder")
-    (up, right_up), (down, right_down) = decision(args[2], True), decision(args[3], False)
-    if up == down:
-        fail("the first stage did not respond")
-    gain = (up - down) / (above_dv - below_dv)
-    show("dac_step_v", max(steps))
-    show("dac_min_step_v", min(steps))
-    show("dac_offset_v", abs(above_dv - up / gain))
-    show("dac_offset_signed_v", above_dv - up / gain)
-    show("dac_first_gain", gain)
-    show("dac_decisions_right", int(right_up) + int(right_down))
-    show("dac_drift_v", abs(held[-1] - held[0]))
-
-# raw_values FILE  operating point values of an ASCII raw file by name
-def raw_values(path):
-    if not os.path.isfile(path):
-        fail("no file " + path)
-    names, values, part = [], [], None
-    for line in open(path):
-        if line.startswith("Variables:"):
-            part = "names"
-            continue
-        if line.startswith("Values:"):
-            part = "values"
-            continue
-        cells = line.split()
-        if part == "names" and len(cells) >= 2:
-            names.append(cells[1])
-        elif part == "values" and cells:
-            values.append(number(cells[-1], path))
-    if not names or len(values) != len(names):
-        fail("%s holds %d names and %d values" % (path, len(names), len(values)))
-    return dict(zip(names, values))
-
-commands = {"band-law": band_law, "frequency": frequency, "lock-band": lock_band, "lock-vtune": lock_vtune, "kvco": kvco,
-            "kick-source": kick_source, "tank": tank, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
-            "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
-            "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
-            "clocked": clocked, "dynamics": dynamics, "dac": dac}
-if len(sys.argv) < 2 or sys.argv[1] not in commands:
-    fail("usage: measure KIND ARGS, KIND one of " + " ".join(sorted(commands)))
-commands[sys.argv[1]](sys.argv[2:])
-for line in shown:
-    print(line)
-PYTHON
-
-measure() {
-    python3 -c "$measure_program" "$@"
-}
-
 root=$(pwd)
 
-# measurements alone, for the tests: model.sh --measure KIND ARGS
-if [ "${1:-}" = --measure ]; then
-    shift
-    measure "$@"
-    exit
-fi
+# measure KIND ARGS: one measurement of bench/analysis/model_bench.py
+measure() {
+    PYTHONPATH="$root/bench" python3 -m analysis.model_bench "$@"
+}
+
+# plan NAME: a constant of the frequency plan
+plan() {
+    PYTHONPATH="$root/bench" python3 -c "from analysis import plan; print(plan.$1)"
+}
 
 dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
@@ -837,9 +29,9 @@ out=$(mkdir -p "${1:-$dir}" && cd "${1:-$dir}" && pwd)
 model=$root/build/bin/letdiv-model
 
 # stimulus of the loop
-f_ref=320e6
-n_div=25
-f_target=8.0e9
+f_ref=$(plan REFERENCE_HZ)
+n_div=$(plan DIVIDE_RATIO)
+f_target=$(plan TARGET_HZ)
 t_step=2.5p
 
 work=$out/model_runs
@@ -958,46 +150,87 @@ done > bands.txt
 measure band-law bands.txt > bank.figures
 grep -E '^vco_f_(lo|hi)_hz_b' bank.figures > bank_bands.figures
 
-# The lock band is the one whose mid-range frequency, the mean of its ends,
-# lies nearest 8 GHz.
-band_lock=$(measure lock-band bank_bands.figures "$f_target")
-
 #------------------------------------------------------------------------------
-# VCO: shape of the lock band on the taps
+# VCO: shape of the calibrated band on the taps
 #------------------------------------------------------------------------------
 
+# shape BAND: one run a tap, the band's own ends from them, into vco_shape.figures
 # Each tap is its own run from its own operating point, because the
 # varactor's AC-coupled gates lag a vtune step within a run by far more than
-# a dwell, which read the middle of the curve 13% flat at typical. The lock
-# band's own ends come from these runs, so that its shape and ends agree.
-for tap in 3 4 5 6 7 8 9; do
-    {
-        control
-        bits "$band_lock"
-        for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=0.$tap"; done
-        echo "reset"
-        echo "tran $t_step 1.9n"
-        echo "wrdata vco_shape_t$tap.txt v(coil_p,coil_n)"
-        echo "quit"
-        echo ".endc"
-    } > vco_runs.spice
-    simulate "vco_shape_t$tap" vco.spice
-    echo "f$(( tap - 3 ))_hz = $(figure <(measure frequency "vco_shape_t$tap.txt" 0.7e-9:1.9e-9) f0_hz)"
-done > shape.figures
-f_lo=$(figure shape.figures f0_hz)
-f_hi=$(figure shape.figures f6_hz)
-{
-    grep -vE "^vco_f_(lo|hi)_hz_b$band_lock " bank_bands.figures
-    echo "vco_f_lo_hz_b$band_lock = $f_lo"
-    echo "vco_f_hi_hz_b$band_lock = $f_hi"
-    echo "vco_band_lock = $band_lock"
+# a dwell, which read the middle of the curve 13% flat at typical.
+shape() {
+    local band=$1 tap f f_lo f_hi
     for tap in 3 4 5 6 7 8 9; do
-        f=$(figure shape.figures "f$(( tap - 3 ))_hz")
-        calc "f'vco_shape_t$tap = {($f - $f_lo) / ($f_hi - $f_lo):.6f}'"
-    done
-} >> vco.figures
-vtune_lock=$(measure lock-vtune vco.figures "$f_target")
-kvco=$(measure kvco vco.figures "$vtune_lock")
+        {
+            control
+            bits "$band"
+            for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=0.$tap"; done
+            echo "reset"
+            echo "tran $t_step 1.9n"
+            echo "wrdata vco_shape_t$tap.txt v(coil_p,coil_n)"
+            echo "quit"
+            echo ".endc"
+        } > vco_runs.spice
+        simulate "vco_shape_b${band}_t$tap" vco.spice
+        echo "f$(( tap - 3 ))_hz = $(figure <(measure frequency "vco_shape_t$tap.txt" 0.7e-9:1.9e-9) f0_hz)"
+    done > "shape_b$band.figures"
+    f_lo=$(figure "shape_b$band.figures" f0_hz)
+    f_hi=$(figure "shape_b$band.figures" f6_hz)
+    {
+        echo "f_ref_hz = $f_ref"
+        echo "n_div = $n_div"
+        grep -vE "^vco_f_(lo|hi)_hz_b$band " bank_bands.figures
+        echo "vco_f_lo_hz_b$band = $f_lo"
+        echo "vco_f_hi_hz_b$band = $f_hi"
+        echo "vco_band_lock = $band"
+        for tap in 3 4 5 6 7 8 9; do
+            f=$(figure "shape_b$band.figures" "f$(( tap - 3 ))_hz")
+            calc "f'vco_shape_t$tap = {($f - $f_lo) / ($f_hi - $f_lo):.6f}'"
+        done
+    } > vco_shape.figures
+}
+
+# The band, lock voltage and pump code are those that the logic's own
+# calibration reaches on the model, which needs the shape of the band it
+# keeps. The first calibration runs on the bank's ends with a straight tuning
+# line, and the calibration is run again on each new band's measured shape
+# until the band it keeps is the one whose shape was taken.
+if [ ! -x "$model" ]; then
+    echo "model.sh: $model is not built (make model), so the calibrated lock point can't be found" >&2
+    exit 2
+fi
+{
+    echo "f_ref_hz = $f_ref"
+    echo "n_div = $n_div"
+    cat bank_bands.figures
+    echo "vco_band_lock = 0"
+    for tap in 3 4 5 6 7 8 9; do calc "f'vco_shape_t$tap = {($tap - 3) / 6:.6f}'"; done
+} > vco_straight.figures
+"$model" vco_straight.figures calibrate > calibrate0.figures 2> calibrate0.log || {
+    echo "model.sh: the logic's calibration failed on the bank's ends, see $work/calibrate0.log" >&2
+    exit 2
+}
+band_lock=$(figure calibrate0.figures calibrate_band)
+calibrated=-1
+for attempt in 1 2 3; do
+    shape "$band_lock"
+    if ! "$model" vco_shape.figures calibrate > "calibrate$attempt.figures" 2> "calibrate$attempt.log"; then
+        echo "model.sh: the logic's calibration failed on band $band_lock's shape, see $work/calibrate$attempt.log" >&2
+        exit 2
+    fi
+    calibrated=$(figure "calibrate$attempt.figures" calibrate_band)
+    [ "$calibrated" = "$band_lock" ] && break
+    band_lock=$calibrated
+done
+if [ "$calibrated" != "$band_lock" ]; then
+    echo "model.sh: the calibrated band still moves after three shapes (last $band_lock)" >&2
+    exit 2
+fi
+cp "calibrate$attempt.figures" calibrate.figures
+grep -vE '^(f_ref_hz|n_div) ' vco_shape.figures >> vco.figures
+vtune_lock=$(figure calibrate.figures calibrate_vtune_v)
+kvco=$(figure calibrate.figures calibrate_kvco_mhz_per_v)
+gm_code=$(figure calibrate.figures calibrate_gm_code)
 setup
 
 #------------------------------------------------------------------------------
@@ -1090,7 +323,11 @@ if [ "$step_only" = 0 ]; then
         for bit in 0 1 2 3; do echo ".param band_bit$bit=$(( (band_lock >> bit) & 1 ))"; done
     } > vco_noise_params.spice
     simulate vco_noise vco_noise.spice
-    measure vco-noise isf.figures "$f_target" $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
+    # the coil's differential L and series R at this temperature, from spice/coil.spice
+    coil_l=$(calc "0.7e-9 * $coil_scale")
+    coil_r=$(calc "2 * 1.7593 * (1 + 3.8e-3 * ($temp - 27))")
+    measure vco-noise isf.figures "$f_target" "$coil_l" "$coil_r" "$temp" \
+        $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
 fi
 
 #------------------------------------------------------------------------------
@@ -1104,10 +341,7 @@ measure filter filter_ac.txt > filter.figures
 # sampler and gm pump: tank-level sine sliding 1/6 VCO period a cycle
 #------------------------------------------------------------------------------
 
-# The pump code is the calibration's for the measured K_VCO, with K_mid of
-# the logic's threshold table.
-kvco_mid=606e6
-gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / $kvco_mid, 2 ** (1 / 12)))))")
+# The pump code is the one the calibration chose.
 {
     echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
     echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
@@ -1181,6 +415,13 @@ if [ "$step_only" = 0 ]; then
     simulate dac dac.spice
     measure dac dac_ladder.raw dac_drift.txt dac_above.txt dac_below.txt "$(figure dac.log above_dv)" \
         "$(figure dac.log below_dv)" "$vdd" 2.8e-9 > dac.figures
+
+    # The held error takes the comparator's offset and the ladder's error at
+    # 3 sigma from the mismatch table, on top of this run's own offset.
+    mismatch=$root/bench/model/dac_mismatch.txt
+    comparator_3sigma=$(figure "$mismatch" "${corner}_comparator_offset_v")
+    ladder_3sigma=$(figure "$mismatch" "${corner}_ladder_error_v")
+    calc "f'dac_offset_v = {$(figure dac.figures dac_offset_v) + $comparator_3sigma + $ladder_3sigma:.6e}'" > dac_held.figures
 fi
 
 #------------------------------------------------------------------------------
@@ -1235,20 +476,21 @@ fi
     grep -E '^vco_' vco.figures
     echo "# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)"
     echo "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code $gm_code"
-    [ "$step_only" = 1 ] || echo "# dac_offset_v is the comparator offset of this one run, not a 3 sigma figure"
+    [ "$step_only" = 1 ] || echo "# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt"
     grep -E '^sampler_delay_s ' sampler.figures
     grep -E '^(sampler_amplitude_v|pump_offset_a) ' clocked.figures
     echo "# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code $gm_code"
     grep -E '^(pump_delay_cycles|pump_pole_fraction|hold_carry_fraction) ' dynamics.figures
     cat pump_gm.figures
     grep -E '^(fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
-    [ "$step_only" = 1 ] || grep -E '^(dac_step_v|dac_offset_v|dac_drift_v) ' dac.figures
+    [ "$step_only" = 1 ] || grep -E '^(dac_step_v|dac_drift_v) ' dac.figures
+    [ "$step_only" = 1 ] || cat dac_held.figures
     grep -E '^filter_(r_ohm|c1_f|c2_f) ' filter.figures
     grep -E '^pfd_(inner|outer|offset)_s ' pfd.figures
     if [ "$step_only" = 0 ]; then
         grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
-        grep -E '^noise_pump_a2_hz ' pumps.figures
-        grep -E '^noise_sampler_v2_hz ' sampler_noise.figures
+        grep -E '^noise_pump_(a2_hz|flicker_corner_hz) ' pumps.figures
+        grep -E '^noise_sampler_(v2_hz|flicker_corner_hz) ' sampler_noise.figures
         grep -E '^noise_divider_s_rms ' receiver.figures
     fi
 } > "$params.tmp"
@@ -1267,7 +509,8 @@ fi
 {
     awk '$2 == "=" && $1 !~ /^#/' "$params"
     echo "vtune_lock_v = $vtune_lock"
-    calc "f'kvco_mhz_per_v = {$kvco / 1e6:.2f}'"
+    echo "kvco_mhz_per_v = $kvco"
+    grep -E '^calibrate_(kept_bands|keeps_b[0-9]+|rule_gm_code|kvco_counted_mhz_per_v) ' calibrate.figures
     echo "gm_code = $gm_code"
     grep -E '^(tank_amplitude_v|gamma_rms|gamma_dc) ' isf.figures
     grep -E '^filter_fit_error ' filter.figures
@@ -1278,6 +521,10 @@ fi
     grep -E '^(pump_dynamics_gm_s|pump_dynamics_miss|hold_carry_miss|pump_pole_fraction_step[12]|hold_carry_fraction_step[12]) ' dynamics.figures
     grep -E '^sampler_amplitude_v ' sampler.figures | sed 's/^sampler_amplitude_v/sampler_amplitude_sliding_v/'
     grep -E '^(dac_min_step_v|dac_offset_signed_v|dac_first_gain|dac_decisions_right) ' dac.figures
+    echo "dac_comparator_offset_3sigma_v = $comparator_3sigma"
+    echo "dac_ladder_error_3sigma_v = $ladder_3sigma"
+    grep -E '^noise_vco_(coil_only_dbc_hz_1mhz|excess_db|coil_parallel_ohm) ' vco_noise.figures
+    grep -E '^(sampler_noise_rms_v) ' sampler_noise.figures
     awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
 } | tee printed.txt
 

@@ -77,34 +77,61 @@ double log_point(double low, double high, int i, int count)
 // lock point and pump code
 //------------------------------------------------------------------------------
 
-// code = round(7.5 - log_r(K_VCO / K_mid)), r = 2^(1/12), limited to 0..15
+// The logic's table on the K_VCO count D: code c holds for
+// pump_limits[c + 1] < D <= pump_limits[c], limited to 0..15.
 int pump_code_for(double kvco_hz_per_v)
 {
-    double code = 7.5 - code_steps_per_octave * std::log2(kvco_hz_per_v / kvco_mid_hz_per_v);
-    return std::clamp(static_cast<int>(std::lround(code)), 0, code_count - 1);
+    long count = std::lround(kvco_hz_per_v / plan::kvco_count_hz_per_v);
+    int code = 0;
+    for (int c = 1; c < plan::pump_code_count; ++c)
+        if (count <= plan::pump_limits[c])
+            code = c;
+    return code;
 }
 
-// The logic's rule: counts of 4096 reference cycles at 0.4, 0.6 and 0.8 V,
-// the lock voltage interpolated linearly on the half of 0.4 to 0.8 V that
-// holds the target, the nearest tap t rounded half up, and K_VCO the count
-// difference between taps t+1 and t-1, 0.2 V apart. The tap follows the
-// interpolation, not the true lock voltage, because the logic only knows the
-// counts; one count is f_ref N / 4096 at the VCO.
+bool pump_table_holds(double kvco_hz_per_v)
+{
+    long count = std::lround(kvco_hz_per_v / plan::kvco_count_hz_per_v);
+    return count > plan::pump_limits[plan::pump_code_count] && count <= plan::pump_limits[0];
+}
+
+namespace {
+
+// one long count of the FLL clock at a ladder tap
+double tap_count(const Params& params, const VcoTable& vco, int band, int tap)
+{
+    double count_hz = params.f_ref_hz * params.n_div / plan::keep_window;
+    return std::floor(vco.frequency(band, plan::tap_base_v + tap * plan::tap_step_v) / count_hz);
+}
+
+}  // namespace
+
+// The logic's rule: counts at the low, middle and high keep taps, the lock
+// voltage interpolated linearly on the half that holds the target, the
+// nearest tap rounded half up, and K_VCO the count difference between the
+// taps either side of it. The tap follows the interpolation, not the true
+// lock voltage, because the logic only knows the counts.
 double counted_kvco(const Params& params, const VcoTable& vco, int band)
 {
-    constexpr int window = 4096;
-    constexpr int tap_low = 1;
-    constexpr int tap_middle = 3;
-    double count_hz = params.f_ref_hz * params.n_div / window;
-    auto count = [&](int t) {
-        return std::floor(vco.frequency(band, tap_base_v + t * tap_step_v) / count_hz);
-    };
-    int base = count(tap_middle) >= window ? tap_low : tap_middle;
-    double below = window - count(base);
-    double span = count(base + 2) - count(base);
+    double count_hz = params.f_ref_hz * params.n_div / plan::keep_window;
+    auto count = [&](int t) { return tap_count(params, vco, band, t); };
+    int half = (plan::keep_tap_high - plan::keep_tap_low) / 2;
+    int base = count(plan::keep_tap_middle) >= plan::keep_window ? plan::keep_tap_low : plan::keep_tap_middle;
+    double below = plan::keep_window - count(base);
+    double span = count(base + half) - count(base);
     int eighths = std::clamp(static_cast<int>(std::floor(8 * below / span)), 0, 7);
-    int tap = base + (eighths / 2 + 1) / 2;
-    return (count(tap + 1) - count(tap - 1)) * count_hz / (2 * tap_step_v);
+    int tap = std::clamp(base + (eighths / 2 + 1) / 2, plan::kvco_lock_tap_low, plan::kvco_lock_tap_high);
+    return (count(tap + plan::kvco_tap_offset) - count(tap - plan::kvco_tap_offset)) * count_hz /
+           plan::kvco_spacing_v;
+}
+
+// The keep rule: the low and high counts bracket the target with the keep
+// margin, and the counted K_VCO lies inside the pump table.
+bool keep_rule_accepts(const Params& params, const VcoTable& vco, int band)
+{
+    bool low = tap_count(params, vco, band, plan::keep_tap_low) <= plan::keep_window - plan::keep_margin_counts;
+    bool high = tap_count(params, vco, band, plan::keep_tap_high) >= plan::keep_window + plan::keep_margin_counts;
+    return low && high && pump_table_holds(counted_kvco(params, vco, band));
 }
 
 LockPoint lock_point(const Params& params, const VcoTable& vco, int band, double vtune, int code)
@@ -291,6 +318,12 @@ double integrate_spectrum(const std::vector<double>& f, const std::vector<double
     return sum;
 }
 
+// white density times 1 + f_c / f
+double flicker_shape(double f, double corner_hz)
+{
+    return 1 + corner_hz / f;
+}
+
 JitterResult jitter(const Params& params, const LinearLoop& loop)
 {
     JitterResult result;
@@ -316,6 +349,8 @@ JitterResult jitter(const Params& params, const LinearLoop& loop)
         double low_pass = std::norm(h);
         double high_pass = std::norm(sensitivity);
 
+        double pump_flicker = flicker_shape(f, params.noise_pump_flicker_corner_hz);
+        double sampler_flicker = flicker_shape(f, params.noise_sampler_flicker_corner_hz);
         double vco_free = vco_1mhz * std::pow(1e6 / f, 2) * (1 + corner / f) / (1 + corner / 1e6);
 
         // 4kTR in series with C1, to vtune through the C2 divider, then the VCO
@@ -326,11 +361,11 @@ JitterResult jitter(const Params& params, const LinearLoop& loop)
 
         result.sources[0].psd.push_back(vco_free * high_pass);
         result.sources[1].psd.push_back(reference * low_pass);
-        result.sources[2].psd.push_back(params.noise_sampler_v2_hz /
+        result.sources[2].psd.push_back(params.noise_sampler_v2_hz * sampler_flicker /
                                         std::pow(params.sampler_amplitude_v, 2) * low_pass);
         // pump noise enters after the pump's own dynamics
         double pump_path = std::norm(loop.pump_dynamics(f));
-        result.sources[3].psd.push_back(params.noise_pump_a2_hz / (gm_times_as * gm_times_as) *
+        result.sources[3].psd.push_back(params.noise_pump_a2_hz * pump_flicker / (gm_times_as * gm_times_as) *
                                         low_pass / pump_path);
         result.sources[4].psd.push_back(resistor_open * high_pass);
     }

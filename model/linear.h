@@ -4,6 +4,7 @@
 #pragma once
 
 #include "params.h"
+#include "plan.h"
 #include "plant.h"
 
 #include <array>
@@ -27,12 +28,13 @@ struct LockPoint {
     double kvco_count_hz_per_v = 0;  // as the logic counts it, taps either side of its tap
 };
 
-// K_mid and the code ratio of the shared pump code rule
-constexpr double kvco_mid_hz_per_v = 606e6;
-constexpr double code_steps_per_octave = 12;
+// centre of the pump table, from the frequency plan
+constexpr double kvco_mid_hz_per_v = plan::pump_centre_hz_per_v;
 
-int pump_code_for(double kvco_hz_per_v);
+int  pump_code_for(double kvco_hz_per_v);
+bool pump_table_holds(double kvco_hz_per_v);
 double counted_kvco(const Params& params, const VcoTable& vco, int band);
+bool keep_rule_accepts(const Params& params, const VcoTable& vco, int band);
 LockPoint lock_point(const Params& params, const VcoTable& vco, int band, double vtune, int code);
 
 //------------------------------------------------------------------------------
@@ -76,6 +78,9 @@ struct JitterSource {
     std::vector<double> psd;  // rad^2/Hz at the VCO, shaped by the loop
     double jitter_s = 0;
 };
+
+// flicker corners of the pump's and the sampler's measured spectra
+double flicker_shape(double f, double corner_hz);
 
 struct JitterResult {
     std::vector<double> f;

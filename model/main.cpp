@@ -34,6 +34,18 @@ constexpr std::size_t final_samples       = 64;
 constexpr double      relock_band_s       = 2e-12;
 constexpr long        step_default_cycles = 640;
 
+// The lock point's offset from the PFD's zero is held within this budget, and
+// relock is judged at both of its ends as well as at the measured offset.
+constexpr double      pfd_offset_budget_s = 10e-12;
+
+// A kept band other than the calibration's own is reached by a cold start
+// with every other band moved this far away, so the search keeps that band.
+constexpr double      band_move_hz        = 400e6;
+
+// the specification's bandwidth limits, which pick the worst kept band
+constexpr double      bandwidth_low_hz    = 2.8e6;
+constexpr double      bandwidth_high_hz   = 5.2e6;
+
 struct Options {
     std::string params;
     std::string mode;
@@ -51,7 +63,7 @@ struct Options {
 [[noreturn]] void usage(const std::string& message)
 {
     std::fprintf(stderr, "letdiv-model: %s\n", message.c_str());
-    std::fprintf(stderr, "usage: letdiv-model PARAMS bandwidth|relock|jitter|coldstart|step "
+    std::fprintf(stderr, "usage: letdiv-model PARAMS bandwidth|relock|jitter|coldstart|calibrate|step "
                          "[--csv FILE] [--step-ps X] [--start-phase-ps X] [--vtune V] "
                          "[--band B] [--code C] [--cycles N]\n");
     std::exit(2);
@@ -114,6 +126,44 @@ std::ofstream open_csv(const std::string& path)
 }
 
 //------------------------------------------------------------------------------
+// cold start
+//------------------------------------------------------------------------------
+
+struct ColdStart {
+    long lock_cycle = -1;
+    bool cal_fail = false;
+};
+
+// Reset, then the logic's own calibration until lock or cal_fail.
+ColdStart cold_start(LogicLoop& loop, std::ofstream* csv)
+{
+    ColdStart result;
+    loop.reset(4);
+    long after = 0;
+    while (loop.cycle < coldstart_limit) {
+        loop.step();
+        if (csv) {
+            const Controls& c = loop.controls();
+            *csv << loop.plant.time() * 1e6 << "," << loop.plant.vtune() << ","
+                 << loop.plant.frequency() / 1e9 << ",";
+            if (loop.plant.phase_valid())
+                *csv << loop.plant.phase_error_s() * 1e12;
+            *csv << "," << c.band << "," << c.gm_code << "," << c.fll_enable << ","
+                 << c.gm_enable << "," << c.preset << "," << loop.lock() << "\n";
+        }
+        if (loop.cal_fail()) {
+            result.cal_fail = true;
+            return result;
+        }
+        if (result.lock_cycle < 0 && loop.lock())
+            result.lock_cycle = loop.cycle;
+        if (result.lock_cycle >= 0 && ++after >= (csv ? coldstart_after : 1))
+            return result;
+    }
+    return result;
+}
+
+//------------------------------------------------------------------------------
 // lock point from the parameters or the options
 //------------------------------------------------------------------------------
 
@@ -131,6 +181,56 @@ LockPoint chosen_lock(const Params& params, const Options& options)
     if (code >= code_count)
         usage("code out of range");
     return lock_point(params, vco, band, vtune, code);
+}
+
+// The band and pump code that the logic's own cold start reaches, at the
+// voltage where that band holds the locked frequency.
+LockPoint calibrated_lock(const Params& params)
+{
+    LogicLoop loop(params);
+    ColdStart start = cold_start(loop, nullptr);
+    if (start.cal_fail)
+        failure("calibration failed (cal_fail) at these parameters");
+    if (start.lock_cycle < 0)
+        failure("no lock within " + std::to_string(coldstart_limit) + " reference cycles");
+    VcoTable vco(params);
+    int band = loop.controls().band;
+    double vtune = vco.lock_voltage(band, params.f_ref_hz * params.n_div);
+    if (std::isnan(vtune))
+        failure("the calibrated band does not reach the locked frequency within 0.3 to 0.9 V");
+    return lock_point(params, vco, band, vtune, loop.controls().gm_code);
+}
+
+// The calibrated lock point first, then every other band that the keep rule
+// accepts, each at its own lock voltage and the code the logic would count
+// there. Options that name a band, vtune or code judge that point alone.
+std::vector<LockPoint> judged_locks(const Params& params, const Options& options)
+{
+    if (options.has("band") || options.has("vtune") || options.has("code"))
+        return {chosen_lock(params, options)};
+    std::vector<LockPoint> locks = {calibrated_lock(params)};
+    VcoTable vco(params);
+    double target = params.f_ref_hz * params.n_div;
+    for (int band = 0; band < band_count; ++band) {
+        if (band == locks.front().band || !keep_rule_accepts(params, vco, band))
+            continue;
+        double vtune = vco.lock_voltage(band, target);
+        if (!std::isnan(vtune))
+            locks.push_back(lock_point(params, vco, band, vtune, -1));
+    }
+    return locks;
+}
+
+// parameters whose every band but one is moved out of the calibration's reach
+Params isolated_band(const Params& params, int band)
+{
+    Params moved = params;
+    for (int b = 0; b < band_count; ++b) {
+        double shift = b < band ? -band_move_hz : b > band ? band_move_hz : 0;
+        moved.vco_f_lo_hz[b] += shift;
+        moved.vco_f_hi_hz[b] += shift;
+    }
+    return moved;
 }
 
 void print_lock(const LockPoint& lock)
@@ -155,9 +255,16 @@ Trajectory free_run(const Params& params, const LockPoint& lock, double start_er
 // A 1 ps step of the event model is run beside it as a check of that
 // linearisation, and its largest difference is printed.
 
-int bandwidth(const Params& params, const Options& options)
+struct BandwidthResult {
+    LockPoint lock;
+    double    bandwidth_hz = 0;
+    double    crossover_hz = 0;
+    double    peaking_db = 0;
+    double    mismatch = 0;
+};
+
+BandwidthResult bandwidth_at(const Params& params, const LockPoint& lock)
 {
-    LockPoint lock = chosen_lock(params, options);
     LinearLoop loop(params, lock.kvco_hz_per_v, params.pump_gm_s[lock.gm_code]);
 
     constexpr double check_step_s = 1e-12;
@@ -169,14 +276,47 @@ int bandwidth(const Params& params, const Options& options)
     for (long k = 0; k < check_cycles; ++k)
         worst = std::max(worst, std::fabs(event.error[k] - offset - linear[k]));
 
-    double bandwidth_hz = loop.bandwidth_hz();
-    if (std::isnan(bandwidth_hz))
-        failure("closed-loop response never falls 3 dB below its peak");
-    print_lock(lock);
-    figure("crossover_mhz", loop.crossover_hz() / 1e6);
-    figure("peaking_db", loop.peaking_db());
-    figure("step_check_mismatch_pct", 100 * worst / check_step_s);
-    figure("bandwidth_mhz", bandwidth_hz / 1e6);
+    BandwidthResult result;
+    result.lock = lock;
+    result.bandwidth_hz = loop.bandwidth_hz();
+    if (std::isnan(result.bandwidth_hz))
+        failure("closed-loop response at band " + std::to_string(lock.band) + " never falls 3 dB below its peak");
+    result.crossover_hz = loop.crossover_hz();
+    result.peaking_db = loop.peaking_db();
+    result.mismatch = worst / check_step_s;
+    return result;
+}
+
+// margin to the nearer limit as a ratio, smallest for the worst
+double bandwidth_margin(double bandwidth_hz)
+{
+    return std::min(bandwidth_hz / bandwidth_low_hz, bandwidth_high_hz / bandwidth_hz);
+}
+
+int bandwidth(const Params& params, const Options& options)
+{
+    std::vector<LockPoint> locks = judged_locks(params, options);
+    std::vector<BandwidthResult> results;
+    for (const auto& lock : locks)
+        results.push_back(bandwidth_at(params, lock));
+    std::size_t worst = 0;
+    for (std::size_t i = 0; i < results.size(); ++i)
+        if (bandwidth_margin(results[i].bandwidth_hz) < bandwidth_margin(results[worst].bandwidth_hz))
+            worst = i;
+
+    const BandwidthResult& judged = results[worst];
+    print_lock(judged.lock);
+    figure("calibrated_band", results.front().lock.band);
+    figure("calibrated_gm_code", results.front().lock.gm_code);
+    figure("calibrated_vtune_v", results.front().lock.vtune);
+    figure("kept_bands", static_cast<double>(results.size()));
+    for (const auto& r : results)
+        figure("bandwidth_mhz_b" + std::to_string(r.lock.band), r.bandwidth_hz / 1e6);
+    figure("bandwidth_calibrated_mhz", results.front().bandwidth_hz / 1e6);
+    figure("crossover_mhz", judged.crossover_hz / 1e6);
+    figure("peaking_db", judged.peaking_db);
+    figure("step_check_mismatch_pct", 100 * judged.mismatch);
+    figure("bandwidth_mhz", judged.bandwidth_hz / 1e6);
     figure("bandwidth_cpu_s", cpu_seconds());
     return 0;
 }
@@ -225,9 +365,16 @@ int step(const Params& params, const Options& options)
 
 int jitter_mode(const Params& params, const Options& options)
 {
-    LockPoint lock = chosen_lock(params, options);
-    LinearLoop loop(params, lock.kvco_hz_per_v, params.pump_gm_s[lock.gm_code]);
-    JitterResult result = jitter(params, loop);
+    std::vector<LockPoint> locks = judged_locks(params, options);
+    std::vector<JitterResult> results;
+    std::size_t worst = 0;
+    for (std::size_t i = 0; i < locks.size(); ++i) {
+        LinearLoop loop(params, locks[i].kvco_hz_per_v, params.pump_gm_s[locks[i].gm_code]);
+        results.push_back(jitter(params, loop));
+        if (results[i].total_s > results[worst].total_s)
+            worst = i;
+    }
+    const JitterResult& result = results[worst];
 
     if (!options.csv.empty()) {
         // dBc/Hz at the 1.6 GHz output, the VCO's divided by 5
@@ -251,12 +398,18 @@ int jitter_mode(const Params& params, const Options& options)
         }
     }
 
-    print_lock(lock);
+    print_lock(locks[worst]);
     figure("temp_c", params.temp_c);
     double total2 = result.total_s * result.total_s;
-    for (const auto& source : result.sources)
+    for (const auto& source : result.sources) {
+        figure("jitter_" + source.name + "_ps", source.jitter_s * 1e12);
         figure("jitter_share_" + source.name + "_pct", 100 * source.jitter_s * source.jitter_s / total2);
+    }
+    figure("jitter_divider_ps", result.divider_s * 1e12);
     figure("jitter_share_divider_pct", 100 * result.divider_s * result.divider_s / total2);
+    for (std::size_t i = 0; i < locks.size(); ++i)
+        figure("jitter_ps_b" + std::to_string(locks[i].band), results[i].total_s * 1e12);
+    figure("jitter_calibrated_ps", results.front().total_s * 1e12);
     figure("jitter_ps", result.total_s * 1e12);
     figure("jitter_is_estimate", 1);
     figure("jitter_cpu_s", cpu_seconds());
@@ -264,42 +417,8 @@ int jitter_mode(const Params& params, const Options& options)
 }
 
 //------------------------------------------------------------------------------
-// cold start
+// cold start and calibration
 //------------------------------------------------------------------------------
-
-struct ColdStart {
-    long lock_cycle = -1;
-    bool cal_fail = false;
-};
-
-// Reset, then the logic's own calibration until lock or cal_fail.
-ColdStart cold_start(LogicLoop& loop, std::ofstream* csv)
-{
-    ColdStart result;
-    loop.reset(4);
-    long after = 0;
-    while (loop.cycle < coldstart_limit) {
-        loop.step();
-        if (csv) {
-            const Controls& c = loop.controls();
-            *csv << loop.plant.time() * 1e6 << "," << loop.plant.vtune() << ","
-                 << loop.plant.frequency() / 1e9 << ",";
-            if (loop.plant.phase_valid())
-                *csv << loop.plant.phase_error_s() * 1e12;
-            *csv << "," << c.band << "," << c.gm_code << "," << c.fll_enable << ","
-                 << c.gm_enable << "," << c.preset << "," << loop.lock() << "\n";
-        }
-        if (loop.cal_fail()) {
-            result.cal_fail = true;
-            return result;
-        }
-        if (result.lock_cycle < 0 && loop.lock())
-            result.lock_cycle = loop.cycle;
-        if (result.lock_cycle >= 0 && ++after >= (csv ? coldstart_after : 1))
-            return result;
-    }
-    return result;
-}
 
 int coldstart(const Params& params, const Options& options)
 {
@@ -320,6 +439,50 @@ int coldstart(const Params& params, const Options& options)
     figure("coldstart_vtune_v", loop.plant.vtune());
     figure("coldstart_lock_us", result.lock_cycle * loop.plant.period() * 1e6);
     figure("coldstart_cpu_s", cpu_seconds());
+    return 0;
+}
+
+// The logic's calibration alone, up to the cycle that engages a pump. Only
+// the VCO keys act until then: no pump drives the filter, which the preset
+// holds or which keeps its charge, so any finite filter serves.
+int calibrate(const Params& vco_params, const Options&)
+{
+    Params params = vco_params;
+    params.filter_r_ohm = 1e4;
+    params.filter_c1_f = 1e-11;
+    params.filter_c2_f = 1e-12;
+    LogicLoop loop(params);
+    loop.reset(4);
+    while (loop.cycle < coldstart_limit && !loop.cal_fail() &&
+           !(loop.controls().fll_enable || loop.controls().gm_enable))
+        loop.step();
+    if (loop.cal_fail())
+        failure("calibration failed (cal_fail) at these parameters");
+    if (loop.cycle >= coldstart_limit)
+        failure("calibration did not finish within " + std::to_string(coldstart_limit) + " reference cycles");
+
+    VcoTable vco(params);
+    int band = loop.controls().band;
+    double vtune = vco.lock_voltage(band, params.f_ref_hz * params.n_div);
+    if (std::isnan(vtune))
+        failure("the calibrated band does not reach the locked frequency within 0.3 to 0.9 V");
+    LockPoint lock = lock_point(params, vco, band, vtune, -1);
+    figure("calibrate_band", band);
+    figure("calibrate_gm_code", loop.controls().gm_code);
+    figure("calibrate_rule_gm_code", lock.gm_code);
+    figure("calibrate_vtune_v", vtune);
+    figure("calibrate_kvco_mhz_per_v", lock.kvco_hz_per_v / 1e6);
+    figure("calibrate_kvco_counted_mhz_per_v", lock.kvco_count_hz_per_v / 1e6);
+    int kept = 0;
+    for (int b = 0; b < band_count; ++b) {
+        if (keep_rule_accepts(params, vco, b)) {
+            figure("calibrate_keeps_b" + std::to_string(b), 1);
+            ++kept;
+        }
+    }
+    figure("calibrate_kept_bands", kept);
+    figure("calibrate_cycles", static_cast<double>(loop.cycle));
+    figure("calibrate_cpu_s", cpu_seconds());
     return 0;
 }
 
@@ -378,54 +541,108 @@ double relock_case(const Params& params, double held_error_v, double start_fract
     return settle_time(trajectory, wake, relock_band_s, final_samples);
 }
 
-int relock(const Params& params, const Options& options)
+struct RelockSweep {
+    int    band = 0;
+    double offset_s = 0;
+    double held_error_v = 0;
+    double kvco_hz_per_v = 0;
+    std::vector<RelockCase> cases;
+    std::size_t worst = 0;
+    int unsettled = 0;
+};
+
+// Held error: vtune_dac step, comparator offset and ladder error at 3 sigma,
+// ladder drift, and the VCO's drift over the standby temperature change at
+// the local K_VCO of the band and vtune that the cold start locks at. Both
+// signs are swept at every starting phase.
+RelockSweep relock_sweep(const Params& params, int band, double offset_s)
 {
-    // Held error: vtune_dac step, comparator offset, ladder drift, and the
-    // VCO's drift over the standby temperature change at the local K_VCO of
-    // the band and vtune that the logic's own cold start locks at.
-    LogicLoop first(params);
+    Params swept = params;
+    swept.pfd_offset_s = offset_s;
+    LogicLoop first(swept);
     if (cold_start(first, nullptr).lock_cycle < 0)
         failure("relock: the cold start did not lock");
-    VcoTable vco(params);
-    double k_local = vco.slope(first.controls().band, first.plant.vtune());
-    double held_error_v = params.dac_step_v + params.dac_offset_v + params.dac_drift_v +
-                          std::fabs(params.vco_drift_hz_hot_to_cold) / k_local;
+    if (first.controls().band != band)
+        failure("relock: the cold start kept band " + std::to_string(first.controls().band) + ", not band " +
+                std::to_string(band));
+    VcoTable vco(swept);
 
-    std::vector<RelockCase> cases;
+    RelockSweep sweep;
+    sweep.band = band;
+    sweep.offset_s = offset_s;
+    sweep.kvco_hz_per_v = vco.slope(band, first.plant.vtune());
+    sweep.held_error_v = swept.dac_step_v + swept.dac_offset_v + swept.dac_drift_v +
+                         std::fabs(swept.vco_drift_hz_hot_to_cold) / sweep.kvco_hz_per_v;
     std::vector<double> times;
     for (int sign : {1, -1}) {
         for (int j = 0; j < relock_phases; ++j) {
             double start = static_cast<double>(j) / relock_phases;
-            double t = relock_case(params, sign * held_error_v, start);
-            cases.push_back({sign * held_error_v, start, t});
+            double t = relock_case(swept, sign * sweep.held_error_v, start);
+            sweep.cases.push_back({sign * sweep.held_error_v, start, t});
             times.push_back(t);
+            sweep.unsettled += std::isnan(t) ? 1 : 0;
         }
+    }
+    sweep.worst = worst_index(times);
+    return sweep;
+}
+
+// A case that never settles, or ends out of lock, is given the whole window,
+// which is only a lower bound and fails the row.
+double sweep_time(const Params& params, const RelockSweep& sweep)
+{
+    double window_s = relock_window / params.f_ref_hz;
+    return sweep.unsettled > 0 ? window_s : sweep.cases[sweep.worst].relock_s;
+}
+
+int relock(const Params& params, const Options& options)
+{
+    std::vector<LockPoint> locks = judged_locks(params, options);
+    const double offsets[] = {params.pfd_offset_s, -pfd_offset_budget_s, pfd_offset_budget_s};
+    const char* offset_names[] = {"measured", "low", "high"};
+
+    std::vector<RelockSweep> sweeps;
+    for (const auto& lock : locks) {
+        Params base = lock.band == locks.front().band ? params : isolated_band(params, lock.band);
+        for (double offset : offsets)
+            sweeps.push_back(relock_sweep(base, lock.band, offset));
     }
     if (!options.csv.empty()) {
         auto csv = open_csv(options.csv);
-        csv << "held_error_mv,start_phase_cycles,relock_ns\n";
-        for (const auto& c : cases)
-            csv << c.held_error_v * 1e3 << "," << c.start_phase << "," << c.relock_s * 1e9 << "\n";
+        csv << "band,pfd_offset_ps,held_error_mv,start_phase_cycles,relock_ns\n";
+        for (const auto& sweep : sweeps)
+            for (const auto& c : sweep.cases)
+                csv << sweep.band << "," << sweep.offset_s * 1e12 << "," << c.held_error_v * 1e3 << ","
+                    << c.start_phase << "," << c.relock_s * 1e9 << "\n";
     }
-    std::size_t worst = worst_index(times);
-    int unsettled = 0;
-    for (double t : times)
-        unsettled += std::isnan(t) ? 1 : 0;
-    figure("relock_band", first.controls().band);
-    figure("relock_kvco_mhz_per_v", k_local / 1e6);
-    figure("held_error_mv", held_error_v * 1e3);
-    figure("relock_cases", static_cast<double>(cases.size()));
-    figure("relock_unsettled_cases", unsettled);
-    figure("relock_worst_held_error_mv", cases[worst].held_error_v * 1e3);
-    figure("relock_worst_start_phase_cycles", cases[worst].start_phase);
 
-    // A case that never settles, or ends out of lock, is given the whole
-    // window, which is only a lower bound and fails the row.
-    double window_s = relock_window / params.f_ref_hz;
+    std::size_t worst = 0;
+    int unsettled = 0;
+    std::size_t cases = 0;
+    for (std::size_t i = 0; i < sweeps.size(); ++i) {
+        unsettled += sweeps[i].unsettled;
+        cases += sweeps[i].cases.size();
+        if (sweep_time(params, sweeps[i]) > sweep_time(params, sweeps[worst]))
+            worst = i;
+    }
+    const RelockSweep& judged = sweeps[worst];
+    figure("relock_band", judged.band);
+    figure("relock_kvco_mhz_per_v", judged.kvco_hz_per_v / 1e6);
+    figure("held_error_mv", judged.held_error_v * 1e3);
+    figure("relock_cases", static_cast<double>(cases));
+    figure("relock_unsettled_cases", unsettled);
+    figure("relock_worst_offset_ps", judged.offset_s * 1e12);
+    figure("relock_worst_held_error_mv", judged.cases[judged.worst].held_error_v * 1e3);
+    figure("relock_worst_start_phase_cycles", judged.cases[judged.worst].start_phase);
+    for (const auto& sweep : sweeps) {
+        int k = static_cast<int>(&sweep - &sweeps.front()) % 3;
+        figure(std::string("relock_offset_") + offset_names[k] + "_ns_b" + std::to_string(sweep.band),
+               sweep_time(params, sweep) * 1e9);
+    }
     if (unsettled > 0)
         std::fprintf(stderr, "letdiv-model: %d relock case(s) did not settle within %.0f ns\n", unsettled,
-                     window_s * 1e9);
-    figure("relock_ns", (unsettled > 0 ? window_s : times[worst]) * 1e9);
+                     relock_window / params.f_ref_hz * 1e9);
+    figure("relock_ns", sweep_time(params, judged) * 1e9);
     figure("relock_cpu_s", cpu_seconds());
     return 0;
 }
@@ -440,6 +657,8 @@ int main(int argc, char** argv)
         groups |= keys_relock;
     else if (options.mode == "jitter")
         groups |= keys_jitter;
+    else if (options.mode == "calibrate")
+        groups = keys_vco;
     else if (options.mode != "bandwidth" && options.mode != "coldstart" && options.mode != "step")
         usage("unknown mode " + options.mode);
 
@@ -459,5 +678,7 @@ int main(int argc, char** argv)
         return jitter_mode(params, options);
     if (options.mode == "coldstart")
         return coldstart(params, options);
+    if (options.mode == "calibrate")
+        return calibrate(params, options);
     return relock(params, options);
 }

@@ -37,16 +37,16 @@ std::map<std::string, Key> key_table(Params& p)
         keys[name] = Key{nullptr, field, group, Range::any, low, high};
     };
 
-    real("f_ref_hz", &p.f_ref_hz, keys_loop, Range::positive);
-    integer("n_div", &p.n_div, keys_loop, 1, 1000);
+    real("f_ref_hz", &p.f_ref_hz, keys_vco, Range::positive);
+    integer("n_div", &p.n_div, keys_vco, 1, 1000);
 
     for (int b = 0; b < band_count; ++b) {
-        real("vco_f_lo_hz_b" + std::to_string(b), &p.vco_f_lo_hz[b], keys_loop, Range::positive);
-        real("vco_f_hi_hz_b" + std::to_string(b), &p.vco_f_hi_hz[b], keys_loop, Range::positive);
+        real("vco_f_lo_hz_b" + std::to_string(b), &p.vco_f_lo_hz[b], keys_vco, Range::positive);
+        real("vco_f_hi_hz_b" + std::to_string(b), &p.vco_f_hi_hz[b], keys_vco, Range::positive);
     }
     for (int t = 0; t < shape_tap_count; ++t)
-        real("vco_shape_t" + std::to_string(t + shape_first_tap), &p.vco_shape[t], keys_loop, Range::any);
-    integer("vco_band_lock", &p.vco_band_lock, keys_loop, 0, band_count - 1);
+        real("vco_shape_t" + std::to_string(t + shape_first_tap), &p.vco_shape[t], keys_vco, Range::any);
+    integer("vco_band_lock", &p.vco_band_lock, keys_vco, 0, band_count - 1);
     real("vco_drift_hz_hot_to_cold", &p.vco_drift_hz_hot_to_cold, keys_relock, Range::any);
 
     real("sampler_amplitude_v", &p.sampler_amplitude_v, keys_loop, Range::positive);
@@ -77,7 +77,9 @@ std::map<std::string, Key> key_table(Params& p)
     real("noise_vco_dbc_hz_1mhz", &p.noise_vco_dbc_hz_1mhz, keys_jitter, Range::any);
     real("noise_vco_flicker_corner_hz", &p.noise_vco_flicker_corner_hz, keys_jitter, Range::non_negative);
     real("noise_sampler_v2_hz", &p.noise_sampler_v2_hz, keys_jitter, Range::non_negative);
+    real("noise_sampler_flicker_corner_hz", &p.noise_sampler_flicker_corner_hz, keys_jitter, Range::non_negative);
     real("noise_pump_a2_hz", &p.noise_pump_a2_hz, keys_jitter, Range::non_negative);
+    real("noise_pump_flicker_corner_hz", &p.noise_pump_flicker_corner_hz, keys_jitter, Range::non_negative);
     real("noise_divider_s_rms", &p.noise_divider_s_rms, keys_jitter, Range::non_negative);
     real("temp_c", &p.temp_c, keys_jitter, Range::any);
     return keys;
@@ -107,6 +109,8 @@ bool valid_name(const std::string& name)
 
 Params parse_params(std::istream& input, const std::string& source, unsigned groups)
 {
+    if (groups & keys_loop)
+        groups |= keys_vco;
     Params params;
     auto keys = key_table(params);
     std::set<std::string> seen;

@@ -51,6 +51,7 @@ struct Params {
     double pfd_outer_s = 0;
     double pfd_offset_s = 0;
 
+    // dac_offset_v is the comparator's offset and the ladder's error at 3 sigma
     double dac_step_v = 0;
     double dac_offset_v = 0;
     double dac_drift_v = 0;
@@ -59,16 +60,20 @@ struct Params {
     double noise_vco_flicker_corner_hz = 0;
     double noise_sampler_v2_hz = 0;
     double noise_pump_a2_hz = 0;
+    double noise_pump_flicker_corner_hz = 0;
+    double noise_sampler_flicker_corner_hz = 0;
     double noise_divider_s_rms = 0;
     double temp_c = 0;
 };
 
-// Key groups: every mode needs the loop and pump keys, relock and jitter add theirs.
+// Key groups: calibration needs the VCO keys alone, every other mode the
+// loop and pump keys too, and relock and jitter add theirs.
 enum KeyGroup : unsigned {
     keys_loop   = 1u,
     keys_relock = 2u,
     keys_jitter = 4u,
     keys_pump   = 8u,
+    keys_vco    = 16u,
 };
 
 class ParamError : public std::runtime_error {

@@ -57,6 +57,7 @@ std::string parameter_text()
          << "dac_step_v = 2.35e-3\ndac_offset_v = 15e-3\ndac_drift_v = 2e-3\n"
          << "noise_vco_dbc_hz_1mhz = -112\nnoise_vco_flicker_corner_hz = 100e3\n"
          << "noise_sampler_v2_hz = 5e-16\nnoise_pump_a2_hz = 7e-25\nnoise_divider_s_rms = 0.3e-12\n"
+         << "noise_pump_flicker_corner_hz = 0\nnoise_sampler_flicker_corner_hz = 0\n"
          << "temp_c = 27\n";
     return text.str();
 }
@@ -444,6 +445,42 @@ void test_counted_kvco()
 }
 
 //------------------------------------------------------------------------------
+// pump table and keep rule of the frequency plan
+//------------------------------------------------------------------------------
+// K_VCO of 700 and 500 MHz/V count 72 and 51 over 0.2 V, codes 5 and 11 of
+// round(7.5 - 12 log2(K / 606 MHz/V)); half and twice the centre fall
+// outside the table.
+
+void test_pump_table()
+{
+    int high = pump_code_for(700e6), low = pump_code_for(500e6), centre = pump_code_for(606e6);
+    check(high == 5 && low == 11 && centre == 8, "pump code from the plan's table",
+          "codes " + std::to_string(high) + ", " + std::to_string(low) + " and " + std::to_string(centre) +
+              ", expected 5, 11 and 8");
+    check(pump_table_holds(700e6) && !pump_table_holds(1212e6) && !pump_table_holds(303e6),
+          "pump table ends", "");
+}
+
+// The test bands span 300 MHz over 0.3 to 0.9 V on a straight line, 80 MHz
+// apart. Band 7 reaches 7.91 and 8.11 GHz at 0.4 and 0.8 V, band 6 7.83 and
+// 8.03 GHz (25.4 MHz of margin needs 8.0254 GHz), band 8 starts at 7.99 GHz.
+void test_keep_rule()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    VcoTable vco(params);
+    std::string kept;
+    for (int b = 0; b < band_count; ++b)
+        if (keep_rule_accepts(params, vco, b))
+            kept += std::to_string(b) + " ";
+    check(kept == "6 7 ", "keep rule on the plan's margin", "kept " + kept + ", expected 6 7");
+
+    params.vco_f_hi_hz[6] -= 15e6;
+    VcoTable short_band(params);
+    check(!keep_rule_accepts(params, short_band, 6) && keep_rule_accepts(params, short_band, 7),
+          "keep rule refuses a band 10 MHz short of its margin", "");
+}
+
+//------------------------------------------------------------------------------
 // settling time and worst-case pick
 //------------------------------------------------------------------------------
 
@@ -533,6 +570,8 @@ int main()
     test_dividers_and_pfd();
     test_bandwidth();
     test_counted_kvco();
+    test_pump_table();
+    test_keep_rule();
     test_relock_measure();
     test_jitter_integration();
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -24,12 +24,6 @@ for i in range(2001):
 write("two_tones.txt", rows)
 write("flat.txt", [(i * 1e-12, 0.1) for i in range(2001)])
 
-# lock band taps, 400 MHz/V from 7.90 GHz at 0.3 V
-with open(os.path.join(folder, "taps.figures"), "w") as out:
-    out.write("vco_band_lock = 5\nvco_f_lo_hz_b5 = 7.90e9\nvco_f_hi_hz_b5 = 8.14e9\n")
-    for tap in range(3, 10):
-        out.write("vco_shape_t%d = %.6f\n" % (tap, (tap - 3) / 6))
-
 # filter transimpedance: C2 shunt, R in series with C1, 1 nS leak
 def filter_case(name, r, c1, c2, garble=False):
     rows = []
@@ -140,6 +134,10 @@ for k, (gm_current, fll_current) in enumerate(states):
 write("pumps_ringing.txt", rows)
 write("pump_noise.txt", [(1e3 * 10 ** (k / 10), 1e-12) for k in range(61)])
 
+# pump noise 1e-24 A^2/Hz with a 50 kHz flicker corner, densities in A/rtHz
+write("pump_noise_flicker.txt", [(f, math.sqrt(1e-24 * (1 + 50e3 / f))) for f in
+                                 (1e3 * 10 ** (k / 10) for k in range(61))])
+
 # cml2cmos: gain 100 with a pole at 1.1 GHz, 10 nV/rtHz at the input
 sweep = [1e3 * 10 ** (k / 10) for k in range(74)]
 gain = [100 / math.sqrt(1 + (x / 1.1e9) ** 2) for x in sweep]
@@ -149,6 +147,10 @@ write("receiver_noise_short.txt", [(x, g * 1e-8) for x, g in zip(sweep[:5], gain
 
 # tracked sampler noise, 1 uV/rtHz flat to 10 GHz
 write("sampler_noise.txt", [(1e3 * 10 ** (k / 10), 1e-6) for k in range(71)])
+
+# the same with a 20 kHz flicker corner
+write("sampler_noise_flicker.txt", [(f, 1e-6 * math.sqrt(1 + 20e3 / f)) for f in
+                                    (1e3 * 10 ** (k / 10) for k in range(71))])
 
 # VCO: sensitivity 0.5 + cos, device noise 1e-22 A^2/Hz with a 1 MHz corner
 with open(os.path.join(folder, "isf.figures"), "w") as out:

@@ -1,0 +1,258 @@
+#------------------------------------------------------------------------------
+# test_model_bench.py  known answers of the model bench's measurements
+#------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+from analysis import model_bench
+
+here = os.path.dirname(os.path.abspath(__file__))
+cases = os.path.normpath(os.path.join(here, "..", "cases", "model_bench", "make_cases.py"))
+
+
+class ModelBenchTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.work = tempfile.mkdtemp()
+        subprocess.run([sys.executable, cases, cls.work], check=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work)
+
+    def path(self, name):
+        return os.path.join(self.work, name)
+
+    # measure KIND ARGS: the figures as a dict; names ending in a file
+    # extension are taken from the cases folder
+    def measure(self, *args):
+        argv = [self.path(a) if os.path.splitext(a)[1] in (".txt", ".raw", ".figures") else a for a in args]
+        found = {}
+        for line in model_bench.run(argv):
+            cells = line.split()
+            if len(cells) == 3 and cells[1] == "=":
+                found[cells[0]] = float(cells[2])
+        return found
+
+    def expect(self, figures, name, value, tolerance):
+        self.assertIn(name, figures)
+        self.assertLessEqual(abs(figures[name] - value), tolerance,
+                             "%s = %g, expected %g +- %g" % (name, figures[name], value, tolerance))
+
+    def refuse(self, *args):
+        with self.assertRaises(Exception):
+            self.measure(*args)
+
+    #--------------------------------------------------------------------------
+    # VCO
+    #--------------------------------------------------------------------------
+
+    def test_frequency_windows(self):
+        got = self.measure("frequency", "two_tones.txt", "0.5e-9:0.95e-9", "1.3e-9:1.9e-9")
+        self.expect(got, "f0_hz", 7.9e9, 0.2e6)
+        self.expect(got, "f1_hz", 8.2e9, 0.2e6)
+        self.refuse("frequency", "flat.txt", "0.5e-9:0.95e-9")
+
+    def test_bank_law(self):
+        got = self.measure("band-law", "bands.txt")
+        self.expect(got, "vco_f_lo_hz_b5", 6.394003e9, 1e3)
+        self.expect(got, "vco_f_hi_hz_b12", 5.681457e9, 1e3)
+        self.expect(got, "vco_band_fit_miss_hz", 0, 1e3)
+        self.refuse("band-law", "bands_few.txt")
+
+    def test_impulse_sensitivity(self):
+        got = self.measure("isf", "kicked.txt", "quiet.txt", "1e-9", "125e-12", "24", "10e-15", "0.7e-9")
+        self.expect(got, "gamma_dc", 0.2, 0.02)
+        self.expect(got, "gamma_rms", 0.6, 0.03)
+        self.expect(got, "tank_amplitude_v", 0.5, 0.002)
+        self.refuse("isf", "quiet.txt", "short_tone.txt", "1e-9", "125e-12", "24", "10e-15", "0.7e-9")
+
+    def test_tank_level(self):
+        got = self.measure("tank", "quiet.txt", "1e-9", "125e-12")
+        self.expect(got, "tank_amplitude_v", 0.5, 0.002)
+        self.expect(got, "tank_cm_v", 3.3, 0.001)
+        self.refuse("tank", "quiet.txt", "1e-6", "125e-12")
+        self.refuse("tank", "flat.txt", "1e-9", "125e-12")
+        self.refuse("tank", "no_such_file.txt", "1e-9", "125e-12")
+
+    # 0.5 + cos sensitivity, 1e-22 A^2/Hz with a 1 MHz corner; the coil of
+    # 0.7 nH and 3.5186 ohm at 8 GHz is 351.9 ohm in parallel
+    def test_vco_noise(self):
+        files = ["vco_noise%d.txt" % p for p in range(8)]
+        got = self.measure("vco-noise", "isf.figures", "8e9", "0.7e-9", "3.5186", "27", *files)
+        self.expect(got, "noise_vco_dbc_hz_1mhz", -109.77, 0.05)
+        self.expect(got, "noise_vco_flicker_corner_hz", 5e5, 0.05e5)
+        self.expect(got, "noise_vco_coil_parallel_ohm", 351.9, 0.5)
+        self.expect(got, "noise_vco_coil_only_dbc_hz_1mhz", -113.03, 0.05)
+        self.expect(got, "noise_vco_excess_db", 3.27, 0.05)
+        self.refuse("vco-noise", "isf.figures", "8e9", "0.7e-9", "3.5186", "27", "vco_noise0.txt", "no_such_file.txt")
+        self.refuse("vco-noise", "isf.figures", "8e9", *files)
+
+    #--------------------------------------------------------------------------
+    # filter, sampler and pumps
+    #--------------------------------------------------------------------------
+
+    def test_filter_fit(self):
+        got = self.measure("filter", "filter_nominal.txt")
+        self.expect(got, "filter_r_ohm", 10e3, 100)
+        self.expect(got, "filter_c1_f", 24e-12, 0.3e-12)
+        self.expect(got, "filter_c2_f", 1.5e-12, 0.03e-12)
+        self.expect(self.measure("filter", "filter_half.txt"), "filter_r_ohm", 5e3, 50)
+        got = self.measure("filter", "filter_swapped.txt")
+        self.expect(got, "filter_c1_f", 6e-12, 0.1e-12)
+        self.expect(got, "filter_c2_f", 12e-12, 0.2e-12)
+        self.refuse("filter", "filter_garbled.txt")
+        self.refuse("filter", "no_such_file.txt")
+
+    def test_sampler(self):
+        got = self.measure("sampler", "sampler.txt", "320e6", "1", "1.2")
+        self.expect(got, "sampler_amplitude_raw_v", 0.28, 0.003)
+        self.expect(got, "sampler_delay_s", 20e-12, 0.5e-12)
+        self.expect(got, "pump_gm_transient_s", 1.6e-6, 0.02e-6)
+        self.expect(got, "pump_offset_a", -30e-9, 2e-9)
+        self.expect(got, "sampler_tank_node_v", 0.45, 0.005)
+        self.refuse("sampler", "sampler_short.txt", "320e6", "1", "1.2")
+
+    def test_pumps(self):
+        got = self.measure("pumps", "pumps.txt", "7", "100e-9", "pump_noise.txt")
+        self.expect(got, "pump_gm_s_c0", 1e-6, 1e-9)
+        self.expect(got, "pump_gm_s_c15", 2.378414e-6, 2e-9)
+        self.expect(got, "pump_offset_dc_a", 5e-9, 0.1e-9)
+        self.expect(got, "fll_pump_up_a", 41e-6, 0.1e-6)
+        self.expect(got, "fll_pump_dn_a", 39e-6, 0.1e-6)
+        self.expect(got, "noise_pump_a2_hz", 1e-24, 1e-27)
+        self.expect(got, "noise_pump_flicker_corner_hz", 0, 1)
+        got = self.measure("pumps", "pumps_ringing.txt", "7", "100e-9", "pump_noise.txt")
+        self.expect(got, "pump_gm_s_c0", 1e-6, 5e-9)
+        self.expect(got, "pump_gm_s_c8", 1.587401e-6, 8e-9)
+        self.expect(got, "fll_pump_up_a", 41e-6, 0.2e-6)
+        self.refuse("pumps", "pumps_short.txt", "7", "100e-9", "pump_noise.txt")
+
+    def test_pump_flicker(self):
+        got = self.measure("pumps", "pumps.txt", "7", "100e-9", "pump_noise_flicker.txt")
+        self.expect(got, "noise_pump_a2_hz", 1.005e-24, 0.002e-24)
+        self.expect(got, "noise_pump_flicker_corner_hz", 50e3, 1e3)
+
+    def test_clocked(self):
+        record = "clocked_record.txt"
+        got = self.measure("clocked", "clocked.txt", "320e6", "1.2", "0", "25e-9", record)
+        self.expect(got, "pump_gm_clocked_s", 1.8e-6, 0.02e-6)
+        self.expect(got, "pump_offset_a", -10e-9, 0.5e-9)
+        self.expect(got, "clocked_held_a_v", 0.05, 0.0005)
+        self.expect(got, "clocked_held_b_v", -0.04, 0.0005)
+        rows = [line.split() for line in open(self.path(record)) if line.strip()]
+        self.assertNotIn("0", [r[0] for r in rows])
+        second = [float(r[1]) for r in rows if r[0] == "2"]
+        self.assertLess(abs(second[0] + 0.04), 5e-4)
+        got = self.measure("clocked", "clocked_reversed.txt", "320e6", "1.2", "0", "25e-9", record)
+        self.expect(got, "pump_gm_clocked_s", 1.8e-6, 0.02e-6)
+        self.expect(got, "clocked_held_a_v", -0.04, 0.0005)
+        got = self.measure("clocked", "clocked_swapped.txt", "320e6", "1.2", "0", "25e-9", record)
+        self.expect(got, "pump_gm_clocked_s", -1.8e-6, 0.02e-6)
+        got = self.measure("clocked", "clocked_lagging.txt", "320e6", "1.2", "0", "18.75e-9", record)
+        self.expect(got, "pump_gm_clocked_s", 1.8e-6, 0.02e-6)
+        for broken in ("clocked_slow.txt", "clocked_short.txt", "clocked_garbled.txt", "no_such_file.txt"):
+            self.refuse("clocked", broken, "320e6", "1.2", "0", "25e-9", record)
+        self.refuse("clocked", "clocked.txt", "320e6", "1.2", "0", "25e-9")
+
+    # one cycle's delay, 0.7 of the gap a cycle, 14% carry; then twice the
+    # delay and carry with half the pole, the steps in the other order, an
+    # ideal pump
+    def test_dynamics(self):
+        got = self.measure("dynamics", "dynamics.txt")
+        self.expect(got, "pump_delay_cycles", 1, 0)
+        self.expect(got, "pump_pole_fraction", 0.7, 0.002)
+        self.expect(got, "hold_carry_fraction", 0.14, 0.002)
+        self.expect(got, "pump_dynamics_gm_s", 1.7e-6, 0.01e-6)
+        got = self.measure("dynamics", "dynamics_halved.txt")
+        self.expect(got, "pump_delay_cycles", 2, 0)
+        self.expect(got, "pump_pole_fraction", 0.35, 0.002)
+        self.expect(got, "hold_carry_fraction", 0.28, 0.002)
+        got = self.measure("dynamics", "dynamics_reversed.txt")
+        self.expect(got, "pump_delay_cycles", 1, 0)
+        self.expect(got, "pump_pole_fraction", 0.7, 0.002)
+        self.expect(got, "hold_carry_fraction", 0.14, 0.002)
+        got = self.measure("dynamics", "dynamics_ideal.txt")
+        self.expect(got, "pump_delay_cycles", 0, 0)
+        self.expect(got, "pump_pole_fraction", 1, 0.002)
+        self.expect(got, "hold_carry_fraction", 0, 0.002)
+        for broken in ("dynamics_garbled.txt", "dynamics_short.txt", "dynamics_flat.txt", "no_such_file.txt"):
+            self.refuse("dynamics", broken)
+
+    #--------------------------------------------------------------------------
+    # noise of the sampler and the receivers
+    #--------------------------------------------------------------------------
+
+    def test_receiver(self):
+        got = self.measure("receiver", "receiver_ac.txt", "receiver_noise.txt", "1.6e9", "0.3")
+        self.expect(got, "noise_divider_s_rms", 1.0485e-13, 0.002e-13)
+        self.refuse("receiver", "receiver_ac.txt", "receiver_noise_short.txt", "1.6e9", "0.3")
+
+    # 1 uV/rtHz to 10 GHz folds to 6.25e-11 V^2/Hz; a 20 kHz corner on the
+    # 1e-12 V^2/Hz tracked floor is 320 Hz on the held floor
+    def test_sampler_noise(self):
+        got = self.measure("sampler-noise", "sampler_noise.txt", "320e6")
+        self.expect(got, "noise_sampler_v2_hz", 6.25e-11, 0.01e-11)
+        self.expect(got, "noise_sampler_flicker_corner_hz", 0, 0.01)
+        got = self.measure("sampler-noise", "sampler_noise_flicker.txt", "320e6")
+        self.expect(got, "noise_sampler_v2_hz", 6.25e-11, 0.01e-11)
+        self.expect(got, "noise_sampler_flicker_corner_hz", 320, 5)
+        self.refuse("sampler-noise", "no_such_file.txt", "320e6")
+
+    #--------------------------------------------------------------------------
+    # PFD windows, lag and lead unequal in both orders
+    #--------------------------------------------------------------------------
+
+    def test_pfd_windows(self):
+        args = ("3.125e-9", "40", "4e-12", "1.2", "20e-12", "125e-12")
+        got = self.measure("pfd", "pfd.txt", *args)
+        self.expect(got, "pfd_inner_lag_s", 34e-12, 0.1e-12)
+        self.expect(got, "pfd_inner_lead_s", 26e-12, 0.1e-12)
+        self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
+        self.expect(got, "pfd_outer_lag_s", 70e-12, 0.1e-12)
+        self.expect(got, "pfd_outer_lead_s", 58e-12, 0.1e-12)
+        got = self.measure("pfd", "pfd_centred.txt", *args)
+        self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
+        self.expect(got, "pfd_inner_lag_s", 58e-12, 0.1e-12)
+        self.expect(got, "pfd_inner_lead_s", 2e-12, 0.1e-12)
+        self.expect(got, "pfd_outer_s", 60e-12, 0.1e-12)
+        self.expect(got, "pfd_centre_s", 27e-12, 0.1e-12)
+        self.expect(got, "pfd_offset_s", 7e-12, 0.1e-12)
+        self.refuse("pfd", "pfd_never.txt", *args)
+        self.refuse("pfd", "pfd_open.txt", *args)
+
+    #--------------------------------------------------------------------------
+    # vtune_dac: a double step, comparator offset, drift, broken ladders
+    #--------------------------------------------------------------------------
+
+    def dac(self, ladder, above, below, drift="dac_drift.txt", steps=("2.35e-3", "-2.35e-3")):
+        return self.measure("dac", ladder, drift, above, below, steps[0], steps[1], "1.2", "2.8e-9")
+
+    def test_dac(self):
+        got = self.dac("dac_ladder.raw", "dac_above.txt", "dac_below.txt")
+        self.expect(got, "dac_step_v", 4.706e-3, 0.01e-3)
+        self.expect(got, "dac_min_step_v", 2.353e-3, 0.01e-3)
+        self.expect(got, "dac_offset_signed_v", -0.5875e-3, 0.01e-3)
+        self.expect(got, "dac_offset_v", 0.5875e-3, 0.01e-3)
+        self.expect(got, "dac_drift_v", 0.3e-3, 0.001e-3)
+        self.expect(got, "dac_decisions_right", 2, 0)
+        got = self.dac("dac_ladder.raw", "dac_above_wrong.txt", "dac_below.txt")
+        self.expect(got, "dac_decisions_right", 1, 0)
+        got = self.dac("dac_ladder.raw", "dac_above.txt", "dac_below.txt", drift="dac_drift_down.txt")
+        self.expect(got, "dac_drift_v", 0.3e-3, 0.001e-3)
+        with self.assertRaises(Exception):
+            self.dac("dac_ladder.raw", "dac_below.txt", "dac_above.txt", steps=("-2.35e-3", "2.35e-3"))
+        for ladder in ("dac_ladder_missing.raw", "dac_ladder_garbled.raw"):
+            with self.assertRaises(Exception):
+                self.dac(ladder, "dac_above.txt", "dac_below.txt")
+        with self.assertRaises(Exception):
+            self.dac("dac_ladder.raw", "dac_above.txt", "dac_below.txt", drift="dac_drift_unordered.txt")
+
+
+if __name__ == "__main__":
+    unittest.main()

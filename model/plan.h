@@ -40,10 +40,10 @@ constexpr double edge_allowance_hz     = 3906250;
 constexpr double keep_margin_hz        = 25390625;
 constexpr double kvco_spacing_v        = 0.2;         // between the two K_VCO taps
 constexpr double kvco_count_hz_per_v   = 9765625;     // one count of the K_VCO difference
-constexpr double pump_centre_hz_per_v  = 606000000;
+constexpr double pump_centre_hz_per_v  = 757000000;
 constexpr double pump_centre_code      = 7.5;
 
 // K_VCO count limits, code c for pump_limits[c + 1] < D <= pump_limits[c]
-constexpr std::array<int, 17> pump_limits = {98, 92, 87, 82, 78, 73, 69, 65, 62, 58, 55, 52, 49, 46, 43, 41, 39};
+constexpr std::array<int, 17> pump_limits = {123, 116, 109, 103, 97, 92, 87, 82, 77, 73, 69, 65, 61, 58, 54, 51, 48};
 
 }  // namespace letdiv::plan

@@ -33,23 +33,23 @@ package letdiv_plan_pkg;
     // K_VCO count limits, code c for pump_limit(c + 1) < D <= pump_limit(c)
     function automatic int pump_limit(input int code);
         case (code)
-            0:       return 98;
-            1:       return 92;
-            2:       return 87;
-            3:       return 82;
-            4:       return 78;
-            5:       return 73;
-            6:       return 69;
-            7:       return 65;
-            8:       return 62;
-            9:       return 58;
-            10:      return 55;
-            11:      return 52;
-            12:      return 49;
-            13:      return 46;
-            14:      return 43;
-            15:      return 41;
-            default: return 39;
+            0:       return 123;
+            1:       return 116;
+            2:       return 109;
+            3:       return 103;
+            4:       return 97;
+            5:       return 92;
+            6:       return 87;
+            7:       return 82;
+            8:       return 77;
+            9:       return 73;
+            10:      return 69;
+            11:      return 65;
+            12:      return 61;
+            13:      return 58;
+            14:      return 54;
+            15:      return 51;
+            default: return 48;
         endcase
     endfunction
 

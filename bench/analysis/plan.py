@@ -35,8 +35,8 @@ EDGE_ALLOWANCE_HZ     = 3906250
 KEEP_MARGIN_HZ        = 25390625
 KVCO_SPACING_V        = 0.2         # between the two K_VCO taps
 KVCO_COUNT_HZ_PER_V   = 9765625     # one count of the K_VCO difference
-PUMP_CENTRE_HZ_PER_V  = 606000000
+PUMP_CENTRE_HZ_PER_V  = 757000000
 PUMP_CENTRE_CODE      = 7.5
 
 # K_VCO count limits, code c for PUMP_LIMITS[c + 1] < D <= PUMP_LIMITS[c]
-PUMP_LIMITS = (98, 92, 87, 82, 78, 73, 69, 65, 62, 58, 55, 52, 49, 46, 43, 41, 39)
+PUMP_LIMITS = (123, 116, 109, 103, 97, 92, 87, 82, 77, 73, 69, 65, 61, 58, 54, 51, 48)

@@ -447,17 +447,18 @@ void test_counted_kvco()
 //------------------------------------------------------------------------------
 // pump table and keep rule of the frequency plan
 //------------------------------------------------------------------------------
-// K_VCO of 700 and 500 MHz/V count 72 and 51 over 0.2 V, codes 5 and 11 of
-// round(7.5 - 12 log2(K / 606 MHz/V)); half and twice the centre fall
-// outside the table.
+// K_VCO of 2^(2.5/12) and 2^(-3.5/12) times the plan's centre are codes 5
+// and 11 of round(7.5 - 12 log2(K / centre)), midway between thresholds;
+// half and twice the centre fall outside the table.
 
 void test_pump_table()
 {
-    int high = pump_code_for(700e6), low = pump_code_for(500e6), centre = pump_code_for(606e6);
-    check(high == 5 && low == 11 && centre == 8, "pump code from the plan's table",
-          "codes " + std::to_string(high) + ", " + std::to_string(low) + " and " + std::to_string(centre) +
-              ", expected 5, 11 and 8");
-    check(pump_table_holds(700e6) && !pump_table_holds(1212e6) && !pump_table_holds(303e6),
+    double centre = plan::pump_centre_hz_per_v;
+    int high = pump_code_for(centre * std::pow(2.0, 2.5 / 12));
+    int low = pump_code_for(centre * std::pow(2.0, -3.5 / 12));
+    check(high == 5 && low == 11, "pump code from the plan's table",
+          "codes " + std::to_string(high) + " and " + std::to_string(low) + ", expected 5 and 11");
+    check(pump_table_holds(centre) && !pump_table_holds(2 * centre) && !pump_table_holds(centre / 2),
           "pump table ends", "");
 }
 

@@ -44,9 +44,8 @@ params=$out/model_params.txt
 
 # MODEL_PARAMS_ONLY=step writes only the keys that the model's step mode
 # reads, for the loop bench, and skips the drift, noise, DAC and kicked VCO
-# runs.
-step_only=0
-[ "${MODEL_PARAMS_ONLY:-0}" = step ] && step_only=1
+# runs; MODEL_PARAMS_ONLY=1 stops before the loop model.
+step_only=$([ "${MODEL_PARAMS_ONLY:-0}" = step ] && echo 1 || echo 0)
 
 calc() { python3 -c "import math; print($1)"; }
 
@@ -54,13 +53,15 @@ calc() { python3 -c "import math; print($1)"; }
 # runs and figures
 #------------------------------------------------------------------------------
 
-# setup: the corner, the cells and the coil for every deck
+# setup: the corner, the cells, the coil and the lock point for every deck
 setup() {
     {
         echo ".include \"$header\""
         echo ".include \"$netlist\""
         echo ".include \"$root/spice/coil.spice\""
-        echo ".param vtune_lock=${vtune_lock:-0.6} f_ref=$f_ref"
+        echo ".param vtune_lock=${vtune_lock:-0.6} f_ref=$f_ref f_lock=$f_target"
+        [ -z "${tank_amp:-}" ] || echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp tank_r=$tank_r"
+        [ -z "${gm_code:-}" ] || for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
     } > model_setup.spice
 }
 
@@ -94,23 +95,6 @@ figure() {
     echo "$found"
 }
 
-# bits BAND: band bits of the VCO deck
-bits() {
-    local band=$1
-    echo "alterparam band_bit0=$(( band & 1 ))"
-    echo "alterparam band_bit1=$(( (band >> 1) & 1 ))"
-    echo "alterparam band_bit2=$(( (band >> 2) & 1 ))"
-    echo "alterparam band_bit3=$(( (band >> 3) & 1 ))"
-}
-
-# control: start of a run list
-control() {
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "option numdgt=12"
-}
-
 setup
 
 #------------------------------------------------------------------------------
@@ -119,28 +103,12 @@ setup
 
 # Six bands are simulated and the other ten follow from the bank's law,
 # 1/f^2 linear in the four bits, because all sixteen cost more than the
-# bench's CPU budget. The fit's worst miss on the simulated bands is printed.
-# Each band starts from its kick at 0.3 V and steps to 0.9 V at 1.15 ns, and
-# the last 0.45 ns of each level (three VCO periods or more) is measured.
+# bench's CPU budget. Each band starts from its kick at 0.3 V and steps to
+# 0.9 V at 1.15 ns, and the last 0.45 ns of each level is measured.
 : > vco.figures
 bands="0 1 2 4 8 15"
 echo "* no kicks" > vco_kicks.spice
-{
-    control
-    echo "alterparam t_first=1.15n"
-    echo "alterparam dwell=1n"
-    echo "alterparam level0=0.3"
-    for level in 1 2 3 4 5 6; do echo "alterparam level$level=0.9"; done
-    for band in $bands; do
-        bits "$band"
-        echo "reset"
-        echo "tran $t_step 1.9n"
-        echo "wrdata vco_band$band.txt v(coil_p,coil_n)"
-        echo "destroy all"
-    done
-    echo "quit"
-    echo ".endc"
-} > vco_runs.spice
+measure vco-runs bands "$t_step" $bands > vco_runs.spice
 simulate vco_bands vco.spice
 
 for band in $bands; do
@@ -148,46 +116,32 @@ for band in $bands; do
     echo "$band $(figure "band$band.figures" f0_hz) $(figure "band$band.figures" f1_hz)"
 done > bands.txt
 measure band-law bands.txt > bank.figures
-grep -E '^vco_f_(lo|hi)_hz_b' bank.figures > bank_bands.figures
 
 #------------------------------------------------------------------------------
 # VCO: shape of the calibrated band on the taps
 #------------------------------------------------------------------------------
 
-# shape BAND: one run a tap, the band's own ends from them, into vco_shape.figures
+# shape BAND: one run a tap into vco_shape.figures, every band's ends beside it
 # Each tap is its own run from its own operating point, because the
 # varactor's AC-coupled gates lag a vtune step within a run by far more than
 # a dwell, which read the middle of the curve 13% flat at typical.
 shape() {
-    local band=$1 tap f f_lo f_hi
+    local tap
     for tap in 3 4 5 6 7 8 9; do
-        {
-            control
-            bits "$band"
-            for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=0.$tap"; done
-            echo "reset"
-            echo "tran $t_step 1.9n"
-            echo "wrdata vco_shape_t$tap.txt v(coil_p,coil_n)"
-            echo "quit"
-            echo ".endc"
-        } > vco_runs.spice
-        simulate "vco_shape_b${band}_t$tap" vco.spice
+        measure vco-runs level "$1" "0.$tap" 1.9n "vco_shape_t$tap.txt" - tank > vco_runs.spice
+        simulate "vco_shape_b${1}_t$tap" vco.spice
         echo "f$(( tap - 3 ))_hz = $(figure <(measure frequency "vco_shape_t$tap.txt" 0.7e-9:1.9e-9) f0_hz)"
-    done > "shape_b$band.figures"
-    f_lo=$(figure "shape_b$band.figures" f0_hz)
-    f_hi=$(figure "shape_b$band.figures" f6_hz)
-    {
-        echo "f_ref_hz = $f_ref"
-        echo "n_div = $n_div"
-        grep -vE "^vco_f_(lo|hi)_hz_b$band " bank_bands.figures
-        echo "vco_f_lo_hz_b$band = $f_lo"
-        echo "vco_f_hi_hz_b$band = $f_hi"
-        echo "vco_band_lock = $band"
-        for tap in 3 4 5 6 7 8 9; do
-            f=$(figure "shape_b$band.figures" "f$(( tap - 3 ))_hz")
-            calc "f'vco_shape_t$tap = {($f - $f_lo) / ($f_hi - $f_lo):.6f}'"
-        done
-    } > vco_shape.figures
+    done > "shape_b$1.figures"
+    measure vco-table bank.figures "shape_b$1.figures" "$1" > vco_shape.figures
+}
+
+# calibrate FIGURES ATTEMPT: the logic's calibration on the model's VCO alone
+calibrate() {
+    if ! "$model" "$1" calibrate > "calibrate$2.figures" 2> "calibrate$2.log"; then
+        echo "model.sh: the logic's calibration failed on $1, see $work/calibrate$2.log" >&2
+        exit 2
+    fi
+    figure "calibrate$2.figures" calibrate_band
 }
 
 # The band, lock voltage and pump code are those that the logic's own
@@ -195,30 +149,12 @@ shape() {
 # keeps. The first calibration runs on the bank's ends with a straight tuning
 # line, and the calibration is run again on each new band's measured shape
 # until the band it keeps is the one whose shape was taken.
-if [ ! -x "$model" ]; then
-    echo "model.sh: $model is not built (make model), so the calibrated lock point can't be found" >&2
-    exit 2
-fi
-{
-    echo "f_ref_hz = $f_ref"
-    echo "n_div = $n_div"
-    cat bank_bands.figures
-    echo "vco_band_lock = 0"
-    for tap in 3 4 5 6 7 8 9; do calc "f'vco_shape_t$tap = {($tap - 3) / 6:.6f}'"; done
-} > vco_straight.figures
-"$model" vco_straight.figures calibrate > calibrate0.figures 2> calibrate0.log || {
-    echo "model.sh: the logic's calibration failed on the bank's ends, see $work/calibrate0.log" >&2
-    exit 2
-}
-band_lock=$(figure calibrate0.figures calibrate_band)
-calibrated=-1
+[ -x "$model" ] || { echo "model.sh: $model is not built (make model)" >&2; exit 2; }
+measure vco-table bank.figures straight 0 > vco_straight.figures
+band_lock=$(calibrate vco_straight.figures 0)
 for attempt in 1 2 3; do
     shape "$band_lock"
-    if ! "$model" vco_shape.figures calibrate > "calibrate$attempt.figures" 2> "calibrate$attempt.log"; then
-        echo "model.sh: the logic's calibration failed on band $band_lock's shape, see $work/calibrate$attempt.log" >&2
-        exit 2
-    fi
-    calibrated=$(figure "calibrate$attempt.figures" calibrate_band)
+    calibrated=$(calibrate vco_shape.figures "$attempt")
     [ "$calibrated" = "$band_lock" ] && break
     band_lock=$calibrated
 done
@@ -227,7 +163,7 @@ if [ "$calibrated" != "$band_lock" ]; then
     exit 2
 fi
 cp "calibrate$attempt.figures" calibrate.figures
-grep -vE '^(f_ref_hz|n_div) ' vco_shape.figures >> vco.figures
+grep -E '^vco_' vco_shape.figures >> vco.figures
 vtune_lock=$(figure calibrate.figures calibrate_vtune_v)
 kvco=$(figure calibrate.figures calibrate_kvco_mhz_per_v)
 gm_code=$(figure calibrate.figures calibrate_gm_code)
@@ -240,17 +176,7 @@ setup
 # Only these runs override the corner temperature.
 if [ "$step_only" = 0 ]; then
     for hot_cold in 105 -40; do
-        {
-            echo ".temp $hot_cold"
-            control
-            bits "$band_lock"
-            for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
-            echo "reset"
-            echo "tran $t_step 1.15n"
-            echo "wrdata vco_temp$hot_cold.txt v(coil_p,coil_n)"
-            echo "quit"
-            echo ".endc"
-        } > vco_runs.spice
+        measure vco-runs level "$band_lock" "$vtune_lock" 1.15n "vco_temp$hot_cold.txt" "$hot_cold" tank > vco_runs.spice
         simulate "vco_temp$hot_cold" vco.spice
     done
     f_hot=$(figure <(measure frequency vco_temp105.txt 0.7e-9:1.15e-9) f0_hz)
@@ -268,16 +194,7 @@ kick_charge=10e-15
 period=$(calc "1 / $f_target")
 t_kick=1.0e-9
 t_isf=$(calc "$t_kick + (3 * $kicks + 2) * $period")
-isf_runs() {
-    control
-    bits "$band_lock"
-    for level in 0 1 2 3 4 5 6; do echo "alterparam level$level=$vtune_lock"; done
-    echo "reset"
-    echo "tran $t_step $t_isf"
-    echo "wrdata $1 v(coil_p,coil_n) v(coil_p) v(coil_n)"
-    echo "quit"
-    echo ".endc"
-}
+isf_runs() { measure vco-runs level "$band_lock" "$vtune_lock" "$t_isf" "$1" - all; }
 # The step mode needs only the tank's level, which the quiet run gives.
 if [ "$step_only" = 0 ]; then
     measure kick-source "$t_kick" "$period" "$kicks" "$kick_charge" 1 > vco_kicks.spice
@@ -299,27 +216,15 @@ echo "* no kicks" > vco_kicks.spice
 # VCO: device noise at bias points across the cycle
 #------------------------------------------------------------------------------
 
+# the tank's own level, through its parallel resistance at Q = 10
 tank_cm=$(figure isf.figures tank_cm_v)
 tank_amp=$(figure isf.figures tank_amplitude_v)
+tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")
+setup
 if [ "$step_only" = 0 ]; then
+    measure vco-runs noise "$tank_amp" > noise_runs.spice
     {
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_singlescale"
-        echo "option numdgt=12"
-        for phase in 0 1 2 3 4 5 6 7; do
-            echo "alterparam tank_swing=$(calc "$tank_amp / 2 * math.sin(2 * math.pi * $phase / 8)")"
-            echo "reset"
-            echo "noise v(tank_noise) vnoise_in dec 10 10 20g"
-            echo "setplot previous"
-            echo "wrdata vco_noise$phase.txt onoise_spectrum"
-            echo "destroy all"
-        done
-        echo "quit"
-        echo ".endc"
-    } > noise_runs.spice
-    {
-        echo ".param tank_cm=$tank_cm tank_swing=0 vtune_level=$vtune_lock"
+        echo ".param tank_swing=0 vtune_level=$vtune_lock"
         for bit in 0 1 2 3; do echo ".param band_bit$bit=$(( (band_lock >> bit) & 1 ))"; done
     } > vco_noise_params.spice
     simulate vco_noise vco_noise.spice
@@ -342,18 +247,9 @@ measure filter filter_ac.txt > filter.figures
 #------------------------------------------------------------------------------
 
 # The pump code is the one the calibration chose.
-{
-    echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
-    echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
-    echo ".param f_tank=$(calc "($n_div + 1 / 6) * $f_ref") t_stop=$(calc "7.6 / $f_ref")"
-    for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
-} > sampler_params.spice
+echo ".param f_tank=$(calc "($n_div + 1 / 6) * $f_ref") t_stop=$(calc "7.6 / $f_ref")" > sampler_params.spice
 simulate sampler sampler.spice
 measure sampler sampler_tran.txt "$f_ref" 1 "$vdd" > sampler.figures
-
-# The source's resistance leaves the tank node a little below the tank's own
-# swing, and the detector gain scales with that swing.
-calc "f'sampler_amplitude_v = {$(figure sampler.figures sampler_amplitude_raw_v) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> sampler.figures
 
 #------------------------------------------------------------------------------
 # sampler and gm pump: tank-level sine at two fixed phases, as in lock
@@ -372,19 +268,14 @@ clocked_segment=$(calc "6 / $f_ref")
 # phase at the reference's falling edge (half period plus half its edge).
 phase_zero=$(calc "(-$(figure sampler.figures sampler_delay_s) * $n_div * $f_ref - ($n_div * $f_ref * (0.5 / $f_ref + 15e-12)) % 1) % 1")
 {
-    echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
-    echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"
-    echo ".param f_tank=$(calc "$n_div * $f_ref") t_start=$clocked_start t_segment=$clocked_segment"
+    echo ".param f_tank=f_lock t_start=$clocked_start t_segment=$clocked_segment"
     echo ".param phase_a=$(calc "$phase_zero + $clocked_swing") phase_b=$(calc "$phase_zero - $clocked_swing")"
-    for bit in 0 1 2 3; do echo ".param gm_bit$bit=$(( (gm_code >> bit) & 1 ))"; done
 } > clocked_params.spice
 simulate clocked clocked.spice
 measure clocked clocked_tran.txt "$f_ref" "$vdd" "$clocked_start" "$clocked_segment" clocked_record.txt > clocked.figures
 
-# The same run's cycles give the pump's delay and pole behind the held
-# voltage and the hold's carry, from both steps at once.
+# the pump's delay and pole and the hold's carry, from both steps at once
 measure dynamics clocked_record.txt > dynamics.figures
-calc "f'sampler_amplitude_v = {abs($(figure clocked.figures clocked_held_a_v) - $(figure clocked.figures clocked_held_b_v)) / (2 * math.sin(2 * math.pi * $clocked_swing)) * $tank_amp / $(figure sampler.figures sampler_tank_node_v):.6e}'" >> clocked.figures
 
 #------------------------------------------------------------------------------
 # gm pump: every code at two held voltages; FLL pump up and down
@@ -397,15 +288,6 @@ pump_dwell=100e-9
 } > pump_params.spice
 simulate pumps pumps.spice
 measure pumps pumps_tran.txt "$gm_code" "$pump_dwell" pump_noise.txt > pumps.figures
-calc "f'pump_gm_transient_ratio = {$(figure sampler.figures pump_gm_transient_s) / $(figure pumps.figures "pump_gm_s_c$gm_code"):.4f}'" >> pumps.figures
-clocked_ratio=$(calc "$(figure clocked.figures pump_gm_clocked_s) / $(figure pumps.figures "pump_gm_s_c$gm_code")")
-echo "pump_gm_clocked_ratio = $clocked_ratio" >> pumps.figures
-
-# The clocked run measures one code; the others follow the DC law across
-# codes, scaled by that code's clocked to DC ratio.
-for code in $(seq 0 15); do
-    calc "f'pump_gm_s_c$code = {$(figure pumps.figures "pump_gm_s_c$code") * $clocked_ratio:.6e}'"
-done > pump_gm.figures
 
 #------------------------------------------------------------------------------
 # vtune_dac: ladder steps, comparator offset, ladder drift
@@ -415,13 +297,6 @@ if [ "$step_only" = 0 ]; then
     simulate dac dac.spice
     measure dac dac_ladder.raw dac_drift.txt dac_above.txt dac_below.txt "$(figure dac.log above_dv)" \
         "$(figure dac.log below_dv)" "$vdd" 2.8e-9 > dac.figures
-
-    # The held error takes the comparator's offset and the ladder's error at
-    # 3 sigma from the mismatch table, on top of this run's own offset.
-    mismatch=$root/bench/model/dac_mismatch.txt
-    comparator_3sigma=$(figure "$mismatch" "${corner}_comparator_offset_v")
-    ladder_3sigma=$(figure "$mismatch" "${corner}_ladder_error_v")
-    calc "f'dac_offset_v = {$(figure dac.figures dac_offset_v) + $comparator_3sigma + $ladder_3sigma:.6e}'" > dac_held.figures
 fi
 
 #------------------------------------------------------------------------------
@@ -429,7 +304,6 @@ fi
 #------------------------------------------------------------------------------
 
 if [ "$step_only" = 0 ]; then
-    echo ".param tank_cm=$tank_cm" > sampler_noise_params.spice
     simulate sampler_noise sampler_noise.spice
     measure sampler-noise sampler_noise.txt "$f_ref" > sampler_noise.figures
 fi
@@ -450,57 +324,50 @@ measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
     "$(figure sampler.figures sampler_delay_s)" "$period" > pfd.figures
 
 #------------------------------------------------------------------------------
-# divider and cml2cmos jitter
+# PFD offset: divided edges through the whole chain with the tank at lock
+#------------------------------------------------------------------------------
+
+# The receivers' self-bias needs about 20 ns after the release before their
+# delay holds, and four divided edges follow. The deck needs a divider with
+# hold and request ports and a DC state of its own; with an older divider the
+# offset stays the window centre's alone, and pfd_chain_measured says so.
+if [ "$step_only" = 0 ] && awk '/^\.subckt divider /{getline more; print $0 " " more}' "$root/spice/divider.spice" |
+        grep -q ' reset hold request '; then
+    echo ".param f_tank=f_lock phase_lock=$phase_zero t_release=1n t_stop=34.2n" > pfd_chain_params.spice
+    simulate pfd_chain pfd_chain.spice
+    measure pfd-chain pfd_chain_tran.txt "$vdd" 21e-9 "$(figure pfd.figures pfd_centre_s)" "$period" > pfd_chain.figures
+    echo "pfd_chain_measured = 1" >> pfd_chain.figures
+else
+    { grep -E '^pfd_offset_s ' pfd.figures; echo "pfd_chain_measured = 0"; } > pfd_chain.figures
+fi
+
+#------------------------------------------------------------------------------
+# cml2cmos jitter from .noise at its crossing, and the divider's CML path
 #------------------------------------------------------------------------------
 
 if [ "$step_only" = 0 ]; then
     simulate receiver receiver.spice
     measure receiver receiver_ac.txt receiver_noise.txt 1.6e9 0.3 > receiver.figures
+
+    # The divider's own CML path from the clock followers to its output, the
+    # XOR at its lower level and three latches, is estimated from the gate
+    # table's load and edge; the fast corner takes the typical table.
+    cml_table=$root/tables/cml_$([ "$corner" = slow ] && echo slow || echo typical).txt
+    measure cml-jitter "$cml_table" "$temp" 600:lower 600:upper 400:upper 400:upper >> receiver.figures
 fi
 
 #------------------------------------------------------------------------------
 # parameter file
 #------------------------------------------------------------------------------
 
-{
-    echo "# letdiv model parameters at the $corner corner, from the block runs of bench/model.sh (schematic)"
-    if [ "$step_only" = 1 ]; then
-        echo "# only the keys of the model's step mode, without the drift, noise, DAC and kicked VCO runs"
-    else
-        echo "# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise"
-    fi
-    echo "# pfd_offset_s is the PFD window centre less the sampler delay; the divider chain delay is not included"
-    echo "f_ref_hz = $f_ref"
-    echo "n_div = $n_div"
-    echo "temp_c = $temp"
-    grep -E '^vco_' vco.figures
-    echo "# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)"
-    echo "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code $gm_code"
-    [ "$step_only" = 1 ] || echo "# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt"
-    grep -E '^sampler_delay_s ' sampler.figures
-    grep -E '^(sampler_amplitude_v|pump_offset_a) ' clocked.figures
-    echo "# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code $gm_code"
-    grep -E '^(pump_delay_cycles|pump_pole_fraction|hold_carry_fraction) ' dynamics.figures
-    cat pump_gm.figures
-    grep -E '^(fll_pump_up_a|fll_pump_dn_a) ' pumps.figures
-    [ "$step_only" = 1 ] || grep -E '^(dac_step_v|dac_drift_v) ' dac.figures
-    [ "$step_only" = 1 ] || cat dac_held.figures
-    grep -E '^filter_(r_ohm|c1_f|c2_f) ' filter.figures
-    grep -E '^pfd_(inner|outer|offset)_s ' pfd.figures
-    if [ "$step_only" = 0 ]; then
-        grep -E '^noise_vco_(dbc_hz_1mhz|flicker_corner_hz) ' vco_noise.figures
-        grep -E '^noise_pump_(a2_hz|flicker_corner_hz) ' pumps.figures
-        grep -E '^noise_sampler_(v2_hz|flicker_corner_hz) ' sampler_noise.figures
-        grep -E '^noise_divider_s_rms ' receiver.figures
-    fi
-} > "$params.tmp"
+# The source's resistance leaves the tank node a little below the tank's own
+# swing, and the detector gain is scaled to that swing. The clocked run
+# measures one code, and the others follow the DC law across codes scaled
+# by that code's clocked to DC ratio. The DAC's held error takes the
+# comparator's offset and the ladder's error at 3 sigma from the table.
+measure derive . "$clocked_swing" "$gm_code" "$root/bench/model/dac_mismatch.txt" "$corner" "$step_only" > derived.figures
+measure params . "$corner" "$temp" "$step_only" > "$params.tmp"
 mv "$params.tmp" "$params"
-
-if [ "$step_only" = 1 ]; then
-    awk '$2 == "=" && $1 !~ /^#/' "$params"
-    awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
-    exit 0
-fi
 
 #------------------------------------------------------------------------------
 # figures
@@ -508,38 +375,15 @@ fi
 
 {
     awk '$2 == "=" && $1 !~ /^#/' "$params"
-    echo "vtune_lock_v = $vtune_lock"
-    echo "kvco_mhz_per_v = $kvco"
-    grep -E '^calibrate_(kept_bands|keeps_b[0-9]+|rule_gm_code|kvco_counted_mhz_per_v) ' calibrate.figures
-    echo "gm_code = $gm_code"
-    grep -E '^(tank_amplitude_v|gamma_rms|gamma_dc) ' isf.figures
-    grep -E '^filter_fit_error ' filter.figures
-    grep -E '^vco_band_fit_miss_hz ' bank.figures
-    grep -E '^(pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s) ' pfd.figures
-    grep -E '^(pump_gm_transient_ratio|pump_gm_clocked_ratio|hold_cm_v) ' sampler.figures pumps.figures | cut -d: -f2
-    grep -E '^pump_gm_clocked_s ' clocked.figures
-    grep -E '^(pump_dynamics_gm_s|pump_dynamics_miss|hold_carry_miss|pump_pole_fraction_step[12]|hold_carry_fraction_step[12]) ' dynamics.figures
-    grep -E '^sampler_amplitude_v ' sampler.figures | sed 's/^sampler_amplitude_v/sampler_amplitude_sliding_v/'
-    grep -E '^(dac_min_step_v|dac_offset_signed_v|dac_first_gain|dac_decisions_right) ' dac.figures
-    echo "dac_comparator_offset_3sigma_v = $comparator_3sigma"
-    echo "dac_ladder_error_3sigma_v = $ladder_3sigma"
-    grep -E '^noise_vco_(coil_only_dbc_hz_1mhz|excess_db|coil_parallel_ohm) ' vco_noise.figures
-    grep -E '^(sampler_noise_rms_v) ' sampler_noise.figures
+    [ "$step_only" = 1 ] || measure printed .
     awk '{s += $2} END {printf "characterisation_cpu_s = %.1f\n", s}' cpu.txt
 } | tee printed.txt
-
-if [ "${MODEL_PARAMS_ONLY:-0}" = 1 ]; then
-    exit 0
-fi
+[ "$step_only" = 1 ] || [ "${MODEL_PARAMS_ONLY:-0}" = 1 ] && exit 0
 
 #------------------------------------------------------------------------------
 # loop model on these parameters
 #------------------------------------------------------------------------------
 
-if [ ! -x "$model" ]; then
-    echo "model.sh: $model is not built (make model), so bandwidth, relock and jitter can't be run" >&2
-    exit 2
-fi
 # A mode that fails prints none of its figures, so its rows fail, and the
 # other modes still print theirs.
 declare -A mode_figure=([bandwidth]=bandwidth_mhz [jitter]=jitter_ps [relock]=relock_ns)

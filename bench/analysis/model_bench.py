@@ -497,6 +497,37 @@ def pfd(args):
     offset = (centre - sampler_delay + t_vco / 2) % t_vco - t_vco / 2
     show("pfd_offset_s", offset)
 
+# pfd-chain FILE VDD T_START CENTRE T_VCO  PFD offset through the divider
+# chain: each divided rising edge at the PFD from T_START on against the
+# reference's last rising edge, taken modulo a VCO period, because any VCO
+# period may hold the divided edge, and the window centre less that delay
+def pfd_chain(args):
+    t, ref, divided = columns(args[0], 3)[:3]
+    vdd, start = number(args[1], "vdd"), number(args[2], "t_start")
+    centre, t_vco = number(args[3], "centre"), number(args[4], "t_vco")
+    refs = crossings(t, ref, vdd / 2)
+    edges = [e for e in crossings(t, divided, vdd / 2) if e >= start]
+    if len(edges) < 4:
+        fail("%s: fewer than 4 divided edges after %.4g s" % (args[0], start))
+    delays = []
+    for edge in edges:
+        before = [r for r in refs if r <= edge]
+        if not before:
+            fail("no reference edge before the divided edge at %.4g s" % edge)
+        delays.append(edge - before[-1])
+    # circular mean over a VCO period, then the spread about it
+    angle = math.atan2(sum(math.sin(2 * math.pi * d / t_vco) for d in delays),
+                       sum(math.cos(2 * math.pi * d / t_vco) for d in delays))
+    folded = (angle / (2 * math.pi) * t_vco) % t_vco
+    spread = max(abs((d - folded + t_vco / 2) % t_vco - t_vco / 2) for d in delays)
+    if spread > 0.05 * t_vco:
+        fail("the divided edges spread by %.3g s about their mean, not settled" % spread)
+    show("pfd_chain_delay_s", sum(delays) / len(delays))
+    show("pfd_chain_folded_s", folded)
+    show("pfd_chain_spread_s", spread)
+    show("pfd_chain_edges", len(delays))
+    show("pfd_offset_s", (centre - folded + t_vco / 2) % t_vco - t_vco / 2)
+
 # receiver AC_FILE NOISE_FILE F_CLOCK SWING  cml2cmos jitter: noise referred to
 # the input over the passband, against the input slope of a sine of the CML
 # swing at the clock frequency
@@ -524,7 +555,36 @@ def receiver(args):
     show("receiver_gain", peak)
     show("receiver_band_hz", f[band[-1]])
     show("receiver_input_noise_rms_v", math.sqrt(variance))
-    show("noise_divider_s_rms", math.sqrt(variance) / slope)
+    show("noise_receiver_s_rms", math.sqrt(variance) / slope)
+
+# cml-jitter TABLE TEMP_C STAGE...  edge jitter of a CML path from each
+# stage's load noise against its own edge: a stage is TAIL_UA:upper or
+# TAIL_UA:lower, read from the gate table. The load's RC holds kT/C on each
+# side, the pair's collector shot noise about doubles it, and the 300 mV
+# edge crosses zero at its swing over the time constant, delay / ln 2.
+def cml_jitter(args):
+    if len(args) < 3:
+        fail("cml-jitter needs TABLE TEMP_C and at least one stage")
+    path, kelvin = args[0], number(args[1], "temp_c") + 273.15
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    rows = {}
+    for line in open(path):
+        cells = line.split()
+        if cells and not line.startswith("#") and cells[0] != "tail_uA":
+            if len(cells) != 5:
+                fail("%s: a row has %d columns, 5 expected" % (path, len(cells)))
+            rows[int(number(cells[0], path))] = [number(c, path) for c in cells[1:]]
+    variance = 0.0
+    for stage in args[2:]:
+        tail, _, level = stage.partition(":")
+        if level not in ("upper", "lower") or int(tail) not in rows:
+            fail("stage %s is not TAIL_UA:upper or TAIL_UA:lower of the table" % stage)
+        load, swing, upper, lower = rows[int(tail)]
+        tau = 1e-12 * (upper if level == "upper" else lower) / math.log(2)
+        noise = 2 * (2 * boltzmann * kelvin * load / tau)
+        variance += noise * (tau / (1e-3 * swing)) ** 2
+    show("noise_cml_divider_s_rms", math.sqrt(variance))
 
 # band-law FILE  every band from simulated ones (lines: band f_low f_high),
 # with 1/f^2 linear in the four bank bits at each vtune end
@@ -808,11 +868,182 @@ def raw_values(path):
         fail("%s holds %d names and %d values" % (path, len(names), len(values)))
     return dict(zip(names, values))
 
+def control_start():
+    return [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=12"]
+
+def band_bits(band):
+    return ["alterparam band_bit%d=%d" % (bit, (band >> bit) & 1) for bit in range(4)]
+
+# vco-runs bands STEP BAND...  every band from 0.3 V, stepped to 0.9 V at 1.15 ns
+# vco-runs level BAND VTUNE STOP FILE TEMP SIGNALS  one run at a held vtune,
+#   TEMP - for the corner's own, SIGNALS tank or all
+# vco-runs noise AMPLITUDE  .noise at eight points across the tank's cycle
+def vco_runs(args):
+    if not args or args[0] not in ("bands", "level", "noise"):
+        fail("vco-runs needs bands, level or noise")
+    kind, lines = args[0], []
+    if kind == "bands":
+        lines += control_start() + ["alterparam t_first=1.15n", "alterparam dwell=1n", "alterparam level0=0.3"]
+        lines += ["alterparam level%d=0.9" % level for level in range(1, 7)]
+        for band in (int(b) for b in args[2:]):
+            lines += band_bits(band) + ["reset", "tran %s 1.9n" % args[1],
+                                        "wrdata vco_band%d.txt v(coil_p,coil_n)" % band, "destroy all"]
+    elif kind == "level":
+        if len(args) != 7:
+            fail("vco-runs level needs BAND VTUNE STOP FILE TEMP SIGNALS")
+        band, vtune = int(args[1]), number(args[2], "vtune")
+        lines += [] if args[5] == "-" else [".temp %g" % number(args[5], "temp")]
+        lines += control_start() + band_bits(band)
+        lines += ["alterparam level%d=%.6g" % (level, vtune) for level in range(7)]
+        signals = "v(coil_p,coil_n)" + (" v(coil_p) v(coil_n)" if args[6] == "all" else "")
+        lines += ["reset", "tran 2.5p %s" % args[3], "wrdata %s %s" % (args[4], signals)]
+    else:
+        amplitude = number(args[1], "amplitude")
+        lines += control_start()
+        for phase in range(8):
+            lines += ["alterparam tank_swing=%.6g" % (amplitude / 2 * math.sin(2 * math.pi * phase / 8)),
+                      "reset", "noise v(tank_noise) vnoise_in dec 10 10 20g", "setplot previous",
+                      "wrdata vco_noise%d.txt onoise_spectrum" % phase, "destroy all"]
+    shown.extend(lines + ["quit", ".endc"])
+
+def value(folder, name, key):
+    return number(pick(folder, name, key)[0].split()[2], key)
+
+# derive FOLDER SWING CODE MISMATCH CORNER STEP_ONLY  figures that combine runs:
+# detector gain at the tank's own swing from the clocked run (phases
+# +-SWING VCO periods apart) and the sliding one, every pump code's gm by
+# the DC law scaled by the clocked to DC ratio at CODE, and the DAC's held
+# error with the 3-sigma figures of the MISMATCH table
+def derive(args):
+    folder, swing, code = args[0], number(args[1], "swing"), int(args[2])
+    amplitude = value(folder, "isf.figures", "tank_amplitude_v")
+    node = value(folder, "sampler.figures", "sampler_tank_node_v")
+    held = abs(value(folder, "clocked.figures", "clocked_held_a_v") - value(folder, "clocked.figures", "clocked_held_b_v"))
+    show("sampler_amplitude_v", held / (2 * math.sin(2 * math.pi * swing)) * amplitude / node)
+    show("sampler_amplitude_sliding_v", value(folder, "sampler.figures", "sampler_amplitude_raw_v") * amplitude / node)
+    dc = value(folder, "pumps.figures", "pump_gm_s_c%d" % code)
+    ratio = value(folder, "clocked.figures", "pump_gm_clocked_s") / dc
+    show("pump_gm_transient_ratio", value(folder, "sampler.figures", "pump_gm_transient_s") / dc)
+    show("pump_gm_clocked_ratio", ratio)
+    for c in range(16):
+        show("pump_gm_s_c%d" % c, value(folder, "pumps.figures", "pump_gm_s_c%d" % c) * ratio)
+    if args[5] != "1":
+        mismatch, corner = os.path.dirname(args[3]), args[4]
+        comparator = value(mismatch, os.path.basename(args[3]), corner + "_comparator_offset_v")
+        ladder = value(mismatch, os.path.basename(args[3]), corner + "_ladder_error_v")
+        show("dac_offset_v", value(folder, "dac.figures", "dac_offset_v") + comparator + ladder)
+        show("dac_comparator_offset_3sigma_v", comparator)
+        show("dac_ladder_error_3sigma_v", ladder)
+        receiver = value(folder, "receiver.figures", "noise_receiver_s_rms")
+        cml = value(folder, "receiver.figures", "noise_cml_divider_s_rms")
+        show("noise_divider_s_rms", math.sqrt(receiver ** 2 + cml ** 2))
+
+# vco-table BANK SHAPE BAND  the model's VCO keys: every band's ends from the
+# bank law, and BAND's own ends and normalised shape from its tap runs
+# (SHAPE holds f0_hz to f6_hz at 0.3 to 0.9 V), or a straight line for
+# SHAPE straight
+def vco_table(args):
+    bank, band = figures(args[0]), int(args[2])
+    if args[1] == "straight":
+        taps = [need(bank, "vco_f_lo_hz_b%d" % band) + k / 6 * (need(bank, "vco_f_hi_hz_b%d" % band)
+                - need(bank, "vco_f_lo_hz_b%d" % band)) for k in range(7)]
+    else:
+        shape = figures(args[1])
+        taps = [need(shape, "f%d_hz" % k) for k in range(7)]
+    if taps[-1] <= taps[0]:
+        fail("the tuning curve of band %d does not rise from 0.3 to 0.9 V" % band)
+    shown.append("f_ref_hz = %s" % plan.REFERENCE_HZ)
+    shown.append("n_div = %d" % plan.DIVIDE_RATIO)
+    for name, side in (("lo", 0), ("hi", -1)):
+        for b in range(16):
+            show("vco_f_%s_hz_b%d" % (name, b), taps[side] if b == band else need(bank, "vco_f_%s_hz_b%d" % (name, b)))
+    show("vco_band_lock", band)
+    for k in range(7):
+        show("vco_shape_t%d" % (k + 3), (taps[k] - taps[0]) / (taps[-1] - taps[0]))
+
+# pick FOLDER FILE PATTERN  lines of a figures file whose names match
+def pick(folder, name, pattern, rename=None):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        fail("no file " + path)
+    found = []
+    for line in open(path):
+        cells = line.split()
+        if len(cells) == 3 and cells[1] == "=" and re.fullmatch(pattern, cells[0]):
+            number(cells[2], cells[0])
+            found.append("%s = %s" % (rename or cells[0], cells[2]))
+    if not found:
+        fail("%s holds no figure matching %s" % (path, pattern))
+    return found
+
+# params FOLDER CORNER TEMP STEP_ONLY  the model's parameter file from the
+# figures of the block runs
+def params(args):
+    folder, corner, temp, step_only = args[0], args[1], number(args[2], "temp"), args[3] == "1"
+    code = int(number(pick(folder, "calibrate.figures", "calibrate_gm_code")[0].split()[2], "gm code"))
+    lines = ["# letdiv model parameters at the %s corner, from the block runs of bench/model.sh (schematic)" % corner]
+    if step_only:
+        lines.append("# only the keys of the model's step mode, without the drift, noise, DAC and kicked VCO runs")
+    else:
+        lines.append("# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise")
+    chain = value(folder, "pfd_chain.figures", "pfd_chain_measured") == 1
+    lines += ["# pfd_offset_s is the PFD window centre less the sampler's lock point, " +
+              ("through the divider chain" if chain else "without the divider chain's delay"),
+              "f_ref_hz = %s" % plan.REFERENCE_HZ, "n_div = %d" % plan.DIVIDE_RATIO, "temp_c = %g" % temp]
+    lines += pick(folder, "vco.figures", r"vco_.*")
+    lines += ["# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)",
+              "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code %d" % code]
+    lines += pick(folder, "sampler.figures", "sampler_delay_s")
+    lines += pick(folder, "derived.figures", "sampler_amplitude_v")
+    lines += pick(folder, "clocked.figures", "pump_offset_a")
+    lines.append("# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code %d" % code)
+    lines += pick(folder, "dynamics.figures", "pump_delay_cycles|pump_pole_fraction|hold_carry_fraction")
+    lines += pick(folder, "derived.figures", r"pump_gm_s_c\d+")
+    lines += pick(folder, "pumps.figures", "fll_pump_up_a|fll_pump_dn_a")
+    lines += pick(folder, "filter.figures", "filter_(r_ohm|c1_f|c2_f)")
+    lines += pick(folder, "pfd.figures", "pfd_(inner|outer)_s")
+    lines += pick(folder, "pfd_chain.figures", "pfd_offset_s")
+    if not step_only:
+        lines.append("# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt")
+        lines += pick(folder, "dac.figures", "dac_step_v|dac_drift_v")
+        lines += pick(folder, "derived.figures", "dac_offset_v")
+        lines += pick(folder, "vco_noise.figures", "noise_vco_(dbc_hz_1mhz|flicker_corner_hz)")
+        lines += pick(folder, "pumps.figures", "noise_pump_(a2_hz|flicker_corner_hz)")
+        lines += pick(folder, "sampler_noise.figures", "noise_sampler_(v2_hz|flicker_corner_hz)")
+        lines += pick(folder, "derived.figures", "noise_divider_s_rms")
+    shown.extend(lines)
+
+# printed FOLDER  figures of the block runs beside the parameters
+def printed(args):
+    folder = args[0]
+    lines = pick(folder, "calibrate.figures", "calibrate_vtune_v", "vtune_lock_v")
+    lines += pick(folder, "calibrate.figures", "calibrate_kvco_mhz_per_v", "kvco_mhz_per_v")
+    lines += pick(folder, "calibrate.figures", "calibrate_gm_code", "gm_code")
+    lines += pick(folder, "calibrate.figures", r"calibrate_(kept_bands|keeps_b\d+|rule_gm_code|kvco_counted_mhz_per_v)")
+    lines += pick(folder, "isf.figures", "tank_amplitude_v|gamma_rms|gamma_dc")
+    lines += pick(folder, "filter.figures", "filter_fit_error")
+    lines += pick(folder, "bank.figures", "vco_band_fit_miss_hz")
+    lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s")
+    lines += pick(folder, "pfd_chain.figures", r"pfd_chain_.*")
+    lines += pick(folder, "sampler.figures", "hold_cm_v")
+    lines += pick(folder, "derived.figures", "pump_gm_transient_ratio|pump_gm_clocked_ratio|sampler_amplitude_sliding_v")
+    lines += pick(folder, "clocked.figures", "pump_gm_clocked_s")
+    lines += pick(folder, "dynamics.figures", "pump_dynamics_gm_s|pump_dynamics_miss|hold_carry_miss|"
+                                               r"pump_pole_fraction_step[12]|hold_carry_fraction_step[12]")
+    lines += pick(folder, "dac.figures", "dac_min_step_v|dac_offset_signed_v|dac_first_gain|dac_decisions_right")
+    lines += pick(folder, "derived.figures", r"dac_(comparator_offset|ladder_error)_3sigma_v")
+    lines += pick(folder, "vco_noise.figures", "noise_vco_(coil_only_dbc_hz_1mhz|excess_db|coil_parallel_ohm)")
+    lines += pick(folder, "sampler_noise.figures", "sampler_noise_rms_v")
+    lines += pick(folder, "receiver.figures", "noise_(receiver|cml_divider)_s_rms")
+    shown.extend(lines)
+
 commands = {"band-law": band_law, "frequency": frequency,
             "kick-source": kick_source, "tank": tank, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
             "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
-            "clocked": clocked, "dynamics": dynamics, "dac": dac}
+            "clocked": clocked, "dynamics": dynamics, "dac": dac, "params": params, "printed": printed,
+            "vco-runs": vco_runs, "derive": derive, "pfd-chain": pfd_chain,
+            "cml-jitter": cml_jitter, "vco-table": vco_table}
 
 
 def run(argv):

@@ -4,7 +4,6 @@
 *------------------------------------------------------------------------------
 
 .include common.spice
-.include sampler_noise_params.spice
 
 * tank at its common mode, reference high so that the switches track
 vtank_p tank_p  0       {tank_cm}

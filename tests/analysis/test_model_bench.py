@@ -58,6 +58,32 @@ class ModelBenchTest(unittest.TestCase):
         self.expect(got, "f1_hz", 8.2e9, 0.2e6)
         self.refuse("frequency", "flat.txt", "0.5e-9:0.95e-9")
 
+    # band 5 of the bank runs 7.90 to 8.14 GHz; its measured taps replace its
+    # ends and give its shape, and a falling curve fails
+    def test_vco_table(self):
+        bank = self.path("vco_bank.figures")
+        with open(bank, "w") as out:
+            for band in range(16):
+                out.write("vco_f_lo_hz_b%d = %.6e\nvco_f_hi_hz_b%d = %.6e\n" % (band, 7.5e9 + 80e6 * band,
+                                                                             band, 7.7e9 + 80e6 * band))
+        got = self.measure("vco-table", bank, "straight", "5")
+        self.expect(got, "vco_shape_t5", 1 / 3, 1e-6)
+        self.expect(got, "vco_f_hi_hz_b5", 8.1e9, 1)
+        shape = self.path("vco_shape.figures")
+        with open(shape, "w") as out:
+            out.write("".join("f%d_hz = %.6e\n" % (k, f) for k, f in
+                              enumerate((7.90e9, 7.95e9, 8.02e9, 8.08e9, 8.12e9, 8.135e9, 8.14e9))))
+        got = self.measure("vco-table", bank, shape, "5")
+        self.expect(got, "vco_f_lo_hz_b5", 7.90e9, 1)
+        self.expect(got, "vco_f_hi_hz_b5", 8.14e9, 1)
+        self.expect(got, "vco_f_lo_hz_b4", 7.82e9, 1)
+        self.expect(got, "vco_shape_t6", 0.75, 1e-6)
+        self.expect(got, "vco_band_lock", 5, 0)
+        with open(shape, "w") as out:
+            out.write("".join("f%d_hz = %.6e\n" % (k, 8.2e9 - 1e7 * k) for k in range(7)))
+        self.refuse("vco-table", bank, shape, "5")
+        self.refuse("vco-table", bank, "no_such_file.txt", "5")
+
     def test_bank_law(self):
         got = self.measure("band-law", "bands.txt")
         self.expect(got, "vco_f_lo_hz_b5", 6.394003e9, 1e3)
@@ -190,8 +216,20 @@ class ModelBenchTest(unittest.TestCase):
 
     def test_receiver(self):
         got = self.measure("receiver", "receiver_ac.txt", "receiver_noise.txt", "1.6e9", "0.3")
-        self.expect(got, "noise_divider_s_rms", 1.0485e-13, 0.002e-13)
+        self.expect(got, "noise_receiver_s_rms", 1.0485e-13, 0.002e-13)
         self.refuse("receiver", "receiver_ac.txt", "receiver_noise_short.txt", "1.6e9", "0.3")
+
+    # 608 ohm and 11.6 ps: tau 16.74 ps, 2 x 2kTR/tau at 27 C is 6.022e-7 V^2,
+    # 776 uV against 0.3 V / 16.74 ps, 43.29 fs; two such stages add in power
+    def test_cml_jitter(self):
+        table = os.path.normpath(os.path.join(here, "..", "..", "tables", "cml_slow.txt"))
+        got = self.measure("cml-jitter", table, "27", "500:upper")
+        self.expect(got, "noise_cml_divider_s_rms", 4.329e-14, 0.01e-14)
+        got = self.measure("cml-jitter", table, "27", "500:upper", "500:upper")
+        self.expect(got, "noise_cml_divider_s_rms", 6.122e-14, 0.01e-14)
+        self.refuse("cml-jitter", table, "27", "550:upper")
+        self.refuse("cml-jitter", table, "27", "500:middle")
+        self.refuse("cml-jitter", "no_such_file.txt", "27", "500:upper")
 
     # 1 uV/rtHz to 10 GHz folds to 6.25e-11 V^2/Hz; a 20 kHz corner on the
     # 1e-12 V^2/Hz tracked floor is 320 Hz on the held floor
@@ -225,6 +263,18 @@ class ModelBenchTest(unittest.TestCase):
         self.expect(got, "pfd_offset_s", 7e-12, 0.1e-12)
         self.refuse("pfd", "pfd_never.txt", *args)
         self.refuse("pfd", "pfd_open.txt", *args)
+
+    # 412 ps folds to 37 ps and 470 ps to 95 ps of a 125 ps VCO period, so
+    # with the window centre at 27 ps the offsets are -10 ps and +57 ps
+    def test_pfd_chain(self):
+        got = self.measure("pfd-chain", "chain_412.txt", "1.2", "3e-9", "27e-12", "125e-12")
+        self.expect(got, "pfd_chain_delay_s", 412e-12, 0.5e-12)
+        self.expect(got, "pfd_chain_folded_s", 37e-12, 0.5e-12)
+        self.expect(got, "pfd_offset_s", -10e-12, 0.5e-12)
+        got = self.measure("pfd-chain", "chain_470.txt", "1.2", "3e-9", "27e-12", "125e-12")
+        self.expect(got, "pfd_offset_s", 57e-12, 0.5e-12)
+        self.refuse("pfd-chain", "chain_short.txt", "1.2", "3e-9", "27e-12", "125e-12")
+        self.refuse("pfd-chain", "no_such_file.txt", "1.2", "3e-9", "27e-12", "125e-12")
 
     #--------------------------------------------------------------------------
     # vtune_dac: a double step, comparator offset, drift, broken ladders

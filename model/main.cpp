@@ -287,22 +287,16 @@ BandwidthResult bandwidth_at(const Params& params, const LockPoint& lock)
     return result;
 }
 
-// margin to the nearer limit as a ratio, smallest for the worst
-double bandwidth_margin(double bandwidth_hz)
-{
-    return std::min(bandwidth_hz / bandwidth_low_hz, bandwidth_high_hz / bandwidth_hz);
-}
-
 int bandwidth(const Params& params, const Options& options)
 {
     std::vector<LockPoint> locks = judged_locks(params, options);
     std::vector<BandwidthResult> results;
-    for (const auto& lock : locks)
+    std::vector<double> bandwidths;
+    for (const auto& lock : locks) {
         results.push_back(bandwidth_at(params, lock));
-    std::size_t worst = 0;
-    for (std::size_t i = 0; i < results.size(); ++i)
-        if (bandwidth_margin(results[i].bandwidth_hz) < bandwidth_margin(results[worst].bandwidth_hz))
-            worst = i;
+        bandwidths.push_back(results.back().bandwidth_hz);
+    }
+    std::size_t worst = least_margin_index(bandwidths, bandwidth_low_hz, bandwidth_high_hz);
 
     const BandwidthResult& judged = results[worst];
     print_lock(judged.lock);
@@ -367,13 +361,13 @@ int jitter_mode(const Params& params, const Options& options)
 {
     std::vector<LockPoint> locks = judged_locks(params, options);
     std::vector<JitterResult> results;
-    std::size_t worst = 0;
-    for (std::size_t i = 0; i < locks.size(); ++i) {
-        LinearLoop loop(params, locks[i].kvco_hz_per_v, params.pump_gm_s[locks[i].gm_code]);
+    std::vector<double> totals;
+    for (const auto& lock : locks) {
+        LinearLoop loop(params, lock.kvco_hz_per_v, params.pump_gm_s[lock.gm_code]);
         results.push_back(jitter(params, loop));
-        if (results[i].total_s > results[worst].total_s)
-            worst = i;
+        totals.push_back(results.back().total_s);
     }
+    std::size_t worst = worst_index(totals);
     const JitterResult& result = results[worst];
 
     if (!options.csv.empty()) {
@@ -616,15 +610,15 @@ int relock(const Params& params, const Options& options)
                     << c.start_phase << "," << c.relock_s * 1e9 << "\n";
     }
 
-    std::size_t worst = 0;
     int unsettled = 0;
     std::size_t cases = 0;
-    for (std::size_t i = 0; i < sweeps.size(); ++i) {
-        unsettled += sweeps[i].unsettled;
-        cases += sweeps[i].cases.size();
-        if (sweep_time(params, sweeps[i]) > sweep_time(params, sweeps[worst]))
-            worst = i;
+    std::vector<double> times;
+    for (const auto& sweep : sweeps) {
+        unsettled += sweep.unsettled;
+        cases += sweep.cases.size();
+        times.push_back(sweep_time(params, sweep));
     }
+    std::size_t worst = worst_index(times);
     const RelockSweep& judged = sweeps[worst];
     figure("relock_band", judged.band);
     figure("relock_kvco_mhz_per_v", judged.kvco_hz_per_v / 1e6);

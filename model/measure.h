@@ -3,6 +3,7 @@
 //------------------------------------------------------------------------------
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <cstddef>
 #include <vector>
@@ -58,6 +59,24 @@ inline std::size_t worst_index(const std::vector<double>& values)
             return i;
         if (values[i] > values[worst])
             worst = i;
+    }
+    return worst;
+}
+
+// Index of the value with the least margin to the nearer of two limits, as
+// the smaller of value / low and high / value; a NaN counts as the worst.
+inline std::size_t least_margin_index(const std::vector<double>& values, double low, double high)
+{
+    std::size_t worst = 0;
+    double least = INFINITY;
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        if (std::isnan(values[i]))
+            return i;
+        double margin = std::min(values[i] / low, high / values[i]);
+        if (margin < least) {
+            least = margin;
+            worst = i;
+        }
     }
     return worst;
 }

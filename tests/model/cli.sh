@@ -49,6 +49,22 @@ else
     echo "FAIL bandwidth figure printed: $(tail -1 "$scratch/figures")"
 fi
 
+# calibration reads the VCO keys alone, and the loop modes judge the
+# calibrated band and every other kept band
+grep -E '^(f_ref_hz|n_div|vco_f_|vco_shape_|vco_band_lock)' "$good" > "$scratch/vco_only.txt"
+expect "calibration on the VCO keys alone" 0 "$model" "$scratch/vco_only.txt" calibrate
+grep -v '^vco_shape_t5' "$scratch/vco_only.txt" > "$scratch/vco_short.txt"
+expect "calibration needs every VCO key" 2 "$model" "$scratch/vco_short.txt" calibrate
+"$model" "$scratch/vco_only.txt" calibrate > "$scratch/calibrate" 2>&1 || true
+kept=$(awk '$1 == "kept_bands" {print $3}' "$scratch/figures")
+band=$(awk '$1 == "calibrated_band" {print $3}' "$scratch/figures")
+if [ -n "$kept" ] && [ "$kept" -ge 1 ] && grep -qx "calibrate_band = $band" "$scratch/calibrate" &&
+        [ "$(grep -c '^bandwidth_mhz_b' "$scratch/figures")" = "$kept" ]; then
+    echo "PASS kept bands: $kept judged, band $band calibrated in both modes"
+else
+    echo "FAIL kept bands: '$kept' judged, calibrated band '$band', $(head -1 "$scratch/calibrate")"
+fi
+
 # step_settled tells a settled 30 ps step from one cut short, which still
 # exits 0
 step_figures() {

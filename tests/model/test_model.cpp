@@ -516,6 +516,13 @@ void test_relock_measure()
           "worst relock case picked in either order",
           format("indices %g and %g", worst_index(first_worst), worst_index(last_worst)));
     check(worst_index(with_nan) == 1, "a case that never settles is the worst", "");
+
+    // bandwidths against 2.8 and 5.2 MHz: 3.0 has 7% margin, 4.9 has 6%
+    std::vector<double> low_first = {3.0e6, 4.0e6, 4.9e6}, high_first = {4.9e6, 4.0e6, 3.0e6};
+    std::vector<double> low_worst = {4.0e6, 2.9e6, 5.0e6}, undefined = {4.0e6, NAN, 3.0e6};
+    check(least_margin_index(low_first, 2.8e6, 5.2e6) == 2 && least_margin_index(high_first, 2.8e6, 5.2e6) == 0 &&
+              least_margin_index(low_worst, 2.8e6, 5.2e6) == 1 && least_margin_index(undefined, 2.8e6, 5.2e6) == 1,
+          "least margin to two limits, both orders", "");
 }
 
 //------------------------------------------------------------------------------

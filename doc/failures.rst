@@ -348,6 +348,44 @@ was made. Figures are from the schematic at the corner named.
    (1353 and 1191 ns at slow), the gm pump on through the dwell (1166 ns) and gating the FLL pump
    to one cycle in two or four (up to 1894 ns) were worse.
 
+5.16 Loop figures judged at a lock point the part never uses (fixed)
+   The model bench judged bandwidth, jitter and relock on the band whose middle lies nearest
+   8 GHz (bands 9, 14 and 3 at typical, slow and fast), with the tuning curve's shape taken there,
+   while the logic's own calibration on the same parameters keeps bands 8, 13 and 1. Fix: the
+   bench runs the logic's calibration on the model's VCO table, first with a straight tuning line
+   and then on the measured shape of the band it keeps, until that band holds. Bandwidth, jitter
+   and relock are judged there and at every other band that the keep rule accepts, and the worst
+   is printed. At the nearest band the fast bandwidth read 3.45 MHz; at the calibrated band 1 it
+   read 2.72 MHz with the table centred at 606 MHz/V (model bench, model on schematic parameters,
+   with the plan package's RTL).
+
+5.17 Bandwidth spread over the kept bands (open)
+   The K_VCO count runs 0.1 V either side of the tap nearest the interpolated lock voltage, and on
+   the S-shaped tuning curve the slope at the lock voltage is 0.79 to 1.13 of the counted figure
+   over the kept bands (fast band 1 locks at 0.70 V with 473 MHz/V against 596 MHz/V counted,
+   typical band 8 at 0.59 V with 861 against 762 MHz/V). The loop gain therefore spreads about
+   1.45 times before the code steps, against the 1.37 times that a 15% margin at both limits
+   allows. With the table centred at 606 MHz/V the kept bands gave 2.72 to 3.80 MHz. Centres from
+   600 to 795 MHz/V in 5 MHz/V steps, each with the logic's codes, gave a worst margin of -2.8% at
+   606 MHz/V, 4.8% at 680 to 705, 9.6% at 710 to 750 and 10.7% at 755 to 760 MHz/V (3.23 to
+   4.70 MHz), then less (model bandwidth mode at each corner's parameters). The table is centred at
+   757 MHz/V. The rest of the spread needs a K_VCO count that follows the lock voltage more closely.
+
+5.18 Relock at the PFD offset's budget ends at fast (open)
+   With the held error taking the 3-sigma comparator offset and ladder error, relock at the
+   calibrated band and every kept band, at the measured offset and at -10 and +10 ps, is 875.0 ns
+   at typical and 903.2 ns at slow, but 1050.0 ns at fast (band 1, -10 ps, +94.1 mV held error),
+   and 996.9 ns at +10 ps; at the measured offset fast band 1 relocks in 571.9 ns (model bench,
+   model with the plan package's RTL on schematic parameters). Band 1 locks at 0.70 V with a local
+   K_VCO of 473 MHz/V, so the 35.8 MHz that the VCO drifts from 105 to -40 C at that band and vtune
+   is 75.7 mV of held error. In the worst case the FLL brings the phase inside the 22.5 ps inner
+   window at about 330 ns, creeps to the PFD's centre 10 ps from the sampler's lock point, dwells
+   96 cycles and hands over at 678 ns, and the sub-sampling loop then overshoots to +3.1 ps and
+   settles inside 2 ps at 1044 ns. The held error at the ladder's 2.35 mV row limit still gives
+   1043.8 ns, the FLL pump at 1.4 times 1015.6 ns, and C1 at 1.5 and 2 times 1206.3 and 1390.6 ns
+   (model relock on the fast parameters, edited by hand). The FLL's approach to its centre and the
+   dwell set this case.
+
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
 
@@ -437,6 +475,27 @@ was made. Figures are from the schematic at the corner named.
    ideal source that holds the FLL pump's output, in five of seven PFD versions on steps from
    -80 ps. The same decks on steps from -79 ps ran, and so did the model bench's 29-cycle deck at
    every corner. A resistor between the pump and that source is not tried.
+
+6.15 PFD offset left out the divider chain (open)
+   The window centre was measured against the sampler's lock point with ideal edges at the PFD, so
+   the delay from the tank through vco_buffer, divider, fll_divider and cml2cmos was missing. A
+   deck of those blocks and the PFD, with the tank held at the sampler's lock point, now measures
+   each divided edge at the PFD after the receivers have settled and folds it into one VCO period.
+   The divider before its redesign has no DC state: a by-hand run of that deck with the old divider
+   held through its operating point by its committed start state failed gmin and source stepping
+   and then the transient fallback at the bias block, after 401 s at typical. The deck therefore
+   runs only with a divider that has hold and request ports, and until then the bench prints
+   pfd_chain_measured = 0 and the offset is the window centre's alone. Relock is judged at both
+   ends of the plus or minus 10 ps budget either way.
+
+6.16 VCO phase noise set by a small swing
+   The estimate of -106.8 dBc/Hz at 1 MHz at typical (-105.2 at slow) is well short of what a Q of
+   10 coil can give, because the tank swings only 0.548 V (0.504 V at slow) differential. The coil
+   alone, 352 ohm in parallel at 8 GHz, gives -115.5 dBc/Hz at that swing with an ISF rms of 0.726
+   (0.727 at slow, a sine's being 0.707), and the devices and the varactor add 8.6 dB (7.4 dB at
+   slow). The tank holds 0.43 mW of the 9.9 mW that the core draws, a figure of merit near
+   -175 dBc/Hz. The ISF and the sources agree with that picture, so the estimate stands; a larger
+   swing would buy the noise back (model bench, estimate from the schematic).
 
 7. Control logic
 ================

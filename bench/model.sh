@@ -329,10 +329,10 @@ measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
 
 # The receivers' self-bias needs about 20 ns after the release before their
 # delay holds, and four divided edges follow. The deck needs a divider with
-# hold and request ports and a DC state of its own; with an older divider the
-# offset stays the window centre's alone, and pfd_chain_measured says so.
-if [ "$step_only" = 0 ] && awk '/^\.subckt divider /{getline more; print $0 " " more}' "$root/spice/divider.spice" |
-        grep -q ' reset hold request '; then
+# hold and request ports and an FLL divider with a DC state, which it lacks
+# (design failure note 6.17), so it runs only with MODEL_PFD_CHAIN=1; else
+# the offset stays the window centre's alone, and pfd_chain_measured says so.
+if [ "$step_only" = 0 ] && [ "${MODEL_PFD_CHAIN:-0}" = 1 ]; then
     echo ".param f_tank=f_lock phase_lock=$phase_zero t_release=1n t_stop=34.2n" > pfd_chain_params.spice
     simulate pfd_chain pfd_chain.spice
     measure pfd-chain pfd_chain_tran.txt "$vdd" 21e-9 "$(figure pfd.figures pfd_centre_s)" "$period" > pfd_chain.figures

@@ -478,15 +478,13 @@ was made. Figures are from the schematic at the corner named.
 
 6.15 PFD offset left out the divider chain (open)
    The window centre was measured against the sampler's lock point with ideal edges at the PFD, so
-   the delay from the tank through vco_buffer, divider, fll_divider and cml2cmos was missing. A
-   deck of those blocks and the PFD, with the tank held at the sampler's lock point, now measures
-   each divided edge at the PFD after the receivers have settled and folds it into one VCO period.
-   The divider before its redesign has no DC state: a by-hand run of that deck with the old divider
-   held through its operating point by its committed start state failed gmin and source stepping
-   and then the transient fallback at the bias block, after 401 s at typical. The deck therefore
-   runs only with a divider that has hold and request ports, and until then the bench prints
-   pfd_chain_measured = 0 and the offset is the window centre's alone. Relock is judged at both
-   ends of the plus or minus 10 ps budget either way.
+   the delay from the tank through vco_buffer, divider, fll_divider and cml2cmos was missing. The
+   model bench now holds a deck of those blocks and the PFD, with the tank at the sampler's lock
+   point, that measures each divided edge at the PFD once the receivers have settled and folds it
+   into one VCO period. It has not run: with the divider before its redesign, held through its
+   operating point by its start state, and with the rebuilt divider, its operating point failed
+   (note 6.17). The bench runs it only with MODEL_PFD_CHAIN=1 and otherwise prints
+   pfd_chain_measured = 0, and relock is judged at both ends of the plus or minus 10 ps budget.
 
 6.16 VCO phase noise set by a small swing
    The estimate of -106.8 dBc/Hz at 1 MHz at typical (-105.2 at slow) is well short of what a Q of
@@ -496,6 +494,15 @@ was made. Figures are from the schematic at the corner named.
    slow). The tank holds 0.43 mW of the 9.9 mW that the core draws, a figure of merit near
    -175 dBc/Hz. The ISF and the sources agree with that picture, so the estimate stands; a larger
    swing would buy the noise back (model bench, estimate from the schematic).
+
+6.17 FLL divider beside the divider has no operating point (open)
+   By-hand operating points of the PFD-offset deck at typical, with the rebuilt divider taken from
+   its own branch: vco_buffer, sampler, divider and both output receivers converge in 8.6 s, but
+   with fll_divider added, with or without its receiver and the PFD, gmin stepping, source
+   stepping and the transient fallback all fail after about 191 s (a singular matrix was reported
+   at the copy's XOR common-mode node). The divider before its redesign, held by its start state,
+   failed the same way after 401 s. The whole-deck runs of the loop bench avoid it only by
+   starting from a supply ramp. The FLL divider's reset needs a DC state of its own.
 
 7. Control logic
 ================

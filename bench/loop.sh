@@ -25,7 +25,12 @@ model=$root/build/bin/letdiv-model
 
 f_target=8.0e9
 t_ref=3.125e-9
-k_mid=606e6
+
+# pump code rule of the plan
+read -r k_mid code_steps code_centre < <(python3 -c "import sys; sys.path.insert(0, '$root/bench')
+from analysis import plan
+print(plan.PUMP_CENTRE_HZ_PER_V, plan.PUMP_STEPS_PER_OCTAVE, plan.PUMP_CENTRE_CODE)") || true
+[ -n "${code_centre:-}" ] || { echo "loop.sh: cannot read the pump code rule of bench/analysis/plan.py" >&2; exit 2; }
 
 # Transistor VCO runs take 50 steps a VCO cycle. The stand-in runs take 12.5,
 # because the stand-in's phase is integrated exactly; against 2.5 ps steps
@@ -299,8 +304,9 @@ nearest=b${band}_t$tap
 level "$tap"
 
 # Pump code as the calibration writes it, so that K_VCO x gm stays at its
-# nominal product: gm_k = gm_0 r^k with r = 2^(1/12), code 7.5 at K_mid.
-gm_exact=$(calc "7.5 - 12 * math.log2($kvco / $k_mid)")
+# nominal product: gm_k = gm_0 r^k with r the plan's code step, code 7.5 at
+# K_mid.
+gm_exact=$(calc "$code_centre - $code_steps * math.log2($kvco / $k_mid)")
 gm_code=$(calc "max(0, min(15, round($gm_exact)))")
 if [ "$(calc "int(0 <= round($gm_exact) <= 15)")" != 1 ]; then
     echo "loop.sh: pump code $gm_exact is clamped to $gm_code" >&2

@@ -1104,10 +1104,12 @@ measure filter filter_ac.txt > filter.figures
 # sampler and gm pump: tank-level sine sliding 1/6 VCO period a cycle
 #------------------------------------------------------------------------------
 
-# The pump code is the calibration's for the measured K_VCO, with K_mid of
-# the logic's threshold table.
-kvco_mid=606e6
-gm_code=$(calc "max(0, min(15, round(7.5 - math.log($kvco / $kvco_mid, 2 ** (1 / 12)))))")
+# The pump code is the calibration's for the measured K_VCO, by the plan's
+# code rule.
+gm_code=$(python3 -c "import sys, math; sys.path.insert(0, '$root/bench')
+from analysis import plan
+code = plan.PUMP_CENTRE_CODE - plan.PUMP_STEPS_PER_OCTAVE * math.log2($kvco / plan.PUMP_CENTRE_HZ_PER_V)
+print(max(0, min(plan.PUMP_CODE_COUNT - 1, round(code))))")
 {
     echo ".param tank_cm=$tank_cm tank_amplitude=$tank_amp"
     echo ".param tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")"

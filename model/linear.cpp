@@ -77,10 +77,10 @@ double log_point(double low, double high, int i, int count)
 // lock point and pump code
 //------------------------------------------------------------------------------
 
-// code = round(7.5 - log_r(K_VCO / K_mid)), r = 2^(1/12), limited to 0..15
+// code = round(7.5 - log_r(K_VCO / K_mid)), r the plan's code step, limited to 0..15
 int pump_code_for(double kvco_hz_per_v)
 {
-    double code = 7.5 - code_steps_per_octave * std::log2(kvco_hz_per_v / kvco_mid_hz_per_v);
+    double code = plan::pump_centre_code - code_steps_per_octave * std::log2(kvco_hz_per_v / kvco_mid_hz_per_v);
     return std::clamp(static_cast<int>(std::lround(code)), 0, code_count - 1);
 }
 

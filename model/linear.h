@@ -28,8 +28,8 @@ struct LockPoint {
 };
 
 // K_mid and the code ratio of the shared pump code rule
-constexpr double kvco_mid_hz_per_v = 606e6;
-constexpr double code_steps_per_octave = 12;
+constexpr double kvco_mid_hz_per_v     = plan::pump_centre_hz_per_v;
+constexpr double code_steps_per_octave = plan::pump_steps_per_octave;
 
 int pump_code_for(double kvco_hz_per_v);
 double counted_kvco(const Params& params, const VcoTable& vco, int band);

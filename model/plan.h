@@ -25,7 +25,7 @@ constexpr int    kvco_tap_offset       = 1;     // taps either side of the lock 
 constexpr int    kvco_lock_tap_low     = 2;     // lowest lock tap for the K_VCO count
 constexpr int    kvco_lock_tap_high    = 4;     // highest lock tap for the K_VCO count
 constexpr int    pump_code_count       = 16;
-constexpr int    pump_steps_per_octave = 12;
+constexpr int    pump_steps_per_octave = 9;
 constexpr int    lock_window           = 256;   // cycles
 constexpr int    lock_tolerance        = 1;     // counts either side of lock_window
 constexpr int    lock_repeat           = 4096;  // cycles between lock counts
@@ -40,10 +40,10 @@ constexpr double edge_allowance_hz     = 3906250;
 constexpr double keep_margin_hz        = 25390625;
 constexpr double kvco_spacing_v        = 0.2;         // between the two K_VCO taps
 constexpr double kvco_count_hz_per_v   = 9765625;     // one count of the K_VCO difference
-constexpr double pump_centre_hz_per_v  = 606000000;
+constexpr double pump_centre_hz_per_v  = 568000000;
 constexpr double pump_centre_code      = 7.5;
 
 // K_VCO count limits, code c for pump_limits[c + 1] < D <= pump_limits[c]
-constexpr std::array<int, 17> pump_limits = {98, 92, 87, 82, 78, 73, 69, 65, 62, 58, 55, 52, 49, 46, 43, 41, 39};
+constexpr std::array<int, 17> pump_limits = {107, 99, 92, 85, 79, 73, 67, 62, 58, 53, 49, 46, 42, 39, 36, 33, 31};
 
 }  // namespace letdiv::plan

@@ -25,7 +25,7 @@ package letdiv_plan_pkg;
     localparam int KVCO_LOCK_TAP_LOW     = 2;     // lowest lock tap for the K_VCO count
     localparam int KVCO_LOCK_TAP_HIGH    = 4;     // highest lock tap for the K_VCO count
     localparam int PUMP_CODE_COUNT       = 16;
-    localparam int PUMP_STEPS_PER_OCTAVE = 12;
+    localparam int PUMP_STEPS_PER_OCTAVE = 9;
     localparam int LOCK_WINDOW           = 256;   // cycles
     localparam int LOCK_TOLERANCE        = 1;     // counts either side of lock_window
     localparam int LOCK_REPEAT           = 4096;  // cycles between lock counts
@@ -33,23 +33,23 @@ package letdiv_plan_pkg;
     // K_VCO count limits, code c for pump_limit(c + 1) < D <= pump_limit(c)
     function automatic int pump_limit(input int code);
         case (code)
-            0:       return 98;
-            1:       return 92;
-            2:       return 87;
-            3:       return 82;
-            4:       return 78;
+            0:       return 107;
+            1:       return 99;
+            2:       return 92;
+            3:       return 85;
+            4:       return 79;
             5:       return 73;
-            6:       return 69;
-            7:       return 65;
-            8:       return 62;
-            9:       return 58;
-            10:      return 55;
-            11:      return 52;
-            12:      return 49;
-            13:      return 46;
-            14:      return 43;
-            15:      return 41;
-            default: return 39;
+            6:       return 67;
+            7:       return 62;
+            8:       return 58;
+            9:       return 53;
+            10:      return 49;
+            11:      return 46;
+            12:      return 42;
+            13:      return 39;
+            14:      return 36;
+            15:      return 33;
+            default: return 31;
         endcase
     endfunction
 

@@ -48,10 +48,12 @@ KVCO_TAP_OFFSET = 1
 KVCO_LOCK_TAP_LOW = KEEP_TAP_LOW + KVCO_TAP_OFFSET
 KVCO_LOCK_TAP_HIGH = KEEP_TAP_HIGH - KVCO_TAP_OFFSET
 
-# pump table: code = round(7.5 - 12 log2(K_VCO / centre))
-PUMP_CENTRE_HZ_PER_V = 606e6
+# pump table: code = round(7.5 - 9 log2(K_VCO / centre))
+# Kept bands count K_VCO from 36 to 94 over the corners, and codes 1 to 14
+# take 34 to 99. Twelve steps an octave would reach only 2.24 times.
+PUMP_CENTRE_HZ_PER_V = 568e6
 PUMP_CODE_COUNT = 16
-PUMP_STEPS_PER_OCTAVE = 12
+PUMP_STEPS_PER_OCTAVE = 9
 PUMP_CENTRE_CODE = 7.5
 
 # lock count, repeated while locked

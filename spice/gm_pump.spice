@@ -49,31 +49,25 @@ XMK2   vcas    vss          gate_n  vdd  sg13_lv_pmos w=0.15u l=5u as=0.051p ad=
 * 12 uA a side, 30 % modulation at 0.4 V held on code 15
 XMP4   src_p   pbias        vdd     vdd  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP5   src_n   pbias        vdd     vdd  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* weak inversion keeps 2/gm near 6 kohm of the 96 to 161 kohm degeneration
+* weak inversion keeps 2/gm near 6 kohm of the 99 to 134 kohm degeneration
 XMP6   load_p  gate_p       src_p   vdd  sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMP7   load_n  gate_n       src_n   vdd  sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XR1    src_p   seg_a0       vss          rppd w=0.5u l=94.2u b=0
-XR2    seg_a0  seg_a1       vss          rppd w=0.5u l=9.6u b=0
-XR3    seg_a1  seg_a2       vss          rppd w=0.5u l=18.4u b=0
-XR4    seg_a2  mid          vss          rppd w=0.5u l=36.5u b=0
-XR5    mid     seg_b2       vss          rppd w=0.5u l=36.5u b=0
-XR6    seg_b2  seg_b1       vss          rppd w=0.5u l=18.4u b=0
-XR7    seg_b1  seg_b0       vss          rppd w=0.5u l=9.6u b=0
-XR8    seg_b0  src_n        vss          rppd w=0.5u l=94.2u b=0
+XR1    src_p   seg_a0       vss          rppd w=0.5u l=96u b=0
+XR2    seg_a0  seg_a1       vss          rppd w=0.5u l=12u b=0
+XR3    seg_a1  mid          vss          rppd w=0.5u l=22.5u b=0
+XR6    mid     seg_b1       vss          rppd w=0.5u l=22.5u b=0
+XR7    seg_b1  seg_b0       vss          rppd w=0.5u l=12u b=0
+XR8    seg_b0  src_n        vss          rppd w=0.5u l=96u b=0
 
-* Codes 0 to 2 short series segments and code 3 adds 0.63 at the output,
-* which keeps every code within 2 % of 1.03 uS x 2^((code - 7.5)/12) at
-* typical (DC sweep of the held input into 0.55 V, scaled from the 12.9
-* diodes by 58/68). Code 7.5 gives about 1.05 uS, the nominal loop gain at
-* the calibration's K_mid of 606 MHz/V, the middle of the K_VCO counted
-* between taps, and codes 1 to 14 reach counted K_VCO from about 415 to
-* 885 MHz/V.
+* Codes 0 and 1 short series segments, code 2 narrows the load diodes and
+* code 3 adds output mirrors. Series resistance alone can't follow a ninth
+* of an octave over three bits. Every code lies within 1.6 % of
+* 1.06 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
+* at slow and fast (DC sweep of the held input at 0.262 V into 0.5 V).
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMP10  seg_a1  code_b1      seg_a2  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMP11  seg_a2  code_b2      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMP10  seg_a1  code_b1      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP12  seg_b0  code_b0      seg_b1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMP13  seg_b1  code_b1      seg_b2  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMP14  seg_b2  code_b2      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMP13  seg_b1  code_b1      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 *------------------------------------------------------------------------------
 * code inverters
@@ -90,15 +84,26 @@ XMI8   code_b2 code2        vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 * pair loads and mirrors
 *------------------------------------------------------------------------------
 
-* Diodes 15.1 times the mirrors scale the pump gm. Mirrors and diodes
-* share 0.5 um fingers, so the ratio holds at every corner.
-XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=68u l=2u ng=136 as=13.10p ad=12.92p ps=121.55u pd=119.68u
-XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=68u l=2u ng=136 as=13.10p ad=12.92p ps=121.55u pd=119.68u
-* 1/15.1 mirrors, code 3 adds 0.63 of them
-XMN6   up_c    load_p       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
-XMN7   down_c  load_n       vss     vss  sg13_lv_nmos w=4.5u l=2u ng=9 as=0.93p ad=0.93p ps=8.72u pd=8.72u
-XMN8   up_3    load_p       vss     vss  sg13_lv_nmos w=2.82u l=2u ng=4 as=0.7473p ad=0.5358p ps=6.35u pd=4.34u
-XMN9   down_3  load_n       vss     vss  sg13_lv_nmos w=2.82u l=2u ng=4 as=0.7473p ad=0.5358p ps=6.35u pd=4.34u
+* Diodes 106/7 times the mirrors scale the pump gm, 146/7 with code 2 low.
+* Mirrors and diodes share 0.5 um fingers, so the ratios hold at every
+* corner. Both steps come out about 1.5 % short of their finger ratios, so
+* the added diode and mirror are sized from the sweep.
+XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=53u l=2u ng=106 as=10.26p ad=10.07p ps=95.04u pd=93.28u
+XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=53u l=2u ng=106 as=10.26p ad=10.07p ps=95.04u pd=93.28u
+* The added diode is switched in its drain. While unused it sinks from vdd,
+* so its gate load stays that of a saturated device and the pole on the
+* diodes stays near 72 MHz (61 MHz with the drain left floating).
+XMN20  load_p  code_b2      wide_p  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN21  load_n  code_b2      wide_n  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP24  wide_p  code_b2      vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP25  wide_n  code_b2      vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN22  wide_p  load_p       vss     vss  sg13_lv_nmos w=20u l=2u ng=40 as=3.99p ad=3.8p ps=36.96u pd=35.2u
+XMN23  wide_n  load_n       vss     vss  sg13_lv_nmos w=20u l=2u ng=40 as=3.99p ad=3.8p ps=36.96u pd=35.2u
+* 7/106 mirrors, code 3 adds 0.85 of them
+XMN6   up_c    load_p       vss     vss  sg13_lv_nmos w=3.5u l=2u ng=7 as=0.76p ad=0.76p ps=7.04u pd=7.04u
+XMN7   down_c  load_n       vss     vss  sg13_lv_nmos w=3.5u l=2u ng=7 as=0.76p ad=0.76p ps=7.04u pd=7.04u
+XMN8   up_3    load_p       vss     vss  sg13_lv_nmos w=3.09u l=2u ng=6 as=0.78p ad=0.59p ps=7.16u pd=5.37u
+XMN9   down_3  load_n       vss     vss  sg13_lv_nmos w=3.09u l=2u ng=6 as=0.78p ad=0.59p ps=7.16u pd=5.37u
 XMN10  up_c    code3        up_3    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN11  down_c  code3        down_3  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -111,8 +116,9 @@ XMN19  sink_d  vcas         down_c  vss  sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad
 * output
 *------------------------------------------------------------------------------
 
-* Small hv pmos keep the pump's response pole near 3 ns at 0.93 uA
-* (51 MHz at typical on code 7).
+* Small hv pmos keep the pump's response near 4 ns at 0.93 uA (held input
+* to pump current 3 dB down at 42 MHz at typical on code 7, 41 to 52 MHz
+* over the codes).
 XMH1   up      up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMH2   source  up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -59,6 +59,24 @@ was made. Figures are from the schematic at the corner named.
    so that the mirrors take 1/15.1 of the pair current, which puts code 7.5 near 1.05 uS for the
    table centred on 606 MHz/V. The output now settles 14 ns after enable (8.8 ns before).
 
+1.10 Twelve code steps an octave fell short of the kept bands
+   Codes 1 to 14 took K_VCO counts of 42 to 92, while kept bands count 36 to 94 over the corners
+   (logic bench, pump_table_reach cases), and three series segments already missed their own
+   twelfth-octave rule by up to 4.3% at fast (DC sweep of the held input, schematic). Fix: the table
+   steps a ninth of an octave and is centred on 568 MHz/V, so codes 1 to 14 take 34 to 99. Series
+   resistance can follow a ninth of an octave over three bits only within 1.8% before any corner
+   spread, so code 2 now narrows the load diodes and code 3 adds output mirrors, and two segments
+   serve codes 0 and 1. Every code lies within 1.8% of the rule at its corner's centre at typical,
+   slow and fast (model bench pump runs), and the centre stays near 1.06 uS at typical. The loop
+   gain's quantisation grows from 2.9 to 3.9% either side.
+
+1.11 Switched diode slowed the pump while unused
+   With the added diode's drain left floating while code 2 is high, its gate load in the triode region
+   dropped the pole on the diodes from 93 to 61 MHz and the pump's response at code 7 from 46 to 38
+   MHz (AC sweep of the held input, typical, schematic). Fix: a pmos ties the unused diode's drain to
+   vdd, so it stays saturated, at a cost of 6.7 uA a side from vdd. The pole on the diodes is then
+   72 MHz and the response at code 7 is 42 MHz.
+
 2. Bias
 =======
 

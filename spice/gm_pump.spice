@@ -61,9 +61,10 @@ XR8    seg_b0  src_n        vss          rppd w=0.5u l=96u b=0
 
 * Codes 0 and 1 short series segments, code 2 narrows the load diodes and
 * code 3 adds output mirrors. Series resistance alone can't follow a ninth
-* of an octave over three bits. Every code lies within 1.6 % of
+* of an octave over three bits. Every code lies within 1.8 % of
 * 1.06 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
-* at slow and fast (DC sweep of the held input at 0.262 V into 0.5 V).
+* at slow and fast (held input stepped by 0.1 V into the lock vtune, as
+* the model bench does).
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP10  seg_a1  code_b1      mid     vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMP12  seg_b0  code_b0      seg_b1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u

@@ -25,7 +25,7 @@ package letdiv_plan_pkg;
     localparam int KVCO_LOCK_TAP_LOW     = 2;     // lowest lock tap for the K_VCO count
     localparam int KVCO_LOCK_TAP_HIGH    = 4;     // highest lock tap for the K_VCO count
     localparam int PUMP_CODE_COUNT       = 16;
-    localparam int PUMP_STEPS_PER_OCTAVE = 12;
+    localparam int PUMP_STEPS_PER_OCTAVE = 9;
     localparam int LOCK_WINDOW           = 256;   // cycles
     localparam int LOCK_TOLERANCE        = 1;     // counts either side of lock_window
     localparam int LOCK_REPEAT           = 4096;  // cycles between lock counts
@@ -33,23 +33,23 @@ package letdiv_plan_pkg;
     // K_VCO count limits, code c for pump_limit(c + 1) < D <= pump_limit(c)
     function automatic int pump_limit(input int code);
         case (code)
-            0:       return 123;
-            1:       return 116;
-            2:       return 109;
-            3:       return 103;
-            4:       return 97;
-            5:       return 92;
-            6:       return 87;
-            7:       return 82;
-            8:       return 77;
-            9:       return 73;
-            10:      return 69;
-            11:      return 65;
-            12:      return 61;
-            13:      return 58;
-            14:      return 54;
-            15:      return 51;
-            default: return 48;
+            0:       return 107;
+            1:       return 99;
+            2:       return 92;
+            3:       return 85;
+            4:       return 79;
+            5:       return 73;
+            6:       return 67;
+            7:       return 62;
+            8:       return 58;
+            9:       return 53;
+            10:      return 49;
+            11:      return 46;
+            12:      return 42;
+            13:      return 39;
+            14:      return 36;
+            15:      return 33;
+            default: return 31;
         endcase
     endfunction
 

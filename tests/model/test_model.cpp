@@ -447,15 +447,16 @@ void test_counted_kvco()
 //------------------------------------------------------------------------------
 // pump table and keep rule of the frequency plan
 //------------------------------------------------------------------------------
-// K_VCO of 2^(2.5/12) and 2^(-3.5/12) times the plan's centre are codes 5
-// and 11 of round(7.5 - 12 log2(K / centre)), midway between thresholds;
-// half and twice the centre fall outside the table.
+// K_VCO of 2^(2.5/s) and 2^(-3.5/s) times the plan's centre, with s the
+// plan's steps an octave, are codes 5 and 11 of round(7.5 - s log2(K / centre)),
+// midway between thresholds; half and twice the centre fall outside the table.
 
 void test_pump_table()
 {
     double centre = plan::pump_centre_hz_per_v;
-    int high = pump_code_for(centre * std::pow(2.0, 2.5 / 12));
-    int low = pump_code_for(centre * std::pow(2.0, -3.5 / 12));
+    double steps = plan::pump_steps_per_octave;
+    int high = pump_code_for(centre * std::pow(2.0, 2.5 / steps));
+    int low = pump_code_for(centre * std::pow(2.0, -3.5 / steps));
     check(high == 5 && low == 11, "pump code from the plan's table",
           "codes " + std::to_string(high) + " and " + std::to_string(low) + ", expected 5 and 11");
     check(pump_table_holds(centre) && !pump_table_holds(2 * centre) && !pump_table_holds(centre / 2),

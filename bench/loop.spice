@@ -2,7 +2,7 @@
 *------------------------------------------------------------------------------
 * loop.spice  closed letdiv loop from a preset band and vtune
 *------------------------------------------------------------------------------
-* Run by bench/loop.sh in its run folder, which writes loop_params.spice
+* Run by bench/loop.sh in its run folder. Its analysis writes loop_params.spice
 * (corner header, cells or stand-ins, top level, band, vtune, reference
 * delay, run length).
 
@@ -15,8 +15,11 @@
 * an .if block takes effect whatever the condition, so none is set there.
 * supply_ramp = 1 ramps the supplies from zero, whose operating point is
 * trivial. tank_kick = 0 leaves the tank free for a held start state.
+* open_loop = 0 drops the crossing measures, which would fail at each stop
+* of a run placed from inside.
 .param supply_ramp = 0
 .param tank_kick   = 1
+.param open_loop   = 1
 .param t_release   = 1n
 .param t_save      = 0
 .option method=trap rshunt=1e10
@@ -112,7 +115,7 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .meas tran inner_avg avg v(inner) from={t_stop - t_power} to={t_stop}
 .meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
 * The tank stays still through a ramp from zero.
-.if (supply_ramp == 0)
+.if (open_loop == 1)
 .meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
 .meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=26 from={t_meas}
 .endif

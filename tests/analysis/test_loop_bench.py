@@ -1,0 +1,229 @@
+#------------------------------------------------------------------------------
+# test_loop_bench.py  known answers of the loop bench's analysis
+#------------------------------------------------------------------------------
+
+import math
+import os
+import tempfile
+import unittest
+
+from analysis import loop_bench as bench
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# tuning curve of a made-up VCO: bands 90 MHz apart, 700 MHz/V
+def curve(band, level, base=7.3e9):
+    return base + 90e6 * band + 700e6 * (level / 10 - 0.3)
+
+
+def fit_with(first_band, base=7.3e9):
+    measured = {}
+    asked = []
+    while True:
+        try:
+            return bench.fit_plan(first_band, measured), asked
+        except bench.NeedRun as need:
+            asked.append((need.band, need.level))
+            measured[(need.band, need.level)] = curve(need.band, need.level, base)
+
+
+class FilesTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_figure_takes_last_line(self):
+        path = write(self.folder, "a.log", "tc_a = 1.0e-9\nother = 2\ntc_a = 1.5e-9 at= 3\n")
+        self.assertEqual(bench.figure(path, "tc_a"), 1.5e-9)
+
+    def test_figure_missing_or_garbled_fails(self):
+        path = write(self.folder, "b.log", "tc_a = nan\ntc_b failed\n")
+        with self.assertRaises(bench.BenchError):
+            bench.figure(path, "tc_a")
+        with self.assertRaises(bench.BenchError):
+            bench.figure(path, "tc_b")
+        with self.assertRaises(bench.BenchError):
+            bench.figure(os.path.join(self.folder, "none.log"), "tc_a")
+
+    def test_columns_reject_short_line(self):
+        path = write(self.folder, "c.txt", "time v(a)\n0 1\n1e-12\n")
+        with self.assertRaises(bench.BenchError):
+            bench.columns(path)
+        good = write(self.folder, "d.txt", "time v(a)\n0 1\n1e-12 2\n")
+        self.assertEqual(bench.columns(good)["v(a)"], [1.0, 2.0])
+
+    def test_open_loop_frequency(self):
+        path = write(self.folder, "e.log", "tc_a = 1.5e-9\ntc_b = 4.625e-9\n")
+        self.assertAlmostEqual(bench.open_loop_frequency(path) / 8e9, 1, places=12)
+        swapped = write(self.folder, "f.log", "tc_a = 4.625e-9\ntc_b = 1.5e-9\n")
+        with self.assertRaises(bench.BenchError):
+            bench.open_loop_frequency(swapped)
+
+    def test_cpu_seconds(self):
+        runs = ["model_params 0 100.5", "b8_t6 20 19.25", "sweep 30 29.0"]
+        self.assertEqual(bench.cpu_seconds(runs, ["b8_t6", "sweep"]), 48.2)
+        with self.assertRaises(bench.BenchError):
+            bench.cpu_seconds(runs, ["settle"])
+        with self.assertRaises(bench.BenchError):
+            bench.cpu_seconds(["settle 3 x"], ["settle"])
+
+
+class FitTest(unittest.TestCase):
+    def test_lock_segment_known_answer(self):
+        vlock, slope, tap, low, high = bench.lock_segment([(6, 8.1e9), (4, 7.9e9)])
+        self.assertAlmostEqual(vlock, 0.5, places=12)
+        self.assertAlmostEqual(slope / 1e9, 1, places=12)
+        self.assertEqual((tap, low, high), (5, 4, 6))
+
+    def test_lock_segment_fails_without_bracket(self):
+        with self.assertRaises(bench.BenchError):
+            bench.lock_segment([(4, 8.1e9), (6, 8.2e9)])
+        with self.assertRaises(bench.BenchError):
+            bench.lock_segment([(4, 7.8e9), (6, 7.9e9)])
+
+    def test_pump_code(self):
+        self.assertEqual(bench.pump_code(606e6), (7.5, 8))
+        exact, code = bench.pump_code(2 * 606e6)
+        self.assertAlmostEqual(exact, -4.5)
+        self.assertEqual(code, 0)
+        exact, code = bench.pump_code(606e6 / 2)
+        self.assertAlmostEqual(exact, 19.5)
+        self.assertEqual(code, 15)
+        self.assertEqual(bench.pump_code(606e6 * 2 ** (1 / 12))[1], 6)
+        with self.assertRaises(bench.BenchError):
+            bench.pump_code(0)
+
+    def test_fit_finds_band_from_either_side(self):
+        # bands 5 (lock at 0.657 V) and 6 (0.529 V) both keep 8 GHz, and
+        # both searches step onto band 5 first
+        for first, band in ((3, 5), (12, 5)):
+            result, asked = fit_with(first)
+            self.assertEqual(result["band"], band, first)
+            self.assertAlmostEqual(result["vlock"], 0.3 + (8e9 - 7.3e9 - 90e6 * band) / 700e6, places=9)
+            self.assertAlmostEqual(result["slope"] / 700e6, 1, places=9)
+            self.assertAlmostEqual(result["kvco"] / 700e6, 1, places=9)
+            self.assertEqual(asked[0], (first, 6))
+            self.assertEqual(len(asked), len(set(asked)))
+
+    def test_fit_keeps_band_with_margin(self):
+        # band 6 holds 8 GHz at 0.529 V, well inside 0.4 to 0.8 V
+        result, asked = fit_with(6)
+        self.assertEqual(result["band"], 6)
+        self.assertEqual(result["tap"], 5)
+        self.assertIn((6, 4), asked)
+        self.assertIn((6, 6), asked)
+
+    def test_fit_fails_when_no_band_keeps(self):
+        with self.assertRaises(bench.BenchError):
+            fit_with(8, base=9.5e9)
+
+
+class PlacementTest(unittest.TestCase):
+    def test_reference_delay_known_answer(self):
+        delay = bench.reference_delay(1.0e-9, 125e-12, 35e-12, 1.5e-9)
+        self.assertAlmostEqual(delay * 1e12, 1512.5, places=6)
+        falling = delay + bench.REF_FALL
+        self.assertAlmostEqual(((falling - 1.0e-9) % 125e-12) * 1e12, 90, places=6)
+
+    def test_reference_delay_phase_sign(self):
+        early = bench.reference_delay(1.0e-9, 125e-12, 35e-12, 1.5e-9)
+        late = bench.reference_delay(1.0e-9, 125e-12, -35e-12, 1.5e-9)
+        self.assertAlmostEqual(((late - early) % 125e-12) * 1e12, 70, places=6)
+        self.assertGreaterEqual(late, 1.5e-9)
+        self.assertLess(late, 1.5e-9 + 125e-12)
+
+    def test_settled_delay_known_answer(self):
+        delay = bench.settled_delay(0.75 / 8e9, 1 / 8e9, 20e-12, 0)
+        self.assertAlmostEqual(delay * 1e12, (93.75 - 20 - 1577.5) % 3125, places=6)
+        with self.assertRaises(bench.BenchError):
+            bench.settled_delay(0, 0, 0, 0)
+
+    def test_rising_crossings_of_a_sine(self):
+        times = [i * 2.5e-12 for i in range(400)]
+        positive = [0.1 * math.sin(2 * math.pi * 8e9 * t - 0.3) for t in times]
+        negative = [-value for value in positive]
+        found = bench.rising_crossings(times, positive, negative)
+        first = 0.3 / (2 * math.pi * 8e9)
+        self.assertEqual(len(found), 8)
+        for count, crossing in enumerate(found):
+            self.assertAlmostEqual((crossing - first - count / 8e9) * 1e12, 0, delta=0.05)
+        falling = bench.rising_crossings(times, negative, positive)
+        self.assertAlmostEqual((falling[0] - first - 0.5 / 8e9) * 1e12, 0, delta=0.05)
+
+
+class SettleTest(unittest.TestCase):
+    def test_both_windows_must_settle(self):
+        self.assertTrue(bench.settled({"drift_ps_per_us": 1.5, "prior_drift_ps_per_us": -1.9}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 1.0, "prior_drift_ps_per_us": 3.0}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": -3.0, "prior_drift_ps_per_us": 1.0}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 1.0}))
+
+
+class CheckTest(unittest.TestCase):
+    def test_power(self):
+        self.assertAlmostEqual(bench.power_mw(-0.02, -0.003, 3.3, 1.2), 69.6, places=9)
+
+    def test_correction_sign(self):
+        self.assertEqual(bench.correction_sign(12.0, -3.0), 1)
+        self.assertEqual(bench.correction_sign(-12.0, 3.0), 1)
+        self.assertEqual(bench.correction_sign(12.0, 3.0), 0)
+        self.assertEqual(bench.correction_sign(-12.0, -3.0), 0)
+
+
+RAW = """Title: ramp
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.samp_p)\tvoltage
+\t2\tv(xdut.coil_p)\tvoltage
+\t3\tv(xdut.pump)\tvoltage
+\t4\ti(vcc)\tcurrent
+Values:
+ 0\t4.8e-07
+\t2.4
+\t3.3
+\t0.6
+\t-0.02
+ 1\t5.0e-07
+\t{samp}
+\t3.2
+\t0.61
+\t-0.02
+"""
+
+
+class RawStateTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def state(self, text, limit=5e-3):
+        path = write(self.folder, "start.raw", text)
+        return bench.raw_state(path, keep=r"^v\(xdut\.", free=r"coil_", drop=r"pump\)",
+                               start=4.9e-7, limit=limit, kicks={"v(xdut.samp_p)": 0.02})
+
+    def test_last_point_with_kick(self):
+        self.assertEqual(self.state(RAW.format(samp="2.401")), [".ic v(xdut.samp_p)=2.421"])
+
+    def test_unsettled_node_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.state(RAW.format(samp="2.401").replace("4.8e-07", "4.95e-07"))
+
+    def test_garbled_or_short_raw_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.state(RAW.format(samp="2.4x"))
+        with self.assertRaises(bench.BenchError):
+            self.state(RAW.format(samp="2.401").rsplit("\n", 2)[0] + "\n")
+        with self.assertRaises(bench.BenchError):
+            bench.raw_state(os.path.join(self.folder, "none.raw"), "x", "", "", 0, 1, {})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -11,6 +11,7 @@ SIGNOFF ?= signoff
 all: tools
 
 include tools/tools.mk
+include tools/plan/plan.mk
 include tables/tables.mk
 include rtl/rtl.mk
 include model/model.mk
@@ -22,7 +23,7 @@ include bench/analysis/analysis.mk
 #------------------------------------------------------------------------------
 
 # Only SIGNOFF PASS is signed off; OPEN lists what stands in signoff/pending.
-check: tools test-tools test-analysis model test-model rtl-lint
+check: tools test-tools test-plan test-analysis model test-model rtl-lint
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run -j $$(nproc) $(CONFIG)

@@ -104,11 +104,10 @@ fi
 # zero with gear at long steps, the reference still, the dividers in reset
 # and the gm pump off. The check run's operating point then holds every node
 # of the IP at that state except those of the tank, the VCO, the gm pump and
-# C2, which it solves, and the buffer outputs are offset to kick the tank.
-# The run places its reference from the tank's own crossings once the tank
-# swings fully, so that the first sampling edge lands just past the stand-in's
-# lock point. Each figure of the check run stands alone: one that can't be
-# measured is left out, so its row fails, and the others are still printed.
+# C2, which it solves. The tank starts from the open-loop runs' charge kick,
+# so the crossing of the run nearest the lock voltage places the reference.
+# Each figure of the check run stands alone: one that can't be measured is
+# left out, so its row fails, and the others are still printed.
 if simulate start && analysis held-state && simulate check; then
     analysis check-figures || echo "loop.sh: some figures of the check run are missing" >&2
 else

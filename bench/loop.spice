@@ -14,11 +14,12 @@
 * because the last .param and .option given take effect. An .option inside
 * an .if block takes effect whatever the condition, so none is set there.
 * supply_ramp = 1 ramps the supplies from zero, whose operating point is
-* trivial. tank_kick = 0 leaves the tank free for a held start state.
-* open_loop = 0 drops the crossing measures, which would fail at each stop
-* of a run placed from inside.
+* trivial. tank_kick = 1 offsets the tank at the operating point, and
+* pulse_kick = 1 kicks it with a charge at 10 ps instead, from its own
+* operating point. open_loop = 0 drops the crossing measures.
 .param supply_ramp = 0
 .param tank_kick   = 1
+.param pulse_kick  = 0
 .param open_loop   = 1
 .param t_release   = 1n
 .param t_save      = 0
@@ -106,6 +107,11 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .if (tank_kick == 1)
 .ic v(xdut.coil_p)={vcc + 0.02} v(xdut.coil_n)={vcc - 0.02}
 .endif
+
+* 22.5 fC across the tank (about 40 mV) starts the VCO at the same phase in
+* every run of a deck, so the check run can place its reference from an
+* open-loop run's crossings. The source is open before and after the pulse.
+ikick xdut.coil_p xdut.coil_n pulse(0 {1.5m * pulse_kick} 10p 5p 5p 10p)
 
 .tran {t_step} {t_stop} {t_save} {t_step}
 

@@ -10,6 +10,8 @@ import re
 import subprocess
 import sys
 
+from analysis import plan
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 MEASURE = os.path.join(ROOT, "build", "bin", "letdiv-measure")
 STATE = "loop_state.json"
@@ -18,13 +20,16 @@ STATE = "loop_state.json"
 # plan and run lengths, counted in reference cycles and steps
 #------------------------------------------------------------------------------
 
-F_TARGET = 8.0e9
-T_REF = 3.125e-9
-K_MID = 606e6
+F_TARGET = float(plan.TARGET_HZ)
+T_REF = 1 / plan.REFERENCE_HZ
+K_MID = float(plan.PUMP_CENTRE_HZ_PER_V)
+KEEP_MARGIN = float(plan.KEEP_MARGIN_HZ)
 BAND_SPACING = 90e6
 
-# keep margin of the calibration, 11 counts of 1.953 MHz
-KEEP_MARGIN = 21.5e6
+# levels are tenths of a volt, ladder taps from 0.3 V
+LEVEL_OF_TAP = round(plan.TAP_BASE_V / plan.TAP_STEP_V)
+KVCO_LEVEL_LOW = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_LOW
+KVCO_LEVEL_HIGH = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_HIGH
 
 # 130 MHz is 0.2 V at the steepest tuning, so such a band misses the rule
 FAR_FROM_TARGET = 130e6
@@ -62,12 +67,10 @@ SETTLE_DRIFT = 2.0
 SETTLE_WINDOW = 40
 START_OFFSET = 33e-12
 
-# The check run's tank starts from its kick with the reference still. At
-# CHECK_PLACE the tank's last crossings place the reference so that its
-# first sampling edge lands CHECK_OFFSET past the stand-in's lock point.
-# The dividers leave reset at 1 ns.
-CHECK_PLACE = 1.5e-9
-CHECK_PLACE_SPAN = 0.5e-9
+# The check run's tank starts from the same charge kick as the open-loop
+# runs, so the crossing of the run nearest the lock voltage places the
+# reference, and the first sampling edge lands CHECK_OFFSET past the
+# stand-in's lock point. The first half cycle lets the dividers leave reset.
 CHECK_SKIP = 0.5
 CHECK_CYCLES = 10
 CHECK_OFFSET = 35e-12
@@ -81,7 +84,6 @@ START_STOP = 500e-9
 START_STEP = 200e-12
 START_WINDOW = 20e-9
 START_SETTLED_V = 5e-3
-START_KICK = 0.02
 
 # falling reference edge, mid-slope, after the pulse's delay
 REF_EDGE = 30e-12
@@ -214,8 +216,8 @@ def pump_code(kvco, k_mid=K_MID):
     """Code that holds K_VCO x gm at its nominal product: gm_k = gm_0 2^(k/12), 7.5 at k_mid."""
     if kvco <= 0:
         raise BenchError("K_VCO of %.4g Hz/V is not positive" % kvco)
-    exact = 7.5 - 12 * math.log2(kvco / k_mid)
-    return exact, max(0, min(15, round(exact)))
+    exact = plan.PUMP_CENTRE_CODE - plan.PUMP_STEPS_PER_OCTAVE * math.log2(kvco / k_mid)
+    return exact, max(0, min(plan.PUMP_CODE_COUNT - 1, round(exact)))
 
 
 def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
@@ -253,7 +255,7 @@ def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
             else:
                 kept = True
                 break
-        if not 0 <= band + step <= 15:
+        if not 0 <= band + step < plan.BAND_COUNT:
             break
         band += step
     if not kept:
@@ -266,7 +268,11 @@ def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
     if tap_high - tap_low > 1:
         at(band, tap_low + 1)
         vlock, slope, tap, tap_low, tap_high = segment()
-    kvco = (at(band, tap + 1) - at(band, tap - 1)) / 0.2
+
+    # K_VCO one tap either side of the lock tap, kept inside 0.4 to 0.8 V
+    middle = min(max(tap, KVCO_LEVEL_LOW), KVCO_LEVEL_HIGH)
+    offset = plan.KVCO_TAP_OFFSET
+    kvco = (at(band, middle + offset) - at(band, middle - offset)) / plan.KVCO_SPACING_V
     at(band, tap)
     return {"band": band, "vlock": vlock, "slope": slope, "tap": tap, "kvco": kvco}
 
@@ -299,16 +305,6 @@ def rising_crossings(times, positive, negative):
     return found
 
 
-def reference_delay(crossing, period, phase, start, t_ref=T_REF):
-    """Delay of a still reference, at START or within one VCO period after,
-    whose falling edges land PHASE before the VCO's rising crossings."""
-    if period <= 0:
-        raise BenchError("VCO period of %.4g s is not positive" % period)
-    first = start + REF_FALL
-    wanted = crossing + math.ceil((first + phase - crossing) / period) * period - phase
-    return wanted - REF_FALL
-
-
 def settled_delay(crossing, period, phase, first, t_ref=T_REF):
     """Delay within one reference period whose falling edges land PHASE
     before the VCO's rising crossings, the first such crossing at or after
@@ -322,6 +318,33 @@ def settled_delay(crossing, period, phase, first, t_ref=T_REF):
 #------------------------------------------------------------------------------
 # settling checks
 #------------------------------------------------------------------------------
+
+def falling_edges(times, values, threshold):
+    """Times where VALUES cross THRESHOLD downward, interpolated."""
+    found = []
+    for i in range(1, len(times)):
+        before, after = values[i - 1] - threshold, values[i] - threshold
+        if before > 0 >= after and after != before:
+            found.append(times[i - 1] + (times[i] - times[i - 1]) * before / (before - after))
+    return found
+
+
+def start_phase(phase_file, start, threshold):
+    """Time from the first falling reference edge after START to the next
+    rising VCO crossing, as the placement aims it."""
+    data = columns(phase_file)
+    for name in ("time", "v(ref)", "v(xdut.coil_p)", "v(xdut.coil_n)"):
+        if name not in data:
+            raise BenchError("no vector %s in %s" % (name, phase_file))
+    edges = [t for t in falling_edges(data["time"], data["v(ref)"], threshold) if t >= start]
+    if not edges:
+        raise BenchError("no falling reference edge after %g s in %s" % (start, phase_file))
+    crossings = [t for t in rising_crossings(data["time"], data["v(xdut.coil_p)"], data["v(xdut.coil_n)"])
+                 if t > edges[0]]
+    if not crossings:
+        raise BenchError("no VCO crossing after the first sampling edge in %s" % phase_file)
+    return crossings[0] - edges[0]
+
 
 def settled(figures, limit=SETTLE_DRIFT):
     """Both drift windows within LIMIT, absolute."""
@@ -470,6 +493,7 @@ def deck_params(state, name):
         cells = "fit"
         band, level, code = int(match.group(1)), int(match.group(2)), 8
         vtune, delay, close, stop, step = level / 10, 0, 1, OPEN_STOP, TRANSISTOR_STEP
+        extra = [".param tank_kick=0 pulse_kick=1"]
     elif name == "sweep":
         cells, standin = "standins", "sweep.spice"
         vtune, delay, close = fit["vlock"], 0, T_CLOSE
@@ -485,13 +509,12 @@ def deck_params(state, name):
         extra = [".param supply_ramp=1 tank_kick=0 open_loop=0 t_release=1 t_save=%r" % (START_STOP - START_WINDOW),
                  ".option method=gear"]
     elif name == "check":
-        # reference still until the run places it
-        cells, deck = "transistors", "check.spice"
-        vtune, delay, close = state["vtune_settled"], 1, T_CLOSE
+        cells = "transistors"
+        vtune, delay, close = state["vtune_settled"], state["check_delay"], T_CLOSE
         meas_from, stop = check_window()
         step = TRANSISTOR_STEP
         power_window = CHECK_CYCLES * T_REF
-        extra = [".param tank_kick=0 open_loop=0", '.include "start.ic"']
+        extra = [".param tank_kick=0 pulse_kick=1", '.include "start.ic"']
     else:
         raise BenchError("no run named %s" % name)
     if band is None or code is None:
@@ -503,7 +526,7 @@ def deck_params(state, name):
     if cells == "standins":
         # KLU only in the stand-in runs. In the open-loop transistor runs it
         # finds the PFD's inner flag low at typical and slow, where SPARSE
-        # finds it high, and it is slower to the held operating point.
+        # finds it high, and in the ramp it meets singular matrices.
         lines.append('.include "%s"' % os.path.join(ROOT, "bench", "standins", "oscillator.spice"))
         lines.append(".option klu")
     if cells != "transistors":
@@ -536,8 +559,7 @@ def settle_cap():
 
 
 def check_window():
-    start = CHECK_PLACE + CHECK_SKIP * T_REF
-    return start, start + CHECK_CYCLES * T_REF
+    return CHECK_SKIP * T_REF, (CHECK_SKIP + CHECK_CYCLES) * T_REF
 
 
 def control_deck(body, control):
@@ -583,27 +605,6 @@ quit
 .end
 """
 
-CHECK_CONTROL = """\
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-stop when time > {place}
-run
-wrdata tank.txt v(xdut.coil_p) v(xdut.coil_n)
-shell python3 -m analysis.loop_bench check-place
-source check_place.sp
-delete all
-resume
-wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n)
-wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
-quit
-.endc
-.end
-"""
-
-
 def phase_options(state):
     vdd = float(environment("SIGNOFF_VDD"))
     return ["--ref", "v(ref)", "--ref-threshold", repr(vdd / 2), "--edge", "fall",
@@ -620,7 +621,7 @@ def command_begin(arguments):
     settle_cap()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC"):
         environment(name)
-    first = 8
+    first = plan.SEARCH_FIRST_BAND
     params = arguments.model_params
     if params and os.path.exists(params) and os.path.getsize(params) > 0:
         first = int(figure(params, "vco_band_lock"))
@@ -644,8 +645,6 @@ def command_ran(arguments):
     # The transient fallback of the operating point drops the .ic presets.
     if "Transient op started" in text:
         raise BenchError("the operating point of run %s needed the transient fallback, so its presets are lost" % name)
-    if os.path.exists("check_place.failed") and name == "check":
-        raise BenchError(open("check_place.failed").read().strip())
     for output in ("phase.txt", "check.txt"):
         if not os.path.exists(output):
             raise BenchError("run %s wrote no %s" % (name, output))
@@ -676,7 +675,7 @@ def command_fit_next(arguments):
     result["vlock"] = float("%.4f" % result["vlock"])
     result["slope"] = float("%.6e" % result["slope"])
     exact, code = pump_code(result["kvco"])
-    if not 0 <= round(exact) <= 15:
+    if not 0 <= round(exact) < plan.PUMP_CODE_COUNT:
         sys.stderr.write("loop_bench: pump code %.3f is clamped to %d\n" % (exact, code))
     result.update(gm_exact=exact, gm_code=code)
     state["fit"] = result
@@ -814,49 +813,22 @@ def command_model_compare(arguments):
 
 
 def command_held_state(arguments):
-    """Check run's start state from the supply ramp, and the check deck."""
+    """Check run's start state from the supply ramp, and its reference delay."""
+    state = load_state()
     lines = raw_state("start.raw", keep=r"^v\(xdut\.", free=r"^v\(xdut\.(coil_|xcoil\.|xvco\.)",
                       drop=r"^v\(xdut\.(xgm_pump\.|pump\)|xfilter\.(zero|xc))",
-                      start=START_STOP - START_WINDOW, limit=START_SETTLED_V,
-                      kicks={"v(xdut.samp_p)": START_KICK, "v(xdut.samp_n)": -START_KICK})
+                      start=START_STOP - START_WINDOW, limit=START_SETTLED_V, kicks={})
     with open("start.ic", "w") as handle:
         handle.write("* start state of the check run\n" + "\n".join(lines) + "\n")
     os.remove("start.raw")
-    with open("loop.spice") as handle:
-        body = handle.read()
-    with open("check.spice", "w") as handle:
-        handle.write(control_deck(body, CHECK_CONTROL.format(place=repr(CHECK_PLACE))))
-    for stale in ("check_place.failed", "check_place.sp"):
-        if os.path.exists(stale):
-            os.remove(stale)
 
-
-def command_check_place(arguments):
-    """Inside the check run: places the reference from the tank's crossings."""
-    try:
-        state = load_state()
-        vdd = float(environment("SIGNOFF_VDD"))
-        tank = columns("tank.txt")
-        times = tank["time"]
-        crossings = [t for t in rising_crossings(times, tank["v(xdut.coil_p)"], tank["v(xdut.coil_n)"])
-                     if t >= CHECK_PLACE - CHECK_PLACE_SPAN]
-        if len(crossings) < 3:
-            raise BenchError("the tank crossed %d times before %g s" % (len(crossings), CHECK_PLACE))
-        period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
-        if abs(period * F_TARGET - 1) > 0.05:
-            raise BenchError("the tank runs at %.4g Hz" % (1 / period))
-        phase = state["final_phase_ps"] * 1e-12 + CHECK_OFFSET
-        delay = reference_delay(crossings[-1], period, phase, times[-1])
-        state.update(check_delay=delay, check_period=period, check_crossing=crossings[-1])
-        save_state(state)
-        script = "*ng_script\nalter @vref[pulse] = [ 0 %.6g %.9e %.3e %.3e %.6e %.6e ]\n" % (
-            vdd, delay, REF_EDGE, REF_EDGE, 0.5 * T_REF - REF_EDGE, T_REF)
-    except (BenchError, KeyError, OSError) as error:
-        with open("check_place.failed", "w") as handle:
-            handle.write("the reference could not be placed in run check: %s\n" % error)
-        script = "*ng_script\nquit\n"
-    with open("check_place.sp", "w") as handle:
-        handle.write(script)
+    # The tank's crossings after the kick follow the open-loop run nearest
+    # the lock voltage to within a few ps (figure check_start_phase_ps).
+    fit = state["fit"]
+    crossing = figure(run_name(fit["band"], fit["tap"]) + ".log", "tc_a")
+    phase = state["final_phase_ps"] * 1e-12 + CHECK_OFFSET
+    state["check_delay"] = float("%.6e" % settled_delay(crossing, 1 / F_TARGET, phase, check_window()[0]))
+    save_state(state)
 
 
 def command_check_figures(arguments):
@@ -906,6 +878,16 @@ def command_check_figures(arguments):
     except BenchError as error:
         sys.stderr.write("loop_bench: no FLL ratio from the check run: %s\n" % error)
         failed += 1
+    try:
+        # aimed at the stand-in's lock phase plus CHECK_OFFSET, modulo a VCO period
+        state = load_state()
+        aimed = (state["final_phase_ps"] * 1e-12 + CHECK_OFFSET) % (1 / F_TARGET)
+        placed = start_phase("check.phase.txt", start, vdd / 2)
+        show("check_start_phase_ps", 1e12 * placed, 2)
+        show("check_start_phase_aimed_ps", 1e12 * aimed, 2)
+    except (BenchError, KeyError) as error:
+        sys.stderr.write("loop_bench: no start phase of the check run: %s\n" % error)
+        failed += 1
     return failed
 
 
@@ -948,7 +930,7 @@ def main(argv=None):
     ran.add_argument("name")
     ran.add_argument("--wall", type=int, default=0)
     for name in ("fit-next", "lockpoint", "settle-check", "settle-figures", "model-step-args",
-                 "model-compare", "held-state", "check-place", "check-figures", "cpu"):
+                 "model-compare", "held-state", "check-figures", "cpu"):
         commands.add_parser(name)
     arguments = parser.parse_args(argv)
     handler = globals()["command_" + arguments.command.replace("-", "_")]

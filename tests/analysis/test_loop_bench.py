@@ -118,24 +118,26 @@ class FitTest(unittest.TestCase):
         self.assertIn((6, 4), asked)
         self.assertIn((6, 6), asked)
 
+    def test_fit_counts_kvco_inside_the_keep_range(self):
+        # band 7 locks at 0.443 V, so K_VCO is counted at 0.4 and 0.6 V, not 0.3
+        result, asked = fit_with(7, base=7.3e9 - 30e6)
+        self.assertEqual(result["band"], 7)
+        self.assertEqual(result["tap"], 4)
+        self.assertIn((7, 6), asked)
+        self.assertNotIn((7, 3), asked)
+
     def test_fit_fails_when_no_band_keeps(self):
         with self.assertRaises(bench.BenchError):
             fit_with(8, base=9.5e9)
 
 
 class PlacementTest(unittest.TestCase):
-    def test_reference_delay_known_answer(self):
-        delay = bench.reference_delay(1.0e-9, 125e-12, 35e-12, 1.5e-9)
-        self.assertAlmostEqual(delay * 1e12, 1512.5, places=6)
-        falling = delay + bench.REF_FALL
-        self.assertAlmostEqual(((falling - 1.0e-9) % 125e-12) * 1e12, 90, places=6)
-
-    def test_reference_delay_phase_sign(self):
-        early = bench.reference_delay(1.0e-9, 125e-12, 35e-12, 1.5e-9)
-        late = bench.reference_delay(1.0e-9, 125e-12, -35e-12, 1.5e-9)
+    def test_settled_delay_phase_sign(self):
+        early = bench.settled_delay(1.55e-9, 125e-12, 35e-12, 1.5625e-9)
+        late = bench.settled_delay(1.55e-9, 125e-12, -35e-12, 1.5625e-9)
         self.assertAlmostEqual(((late - early) % 125e-12) * 1e12, 70, places=6)
-        self.assertGreaterEqual(late, 1.5e-9)
-        self.assertLess(late, 1.5e-9 + 125e-12)
+        falling = early + bench.REF_FALL
+        self.assertAlmostEqual(((1.55e-9 - falling) % 125e-12) * 1e12, 35, places=6)
 
     def test_settled_delay_known_answer(self):
         delay = bench.settled_delay(0.75 / 8e9, 1 / 8e9, 20e-12, 0)
@@ -154,6 +156,22 @@ class PlacementTest(unittest.TestCase):
             self.assertAlmostEqual((crossing - first - count / 8e9) * 1e12, 0, delta=0.05)
         falling = bench.rising_crossings(times, negative, positive)
         self.assertAlmostEqual((falling[0] - first - 0.5 / 8e9) * 1e12, 0, delta=0.05)
+
+
+class StartPhaseTest(unittest.TestCase):
+    def test_start_phase_known_answer(self):
+        folder = tempfile.mkdtemp()
+        lines = ["time v(ref) v(xdut.coil_p) v(xdut.coil_n)"]
+        for i in range(2000):
+            t = i * 1e-12
+            ref = 1.2 if (t % 3.125e-9) < 1.5625e-9 else 0.0
+            vco = 0.2 * math.sin(2 * math.pi * 8e9 * (t - 40e-12))
+            lines.append("%r %r %r %r" % (t, ref, 3.3 + vco, 3.3 - vco))
+        path = write(folder, "phase.txt", "\n".join(lines) + "\n")
+        # reference falls at 1562.5 ps, the VCO rises at 40 ps plus whole periods
+        self.assertAlmostEqual(bench.start_phase(path, 1e-9, 0.6) * 1e12, 1665 - 1562.5, delta=0.6)
+        with self.assertRaises(bench.BenchError):
+            bench.start_phase(path, 1.9e-9, 0.6)
 
 
 class SettleTest(unittest.TestCase):

@@ -664,3 +664,47 @@ was made. Figures are from the schematic at the corner named.
    step of 12.5 ps cut the settling run by 16 to 18% but moved the stand-in's lock point by up to
    0.52 ps, its detector gain by up to 2.1% and model_error_pct from 19.22 to 18.11 at fast, so the
    bench keeps 10 ps. Open.
+
+11.7 Check run held through its operating point (open)
+   The whole deck has no DC state of its own, because the divide-by-2.5 and the strobe copy have
+   none with the clock at rest (4.8). Four starts that hold nothing, or less, were tried at typical
+   on the loop bench's 500 ns ramp state (band 9, code 1, vtune 0.5 V, schematic, by hand). A direct
+   operating point at full supplies failed gmin, true gmin and source stepping, and the transient
+   fallback stopped with NaN in the strobe copy. Nodesets of all 1,498 ramp voltages with no hold
+   failed the same way, and so did .ic on the copy's 198 nodes with nodesets on the rest. Nodesets
+   on the tank, VCO, pump and filter nodes beside the usual hold still needed gmin stepping (283
+   iterations against 277). The held operating point costs about 60 s because every iteration clears
+   the matrix row of each of the 1,392 held nodes (0.24 s an iteration against 3.8 ms in the
+   transient). KLU reached it in 372 iterations and 59.5 s against 277 and 68.3 s with SPARSE, with
+   the same 1,253 time points over the first 3 ns, but the check run keeps SPARSE. Open: a start with
+   no hold once the divider's hold forces the copy at DC.
+
+11.8 Separate tank run of the check (fixed)
+   The check run placed its reference from a 5.2 ns run of the same held deck, which paid the held
+   operating point a second time (150 to 160 s with the ramp in the clean-clone run). Placing the
+   reference inside the check run by stopping it, altering the reference source and resuming failed.
+   Resumed at 1.5 ns, after the dividers leave reset, the run stopped on its first step with
+   "timestep too small" in the main divider, with or without the alter. Resumed at 0.9 ns, before
+   the release, a plain resume ran but the altered source stopped it with "too many iterations",
+   with SPARSE and with KLU (schematic, typical, by hand). Fix: a 22.5 fC current pulse across the
+   tank at 10 ps starts the VCO in the open-loop runs and in the check run alike, in place of the
+   20 mV offsets held at the operating point. After it the tank's rising crossings sit 0.4166 of a
+   period after the pulse, to within 0.0003 of a period from 0.7 ns on (held deck, typical, by
+   hand), so the crossing of the open-loop run nearest the lock voltage places the check run's
+   reference and the tank run is gone. The bench prints the phase the check run starts at beside the
+   phase it aimed at.
+
+11.9 Loop bench still above its share of the CPU budget (open)
+   Without the tank run the check run pays the held operating point once, and the ramp is the only
+   start run left. At slow the bench took 1,369 s: model step 116 s, three fit runs 66 s, lock point
+   36 s, settling run 692 s (271 cycles), ramp 60 s and check run 399 s (loop bench, schematic, one
+   run, on a machine with about five of its eight cores busy). At typical the parts before the check
+   took 108, 71, 34, 776 (319 cycles) and 45 s in one run, and the check run 397 s in a second run
+   with the machine loaded more heavily, where the same parts took 23 to 35% longer. That is about
+   100 s a corner less than the 1,424 to 1,601 s of the clean-clone run, not the third wanted. The
+   settling run's length is the loop's own ringing (10.9 ps past the lock point from a 34.8 ps
+   start at typical, then about 30 reference cycles a time constant), and its cost is device
+   loading at 3.85 Newton iterations a 10 ps step, which gear integration did not lower (15,399
+   iterations against 15,058 over the 12-cycle lock point run, by hand, typical). At slow the check
+   run started 6.6 ps from the phase it aimed at (84.8 against 78.2 ps), well inside the detector's
+   half period. Open.

@@ -12,23 +12,23 @@ import sys
 
 from analysis import plan
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+ROOT    = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 MEASURE = os.path.join(ROOT, "build", "bin", "letdiv-measure")
-STATE = "loop_state.json"
+STATE   = "loop_state.json"
 
 #------------------------------------------------------------------------------
 # plan and run lengths, counted in reference cycles and steps
 #------------------------------------------------------------------------------
 
-F_TARGET = float(plan.TARGET_HZ)
-T_REF = 1 / plan.REFERENCE_HZ
-K_MID = float(plan.PUMP_CENTRE_HZ_PER_V)
-KEEP_MARGIN = float(plan.KEEP_MARGIN_HZ)
+F_TARGET     = float(plan.TARGET_HZ)
+T_REF        = 1 / plan.REFERENCE_HZ
+K_MID        = float(plan.PUMP_CENTRE_HZ_PER_V)
+KEEP_MARGIN  = float(plan.KEEP_MARGIN_HZ)
 BAND_SPACING = 90e6
 
 # levels are tenths of a volt, ladder taps from 0.3 V
-LEVEL_OF_TAP = round(plan.TAP_BASE_V / plan.TAP_STEP_V)
-KVCO_LEVEL_LOW = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_LOW
+LEVEL_OF_TAP    = round(plan.TAP_BASE_V / plan.TAP_STEP_V)
+KVCO_LEVEL_LOW  = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_LOW
 KVCO_LEVEL_HIGH = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_HIGH
 
 # 130 MHz is 0.2 V at the steepest tuning, so such a band misses the rule
@@ -39,18 +39,18 @@ FAR_FROM_TARGET = 130e6
 # the detector's zero moves by 0.6 ps and its gain by 2%, while each cycle
 # costs a third as much.
 TRANSISTOR_STEP = 2.5e-12
-STANDIN_STEP = 10e-12
+STANDIN_STEP    = 10e-12
 
 # The tank is at full swing within 1 ns of its kick. Open-loop frequencies
 # are read over 25 VCO periods, one reference period, so that the sampler's
 # kick at the reference rate averages out.
 OPEN_STOP = 5.2e-9
 OPEN_FROM = 1.5e-9
-T_CLOSE = 10e-12
+T_CLOSE   = 10e-12
 
 # The lock point comes from a stand-in whose VCO gains a fifth of a period a
 # reference cycle for six cycles and loses it for six more.
-SWEEP_SLIDE = 5
+SWEEP_SLIDE  = 5
 SWEEP_CYCLES = 12
 
 # The filter's zero near 1 MHz and the crossover near 2 MHz leave a ringing
@@ -60,18 +60,18 @@ SWEEP_CYCLES = 12
 # where the last 40 cycles and the 40 before them both drift less than
 # SETTLE_DRIFT, or at the cap. Two windows are needed, because one window at
 # a turn of the ringing reads almost no drift.
-SETTLE_CAP = 320
-SETTLE_FIRST = 160
-SETTLE_CHUNK = 16
-SETTLE_DRIFT = 2.0
+SETTLE_CAP    = 320
+SETTLE_FIRST  = 160
+SETTLE_CHUNK  = 16
+SETTLE_DRIFT  = 2.0
 SETTLE_WINDOW = 40
-START_OFFSET = 33e-12
+START_OFFSET  = 33e-12
 
 # The check run's tank starts from the same charge kick as the open-loop
 # runs, so the crossing of the run nearest the lock voltage places the
 # reference, and the first sampling edge lands CHECK_OFFSET past the
 # stand-in's lock point. The first half cycle lets the dividers leave reset.
-CHECK_SKIP = 0.5
+CHECK_SKIP   = 0.5
 CHECK_CYCLES = 10
 CHECK_OFFSET = 35e-12
 
@@ -80,9 +80,9 @@ CHECK_OFFSET = 35e-12
 # outside the VCO may move by more than 5 mV. Against 100 ps steps the held
 # state moves by 7.3 mV at most, on an inner node of the PFD at fast, and the
 # check run's held voltage by 6 nV.
-START_STOP = 500e-9
-START_STEP = 200e-12
-START_WINDOW = 20e-9
+START_STOP      = 500e-9
+START_STEP      = 200e-12
+START_WINDOW    = 20e-9
 START_SETTLED_V = 5e-3
 
 # falling reference edge, mid-slope, after the pulse's delay

@@ -2,7 +2,7 @@
 *------------------------------------------------------------------------------
 * loop.spice  closed letdiv loop from a preset band and vtune
 *------------------------------------------------------------------------------
-* Run by bench/loop.sh in its run folder, which writes loop_params.spice
+* Run by bench/loop.sh in its run folder. Its analysis writes loop_params.spice
 * (corner header, cells or stand-ins, top level, band, vtune, reference
 * delay, run length).
 
@@ -14,9 +14,13 @@
 * because the last .param and .option given take effect. An .option inside
 * an .if block takes effect whatever the condition, so none is set there.
 * supply_ramp = 1 ramps the supplies from zero, whose operating point is
-* trivial. tank_kick = 0 leaves the tank free for a held start state.
+* trivial. tank_kick = 1 offsets the tank at the operating point, and
+* pulse_kick = 1 kicks it with a charge at 10 ps instead, from its own
+* operating point. open_loop = 0 drops the crossing measures.
 .param supply_ramp = 0
 .param tank_kick   = 1
+.param pulse_kick  = 0
+.param open_loop   = 1
 .param t_release   = 1n
 .param t_save      = 0
 .option method=trap rshunt=1e10
@@ -68,8 +72,10 @@ xrf      rf_enable control level={vdd}
 * dividers held in reset through the operating point, released at 1 ns
 vdivrst  divrst_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
 rdivrst  divrst_src div_reset 1k
-xrelease release  control level=0
-xchain   chain_enable control level=0
+* strobe copy held with its DC state forced, no release request, chain off
+xshold   strobe_hold    control level={vdd}
+xsreq    strobe_request control level=0
+xchain   chain_enable   control level=0
 xfll     fll_enable control level=0
 xpfdrst  pfd_reset control level=0
 xhold    hold     control level=0
@@ -89,7 +95,7 @@ rgm   gm_src gm_enable 1k
 
 xdut vcc vdd 0 ref band0 band1 band2 band3 gm_code0 gm_code1 gm_code2 gm_code3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3
-+ enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
++ enable rf_enable div_reset strobe_hold strobe_request chain_enable gm_enable fll_enable pfd_reset
 + hold preset tap_select0 tap_select1 tap_select2
 + clk_out strobe_out up dn inner outer vtune letdiv
 
@@ -104,6 +110,11 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .ic v(xdut.coil_p)={vcc + 0.02} v(xdut.coil_n)={vcc - 0.02}
 .endif
 
+* 22.5 fC across the tank (about 40 mV) starts the VCO at the same phase in
+* every run of a deck, so the check run can place its reference from an
+* open-loop run's crossings. The source is open before and after the pulse.
+ikick xdut.coil_p xdut.coil_n pulse(0 {1.5m * pulse_kick} 10p 5p 5p 10p)
+
 .tran {t_step} {t_stop} {t_save} {t_step}
 
 .meas tran icc       avg i(vcc)   from={t_stop - t_power} to={t_stop}
@@ -112,7 +123,7 @@ xcstb strobe_out 0 cap_cmim w=8u l=8u
 .meas tran inner_avg avg v(inner) from={t_stop - t_power} to={t_stop}
 .meas tran outer_avg avg v(outer) from={t_stop - t_power} to={t_stop}
 * The tank stays still through a ramp from zero.
-.if (supply_ramp == 0)
+.if (open_loop == 1)
 .meas tran tc_a when v(xdut.coil_p)=v(xdut.coil_n) rise=1  from={t_meas}
 .meas tran tc_b when v(xdut.coil_p)=v(xdut.coil_n) rise=26 from={t_meas}
 .endif

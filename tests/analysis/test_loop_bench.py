@@ -87,14 +87,16 @@ class FitTest(unittest.TestCase):
             bench.lock_segment([(4, 7.8e9), (6, 7.9e9)])
 
     def test_pump_code(self):
-        self.assertEqual(bench.pump_code(606e6), (7.5, 8))
-        exact, code = bench.pump_code(2 * 606e6)
-        self.assertAlmostEqual(exact, -4.5)
+        centre = bench.K_MID
+        steps = bench.plan.PUMP_STEPS_PER_OCTAVE
+        self.assertEqual(bench.pump_code(centre), (7.5, 8))
+        exact, code = bench.pump_code(2 * centre)
+        self.assertAlmostEqual(exact, 7.5 - steps)
         self.assertEqual(code, 0)
-        exact, code = bench.pump_code(606e6 / 2)
-        self.assertAlmostEqual(exact, 19.5)
+        exact, code = bench.pump_code(centre / 2)
+        self.assertAlmostEqual(exact, 7.5 + steps)
         self.assertEqual(code, 15)
-        self.assertEqual(bench.pump_code(606e6 * 2 ** (1 / 12))[1], 6)
+        self.assertEqual(bench.pump_code(centre * 2 ** (1.2 / steps))[1], 6)
         with self.assertRaises(bench.BenchError):
             bench.pump_code(0)
 

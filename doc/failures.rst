@@ -504,6 +504,38 @@ was made. Figures are from the schematic at the corner named.
    failed the same way after 401 s. The whole-deck runs of the loop bench avoid it only by
    starting from a supply ramp. The FLL divider's reset needs a DC state of its own.
 
+6.18 FLL divider masters undefined at DC (fixed)
+   With reset high only the slaves were forced, and the masters followed the input's phase. By-hand
+   operating points of bias, fll_divider and cml2cmos with the 1.6 GHz CML input held through
+   375 ohm (schematic, typical) put m2 and m3 at 3.150 V on both outputs, a holding latch's balance
+   point, and m1 low where the cleared slaves load it high, whenever the input sat in the masters'
+   hold phase. Fix: reset also switches the masters' tails off and mirrors 120 uA onto m1_b, m2 and
+   m3, so every latch is forced and no clock pair carries current. Both input phases then give the
+   same operating point at typical, slow and fast. In by-hand 20 ns runs (schematic) the count still
+   runs by 5 from the first input edge after release, the output's rising crossing follows the
+   input's by 75.2, 95.8 and 58.4 ps at typical, slow and fast (77.9, 97.8 and 61.8 ps before), and
+   the block draws 1.263, 1.411 and 1.114 mA from vcc while counting (1.249, 1.402 and 1.095 mA
+   before).
+
+6.19 Open tails left the operating point to leakage (fixed)
+   With every tail switched off, the tail nodes were held only by junction leakage, and at slow with
+   the input in the masters' track phase the by-hand operating point of note 6.18 failed gmin
+   stepping, source stepping and the transient fallback. Fix: an rhigh bleed (the divider's
+   w=0.5u l=150u) from each tail to vss keeps a few uA in the off latch, far below its preset
+   current. True gmin stepping then finds the operating point at all three corners in both input
+   phases. The same bleed under each tail switch instead failed with cml2cmos added at typical.
+
+6.20 PFD-offset deck still without an operating point (open)
+   By-hand operating points of the PFD-offset deck at typical, with the divider and receiver taken
+   from the divider's own branch and fll_divider as in notes 6.18 and 6.19: with fll_divider alone
+   added (no receiver, PFD or pump) gmin stepping, source stepping (singular matrix at the copy's
+   XOR common-mode node) and the transient fallback failed after 145 s, and so they did after 134 s
+   with fll_divider fed from its own 375 ohm source and biased from a resistor, sharing only the
+   supplies and reset. Without fll_divider the deck converges by dynamic gmin stepping in 6.9 s.
+   fll_divider alone needs true gmin stepping, and with its hold pairs removed it converges by
+   dynamic gmin stepping, so the hold pairs, whose emitters are open in reset, still block the path
+   that the rest of the deck takes. The deck stays behind MODEL_PFD_CHAIN=1 (pending pfd_windows).
+
 7. Control logic
 ================
 

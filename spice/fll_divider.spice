@@ -45,7 +45,9 @@ XQM1D3 m1_b       reference  m1_track   vss        npn13G2      Nx=1 selft=0
 XQM1H1 m1_b       m1         m1_hold    vss        npn13G2      Nx=1 selft=0
 XQM1H2 m1         m1_b       m1_hold    vss        npn13G2      Nx=1 selft=0
 XNM1   m1_tail    ibias      m1_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRM1E  m1_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XBM1   m1_tail    vss        vss                   rhigh        w=0.5u l=150u b=0                                     ; defines the open tail in reset
+XRM1E  m1_deg     m1_run     vss                   rppd         w=1u l=4.5u b=0
+XMM1   m1_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRM1A  vcc        m1         vss                   rppd         w=0.5u l=4.6u b=0
 XRM1B  vcc        m1_b       vss                   rppd         w=0.5u l=4.6u b=0
 
@@ -57,6 +59,7 @@ XQS1D2 q1         m1_b       s1_track   vss        npn13G2      Nx=1 selft=0
 XQS1H1 q1_b       q1         s1_hold    vss        npn13G2      Nx=1 selft=0
 XQS1H2 q1         q1_b       s1_hold    vss        npn13G2      Nx=1 selft=0
 XNS1   s1_tail    ibias      s1_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XBS1   s1_tail    vss        vss                   rhigh        w=0.5u l=150u b=0
 XRS1E  s1_deg     s1_run     vss                   rppd         w=1u l=4.5u b=0
 XMS1   s1_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; 7 mV at 120 uA, off in reset
 XRS1A  vcc        q1         vss                   rppd         w=0.5u l=4.6u b=0
@@ -70,7 +73,9 @@ XQM2D2 m2         q1_b       m2_track   vss        npn13G2      Nx=1 selft=0
 XQM2H1 m2_b       m2         m2_hold    vss        npn13G2      Nx=1 selft=0
 XQM2H2 m2         m2_b       m2_hold    vss        npn13G2      Nx=1 selft=0
 XNM2   m2_tail    ibias      m2_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRM2E  m2_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XBM2   m2_tail    vss        vss                   rhigh        w=0.5u l=150u b=0
+XRM2E  m2_deg     m2_run     vss                   rppd         w=1u l=4.5u b=0
+XMM2   m2_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRM2A  vcc        m2         vss                   rppd         w=0.5u l=4.6u b=0
 XRM2B  vcc        m2_b       vss                   rppd         w=0.5u l=4.6u b=0
 
@@ -82,6 +87,7 @@ XQS2D2 q2         m2_b       s2_track   vss        npn13G2      Nx=1 selft=0
 XQS2H1 q2_b       q2         s2_hold    vss        npn13G2      Nx=1 selft=0
 XQS2H2 q2         q2_b       s2_hold    vss        npn13G2      Nx=1 selft=0
 XNS2   s2_tail    ibias      s2_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XBS2   s2_tail    vss        vss                   rhigh        w=0.5u l=150u b=0
 XRS2E  s2_deg     s2_run     vss                   rppd         w=1u l=4.5u b=0
 XMS2   s2_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRS2A  vcc        q2         vss                   rppd         w=0.5u l=4.6u b=0
@@ -95,7 +101,9 @@ XQM3D2 m3         q2_b       m3_track   vss        npn13G2      Nx=1 selft=0
 XQM3H1 m3_b       m3         m3_hold    vss        npn13G2      Nx=1 selft=0
 XQM3H2 m3         m3_b       m3_hold    vss        npn13G2      Nx=1 selft=0
 XNM3   m3_tail    ibias      m3_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
-XRM3E  m3_deg     vss        vss                   rppd         w=1u l=4.5u b=0
+XBM3   m3_tail    vss        vss                   rhigh        w=0.5u l=150u b=0
+XRM3E  m3_deg     m3_run     vss                   rppd         w=1u l=4.5u b=0
+XMM3   m3_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRM3A  vcc        m3         vss                   rppd         w=0.5u l=4.6u b=0
 XRM3B  vcc        m3_b       vss                   rppd         w=0.5u l=4.6u b=0
 
@@ -107,6 +115,7 @@ XQS3D2 q3         m3_b       s3_track   vss        npn13G2      Nx=1 selft=0
 XQS3H1 q3_b       q3         s3_hold    vss        npn13G2      Nx=1 selft=0
 XQS3H2 q3         q3_b       s3_hold    vss        npn13G2      Nx=1 selft=0
 XNS3   s3_tail    ibias      s3_deg     vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XBS3   s3_tail    vss        vss                   rhigh        w=0.5u l=150u b=0
 XRS3E  s3_deg     s3_run     vss                   rppd         w=1u l=4.5u b=0
 XMS3   s3_run     run        vss        vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRS3A  vcc        q3         vss                   rppd         w=0.5u l=4.6u b=0
@@ -114,15 +123,30 @@ XRS3B  vcc        q3_b       vss                   rppd         w=0.5u l=4.6u b=
 *==============================================================================
 * Reset
 *==============================================================================
-* Reset switches the slave latches' tails off and a mirrored 120 uA onto each
-* slave output, so the held output sits one swing below vcc. A reset current
-* added beside a running latch would have to exceed it, and the output would
-* then sit two swings down, where the hold pair's base-collector junction
-* conducts at 105 C and the whole deck's first time step fails. The hv
-* cascodes keep the thin-oxide switches below 0.8 V. When released the count
-* starts from 000 with the first stage loaded.
-XMI1   run        reset      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; drives six gates
-XMI2   run        reset      vdd        vdd        sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Reset switches every latch's tail off and mirrors 120 uA onto one output of
+* each, so the slaves hold 000 and the masters the state it loads, and no
+* clock pair carries current whatever the input's phase. The held output sits
+* one swing below vcc. A reset current added beside a running latch would
+* have to exceed it, and the output would then sit two swings down, where the
+* hold pair's base-collector junction conducts at 105 C. The hv cascodes keep
+* the thin-oxide switches below 0.8 V, and a bleed of a few uA defines each
+* open tail. When released the count starts from 000 with the first stage
+* loaded.
+XMI1   run        reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; drives six tail switches
+XMI2   run        reset      vdd        vdd        sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* masters, to the state the cleared slaves load: m1 high, m2 and m3 low
+XNR4   m1_b       ibias      clear_4    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XRR4   clear_4    switch_4   vss                   rppd         w=1u l=4.5u b=0
+XMR4   switch_4   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNR5   m2         ibias      clear_5    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XRR5   clear_5    switch_5   vss                   rppd         w=1u l=4.5u b=0
+XMR5   switch_5   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNR6   m3         ibias      clear_6    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XRR6   clear_6    switch_6   vss                   rppd         w=1u l=4.5u b=0
+XMR6   switch_6   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* slaves, to 000
 XNR1   q1         ibias      clear_1    vss        sg13_hv_nmos w=4.8u l=1u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u   ; 120 uA, one swing as every latch
 XRR1   clear_1    switch_1   vss                   rppd         w=1u l=4.5u b=0                                        ; 0.15 V as every tail
 XMR1   switch_1   reset      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

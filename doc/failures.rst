@@ -505,21 +505,25 @@ was made. Figures are from the schematic at the corner named.
    starting from a supply ramp. The FLL divider's reset needs a DC state of its own.
 
 6.18 FLL divider masters undefined at DC (fixed)
-   With reset high only the slaves were forced, and the masters followed the input's phase. By-hand
-   operating points of bias, fll_divider and cml2cmos with the 1.6 GHz CML input held through
-   375 ohm (schematic, typical) put m2 and m3 at 3.150 V on both outputs, a holding latch's balance
-   point, and m1 low where the cleared slaves load it high, whenever the input sat in the masters'
-   hold phase. Fix: reset also switches the masters' tails off and mirrors 120 uA onto m1_b, m2 and
-   m3, so every latch is forced and no clock pair carries current. Both input phases then give the
-   same operating point at typical, slow and fast. In by-hand 20 ns runs (schematic) the count still
-   runs by 5 from the first input edge after release, the output's rising crossing follows the
-   input's by 75.2, 95.8 and 58.4 ps at typical, slow and fast (77.9, 97.8 and 61.8 ps before), and
-   the block draws 1.263, 1.411 and 1.114 mA from vcc while counting (1.249, 1.402 and 1.095 mA
-   before).
+   With reset high only the slaves were forced, and the masters followed the input's phase. In the
+   by-hand runs of bench/bringup/fll_divider.sh (bias, fll_divider and cml2cmos, the 1.6 GHz CML
+   input through 375 ohm, schematic) an input held in the masters' hold phase left m2 at 3.150 V on
+   both outputs at typical and 3.347 V at fast, a holding latch's balance point, and at slow that
+   operating point needed the transient fallback. The slaves' tails also came on late, so the
+   first count missed the first input edge after release at every corner. Fix: reset also switches
+   the masters' tails off and mirrors 120 uA onto m1_b, m2 and m3, so every latch is forced and no
+   clock pair carries current, and a larger inverter drives the six tail switches. Both input
+   phases then give the same operating point at typical, slow and fast, and the first count comes
+   at the first input edge. The output's rising crossing follows the input's by 75.2, 95.7 and
+   58.5 ps at typical, slow and fast (77.9, 97.8 and 61.8 ps before), with a period of exactly five
+   input periods, and the block draws 1.263, 1.411 and 1.114 mA from vcc while counting (1.249,
+   1.401 and 1.095 mA before). With the input in the slaves' track phase at release the first count
+   comes at the release itself at fast. The divider holds its output in the masters' track phase
+   through reset, so in the IP the count starts at an input edge.
 
 6.19 Open tails left the operating point to leakage (fixed)
    With every tail switched off, the tail nodes were held only by junction leakage, and at slow with
-   the input in the masters' track phase the by-hand operating point of note 6.18 failed gmin
+   the input in the masters' track phase the operating point of the deck of note 6.18 failed gmin
    stepping, source stepping and the transient fallback. Fix: an rhigh bleed (the divider's
    w=0.5u l=150u) from each tail to vss keeps a few uA in the off latch, far below its preset
    current. True gmin stepping then finds the operating point at all three corners in both input

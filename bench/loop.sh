@@ -99,8 +99,8 @@ fi
 # check run: whole transistor deck near the lock point, ten reference cycles
 #------------------------------------------------------------------------------
 
-# Source stepping found no operating point of the whole deck while the
-# strobe copy had no DC state of its own, so the deck first ramps its supplies from
+# Source stepping finds no operating point of the whole deck (the strobe
+# copy has no DC state of its own), so the deck first ramps its supplies from
 # zero with gear at long steps, the reference still, the dividers in reset
 # and the gm pump off. The check run's operating point then holds every node
 # of the IP at that state except those of the tank, the VCO, the gm pump and

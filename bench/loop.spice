@@ -72,10 +72,8 @@ xrf      rf_enable control level={vdd}
 * dividers held in reset through the operating point, released at 1 ns
 vdivrst  divrst_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
 rdivrst  divrst_src div_reset 1k
-* strobe copy held with its DC state forced, no release request, chain off
-xshold   strobe_hold    control level={vdd}
-xsreq    strobe_request control level=0
-xchain   chain_enable   control level=0
+xrelease release  control level=0
+xchain   chain_enable control level=0
 xfll     fll_enable control level=0
 xpfdrst  pfd_reset control level=0
 xhold    hold     control level=0
@@ -95,7 +93,7 @@ rgm   gm_src gm_enable 1k
 
 xdut vcc vdd 0 ref band0 band1 band2 band3 gm_code0 gm_code1 gm_code2 gm_code3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3
-+ enable rf_enable div_reset strobe_hold strobe_request chain_enable gm_enable fll_enable pfd_reset
++ enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
 + hold preset tap_select0 tap_select1 tap_select2
 + clk_out strobe_out up dn inner outer vtune letdiv
 

@@ -8,7 +8,7 @@
 * level through a resistor. The transistor run of bench/loop.sh checks the
 * real chain's count.
 
-.subckt divider vcc vdd vss clk_p clk_n reset hold request strobe_code0 strobe_code1
+.subckt divider vcc vdd vss clk_p clk_n reset release strobe_code0 strobe_code1
 + strobe_code2 strobe_code3 chain_enable clk_out_p clk_out_n strobe_p strobe_n ibias
 r1 vcc clk_out_p 300
 r2 clk_out_p vss 3k

@@ -239,6 +239,66 @@ was made. Figures are from the schematic at the corner named.
    set -e ended the post script at the first strobe window without edges, so no clear margin or
    per-code delay was printed. Fix: every measurement runs and the script fails at its end.
 
+4.14 Rebuilt divider not adopted (open)
+   A rebuild of the divider to section 2.3 of the plan was drawn up: every latch of both cores with a
+   cascoded steer beside its clock pair, driven above the clock high level by reset (main) or by the
+   release pulse ORed with the hold (copy), a CMOS latch on the request, the release flip-flop on the
+   main output, ten chain latches with taps after 2, 4, 6, 8 and 10, one-hot decode, tap keepers, a
+   polarity stage on the copy's clock with a fixed twin on the main's, and buffered outputs with
+   mirrored loads (275 npn13G2, 152 MOS, 204 kit resistors). At typical it gave 50.50% duty at
+   nominal with the chain on the copy's clock (divider bench, schematic, 4.93 ps steps, 170 s), but
+   its operating point falls to the transient fallback at slow and fast, its typical transient stops
+   on a time step (note 4.19), and the copy miscounts in the slot of code 0 (note 4.18), so no
+   strobe figure was measured and no mismatch run was made. The product keeps the landed divider
+   and its start states until the rebuild reaches its operating point at every corner. Notes 4.15
+   to 4.19 are the rebuild's failures.
+
+4.15 Switched tail gates dragged the mirror rail
+   The chain, tap, parity and preset tails first had their hv nmos gates driven by inverters fed
+   from the mirror rail vgn. Each switching gate drew its charge from vgn through 45 kohm, so vgn sagged
+   from 1.42 to 1.03 V within 3.5 ns and the main divider stopped when the hold fell (divider bench by
+   hand, schematic, typical). Fix: every MOS tail gate stays at vgn and a 1.2 V nmos switches its
+   return, with a 110 kohm bleed on each open return.
+
+4.16 Mirror rail above the 1.2 V logic
+   With 2 um of hv nmos a 50 uA unit, vgn sat at 1.37 to 1.58 V, above vdd, so the pmos of the 1.2 V
+   drivers stayed on (op of the bench, schematic, three corners). Fix: 8 um at 0.5 um length a unit
+   and 0.1 V of degeneration, 0.97 V at typical. A 1.9 kohm reference resistor first doubled every
+   MOS tail and gave a 1.1 V release pulse; it is 3.9 kohm.
+
+4.17 Operating point fails with the bias block at slow (open)
+   With reltol 1e-4 the bench's operating point needs rshunt 1e8 and itl1 and itl6 of 1000. Then
+   typical converges and slow and fast fall to the transient fallback. The divider alone with an ideal
+   50 uA bias converges at every corner, the bias block with vco_buffer and the receivers converges at
+   slow, and the bias block with the divider fails at slow, also with the copy, the chain, the taps,
+   the release flip-flop or the presets left out; with both cores left out it converges (op decks by
+   hand, schematic). Open: the divider's DC state at slow and fast.
+
+4.18 Copy released against its own counted edge (open)
+   The copy's preset state (s1 and m2 clear, f set, m and q low) is the main's state in the clock low
+   phase after its output falls. A release whose clear ends after the copy's next x rising edge counts
+   at once, and the copy then ran 100 to 440 ps half-periods (divider bench, schematic, typical, slot
+   of code 0, release 25 ps before x rose). With the chain on the straight clock the tap edge can sit
+   centred in the copy's window on only one clock polarity, because the inverted clock moves that
+   window by half a cycle. The chain therefore runs on the copy's polarity stage, with a twin follower
+   load on the main's, so that the parity moves only g against the first latch. At typical the
+   release then fell 9.2 ps after and 20.7 ps before the copy's x rising edges at worst, and the copy
+   still stopped after one toggle in the slot of code 0, so no strobe figure is measured (divider
+   bench, schematic, typical, 4.93 ps steps). Open: the release window.
+
+4.19 Transient stops on a time step near 6e-24 s (open)
+   With the chain on the copy's clock and the keepers ahead of the chain's power-down, every typical
+   run of the bench stops with "timestep too small" at the main core's clear steer or its x gate:
+   at 14.7 ns with 2.47 ps steps, 22.4 ns with 4.93 ps, 26.8 ns with 4.87 ps and 5.1 ns with reltol
+   1e-3 (divider bench, schematic, signoff sim, typical). Gear integration runs to the end but moves
+   duty to 52.35% and the clear margins to 1.1 and 1.5 ps. The steers' cascode bases sit at vcas, 0.3
+   V below vcc, where the clear steer saturates by about 0.4 V; with the bases at vcc the operating
+   point fails at every corner. With the receiver of the receiver branch's latest cml2cmos the
+   typical run stops at 6.67 ns, the end of a short request's ramp, and at least one earlier stop
+   (14.7 ns) also falls on a control breakpoint (chain_enable's ramp end); minbreak of 1 ps did not
+   move it. The operating point with that receiver still fails at slow and fast (op decks by hand,
+   schematic). Open.
+
 5. Loop bring-up
 ================
 
@@ -873,3 +933,8 @@ was made. Figures are from the schematic at the corner named.
    iterations against 15,058 over the 12-cycle lock point run, by hand, typical). At slow the check
    run started 6.6 ps from the phase it aimed at (84.8 against 78.2 ps), well inside the detector's
    half period. Open.
+
+11.10 Rebuilt divider still over its run budget (open)
+   The rebuilt divider of note 4.14 ran 6.3 s of CPU a simulated nanosecond at typical at 2.5 ps
+   steps. At 4.93 ps steps its 36.5 ns bench took 170 s of CPU at typical (divider bench, schematic,
+   signoff sim, one run), against about 120 s wanted at slow.

@@ -6,7 +6,7 @@
 .subckt letdiv vcc vdd vss ref
 + band0 band1 band2 band3 gm_code0 gm_code1 gm_code2 gm_code3
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3
-+ enable rf_enable div_reset release chain_enable gm_enable fll_enable pfd_reset
++ enable rf_enable div_reset strobe_hold strobe_request chain_enable gm_enable fll_enable pfd_reset
 + hold preset tap_select0 tap_select1 tap_select2
 + clk_out strobe_out up dn inner outer vtune
 
@@ -21,7 +21,7 @@ xvco vcc vss coil_p coil_n vtune band0 band1 band2 band3 ib_vco rf_enable vco
 xbuffer vcc vss coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
 
 * clock and strobe
-xdivider vcc vdd vss clk_p clk_n div_reset release
+xdivider vcc vdd vss clk_p clk_n div_reset strobe_hold strobe_request
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3 chain_enable
 + clk_cml_p clk_cml_n strobe_cml_p strobe_cml_n ib_divider divider
 xc2c_clock vcc vdd vss clk_cml_p clk_cml_n clk_out ib_c2c_clock cml2cmos

@@ -7,9 +7,9 @@
 * 100 fF each. The run starts from reset with no node held. Each of the ten
 * codes gets one slot, in which the stimulus follows the control logic: hold
 * high, code change and chain on, hold low, request high, chain off once the
-* copy runs. The request of code k comes k x 78.125 ps later in its slot, so
-* its phase against the main output steps by T_vco/8, and odd codes drop it
-* again after 0.4 ns, shorter than an output period.
+* copy runs. The request of code k comes k x 15.625 ps (T_vco/8) later in its
+* slot, and odd codes drop it again after 0.4 ns, shorter than an output
+* period.
 
 .include ../spice/bias.spice
 .include ../spice/vco_buffer.spice
@@ -19,14 +19,14 @@
 .param tvco    = 125p
 .param amp     = 0.3                        ; per side, 0.6 V differential tank swing
 .param rtank   = 176                        ; per side, Q = 10 at 8 GHz on 0.35 nH
-.param first   = 2n                         ; start of the slot of code 0
-.param slot    = 3.75n
+.param first   = 2.5n                       ; start of the slot of code 0
+.param slot    = 3.4n
 .param tr      = 50p                        ; control edges
-.param thold   = 0.6n                       ; hold low, after the slot start
-.param treq    = 0.65n                      ; request of code 0, after the slot start
-.param step    = 78.125p                    ; request step, 5 T_vco/8
+.param thold   = 0.3n                       ; hold low, after the slot start
+.param treq    = 0.35n                      ; request of code 0, after the slot start
+.param step    = 15.625p                    ; request step, T_vco/8
 .param tshort  = 0.4n                       ; short request
-.param toff    = 2.4n                       ; chain off, after the slot start
+.param toff    = 1.97n                      ; chain off, after the slot start
 
 *------------------------------------------------------------------------------
 * supplies
@@ -151,7 +151,7 @@ save v(xdiv.xmain.xe_p) v(xdiv.xmain.xe_n) v(xdiv.xcopy.xe_p) v(xdiv.xcopy.xe_n)
 save v(xdiv.fc) v(xdiv.ptap) v(xdiv.g_p) v(xdiv.g_n) v(xdiv.ch_p) v(xdiv.ch_n)
 save v(xdiv.l1_p) v(xdiv.l1_n) v(xdiv.l2_p) v(xdiv.l2_n) v(xdiv.l10_p) v(xdiv.l10_n)
 save v(xdiv.qm_p) v(xdiv.qm_n) v(xdiv.qc_p) v(xdiv.qc_n) v(clk_cml_p) v(clk_cml_n) v(strobe_cml_p) v(strobe_cml_n)
-tran 2.5p 39.5n
+tran 4.93p 36.5n
 
 let xhm  = (v(xdiv.xmain.xe_p)+v(xdiv.xmain.xe_n))/2 + abs(v(xdiv.xmain.xe_p)-v(xdiv.xmain.xe_n))/2
 let xhc  = (v(xdiv.xcopy.xe_p)+v(xdiv.xcopy.xe_n))/2 + abs(v(xdiv.xcopy.xe_p)-v(xdiv.xcopy.xe_n))/2
@@ -172,8 +172,8 @@ let copy_cml = v(strobe_cml_p) - v(strobe_cml_n)
 let low_margin = 1
 let k = 0
 while k < 10
-  let from = 2n + k * 3.75n + 2.45n
-  let to = from + 1.2n
+  let from = 2.5n + k * 3.4n + 2.05n
+  let to = from + 1.3n
   meas tran force_high MAX force_copy from=$&from to=$&to
   if -force_high < low_margin
     let low_margin = -force_high

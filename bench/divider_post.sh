@@ -10,8 +10,8 @@ cd "$SIGNOFF_DIR"
 data=divider_out.txt
 
 # slot timing, as in bench/divider.spice
-first=2e-9
-slot=3.75e-9
+first=2.5e-9
+slot=3.4e-9
 duty_from=12e-9
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
@@ -31,14 +31,14 @@ failed=0
 "$measure" duty "$data" --signal 'v(clk_out)' --threshold "$threshold" --from "$duty_from" \
     | grep '^duty_pct' || failed=1
 
-# slot windows: strobe from 2.45 ns into the slot, when the copy runs
+# slot windows: strobe from 2.05 ns into the slot, when the copy runs
 codes=codes.txt
 slots=slots.txt
 : > "$codes"
 : > "$slots"
 for k in 0 1 2 3 4 5 6 7 8 9; do
     awk -v k="$k" -v s="$first" -v w="$slot" \
-        'BEGIN { printf "%d %.4e %.4e\n", k, s + k * w + 2.45e-9, s + (k + 1) * w - 0.03e-9 }' >> "$codes"
+        'BEGIN { printf "%d %.4e %.4e\n", k, s + k * w + 2.05e-9, s + (k + 1) * w - 0.03e-9 }' >> "$codes"
     awk -v k="$k" -v s="$first" -v w="$slot" \
         'BEGIN { printf "%d %.4e %.4e\n", k, s + k * w, s + (k + 1) * w - 0.03e-9 }' >> "$slots"
 done

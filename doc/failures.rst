@@ -196,15 +196,17 @@ was made. Figures are from the schematic at the corner named.
    (bench/start/make_states.sh) ramps the bench with the clock quiet and writes the divider's node
    voltages at each corner, and the bench holds those nodes through its operating point with .ic,
    without uic, so that the bias and every other node solve with the sample's own mismatch. Every
-   corner now reaches its operating point without the fallback.
+   corner now reaches its operating point without the fallback. Superseded by note 4.14: the start
+   states are deleted.
 
 4.9 A uic start from node voltages failed
    With uic the devices' inner nodes start at 0 V, and the first step failed at 33 fs on the bias
-   npn13G2. Fix: .ic without uic, as above.
+   npn13G2. Fix: .ic without uic, as above. Superseded by note 4.14.
 
 4.10 Holding every node left the bias settling
    With all 1062 nodes held, the bias of a mismatch sample drifted for more than 20 ns (13 mV on
    ib_divider at slow). Fix: only the divider's own nodes are held, and the bias settles in 2 to 4 ns.
+   Superseded by note 4.14.
 
 4.11 Time step too small at a release breakpoint
    With 2.5 ps steps, which divide every event time, the run stopped at the slot-3 release drop with a
@@ -220,6 +222,45 @@ was made. Figures are from the schematic at the corner named.
 4.13 Post script stopped at the first failed window
    set -e ended the post script at the first strobe window without edges, so no clear margin or
    per-code delay was printed. Fix: every measurement runs and the script fails at its end.
+
+4.14 Start states superseded by a divider with a DC state of its own
+   The divider of notes 4.5 to 4.12 is replaced. Every latch of both cores carries a cascoded steer on
+   its tail, driven above the clock high level by reset (main) or by the release pulse ORed with the
+   hold (copy), so the cores have one DC state. The committed start states of note 4.8 and their
+   generator are deleted, and the bench starts from reset with no .ic.
+
+4.15 Switched tail gates dragged the mirror rail
+   The chain, tap, parity and preset tails first had their hv nmos gates driven by inverters fed
+   from the mirror rail vgn. Each switching gate drew its charge from vgn through 45 kohm, so vgn sagged
+   from 1.42 to 1.03 V within 3.5 ns and the main divider stopped when the hold fell (divider bench by
+   hand, schematic, typical). Fix: every MOS tail gate stays at vgn and a 1.2 V nmos switches its
+   return, with a 110 kohm bleed on each open return.
+
+4.16 Mirror rail above the 1.2 V logic
+   With 2 um of hv nmos a 50 uA unit, vgn sat at 1.37 to 1.58 V, above vdd, so the pmos of the 1.2 V
+   drivers stayed on (op of the bench, schematic, three corners). Fix: 8 um at 0.5 um length a unit
+   and 0.1 V of degeneration, 0.97 V at typical. A 1.9 kohm reference resistor first doubled every
+   MOS tail and gave a 1.1 V release pulse; it is 3.9 kohm.
+
+4.17 Operating point fails with the bias block at slow (open)
+   With reltol 1e-4 the bench's operating point needs rshunt 1e8 and itl1 and itl6 of 1000. Then
+   typical converges and slow and fast fall to the transient fallback. The divider alone with an ideal
+   50 uA bias converges at every corner, the bias block with vco_buffer and the receivers converges at
+   slow, and the bias block with the divider fails at slow, also with the copy, the chain, the taps,
+   the release flip-flop or the presets left out; with both cores left out it converges (op decks by
+   hand, schematic). Open: the divider's DC state at slow and fast.
+
+4.18 Copy released against its own counted edge (open)
+   The copy's preset state (s1 and m2 clear, f set, m and q low) is the main's state in the clock low
+   phase after its output falls. A release whose clear ends after the copy's next x rising edge counts
+   at once, and the copy then ran 100 to 440 ps half-periods (divider bench, schematic, typical, slot
+   of code 0, release 25 ps before x rose). With the chain on the straight clock the tap edge can sit
+   centred in the copy's window on only one clock polarity, because the inverted clock moves that
+   window by half a cycle. The chain therefore runs on the copy's polarity stage, with a twin follower
+   load on the main's, so that the parity moves only g against the first latch. At typical the
+   release then fell 9.2 ps after and 20.7 ps before the copy's x rising edges at worst, and the copy
+   still stopped after one toggle in the slot of code 0, so no strobe figure is measured (divider
+   bench, schematic, typical, 4.93 ps steps). Open: the release window.
 
 5. Loop bring-up
 ================
@@ -621,7 +662,8 @@ was made. Figures are from the schematic at the corner named.
    transient fallback stopped at xbias.xq1, so the full hold stays. KLU with the shorter hold gave
    the same figures at typical seed 1 in 211 s and again lost the operating point at slow seed 8.
    Fix so far: the run saves only the eight vectors the post script reads, with identical waveforms
-   and 42 MB resident against 588 MB. Open: a start state that needs fewer held nodes.
+   and 42 MB resident against 588 MB. Open: a start state that needs fewer held nodes. Superseded
+   by note 4.14, which removes the held start.
 
 11.4 Divider bench start and slots set its duty figure (open)
    The clock receiver's AC-coupled inputs are still settling at the 9 ns start. The cycle at 9.5 ns
@@ -649,7 +691,7 @@ was made. Figures are from the schematic at the corner named.
    nodes brought it back in about 24 s, and with KLU as well fast seeds 4 and 8 lost it. None
    holds at every seed, so the bench keeps SPARSE, 2.47 ps and .ic, and make check stays over its
    budget (pending divider_cpu). Open: a divider with fewer devices and a DC state of its own,
-   which needs no held start.
+   which needs no held start. Superseded by notes 4.14 and 11.7.
 
 11.6 Loop bench above its share of the CPU budget (open)
    The loop bench took 1,542, 1,420 and 1,566 s of CPU at typical, slow and fast (loop bench,
@@ -664,3 +706,9 @@ was made. Figures are from the schematic at the corner named.
    step of 12.5 ps cut the settling run by 16 to 18% but moved the stand-in's lock point by up to
    0.52 ps, its detector gain by up to 2.1% and model_error_pct from 19.22 to 18.11 at fast, so the
    bench keeps 10 ps. Open.
+
+11.7 Rebuilt divider still over its run budget (open)
+   The rebuilt divider holds 275 npn13G2, 141 MOS and 202 kit resistors. At 2.5 ps steps the bench
+   ran 6.3 s of CPU a simulated nanosecond at typical, and the run stopped at a chain-off breakpoint
+   with a 3e-24 s step. At 4.93 ps steps the 36.5 ns bench took 170 s of CPU at typical (divider
+   bench, schematic, signoff sim, one run), against about 120 s wanted at slow.

@@ -312,10 +312,13 @@ XRGH  gh   vss  vss  rppd w=0.5u l=30u                 ; 0.15 mA
 Xgc   vcc vss g_p gh tg2 vcas divider_steer
 
 *==============================================================================
-* Release chain, clocked by the 8 GHz input
+* Release chain, clocked by the copy's clock
 *==============================================================================
-XQH1  vcc  clk_p ch_p vss  npn13G2 Nx=1 selft=0
-XQH2  vcc  clk_n ch_n vss  npn13G2 Nx=1 selft=0
+* The chain runs on the copy's polarity stage, so that the selected tap's
+* edge keeps its place in the copy's release window on both clock
+* polarities, and the parity moves only g against the first latch.
+XQH1  vcc  cc_p ch_p vss  npn13G2 Nx=1 selft=0
+XQH2  vcc  cc_n ch_n vss  npn13G2 Nx=1 selft=0
 XMH1  ch_p vgn  sh1  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u   ; 0.3 mA
 XMH2  ch_n vgn  sh2  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
 XRSH1 sh1  rc   vss  rppd w=6u l=7.5u
@@ -323,21 +326,39 @@ XRSH2 sh2  rc   vss  rppd w=6u l=7.5u
 XWH1  ch_p vss  cparasitic c=10f
 XWH2  ch_n vss  cparasitic c=10f
 
-* chain power, about 7 mA through the return switch
-XMC   rc   chain_enable vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=17p ad=14p ps=110u pd=90u
+* its twin on the main's clock
+XQT1  vcc  cm_p tw_p vss  npn13G2 Nx=1 selft=0
+XQT2  vcc  cm_n tw_n vss  npn13G2 Nx=1 selft=0
+XMT1  tw_p vgn  st1  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
+XMT2  tw_n vgn  st2  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
+XRST1 st1  rc   vss  rppd w=6u l=7.5u
+XRST2 st2  rc   vss  rppd w=6u l=7.5u
+XWT1  tw_p vss  cparasitic c=10f
+XWT2  tw_n vss  cparasitic c=10f
+
+* chain power, about 7 mA through the return switch. The switch opens about
+* 0.5 ns after chain_enable falls, once the keepers hold the taps, because an
+* unpowered latch puts both tap inputs at vcc within 20 ps.
+Xce1  vdd vss chain_enable ce1 divider_inv
+XRCE  ce1  ce2  vss  rppd w=0.5u l=20u                 ; 10 kohm
+XCCE  ce2  vss  cap_cmim w=5u l=5u
+Xce3  vdd vss ce2 ce3 divider_inv
+Xce4  vdd vss chain_enable ce3 ce4 divider_nor2
+Xce5  vdd vss ce4 chain_on divider_inv
+XMC   rc   chain_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=17p ad=14p ps=110u pd=90u
 XRBC  rc   vss  vss  rhigh w=0.5u l=40u                ; defines the open return
 
 * one half-cycle a latch, taps after latches 2, 4, 6, 8 and 10
-Xl1   vcc vss g_p g_n ch_n ch_p l1_p l1_n vgn rc divider_chain
-Xl2   vcc vss l1_p l1_n ch_p ch_n l2_p l2_n vgn rc divider_chain
-Xl3   vcc vss l2_p l2_n ch_n ch_p l3_p l3_n vgn rc divider_chain
-Xl4   vcc vss l3_p l3_n ch_p ch_n l4_p l4_n vgn rc divider_chain
-Xl5   vcc vss l4_p l4_n ch_n ch_p l5_p l5_n vgn rc divider_chain
-Xl6   vcc vss l5_p l5_n ch_p ch_n l6_p l6_n vgn rc divider_chain
-Xl7   vcc vss l6_p l6_n ch_n ch_p l7_p l7_n vgn rc divider_chain
-Xl8   vcc vss l7_p l7_n ch_p ch_n l8_p l8_n vgn rc divider_chain
-Xl9   vcc vss l8_p l8_n ch_n ch_p l9_p l9_n vgn rc divider_chain
-Xl10  vcc vss l9_p l9_n ch_p ch_n l10_p l10_n vgn rc divider_chain
+Xl1   vcc vss g_p g_n ch_p ch_n l1_p l1_n vgn rc divider_chain
+Xl2   vcc vss l1_p l1_n ch_n ch_p l2_p l2_n vgn rc divider_chain
+Xl3   vcc vss l2_p l2_n ch_p ch_n l3_p l3_n vgn rc divider_chain
+Xl4   vcc vss l3_p l3_n ch_n ch_p l4_p l4_n vgn rc divider_chain
+Xl5   vcc vss l4_p l4_n ch_p ch_n l5_p l5_n vgn rc divider_chain
+Xl6   vcc vss l5_p l5_n ch_n ch_p l6_p l6_n vgn rc divider_chain
+Xl7   vcc vss l6_p l6_n ch_p ch_n l7_p l7_n vgn rc divider_chain
+Xl8   vcc vss l7_p l7_n ch_n ch_p l8_p l8_n vgn rc divider_chain
+Xl9   vcc vss l8_p l8_n ch_p ch_n l9_p l9_n vgn rc divider_chain
+Xl10  vcc vss l9_p l9_n ch_n ch_p l10_p l10_n vgn rc divider_chain
 
 *==============================================================================
 * Release gate, pulse = g and not tap
@@ -360,10 +381,12 @@ XRP   vcc  ptap vss  rppd w=1u l=3.6u                  ; 0.9 kohm
 XWP   ptap vss  cparasitic c=5f
 
 * keeper level, 0.3 V below vcc while the chain is off, 1.5 V down while
-* it runs, so that the keeper never saturates
-XRK   vcas keep vss  rppd w=0.5u l=120u                ; 30 kohm
-XMK   keep vgn  sk   vss  sg13_hv_nmos w=8u l=0.5u ng=4 as=1.72p ad=1.55p ps=12.6u pd=10.7u
-XRSK  sk   rc   vss  rppd w=1u l=7.5u
+* it runs, so that the keeper never saturates; it rises in about 0.3 ns
+XRK   vcas keep vss  rppd w=0.5u l=12u                 ; 6 kohm
+XMK   keep vgn  sk   vss  sg13_hv_nmos w=40u l=0.5u ng=20 as=8.6p ad=7.7p ps=63.2u pd=53.7u   ; 0.25 mA
+XRSK  sk   rk   vss  rppd w=5u l=7.5u
+XMKS  rk   chain_enable vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.4p ps=11u pd=9u
+XRKB  rk   vss  vss  rhigh w=0.5u l=40u                ; defines the open return
 
 *==============================================================================
 * Control logic, 1.2 V

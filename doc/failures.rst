@@ -708,7 +708,7 @@ was made. Figures are from the schematic at the corner named.
    bench keeps 10 ps. Open.
 
 11.7 Rebuilt divider still over its run budget (open)
-   The rebuilt divider holds 275 npn13G2, 141 MOS and 202 kit resistors. At 2.5 ps steps the bench
+   The rebuilt divider holds 275 npn13G2, 152 MOS and 204 kit resistors. At 2.5 ps steps the bench
    ran 6.3 s of CPU a simulated nanosecond at typical, and the run stopped at a chain-off breakpoint
    with a 3e-24 s step. At 4.93 ps steps the 36.5 ns bench took 170 s of CPU at typical (divider
    bench, schematic, signoff sim, one run), against about 120 s wanted at slow.

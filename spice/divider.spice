@@ -72,6 +72,7 @@ XWB   qn   vss  cparasitic c=3f
 XQ1   x    s    t    vss  npn13G2 Nx=1 selft=0
 XQ2   q    vcas x    vss  npn13G2 Nx=1 selft=0
 XRX   x    vss  vss  rhigh w=0.5u l=150u               ; about 6 uA
+XWX   x    vss  cparasitic c=2f
 .ends divider_steer
 
 *------------------------------------------------------------------------------

@@ -262,6 +262,15 @@ was made. Figures are from the schematic at the corner named.
    still stopped after one toggle in the slot of code 0, so no strobe figure is measured (divider
    bench, schematic, typical, 4.93 ps steps). Open: the release window.
 
+4.19 Transient stops on a time step near 6e-24 s (open)
+   With the chain on the copy's clock and the keepers ahead of the chain's power-down, every typical
+   run of the bench stops with "timestep too small" at the main core's clear steer or its x gate:
+   at 14.7 ns with 2.47 ps steps, 22.4 ns with 4.93 ps, 26.8 ns with 4.87 ps and 5.1 ns with reltol
+   1e-3 (divider bench, schematic, signoff sim, typical). Gear integration runs to the end but moves
+   duty to 52.35% and the clear margins to 1.1 and 1.5 ps. The steers' cascode bases sit at vcas, 0.3
+   V below vcc, where the clear steer saturates by about 0.4 V; with the bases at vcc the operating
+   point fails at every corner. Open.
+
 5. Loop bring-up
 ================
 

@@ -66,12 +66,13 @@ least() {
     printf '%s\n' "${values[@]}" | sort -g | head -1 | awk -v n="$name" '{ print n " = " $1 }'
 }
 
-# release chain: g against the first latch's closing edge, the first latch
-# against the second's, and the release against the copy's counted edges
-least release_g_after_ps        chain_clock rise g           rise
-least release_g_before_ps       g           rise chain_clock rise
-least release_latch_after_ps    chain_clock fall latch1      rise
-least release_latch_before_ps   latch1      rise chain_clock fall
+# release chain: g against the first latch's closing edge (chain clock
+# falling), the first latch against the second's (rising), and the release
+# against the copy's counted edges
+least release_g_after_ps        chain_clock fall g           rise
+least release_g_before_ps       g           rise chain_clock fall
+least release_latch_after_ps    chain_clock rise latch1      rise
+least release_latch_before_ps   latch1      rise chain_clock rise
 least release_window_after_ps   x_copy      rise force_copy  fall
 least release_window_before_ps  force_copy  fall x_copy      rise
 

@@ -269,7 +269,11 @@ was made. Figures are from the schematic at the corner named.
    1e-3 (divider bench, schematic, signoff sim, typical). Gear integration runs to the end but moves
    duty to 52.35% and the clear margins to 1.1 and 1.5 ps. The steers' cascode bases sit at vcas, 0.3
    V below vcc, where the clear steer saturates by about 0.4 V; with the bases at vcc the operating
-   point fails at every corner. Open.
+   point fails at every corner. With the receiver of the receiver branch's latest cml2cmos the
+   typical run stops at 6.67 ns, the end of a short request's ramp, and at least one earlier stop
+   (14.7 ns) also falls on a control breakpoint (chain_enable's ramp end); minbreak of 1 ps did not
+   move it. The operating point with that receiver still fails at slow and fast (op decks by hand,
+   schematic). Open.
 
 5. Loop bring-up
 ================

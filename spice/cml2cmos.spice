@@ -13,30 +13,39 @@
 * Bias
 *==============================================================================
 XNB    ibias      ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA diode
-XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=12.8u l=2u ng=4                ; 80 uA follower sinks
-XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=12.8u l=2u ng=4
+XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6                  ; 150 uA follower sinks
+XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6
 XNP    pref       ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA into the tail reference
 XPD    pref       pref       vcc        vcc        sg13_hv_pmos w=20u l=0.5u ng=4
-XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=120u l=0.5u ng=24              ; 300 uA, 0.35 V drop at the slow corner
+XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=244u l=0.5u ng=28              ; 610 uA, pair, keepers and their reference, 0.35 V drop at the slow corner
 
-* cascode gates at three quarters of vdd
-XRC1   vdd        cascode    vss                   rppd         w=0.5u l=20u b=0
-XRC2   cascode    vss        vss                   rppd         w=0.5u l=60u b=0
+* cascode gates at a third of vdd
+XRC1   vdd        cascode    vss                   rppd         w=0.5u l=54u b=0
+XRC2   cascode    vss        vss                   rppd         w=0.5u l=27u b=0
 XCC    cascode    vss                              cap_cmim     w=8u l=8u
 
 *==============================================================================
 * Input followers
 *==============================================================================
-* Four separate instances a side, because npn13G2 mismatch acts on each
+* Two VBE down, so that the tail source keeps about 1 V. Four separate
+* instances of each device a side, because npn13G2 mismatch acts on each
 * instance whatever its Nx.
-XQF1   vcc        in_p       shift_p    vss        npn13G2      Nx=1 selft=0
-XQF2   vcc        in_p       shift_p    vss        npn13G2      Nx=1 selft=0
-XQF3   vcc        in_p       shift_p    vss        npn13G2      Nx=1 selft=0
-XQF4   vcc        in_p       shift_p    vss        npn13G2      Nx=1 selft=0
-XQF5   vcc        in_n       shift_n    vss        npn13G2      Nx=1 selft=0
-XQF6   vcc        in_n       shift_n    vss        npn13G2      Nx=1 selft=0
-XQF7   vcc        in_n       shift_n    vss        npn13G2      Nx=1 selft=0
-XQF8   vcc        in_n       shift_n    vss        npn13G2      Nx=1 selft=0
+XQF1   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
+XQF2   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
+XQF3   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
+XQF4   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
+XQD1   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
+XQD2   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
+XQD3   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
+XQD4   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
+XQF5   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
+XQF6   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
+XQF7   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
+XQF8   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
+XQD5   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
+XQD6   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
+XQD7   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
+XQD8   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
 
 *==============================================================================
 * pmos pair and cascodes into the 1.2 V domain
@@ -48,43 +57,58 @@ XPA2   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=
 XPA3   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
 XPA4   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
 
-XPC1   sense_p    cascode    drain_p    vcc        sg13_hv_pmos w=8u l=0.45u ng=2
-XPC2   sense_n    cascode    drain_n    vcc        sg13_hv_pmos w=8u l=0.45u ng=2
+* keepers hold both cascodes on, so that neither source node collapses
+XNK    keep       ibias      vss        vss        sg13_hv_nmos w=1.6u l=2u ng=1                 ; 10 uA
+XPK0   keep       keep       tail       tail       sg13_lv_pmos w=0.5u l=0.5u ng=1
+XPK1   drain_p    keep       tail       tail       sg13_lv_pmos w=5u l=0.5u ng=1                 ; 100 uA
+XPK2   drain_n    keep       tail       tail       sg13_lv_pmos w=5u l=0.5u ng=1
+
+XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=12u l=0.45u ng=2                ; well at the tail, little body effect
+XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=12u l=0.45u ng=2
 
 *==============================================================================
-* Current comparators
+* Sense loads
 *==============================================================================
-* Each side's current is mirrored against half the tail's, so the comparator
-* node slews up and down at the same 150 uA whatever the corner.
-XPR    cref       cref       vdd        vdd        sg13_lv_pmos w=2u l=0.26u ng=1                ; 50 uA reference
-XNR    cref       ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2
+* Sinks take each node's mean current, and 1.5 kohm to a copy of the first
+* inverter with its input tied to its output sets the swing. The nodes swing
+* about that inverter's trip point at every corner, and their opposite
+* currents cancel in it.
+XNQ    nref_h     ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA
+XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=4u l=0.5u ng=2
+XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=4u l=0.5u ng=2
+XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=2u l=0.5u ng=1
+XNS1   sense_p    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4                ; 300 uA, the keeper and half the tail
+XNS2   sense_n    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4
 
-XPB1   sense_p    cref       vdd        vdd        sg13_lv_pmos w=0.8u l=0.26u ng=1              ; 20 uA keeps the diode awake
-XPB2   sense_n    cref       vdd        vdd        sg13_lv_pmos w=0.8u l=0.26u ng=1
-XND1   sense_p    sense_p    vss        vss        sg13_lv_nmos w=3u l=0.26u ng=2
-XND2   sense_n    sense_n    vss        vss        sg13_lv_nmos w=3u l=0.26u ng=2
-
-XNM1   comp_n     sense_p    vss        vss        sg13_lv_nmos w=3u l=0.26u ng=2
-XPM1   comp_n     cref       vdd        vdd        sg13_lv_pmos w=6.8u l=0.26u ng=4              ; 170 uA, half the tail plus the keeper
-XNM2   comp_p     sense_n    vss        vss        sg13_lv_nmos w=3u l=0.26u ng=2
-XPM2   comp_p     cref       vdd        vdd        sg13_lv_pmos w=6.8u l=0.26u ng=4
+XRL1   sense_p    trip       vss                   rppd         w=1u l=8.8u b=0                  ; 2.4 kohm, 0.4 V a side
+XRL2   sense_n    trip       vss                   rppd         w=1u l=8.8u b=0
+XTN    trip       trip       vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
+XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
+XCT    trip       vss                              cap_cmim     w=6u l=6u
 
 *==============================================================================
 * Differential inverter stages
 *==============================================================================
-XAN1   amp_n      comp_p     vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
-XAP1   amp_n      comp_p     vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
-XAN2   amp_p      comp_n     vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
-XAP2   amp_p      comp_n     vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
+* The first pair matches the trip copy and drives only the second, so that it
+* gains fast from a 0.2 V swing.
+XAN1   amp_n      sense_p    vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
+XAP1   amp_n      sense_p    vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
+XAN2   amp_p      sense_n    vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
+XAP2   amp_p      sense_n    vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
 
-XEN1   pre_n      amp_p      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=2
-XEP1   pre_n      amp_p      vdd        vdd        sg13_lv_pmos w=10u l=0.13u ng=4
-XEN2   pre_p      amp_n      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=2
-XEP2   pre_p      amp_n      vdd        vdd        sg13_lv_pmos w=10u l=0.13u ng=4
-XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=0.8u l=0.13u ng=1
-XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=2u l=0.13u ng=1
-XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=0.8u l=0.13u ng=1
-XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=2u l=0.13u ng=1
+XBN1   buf_p      amp_n      vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
+XBP1   buf_p      amp_n      vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
+XBN2   buf_n      amp_p      vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
+XBP2   buf_n      amp_p      vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
+
+XEN1   pre_n      buf_p      vss        vss        sg13_lv_nmos w=3u l=0.13u ng=2
+XEP1   pre_n      buf_p      vdd        vdd        sg13_lv_pmos w=7.5u l=0.13u ng=2
+XEN2   pre_p      buf_n      vss        vss        sg13_lv_nmos w=3u l=0.13u ng=2
+XEP2   pre_p      buf_n      vdd        vdd        sg13_lv_pmos w=7.5u l=0.13u ng=2
+XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1
+XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=1.2u l=0.13u ng=1
+XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1
+XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 *==============================================================================
 * Output driver and its balancing dummy

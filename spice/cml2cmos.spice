@@ -17,7 +17,7 @@ XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6 
 XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6
 XNP    pref       ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA into the tail reference
 XPD    pref       pref       vcc        vcc        sg13_hv_pmos w=20u l=0.5u ng=4
-XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=244u l=0.5u ng=28              ; 610 uA, pair, keepers and their reference, 0.35 V drop at the slow corner
+XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=160u l=0.5u ng=32              ; 400 uA, 0.35 V drop at the slow corner
 
 * cascode gates at a third of vdd
 XRC1   vdd        cascode    vss                   rppd         w=0.5u l=54u b=0
@@ -58,13 +58,11 @@ XPA3   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=
 XPA4   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
 
 * keepers hold both cascodes on, so that neither source node collapses
-XNK    keep       ibias      vss        vss        sg13_hv_nmos w=1.6u l=2u ng=1                 ; 10 uA
-XPK0   keep       keep       tail       tail       sg13_lv_pmos w=0.5u l=0.5u ng=1
-XPK1   drain_p    keep       tail       tail       sg13_lv_pmos w=5u l=0.5u ng=1                 ; 100 uA
-XPK2   drain_n    keep       tail       tail       sg13_lv_pmos w=5u l=0.5u ng=1
+XPK1   drain_p    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8                ; 100 uA
+XPK2   drain_n    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8
 
-XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=12u l=0.45u ng=2                ; well at the tail, little body effect
-XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=12u l=0.45u ng=2
+XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=20u l=0.45u ng=4                ; well at the tail, little body effect
+XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=20u l=0.45u ng=4
 
 *==============================================================================
 * Sense loads
@@ -74,32 +72,44 @@ XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=12u l=0.45u ng
 * about that inverter's trip point at every corner, and their opposite
 * currents cancel in it.
 XNQ    nref_h     ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA
-XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=4u l=0.5u ng=2
-XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=4u l=0.5u ng=2
-XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=2u l=0.5u ng=1
+XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=8u l=1u ng=2
+XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=16u l=1u ng=4                  ; 100 uA
+XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=4u l=0.5u ng=2
 XNS1   sense_p    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4                ; 300 uA, the keeper and half the tail
 XNS2   sense_n    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4
 
-XRL1   sense_p    trip       vss                   rppd         w=1u l=8.8u b=0                  ; 2.4 kohm, 0.4 V a side
-XRL2   sense_n    trip       vss                   rppd         w=1u l=8.8u b=0
-XTN    trip       trip       vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
-XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
-XCT    trip       vss                              cap_cmim     w=6u l=6u
+XRL1   sense_p    trip       vss                   rppd         w=1u l=4.4u b=0                  ; 1.2 kohm, 0.25 V a side
+XRL2   sense_n    trip       vss                   rppd         w=1u l=4.4u b=0
+XTN    trip       trip       vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
+XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=6u l=0.13u ng=2
+XCT    trip       vss                              cap_cmim     w=10u l=10u
+
+*==============================================================================
+* Comparators
+*==============================================================================
+* Two mirror-loaded pairs with swapped inputs decide on the difference of the
+* sense nodes, so that neither their common mode nor their swing moves the
+* edge. Each output rises through its mirror and falls directly, and the
+* cross-coupled stage after them averages the two.
+XNC1   ctail_a    nref       vss        vss        sg13_lv_nmos w=8u l=0.5u ng=4                 ; 200 uA
+XNA1   mir_a      sense_p    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2
+XNA2   cmp_p      sense_n    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2
+XPA5   mir_a      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
+XPA6   cmp_p      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
+
+XNC2   ctail_b    nref       vss        vss        sg13_lv_nmos w=8u l=0.5u ng=4
+XNB1   mir_b      sense_n    ctail_b    vss        sg13_lv_nmos w=4u l=0.26u ng=2
+XNB2   cmp_n      sense_p    ctail_b    vss        sg13_lv_nmos w=4u l=0.26u ng=2
+XPB5   mir_b      mir_b      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
+XPB6   cmp_n      mir_b      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
 
 *==============================================================================
 * Differential inverter stages
 *==============================================================================
-* The first pair matches the trip copy and drives only the second, so that it
-* gains fast from a 0.2 V swing.
-XAN1   amp_n      sense_p    vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
-XAP1   amp_n      sense_p    vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
-XAN2   amp_p      sense_n    vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
-XAP2   amp_p      sense_n    vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
-
-XBN1   buf_p      amp_n      vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
-XBP1   buf_p      amp_n      vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
-XBN2   buf_n      amp_p      vss        vss        sg13_lv_nmos w=1.5u l=0.13u ng=1
-XBP2   buf_n      amp_p      vdd        vdd        sg13_lv_pmos w=3.5u l=0.13u ng=1
+XBN1   buf_p      cmp_n      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1                ; light load on the comparator
+XBP1   buf_p      cmp_n      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
+XBN2   buf_n      cmp_p      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
+XBP2   buf_n      cmp_p      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
 
 XEN1   pre_n      buf_p      vss        vss        sg13_lv_nmos w=3u l=0.13u ng=2
 XEP1   pre_n      buf_p      vdd        vdd        sg13_lv_pmos w=7.5u l=0.13u ng=2

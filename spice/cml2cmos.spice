@@ -17,7 +17,7 @@ XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6 
 XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6
 XNP    pref       ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA into the tail reference
 XPD    pref       pref       vcc        vcc        sg13_hv_pmos w=20u l=0.5u ng=4
-XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=160u l=0.5u ng=32              ; 400 uA, 0.35 V drop at the slow corner
+XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=160u l=0.5u ng=32              ; 400 uA, 0.78 V of drop at the slow corner
 
 * cascode gates at a third of vdd
 XRC1   vdd        cascode    vss                   rppd         w=0.5u l=54u b=0
@@ -27,10 +27,10 @@ XCC    cascode    vss                              cap_cmim     w=8u l=8u
 *==============================================================================
 * Input followers
 *==============================================================================
-* Two VBE down, so that the tail source keeps about 1 V. Four separate
+* Two VBE down, so that the tail source keeps 0.8 to 1.2 V. Four separate
 * instances of each device a side, because npn13G2 mismatch acts on each
 * instance whatever its Nx.
-XQF1   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
+XQF1   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0                      ; VCE 1.2 V at most
 XQF2   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
 XQF3   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
 XQF4   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
@@ -51,8 +51,8 @@ XQD8   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
 * pmos pair and cascodes into the 1.2 V domain
 *==============================================================================
 * The thin-oxide pair sits in its own well at the tail, so that no terminal
-* pair sees more than about 0.7 V.
-XPA1   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
+* pair sees more than 1 V.
+XPA1   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2                ; two instances a side average the length spread
 XPA2   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
 XPA3   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
 XPA4   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
@@ -61,27 +61,26 @@ XPA4   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=
 XPK1   drain_p    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8                ; 100 uA
 XPK2   drain_n    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8
 
-XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=20u l=0.45u ng=4                ; well at the tail, little body effect
+XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=20u l=0.45u ng=4               ; well at the tail, 1.6 V VSG at 500 uA
 XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=20u l=0.45u ng=4
 
 *==============================================================================
 * Sense loads
 *==============================================================================
-* Sinks take each node's mean current, and 1.5 kohm to a copy of the first
-* inverter with its input tied to its output sets the swing. The nodes swing
-* about that inverter's trip point at every corner, and their opposite
-* currents cancel in it.
+* Sinks take each node's mean current, and 1.2 kohm to a self-biased inverter
+* sets the swing about 0.67 V. The opposite signal currents of the two nodes
+* cancel in that inverter, which carries only the sinks' error.
 XNQ    nref_h     ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA
 XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=8u l=1u ng=2
 XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=16u l=1u ng=4                  ; 100 uA
 XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=4u l=0.5u ng=2
-XNS1   sense_p    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4                ; 300 uA, the keeper and half the tail
+XNS1   sense_p    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4                ; 300 uA, the keeper and half the tail, 6 um2 to match
 XNS2   sense_n    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4
 
 XRL1   sense_p    trip       vss                   rppd         w=1u l=4.4u b=0                  ; 1.2 kohm, 0.25 V a side
 XRL2   sense_n    trip       vss                   rppd         w=1u l=4.4u b=0
 XTN    trip       trip       vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
-XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=6u l=0.13u ng=2
+XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=6u l=0.13u ng=2                ; strong pmos lifts the mode for the comparators
 XCT    trip       vss                              cap_cmim     w=10u l=10u
 
 *==============================================================================
@@ -92,7 +91,7 @@ XCT    trip       vss                              cap_cmim     w=10u l=10u
 * edge. Each output rises through its mirror and falls directly, and the
 * cross-coupled stage after them averages the two.
 XNC1   ctail_a    nref       vss        vss        sg13_lv_nmos w=8u l=0.5u ng=4                 ; 200 uA
-XNA1   mir_a      sense_p    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2
+XNA1   mir_a      sense_p    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2                ; 0.26 um halves the length spread
 XNA2   cmp_p      sense_n    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2
 XPA5   mir_a      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
 XPA6   cmp_p      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2

@@ -67,21 +67,19 @@ XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=20u l=0.45u ng
 *==============================================================================
 * Sense loads
 *==============================================================================
-* Sinks take each node's mean current, and 1.2 kohm to a self-biased inverter
-* sets the swing about 0.67 V. The opposite signal currents of the two nodes
-* cancel in that inverter, which carries only the sinks' error.
+* The sinks take both nodes' mean current with their gates on the midpoint
+* of the two 1.2 kohm loads, so that they hold the common mode at their own
+* VGS and the signal currents cancel at that midpoint.
 XNQ    nref_h     ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA
 XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=8u l=1u ng=2
 XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=16u l=1u ng=4                  ; 100 uA
 XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=4u l=0.5u ng=2
-XNS1   sense_p    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4                ; 300 uA, the keeper and half the tail, 6 um2 to match
-XNS2   sense_n    nref       vss        vss        sg13_lv_nmos w=12u l=0.5u ng=4
 
-XRL1   sense_p    trip       vss                   rppd         w=1u l=4.4u b=0                  ; 1.2 kohm, 0.25 V a side
-XRL2   sense_n    trip       vss                   rppd         w=1u l=4.4u b=0
-XTN    trip       trip       vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
-XTP    trip       trip       vdd        vdd        sg13_lv_pmos w=6u l=0.13u ng=2                ; strong pmos lifts the mode for the comparators
-XCT    trip       vss                              cap_cmim     w=10u l=10u
+XRL1   sense_p    mid        vss                   rppd         w=1u l=4.4u b=0                  ; 1.2 kohm, 0.25 V a side
+XRL2   sense_n    mid        vss                   rppd         w=1u l=4.4u b=0
+XNS1   sense_p    mid        vss        vss        sg13_lv_nmos w=10u l=0.75u ng=4               ; 300 uA, the keeper and half the tail, VGS near 0.65 V
+XNS2   sense_n    mid        vss        vss        sg13_lv_nmos w=10u l=0.75u ng=4
+XCT    mid        vss                              cap_cmim     w=10u l=10u
 
 *==============================================================================
 * Comparators

@@ -95,6 +95,8 @@ xclb    out_b   0       cap_cmim w=8u l=8u
 .control
 set num_threads=1
 option method=trap reltol=1e-4
+* The step is left to the truncation error, capped at 20 ps, so that the
+* static stretches cost few points.
 save v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(out_a) v(out_b)
 save i(vicc_a) i(vidd_a) i(vicc_b) i(vidd_b) v(vcc_a) v(vdd_a)
 tran 10p 56n 0 20p

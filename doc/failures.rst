@@ -438,6 +438,39 @@ was made. Figures are from the schematic at the corner named.
    -80 ps. The same decks on steps from -79 ps ran, and so did the model bench's 29-cycle deck at
    every corner. A resistor between the pump and that source is not tried.
 
+6.15 DC-coupled receiver slower than half a clock period (open)
+   The AC-coupled receiver was replaced by a DC-coupled one: npn13G2 followers and diodes shift the
+   input two VBE down, a thin-oxide pmos pair in a well at its tail steers 400 uA, and hv pmos
+   cascodes carry it into 1.2 V sense nodes. Each of those nodes carries 25 to 40 fF and slews at 4
+   to 10 mV/ps, so the first versions (resistor fold, current comparators, inverters on resistor
+   loads) took 250 to 370 ps at typical, more than the 312 ps half period. Their internal nodes never
+   settled between edges, so the first edge after 20 ns of static input moved by 3.7 to 26 ps and the
+   duty read 53 to 74% (receiver bench, by hand, schematic, typical). Keepers of 100 uA on the
+   cascodes and a 150 uA follower sink brought the typical static recovery to 0.75 ps, but the
+   receiver still takes 342, 417 and 301 ps at typical, slow and fast, and at slow its static
+   recovery is 2.9 ps (receiver bench, schematic, nominal). Open: a faster conversion into the
+   1.2 V domain.
+
+6.16 hv pmos cascode put the thin-oxide pair in triode
+   With its well at vcc the cascode needed 1.6 to 1.9 V of VSG at 340 uA, which left the on side of
+   the thin-oxide pair 0.12 to 0.19 V of VSD. Fix: the cascode well sits at the pair's tail, which
+   leaves 0.29 to 0.34 V over the corners (receiver bench operating points, schematic).
+
+6.17 Single-ended trip points on current-defined levels missed matching
+   With inverters deciding on each sense node, the nodes' common mode and swing came from keeper,
+   sink and tail currents that mismatch independently, through 1.2 to 2.4 kohm at 3 to 7 mV/ps. Ten
+   seeds at typical gave 2.6% duty sigma and 12 to 17 ps sigma of the pair's delay difference
+   (receiver bench, schematic). Fix: two mirror-loaded comparators with swapped inputs decide on the
+   difference of the sense nodes, and the cross-coupled stage after them averages their unequal
+   edges, which gave 1.0% and 3.3 to 6.4 ps at typical. Still open against 0.17% and 1.0 ps.
+
+6.18 Sense common mode pulled out of range by sink mismatch
+   A self-biased inverter held the sense common mode through 1.2 kohm and had to carry the error
+   between sinks and keepers. At slow seed 8 it sat at 0.89 V, the sense node reached 1.16 V, the
+   cascode left saturation and the receiver stopped switching (receiver bench, schematic). Fix: the
+   sinks' gates sit on the midpoint of the two load resistors, so they hold the common mode at their
+   own VGS (0.55, 0.64 and 0.75 V at fast, typical and slow), and all thirty seeds switch.
+
 7. Control logic
 ================
 

@@ -447,7 +447,7 @@ was made. Figures are from the schematic at the corner named.
    settled between edges, so the first edge after 20 ns of static input moved by 3.7 to 26 ps and the
    duty read 53 to 74% (receiver bench, by hand, schematic, typical). Keepers of 100 uA on the
    cascodes and a 150 uA follower sink brought the typical static recovery to 0.75 ps, but the
-   receiver still takes 342, 417 and 301 ps at typical, slow and fast, and at slow its static
+   receiver still takes 342, 416 and 299 ps at typical, slow and fast, and at slow its static
    recovery is 2.9 ps (receiver bench, schematic, nominal). Open: a faster conversion into the
    1.2 V domain.
 
@@ -462,7 +462,9 @@ was made. Figures are from the schematic at the corner named.
    seeds at typical gave 2.6% duty sigma and 12 to 17 ps sigma of the pair's delay difference
    (receiver bench, schematic). Fix: two mirror-loaded comparators with swapped inputs decide on the
    difference of the sense nodes, and the cross-coupled stage after them averages their unequal
-   edges, which gave 1.0% and 3.3 to 6.4 ps at typical. Still open against 0.17% and 1.0 ps.
+   edges. The final version gives 0.9 to 1.1% and 3.7 to 5.9 ps at typical, and 1.4 to 1.7% and
+   7.3 to 7.5 ps at slow (receiver bench, schematic, seeds 1 to 10). Still open against 0.17% and
+   1.0 ps.
 
 6.18 Sense common mode pulled out of range by sink mismatch
    A self-biased inverter held the sense common mode through 1.2 kohm and had to carry the error

@@ -5,124 +5,59 @@
 
 .subckt cml2cmos vcc vdd vss in_p in_n out ibias
 
-* Self-heating is switched off in the npn13G2 devices (selft=0). At these
-* currents it adds 1 to 2 K, and with it operating points of larger decks
-* fail to converge.
-
-*==============================================================================
-* Bias
-*==============================================================================
-XNB    ibias      ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA diode
-XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6                  ; 150 uA follower sinks
-XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=24u l=2u ng=6
-XNP    pref       ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA into the tail reference
-XPD    pref       pref       vcc        vcc        sg13_hv_pmos w=20u l=0.5u ng=4
-XPT    tail       pref       vcc        vcc        sg13_hv_pmos w=160u l=0.5u ng=32              ; 400 uA, 0.78 V of drop at the slow corner
-
-* cascode gates at a third of vdd
-XRC1   vdd        cascode    vss                   rppd         w=0.5u l=54u b=0
-XRC2   cascode    vss        vss                   rppd         w=0.5u l=27u b=0
-XCC    cascode    vss                              cap_cmim     w=8u l=8u
+* Self-heating is switched off in the followers (selft=0). At 0.2 mW it adds
+* about 2 K, and with it operating points of larger decks fail to converge.
 
 *==============================================================================
 * Input followers
 *==============================================================================
-* Two VBE down, so that the tail source keeps 0.8 to 1.2 V. Four separate
-* instances of each device a side, because npn13G2 mismatch acts on each
-* instance whatever its Nx.
-XQF1   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0                      ; VCE 1.2 V at most
-XQF2   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
-XQF3   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
-XQF4   vcc        in_p       follow_p   vss        npn13G2      Nx=1 selft=0
-XQD1   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
-XQD2   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
-XQD3   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
-XQD4   follow_p   follow_p   shift_p    vss        npn13G2      Nx=1 selft=0
-XQF5   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
-XQF6   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
-XQF7   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
-XQF8   vcc        in_n       follow_n   vss        npn13G2      Nx=1 selft=0
-XQD5   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
-XQD6   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
-XQD7   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
-XQD8   follow_n   follow_n   shift_n    vss        npn13G2      Nx=1 selft=0
+XNB    ibias      ibias      vss        vss        sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 50 uA diode, 1.28 V at typical
+XNF1   shift_p    ibias      vss        vss        sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; 200 uA, falling slew into the coupling cap
+XNF2   shift_n    ibias      vss        vss        sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XQF1   vcc        in_p       shift_p    vss        npn13G2      Nx=1 selft=0                                           ; VCE below 1.3 V at 3.465 V and -40 C
+XQF2   vcc        in_n       shift_n    vss        npn13G2      Nx=1 selft=0
+XW1    shift_p    vss                              cparasitic   c=5f                                                   ; MIM bottom plate
+XW2    shift_n    vss                              cparasitic   c=5f
 
 *==============================================================================
-* pmos pair and cascodes into the 1.2 V domain
+* Coupling into the 1.2 V domain
 *==============================================================================
-* The thin-oxide pair sits in its own well at the tail, so that no terminal
-* pair sees more than 1 V.
-XPA1   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2                ; two instances a side average the length spread
-XPA2   drain_p    shift_n    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
-XPA3   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
-XPA4   drain_n    shift_p    tail       tail       sg13_lv_pmos w=4u l=0.13u ng=2
-
-* keepers hold both cascodes on, so that neither source node collapses
-XPK1   drain_p    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8                ; 100 uA
-XPK2   drain_n    pref       vcc        vcc        sg13_hv_pmos w=40u l=0.5u ng=8
-
-XPC1   sense_p    cascode    drain_p    tail       sg13_hv_pmos w=20u l=0.45u ng=4               ; well at the tail, 1.6 V VSG at 500 uA
-XPC2   sense_n    cascode    drain_n    tail       sg13_hv_pmos w=20u l=0.45u ng=4
-
-*==============================================================================
-* Sense loads
-*==============================================================================
-* The sinks take both nodes' mean current with their gates on the midpoint
-* of the two 1.2 kohm loads, so that they hold the common mode at their own
-* VGS and the signal currents cancel at that midpoint.
-XNQ    nref_h     ibias      vss        vss        sg13_hv_nmos w=8u l=2u ng=2                   ; 50 uA
-XPQ    nref_h     nref_h     vdd        vdd        sg13_lv_pmos w=8u l=1u ng=2
-XPQ2   nref       nref_h     vdd        vdd        sg13_lv_pmos w=16u l=1u ng=4                  ; 100 uA
-XNQ2   nref       nref       vss        vss        sg13_lv_nmos w=4u l=0.5u ng=2
-
-XRL1   sense_p    mid        vss                   rppd         w=1u l=4.4u b=0                  ; 1.2 kohm, 0.25 V a side
-XRL2   sense_n    mid        vss                   rppd         w=1u l=4.4u b=0
-XNS1   sense_p    mid        vss        vss        sg13_lv_nmos w=10u l=0.75u ng=4               ; 300 uA, the keeper and half the tail, VGS near 0.65 V
-XNS2   sense_n    mid        vss        vss        sg13_lv_nmos w=10u l=0.75u ng=4
-XCT    mid        vss                              cap_cmim     w=10u l=10u
-
-*==============================================================================
-* Comparators
-*==============================================================================
-* Two mirror-loaded pairs with swapped inputs decide on the difference of the
-* sense nodes, so that neither their common mode nor their swing moves the
-* edge. Each output rises through its mirror and falls directly, and the
-* cross-coupled stage after them averages the two.
-XNC1   ctail_a    nref       vss        vss        sg13_lv_nmos w=8u l=0.5u ng=4                 ; 200 uA
-XNA1   mir_a      sense_p    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2                ; 0.26 um halves the length spread
-XNA2   cmp_p      sense_n    ctail_a    vss        sg13_lv_nmos w=4u l=0.26u ng=2
-XPA5   mir_a      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
-XPA6   cmp_p      mir_a      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
-
-XNC2   ctail_b    nref       vss        vss        sg13_lv_nmos w=8u l=0.5u ng=4
-XNB1   mir_b      sense_n    ctail_b    vss        sg13_lv_nmos w=4u l=0.26u ng=2
-XNB2   cmp_n      sense_p    ctail_b    vss        sg13_lv_nmos w=4u l=0.26u ng=2
-XPB5   mir_b      mir_b      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
-XPB6   cmp_n      mir_b      vdd        vdd        sg13_lv_pmos w=4u l=0.26u ng=2
+* The 3.3 V levels are AC-coupled, and each input inverter is biased at its own
+* trip point through a high resistance from its own output. Its threshold
+* mismatch and the common mode of the follower then drop out of the timing.
+* The bias settles in about 10 ns after the clock starts.
+XCC1   couple_p   shift_p                          cap_cmim     w=5.5u l=5.5u                                          ; 45 fF, 0.75 of the swing reaches the gate
+XCC2   couple_n   shift_n                          cap_cmim     w=5.5u l=5.5u
+XRB1   couple_p   amp_n      vss                   rhigh        w=0.5u l=72u b=0                                       ; 200 kohm
+XRB2   couple_n   amp_p      vss                   rhigh        w=0.5u l=72u b=0
+XW3    couple_p   vss                              cparasitic   c=2f
+XW4    couple_n   vss                              cparasitic   c=2f
 
 *==============================================================================
 * Differential inverter stages
 *==============================================================================
-XBN1   buf_p      cmp_n      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1                ; light load on the comparator
-XBP1   buf_p      cmp_n      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
-XBN2   buf_n      cmp_p      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1
-XBP2   buf_n      cmp_p      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1
+XAN1   amp_n      couple_p   vss        vss        sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XAP1   amp_n      couple_p   vdd        vdd        sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XAN2   amp_p      couple_n   vss        vss        sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XAP2   amp_p      couple_n   vdd        vdd        sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
-XEN1   pre_n      buf_p      vss        vss        sg13_lv_nmos w=3u l=0.13u ng=2
-XEP1   pre_n      buf_p      vdd        vdd        sg13_lv_pmos w=7.5u l=0.13u ng=2
-XEN2   pre_p      buf_n      vss        vss        sg13_lv_nmos w=3u l=0.13u ng=2
-XEP2   pre_p      buf_n      vdd        vdd        sg13_lv_pmos w=7.5u l=0.13u ng=2
-XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1
-XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=1.2u l=0.13u ng=1
-XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1
-XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=1.2u l=0.13u ng=1
+* P/N ratios of this stage and the driver set the duty at every corner
+XEN1   pre_n      amp_p      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XEP1   pre_n      amp_p      vdd        vdd        sg13_lv_pmos w=11.5u l=0.13u ng=4 as=3.048p ad=2.185p ps=19.37u pd=13.02u
+XEN2   pre_p      amp_n      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XEP2   pre_p      amp_n      vdd        vdd        sg13_lv_pmos w=11.5u l=0.13u ng=4 as=3.048p ad=2.185p ps=19.37u pd=13.02u
+XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 *==============================================================================
 * Output driver and its balancing dummy
 *==============================================================================
-XON    out        pre_n      vss        vss        sg13_lv_nmos w=8u l=0.13u ng=4                ; 100 fF at a fanout of 3
-XOP    out        pre_n      vdd        vdd        sg13_lv_pmos w=20u l=0.13u ng=8
-XDN    dummy      pre_p      vss        vss        sg13_lv_nmos w=8u l=0.13u ng=4
-XDP    dummy      pre_p      vdd        vdd        sg13_lv_pmos w=20u l=0.13u ng=8
+XON    out        pre_n      vss        vss        sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; 100 fF in about 25 ps
+XOP    out        pre_n      vdd        vdd        sg13_lv_pmos w=13u l=0.13u ng=4 as=3.445p ad=2.47p ps=21.62u pd=14.52u
+XDN    dummy      pre_p      vss        vss        sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XDP    dummy      pre_p      vdd        vdd        sg13_lv_pmos w=13u l=0.13u ng=4 as=3.445p ad=2.47p ps=21.62u pd=14.52u
 
 .ends cml2cmos
+

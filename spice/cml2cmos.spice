@@ -72,12 +72,12 @@ XC3    control    vss                              cap_cmim     w=20u l=20u     
 *==============================================================================
 XRS1   gate_p     sense      vss                   rppd         w=0.5u l=76u b=0                                          ; 40 kohm
 XRS2   gate_n     sense      vss                   rppd         w=0.5u l=76u b=0
-XRN    trip       trip       vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; replica of the first inverter
-XRP    trip       trip       vdd        vdd        sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA1   mirror     sense      ctail      vss        sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA2   ctl        trip       ctail      vss        sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP1   mirror     mirror     vdd        vdd        sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP2   ctl        mirror     vdd        vdd        sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN    trip       trip       vss        vss        sg13_lv_nmos w=2u l=0.13u ng=2 as=0.53p ad=0.38p ps=4.06u pd=2.76u       ; replica of the first inverter at half size
+XRP    trip       trip       vdd        vdd        sg13_lv_pmos w=6u l=0.13u ng=2 as=1.59p ad=1.14p ps=10.06u pd=6.76u
+XMA1   mirror     sense      ctail      vss        sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u       ; offset below 3 mV
+XMA2   ctl        trip       ctail      vss        sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XMP1   mirror     mirror     vdd        vdd        sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2   ctl        mirror     vdd        vdd        sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRT    ctail      vss        vss                   rppd         w=0.5u l=20u b=0                                          ; about 20 uA
 XCC    ctl        vss                              cap_cmim     w=20u l=20u                                               ; dominant pole
 XMS    control    ctl        vss        vss        sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.7p ps=12.9u pd=11.4u         ; sinks both dividers
@@ -94,10 +94,10 @@ XEN1   pre_n      amp_p      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=
 XEP1   pre_n      amp_p      vdd        vdd        sg13_lv_pmos w=11.5u l=0.13u ng=4 as=3.048p ad=2.185p ps=19.37u pd=13.02u
 XEN2   pre_p      amp_n      vss        vss        sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XEP2   pre_p      amp_n      vdd        vdd        sg13_lv_pmos w=11.5u l=0.13u ng=4 as=3.048p ad=2.185p ps=19.37u pd=13.02u
-XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XFN1   pre_p      pre_n      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=2 as=0.53p ad=0.38p ps=4.06u pd=2.76u       ; averages the two sides
+XFP1   pre_p      pre_n      vdd        vdd        sg13_lv_pmos w=5u l=0.13u ng=2 as=1.33p ad=0.95p ps=8.06u pd=5.26u
+XFN2   pre_n      pre_p      vss        vss        sg13_lv_nmos w=2u l=0.13u ng=2 as=0.53p ad=0.38p ps=4.06u pd=2.76u
+XFP2   pre_n      pre_p      vdd        vdd        sg13_lv_pmos w=5u l=0.13u ng=2 as=1.33p ad=0.95p ps=8.06u pd=5.26u
 
 *==============================================================================
 * Output driver and its balancing dummy

@@ -473,6 +473,41 @@ was made. Figures are from the schematic at the corner named.
    sinks' gates sit on the midpoint of the two load resistors, so they hold the common mode at their
    own VGS (0.55, 0.64 and 0.75 V at fast, typical and slow), and all thirty seeds switch.
 
+6.19 Compensated divider balanced on the inverters' gate capacitance (open)
+   In the DC-coupled receiver a compensated divider (R1 with C1, R2 with C2) takes the follower
+   outputs to the inverters' gates. With 30 fF of MIM as C2 the edge ratio was 0.32 against the DC
+   ratio of 0.39, because the first inverter and its Miller capacitance add about 70 fF, and the first
+   edge after 20 ns of static input came 9.4 to 10.4 ps late (receiver bench, schematic, typical).
+   With no MIM C2 and C1 of 45 fF the static recovery is 0.3 ps at typical, but MOS capacitance does
+   not follow the MIM corner: 2.3 ps at slow and 1.1 ps at fast. Halving both resistors moved fast to
+   0.3 ps and slow to 3.1 ps (receiver bench by hand, nominal). Open: a gate load that follows C1,
+   or no divider.
+
+6.20 First inverters fight at a 0.33 V gate swing (open)
+   The divider passes 0.39 of the 0.85 V collector swing, so each first inverter's gate moves only
+   0.16 V either side of its trip point and both of its devices conduct at both levels. The stage's
+   50 ps delay is then the difference of two near-equal currents, and a threshold offset moves it by
+   several picoseconds. Ten seeds gave 2.6 and 4.2 ps sigma of the pair's rise and fall delay
+   difference and 0.41% duty sigma at typical, and 4.8, 4.9 ps and 0.63% at slow (receiver bench,
+   schematic, seeds 1 to 10). With mismatch kept to one group of devices at typical seed 7, the first
+   inverters gave 3.4 ps, the npn13G2v gain pair 3.0 ps, and the common-mode loop's replica and
+   amplifier 2.7 ps; a half-size replica and an 8u/1u amplifier pair brought the last to 0.9 ps.
+   Open against 1.0 ps and 0.17%.
+
+6.21 Pairs after the gain stage abandoned
+   A thin-oxide nmos pair on the gates, loaded by 1.3 kohm to vdd, had 0.65 to 0.8 V of VGS with its
+   source lifted by body effect, so its tail sat at 0.08 to 0.15 V and the outputs swung 0.3 to 0.45 V.
+   An hv pmos pair (20u/0.45u) driven from the diode-shifted followers needs neither divider nor loop
+   and switches fully, but its 36 fF gate falls at 6.6 mV/ps on the 235 uA sink, so the receiver took
+   240 to 257 ps at 9.4 mW with 2.8 ps static recovery. Driven from the input followers alone (0.3 V a
+   side) it stayed at a 64/36 current split (receiver bench by hand, schematic, typical).
+
+6.22 Nodesets on the bias outputs broke operating points
+   With nodesets on ib_c2c_clock and ib_c2c_strobe, gmin and source stepping failed at typical seed 3,
+   and with none at all they failed at seed 7, both on the bias block's npn13G2. Fix: nodesets on the
+   receivers' control and amplifier outputs only, with which all ten seeds start by gmin stepping
+   (receiver bench, schematic).
+
 7. Control logic
 ================
 

@@ -33,7 +33,7 @@ XQI8   vcc        in_n       fin_n      vss        npn13G2      Nx=1 selft=0
 *==============================================================================
 * Gain stage
 *==============================================================================
-* The pair and the followers after it see up to 2 V of VCE, within the 2.2 V
+* The pair and the followers after it see up to 1.9 V of VCE, within the 2.2 V
 * of npn13G2v.
 XQA1   coll_n     fin_p      tail       vss        npn13G2v     Nx=1 selft=0
 XQA2   coll_n     fin_p      tail       vss        npn13G2v     Nx=1 selft=0

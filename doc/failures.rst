@@ -293,7 +293,7 @@ was made. Figures are from the schematic at the corner named.
    1e-3 (divider bench, schematic, signoff sim, typical). Gear integration runs to the end but moves
    duty to 52.35% and the clear margins to 1.1 and 1.5 ps. The steers' cascode bases sit at vcas, 0.3
    V below vcc, where the clear steer saturates by about 0.4 V; with the bases at vcc the operating
-   point fails at every corner. With the receiver of the receiver branch's latest cml2cmos the
+   point fails at every corner. With the first DC-coupled receiver of note 6.21 the
    typical run stops at 6.67 ns, the end of a short request's ramp, and at least one earlier stop
    (14.7 ns) also falls on a control breakpoint (chain_enable's ramp end); minbreak of 1 ps did not
    move it. The operating point with that receiver still fails at slow and fast (op decks by hand,
@@ -574,8 +574,8 @@ was made. Figures are from the schematic at the corner named.
    swing would buy the noise back (model bench, estimate from the schematic).
 
 6.17 FLL divider beside the divider has no operating point (open)
-   By-hand operating points of the PFD-offset deck at typical, with the rebuilt divider taken from
-   its own branch: vco_buffer, sampler, divider and both output receivers converge in 8.6 s, but
+   By-hand operating points of the PFD-offset deck at typical, with the rebuilt divider of note
+   4.14: vco_buffer, sampler, divider and both output receivers converge in 8.6 s, but
    with fll_divider added, with or without its receiver and the PFD, gmin stepping, source
    stepping and the transient fallback all fail after about 191 s (a singular matrix was reported
    at the copy's XOR common-mode node). The divider before its redesign, held by its start state,
@@ -608,8 +608,8 @@ was made. Figures are from the schematic at the corner named.
    phases. The same bleed under each tail switch instead failed with cml2cmos added at typical.
 
 6.20 PFD-offset deck still without an operating point (open)
-   By-hand operating points of the PFD-offset deck at typical, with the divider and receiver taken
-   from the divider's own branch and fll_divider as in notes 6.18 and 6.19: with fll_divider alone
+   By-hand operating points of the PFD-offset deck at typical, with the rebuilt divider of note
+   4.14, its receiver, and fll_divider as in notes 6.18 and 6.19: with fll_divider alone
    added (no receiver, PFD or pump) gmin stepping, source stepping (singular matrix at the copy's
    XOR common-mode node) and the transient fallback failed after 145 s, and so they did after 134 s
    with fll_divider fed from its own 375 ohm source and biased from a resistor, sharing only the
@@ -617,6 +617,77 @@ was made. Figures are from the schematic at the corner named.
    fll_divider alone needs true gmin stepping, and with its hold pairs removed it converges by
    dynamic gmin stepping, so the hold pairs, whose emitters are open in reset, still block the path
    that the rest of the deck takes. The deck stays behind MODEL_PFD_CHAIN=1 (pending pfd_windows).
+
+6.21 DC-coupled receiver slower than half a clock period (open)
+   Notes 6.21 to 6.28 record two attempts at a DC-coupled receiver, neither adopted, so the product
+   keeps the AC-coupled cml2cmos. In the first, the AC-coupled receiver was replaced by a DC-coupled one: npn13G2 followers and diodes shift the
+   input two VBE down, a thin-oxide pmos pair in a well at its tail steers 400 uA, and hv pmos
+   cascodes carry it into 1.2 V sense nodes. Each of those nodes carries 25 to 40 fF and slews at 4
+   to 10 mV/ps, so the first versions (resistor fold, current comparators, inverters on resistor
+   loads) took 250 to 370 ps at typical, more than the 312 ps half period. Their internal nodes never
+   settled between edges, so the first edge after 20 ns of static input moved by 3.7 to 26 ps and the
+   duty read 53 to 74% (receiver bench, by hand, schematic, typical). Keepers of 100 uA on the
+   cascodes and a 150 uA follower sink brought the typical static recovery to 0.75 ps, but the
+   receiver still takes 342, 416 and 299 ps at typical, slow and fast, and at slow its static
+   recovery is 2.9 ps (receiver bench, schematic, nominal). Open: a faster conversion into the
+   1.2 V domain.
+
+6.22 hv pmos cascode put the thin-oxide pair in triode
+   With its well at vcc the cascode needed 1.6 to 1.9 V of VSG at 340 uA, which left the on side of
+   the thin-oxide pair 0.12 to 0.19 V of VSD. Fix: the cascode well sits at the pair's tail, which
+   leaves 0.29 to 0.34 V over the corners (receiver bench operating points, schematic).
+
+6.23 Single-ended trip points on current-defined levels missed matching
+   With inverters deciding on each sense node, the nodes' common mode and swing came from keeper,
+   sink and tail currents that mismatch independently, through 1.2 to 2.4 kohm at 3 to 7 mV/ps. Ten
+   seeds at typical gave 2.6% duty sigma and 12 to 17 ps sigma of the pair's delay difference
+   (receiver bench, schematic). Fix: two mirror-loaded comparators with swapped inputs decide on the
+   difference of the sense nodes, and the cross-coupled stage after them averages their unequal
+   edges. The final version gives 0.9 to 1.1% and 3.7 to 5.9 ps at typical, and 1.4 to 1.7% and
+   7.3 to 7.5 ps at slow (receiver bench, schematic, seeds 1 to 10). Still open against 0.17% and
+   1.0 ps.
+
+6.24 Sense common mode pulled out of range by sink mismatch
+   A self-biased inverter held the sense common mode through 1.2 kohm and had to carry the error
+   between sinks and keepers. At slow seed 8 it sat at 0.89 V, the sense node reached 1.16 V, the
+   cascode left saturation and the receiver stopped switching (receiver bench, schematic). Fix: the
+   sinks' gates sit on the midpoint of the two load resistors, so they hold the common mode at their
+   own VGS (0.55, 0.64 and 0.75 V at fast, typical and slow), and all thirty seeds switch.
+
+6.25 Compensated divider balanced on the inverters' gate capacitance (open)
+   In the DC-coupled receiver a compensated divider (R1 with C1, R2 with C2) takes the follower
+   outputs to the inverters' gates. With 30 fF of MIM as C2 the edge ratio was 0.32 against the DC
+   ratio of 0.39, because the first inverter and its Miller capacitance add about 70 fF, and the first
+   edge after 20 ns of static input came 9.4 to 10.4 ps late (receiver bench, schematic, typical).
+   With no MIM C2 and C1 of 45 fF the static recovery is 0.3 ps at typical, but MOS capacitance does
+   not follow the MIM corner: 2.3 ps at slow and 1.1 ps at fast. Halving both resistors moved fast to
+   0.3 ps and slow to 3.1 ps (receiver bench by hand, nominal). Open: a gate load that follows C1,
+   or no divider.
+
+6.26 First inverters fight at a 0.33 V gate swing (open)
+   The divider passes 0.39 of the 0.85 V collector swing, so each first inverter's gate moves only
+   0.16 V either side of its trip point and both of its devices conduct at both levels. The stage's
+   50 ps delay is then the difference of two near-equal currents, and a threshold offset moves it by
+   several picoseconds. Ten seeds gave 2.6 and 4.2 ps sigma of the pair's rise and fall delay
+   difference and 0.41% duty sigma at typical, and 4.8, 4.9 ps and 0.63% at slow (receiver bench,
+   schematic, seeds 1 to 10). With mismatch kept to one group of devices at typical seed 7, the first
+   inverters gave 3.4 ps, the npn13G2v gain pair 3.0 ps, and the common-mode loop's replica and
+   amplifier 2.7 ps; a half-size replica and an 8u/1u amplifier pair brought the last to 0.9 ps.
+   Open against 1.0 ps and 0.17%.
+
+6.27 Pairs after the gain stage abandoned
+   A thin-oxide nmos pair on the gates, loaded by 1.3 kohm to vdd, had 0.65 to 0.8 V of VGS with its
+   source lifted by body effect, so its tail sat at 0.08 to 0.15 V and the outputs swung 0.3 to 0.45 V.
+   An hv pmos pair (20u/0.45u) driven from the diode-shifted followers needs neither divider nor loop
+   and switches fully, but its 36 fF gate falls at 6.6 mV/ps on the 235 uA sink, so the receiver took
+   240 to 257 ps at 9.4 mW with 2.8 ps static recovery. Driven from the input followers alone (0.3 V a
+   side) it stayed at a 64/36 current split (receiver bench by hand, schematic, typical).
+
+6.28 Nodesets on the bias outputs broke operating points
+   With nodesets on ib_c2c_clock and ib_c2c_strobe, gmin and source stepping failed at typical seed 3,
+   and with none at all they failed at seed 7, both on the bias block's npn13G2. Fix: nodesets on the
+   receivers' control and amplifier outputs only, with which all ten seeds start by gmin stepping
+   (receiver bench, schematic).
 
 7. Control logic
 ================

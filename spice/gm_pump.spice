@@ -61,8 +61,8 @@ XR8    seg_b0  src_n        vss          rppd w=0.5u l=96u b=0
 
 * Codes 0 and 1 short series segments, code 2 narrows the load diodes and
 * code 3 adds output mirrors. Series resistance alone can't follow a ninth
-* of an octave over three bits. Every code lies within 1.8 % of
-* 1.06 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
+* of an octave over three bits. Every code lies within 1.5 % of
+* 1.30 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
 * at slow and fast (held input stepped by 0.1 V into the lock vtune, as
 * the model bench does).
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -85,12 +85,13 @@ XMI8   code_b2 code2        vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 * pair loads and mirrors
 *------------------------------------------------------------------------------
 
-* Diodes 106/7 times the mirrors scale the pump gm, 146/7 with code 2 low.
+* Diodes 85/7 times the mirrors scale the pump gm, 117/7 with code 2 low,
+* which centres the loop bandwidth between the kept bands' extremes.
 * Mirrors and diodes share 0.5 um fingers, so the ratios hold at every
 * corner. Both steps come out about 1.5 % short of their finger ratios, so
 * the added diode and mirror are sized from the sweep.
-XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=53u l=2u ng=106 as=10.26p ad=10.07p ps=95.04u pd=93.28u
-XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=53u l=2u ng=106 as=10.26p ad=10.07p ps=95.04u pd=93.28u
+XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=42.5u l=2u ng=85 as=8.17p ad=8.17p ps=75.68u pd=75.68u
+XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=42.5u l=2u ng=85 as=8.17p ad=8.17p ps=75.68u pd=75.68u
 * The added diode is switched in its drain. While unused it sinks from vdd,
 * so its gate load stays that of a saturated device and the pole on the
 * diodes stays near 72 MHz (61 MHz with the drain left floating).
@@ -98,8 +99,8 @@ XMN20  load_p  code_b2      wide_p  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0
 XMN21  load_n  code_b2      wide_n  vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP24  wide_p  code_b2      vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP25  wide_n  code_b2      vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN22  wide_p  load_p       vss     vss  sg13_lv_nmos w=20u l=2u ng=40 as=3.99p ad=3.8p ps=36.96u pd=35.2u
-XMN23  wide_n  load_n       vss     vss  sg13_lv_nmos w=20u l=2u ng=40 as=3.99p ad=3.8p ps=36.96u pd=35.2u
+XMN22  wide_p  load_p       vss     vss  sg13_lv_nmos w=16u l=2u ng=32 as=3.23p ad=3.04p ps=29.92u pd=28.16u
+XMN23  wide_n  load_n       vss     vss  sg13_lv_nmos w=16u l=2u ng=32 as=3.23p ad=3.04p ps=29.92u pd=28.16u
 * 7/106 mirrors, code 3 adds 0.85 of them
 XMN6   up_c    load_p       vss     vss  sg13_lv_nmos w=3.5u l=2u ng=7 as=0.76p ad=0.76p ps=7.04u pd=7.04u
 XMN7   down_c  load_n       vss     vss  sg13_lv_nmos w=3.5u l=2u ng=7 as=0.76p ad=0.76p ps=7.04u pd=7.04u
@@ -117,8 +118,8 @@ XMN19  sink_d  vcas         down_c  vss  sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad
 * output
 *------------------------------------------------------------------------------
 
-* Small hv pmos keep the pump's response near 4 ns at 0.93 uA (held input
-* to pump current 3 dB down at 42 MHz at typical on code 7, 41 to 52 MHz
+* Small hv pmos keep the pump's response near 4 ns at 1.2 uA (held input
+* to pump current 3 dB down at 44 MHz at typical on code 7, 44 to 55 MHz
 * over the codes).
 XMH1   up      up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMH2   source  up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

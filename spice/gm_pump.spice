@@ -62,7 +62,7 @@ XR8    seg_b0  src_n        vss          rppd w=0.5u l=96u b=0
 * Codes 0 and 1 short series segments, code 2 narrows the load diodes and
 * code 3 adds output mirrors. Series resistance alone can't follow a ninth
 * of an octave over three bits. Every code lies within 1.5 % of
-* 1.30 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
+* 1.31 uS x 2^((code - 7.5)/9) at typical, and of that corner's own centre
 * at slow and fast (held input stepped by 0.1 V into the lock vtune, as
 * the model bench does).
 XMP9   seg_a0  code_b0      seg_a1  vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -85,13 +85,13 @@ XMI8   code_b2 code2        vdd     vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0
 * pair loads and mirrors
 *------------------------------------------------------------------------------
 
-* Diodes 85/7 times the mirrors scale the pump gm, 117/7 with code 2 low,
+* Diodes 84/7 times the mirrors scale the pump gm, 116/7 with code 2 low,
 * which centres the loop bandwidth between the kept bands' extremes.
 * Mirrors and diodes share 0.5 um fingers, so the ratios hold at every
 * corner. Both steps come out about 1.5 % short of their finger ratios, so
 * the added diode and mirror are sized from the sweep.
-XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=42.5u l=2u ng=85 as=8.17p ad=8.17p ps=75.68u pd=75.68u
-XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=42.5u l=2u ng=85 as=8.17p ad=8.17p ps=75.68u pd=75.68u
+XMN4   load_p  load_p       vss     vss  sg13_lv_nmos w=42u l=2u ng=84 as=8.17p ad=7.98p ps=75.68u pd=73.92u
+XMN5   load_n  load_n       vss     vss  sg13_lv_nmos w=42u l=2u ng=84 as=8.17p ad=7.98p ps=75.68u pd=73.92u
 * The added diode is switched in its drain. While unused it sinks from vdd,
 * so its gate load stays that of a saturated device and the pole on the
 * diodes stays near 72 MHz (61 MHz with the drain left floating).

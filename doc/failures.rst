@@ -404,6 +404,21 @@ was made. Figures are from the schematic at the corner named.
    (model relock on the fast parameters, edited by hand). The FLL's approach to its centre and the
    dwell set this case.
 
+5.19 Loop bandwidth low after the nine-step pump table (fixed)
+   With the table at nine steps an octave centred on 568 MHz/V and the pump's gm near 1.05 uS at
+   code 7.5, the kept bands gave 3.27 to 3.69 MHz at typical, 3.28 to 3.52 MHz at slow and 2.72 to
+   3.54 MHz at fast, 2.9% above the 2.8 MHz limit on fast band 1 (model bench at each corner, model
+   on schematic parameters). The extremes, typical band 8 at code 4 and fast band 1 at code 7, lie
+   1.36 times apart, inside the 1.40 times that a 15% margin at both limits allows, so one factor
+   on every code can centre them. Fix: the pair's load diodes went from 106 to 84 fingers and the
+   code 2 diode from 40 to 32, which raises every code's gm 1.25 times at typical, slow and fast
+   with every code within 1.5% of the rule (1.31 uS at code 7.5 at typical). With 85 fingers
+   (1.24 times) fast band 1 read 3.22 MHz, just under the 15% margin. The kept bands now give 3.94
+   to 4.50 MHz at typical, 3.94 to 4.22 MHz at slow and 3.25 to 4.28 MHz at fast, at least 15.6%
+   inside both limits. The pump's response on code 7 rose from 40 to 45 MHz and it settles 8.7 ns
+   after enable (10.5 ns before), with unchanged linearity at 0.3 V held (DC and AC sweeps of the
+   pump alone, typical, schematic). Relock at fast fell from 1115.6 to 1053.1 ns at -10 ps.
+
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
 

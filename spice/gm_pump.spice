@@ -119,7 +119,7 @@ XMN19  sink_d  vcas         down_c  vss  sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad
 *------------------------------------------------------------------------------
 
 * Small hv pmos keep the pump's response near 4 ns at 1.2 uA (held input
-* to pump current 3 dB down at 45 MHz at typical on code 7, 44 to 55 MHz
+* to pump current 3 dB down at 45 MHz at typical on code 7, 44 to 56 MHz
 * over the codes).
 XMH1   up      up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMH2   source  up           vdd     vdd  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

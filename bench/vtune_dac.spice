@@ -94,6 +94,12 @@ XLC     compare   0  cap_cmim w=2u l=2u
 vunit   unit_src  0  1
 XRU     unit_src  0  0  rppd w=1u l=3.6u b=0
 
+* Replica of the comparator's output gate with its sample input low, swept
+* for the level of d3 at which the decision turns
+vgate   gate_in   0  0
+xgate   gate_in   0  gate_out  vdd 0  vtune_dac_nor2
+.nodeset v(gate_out)=1.2
+
 *------------------------------------------------------------------------------
 * operating point hints
 *------------------------------------------------------------------------------
@@ -187,7 +193,7 @@ tran 5p 3.6n 0 25p
 let above_dv = v(vtune)[0] - v(out)[0]
 let zero_idd_a = -i(vdac)[0]
 print above_dv zero_idd_a
-wrdata compare_above.txt v(dac_zero) v(compare) v(xdac.d1)
+wrdata compare_above.txt v(dac_zero) v(compare) v(xdac.d1) v(xdac.d3)
 destroy
 
 * code 129: vtune one step below the ladder
@@ -201,7 +207,7 @@ alter vcode7 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 tran 5p 3.6n 0 25p
 let below_dv = v(vtune)[0] - v(out)[0]
 print below_dv
-wrdata compare_below.txt v(dac_zero) v(compare) v(xdac.d1)
+wrdata compare_below.txt v(dac_zero) v(compare) v(xdac.d1) v(xdac.d3)
 destroy
 
 *------------------------------------------------------------------------------
@@ -231,6 +237,15 @@ alter vpreset pulse = [ 0 $hi 10n 50p 50p 1 2 ]
 tran 1u 1m 0 50u
 wrdata hold.txt v(vtune)
 destroy
+
+*------------------------------------------------------------------------------
+* trip of the output gate
+*------------------------------------------------------------------------------
+
+let half = $hi / 2
+dc vgate 0.2 1.0 2m
+meas dc gate_trip_v when v(gate_out)=$&half fall=1
+print gate_trip_v
 
 *------------------------------------------------------------------------------
 * ladder drift at code 255, -40 and 105 C

@@ -90,7 +90,9 @@ awk '
 #------------------------------------------------------------------------------
 
 # Every tap is held against its ideal level, with the largest drop of the
-# hold path measured at codes 128 and 255 added.
+# hold path measured at codes 128 and 255 added. The ladder's own error
+# takes the line through its two ends in place of the ideal levels, so
+# that the reference's error is left out.
 held128=$(reading held_v_c128)
 held255=$(reading held_v_c255)
 awk -v h1="$held128" -v h2="$held255" '
@@ -103,8 +105,14 @@ awk -v h1="$held128" -v h2="$held255" '
             e = abs(v[c] - (0.3 + c * 0.6 / 255)) + drop
             if (e > error) error = e
         }
+        own = 0
+        for (c = 0; c < 256; c++) {
+            e = abs(v[c] - (v[0] + c * (v[255] - v[0]) / 255)) + drop
+            if (e > own) own = e
+        }
         printf "dac_output_error_mv = %.4f\n", error * 1e3
         printf "dac_hold_drop_mv = %.4f\n", drop * 1e3
+        printf "ladder_error_mv = %.4f\n", own * 1e3
     }' ladder_levels.txt
 
 #------------------------------------------------------------------------------
@@ -129,14 +137,14 @@ awk -v i="$idd" -v l="$ladder" -v z="$zero_idd" 'BEGIN {
 
 # edges FILE RISES: dac_zero fall time, then compare and d1 at the sampling
 # time, the settling time of compare (after it the level stays on the
-# expected side of vdd/2 up to the sampling time, RISES 1 for high), and d1
-# at the fall
+# expected side of vdd/2 up to the sampling time, RISES 1 for high), d1 at
+# the fall and d3 at the sampling time
 edges() {
     awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" -v window="$window" -v rises="$2" '
         $1 == "time" { next }
-        NF < 4 || $1 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1; next }
+        NF < 5 || $1 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { bad = 1; next }
         {
-            t = $1; z = $2; c = $3; d = $4
+            t = $1; z = $2; c = $3; d = $4; l = $5
             if (!fallen && n > 0 && zp >= half && z < half) {
                 fallen = 1; tf = tp + (t - tp) * (zp - half) / (zp - z)
                 d1_fall = dp + (d - dp) * (tf - tp) / (t - tp)
@@ -150,14 +158,15 @@ edges() {
                     ts = tf + window
                     c_s = cp + (c - cp) * (ts - tp) / (t - tp)
                     d_s = dp + (d - dp) * (ts - tp) / (t - tp)
+                    l_s = lp + (l - lp) * (ts - tp) / (t - tp)
                     if (tw > ts) tw = ts
                 }
             }
-            tp = t; zp = z; cp = c; dp = d; n++
+            tp = t; zp = z; cp = c; dp = d; lp = l; n++
         }
         END {
             if (bad || !fallen || !sampled) exit 1
-            printf "%.6e %.6e %.6e %.6e %.6e\n", tf, c_s, d_s, tw - tf, d1_fall
+            printf "%.6e %.6e %.6e %.6e %.6e %.6e\n", tf, c_s, d_s, tw - tf, d1_fall, l_s
         }' "$1"
 }
 
@@ -165,9 +174,13 @@ above=$(edges compare_above.txt 1) || { echo "vtune_dac_post: compare_above.txt 
 below=$(edges compare_below.txt 0) || { echo "vtune_dac_post: compare_below.txt has no usable decision record" >&2; exit 1; }
 above_dv=$(reading above_dv)
 below_dv=$(reading below_dv)
+gate_trip=$(reading gate_trip_v)
 
+# The offset is the input at which d3, interpolated between the two records
+# at the sampling time, meets the output gate's trip, so that every stage's
+# stored error is in it; the first stage's alone is printed beside it.
 awk -v vdd="$vdd" -v lsb="$lsb" -v dp="$above_dv" -v dm="$below_dv" \
-    -v a="$above" -v b="$below" 'BEGIN {
+    -v a="$above" -v b="$below" -v trip="$gate_trip" 'BEGIN {
     split(a, up, " "); split(b, dn, " ")
     if (dp - dm < lsb) { print "vtune_dac_post: input steps do not straddle the ladder" > "/dev/stderr"; exit 1 }
     ok = (up[2] > 0.8 * vdd) && (dn[2] < 0.2 * vdd)
@@ -177,8 +190,10 @@ awk -v vdd="$vdd" -v lsb="$lsb" -v dp="$above_dv" -v dm="$below_dv" \
     yp = up[3] - up[5]; ym = dn[3] - dn[5]
     if (yp == ym) { print "vtune_dac_post: first stage did not respond" > "/dev/stderr"; exit 1 }
     gain = (yp - ym) / (dp - dm)
-    printf "comparator_offset_mv = %.4f\n", (dp - yp / gain) * 1e3
+    printf "comparator_first_offset_mv = %.4f\n", (dp - yp / gain) * 1e3
     printf "comparator_first_gain = %.3f\n", gain
+    if (up[6] == dn[6]) { print "vtune_dac_post: last stage did not respond" > "/dev/stderr"; exit 1 }
+    printf "comparator_offset_mv = %.4f\n", (dp + (trip - up[6]) * (dp - dm) / (up[6] - dn[6])) * 1e3
 }'
 
 #------------------------------------------------------------------------------

@@ -233,18 +233,18 @@ XMP2 y  b  n   vdd  sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 * decided only at the window's edge. With enable low the reset is open and
 * the input is pulled to vss, so the stage draws no current and no node
 * floats.
-.subckt vtune_dac_stage in out reset reset_b enable_b vdd vss
+.subckt vtune_dac_stage in out reset reset_b enable_b vdd vss ws=0.3u
 XMN  out  in       vss  vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP  out  in       vdd  vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD  in   enable_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* Small reset switch, with half-size dummies on the floating input that
-* take back its channel charge; without them the first stage alone stored
-* -4 mV when its reset opened.
-XMRN in   reset    out  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMRP in   reset_b  out  vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMQN in   reset_b  in   vss  sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
-XMQP in   reset    in   vdd  sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u
+* Reset switch of width ws, with half-size dummies on the floating input
+* that take back its channel charge; without them the first stage alone
+* stored -4 mV when its reset opened.
+XMRN in   reset    out  vss  sg13_lv_nmos w={ws}   l=0.13u as={ws*3.4e-7}   ad={ws*3.4e-7}   ps={2*ws+6.8e-7} pd={2*ws+6.8e-7}
+XMRP in   reset_b  out  vdd  sg13_lv_pmos w={ws}   l=0.13u as={ws*3.4e-7}   ad={ws*3.4e-7}   ps={2*ws+6.8e-7} pd={2*ws+6.8e-7}
+XMQN in   reset_b  in   vss  sg13_lv_nmos w={ws/2} l=0.13u as={ws*1.7e-7}   ad={ws*1.7e-7}   ps={ws+6.8e-7}   pd={ws+6.8e-7}
+XMQP in   reset    in   vdd  sg13_lv_pmos w={ws/2} l=0.13u as={ws*1.7e-7}   ad={ws*1.7e-7}   ps={ws+6.8e-7}   pd={ws+6.8e-7}
 .ends vtune_dac_stage
 
 *------------------------------------------------------------------------------
@@ -328,9 +328,14 @@ XC3    g3     d2      cap_cmim w=3.65u l=3.65u
 * amplifier and output
 *------------------------------------------------------------------------------
 
-xa1    g1  d1  reset1  reset1_b  en_b  vdd vss  vtune_dac_stage
-xa2    g2  d2  reset2  reset2_b  en_b  vdd vss  vtune_dac_stage
-xa3    g3  d3  reset3  reset3_b  en_b  vdd vss  vtune_dac_stage
+* The first stage keeps the 0.3 um reset of least charge. The later
+* stages' resets are 1 um: at 0.3 um each stage, still in reset, rang for
+* about 0.15 ns on the kick of the stage before and stored that ringing
+* when its own reset opened, which put the fast corner's threshold 3.0 to
+* 3.5 mV above the ladder; 2 um overshot to about -7 mV on their own charge.
+xa1    g1  d1  reset1  reset1_b  en_b  vdd vss  vtune_dac_stage ws=0.3u
+xa2    g2  d2  reset2  reset2_b  en_b  vdd vss  vtune_dac_stage ws=1u
+xa3    g3  d3  reset3  reset3_b  en_b  vdd vss  vtune_dac_stage ws=1u
 
 * high when vtune is above the ladder; low while zeroing and while disabled,
 * so that only a decision ever raises it

@@ -2,15 +2,16 @@
 #------------------------------------------------------------------------------
 # make_case.sh  synthetic vtune_dac bench outputs with known figures
 #------------------------------------------------------------------------------
-# make_case.sh DIR BUMP_LOW BUMP_HIGH DROP128 DROP255 SWAP [RISE]
+# make_case.sh DIR BUMP_LOW BUMP_HIGH DROP128 DROP255 SWAP [RISE [OFFSET]]
 # Writes into DIR the files that bench/vtune_dac.spice leaves: an ideal
 # ladder of 2.352941 mV steps with extra volts BUMP_LOW from code 100 up and
 # BUMP_HIGH from code 200 up, held levels DROP128 and DROP255 below their taps,
 # and comparator, settling and hold records. SWAP=1 exchanges the two
 # comparator records. RISE (default 1.5e-9) is when compare crosses 0.6 V in
-# the record above.
+# the record above. OFFSET (default 0.5e-3) is the input at which d3 meets
+# the output gate's trip of 0.6 V, with a gain of -50 to d3.
 set -euo pipefail
-dir=$1 bump_low=$2 bump_high=$3 drop128=$4 drop255=$5 swap=$6 rise=${7:-1.5e-9}
+dir=$1 bump_low=$2 bump_high=$3 drop128=$4 drop255=$5 swap=$6 rise=${7:-1.5e-9} offset=${8:-0.5e-3}
 mkdir -p "$dir"
 
 # ladder taps, named by walking the tree from the top, as ngspice names them
@@ -57,6 +58,7 @@ zero_idd_a = 8.000000000000e-05
 below_dv = -2.300000000000e-03
 cold_v_c255 = 8.990000000000e-01
 hot_v_c255 = 9.005000000000e-01
+gate_trip_v = 6.000000000000e-01
 LOG
 
 # Comparator: dac_zero falls through 0.6 V at 0.5 ns. First-stage gain -10
@@ -65,8 +67,8 @@ LOG
 # fall in the record above; in the one below it glitches high from 1.0 to
 # 1.6 ns and falls back through 0.6 V 1.5 ns after the fall.
 record() {
-    awk -v y="$1" -v rises="$2" -v r="$rise" 'BEGIN {
-        print " time v(dac_zero) v(compare) v(xdac.d1)"
+    awk -v y="$1" -v rises="$2" -v r="$rise" -v y3="$3" 'BEGIN {
+        print " time v(dac_zero) v(compare) v(xdac.d1) v(xdac.d3)"
         for (k = 0; k <= 360; k++) {
             t = k * 1e-11
             z = (t <= 0.475e-9) ? 1.2 : (t >= 0.525e-9 ? 0 : 1.2 * (0.525e-9 - t) / 0.05e-9)
@@ -74,16 +76,19 @@ record() {
             if (rises) c = (t <= r - 0.1e-9) ? 0 : (t >= r + 0.1e-9 ? 1.2 : 1.2 * (t - r + 0.1e-9) / 0.2e-9)
             else if (t > 1.4e-9 && t < 2.1e-9) c = (t <= 1.6e-9) ? 1.2 * (t - 1.4e-9) / 0.2e-9 : (t >= 1.9e-9 ? 1.2 * (2.1e-9 - t) / 0.2e-9 : 1.2)
             d = 0.56 + (t > 0.5e-9 ? y * (t - 0.5e-9) / 2.8e-9 : 0)
-            printf " %.6e %.6e %.6e %.6e\n", t, z, c, d
+            l = 0.6 + (t > 0.5e-9 ? y3 * (t - 0.5e-9) / 2.8e-9 : 0)
+            printf " %.6e %.6e %.6e %.6e %.6e\n", t, z, c, d, l
         }
     }'
 }
+last_above=$(awk -v o="$offset" 'BEGIN { printf "%.9e", -50 * (2.4e-3 - o) }')
+last_below=$(awk -v o="$offset" 'BEGIN { printf "%.9e", -50 * (-2.3e-3 - o) }')
 if [ "$swap" = 1 ]; then
-    record 0.028 0 > "$dir/compare_above.txt"
-    record -0.019 1 > "$dir/compare_below.txt"
+    record 0.028 0 "$last_below" > "$dir/compare_above.txt"
+    record -0.019 1 "$last_above" > "$dir/compare_below.txt"
 else
-    record -0.019 1 > "$dir/compare_above.txt"
-    record 0.028 0 > "$dir/compare_below.txt"
+    record -0.019 1 "$last_above" > "$dir/compare_above.txt"
+    record 0.028 0 "$last_below" > "$dir/compare_below.txt"
 fi
 
 # plate settling with a 40 ns time constant from 1 ns, 0.3 V away

@@ -39,7 +39,8 @@ for case in low_first high_first; do
     expect "$log" comparator_idd_ua 80 0.001
     expect "$log" comparator_decision 1 0
     expect "$log" comparator_delay_ns 1.5 0.011
-    expect "$log" comparator_offset_mv 0.5 0.005
+    expect "$log" comparator_first_offset_mv 0.5 0.005
+    expect "$log" comparator_offset_mv 0.5 0.001
     expect "$log" comparator_first_gain -10 0.01
     expect "$log" dac_settled 1 0
     expect "$log" dac_settle_ns 249.4 0.6
@@ -53,6 +54,15 @@ expect "$work/high_first.log" dac_inl_lsb 0.1470 0.0002
 # ideal error: the 0.7 mV of bumps at code 255 plus the 0.02 mV drop
 expect "$work/low_first.log" dac_output_error_mv 0.7200 0.0002
 expect "$work/high_first.log" dac_output_error_mv 0.7200 0.0002
+# own-ends error: the 0.2718 mV step at code 99 (low first), 0.3463 mV at
+# code 199 (high first), each with the 0.02 mV drop
+expect "$work/low_first.log" ladder_error_mv 0.2918 0.0002
+expect "$work/high_first.log" ladder_error_mv 0.3663 0.0002
+
+# an offset below the ladder, 1.6 times the size, keeps its sign
+bash "$here/make_case.sh" "$work/below_offset" 0 0 0 0 0 1.5e-9 -0.8e-3
+post below_offset
+expect "$work/below_offset.log" comparator_offset_mv -0.8 0.001
 
 # the slower of the two records sets the delay, in either order
 bash "$here/make_case.sh" "$work/late_above" 0 0 0 0 0 2.3e-9
@@ -65,14 +75,20 @@ bash "$here/make_case.sh" "$work/swapped" 0 0 0 0 1
 post swapped
 expect "$work/swapped.log" comparator_decision 0 0
 
-# a missing file, a missing ladder tap and a garbled reading must fail the run
+# a missing file, a missing ladder tap, a garbled reading and a record
+# without d3 must fail the run
 bash "$here/make_case.sh" "$work/missing" 0 0 0 0 0
 rm "$work/missing/hold.txt"
 bash "$here/make_case.sh" "$work/no_tap" 0 0 0 0 0
 sed -i 's/xtree\.x0\.x1\.mid/xtree.x0.x1.gone/' "$work/no_tap/ladder.raw"
 bash "$here/make_case.sh" "$work/garbled" 0 0 0 0 0
 sed -i 's/^hot_v_c255 = .*/hot_v_c255 = nan/' "$work/garbled/run.log"
-for case in missing no_tap garbled; do
+bash "$here/make_case.sh" "$work/no_trip" 0 0 0 0 0
+sed -i '/^gate_trip_v/d' "$work/no_trip/run.log"
+bash "$here/make_case.sh" "$work/no_last" 0 0 0 0 0
+awk '{ $5 = ""; print }' "$work/no_last/compare_below.txt" > "$work/no_last/cut.txt"
+mv "$work/no_last/cut.txt" "$work/no_last/compare_below.txt"
+for case in missing no_tap garbled no_trip no_last; do
     post $case
     if [ "$(cat "$work/$case.status")" = 0 ]; then
         echo "FAIL $case: the post script passed"

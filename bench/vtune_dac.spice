@@ -243,8 +243,9 @@ destroy
 *------------------------------------------------------------------------------
 
 let half = $hi / 2
-dc vgate 0.2 1.0 2m
-meas dc gate_trip_v when v(gate_out)=$&half fall=1
+set half = "$&half"
+dc vgate 0.45 0.85 4m
+meas dc gate_trip_v when v(gate_out)=$half fall=1
 print gate_trip_v
 
 *------------------------------------------------------------------------------

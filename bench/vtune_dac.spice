@@ -95,10 +95,12 @@ vunit   unit_src  0  1
 XRU     unit_src  0  0  rppd w=1u l=3.6u b=0
 
 * Replica of the comparator's output gate with its sample input low, swept
-* for the level of d3 at which the decision turns
+* for the level of d3 at which the decision turns. Its supply stays at 0 V
+* until that sweep, because a powered replica cost the comparator runs'
+* operating point at slow under mismatch.
 vgate   gate_in   0  0
-xgate   gate_in   0  gate_out  vdd 0  vtune_dac_nor2
-.nodeset v(gate_out)=1.2
+vgsup   gate_vdd  0  0
+xgate   gate_in   0  gate_out  gate_vdd 0  vtune_dac_nor2
 
 *------------------------------------------------------------------------------
 * operating point hints
@@ -244,6 +246,7 @@ destroy
 
 let half = $hi / 2
 set half = "$&half"
+alter vgsup dc = $hi
 dc vgate 0.45 0.85 4m
 meas dc gate_trip_v when v(gate_out)=$half fall=1
 print gate_trip_v

@@ -557,7 +557,7 @@ was made. Figures are from the schematic at the corner named.
    The first stage's reset stored -4 mV on its input, about 2.8 mV of input offset. Fix: half-size
    dummy switches, now about -0.1 mV.
 
-10.5 Input switch kick and stored stage transients (open at fast)
+10.5 Input switch kick and stored stage transients (fixed at fast by 10.6)
    The vtune and ladder switches kicked the coupling plate by tens of mV and compare glitched for
    1 to 2 ns. Fix: matched gate phases, dummies, and the vtune switch closing before the ladder
    switch opens. The fast corner still decides a 1 LSB difference wrongly. The stage resets open
@@ -570,7 +570,55 @@ was made. Figures are from the schematic at the corner named.
    2.8 ns window and every other vtune_dac row unchanged (vtune_dac bench, schematic). It is not in
    the product, because with it the model bench's DAC run at fast meets a singular matrix at the
    ladder's switch-tree nodes during its temperature sweep, which that bench refuses as an error.
-   Open (pending dac_comparator_decision).
+   A by-hand copy of that DAC run at fast (no mismatch) did not meet it with one or two such
+   inverters before each later reset, so the cause was not found. Note 10.6 replaced the delay.
+
+10.6 Later stages stored the ringing of the stage before (fixed)
+   With 0.3 um reset switches the second and third stages, still in reset, rang on the kick of the
+   stage before and stored it when their own resets opened (threshold +2.9 to +3.5 mV at fast).
+   Two 0.6 um long inverters before each later reset brought the fast threshold to +0.8 mV, but
+   put the last reset at 1.95 ns at slow, where the decision below the ladder came only after the
+   2.8 ns window (vtune_dac bench and by-hand threshold runs, schematic). Fix: 1 um reset switches,
+   with half-size dummies, in the second and third stages, which damp that ringing, with the old
+   reset timing. 2 um overshot to about -7 mV at fast on the switches' own charge. The threshold is
+   now +0.6 to +1.2 mV at fast by hand. The bench's whole-chain offset reads +1.01, and -0.67 to
+   +1.75 mV over ten mismatch seeds at fast, with every decision right and delays of 0.65 to
+   1.20 ns; at slow +0.28, and -0.61 to +0.93 mV over the eight seeds that ran, delays 1.73 to
+   2.20 ns (vtune_dac bench, schematic). The model bench's DAC run at fast now gives both
+   decisions right with no singular matrix (model bench at fast).
+
+10.7 Operating points at slow under mismatch (open)
+   At slow, seeds 3 and 8 of the vtune_dac bench fell back to the transient operating point and
+   were stopped at 5 minutes: seed 3 at the drift point at -40 C, seed 8 at the standby-entry run
+   and again at -40 C, both on the bias core and the ladder, with the comparator off. Seed 5 needed
+   true gmin stepping at 105 C. The drift now walks down from 105 C in 14.5 C steps, as the model
+   bench's DAC run does (note 9.8); that change ran at typical only. The standby-entry point is the
+   one that fails at ss, 1.14 V and -40 C (pending vtune_dac_crossing).
+
+10.8 Output gate replica cost the comparator's operating point (fixed)
+   The bench measures the output gate's trip on a replica NOR, swept in DC. Powered during the
+   other runs, the replica made the comparator runs' operating point fail gmin and source stepping
+   at fast (no mismatch) and at slow on mismatch seed 2, and fall back to the transient operating
+   point, although the circuit under test was unchanged. Fix: the replica's supply stays at 0 V
+   until its own sweep.
+
+10.9 Ladder reference error under mismatch (out of reach)
+   The ladder hangs from the bias block's tap9, and under mismatch its level follows tap9. The kit
+   gives every npn13G2 instance a 10% sigma area factor whatever its Nx, which is 3.6 mV sigma on
+   the core's VBE difference at 27 C, about 7% of the PTAT current. Bias block alone at fast, ten
+   seeds: tap9 at -40 C spans 0.852 to 0.922 V and its drift from -40 to 105 C -23.6 to +11.7 mV;
+   with the npn mismatch switched off (mm_ok=0 on its npn instances) 0.896 to 0.903 V and -1.3 to
+   +1.5 mV, so the npn pair and XQ3 set the error and MOS and rppd mismatch alone leave up to
+   3.6 mV. Eight separate instances for each of XQ1, XQ2 and XQ3 cut the spread at -40 C to
+   0.858 to 0.870 V and the drift's spread to 6.3 mV (by-hand bias runs, schematic). In the
+   vtune_dac bench over ten seeds the held error against the ideal levels read 4.2 to 47.8 mV at
+   fast and 8.3 to 70.3 mV at slow (eight seeds), and the drift 1.4 to 23.6 and 1.5 to 23.6 mV.
+   Meeting 2.35 mV at 3 sigma would take several hundred separate instances in each place, or a
+   trim. A ladder from the 1.2 V supply has no temperature drift but is 5% off at the slow and
+   fast supplies (45 mV at the top code). The store search compares vtune with this same ladder, so its
+   absolute error cancels in the held voltage, and only the drift over the standby temperature
+   change, the hold drop, one step and the comparator's offset reach it. Out of reach without trim
+   (pending vtune_dac_offset).
 
 11. Run cost
 ============

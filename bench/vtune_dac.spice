@@ -250,6 +250,7 @@ alter vgsup dc = $hi
 dc vgate 0.45 0.85 4m
 meas dc gate_trip_v when v(gate_out)=$half fall=1
 print gate_trip_v
+alter vgsup dc = 0
 
 *------------------------------------------------------------------------------
 * ladder drift at code 255, -40 and 105 C
@@ -268,13 +269,13 @@ alter vcode3 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode4 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode5 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
-option temp=-40
-op
-let cold_v_c255 = v(vtune)
+
+* The sweep walks down from 105 C, each point from the last, because a cold
+* first point at ss under mismatch found no operating point for the bias core.
+dc temp 105 -40 -14.5
+let hot_v_c255 = v(vtune)[0]
+let cold_v_c255 = v(vtune)[10]
 print cold_v_c255
-option temp=105
-op
-let hot_v_c255 = v(vtune)
 print hot_v_c255
 
 rusage all

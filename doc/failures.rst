@@ -592,8 +592,9 @@ was made. Figures are from the schematic at the corner named.
    were stopped at 5 minutes: seed 3 at the drift point at -40 C, seed 8 at the standby-entry run
    and again at -40 C, both on the bias core and the ladder, with the comparator off. Seed 5 needed
    true gmin stepping at 105 C. The drift now walks down from 105 C in 14.5 C steps, as the model
-   bench's DAC run does (note 9.8); that change ran at typical only. The standby-entry point is the
-   one that fails at ss, 1.14 V and -40 C (pending vtune_dac_crossing).
+   bench's DAC run does (note 9.8). That change ran at typical only, where seed 10 fell back at
+   the walk's first point, 105 C. The standby-entry point is the one that fails at ss, 1.14 V and
+   -40 C (pending vtune_dac_crossing).
 
 10.8 Output gate replica cost the comparator's operating point (fixed)
    The bench measures the output gate's trip on a replica NOR, swept in DC. Powered during the

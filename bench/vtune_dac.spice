@@ -94,6 +94,14 @@ XLC     compare   0  cap_cmim w=2u l=2u
 vunit   unit_src  0  1
 XRU     unit_src  0  0  rppd w=1u l=3.6u b=0
 
+* Replica of the comparator's output gate with its sample input low, swept
+* for the level of d3 at which the decision turns. Its supply stays at 0 V
+* until that sweep, because a powered replica cost the comparator runs'
+* operating point at slow under mismatch.
+vgate   gate_in   0  0
+vgsup   gate_vdd  0  0
+xgate   gate_in   0  gate_out  gate_vdd 0  vtune_dac_nor2
+
 *------------------------------------------------------------------------------
 * operating point hints
 *------------------------------------------------------------------------------
@@ -187,7 +195,7 @@ tran 5p 3.6n 0 25p
 let above_dv = v(vtune)[0] - v(out)[0]
 let zero_idd_a = -i(vdac)[0]
 print above_dv zero_idd_a
-wrdata compare_above.txt v(dac_zero) v(compare) v(xdac.d1)
+wrdata compare_above.txt v(dac_zero) v(compare) v(xdac.d1) v(xdac.d3)
 destroy
 
 * code 129: vtune one step below the ladder
@@ -201,7 +209,7 @@ alter vcode7 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 tran 5p 3.6n 0 25p
 let below_dv = v(vtune)[0] - v(out)[0]
 print below_dv
-wrdata compare_below.txt v(dac_zero) v(compare) v(xdac.d1)
+wrdata compare_below.txt v(dac_zero) v(compare) v(xdac.d1) v(xdac.d3)
 destroy
 
 *------------------------------------------------------------------------------
@@ -233,6 +241,18 @@ wrdata hold.txt v(vtune)
 destroy
 
 *------------------------------------------------------------------------------
+* trip of the output gate
+*------------------------------------------------------------------------------
+
+let half = $hi / 2
+set half = "$&half"
+alter vgsup dc = $hi
+dc vgate 0.45 0.85 4m
+meas dc gate_trip_v when v(gate_out)=$half fall=1
+print gate_trip_v
+alter vgsup dc = 0
+
+*------------------------------------------------------------------------------
 * ladder drift at code 255, -40 and 105 C
 *------------------------------------------------------------------------------
 
@@ -249,13 +269,13 @@ alter vcode3 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode4 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode5 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
-option temp=-40
-op
-let cold_v_c255 = v(vtune)
+
+* The sweep walks down from 105 C, each point from the last, because a cold
+* first point at ss under mismatch found no operating point for the bias core.
+dc temp 105 -40 -14.5
+let hot_v_c255 = v(vtune)[0]
+let cold_v_c255 = v(vtune)[10]
 print cold_v_c255
-option temp=105
-op
-let hot_v_c255 = v(vtune)
 print hot_v_c255
 
 rusage all

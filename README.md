@@ -107,18 +107,33 @@ schematic, typical), `doc/plots/lock_transient.png` (settling run), `doc/plots/p
 
 ## 3. Control logic
 
-The logic runs on the 320 MHz reference with an asynchronous active-low reset. After reset it counts
-the FLL divider's output against 256 reference cycles in a binary band search, keeps a band only if
-4096-cycle counts at 0.4 and 0.8 V bracket 8 GHz by 11 counts (20 MHz) each way, counts once more at
-0.6 V to find the half of that range holding the lock, counts K_VCO between the taps either side of the
-lock voltage interpolated on that half, and writes the pump code from a table centred on 606 MHz/V. It
-then presets vtune, releases the dividers on a reference edge and the PFD midway between reference
-edges, and runs the FLL until the inner window has held for 8 cycles. The FLL stays on for 96 more
-cycles with the inner window clear, so that its last pulses have left the filter before the gm pump
-takes over, and lock follows after 64 clear cycles. The outer flag on 4 of any 16 cycles is loss of lock; no
-relock within 3200 cycles restarts calibration. Standby stores the band and an 8-bit vtune code by a
-successive-approximation search with vtune_dac's comparator, 196 cycles a bit, and holds vtune from
-the DAC through tap code 7.
+The logic runs on the 320 MHz reference with an asynchronous active-low reset. Its plan constants
+(search and keep windows, keep margin, edge allowance, K_VCO taps, pump table and lock count) are
+stated once in `tools/plan/generate.py`, which writes the RTL package, the model header and the
+benches' constants. After reset the logic counts the FLL divider's output against 256 reference
+cycles in a binary band search, and keeps a band only if 4096-cycle counts at 0.4 and 0.8 V bracket
+8 GHz by 13 counts (25.4 MHz, 20 MHz of drift and 2 counts of error) each way. It counts once more at
+0.6 V to find the half of that range holding the lock, and counts K_VCO between the taps either side
+of the lock voltage interpolated on that half, with the lock tap held to 0.5 to 0.7 V so that both
+taps stay inside 0.4 to 0.8 V. The pump code comes from a table of sixteen codes nine to an octave,
+centred on 568 MHz/V, and a K_VCO outside the table means the band is not kept and the next band is
+tried. The logic then presets vtune, releases the dividers on a reference edge and the PFD midway
+between reference edges, and runs the FLL until the inner window has held for 8 cycles. The FLL stays
+on for 96 more cycles with the inner window clear, so that its last pulses have left the filter
+before the gm pump takes over. Lock follows after 64 clear cycles and a 256-cycle count of the FLL
+clock of 256 plus or minus 1. The count is cleared from the reference domain at each window's start,
+read 8 cycles after its end and repeated every 4096 cycles while locked, so a stopped divided clock
+reads as loss of lock. The PFD's flags read as set until a comparison has completed, and both enter
+the reference domain through two-flop synchronisers. The outer flag on 4 of any 16 cycles is loss of
+lock, and no relock within 3200 cycles restarts calibration. Standby from lock stores the band and an
+8-bit vtune code by a successive-approximation search with vtune_dac's comparator (registered once),
+196 cycles a bit, and holds vtune from the DAC through tap code 7. Standby from any other state stores
+nothing and wakes into a full calibration, and a request withdrawn during the store returns to lock.
+
+The strobe copy is driven by strobe_hold, strobe_request and chain_enable. The hold is high at reset,
+through calibration, acquisition and standby and across every code change, and the request rises only
+after the hold has fallen with the chain powered. The landed divider still has the single release
+input of its first design, which the top level takes as the inverse of the hold (section 1).
 
 The register map is given in the next table.
 

@@ -39,16 +39,22 @@ is checked every 16 reference cycles from cycle 160 and stops once two successiv
 drift less than 2 ps/us, or at 320 cycles. The check run simulates the whole transistor deck for ten
 reference cycles near the lock point. It starts from the state at the end of a 500 ns supply ramp of
 the same deck, with every node of the IP held except the tank, the VCO, the gm pump and the filter
-capacitor, and the tank kicked by 20 mV across the buffer outputs.
+capacitor, and the tank started by a 22.5 fC charge kick, as in the open-loop fit runs. The benches'
+analysis lives in `bench/analysis/` (Python, standard library only) with its tests, so the bench
+scripts only run simulations in order.
+
+The model bench judges bandwidth, jitter and relock at the lock point that the logic's own
+calibration reaches at each corner and at every band that the keep rule accepts there, and prints
+the worst. Relock is judged at the measured PFD offset and at both ends of its plus or minus 10 ps
+budget, with the held error taken from the vtune_dac bench's ten-seed figures.
 
 The divider bench reaches its operating point at every corner and seed from committed divider states
-(`bench/start/`), but the divider itself misses its rows and takes 245 to 533 s on one core a run.
-The thirty runs were about 137 of the 245.7 CPU-minutes that `make check` took in the clean-clone
-run of the commit that centred the PFD (49 minutes on 8 cores), over its 150 CPU-minute budget. KLU,
-a longer step and a switched hold in place of .ic each cut a run but lost the operating point or the
-run at some seed (design failure note 11.5), and the loop bench took 1,350 to 1,569 s a corner in
-that run (note 11.6). The divider's redesign with fewer devices and a DC state of its own, and its
-layout, are the next piece of work.
+(`bench/start/`), but the landed divider misses its rows and takes 245 to 533 s on one core a run,
+so `make check` stays over its 150 CPU-minute budget. A rebuild of the divider to the plan's release
+scheme (release flip-flop, ten-latch chain with taps one VCO period apart, a hold from the logic, a
+DC state from reset) gave 50.50% duty at nominal typical but has no operating point at slow and
+fast, and two DC-coupled clock receivers missed their matching budget. Neither is adopted (design
+failure notes 4.14 to 4.19 and 6.21 to 6.28), and the rebuild is the next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
@@ -65,13 +71,13 @@ figures marked model come from the C++ loop model on parameters measured from th
 | VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.674 GHz | schematic, vco bench | met |
 | VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.768 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
 | Least overlap of adjacent bands | 1 MHz or more | 209.2 MHz | 158.7 MHz | 265.0 MHz | schematic, vco bench | met |
-| Band coverage margin (project row) | 0 MHz or more | 82.4 MHz | 29.5 MHz | 133.5 MHz | schematic, vco bench | met |
-| Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 20 MHz |
+| Band coverage margin (project row) | 0 MHz or more | 75.6 MHz | 29.5 MHz | 133.5 MHz | schematic, vco bench (typical under the keep margin of 13 counts; slow and fast under the earlier 20 MHz margin plus 4 MHz) | met |
+| Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
-| Loop bandwidth | 2.8 to 5.2 MHz | 3.33 MHz | 3.27 MHz | 3.50 MHz | model, model bench | met |
-| Relock from standby | 1000 ns or less | 806.3 ns | 918.8 ns | 440.6 ns | model, model bench | met |
-| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.384 ps | 0.473 ps | 0.330 ps | model, model bench | met |
+| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 3.94 to 4.50 MHz | 3.94 to 4.22 MHz | 3.25 to 4.28 MHz | model, model bench at the calibrated lock point and every kept band | met |
+| Relock from standby, PFD offset at -10, measured, +10 ps | 1000 ns or less | 868.8, 771.9, 825.0 ns | 903.2, 884.4, 881.3 ns | 1053.1, 662.5, 1000.02 ns | model, model bench, held DAC error 14.75 mV | missed at fast, pending |
+| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.370 ps | 0.466 ps | 0.318 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.025 ps | 0.170 ps | 0.052 ps | schematic, loop bench settling run | met |
 | Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.0 ps | 35.1 ps | schematic, loop bench settling run | met |
 | End drift of the settling run (project row) | 2 ps/us or less | 0.17 ps/us | 1.56 ps/us | 0.49 ps/us | schematic, loop bench settling run (319, 271 and 303 cycles) | met |
@@ -81,20 +87,24 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0011 | 1, 1, 25.0033 | 1, 1, 24.9999 | schematic, loop bench check run | met |
 | Clock duty under mismatch, ten seeds | 50 +- 1.5% | 48.95 to 51.43% | 49.10 to 52.46% | 48.81 to 51.57% | schematic, divider bench | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
-| Logic bench failures | 0 | 0 | | | model with the RTL, logic bench | met |
+| Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
-| vtune_dac step, output error, drift | 2.6, 2.35, 2.35 mV | 2.349, 1.544, 0.999 mV | 2.356, 1.170, 1.203 mV | 2.353, 0.325, 0.263 mV | schematic, vtune_dac bench | met |
-| vtune_dac comparator, 1 LSB decision | correct | correct | correct | wrong | schematic, vtune_dac bench | missed at fast, pending |
+| vtune_dac step, output error, drift | 2.6, 2.35, 2.35 mV | 2.349, 1.544, 0.996 mV | 2.356, 1.161, 1.204 mV | 2.353, 0.324, 0.264 mV | schematic, vtune_dac bench, nominal seed | met |
+| vtune_dac comparator 3-sigma offset, ten seeds | | +2.29 mV | +1.79 mV | +3.13 mV | schematic, vtune_dac bench | |
+| vtune_dac comparator, 1 LSB decision | correct | correct | correct | correct | schematic, vtune_dac bench | met |
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
 The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
-model, loop and divider figures are from the clean-clone `signoff run` of the commit that centred the
-PFD, whose model and loop figures match `signoff sim` runs of the same benches to the printed digit.
-There a loop bench run cost 1,350 to 1,569 s of CPU a corner (settling run 653 to 791 s, check run
-with its start 493 to 601 s). The whole `signoff run` of `make check` on a clean clone
-gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
+model figures are from `signoff sim` runs of the model bench with the gm pump as committed (156 to
+217 s of characterisation CPU a corner); relock there still took the earlier placeholder held DAC
+error of 14.75 mV, which the committed figures of `bench/model/dac_mismatch.txt` replace. The loop and
+divider figures are from the clean-clone `signoff run` of the commit that centred the PFD; a loop
+bench run at slow on the analysis module took 1,369 s (settling run 692 s over 271 cycles, check run
+399 s, ramp 60 s, model step 116 s, fits 66 s, lock point 36 s). The whole `signoff run` of `make
+check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is
+the reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block
 runs as the model bench) give a model cold start that locks in 180.6, 180.6 and 135.7 us of simulated
@@ -133,7 +143,7 @@ nothing and wakes into a full calibration, and a request withdrawn during the st
 The strobe copy is driven by strobe_hold, strobe_request and chain_enable. The hold is high at reset,
 through calibration, acquisition and standby and across every code change, and the request rises only
 after the hold has fallen with the chain powered. The landed divider still has the single release
-input of its first design, which the top level takes as the inverse of the hold (section 1).
+input of its first design, high where the logic has strobe_hold low and strobe_request high (section 1).
 
 The register map is given in the next table.
 
@@ -155,11 +165,12 @@ Two commands do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make loop` | the loop bench at the typical corner, printing its figures |
-| `make check` | unit tests, model tests, RTL lint and synthesis check, then `signoff run signoff/letdiv.toml` |
+| `make check` | unit tests (tools, plan, analysis, model, reset faults), RTL lint and synthesis check, then `signoff run signoff/letdiv.toml` |
 
 Other targets are `make vco`, `make divider`, `make bias`, `make vtune_dac`, `make fll_pump` and
 `make model-bench` (one bench at the typical corner), `make logic` (the logic bench), `make reset`
-(the Icarus reset test), `make model-params` (the committed model parameters, from block runs at the
+(the Icarus reset test, non-zero on a failure), `make plan` (the generated plan constants),
+`make model-params` (the committed model parameters, from block runs at the
 three corners), `make start-states` (the divider bench's committed start states), `make bringup`,
 `make tables` and `make plots` (needs matplotlib from PyPI).
 
@@ -176,9 +187,9 @@ make, g++, python3 and gawk from Debian's packages, runs `make check` and prints
 | `spice/` | one subcircuit a block, the coil model and the top level `letdiv.spice` |
 | `rtl/` | the control logic, one module a file, and its lint and synthesis rules |
 | `model/` | the C++ loop model and the committed parameters of each corner |
-| `bench/` | ngspice benches of signoff and their scripts; `bench/model/` the model bench's block decks, `bench/start/` the divider's start states, `bench/standins/` the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
-| `tools/` | the C++ measurement program and the strobe code table with its event model |
+| `bench/` | ngspice benches of signoff and their scripts; `bench/analysis/` the benches' analysis modules, `bench/model/` the model bench's block decks, `bench/start/` the divider's start states, `bench/standins/` the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
+| `tools/` | the C++ measurement program, the strobe code table with its event model, and the plan constants' generator (`tools/plan/`) |
 | `tables/` | the sizing-table generator and the tables it wrote |
-| `tests/` | unit tests, the logic bench, the reset test and the fault patches; `tests/cases/` holds inputs the project writes |
+| `tests/` | unit tests, the analysis tests, the logic bench, the reset test and the fault patches; `tests/cases/` holds inputs the project writes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |

@@ -234,21 +234,25 @@ table gives the five findings.
      - high
      - A ten-latch chain with five taps one VCO period apart on one clock phase, after latches 2, 4,
        6, 8 and 10.
-     - @F15@
+     - None yet. The chain was built in a rebuild of the divider that is not adopted (design failure
+       notes 4.14 to 4.19, pending divider_release), so strobe_delay stays open.
    * - 16
      - With the copy's reset made only of the release gate, the copy is unforced at DC and released
        during cold start, and an unpowered CML tap has both outputs at vcc.
      - high
      - The copy's reset is the release pulse ORed with a hold from the logic, asserted at DC and
        through cold start, acquisition, standby and every parity change; each tap has a keeper.
-     - @F16@
+     - The logic bench checks every cycle of every case that strobe_hold is high at reset, through
+       calibration, acquisition, standby and code changes, and that the request follows the hold's
+       fall (model with the RTL). The divider side is in the rebuild that is not adopted.
    * - 17
      - The pump table was off centre and the loop gain's spread over its budget, so the bandwidth
        reached 4.9 to 6.0 MHz.
      - high
      - The table is centred on the K_VCO that calibration counts, with A_s taken at 1.20x, and
        bandwidth is judged at the calibrated lock point.
-     - @F17@
+     - loop_bandwidth at the calibrated lock point and every kept band: 3.25 to 4.50 MHz over the
+       three corners, 15.6% from the nearer limit (model bench, design failure note 5.19).
    * - 18
      - The keep margin and the coverage rule differed, so a VCO that just met the rule left holes
        between bands and about 7.5% of parts ended in cal_fail.
@@ -256,14 +260,16 @@ table gives the five findings.
      - One rule, stated once in tools/plan/generate.py: a band's span from 0.4 to 0.8 V at the
        lowest slope must reach the widest spacing plus twice the keep margin of 13 counts
        (25.4 MHz). The RTL, the model and the VCO bench take it from the generated files.
-     - @F18@
+     - make test-plan checks the generated files; vco_coverage_margin under the one rule is 75.6 MHz
+       at typical (VCO bench, schematic).
    * - 19
      - A stopped divided clock goes unreported, because the lock count lives in the divided clock's
        domain and a stale 256 is read.
      - medium
      - The count is cleared from the reference domain at each window's start and read at a fixed
        time after its end; a missing or wrong count is loss of lock.
-     - @F19@
+     - Logic bench cases loss_of_lock_divided_clock_stopped and
+       no_lock_divided_clock_never_started_after_wake (model with the RTL).
 
 5. Review of the built design at its third landing
 ===================================================
@@ -286,49 +292,61 @@ table gives the eight findings, each shown by such a run.
        three of seven slow seeds ran a whole VCO cycle off, because the release was an RC node.
      - high
      - Release as section 2.3 of the plan now has it, timed by the selected tap's VCO edge.
-     - @F20@
+     - None yet. The rebuild of design failure note 4.14 is not adopted (pending divider_release and
+       strobe_delay).
    * - 21
      - The AC-coupled receiver drifted to its trip point after a static input, went blind for 2.4 ns
        and then crept by 100 ps, and the pair of receivers differed by 3.05 ps sigma.
      - high
-     - @F21FIX@
-     - @F21@
+     - A receiver with a defined rest state, sized from separate parallel instances for the matching
+       budget of the plan's section 4.6.
+     - The receiver bench prints the rest state, the common-mode step and the pair figures. Two
+       DC-coupled receivers missed their matching and were not adopted (design failure notes 6.21 to
+       6.28, pending receiver_duty).
    * - 22
      - The divider bench's own start and slot starts set the duty figure (76% to 52% settling at
        slow, one 25 to 46% cycle at each slot start).
      - medium
      - Duty is judged after the receiver has settled and away from code changes, and no tail is
        switched in the release path.
-     - @F22@
+     - None yet. The landed divider bench still judges duty across its slot starts (pending
+       clock_duty).
    * - 23
      - Good parts ended in cal_fail when a kept band's K_VCO taps landed on its flat top and the
        count fell outside the pump table.
      - high
      - A K_VCO outside the table means the band is not kept and the next band is tried, and the
        K_VCO taps stay inside 0.4 to 0.8 V.
-     - @F23@
+     - Logic bench band_grid_sweep at every corner (41 of 41 grid positions lock, none ends in
+       cal_fail) and pump_table_reach (codes 1 to 14 reach counts 34 to 99 against the 36 to 94 that
+       kept bands show), model with the RTL.
    * - 24
      - Lock was declared with no divided edges, because the PFD's flags reset to inside.
      - high
      - The flags read as set until a comparison has completed (pfd.spice and the model), and lock
        needs a 256-cycle count of 256 plus or minus 1, repeated every 4096 cycles.
-     - @F24@
+     - A by-hand PFD deck at three corners shows both flags set until the first comparison; logic
+       bench cases no_lock_vco_held_off_at_wake and no_lock_dividers_held_after_calibration.
    * - 25
      - Standby was honoured only from lock.
      - high
      - Standby from every state; from any state but lock nothing is stored and the wake starts a
        full calibration; a withdrawn request returns to lock; pin and register are ORed.
-     - @F25@
+     - Logic bench standby cases in every state, a store withdrawn after 10 and 700 cycles, and pin and
+       register in both orders (model with the RTL).
    * - 26
      - The model was judged at a lock point the part never uses, and the fast bandwidth fell to
        3.00 MHz at the logic's own lock point.
      - high
      - Bandwidth, jitter and relock are judged at the calibrated lock point and the worst kept band.
-     - @F26@
+     - The model bench prints bandwidth, jitter and relock at the calibrated band and every kept band
+       and judges the worst (design failure note 5.16).
    * - 27
      - Relock rested on a PFD offset that left out the divider chain and on a nominal DAC offset.
      - high
      - The offset is measured through the divider chain at each corner, relock is judged at both ends
        of the plus or minus 10 ps budget, and the DAC's held error takes its 3-sigma mismatch
        figures.
-     - @F27@
+     - Relock at -10 ps, the measured offset and +10 ps with the held error of
+       bench/model/dac_mismatch.txt; fast misses at -10 ps (pending relock). The offset through the
+       divider chain has no operating point yet (pending pfd_windows).

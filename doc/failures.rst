@@ -479,6 +479,15 @@ was made. Figures are from the schematic at the corner named.
    after enable (10.5 ns before), with unchanged linearity at 0.3 V held (DC and AC sweeps of the
    pump alone, typical, schematic). Relock at fast fell from 1115.6 to 1053.1 ns at -10 ps.
 
+5.20 Model against the settling run at fast (open)
+   After the pump table moved to nine steps an octave and the gm pump was raised 1.25 times, the
+   model's step response at fast differs from the settling run by 23.1% (worst 8.17 ps at cycle 92
+   of 191, band 1 locked at 0.70 V with gm code 7), against 19.2% before; with the table's new step
+   and the pump before the raise it read 21.0% (loop bench, signoff sim at fast, model and
+   schematic). Typical and slow read 8.5% and 5.7% with the pump before the raise. Band 1 locks on
+   the flat upper part of its tuning curve, where the model's tuning table and the transistor VCO
+   part most. Open.
+
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
 

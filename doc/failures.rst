@@ -485,8 +485,8 @@ was made. Figures are from the schematic at the corner named.
    of 191, band 1 locked at 0.70 V with gm code 7), against 19.2% before; with the table's new step
    and the pump before the raise it read 21.0% (loop bench, signoff sim at fast, model and
    schematic). Typical and slow read 8.5% and 5.7% with the pump before the raise. Band 1 locks on
-   the flat upper part of its tuning curve, where the model's tuning table and the transistor VCO
-   part most. Open.
+   the flat upper part of its tuning curve; whether the model's tuning table parts from the
+   transistor VCO there has not been checked. Open.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================

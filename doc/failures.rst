@@ -1082,3 +1082,11 @@ was made. Figures are from the schematic at the corner named.
    The rebuilt divider of note 4.14 ran 6.3 s of CPU a simulated nanosecond at typical at 2.5 ps
    steps. At 4.93 ps steps its 36.5 ns bench took 170 s of CPU at typical (divider bench, schematic,
    signoff sim, one run), against about 120 s wanted at slow.
+
+11.11 Supply ramp of the check run stopped at fast (fixed)
+   With the gm pump raised 1.25 times (note 5.19), the 500 ns supply ramp that gives the check run
+   its start state stopped at fast with "timestep too small" at 19.7 ns on an npn13G2 of the bias
+   block, at 200 ps steps with gear integration, so the check rows gave no figure (loop bench,
+   signoff sim at fast). The same ramp ran at 200 ps before the raise. Fix: 150 ps steps, with which
+   the ramp runs to its end at typical, slow and fast (the start deck by hand at each corner, 85 to
+   90 s of CPU against 32 s at 200 ps before its stop); 100 ps also ran at fast (114 s).

@@ -75,13 +75,12 @@ CHECK_SKIP   = 0.5
 CHECK_CYCLES = 10
 CHECK_OFFSET = 35e-12
 
-# The whole deck's start state comes from a supply ramp at 200 ps steps. The
+# The whole deck's start state comes from a supply ramp at 150 ps steps. The
 # bias settles within 500 ns at every corner, and in the last 20 ns no node
-# outside the VCO may move by more than 5 mV. Against 100 ps steps the held
-# state moves by 7.3 mV at most, on an inner node of the PFD at fast, and the
-# check run's held voltage by 6 nV.
+# outside the VCO may move by more than 5 mV. At 200 ps steps the fast ramp
+# stopped on a time step in the bias block with the raised gm pump.
 START_STOP      = 500e-9
-START_STEP      = 200e-12
+START_STEP      = 150e-12
 START_WINDOW    = 20e-9
 START_SETTLED_V = 5e-3
 

@@ -71,21 +71,21 @@ figures marked model come from the C++ loop model on parameters measured from th
 | VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.674 GHz | schematic, vco bench | met |
 | VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.768 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
 | Least overlap of adjacent bands | 1 MHz or more | 209.2 MHz | 158.7 MHz | 265.0 MHz | schematic, vco bench | met |
-| Band coverage margin (project row) | 0 MHz or more | 75.6 MHz | 29.5 MHz | 133.5 MHz | schematic, vco bench (typical under the keep margin of 13 counts; slow and fast under the earlier 20 MHz margin plus 4 MHz) | met |
+| Band coverage margin (project row) | 0 MHz or more | 75.6 MHz | 22.7 MHz | 126.7 MHz | schematic, vco bench, keep margin of 13 counts | met |
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
-| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 3.94 to 4.50 MHz | 3.94 to 4.22 MHz | 3.25 to 4.28 MHz | model, model bench at the calibrated lock point and every kept band | met |
-| Relock from standby, PFD offset at -10, measured, +10 ps | 1000 ns or less | 868.8, 771.9, 825.0 ns | 903.2, 884.4, 881.3 ns | 1053.1, 662.5, 1000.02 ns | model, model bench, held DAC error 14.75 mV | missed at fast, pending |
+| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.499 MHz | 4.223 MHz | 3.248 MHz | model, model bench at the calibrated lock point and every kept band | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 906.3 ns | 934.4 ns | 1062.5 ns | model, model bench, held DAC error from ten vtune_dac seeds | missed at fast, pending |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.370 ps | 0.466 ps | 0.318 ps | model, model bench, worst kept band | met |
-| Settled phase error, last 40 cycles | 2 ps or less | 0.025 ps | 0.170 ps | 0.052 ps | schematic, loop bench settling run | met |
-| Phase error at the start of the run | 20 ps or more | 34.8 ps | 34.0 ps | 35.1 ps | schematic, loop bench settling run | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 0.17 ps/us | 1.56 ps/us | 0.49 ps/us | schematic, loop bench settling run (319, 271 and 303 cycles) | met |
-| Pump code before limiting (project row) | 0.5 to 14.5 | 0.91 | 1.28 | 1.37 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 10.9% | 8.1% | 19.2% | model and schematic, loop bench | met |
-| Power at typical | 100 mW or less | 70.42 mW | 69.19 mW | 71.79 mW | schematic, loop bench check run | met |
-| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0011 | 1, 1, 25.0033 | 1, 1, 24.9999 | schematic, loop bench check run | met |
-| Clock duty under mismatch, ten seeds | 50 +- 1.5% | 48.95 to 51.43% | 49.10 to 52.46% | 48.81 to 51.57% | schematic, divider bench | pending |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.039 ps | 0.088 ps | 0.084 ps | schematic, loop bench settling run | met |
+| Phase error at the start of the run | 20 ps or more | 34.9 ps | 34.6 ps | 35.3 ps | schematic, loop bench settling run | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.32 ps/us | 0.78 ps/us | 0.66 ps/us | schematic, loop bench settling run | met |
+| Pump code before limiting (project row) | 0.5 to 14.5 | 4.06 | 5.81 | 7.41 | schematic, loop bench | met |
+| Model against the settling run | 20% or less | 8.5% | 6.4% | 23.1% | model and schematic, loop bench | missed at fast, pending |
+| Power at typical | 100 mW or less | 70.48 mW | 69.24 mW | 71.88 mW | schematic, loop bench check run | met |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
+| Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
@@ -96,15 +96,17 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The VCO, bias and vtune_dac figures are from `signoff sim` runs of their benches at each corner. The
-model figures are from `signoff sim` runs of the model bench with the gm pump as committed (156 to
-217 s of characterisation CPU a corner); relock there still took the earlier placeholder held DAC
-error of 14.75 mV, which the committed figures of `bench/model/dac_mismatch.txt` replace. The loop and
-divider figures are from the clean-clone `signoff run` of the commit that centred the PFD; a loop
-bench run at slow on the analysis module took 1,369 s (settling run 692 s over 271 cycles, check run
-399 s, ramp 60 s, model step 116 s, fits 66 s, lock point 36 s). The whole `signoff run` of `make
-check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is
-the reference.
+The figures are from the clean-clone `signoff run` of the commit that remade the model parameters,
+except the loop bench's at fast, which come from a `signoff sim` run of the commit after it (that
+clean-clone run stopped the fast check run's supply ramp on a time step, design failure note 11.11),
+and the divider's strobe figures, from the earlier clean-clone run of the commit that centred the PFD.
+In that run `make check` took 299.6 CPU-minutes, on a machine that was also running three loop
+benches, against its 150 CPU-minute budget. The loop bench took 1,571, 1,597 and 940 s of CPU at
+typical, slow and fast (settling runs 673, 706 and 584 s; the fast run stopped at its ramp), and
+1,506, 1,524 and 1,528 s at typical, slow and fast in the `signoff sim` runs of the following commit.
+The model bench's block runs took 185, 222 and 265 s. The whole `signoff run` of `make check` on a
+clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is the
+reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block
 runs as the model bench) give a model cold start that locks in 180.6, 180.6 and 135.7 us of simulated

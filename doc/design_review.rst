@@ -175,7 +175,8 @@ budget, and read once more against the specification. The five findings are belo
      - The measured range is used throughout. After the VCO's coverage fix K_VCO at the lock point is
        645, 738 and 792 MHz/V (slow, typical, fast). The pump code rule is centred on 606 MHz/V, the
        middle of the spread that the calibration counts, with codes spaced by 2^(1/12), and the spur
-       allowance at 792 MHz/V is 8.1 mV of ripple.
+       allowance at 792 MHz/V is 8.1 mV of ripple. The table now steps a ninth of an octave centred
+       on 568 MHz/V, so that it reaches every K_VCO a kept band shows (finding 23).
      - VCO bench kvco_lock_mhz_per_v at every corner, the model's bandwidth row, and the spur bench
        (not built yet, pending spur_bench).
    * - 11

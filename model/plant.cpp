@@ -31,13 +31,36 @@ VcoTable::VcoTable(const Params& params)
 {
 }
 
-// Linear between the taps at 0.3 to 0.9 V, extended by the end segments.
+// Cubic between the taps, with each tap's slope the mean of the segments
+// beside it, and straight beyond the end taps. Straight segments put a kink
+// at every tap, so a band locked just past a tap took the next segment's
+// slope (473 MHz/V at fast band 1 against 596 MHz/V in the transistor VCO).
 double VcoTable::shape(double vtune) const
 {
+    constexpr int last = shape_tap_count - 1;
+    auto tangent = [&](int tap) {
+        if (tap == 0)
+            return taps_[1] - taps_[0];
+        if (tap == last)
+            return taps_[last] - taps_[last - 1];
+        return 0.5 * (taps_[tap + 1] - taps_[tap - 1]);
+    };
+
     double x = (vtune - tap_base_v) / tap_step_v;
-    int i = std::clamp(static_cast<int>(std::floor(x)), 0, shape_tap_count - 2);
-    double s = taps_[i] + (taps_[i + 1] - taps_[i]) * (x - i);
-    return (s - taps_[0]) / (taps_[shape_tap_count - 1] - taps_[0]);
+    double s;
+    if (x <= 0) {
+        s = taps_[0] + tangent(0) * x;
+    } else if (x >= last) {
+        s = taps_[last] + tangent(last) * (x - last);
+    } else {
+        int i = std::min(static_cast<int>(std::floor(x)), last - 1);
+        double u = x - i;
+        double u2 = u * u;
+        double u3 = u2 * u;
+        s = (2 * u3 - 3 * u2 + 1) * taps_[i] + (u3 - 2 * u2 + u) * tangent(i)
+          + (3 * u2 - 2 * u3) * taps_[i + 1] + (u3 - u2) * tangent(i + 1);
+    }
+    return (s - taps_[0]) / (taps_[last] - taps_[0]);
 }
 
 double VcoTable::frequency(int band, double vtune) const

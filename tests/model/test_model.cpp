@@ -445,6 +445,42 @@ void test_counted_kvco()
 }
 
 //------------------------------------------------------------------------------
+// tuning table between and across the taps
+//------------------------------------------------------------------------------
+// On the S-shaped taps {0, 0.1, 0.3, 0.6, 0.85, 0.97, 1.0} the slope at the
+// 0.7 V tap is the mean of the segments beside it, (0.97 - 0.6) / 0.2 V of the
+// shape, on both sides; straight segments would give 2.5 and 1.2 there. Midway
+// between 0.6 and 0.7 V the cubic reads 0.725 + (0.275 - 0.185) / 8.
+
+void test_vco_table()
+{
+    Params params = parse(parameter_text(), keys_loop);
+    const double shape[] = {0, 0.1, 0.3, 0.6, 0.85, 0.97, 1.0};
+    for (int t = 0; t < shape_tap_count; ++t)
+        params.vco_shape[t] = shape[t];
+    VcoTable vco(params);
+
+    double worst = 0;
+    for (int t = 0; t < shape_tap_count; ++t)
+        worst = std::max(worst, std::fabs(vco.shape(0.3 + 0.1 * t) - shape[t]));
+    check(worst < 1e-12, "tuning table through every tap", format("worst %.3g over %.0f taps", worst, shape_tap_count));
+
+    double dv = 1e-4;
+    double below = (vco.shape(0.7) - vco.shape(0.7 - dv)) / dv;
+    double above = (vco.shape(0.7 + dv) - vco.shape(0.7)) / dv;
+    check(std::fabs(below - 1.85) < 0.01 && std::fabs(above - 1.85) < 0.01,
+          "tuning slope continuous at a tap", format("%.4f below and %.4f above, expected 1.85", below, above));
+
+    double middle = vco.shape(0.65);
+    check(std::fabs(middle - 0.73625) < 1e-9, "tuning table midway between taps",
+          format("%.6f, expected %.5f", middle, 0.73625));
+
+    double beyond = (vco.shape(0.95) - vco.shape(0.9)) / 0.05;
+    check(std::fabs(beyond - 0.3) < 1e-9, "tuning table straight beyond the last tap",
+          format("%.6f, expected %.1f", beyond, 0.3));
+}
+
+//------------------------------------------------------------------------------
 // pump table and keep rule of the frequency plan
 //------------------------------------------------------------------------------
 // K_VCO of 2^(2.5/s) and 2^(-3.5/s) times the plan's centre, with s the
@@ -579,6 +615,7 @@ int main()
     test_dividers_and_pfd();
     test_bandwidth();
     test_counted_kvco();
+    test_vco_table();
     test_pump_table();
     test_keep_rule();
     test_relock_measure();

@@ -59,8 +59,9 @@ analysis begin --model-params "$model_params"
 
 # Open-loop runs of the transistor VCO, tank, buffer and sampler, one run a
 # vtune level, because the varactor's AC-coupled gates take far longer than a
-# run to follow a vtune step. The analysis asks for each level that the
-# calibration's band search and lock fit need, then writes the stand-ins.
+# run to follow a vtune step. The analysis asks for each level that the lock
+# fit needs on the model's calibrated band (the calibration's whole band
+# search without model parameters), then writes the stand-ins.
 while true; do
     name=$(analysis fit-next) || exit 2
     [ -n "$name" ] || break
@@ -74,8 +75,8 @@ done
 simulate sweep || exit 2
 analysis lockpoint || exit 2
 
-# The settling run stops at the first check between chunks that finds both
-# drift windows settled, or at its cycle cap.
+# The settling run stops at the first check between chunks that finds its
+# last window settled, or at its cycle cap.
 simulate settle || exit 2
 analysis settle-figures || exit 2
 

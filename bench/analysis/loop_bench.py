@@ -53,19 +53,20 @@ T_CLOSE   = 10e-12
 SWEEP_SLIDE  = 5
 SWEEP_CYCLES = 12
 
-# The filter's zero near 1 MHz and the crossover near 2 MHz leave a ringing
-# tail of a few ps, which takes about 270 to 320 reference cycles from a
-# 33 ps start to drift less than 2 ps/us. The settling run is checked every
-# SETTLE_CHUNK cycles from SETTLE_FIRST on, and stops at the first check
-# where the last 40 cycles and the 40 before them both drift less than
-# SETTLE_DRIFT, or at the cap. Two windows are needed, because one window at
-# a turn of the ringing reads almost no drift.
+# The filter's zero near 1 MHz leaves a tail that takes about 150 to 200
+# reference cycles from a 27 ps start to drift less than 2 ps/us. The settling run is checked every SETTLE_CHUNK cycles from
+# SETTLE_FIRST on, and stops at the first check where the last 40 cycles
+# drift less than SETTLE_DRIFT and stay within SETTLE_SPREAD of their final
+# phase, or at the cap. One window at a turn of a ringing reads almost no
+# drift, so the spread bound, a quarter of the settled-error row, keeps such
+# a turn from passing unless the ringing is below about 2.6 ps.
 SETTLE_CAP    = 320
-SETTLE_FIRST  = 160
-SETTLE_CHUNK  = 16
+SETTLE_FIRST  = 112
+SETTLE_CHUNK  = 8
 SETTLE_DRIFT  = 2.0
+SETTLE_SPREAD = 0.5
 SETTLE_WINDOW = 40
-START_OFFSET  = 33e-12
+START_OFFSET  = 27e-12
 
 # The check run's tank starts from the same charge kick as the open-loop
 # runs, so the crossing of the run nearest the lock voltage places the
@@ -211,6 +212,19 @@ def lock_segment(points, target=F_TARGET):
     return vlock, slope, round(10 * vlock), round(10 * v0), round(10 * v1)
 
 
+def local_slope(points, vtune):
+    """Slope at VTUNE of the parabola through the three (level, frequency) pairs nearest it."""
+    nearest = sorted(set(points), key=lambda point: (abs(point[0] / 10 - vtune), point[0]))[:3]
+    if len({level for level, _ in nearest}) < 3:
+        raise BenchError("the local slope at %.4g V needs three levels, not %d" % (vtune, len(nearest)))
+    slope = 0.0
+    for i, (level, frequency) in enumerate(nearest):
+        others = [other / 10 for j, (other, _) in enumerate(nearest) if j != i]
+        here = level / 10
+        slope += frequency * ((vtune - others[0]) + (vtune - others[1])) / ((here - others[0]) * (here - others[1]))
+    return slope
+
+
 def pump_code(kvco, k_mid=K_MID):
     """Code that holds K_VCO x gm at its nominal product: gm_k = gm_0 2^(k/s), s the plan's steps an octave, 7.5 at k_mid."""
     if kvco <= 0:
@@ -219,11 +233,12 @@ def pump_code(kvco, k_mid=K_MID):
     return exact, max(0, min(plan.PUMP_CODE_COUNT - 1, round(exact)))
 
 
-def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
+def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN, search=True):
     """Band search and lock fit over MEASURED[(band, level)] frequencies.
 
     Raises NeedRun for the first level that is not measured yet, so that it
-    can be called again after each run.
+    can be called again after each run. Without SEARCH the band is taken as
+    kept, and only the levels of the lock fit are asked for.
     """
     def at(band, level):
         if (band, level) not in measured:
@@ -231,8 +246,15 @@ def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
         return measured[(band, level)]
 
     band = first_band
-    kept = False
-    for _ in range(4):
+    kept = not search
+    if not search:
+        level = 6
+        direction = 1 if at(band, level) < target else -1
+        while (at(band, level) < target) == (direction > 0):
+            level += direction
+            if not 4 <= level <= 8:
+                raise BenchError("band %d does not reach %.4g Hz between 0.4 and 0.8 V" % (band, target))
+    for _ in range(4 if search else 0):
         f6 = at(band, 6)
         if abs(f6 - target) > FAR_FROM_TARGET:
             step = round((target - f6) / BAND_SPACING)
@@ -273,7 +295,11 @@ def fit_plan(first_band, measured, target=F_TARGET, keep=KEEP_MARGIN):
     offset = plan.KVCO_TAP_OFFSET
     kvco = (at(band, middle + offset) - at(band, middle - offset)) / plan.KVCO_SPACING_V
     at(band, tap)
-    return {"band": band, "vlock": vlock, "slope": slope, "tap": tap, "kvco": kvco}
+
+    # The stand-in takes the tuning curve's own slope at the lock voltage,
+    # because the segment's slope parts from it where the curve bends.
+    local = local_slope([(level, f) for (b, level), f in measured.items() if b == band], vlock)
+    return {"band": band, "vlock": vlock, "slope": slope, "tap": tap, "kvco": kvco, "kvco_local": local}
 
 
 def run_name(band, level):
@@ -345,11 +371,11 @@ def start_phase(phase_file, start, threshold):
     return crossings[0] - edges[0]
 
 
-def settled(figures, limit=SETTLE_DRIFT):
-    """Both drift windows within LIMIT, absolute."""
-    if "drift_ps_per_us" not in figures or "prior_drift_ps_per_us" not in figures:
+def settled(figures, drift=SETTLE_DRIFT, spread=SETTLE_SPREAD):
+    """Last window's drift within DRIFT and its phase within SPREAD of the final phase."""
+    if "drift_ps_per_us" not in figures or "lock_error_ps" not in figures:
         return False
-    return abs(figures["drift_ps_per_us"]) <= limit and abs(figures["prior_drift_ps_per_us"]) <= limit
+    return abs(figures["drift_ps_per_us"]) <= drift and figures["lock_error_ps"] <= spread
 
 
 def read_figures(path):
@@ -620,11 +646,16 @@ def command_begin(arguments):
     settle_cap()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC"):
         environment(name)
+    # The model bench's band comes from the logic's calibration, keep rule
+    # included, on the same VCO at this corner, so the fit does not repeat
+    # the keep rule's counts at 0.4 and 0.8 V.
     first = plan.SEARCH_FIRST_BAND
+    from_model = False
     params = arguments.model_params
     if params and os.path.exists(params) and os.path.getsize(params) > 0:
         first = int(figure(params, "vco_band_lock"))
-    save_state({"first_band": first, "model_params": params})
+        from_model = True
+    save_state({"first_band": first, "band_from_model": from_model, "model_params": params})
 
 
 def command_deck(arguments):
@@ -661,7 +692,7 @@ def command_fit_next(arguments):
         band, level = (int(part) for part in name[1:].split("_t"))
         measured[(band, level)] = open_loop_frequency(name + ".log")
     try:
-        result = fit_plan(state["first_band"], measured)
+        result = fit_plan(state["first_band"], measured, search=not state.get("band_from_model", False))
     except NeedRun as need:
         name = run_name(need.band, need.level)
         if name in state.get("fit_runs", []):
@@ -673,17 +704,18 @@ def command_fit_next(arguments):
     # the lock fit's own rounding, as the calibration's table reads it
     result["vlock"] = float("%.4f" % result["vlock"])
     result["slope"] = float("%.6e" % result["slope"])
+    result["kvco_local"] = float("%.6e" % result["kvco_local"])
     exact, code = pump_code(result["kvco"])
     if not 0 <= round(exact) < plan.PUMP_CODE_COUNT:
         sys.stderr.write("loop_bench: pump code %.3f is clamped to %d\n" % (exact, code))
     result.update(gm_exact=exact, gm_code=code)
     state["fit"] = result
 
-    # The stand-in meets 8 GHz at the lock voltage with the segment's slope.
+    # The stand-in meets 8 GHz at the lock voltage with the curve's slope there.
     nearest = run_name(result["band"], result["tap"]) + ".log"
     standin = ["* fitted at this corner from runs %s" % " ".join(state["fit_runs"]),
                ".param fit_f_low=%r fit_kvco=%r fit_v_low=%r fit_slide=0 fit_reverse=1"
-               % (F_TARGET, result["slope"], result["vlock"]),
+               % (F_TARGET, result["kvco_local"], result["vlock"]),
                ".param fit_tank_pp=%r" % figure(nearest, "tank_pp"),
                ".param fit_samp_pp=%r fit_samp_cm=%r" % (figure(nearest, "samp_pp"), figure(nearest, "samp_cm"))]
     with open("standin.spice", "w") as handle:
@@ -742,7 +774,7 @@ def command_settle_check(arguments):
         figures = read_figures("settle_check.figures")
         with open("settle_checks.txt", "a") as handle:
             handle.write("%s %s %s\n" % (figures.get("samples"), figures.get("drift_ps_per_us"),
-                                         figures.get("prior_drift_ps_per_us")))
+                                         figures.get("lock_error_ps")))
         more = 0 if settled(figures) else 1
     except (BenchError, OSError, KeyError) as error:
         with open("settle_check.failed", "w") as handle:
@@ -758,7 +790,6 @@ def command_settle_figures(arguments):
     measure(["phase", "settle.phase.txt"] + phase_options(state) + ["--csv", "settle.phase.csv"], "settle.figures")
     fit = state["fit"]
     final = figure("settle.figures", "final_phase_ps")
-    drift = figure("settle.figures", "drift_ps_per_us")
     prior = figure("settle.figures", "prior_drift_ps_per_us")
     state.update(vtune_settled=figure("settle.log", "vtune_end"), final_phase_ps=final,
                  settle_cycles=int(figure("settle.figures", "samples")),
@@ -766,7 +797,7 @@ def command_settle_figures(arguments):
     for key in ("start_error_ps", "lock_error_ps", "final_phase_ps", "end_drift_ps_per_us", "samples"):
         show(key, "%.10g" % figure("settle.figures", key))
     show("settle_prior_drift_ps_per_us", abs(prior), 4)
-    show("settle_settled", "%d" % int(abs(drift) <= SETTLE_DRIFT and abs(prior) <= SETTLE_DRIFT))
+    show("settle_settled", "%d" % int(settled(read_figures("settle.figures"))))
     try:
         checks = sum(1 for line in open("settle_checks.txt") if line.strip())
     except OSError:
@@ -777,6 +808,7 @@ def command_settle_figures(arguments):
     show("gm_code_exact", fit["gm_exact"], 3)
     show("kvco_mhz_per_v", fit["kvco"] / 1e6, 2)
     show("kvco_lock_segment_mhz_per_v", fit["slope"] / 1e6, 2)
+    show("kvco_lock_local_mhz_per_v", fit["kvco_local"] / 1e6, 2)
     show("vtune_preset_v", "%.6g" % fit["vlock"])
     show("vtune_settled_v", "%.10g" % state["vtune_settled"])
     show("lock_phase_predicted_ps", "%.10g" % state["lock_phase_ps"])

@@ -22,15 +22,21 @@ def curve(band, level, base=7.3e9):
     return base + 90e6 * band + 700e6 * (level / 10 - 0.3)
 
 
-def fit_with(first_band, base=7.3e9):
+def fit_with(first_band, base=7.3e9, search=True, tuning=curve):
     measured = {}
     asked = []
     while True:
         try:
-            return bench.fit_plan(first_band, measured), asked
+            return bench.fit_plan(first_band, measured, search=search), asked
         except bench.NeedRun as need:
             asked.append((need.band, need.level))
-            measured[(need.band, need.level)] = curve(need.band, need.level, base)
+            measured[(need.band, need.level)] = tuning(need.band, need.level, base)
+
+
+# bent tuning curve: 900 MHz/V at 0.3 V falling by 1000 MHz/V per volt
+def bent(band, level, base=7.3e9):
+    v = level / 10 - 0.3
+    return base + 90e6 * band + 900e6 * v - 500e6 * v * v
 
 
 class FilesTest(unittest.TestCase):
@@ -132,6 +138,43 @@ class FitTest(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             fit_with(8, base=9.5e9)
 
+    def test_fit_without_search_asks_the_lock_levels_only(self):
+        # band 5 locks at 0.657 V: 0.6 and 0.7 V bracket it, 0.8 V is the upper K_VCO tap
+        result, asked = fit_with(5, search=False)
+        self.assertEqual(asked, [(5, 6), (5, 7), (5, 8)])
+        self.assertEqual(result["band"], 5)
+        self.assertAlmostEqual(result["vlock"], 0.3 + (8e9 - 7.3e9 - 450e6) / 700e6, places=9)
+        self.assertAlmostEqual(result["kvco_local"] / 700e6, 1, places=9)
+        # band 7 locks at 0.443 V, below 0.6 V
+        result, asked = fit_with(7, base=7.3e9 - 30e6, search=False)
+        self.assertEqual(asked[:3], [(7, 6), (7, 5), (7, 4)])
+        self.assertEqual(result["tap"], 4)
+
+    def test_fit_without_search_fails_off_the_band(self):
+        with self.assertRaises(bench.BenchError):
+            fit_with(8, base=9.5e9, search=False)
+        with self.assertRaises(bench.BenchError):
+            fit_with(0, search=False)
+
+    def test_local_slope_of_a_parabola(self):
+        # 900 - 1000 (v - 0.3) MHz/V, so 600 MHz/V at 0.6 V and 500 MHz/V at 0.7 V
+        points = [(level, bent(0, level)) for level in (5, 6, 7, 8)]
+        self.assertAlmostEqual(bench.local_slope(points, 0.6) / 600e6, 1, places=9)
+        self.assertAlmostEqual(bench.local_slope(points, 0.7) / 500e6, 1, places=9)
+        self.assertAlmostEqual(bench.local_slope(list(reversed(points)), 0.62) / 580e6, 1, places=9)
+        with self.assertRaises(bench.BenchError):
+            bench.local_slope(points[:2], 0.6)
+
+    def test_fit_takes_the_local_slope_on_a_bent_curve(self):
+        # band 5 of the bent curve locks near 0.695 V, where the slope is about
+        # 505 MHz/V against 550 MHz/V across the 0.6 to 0.7 V segment
+        result, asked = fit_with(5, base=7.2725e9, search=False, tuning=bent)
+        vlock = result["vlock"]
+        self.assertAlmostEqual(vlock, 0.695, delta=1e-3)
+        self.assertAlmostEqual(result["slope"] / 550e6, 1, places=9)
+        self.assertAlmostEqual(result["kvco_local"] / (900e6 - 1000e6 * (vlock - 0.3)), 1, places=9)
+        self.assertLess(result["kvco_local"] / result["slope"], 0.93)
+
 
 class PlacementTest(unittest.TestCase):
     def test_settled_delay_phase_sign(self):
@@ -177,11 +220,28 @@ class StartPhaseTest(unittest.TestCase):
 
 
 class SettleTest(unittest.TestCase):
-    def test_both_windows_must_settle(self):
-        self.assertTrue(bench.settled({"drift_ps_per_us": 1.5, "prior_drift_ps_per_us": -1.9}))
-        self.assertFalse(bench.settled({"drift_ps_per_us": 1.0, "prior_drift_ps_per_us": 3.0}))
-        self.assertFalse(bench.settled({"drift_ps_per_us": -3.0, "prior_drift_ps_per_us": 1.0}))
+    def test_drift_and_spread_must_settle(self):
+        self.assertTrue(bench.settled({"drift_ps_per_us": -1.9, "lock_error_ps": 0.45}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 1.0, "lock_error_ps": 0.9}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": -3.0, "lock_error_ps": 0.2}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 3.0, "lock_error_ps": 0.2}))
         self.assertFalse(bench.settled({"drift_ps_per_us": 1.0}))
+        self.assertFalse(bench.settled({"lock_error_ps": 0.1}))
+
+    def test_turn_of_a_ringing_is_not_settled(self):
+        # a 200-cycle ringing of 5 ps with its turn in the middle of the
+        # window reads no drift but spreads 0.95 ps; at 1 ps it spreads 0.19 ps
+        times = [k / 320e6 for k in range(40)]
+        for amplitude, expected in ((5.0, False), (1.0, True)):
+            phases = [amplitude * math.cos(2 * math.pi * (k - 19.5) / 200) for k in range(40)]
+            final = sum(phases[-8:]) / 8
+            spread = max(abs(p - final) for p in phases)
+            mean_t = sum(times) / 40
+            mean_p = sum(phases) / 40
+            drift = sum((t - mean_t) * (p - mean_p) for t, p in zip(times, phases)) / \
+                sum((t - mean_t) ** 2 for t in times) * 1e-6
+            self.assertLess(abs(drift), 1e-9)
+            self.assertEqual(bench.settled({"drift_ps_per_us": drift, "lock_error_ps": spread}), expected)
 
 
 class CheckTest(unittest.TestCase):

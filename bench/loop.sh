@@ -100,16 +100,24 @@ fi
 # check run: whole transistor deck near the lock point, ten reference cycles
 #------------------------------------------------------------------------------
 
-# Source stepping finds no operating point of the whole deck (the strobe
-# copy has no DC state of its own), so the deck first ramps its supplies from
-# zero with gear at long steps, the reference still, the dividers in reset
-# and the gm pump off. The check run's operating point then holds every node
-# of the IP at that state except those of the tank, the VCO, the gm pump and
-# C2, which it solves. The tank starts from the open-loop runs' charge kick,
-# so the crossing of the run nearest the lock voltage places the reference.
 # Each figure of the check run stands alone: one that can't be measured is
-# left out, so its row fails, and the others are still printed.
-if simulate start && analysis held-state && simulate check; then
+# left out, so its row fails, and the others are still printed. The tank
+# starts from the open-loop runs' charge kick, so the crossing of the run
+# nearest the lock voltage places the reference.
+#
+# Held start: source stepping finds no operating point of the whole deck (the
+# strobe copy has no DC state of its own), so the deck first ramps its
+# supplies from zero with gear at long steps, the reference still, the
+# dividers in reset and the gm pump off. The check run's operating point then
+# holds every node of the IP at that state except those of the tank, the
+# VCO, the gm pump and C2, which it solves. With held_start=0 both steps are
+# left out and the check run solves its own operating point.
+held_start=1
+check_ready=1
+if [ "$held_start" = 1 ]; then
+    simulate start && analysis held-state || check_ready=0
+fi
+if [ "$check_ready" = 1 ] && analysis check-place && simulate check; then
     analysis check-figures || echo "loop.sh: some figures of the check run are missing" >&2
 else
     echo "check_ran = 0"

@@ -141,6 +141,7 @@ if supply_ramp = 1
   set filetype=ascii
   write start.raw
 end
+rusage all
 * Batch mode runs the netlist's .tran a second time unless the control block quits.
 quit
 .endc

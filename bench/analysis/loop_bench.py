@@ -472,6 +472,27 @@ def raw_state(path, keep, free, drop, start, limit, kicks):
 # figures of the check run
 #------------------------------------------------------------------------------
 
+STATISTICS = {"Total analysis time (seconds)": "analysis_s", "Transient analysis time": "transient_s",
+              "Total iterations": "iterations", "Transient iterations": "transient_iterations",
+              "Transient timepoints": "steps", "Rejected timepoints": "rejected"}
+
+
+def run_statistics(text, where):
+    """Last figures of ngspice's rusage report in TEXT, as a dict."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        key = STATISTICS.get(name.strip())
+        if key and equals:
+            found[key] = number(value.strip(), "%s of %s" % (name.strip(), where))
+    missing = sorted(set(STATISTICS.values()) - set(found))
+    if missing:
+        raise BenchError("no %s in the run statistics of %s" % (", ".join(missing), where))
+    if found["steps"] <= 0:
+        raise BenchError("no time steps in the run statistics of %s" % where)
+    return found
+
+
 def power_mw(icc, idd, vcc, vdd):
     return 1e3 * (abs(icc) * vcc + abs(idd) * vdd)
 
@@ -539,7 +560,9 @@ def deck_params(state, name):
         meas_from, stop = check_window()
         step = TRANSISTOR_STEP
         power_window = CHECK_CYCLES * T_REF
-        extra = [".param tank_kick=0 pulse_kick=1", '.include "start.ic"']
+        extra = [".param tank_kick=0 pulse_kick=1"]
+        if state.get("held_start"):
+            extra.append('.include "start.ic"')
     else:
         raise BenchError("no run named %s" % name)
     if band is None or code is None:
@@ -625,6 +648,7 @@ end
 let power_from = next_stop - 100e-9
 meas tran vtune_end avg v(vtune) from=$&power_from to=$&next_stop
 wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
+rusage all
 quit
 .endc
 .end
@@ -680,6 +704,9 @@ def command_ran(arguments):
             raise BenchError("run %s wrote no %s" % (name, output))
         os.replace(output, "%s.%s" % (name, output))
     cpu = number(open(name + ".cpu").read().split()[-1], name + ".cpu")
+    state = load_state()
+    state.setdefault("statistics", {})[name] = run_statistics(text, log)
+    save_state(state)
     with open("runs.txt", "a") as handle:
         handle.write("%s %d %.2f\n" % (name, arguments.wall, cpu))
 
@@ -844,7 +871,7 @@ def command_model_compare(arguments):
 
 
 def command_held_state(arguments):
-    """Check run's start state from the supply ramp, and its reference delay."""
+    """Check run's held start state from the supply ramp."""
     state = load_state()
     lines = raw_state("start.raw", keep=r"^v\(xdut\.", free=r"^v\(xdut\.(coil_|xcoil\.|xvco\.)",
                       drop=r"^v\(xdut\.(xgm_pump\.|pump\)|xfilter\.(zero|xc))",
@@ -852,6 +879,13 @@ def command_held_state(arguments):
     with open("start.ic", "w") as handle:
         handle.write("* start state of the check run\n" + "\n".join(lines) + "\n")
     os.remove("start.raw")
+    state["held_start"] = True
+    save_state(state)
+
+
+def command_check_place(arguments):
+    """Reference delay of the check run."""
+    state = load_state()
 
     # The tank's crossings after the kick follow the open-loop run nearest
     # the lock voltage to within a few ps (figure check_start_phase_ps).
@@ -940,6 +974,15 @@ def command_cpu(arguments):
         if present:
             show(key, "%.1f" % cpu_seconds(runs, present))
             total += present
+    statistics = state.get("statistics", {})
+    for key, name in (("settle", "settle"), ("check", "check")):
+        if name in statistics:
+            run = statistics[name]
+            show("%s_steps" % key, "%d" % run["steps"])
+            show("%s_iterations_per_step" % key, run["transient_iterations"] / run["steps"], 2)
+            show("%s_op_iterations" % key, "%d" % (run["iterations"] - run["transient_iterations"]))
+            show("%s_op_cpu_s" % key, run["analysis_s"] - run["transient_s"], 1)
+            show("%s_transient_cpu_s" % key, run["transient_s"], 1)
     if "check" in ran and "settle_cycles" in state:
         estimate = cpu_seconds(runs, ["check"]) * state["settle_cycles"] / (CHECK_SKIP + CHECK_CYCLES)
         show("full_settle_cpu_estimate_s", "%.0f" % estimate)
@@ -961,7 +1004,7 @@ def main(argv=None):
     ran.add_argument("name")
     ran.add_argument("--wall", type=int, default=0)
     for name in ("fit-next", "lockpoint", "settle-check", "settle-figures", "model-step-args",
-                 "model-compare", "held-state", "check-figures", "cpu"):
+                 "model-compare", "held-state", "check-place", "check-figures", "cpu"):
         commands.add_parser(name)
     arguments = parser.parse_args(argv)
     handler = globals()["command_" + arguments.command.replace("-", "_")]

@@ -244,6 +244,31 @@ class SettleTest(unittest.TestCase):
             self.assertEqual(bench.settled({"drift_ps_per_us": drift, "lock_error_ps": spread}), expected)
 
 
+RUSAGE = """Total iterations = 5200
+Transient iterations = 3850
+Transient timepoints = 1000
+Rejected timepoints = 3
+Total analysis time (seconds) = 70.5
+Transient analysis time = 10.25
+"""
+
+
+class StatisticsTest(unittest.TestCase):
+    def test_known_report(self):
+        found = bench.run_statistics("Total elapsed time (seconds) = 99\n" + RUSAGE, "run.log")
+        self.assertEqual(found["steps"], 1000)
+        self.assertEqual(found["iterations"] - found["transient_iterations"], 1350)
+        self.assertAlmostEqual(found["analysis_s"] - found["transient_s"], 60.25)
+
+    def test_missing_or_garbled_report_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.run_statistics(RUSAGE.replace("Transient timepoints", "Timepoints"), "run.log")
+        with self.assertRaises(bench.BenchError):
+            bench.run_statistics(RUSAGE.replace("= 10.25", "= fast"), "run.log")
+        with self.assertRaises(bench.BenchError):
+            bench.run_statistics(RUSAGE.replace("= 1000", "= 0"), "run.log")
+
+
 class CheckTest(unittest.TestCase):
     def test_power(self):
         self.assertAlmostEqual(bench.power_mw(-0.02, -0.003, 3.3, 1.2), 69.6, places=9)

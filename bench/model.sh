@@ -312,16 +312,19 @@ fi
 # PFD windows: divided edges stepped against the reference
 #------------------------------------------------------------------------------
 
+# The step mode runs without the logic, so it needs no PFD window.
 pfd_cycles=29
 pfd_step=9e-12
 pfd_period=1.6e-9
-{
-    echo ".param t_ref=$pfd_period cycles=$pfd_cycles"
-    measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd"
-} > pfd_params.spice
-simulate pfd pfd.spice
-measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
-    "$(figure sampler.figures sampler_delay_s)" "$period" > pfd.figures
+if [ "$step_only" = 0 ]; then
+    {
+        echo ".param t_ref=$pfd_period cycles=$pfd_cycles"
+        measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd"
+    } > pfd_params.spice
+    simulate pfd pfd.spice
+    measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
+        "$(figure sampler.figures sampler_delay_s)" "$period" > pfd.figures
+fi
 
 #------------------------------------------------------------------------------
 # PFD offset: divided edges through the whole chain with the tank at lock
@@ -337,7 +340,7 @@ if [ "$step_only" = 0 ] && [ "${MODEL_PFD_CHAIN:-0}" = 1 ]; then
     simulate pfd_chain pfd_chain.spice
     measure pfd-chain pfd_chain_tran.txt "$vdd" 21e-9 "$(figure pfd.figures pfd_centre_s)" "$period" > pfd_chain.figures
     echo "pfd_chain_measured = 1" >> pfd_chain.figures
-else
+elif [ "$step_only" = 0 ]; then
     { grep -E '^pfd_offset_s ' pfd.figures; echo "pfd_chain_measured = 0"; } > pfd_chain.figures
 fi
 

@@ -646,14 +646,16 @@ int relock(const Params& params, const Options& options)
 int main(int argc, char** argv)
 {
     Options options = parse_options(argc, argv);
-    unsigned groups = keys_loop | keys_pump;
-    if (options.mode == "relock")
+    unsigned groups = keys_loop | keys_pump | keys_acquire;
+    if (options.mode == "step")
+        groups = keys_loop | keys_pump;
+    else if (options.mode == "relock")
         groups |= keys_relock;
     else if (options.mode == "jitter")
         groups |= keys_jitter;
     else if (options.mode == "calibrate")
         groups = keys_vco;
-    else if (options.mode != "bandwidth" && options.mode != "coldstart" && options.mode != "step")
+    else if (options.mode != "bandwidth" && options.mode != "coldstart")
         usage("unknown mode " + options.mode);
 
     Params params;

@@ -63,12 +63,12 @@ std::map<std::string, Key> key_table(Params& p)
     real("filter_c1_f", &p.filter_c1_f, keys_loop, Range::positive);
     real("filter_c2_f", &p.filter_c2_f, keys_loop, Range::positive);
 
-    real("fll_pump_up_a", &p.fll_pump_up_a, keys_loop, Range::positive);
-    real("fll_pump_dn_a", &p.fll_pump_dn_a, keys_loop, Range::positive);
+    real("fll_pump_up_a", &p.fll_pump_up_a, keys_acquire, Range::positive);
+    real("fll_pump_dn_a", &p.fll_pump_dn_a, keys_acquire, Range::positive);
 
-    real("pfd_inner_s", &p.pfd_inner_s, keys_loop, Range::positive);
-    real("pfd_outer_s", &p.pfd_outer_s, keys_loop, Range::positive);
-    real("pfd_offset_s", &p.pfd_offset_s, keys_loop, Range::any);
+    real("pfd_inner_s", &p.pfd_inner_s, keys_acquire, Range::positive);
+    real("pfd_outer_s", &p.pfd_outer_s, keys_acquire, Range::positive);
+    real("pfd_offset_s", &p.pfd_offset_s, keys_acquire, Range::any);
 
     real("dac_step_v", &p.dac_step_v, keys_relock, Range::non_negative);
     real("dac_offset_v", &p.dac_offset_v, keys_relock, Range::non_negative);
@@ -176,7 +176,7 @@ Params parse_params(std::istream& input, const std::string& source, unsigned gro
         throw ParamError(source + ": missing key" + (missing.size() > 1 ? "s " : " ") + list);
     }
 
-    if (params.pfd_inner_s >= params.pfd_outer_s && (groups & keys_loop))
+    if (params.pfd_inner_s >= params.pfd_outer_s && (groups & keys_acquire))
         throw ParamError(source + ": pfd_inner_s must be below pfd_outer_s");
     if (params.pump_pole_fraction > 1)
         throw ParamError(source + ": pump_pole_fraction must be at most 1");

@@ -67,13 +67,15 @@ struct Params {
 };
 
 // Key groups: calibration needs the VCO keys alone, every other mode the
-// loop and pump keys too, and relock and jitter add theirs.
+// loop and pump keys too, and every mode but the step, which runs without
+// the logic, the FLL pump and PFD keys. Relock and jitter add theirs.
 enum KeyGroup : unsigned {
-    keys_loop   = 1u,
-    keys_relock = 2u,
-    keys_jitter = 4u,
-    keys_pump   = 8u,
-    keys_vco    = 16u,
+    keys_loop    = 1u,
+    keys_relock  = 2u,
+    keys_jitter  = 4u,
+    keys_pump    = 8u,
+    keys_vco     = 16u,
+    keys_acquire = 32u,
 };
 
 class ParamError : public std::runtime_error {

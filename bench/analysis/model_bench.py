@@ -983,13 +983,13 @@ def params(args):
     code = int(number(pick(folder, "calibrate.figures", "calibrate_gm_code")[0].split()[2], "gm code"))
     lines = ["# letdiv model parameters at the %s corner, from the block runs of bench/model.sh (schematic)" % corner]
     if step_only:
-        lines.append("# only the keys of the model's step mode, without the drift, noise, DAC and kicked VCO runs")
+        lines.append("# only the keys of the model's step mode, without the drift, noise, DAC, kicked VCO, FLL pump and PFD runs")
     else:
         lines.append("# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise")
-    chain = value(folder, "pfd_chain.figures", "pfd_chain_measured") == 1
-    lines += ["# pfd_offset_s is the PFD window centre less the sampler's lock point, " +
-              ("through the divider chain" if chain else "without the divider chain's delay"),
-              "f_ref_hz = %s" % plan.REFERENCE_HZ, "n_div = %d" % plan.DIVIDE_RATIO, "temp_c = %g" % temp]
+        chain = value(folder, "pfd_chain.figures", "pfd_chain_measured") == 1
+        lines.append("# pfd_offset_s is the PFD window centre less the sampler's lock point, " +
+                     ("through the divider chain" if chain else "without the divider chain's delay"))
+    lines += ["f_ref_hz = %s" % plan.REFERENCE_HZ, "n_div = %d" % plan.DIVIDE_RATIO, "temp_c = %g" % temp]
     lines += pick(folder, "vco.figures", r"vco_.*")
     lines += ["# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)",
               "# pump_gm_s_c* are the DC law across codes scaled by the clocked to DC ratio at code %d" % code]
@@ -999,10 +999,12 @@ def params(args):
     lines.append("# pump_delay_cycles, pump_pole_fraction and hold_carry_fraction are fitted to the clocked run's cycles at code %d" % code)
     lines += pick(folder, "dynamics.figures", "pump_delay_cycles|pump_pole_fraction|hold_carry_fraction")
     lines += pick(folder, "derived.figures", r"pump_gm_s_c\d+")
-    lines += pick(folder, "pumps.figures", "fll_pump_up_a|fll_pump_dn_a")
+    if not step_only:
+        lines += pick(folder, "pumps.figures", "fll_pump_up_a|fll_pump_dn_a")
     lines += pick(folder, "filter.figures", "filter_(r_ohm|c1_f|c2_f)")
-    lines += pick(folder, "pfd.figures", "pfd_(inner|outer)_s")
-    lines += pick(folder, "pfd_chain.figures", "pfd_offset_s")
+    if not step_only:
+        lines += pick(folder, "pfd.figures", "pfd_(inner|outer)_s")
+        lines += pick(folder, "pfd_chain.figures", "pfd_offset_s")
     if not step_only:
         lines.append("# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt")
         lines += pick(folder, "dac.figures", "dac_step_v|dac_drift_v")

@@ -52,6 +52,26 @@ class ModelBenchTest(unittest.TestCase):
     # VCO
     #--------------------------------------------------------------------------
 
+    def test_step_parameters_leave_out_the_pfd_and_fll_pump(self):
+        folder = tempfile.mkdtemp()
+        files = {"calibrate.figures": "calibrate_gm_code = 4\n", "vco.figures": "vco_band_lock = 8\n",
+                 "sampler.figures": "sampler_delay_s = 2e-11\n", "clocked.figures": "pump_offset_a = -4e-9\n",
+                 "derived.figures": "sampler_amplitude_v = 0.25\npump_gm_s_c4 = 1e-6\n",
+                 "dynamics.figures": "pump_delay_cycles = 1\npump_pole_fraction = 0.5\nhold_carry_fraction = 0.1\n",
+                 "pumps.figures": "fll_pump_up_a = 9e-5\nfll_pump_dn_a = 8e-5\n",
+                 "filter.figures": "filter_r_ohm = 12000\nfilter_c1_f = 1.2e-11\nfilter_c2_f = 1.5e-12\n"}
+        for name, text in files.items():
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write(text)
+        lines = model_bench.run(["params", folder, "typical", "27", "1"])
+        keys = [line.split()[0] for line in lines if not line.startswith("#")]
+        self.assertIn("filter_c2_f", keys)
+        self.assertIn("vco_band_lock", keys)
+        self.assertFalse([key for key in keys if key.startswith(("pfd_", "fll_pump_"))])
+        with self.assertRaises(Exception):
+            model_bench.run(["params", folder, "typical", "27", "0"])
+        shutil.rmtree(folder)
+
     def test_frequency_windows(self):
         got = self.measure("frequency", "two_tones.txt", "0.5e-9:0.95e-9", "1.3e-9:1.9e-9")
         self.expect(got, "f0_hz", 7.9e9, 0.2e6)

@@ -1075,7 +1075,7 @@ int main(int argc, char** argv)
     const char* names[3] = {"typical", "slow", "fast"};
     try {
         for (int i = 0; i < 3; ++i)
-            corners[i] = read_params(folder + "/" + names[i] + ".txt", keys_loop | keys_relock);
+            corners[i] = read_params(folder + "/" + names[i] + ".txt", keys_loop | keys_acquire | keys_relock);
     } catch (const ParamError& error) {
         std::fprintf(stderr, "letdiv-logic-bench: %s\n", error.what());
         return 2;

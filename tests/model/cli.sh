@@ -29,6 +29,7 @@ sed 's/^filter_c1_f .*/filter_c1_f = 24pF/' "$good" > "$scratch/garbled.txt"
 { cat "$good"; echo "filter_c1_f = 24e-12"; } > "$scratch/duplicated.txt"
 grep -v '^noise_pump_a2_hz' "$good" > "$scratch/no_pump_noise.txt"
 grep -v '^pump_pole_fraction' "$good" > "$scratch/no_pump_pole.txt"
+grep -vE '^(pfd_|fll_pump_)' "$good" > "$scratch/no_acquire.txt"
 
 expect "missing key" 2 "$model" "$scratch/missing.txt" bandwidth
 expect "unknown key" 2 "$model" "$scratch/unknown.txt" bandwidth
@@ -40,6 +41,8 @@ expect "jitter needs its noise keys" 2 "$model" "$scratch/no_pump_noise.txt" jit
 expect "bandwidth without noise keys" 0 "$model" "$scratch/no_pump_noise.txt" bandwidth
 expect "pump dynamics needed" 2 "$model" "$scratch/no_pump_pole.txt" step --step-ps 1
 expect "garbled option" 2 "$model" "$good" step --step-ps 1x
+expect "step without the PFD and FLL pump keys" 0 "$model" "$scratch/no_acquire.txt" step --step-ps 10 --band 7 --code 7
+expect "bandwidth needs the PFD and FLL pump keys" 2 "$model" "$scratch/no_acquire.txt" bandwidth
 
 # figures come out as name = number
 "$model" "$good" bandwidth > "$scratch/figures" 2>&1 || true

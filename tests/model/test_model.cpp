@@ -133,6 +133,16 @@ void test_reader()
     check(rejects(replace_line(good, "filter_r_ohm", "filter_r_ohm = nan\n"), keys_loop, message),
           "reader fails on a non-finite value", message);
 
+    // the step runs without the FLL pump and PFD keys, every other mode needs them
+    std::string no_acquire = good;
+    for (const char* key : {"fll_pump_up_a", "fll_pump_dn_a", "pfd_inner_s", "pfd_outer_s", "pfd_offset_s"})
+        no_acquire = replace_line(no_acquire, key, "");
+    check(!rejects(no_acquire, keys_loop, message), "FLL pump and PFD keys not needed by the step", message);
+    check(rejects(no_acquire, keys_loop | keys_acquire, message) && message.find("pfd_outer_s") != std::string::npos,
+          "acquisition needs the FLL pump and PFD keys", message);
+    check(rejects(replace_line(good, "pfd_inner_s", "pfd_inner_s = 90e-12\n"), keys_loop | keys_acquire, message),
+          "reader fails on an inner window wider than the outer", message);
+
     // pump dynamics keys
     const std::string dynamics = "pump_delay_cycles = 2\npump_pole_fraction = 0.3\nhold_carry_fraction = 0.14\n";
     Params d = parse(good + dynamics, keys_loop | keys_pump);

@@ -34,12 +34,12 @@ KVCO_LEVEL_HIGH = LEVEL_OF_TAP + plan.KVCO_LOCK_TAP_HIGH
 # 130 MHz is 0.2 V at the steepest tuning, so such a band misses the rule
 FAR_FROM_TARGET = 130e6
 
-# Transistor VCO runs take 50 steps a VCO cycle. The stand-in runs take 12.5,
-# because the stand-in's phase is integrated exactly; against 2.5 ps steps
-# the detector's zero moves by 0.6 ps and its gain by 2%, while each cycle
-# costs a third as much.
+# Transistor VCO runs take 50 steps a VCO cycle. The stand-in runs take 10,
+# because the stand-in's phase is integrated exactly. Against 5 ps steps the
+# detector's zero moves by up to 0.9 ps and its gain by up to 2.3%, against
+# 0.6 ps and 3.0% at 10 ps, while each cycle costs a fifth less.
 TRANSISTOR_STEP = 2.5e-12
-STANDIN_STEP    = 10e-12
+STANDIN_STEP    = 12.5e-12
 
 # The tank is at full swing within 1 ns of its kick. Open-loop frequencies
 # are read over 25 VCO periods, one reference period, so that the sampler's

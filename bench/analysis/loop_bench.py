@@ -53,17 +53,18 @@ T_CLOSE   = 10e-12
 SWEEP_SLIDE  = 5
 SWEEP_CYCLES = 12
 
-# The filter's zero near 1 MHz leaves a tail that takes about 150 to 200
-# reference cycles from a 27 ps start to drift less than 2 ps/us. The settling run is checked every SETTLE_CHUNK cycles from
-# SETTLE_FIRST on, and stops at the first check where the last 40 cycles
-# drift less than SETTLE_DRIFT and stay within SETTLE_SPREAD of their final
-# phase, or at the cap. One window at a turn of a ringing reads almost no
-# drift, so the spread bound, a quarter of the settled-error row, keeps such
-# a turn from passing unless the ringing is below about 2.6 ps.
+# The filter's zero near 1 MHz leaves a tail that takes about 170 to 220
+# reference cycles from a 27 ps start to drift less than 1 ps/us. The
+# settling run is checked every SETTLE_CHUNK cycles from SETTLE_FIRST on, and
+# stops at the first check where the last 40 cycles drift less than
+# SETTLE_DRIFT, half the drift row's limit, and stay within SETTLE_SPREAD of
+# their final phase, or at the cap. One window at a turn of a ringing reads
+# almost no drift, so the spread bound, a quarter of the settled-error row,
+# keeps such a turn from passing unless the ringing is below about 2.6 ps.
 SETTLE_CAP    = 320
 SETTLE_FIRST  = 112
 SETTLE_CHUNK  = 8
-SETTLE_DRIFT  = 2.0
+SETTLE_DRIFT  = 1.0
 SETTLE_SPREAD = 0.5
 SETTLE_WINDOW = 40
 START_OFFSET  = 27e-12

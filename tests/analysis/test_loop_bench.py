@@ -221,10 +221,10 @@ class StartPhaseTest(unittest.TestCase):
 
 class SettleTest(unittest.TestCase):
     def test_drift_and_spread_must_settle(self):
-        self.assertTrue(bench.settled({"drift_ps_per_us": -1.9, "lock_error_ps": 0.45}))
-        self.assertFalse(bench.settled({"drift_ps_per_us": 1.0, "lock_error_ps": 0.9}))
-        self.assertFalse(bench.settled({"drift_ps_per_us": -3.0, "lock_error_ps": 0.2}))
-        self.assertFalse(bench.settled({"drift_ps_per_us": 3.0, "lock_error_ps": 0.2}))
+        self.assertTrue(bench.settled({"drift_ps_per_us": -0.9, "lock_error_ps": 0.45}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 0.5, "lock_error_ps": 0.9}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": -1.9, "lock_error_ps": 0.2}))
+        self.assertFalse(bench.settled({"drift_ps_per_us": 1.9, "lock_error_ps": 0.2}))
         self.assertFalse(bench.settled({"drift_ps_per_us": 1.0}))
         self.assertFalse(bench.settled({"lock_error_ps": 0.1}))
 

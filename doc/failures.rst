@@ -489,30 +489,35 @@ was made. Figures are from the schematic at the corner named.
    transistor VCO there has not been checked. Open.
 
 5.21 Tuning slope taken on either side of a tap (fixed)
-   Fast band 1 locks at 0.70 V, on a tap. The model's table was straight between taps, so at its
-   lock voltage of 0.7002 V it took the 0.7 to 0.8 V segment (473 MHz/V), while the stand-in at
-   0.6965 V took the 0.6 to 0.7 V segment (685 MHz/V). Two open-loop runs of the loop deck 20 mV
-   either side of the lock voltage give 596 MHz/V at fast, 787 MHz/V at typical and 724 MHz/V at
-   slow, where the stand-in had 852 and 787 MHz/V and the model 861 and 803 MHz/V (loop deck by
-   hand, schematic). Fix: the model's table is cubic between taps, each tap's slope the mean of
-   the segments beside it, which gives 596, 808 and 755 MHz/V at fast, typical and slow at the
-   model's own lock voltage. The stand-in takes the slope at the lock voltage of the parabola
-   through the three fit levels nearest it (580, 780 and 716 MHz/V). The step comparison now reads
-   7.13% at typical and 17.70% at fast (loop bench, signoff sim, model and schematic). On the
-   model bench the worst kept band reads 4.235 MHz at typical and 4.424 MHz at fast (3.80 to
-   4.42 MHz over the kept bands, against 3.25 to 4.28 MHz), and relock 903.2 and 996.9 ns against
-   906.3 and 1062.5 ns (model bench, signoff sim, model on schematic parameters).
+   Fast band 1 locks at 0.70 V, on a tap. The model's table was straight between taps, so at its lock
+   voltage of 0.7002 V it took the 0.7 to 0.8 V segment (473 MHz/V), while the stand-in at 0.6965 V
+   took the 0.6 to 0.7 V segment (685 MHz/V). Two open-loop runs of the loop deck 20 mV either side of
+   the lock voltage give 596 MHz/V at fast, 787 MHz/V at typical and 724 MHz/V at slow, where the
+   stand-in had 852 and 787 MHz/V and the model 861 and 803 MHz/V (loop deck by hand, schematic). Fix:
+   the model's table is cubic between taps, each tap's slope the mean of the segments beside it, which
+   gives 596, 808 and 755 MHz/V at fast, typical and slow at the model's own lock voltage. The stand-in
+   takes the slope at the lock voltage of the parabola through the three fit levels nearest it (580,
+   780 and 716 MHz/V). The step comparison now reads 7.13% at typical and 17.70% at fast (loop bench,
+   signoff sim, model and schematic). On the model bench the worst kept band reads 4.235 MHz at typical
+   and 4.424 MHz at fast (3.80 to 4.42 MHz over the kept bands, against 3.25 to 4.28 MHz), and relock
+   903.2 and 996.9 ns against 906.3 and 1062.5 ns (model bench, signoff sim, model on schematic
+   parameters).
 
 5.22 Stand-in buffer raises the detector gain at fast (open)
-   With the local slopes of 5.21, K_VCO times the detector amplitude is 1.31 times the model's at
-   fast, against 1.09 at typical and 1.02 at slow, and the settling run at fast rises faster than
-   the model (it first crosses its final phase near cycle 31 against 37). The lock point run at
-   fast with the transistor vco_buffer in place of its stand-in read a held amplitude of 0.265 V
-   against 0.328 V, and a lock point 4.9 ps earlier (by hand on the signoff sim run's decks, 10 ps
-   steps, schematic). The model's sampler decks drive the transistor buffer and give 0.243 V. The
-   stand-in's outputs are ideal sources, which the sampler's charge at each edge does not load.
-   With the transistor buffer the lock point run took 53 s of CPU against 31 s, so the settling run
-   would cost about 70% more. Open: a stand-in buffer fitted to the follower's drive.
+   With the local slopes of 5.21, K_VCO times the detector amplitude is 1.31 times the model's at fast,
+   against 1.09 at typical and 1.02 at slow, and the settling run at fast rises faster than the model
+   (it first crosses its final phase near cycle 31 against 37). The stand-in buffer's outputs are ideal
+   sources, which the sampler's charge at each edge does not load. The lock point run at fast read a
+   held amplitude of 0.265 V with the whole transistor vco_buffer (10 ps steps, against 0.328 V with
+   the stand-in) and 0.263 V with its two sampler followers and their bias alone (12.5 ps, against
+   0.321 V), with the lock point 4.9 and 4.4 ps earlier. At typical the followers gave 0.246 V against
+   0.282 V. The model's sampler decks drive the transistor buffer and give 0.243 and 0.247 V. With the
+   followers the settling run compares with the model at 7.41% at fast and 4.13% at typical (against
+   17.70% and 7.13%), but it settles more slowly with the lower gain, in 191 and 199 cycles against 167
+   and 183, and each step costs about 20% more, so it took 505 and 459 s against 337 and 359 s
+   (settling runs by hand on the signoff sim runs' decks, 12.5 ps steps, schematic). The whole
+   transistor buffer cost 70% more a step. The bench keeps the stand-in buffer, because the followers
+   take the loop bench to about 1,160 s at fast. Open.
 
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
@@ -1118,11 +1123,13 @@ was made. Figures are from the schematic at the corner named.
    90 s of CPU against 32 s at 200 ps before its stop); 100 ps also ran at fast (114 s).
 
 11.12 Check run at 3.125 ps steps (not adopted)
-   At 3.125 ps steps the check run took 347 s of CPU at typical and 399 s at fast against 433 and
-   506 s at 2.5 ps, with the same power, correction sign and FLL ratio (25.00115 against 25.00118
-   at typical). Its first sampling edge moved from 69.72 to 72.55 ps after the tank crossing, with
-   68.58 ps aimed, and its held voltage from -136.3 to -95.6 mV, because trapezoidal integration
-   lowers the tank's frequency by about a twelfth of (2 pi f h) squared, 0.13% at 2.5 ps and 0.21%
-   at 3.125 ps, while the reference is placed from a fit run at 2.5 ps. Moving the fit runs with it
-   would move every open-loop frequency by about 6 MHz. The check run keeps 2.5 ps (check deck by
-   hand on the start states of the signoff sim runs, typical and fast, schematic).
+   At 3.125 ps steps the check run took 12,553 time points and 53,173 Newton iterations at typical and
+   13,122 and 67,724 at fast, against 13,638 and 56,600 and 14,504 and 72,665 at 2.5 ps, so it saved
+   only 6 to 7% of the work, because the simulator's error control holds many steps below 3.125 ps
+   (10,500 points at that step throughout). Power, correction sign and FLL ratio stayed (25.00115
+   against 25.00118 at typical). Its first sampling edge moved from 69.72 to 72.55 ps after the tank
+   crossing, with 68.58 ps aimed, and its held voltage from -136.3 to -95.6 mV, because trapezoidal
+   integration lowers the tank's frequency by about a twelfth of (2 pi f h) squared, 0.13% at 2.5 ps
+   and 0.21% at 3.125 ps, while the reference is placed from a fit run at 2.5 ps. The check run keeps
+   2.5 ps (check deck by hand on the start states of the signoff sim runs, typical and fast,
+   schematic).

@@ -4,8 +4,8 @@
 *------------------------------------------------------------------------------
 * Stands in for vco and vco_buffer in the settling run of bench/loop.sh only.
 * bench/loop.sh fits every parameter to the transistor deck at the same corner:
-* 8 GHz at the lock voltage, the slope of the tap segment that holds it, the
-* tank swing and the sampler-side swing and level. The buffer's few
+* 8 GHz at the lock voltage, the tuning curve's slope there, the tank swing
+* and the sampler-side swing and level. The buffer's few
 * picoseconds of delay are left out, which moves the lock point but not the
 * settling.
 

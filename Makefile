@@ -5,6 +5,8 @@
 SHELL   := bash
 CONFIG  := signoff/letdiv.toml
 SIGNOFF ?= signoff
+FOLLOW  := bash tools/progress/follow.sh
+SIM     := build/signoff/letdiv.sim
 
 .PHONY: all check start-states loop vco divider bias vtune_dac fll_pump model-bench logic bringup plots clean
 
@@ -32,20 +34,21 @@ check: tools test-tools test-plan test-analysis model test-model rtl-lint test-r
 # single benches at the typical corner
 #------------------------------------------------------------------------------
 
+# The long benches print their progress lines while signoff runs them.
 loop: tools model
-	$(SIGNOFF) sim $(CONFIG) loop --corner typical
+	$(FOLLOW) $(SIM).loop -- $(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner typical
 
 divider: tools
-	$(SIGNOFF) sim $(CONFIG) divider --corner typical --samples 0
+	$(FOLLOW) $(SIM).divider -- $(SIGNOFF) sim $(CONFIG) divider --corner typical --samples 0
 
 bias vtune_dac fll_pump:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
 
 model-bench: tools model
-	$(SIGNOFF) sim $(CONFIG) model --corner typical
+	$(FOLLOW) $(SIM).model -- $(SIGNOFF) sim $(CONFIG) model --corner typical
 
 logic: model
 	bash bench/logic.sh

@@ -25,9 +25,15 @@ analysis() {
     python3 -m analysis.loop_bench "$@"
 }
 
+# progress TEXT: a line that make's follower prints while signoff runs the bench
+progress() {
+    echo "progress: loop ${SIGNOFF_CORNER:-}: $*" >&2
+}
+
 # simulate NAME: one ngspice run of the deck that the analysis writes for NAME
 simulate() {
     local name=$1 deck started=$SECONDS
+    progress "run $name"
     deck=$(analysis deck "$name") || return 1
     TIMEFORMAT=%U
     if ! { time ngspice -b "$deck" > "$name.log" 2>&1; } 2> "$name.cpu"; then
@@ -44,6 +50,7 @@ simulate() {
 # Only the keys of the model's step mode are used here, so its drift, noise,
 # DAC and kicked VCO runs are left out. The model bench prints the figures.
 model_params=$dir/model/model_params.txt
+progress "model parameters from the block runs"
 TIMEFORMAT=%U
 if ! { time (cd "$root" && MODEL_PARAMS_ONLY=step bash bench/model.sh "$dir/model" \
         > "$dir/model.figures" 2> "$dir/model.log"); } 2> model.cpu; then

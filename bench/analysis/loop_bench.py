@@ -804,6 +804,9 @@ def command_settle_check(arguments):
             handle.write("%s %s %s\n" % (figures.get("samples"), figures.get("drift_ps_per_us"),
                                          figures.get("lock_error_ps")))
         more = 0 if settled(figures) else 1
+        print("progress: loop %s: settling run at cycle %d, drift %s ps/us, spread %s ps" % (
+            os.environ.get("SIGNOFF_CORNER", ""), int(figures.get("samples", 0)),
+            figures.get("drift_ps_per_us"), figures.get("lock_error_ps")))
     except (BenchError, OSError, KeyError) as error:
         with open("settle_check.failed", "w") as handle:
             handle.write("the phase measure failed between chunks: %s\n" % error)

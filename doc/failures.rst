@@ -497,11 +497,11 @@ was made. Figures are from the schematic at the corner named.
    the model's table is cubic between taps, each tap's slope the mean of the segments beside it, which
    gives 596, 808 and 755 MHz/V at fast, typical and slow at the model's own lock voltage. The stand-in
    takes the slope at the lock voltage of the parabola through the three fit levels nearest it (580,
-   780 and 716 MHz/V). The step comparison now reads 7.13% at typical and 17.70% at fast (loop bench,
-   signoff sim, model and schematic). On the model bench the worst kept band reads 4.235 MHz at typical
-   and 4.424 MHz at fast (3.80 to 4.42 MHz over the kept bands, against 3.25 to 4.28 MHz), and relock
-   903.2 and 996.9 ns against 906.3 and 1062.5 ns (model bench, signoff sim, model on schematic
-   parameters).
+   780 and 716 MHz/V). The step comparison now reads 7.13%, 5.57% and 17.70% at typical, slow and fast,
+   against 8.48%, 6.45% and 23.13% (loop bench, signoff sim, model and schematic). On the model bench
+   the worst kept band reads 4.235, 4.109 and 4.424 MHz at typical, slow and fast (3.80 to 4.42 MHz
+   over the kept bands at fast, against 3.25 to 4.28 MHz), and relock 903.2, 946.9 and 996.9 ns against
+   906.3, 934.4 and 1062.5 ns (model bench, signoff sim, model on schematic parameters).
 
 5.22 Stand-in buffer raises the detector gain at fast (open)
    With the local slopes of 5.21, K_VCO times the detector amplitude is 1.31 times the model's at fast,
@@ -1133,3 +1133,20 @@ was made. Figures are from the schematic at the corner named.
    and 0.21% at 3.125 ps, while the reference is placed from a fit run at 2.5 ps. The check run keeps
    2.5 ps (check deck by hand on the start states of the signoff sim runs, typical and fast,
    schematic).
+
+11.13 Settling run stopped about 40 cycles after it had settled (fixed)
+   The settling run of notes 11.6 and 11.9 stopped on two settled 40-cycle windows checked every 16
+   cycles from cycle 160, which kept it running about 40 cycles past the point where its last window
+   had settled. It now stops at the first check, every 8 cycles from cycle 112, where the last window
+   drifts less than 1 ps/us and stays within 0.5 ps of its final phase, from a 27 ps start instead of
+   33 ps, and steps at 12.5 ps instead of 10 ps. Note 11.6 kept 10 ps on the lock point's move, but
+   against lock point runs at 5 ps steps both steps err alike (lock point up to 0.6 and 0.9 ps,
+   detector gain up to 3.0% and 2.3% at 10 and 12.5 ps, by hand at each corner). The fit asks only for
+   the three levels of the lock fit on the model's calibrated band, and the model step leaves out the
+   PFD deck, which its step mode does not read. The settling run now stops after 183, 215 and 167
+   cycles at typical, slow and fast (48,456, 56,870 and 44,738 steps at 3.83 to 3.90 Newton iterations
+   a step), and the bench took 905, 1,045 and 993 s: model step 76, 77 and 118 s, fit runs 60, 66 and
+   68 s, lock point 24, 25 and 26 s, settling run 359, 411 and 338 s, ramp 48, 64 and 55 s and check
+   run 337, 403 and 388 s, 59, 69 and 36 s of it in the held operating point (loop bench, signoff sim,
+   one run a corner, with five to six of the machine's eight cores busy). With all eight busy the same
+   runs took 1,183 s at typical and 1,141 s at fast with the same steps and iterations.

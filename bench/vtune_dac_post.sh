@@ -6,7 +6,7 @@ set -euo pipefail
 
 cd "$SIGNOFF_DIR"
 vdd=$SIGNOFF_VDD
-lsb=$(awk 'BEGIN { printf "%.10e", 0.6 / 255 }')
+lsb=$(awk -v v="$vdd" 'BEGIN { printf "%.10e", v / 510 }')
 
 # reference period and the part of it left for the decision, after the
 # control logic's clock-to-output and the sampling flip-flop's setup
@@ -47,9 +47,9 @@ awk '
         level[name[index_now]] = value
     }
     END {
-        if (!(("v(xdac.code0)") in level) || !(("v(tap9)") in level)) { print "ladder ends missing" > "/dev/stderr"; exit 1 }
+        if (!(("v(xdac.code0)") in level) || !(("v(xdac.code255)") in level)) { print "ladder ends missing" > "/dev/stderr"; exit 1 }
         tap[0] = level["v(xdac.code0)"]
-        tap[255] = level["v(tap9)"]
+        tap[255] = level["v(xdac.code255)"]
         for (c = 1; c < 255; c++) {
             low = 0
             while (int(c / 2^low) % 2 == 0) low++
@@ -89,20 +89,21 @@ awk '
 # held vtune against the ideal level
 #------------------------------------------------------------------------------
 
-# Every tap is held against its ideal level, with the largest drop of the
-# hold path measured at codes 128 and 255 added. The ladder's own error
-# takes the line through its two ends in place of the ideal levels, so
-# that the reference's error is left out.
+# Every tap is held against its ideal level, the fraction (127.5 + c) / 510
+# of the DAC's supply, with the largest drop of the hold path measured at
+# codes 128 and 255 added. The ladder's own error takes the line through
+# its two ends in place of the ideal levels.
 held128=$(reading held_v_c128)
 held255=$(reading held_v_c255)
-awk -v h1="$held128" -v h2="$held255" '
+supply=$(reading supply_v)
+awk -v h1="$held128" -v h2="$held255" -v s="$supply" '
     function abs(x) { return x < 0 ? -x : x }
     { v[$1] = $2 }
     END {
         drop = abs(h1 - v[128]); if (abs(h2 - v[255]) > drop) drop = abs(h2 - v[255])
         error = 0
         for (c = 0; c < 256; c++) {
-            e = abs(v[c] - (0.3 + c * 0.6 / 255)) + drop
+            e = abs(v[c] - s * (127.5 + c) / 510) + drop
             if (e > error) error = e
         }
         own = 0
@@ -116,7 +117,7 @@ awk -v h1="$held128" -v h2="$held255" '
     }' ladder_levels.txt
 
 #------------------------------------------------------------------------------
-# ladder drift, standby current
+# held drift, standby current
 #------------------------------------------------------------------------------
 
 cold=$(reading cold_v_c255)
@@ -124,10 +125,9 @@ hot=$(reading hot_v_c255)
 awk -v a="$cold" -v b="$hot" 'BEGIN { d = b - a; if (d < 0) d = -d; printf "dac_drift_mv = %.4f\n", d * 1e3 }'
 
 idd=$(reading idd_dac_a)
-ladder=$(reading ladder_a)
 zero_idd=$(reading zero_idd_a)
-awk -v i="$idd" -v l="$ladder" -v z="$zero_idd" 'BEGIN {
-    printf "idd_standby_ua = %.4f\n", (i + l) * 1e6
+awk -v i="$idd" -v z="$zero_idd" 'BEGIN {
+    printf "idd_standby_ua = %.4f\n", i * 1e6
     printf "comparator_idd_ua = %.3f\n", z * 1e6
 }'
 

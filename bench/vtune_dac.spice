@@ -253,8 +253,9 @@ alter vgsup dc = 0
 * held drift at code 255, -40 and 105 C
 *------------------------------------------------------------------------------
 
-* Held vtune at the top code, the tap furthest from vss. The pump stand-in
-* is cut off again, as in standby.
+* Held vtune at the top code, and every tap of the ladder, which the tree's
+* junction leakage bows most near mid-scale. The pump stand-in is cut off
+* again, as in standby.
 alter rpump 1e12
 alter vpump pwl = [ 0 $level 1 $level ]
 alter vhold pulse = [ $hi $hi 0 50p 50p 1 2 ]
@@ -270,6 +271,7 @@ alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 * The sweep walks down from 105 C, each point from the last, because a cold
 * first point at ss under mismatch found no operating point for the bias core.
 dc temp 105 -40 -14.5
+write drift.raw
 let hot_v_c255 = v(vtune)[0]
 let cold_v_c255 = v(vtune)[10]
 print cold_v_c255

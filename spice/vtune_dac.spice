@@ -30,7 +30,7 @@ x1  in1  out  s   sb  vdd vss  vtune_dac_switch
 * (slow corner); the string's own substrate capacitance also set a settling
 * tail of over 1 us there.
 .subckt vtune_dac_unit a b vss
-XR   a  b  vss  rppd w=1u l=3.6u b=0
+XR   a  b  vss  rppd w=1u l=2.65u b=0
 .ends vtune_dac_unit
 
 .subckt vtune_dac_string2 a b vss

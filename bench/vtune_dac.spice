@@ -134,6 +134,12 @@ set filetype=ascii
 option numdgt=12
 option reltol=1e-4
 
+* The stack nodes between two off devices in the DAC's gates have no DC path
+* but leakage, which at -40 C left the temperature walk without a solution
+* on some runs and not on others. A 1e15 ohm shunt at every node gives them
+* one, for about 1 fA a node.
+option rshunt=1e15
+
 *------------------------------------------------------------------------------
 * standby at the corner's temperature
 *------------------------------------------------------------------------------
@@ -268,12 +274,17 @@ alter vcode4 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode5 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 
-* The sweep walks down from 105 C, each point from the last, because a cold
-* first point at ss under mismatch found no operating point for the bias core.
-dc temp 105 -40 -14.5
-write drift.raw
+* The walk goes down from 105 C in 2.5 C steps, each point from the last,
+* because a cold first point at ss under mismatch found no operating point
+* for the bias core, and 14.5 C steps lost a point on two slow seeds. Its
+* ends are written apart, since the whole walk would take some 40 MB.
+dc temp 105 105 1
+write drift_hot.raw
 let hot_v_c255 = v(vtune)[0]
-let cold_v_c255 = v(vtune)[10]
+dc temp 105 -40 -2.5
+dc temp -40 -40 1
+write drift_cold.raw
+let cold_v_c255 = v(vtune)[0]
 print cold_v_c255
 print hot_v_c255
 

@@ -24,11 +24,13 @@ x1  in1  out  s   sb  vdd vss  vtune_dac_switch
 * ladder unit and plain strings
 *------------------------------------------------------------------------------
 
-* 1.0 kohm: 510 kohm from vdd to vss, 2.35 uA, and at most 96 kohm seen
-* from a tap. At 105 C the tree's junctions leak several nA into the string,
-* which the 3.9 kohm unit of the first sizing turned into 3 mV at code 0
-* (slow corner); the string's own substrate capacitance also set a settling
-* tail of over 1 us there.
+* 750 ohm: 383 kohm from vdd to vss, 3.1 uA, and at most 96 kohm seen
+* from a tap. At 105 C the tree's junctions leak about 20 nA net into the
+* string, which bows it by about 1 mV near mid-scale, and the tree's
+* capacitance on the string sets a settling tail of about 165 ns (slow
+* corner). 1 kohm units took 238 reference cycles a bit at slow, more than
+* the store search's 196, and the 3.9 kohm unit of the first sizing moved
+* code 0 by 3 mV on that leakage.
 .subckt vtune_dac_unit a b vss
 XR   a  b  vss  rppd w=1u l=2.65u b=0
 .ends vtune_dac_unit

@@ -276,15 +276,13 @@ alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 
 * The walk goes down from 105 C in 2.5 C steps, each point from the last,
 * because a cold first point at ss under mismatch found no operating point
-* for the bias core, and 14.5 C steps lost a point on two slow seeds. Its
-* ends are written apart, since the whole walk would take some 40 MB.
-dc temp 105 105 1
-write drift_hot.raw
-let hot_v_c255 = v(vtune)[0]
+* for the bias core, 14.5 C steps lost a point on two slow seeds, and a
+* fresh point at -40 C after the walk lost one more.
 dc temp 105 -40 -2.5
-dc temp -40 -40 1
-write drift_cold.raw
-let cold_v_c255 = v(vtune)[0]
+write drift.raw
+let last = length(v(vtune)) - 1
+let hot_v_c255 = v(vtune)[0]
+let cold_v_c255 = v(vtune)[last]
 print cold_v_c255
 print hot_v_c255
 

@@ -14,7 +14,7 @@ period=3.125e-9
 window=2.8e-9
 settle_tolerance=$(awk -v l="$lsb" 'BEGIN { printf "%.10e", 0.25 * l }')
 
-for file in run.log ladder.raw drift_hot.raw drift_cold.raw compare_above.txt compare_below.txt settle.txt hold.txt; do
+for file in run.log ladder.raw drift.raw compare_above.txt compare_below.txt settle.txt hold.txt; do
     if [ ! -s "$file" ]; then
         echo "vtune_dac_post: $file is missing or empty" >&2
         exit 1
@@ -36,19 +36,19 @@ reading() {
 # ladder: largest step and endpoint INL from the 256 tap voltages
 #------------------------------------------------------------------------------
 
-# taps FILE: the 256 tap voltages of an ASCII raw file at its first point,
-# with its first variable as a comment line. Tap c
+# taps FILE POINT: the 256 tap voltages of an ASCII raw file at its first
+# or last point, with its first variable as a comment line. Tap c
 # lies at the middle of the subtree that the bits above its lowest set bit
 # select; code 0 and code 255 are the ladder's ends.
 taps() {
-    awk '
+    awk -v want="$2" '
         /^Variables:/ { part = 1; next }
         /^Values:/    { part = 2; points = 0; next }
         part == 1 && NF >= 2 { name[$1] = $2; first = (first == "" ? $2 : first) }
         part == 2 {
             if (NF == 2) {
                 points++; index_now = 0; value = $2
-                if (points > 1) exit_point = 1
+                if (want == "first" && points > 1) exit_point = 1
             } else { index_now++; value = $1 }
             if (!exit_point) level[name[index_now]] = value
         }
@@ -74,7 +74,7 @@ taps() {
         }' "$1"
 }
 
-taps ladder.raw | grep -v '^#' > ladder_levels.txt || { echo "vtune_dac_post: ladder.raw unreadable" >&2; exit 1; }
+taps ladder.raw first | grep -v '^#' > ladder_levels.txt || { echo "vtune_dac_post: ladder.raw unreadable" >&2; exit 1; }
 
 awk '
     { v[$1] = $2 }
@@ -137,15 +137,15 @@ awk -v a="$cold" -v b="$hot" 'BEGIN { d = b - a; if (d < 0) d = -d; printf "dac_
 
 # Every tap's drift from 105 to -40 C, with the hold path's own change at
 # code 255 added, since the lock voltage sits mostly near mid-scale.
-taps drift_hot.raw > drift_hot.txt || { echo "vtune_dac_post: drift_hot.raw unreadable" >&2; exit 1; }
-taps drift_cold.raw > drift_cold.txt || { echo "vtune_dac_post: drift_cold.raw unreadable" >&2; exit 1; }
+taps drift.raw first > drift_hot.txt || { echo "vtune_dac_post: drift.raw unreadable" >&2; exit 1; }
+taps drift.raw last > drift_cold.txt || { echo "vtune_dac_post: drift.raw unreadable" >&2; exit 1; }
 awk -v a="$cold" -v b="$hot" '
     function abs(x) { return x < 0 ? -x : x }
     FNR == 1 { part++; sweep[part] = $3; next }
     part == 1 { hot_tap[$1] = $2 }
     part == 2 { cold_tap[$1] = $2 }
     END {
-        if (abs(sweep[1] - 105) > 0.01 || abs(sweep[2] + 40) > 0.01) { print "vtune_dac_post: drift records are not at 105 and -40 C" > "/dev/stderr"; exit 1 }
+        if (abs(sweep[1] - 105) > 0.01 || abs(sweep[2] + 40) > 0.01) { print "vtune_dac_post: drift.raw is not a walk from 105 to -40 C" > "/dev/stderr"; exit 1 }
         path = abs((b - hot_tap[255]) - (a - cold_tap[255]))
         worst = 0
         for (c = 0; c < 256; c++) {

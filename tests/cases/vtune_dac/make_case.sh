@@ -11,7 +11,7 @@
 # (default 1.5e-9) is when compare crosses 0.6 V in the record above. OFFSET
 # (default 0.5e-3) is the input at which d3 meets the output gate's trip of
 # 0.6 V, with a gain of -50 to d3. The drift sweep moves held vtune at code
-# 255 from 0.899 V at -40 C to 0.9005 V at 105 C, and the drift records bow
+# 255 from 0.899 V at -40 C to 0.9005 V at 105 C, and the drift walk bows
 # every tap at 105 C by BOW (default 1e-3) times 4 c (255 - c) / 255^2 above
 # its cold level.
 set -euo pipefail
@@ -66,36 +66,36 @@ hot_v_c255 = 9.005000000000e-01
 gate_trip_v = 6.000000000000e-01
 LOG
 
-# Drift records at 105 and -40 C, one point each. Each tap sits at its
-# ideal level at -40 C and is bowed up at 105 C.
-drift_record() {
-    awk -v s="$supply" -v bow="$bow" -v temp="$1" -v weight="$2" '
-        function level(c) { return s * (127.5 + c) / 510 }
-        function walk(prefix, low, size,    mid) {
-            if (size < 2) return
-            mid = low + size / 2
-            if (mid != 255) { name[n] = "v(" prefix ".mid)"; code[n] = mid; n++ }
-            walk(prefix ".x0", low, size / 2)
-            walk(prefix ".x1", mid, size / 2)
-        }
-        BEGIN {
-            name[n] = "temp-sweep"; code[n] = -1; n++
-            name[n] = "v(xdac.code0)"; code[n] = 0; n++
-            name[n] = "v(xdac.code255)"; code[n] = 255; n++
-            walk("xdac.xtree", 0, 256)
-            print "Title: * vtune_dac.spice"
-            print "Plotname: DC transfer characteristic"
-            print "No. Variables: " n
-            print "No. Points: 1"
-            print "Variables:"
-            for (k = 0; k < n; k++) printf "\t%d\t%s\t%s\n", k, name[k], (k ? "voltage" : "temp-sweep")
-            print "Values:"
-            printf " 0\t%.12e\n", temp
+# Drift walk from 105 to -40 C in three points. Each tap sits at its ideal
+# level at -40 C, bowed up at 105 C, and halfway at 32.5 C.
+awk -v s="$supply" -v bow="$bow" '
+    function level(c) { return s * (127.5 + c) / 510 }
+    function walk(prefix, low, size,    mid) {
+        if (size < 2) return
+        mid = low + size / 2
+        if (mid != 255) { name[n] = "v(" prefix ".mid)"; code[n] = mid; n++ }
+        walk(prefix ".x0", low, size / 2)
+        walk(prefix ".x1", mid, size / 2)
+    }
+    BEGIN {
+        name[n] = "temp-sweep"; code[n] = -1; n++
+        name[n] = "v(xdac.code0)"; code[n] = 0; n++
+        name[n] = "v(xdac.code255)"; code[n] = 255; n++
+        walk("xdac.xtree", 0, 256)
+        split("105 32.5 -40", temp, " ")
+        print "Title: * vtune_dac.spice"
+        print "Plotname: DC transfer characteristic"
+        print "No. Variables: " n
+        print "No. Points: 3"
+        print "Variables:"
+        for (k = 0; k < n; k++) printf "\t%d\t%s\t%s\n", k, name[k], (k ? "voltage" : "temp-sweep")
+        print "Values:"
+        for (p = 1; p <= 3; p++) {
+            weight = (3 - p) / 2
+            printf " %d\t%.12e\n", p - 1, temp[p]
             for (k = 1; k < n; k++) printf "\t%.12e\n", level(code[k]) + weight * bow * 4 * code[k] * (255 - code[k]) / 255^2
-        }'
-}
-drift_record 105 1 > "$dir/drift_hot.raw"
-drift_record -40 0 > "$dir/drift_cold.raw"
+        }
+    }' > "$dir/drift.raw"
 
 # Comparator: dac_zero falls through 0.6 V at 0.5 ns. First-stage gain -10
 # and trip point +0.5 mV, so d1 moves by -19 mV (above) and +28 mV (below)

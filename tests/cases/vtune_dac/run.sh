@@ -86,13 +86,13 @@ bash "$here/make_case.sh" "$work/swapped" 0 0 0 0 1
 post swapped
 expect "$work/swapped.log" comparator_decision 0 0
 
-# a missing file or drift record, a missing ladder tap, a garbled reading,
-# a record without d3, a cold record short of -40 C and a missing supply
+# a missing file or drift walk, a missing ladder tap, a garbled reading, a
+# record without d3, a walk that stops short of -40 C and a missing supply
 # reading must fail the run
 bash "$here/make_case.sh" "$work/missing" 0 0 0 0 0
 rm "$work/missing/hold.txt"
-bash "$here/make_case.sh" "$work/no_cold" 0 0 0 0 0
-rm "$work/no_cold/drift_cold.raw"
+bash "$here/make_case.sh" "$work/no_walk" 0 0 0 0 0
+rm "$work/no_walk/drift.raw"
 bash "$here/make_case.sh" "$work/no_tap" 0 0 0 0 0
 sed -i 's/xtree\.x0\.x1\.mid/xtree.x0.x1.gone/' "$work/no_tap/ladder.raw"
 bash "$here/make_case.sh" "$work/garbled" 0 0 0 0 0
@@ -103,10 +103,10 @@ bash "$here/make_case.sh" "$work/no_last" 0 0 0 0 0
 awk '{ $5 = ""; print }' "$work/no_last/compare_below.txt" > "$work/no_last/cut.txt"
 mv "$work/no_last/cut.txt" "$work/no_last/compare_below.txt"
 bash "$here/make_case.sh" "$work/short_sweep" 0 0 0 0 0
-sed -i 's/^ 0\t-4\.0*e+01/ 0\t-2.5e+01/' "$work/short_sweep/drift_cold.raw"
+sed -i 's/^ 2\t-4\.0*e+01/ 2\t-2.5e+01/' "$work/short_sweep/drift.raw"
 bash "$here/make_case.sh" "$work/no_supply" 0 0 0 0 0
 sed -i '/^supply_v/d' "$work/no_supply/run.log"
-for case in missing no_cold no_tap garbled no_trip no_last short_sweep no_supply; do
+for case in missing no_walk no_tap garbled no_trip no_last short_sweep no_supply; do
     post $case
     if [ "$(cat "$work/$case.status")" = 0 ]; then
         echo "FAIL $case: the post script passed"

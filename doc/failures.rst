@@ -941,6 +941,28 @@ was made. Figures are from the schematic at the corner named.
    change, the hold drop, one step and the comparator's offset reach it. Out of reach without trim
    (pending vtune_dac_offset).
 
+10.10 Ladder from vdd settled past the search's bit time (fixed)
+   The ladder was moved from tap9 to vdd, with a 127.5-unit string above code 255 like the one
+   below code 0, so that every tap is a fixed fraction of the supply and 10.9's reference error
+   no longer reaches the held voltage. With 1 kohm units the string grew from 382.5 to 510 units
+   and the highest resistance seen from a tap from 85 to 128 kohm. The first search step then
+   settled to a quarter step in 738 ns at slow, 238 reference cycles against the sequencer's 196
+   a bit, and the tree's junction leakage at 105 C bowed the taps up by 1.5 mV near mid-scale
+   (vtune_dac bench at slow, schematic). Fix: 750 ohm units (383 kohm, 3.1 uA at typical), which
+   settle in 152, 173 and 129 cycles at typical, slow and fast and bow the taps by 1.1 mV.
+
+10.11 Drift walk lost its operating point on slow seeds (fixed)
+   With the vdd ladder the walk from 105 to -40 C in 14.5 C steps fell back to the transient
+   operating point on slow seeds 2 (first point) and 9 (part-way), and both runs were stopped at
+   5 minutes (vtune_dac bench, ten seeds). By hand, seed 2 walked in 2.5 C steps passed on two
+   runs and failed at -27.5 and -35 C on two runs of the identical deck, while a copy with the
+   bias block alone walked cleanly on three runs, so the DAC's side of the deck set it. With a
+   1e15 ohm shunt at every node (rshunt), which gives the stack nodes between two off devices in
+   the DAC's gates a DC path, three runs of that deck passed with identical iteration counts.
+   Then in the bench all ten slow seeds walked, but a fresh point at -40 C after the walk fell
+   back on seed 8. Fix: rshunt and 2.5 C steps, with the cold taps read at the walk's own last
+   point.
+
 11. Run cost
 ============
 

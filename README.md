@@ -75,14 +75,14 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
-| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.499 MHz | 4.223 MHz | 3.248 MHz | model, model bench at the calibrated lock point and every kept band | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 906.3 ns | 934.4 ns | 1062.5 ns | model, model bench, held DAC error from ten vtune_dac seeds | missed at fast, pending |
+| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.235 MHz | 4.109 MHz | 4.424 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 903.2 ns | 946.9 ns | 984.4 ns | model, model bench (signoff sim at each corner), held DAC error from ten vtune_dac seeds of the vdd ladder | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.370 ps | 0.466 ps | 0.318 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.039 ps | 0.088 ps | 0.084 ps | schematic, loop bench settling run | met |
 | Phase error at the start of the run | 20 ps or more | 34.9 ps | 34.6 ps | 35.3 ps | schematic, loop bench settling run | met |
 | End drift of the settling run (project row) | 2 ps/us or less | 0.32 ps/us | 0.78 ps/us | 0.66 ps/us | schematic, loop bench settling run | met |
 | Pump code before limiting (project row) | 0.5 to 14.5 | 4.06 | 5.81 | 7.41 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 8.5% | 6.4% | 23.1% | model and schematic, loop bench | missed at fast, pending |
+| Model against the settling run | 20% or less | 7.13% | 5.57% | 17.70% | model and schematic, loop bench (signoff sim at each corner) | met |
 | Power at typical | 100 mW or less | 70.48 mW | 69.24 mW | 71.88 mW | schematic, loop bench check run | met |
 | Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
 | Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench | pending |

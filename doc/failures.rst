@@ -961,7 +961,18 @@ was made. Figures are from the schematic at the corner named.
    the DAC's gates a DC path, three runs of that deck passed with identical iteration counts.
    Then in the bench all ten slow seeds walked, but a fresh point at -40 C after the walk fell
    back on seed 8. Fix: rshunt and 2.5 C steps, with the cold taps read at the walk's own last
-   point.
+   point. Every operating point of the bench then converged without the fallback at typical, slow
+   and fast on ten seeds each, in 45 to 140 s of CPU a run (vtune_dac bench, schematic). Identical
+   runs still differ in their gmin steps, so this is a margin, not a proof.
+
+10.12 Crossing at ss, 1.14 V and -40 C with the vdd ladder (open)
+   A copy of the slow decks of the ten-seed run with .temp -40 was run by hand. The nominal deck
+   and seeds 1 to 4 and 9 reached every operating point without the fallback, but seeds 5, 7, 8
+   and 10 found no DC solution for the first standby point or a later one, and seed 6 lost a
+   comparator run. Every deck that finished decided the 1 LSB difference wrongly: an input switch
+   kick drives d3 to about 0.18 V and it has not recovered when the 2.8 ns window closes. The first
+   search step took 193 to 201 reference cycles to settle against the sequencer's 196 (by-hand
+   runs, schematic). Not mended (pending vtune_dac_crossing).
 
 11. Run cost
 ============

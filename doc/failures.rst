@@ -245,13 +245,12 @@ was made. Figures are from the schematic at the corner named.
    release pulse ORed with the hold (copy), a CMOS latch on the request, the release flip-flop on the
    main output, ten chain latches with taps after 2, 4, 6, 8 and 10, one-hot decode, tap keepers, a
    polarity stage on the copy's clock with a fixed twin on the main's, and buffered outputs with
-   mirrored loads (275 npn13G2, 152 MOS, 204 kit resistors). At typical it gave 50.50% duty at
-   nominal with the chain on the copy's clock (divider bench, schematic, 4.93 ps steps, 170 s), but
-   its operating point falls to the transient fallback at slow and fast, its typical transient stops
-   on a time step (note 4.19), and the copy miscounts in the slot of code 0 (note 4.18), so no
-   strobe figure was measured and no mismatch run was made. The product keeps the landed divider
-   and its start states until the rebuild reaches its operating point at every corner. Notes 4.15
-   to 4.19 are the rebuild's failures.
+   mirrored loads (282 npn13G2, 152 MOS, 223 kit resistors after notes 4.20 to 4.28). At typical it
+   now runs to its end and gives 50.47% duty, every code within 2.5 ps of k x 62.5 ps at the CML
+   outputs and 60.0 ps worst at the receivers (divider bench, schematic, signoff sim, typical, no
+   mismatch, 124 to 148 s of CPU on a shared machine). Its operating point still falls to the transient fallback at slow and
+   fast and at most typical mismatch seeds (note 4.17), so the product keeps the landed divider and
+   its start states.
 
 4.15 Switched tail gates dragged the mirror rail
    The chain, tap, parity and preset tails first had their hv nmos gates driven by inverters fed
@@ -266,38 +265,143 @@ was made. Figures are from the schematic at the corner named.
    and 0.1 V of degeneration, 0.97 V at typical. A 1.9 kohm reference resistor first doubled every
    MOS tail and gave a 1.1 V release pulse; it is 3.9 kohm.
 
-4.17 Operating point fails with the bias block at slow (open)
-   With reltol 1e-4 the bench's operating point needs rshunt 1e8 and itl1 and itl6 of 1000. Then
-   typical converges and slow and fast fall to the transient fallback. The divider alone with an ideal
-   50 uA bias converges at every corner, the bias block with vco_buffer and the receivers converges at
-   slow, and the bias block with the divider fails at slow, also with the copy, the chain, the taps,
-   the release flip-flop or the presets left out; with both cores left out it converges (op decks by
-   hand, schematic). Open: the divider's DC state at slow and fast.
+4.17 Operating point fails with the bias block at slow and fast (open)
+   The divider alone, fed an ideal clock and an ideal 50 uA bias, now reaches its operating point by
+   gmin stepping at typical, slow and fast, and the whole bench does at typical, but the bench still
+   falls to the transient fallback at slow and fast, and at 7 of 10 typical mismatch seeds (op decks
+   by hand and divider bench, signoff sim, schematic). A supply sweep from 0 to 3.135 V at slow
+   converges at every 5 mV step to a sane state, so the state exists and is reached continuously
+   from zero supply; dynamic gmin stepping stalls near 2e-5 S (divider alone, before note 4.22) and
+   2.4e-4 S (whole bench at fast, NaN on the bias block's enable node). Three kinds of change were
+   tried at slow. First, the divider's own bias: vb from an ideal source, a reference from vcc
+   through 29 kohm with the bias output on a dummy diode stack or a resistor, a 10 kohm series
+   resistor, a 100 kohm bleed on ibias; all fell back, while an ideal 50 uA into the divider's
+   diodes converged. Second, solver options: gminfactor 2 and 3, gminsteps and srcsteps of 50 and
+   200, gmin of 1e-10 and 1e-11, reltol 1e-3, abstol and vntol, KLU, pivrel 0.1 and 0.5, pivtol
+   1e-20, noopiter, itl1 of 300 and 3000, and rshunt of none, 1e9 and 1e7 all fell back. rshunt of
+   3e6 converged at every corner and at slow seeds 1 and 2, but it moved duty to 64.15, 68.94 and
+   60.53% at typical, slow and fast (50.50% with 1e8), because the receivers' inputs are biased
+   through 200 kohm. Third, 3 Mohm shunts on chosen nodes, as a probe only: on the divider's decode
+   outputs slow converged and fast did not, on the bias block's inner nodes fast converged and slow
+   did not, and ideal sources in place of the divider's 1.2 V logic gave slow but not fast. The
+   failure moves with every small change, so no single path was found. At the supply sweep's end the
+   receivers' cross-coupled pair sits balanced (pre_p = pre_n = 0.566 V), an unforced latch at its
+   metastable point, and the bias block's enable shifters sit on high-impedance nodes; both are
+   outside the divider. At typical seed 6 the operating point converged with the bias block's PTAT
+   core at 77% of its current (44 against 57 mV across its resistor), and the divider's tails, set
+   through a 6 kohm drop in its diode stack, fell further, so the main divider never divided and
+   duty gave no figure (divider bench, schematic, signoff sim, ten seeds). Open.
 
-4.18 Copy released against its own counted edge (open)
-   The copy's preset state (s1 and m2 clear, f set, m and q low) is the main's state in the clock low
-   phase after its output falls. A release whose clear ends after the copy's next x rising edge counts
-   at once, and the copy then ran 100 to 440 ps half-periods (divider bench, schematic, typical, slot
-   of code 0, release 25 ps before x rose). With the chain on the straight clock the tap edge can sit
-   centred in the copy's window on only one clock polarity, because the inverted clock moves that
-   window by half a cycle. The chain therefore runs on the copy's polarity stage, with a twin follower
-   load on the main's, so that the parity moves only g against the first latch. At typical the
-   release then fell 9.2 ps after and 20.7 ps before the copy's x rising edges at worst, and the copy
-   still stopped after one toggle in the slot of code 0, so no strobe figure is measured (divider
-   bench, schematic, typical, 4.93 ps steps). Open: the release window.
+4.18 Copy released against its own counted edge (fixed at typical)
+   The release window was measured from the slot start, so it took the fall of the hold, which lets
+   the copy go untimed while g is still low, for a release. Judged from 0.6 ns into the slot, after
+   the hold, the pulse's fall sits 30.9 ps after and 82.8 ps before the copy's counted edges at
+   typical (divider bench, schematic, signoff sim, typical). The copy no longer stops in the slot of
+   code 0 (note 4.26). Open: the 35 ps on the after side, and the slow and fast corners.
 
-4.19 Transient stops on a time step near 6e-24 s (open)
-   With the chain on the copy's clock and the keepers ahead of the chain's power-down, every typical
-   run of the bench stops with "timestep too small" at the main core's clear steer or its x gate:
-   at 14.7 ns with 2.47 ps steps, 22.4 ns with 4.93 ps, 26.8 ns with 4.87 ps and 5.1 ns with reltol
-   1e-3 (divider bench, schematic, signoff sim, typical). Gear integration runs to the end but moves
-   duty to 52.35% and the clear margins to 1.1 and 1.5 ps. The steers' cascode bases sit at vcas, 0.3
-   V below vcc, where the clear steer saturates by about 0.4 V; with the bases at vcc the operating
-   point fails at every corner. With the first DC-coupled receiver of note 6.21 the
-   typical run stops at 6.67 ns, the end of a short request's ramp, and at least one earlier stop
-   (14.7 ns) also falls on a control breakpoint (chain_enable's ramp end); minbreak of 1 ps did not
-   move it. The operating point with that receiver still fails at slow and fast (op decks by hand,
-   schematic). Open.
+4.19 Transient stops on a time step near 6e-24 s (fixed)
+   The stops at the main core's clear steer and x gate came with steers saturated by 0.44 to 0.47 V
+   at the operating point and with the keeper current pulling the cascode rail (notes 4.20 to 4.23).
+   With those mended the typical run goes to its end at 4.93 ps steps with trap integration (36.5
+   ns, 124 s of CPU), and with rshunt of 3e6 so that an operating point exists the slow and fast
+   runs do too (107 and 159 s of CPU), with no time-step stop (divider bench, schematic, by hand and
+   signoff sim).
+
+4.20 Steers and cascodes saturated at the operating point
+   With the cascode bases 0.37 V below vcc every active steer was 0.44 to 0.47 V into saturation at
+   typical (op of the bench, schematic, npn13G2 VBC from the simulator's device listing). With the
+   bases 0.12 V below vcc the steers came to 0.23 V, but the divider alone then fell back at slow,
+   because the cascodes above a 0.4 V low level saturate at 105 C; at 0.08 V it failed as well and at
+   0.2 and 0.29 V it converged (op decks by hand, schematic, slow). Fix: the cascode bases sit 0.2 V
+   below vcc from a 1 kohm and 15 kohm divider with 1 pF, and the active steers sit at 0.32 V.
+
+4.21 Keeper current dragged the cascode rail
+   The keeper level hung from the cascode rail through 6 kohm, so the keeper sink's 0.25 mA would
+   pull every cascode base down by about 1.4 V whenever the chain runs (by calculation from the 6
+   kohm source of the rail). Fix: the keeper level has its own resistor and follower from vcc.
+
+4.22 Release gate and keepers saturated
+   The g pair had its bases on the latch levels and pulled the pulse node 0.55 V below vcc, so it sat
+   0.63 V into saturation, and the keepers, based on the cascode rail, 0.29 to 0.45 V (op of the
+   bench, schematic, typical). Fix: g reaches its pair through followers, each tap pulls the pulse
+   through its own pair on shifted levels, and the keeper level is a follower one VBE below vcc, so
+   it tracks the tap followers' VBE and stays 150 mV above them. That last change also let the
+   divider alone converge at slow. The pairs' other sides first had resistor loads to vcc, which left
+   six npn13G2 at 1.54 to 1.68 V VCE while off; they now share a diode one VBE below vcc.
+
+4.23 xor input pairs saturated
+   The xor loads hung 150 mV below vcc to lower the clock levels under the preset level, so the
+   upper pairs, based at vcc, sat 0.33 V into saturation at the operating point and 0.45 V in
+   operation (op of the bench, schematic, typical). Fix: the loads sit at vcc and the x and y
+   followers carry the 150 mV shift.
+
+4.24 Decode two taps off and code 7 two periods late
+   With codes 1 and 2, 3 and 4 and so on sharing a tap, every even code came 250 ps and every odd one
+   375 ps late at the CML outputs, and code 7 a further 250 ps, because the hold cleared g but not the
+   release flip-flop's master, which kept the last slot's long request and raised g as soon as the
+   hold fell (divider bench, schematic, typical). Fix: codes 0 and 1, 2 and 3 and so on share taps 3,
+   4, 5, 1 and 2, and the hold clears the master as well. Every code now lies 0.2 to 2.6 ps early at
+   the CML outputs (divider bench, schematic, typical, no mismatch). The strobe code table of the
+   half-cycle model still holds the old pairing and must be derived again from the release on the
+   main output's rising edge.
+
+4.25 Mirrored loads not mirrored
+   The bench loaded the clock pair with 3 x 3 um MIM capacitors for the FLL divider, while the divider
+   gave the strobe pair a follower twin, so every code came 5 ps early at the CML outputs. Fix: the
+   bench loads the clock pair with the FLL divider's own input followers at 0.1 mA and 50 fF, and the
+   twin carries the same, which took the worst code from 6.08 to 2.63 ps (divider bench, schematic,
+   typical).
+
+4.26 Copy's receiver dead after the hold from power-up
+   The copy was held from power-up to the first release, 4 ns, and its AC-coupled receiver then gave
+   no edge for the rest of the slot of code 0, so no strobe figure was printed. Fix in the bench: the
+   hold is let go from 1 ns until the first slot, so that the copy runs before its first timed
+   release. In the product the hold lasts through cold start and acquisition, so the receiver's
+   recovery after a long hold stays open with the receivers. The strobe figure at the receivers is
+   59.0 ps at typical, because each hold and release pulse leaves the copy static for 0.8 to 1.7 ns
+   and the receiver's delay has not recovered 1.3 ns later (divider bench, schematic, typical).
+
+4.27 g against the first chain latch, at most a quarter period
+   g is timed by the main divider and the first chain latch by the copy's clock, which moves by half a
+   VCO period with the code's parity. g's phase against the latch's closing edges on one parity and
+   on the other therefore differ by 62.5 ps of a 125 ps period, so the least of its four margins
+   can't exceed 31.25 ps, short of the 35 ps asked (by analysis). At typical the margins are 28.0
+   and 34.4 ps (divider bench, schematic, typical), and at slow g fell 0.5 ps before the latch
+   closed, so codes 2, 4, 6 and 8 came out wrong (divider bench by hand, schematic, slow, with the
+   edge-coupled receiver under development in place of the AC-coupled one). See note 4.29.
+
+4.28 npn13G2 above 1.5 V VCE at the operating point
+   At typical the vb follower sat at 2.2 V VCE and the release flip-flop's twin pairs at 1.79 to 1.80
+   V (op of the bench, schematic, typical). Fix: the follower's collector hangs from a diode and the
+   twins' collectors from the pairs' dump, one VBE below vcc, as the latches' clock pairs are. Open:
+   the output buffer pairs at 1.51 and 1.87 V and the clock pair of the counter latch with its input
+   tied high at 1.62 V.
+
+4.29 First chain latch moved to the main's clock (open)
+   The first chain latch now takes its clock from the twin followers on the main's clock, so g meets
+   it at one phase on both parities, and on odd codes it is transparent together with the second
+   latch, which the decode takes up by pairing codes 5 and 6, 7 and 8, 9 and 0, 1 and 2, 3 and 4 on
+   taps 1 to 5. At typical every code lies within 2.4 ps of k x 62.5 ps at the CML outputs (1.9 ps
+   at the receivers with the edge-coupled receiver under development), and at slow eight of the ten
+   codes do, code 0 being 20.5 ps and code 4 10.2 ps off (divider bench by hand, schematic, slow
+   with rshunt of 3e6). g now sits 99.7 ps after and 23.2 ps before the first latch's closing edge at
+   typical and 2.0 ps after it at slow, so it must move about 40 ps against that edge to clear 35 ps
+   at every corner, for example by a delay of about two gates in the first latch's clock. The
+   change also cut two margins at typical: the release pulse of code 5 on tap 1 now lasts one
+   half-cycle and falls 10.2 ps after the copy's counted edge, and one clear of the copy in the slot
+   of code 4 fell 0.2 ps after its window closed. Open.
+
+4.30 Operating point at fast rests on the bias block's enable shifters (open)
+   With the receiver of note 6.29 in place of the landed one, the rebuilt divider's bench (the build
+   before note 4.28) reached its operating point by dynamic gmin stepping at typical, with 49.996% duty
+   and 1.91 ps strobe error at the receivers, and at slow, with 49.996% duty but codes 2, 4, 6 and 8
+   wrong (126.2 ps), and fell back at fast there and on the build of note 4.28 (divider bench, schematic, signoff
+   sim, nominal). In operating-point decks of the later build at fast, a 1 or 3 Mohm resistor from the bias block's en_h
+   to vcc alone let true gmin stepping converge, as did one on en_h and rf_h together; bleeds on the
+   PTAT core's nodes did not. en_h and rf_h are pulled up by a mirror pmos that carries no current
+   once they are high, so they rest on leakage. A 1 Mohm rhigh keeper on each was tried only in those
+   decks and is not in the product, because the divider is not adopted and every bench would have
+   to run again with it. Open.
 
 5. Loop bring-up
 ================
@@ -744,6 +848,18 @@ was made. Figures are from the schematic at the corner named.
    receivers' control and amplifier outputs only, with which all ten seeds start by gmin stepping
    (receiver bench, schematic).
 
+6.29 Edge-coupled receiver with a latch not adopted (open)
+   A receiver whose input inverters sit at their trip points through 4 kohm and pulse at each input
+   edge through 30 fF, with a cross-coupled latch holding the level and a 10 uA DC-coupled path
+   pulling the latch towards the input's level, rests at 0 V or vdd after 20 ns of static input,
+   recovers within 0.36 to 1.95 ps and moves 0.1 to 0.47 ps on a 50 mV common-mode step. Over ten
+   seeds its duty sigma is 0.33, 0.52 and 0.28% and the pair's delay difference 1.55 to 1.68, 2.45 and
+   1.12 to 1.39 ps sigma at typical, slow and fast, against 0.17% and 1.0 ps, and its DC state under
+   mismatch starts off the input's level in 51 of 60 cases, because the latch is bistable
+   (receiver bench, schematic, signoff sim, seeds 1 to 10). It draws 0.80 mA at 3.3 V and 1.43 mA at
+   1.2 V at typical, against 0.5 and 0.67 mA planned. It is not in the product, because its matching
+   misses the budget and the loop and model benches were not run with it. Open.
+
 7. Control logic
 ================
 
@@ -1145,7 +1261,9 @@ was made. Figures are from the schematic at the corner named.
 11.10 Rebuilt divider still over its run budget (open)
    The rebuilt divider of note 4.14 ran 6.3 s of CPU a simulated nanosecond at typical at 2.5 ps
    steps. At 4.93 ps steps its 36.5 ns bench took 170 s of CPU at typical (divider bench, schematic,
-   signoff sim, one run), against about 120 s wanted at slow.
+   signoff sim, one run), against about 120 s wanted at slow. After notes 4.20 to 4.25 the same run
+   took 124 s at typical, and 107 s at slow and 159 s at fast with rshunt of 3e6 (divider bench, by
+   hand on one core, schematic, no mismatch), so fast is over its share. Open.
 
 11.11 Supply ramp of the check run stopped at fast (fixed)
    With the gm pump raised 1.25 times (note 5.19), the 500 ns supply ramp that gives the check run

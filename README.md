@@ -90,8 +90,9 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
-| vtune_dac ladder error from mismatch, 3 sigma of ten seeds (ladder from vdd) | 2.35 mV with the comparator | 0.56 mV | 0.59 mV | 0.64 mV | schematic, vtune_dac bench, signoff sim with ten samples | see the next row |
-| vtune_dac comparator 3-sigma threshold, ten seeds | | 1.87 mV | 1.15 mV | 2.74 mV | schematic, vtune_dac bench, signoff sim with ten samples | sum over 2.35 mV at fast, pending |
+| vtune_dac held error against the ratiometric ideal, mean + 3 sigma of ten seeds | 2.35 mV or less | 0.81 mV | 2.01 mV | 0.88 mV | schematic, vtune_dac bench, signoff sim with ten samples | met |
+| vtune_dac top-code drift -40 to 105 C, and worst step, mean + 3 sigma | 2.35, 2.6 mV | 0.709, 2.442 mV | 0.694, 2.324 mV | 0.741, 2.562 mV | schematic, vtune_dac bench, signoff sim with ten samples | met |
+| vtune_dac comparator 3-sigma threshold, ten seeds | | 1.87 mV | 1.15 mV | 2.74 mV | schematic, vtune_dac bench, signoff sim with ten samples | taken into relock |
 | vtune_dac comparator, 1 LSB decision | correct | correct | correct | correct | schematic, vtune_dac bench | met |
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |

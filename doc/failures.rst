@@ -1121,6 +1121,14 @@ was made. Figures are from the schematic at the corner named.
    search step took 193 to 201 reference cycles to settle against the sequencer's 196 (by-hand
    runs, schematic). Not mended (pending vtune_dac_crossing).
 
+10.13 Ladder from vdd not adopted (open)
+   The ladder from vdd of notes 10.10 to 10.12 met dac_step, dac_output_error and dac_drift over ten
+   seeds at every corner (vtune_dac bench, schematic, signoff sim), but in the clean-clone signoff run
+   the model bench's DAC deck lost its operating point at slow, in the -40 C point of its temperature
+   sweep: gmin and source stepping failed and the transient fallback stopped on the bias block's
+   xq1. Without that deck the model bench gave no bandwidth, relock or jitter at slow. The product
+   keeps the ladder from tap9 until the DAC deck starts at every corner. Open.
+
 11. Run cost
 ============
 

@@ -73,12 +73,8 @@ simulate() {
         echo "model.sh: ngspice failed in run $name, see $work/$name.log" >&2
         exit 2
     fi
-    if grep -qiE '^(error|fatal)|simulation\(s\) aborted|timestep too small|no simulations run|singular matrix|gmin stepping failed.*source stepping failed' "$name.log"; then
-        echo "model.sh: ngspice reported an error in run $name, see $work/$name.log" >&2
-        exit 2
-    fi
-    if grep -q 'Transient op started' "$name.log"; then
-        echo "model.sh: the operating point of run $name needed the transient fallback" >&2
+    if ! measure run-log "$name.log" > /dev/null; then
+        echo "model.sh: ngspice reported an error or fallback in run $name, see $work/$name.log" >&2
         exit 2
     fi
     echo "$name $(cat "$name.cpu")" >> cpu.txt

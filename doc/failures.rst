@@ -1309,3 +1309,15 @@ was made. Figures are from the schematic at the corner named.
    run 337, 403 and 388 s, 59, 69 and 36 s of it in the held operating point (loop bench, signoff sim,
    one run a corner, with five to six of the machine's eight cores busy). With all eight busy the same
    runs took 1,183 s at typical and 1,141 s at fast with the same steps and iterations.
+
+11.14 A resolved singular matrix refused as an error (fixed)
+   In the clean-clone signoff run the filter fault's copy stopped the model bench at slow on its
+   sampler run. That run's operating point met a singular matrix at an internal node of a ladder
+   resistor in the bias block on the first Newton attempt, and dynamic gmin stepping then completed
+   it, but the bench refused any log that held the words singular matrix. With the fault's shorter
+   zero resistor the solver's path differs from the product's, which met no singular matrix. Fix: the
+   log check is a tested measurement (run-log) that accepts a singular matrix only when gmin or source
+   stepping starts on the next line and completes, and still refuses one in a transient, an
+   unfinished stepping, the transient fallback, a step too small and an error line. The fault copy
+   then gave 2.59 MHz bandwidth at slow, a miss, as it should (model bench, signoff sim, slow, with
+   the fault applied). The 155 logs of earlier model bench runs on this machine all pass the check.

@@ -1039,13 +1039,44 @@ def printed(args):
     lines += pick(folder, "receiver.figures", "noise_(receiver|cml_divider)_s_rms")
     shown.extend(lines)
 
+# run-log LOG: an ngspice log that ended without error or fallback. A singular
+# matrix is accepted only in an operating point that gmin or source stepping
+# then completed; anywhere else it fails.
+LOG_ERRORS = re.compile(r"^(error|fatal)|simulation\(s\) aborted|timestep too small|no simulations run", re.I)
+
+def run_log(args):
+    path = args[0] if args else ""
+    if not os.path.isfile(path):
+        fail("no log " + path)
+    state = "clear"
+    for line in open(path, errors="replace"):
+        text = line.strip()
+        if not text:
+            continue
+        if LOG_ERRORS.search(text):
+            fail("%s: %s" % (path, text))
+        if "transient op started" in text.lower():
+            fail("%s: the operating point needed the transient fallback" % path)
+        if "singular matrix" in text.lower():
+            state = "start"
+        elif state == "start":
+            if not re.search(r"starting .*stepping", text, re.I):
+                fail("%s: a singular matrix outside a stepped operating point" % path)
+            state = "stepping"
+        elif state == "stepping" and re.search(r"stepping completed", text, re.I):
+            state = "clear"
+    if state != "clear":
+        fail("%s: a singular matrix that no stepping resolved" % path)
+    show("run_log_clear", 1)
+
 commands = {"band-law": band_law, "frequency": frequency,
             "kick-source": kick_source, "tank": tank, "isf": isf, "vco-noise": vco_noise, "filter": filter_fit,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
             "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
             "clocked": clocked, "dynamics": dynamics, "dac": dac, "params": params, "printed": printed,
             "vco-runs": vco_runs, "derive": derive, "pfd-chain": pfd_chain,
-            "cml-jitter": cml_jitter, "vco-table": vco_table}
+            "cml-jitter": cml_jitter, "vco-table": vco_table,
+            "run-log": run_log}
 
 
 def run(argv):

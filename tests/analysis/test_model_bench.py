@@ -323,6 +323,17 @@ class ModelBenchTest(unittest.TestCase):
         with self.assertRaises(Exception):
             self.dac("dac_ladder.raw", "dac_above.txt", "dac_below.txt", drift="dac_drift_unordered.txt")
 
+    # a singular matrix passes only in an operating point that stepping completed
+    def test_run_log(self):
+        for good in ("log_clean.log", "log_gmin_done.log", "log_source_done.log"):
+            self.assertEqual(model_bench.run(["run-log", self.path(good)]), ["run_log_clear = 1"])
+        for bad in ("log_fallback.log", "log_in_transient.log", "log_unfinished.log", "log_step.log",
+                    "log_error.log", "log_missing.log"):
+            with self.assertRaises(model_bench.MeasureError):
+                model_bench.run(["run-log", self.path(bad)])
+        with self.assertRaises(model_bench.MeasureError):
+            model_bench.run(["run-log"])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -297,3 +297,26 @@ chain_case("chain_412.txt", 412e-12, 8)
 chain_case("chain_470.txt", 470e-12, 8)
 chain_case("chain_short.txt", 412e-12, 2)
 
+
+# ngspice logs: a singular matrix is accepted only inside a stepped operating
+# point that completed
+LOGS = {
+    "log_clean.log": ["Circuit: * deck", "Initial Transient Solution", "No. of Data Rows : 20"],
+    "log_gmin_done.log": ["Warning: singular matrix:  check node n.x1.nr1#i1", "",
+                          "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                          "Initial Transient Solution", "No. of Data Rows : 20"],
+    "log_source_done.log": ["Warning: singular matrix:  check node a", "Note: Starting dynamic gmin stepping",
+                            "Warning: Dynamic gmin stepping failed", "Note: Starting source stepping",
+                            "Note: Source stepping completed", "No. of Data Rows : 20"],
+    "log_fallback.log": ["Warning: singular matrix:  check node a", "Note: Starting dynamic gmin stepping",
+                         "Warning: Dynamic gmin stepping failed", "Note: Transient op started",
+                         "Note: Transient op finished successfully", "No. of Data Rows : 20"],
+    "log_in_transient.log": ["Initial Transient Solution", "Warning: singular matrix:  check node a",
+                             "No. of Data Rows : 20"],
+    "log_unfinished.log": ["Warning: singular matrix:  check node a", "Note: Starting dynamic gmin stepping"],
+    "log_step.log": ["Initial Transient Solution", "doAnalyses: TRAN:  Timestep too small; time = 1e-9"],
+    "log_error.log": ["Error: unknown subckt: x1 a b nokit_res"],
+}
+for name, lines in LOGS.items():
+    with open(os.path.join(folder, name), "w") as out:
+        out.write("\n".join(lines) + "\n")

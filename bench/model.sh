@@ -47,7 +47,7 @@ params=$out/model_params.txt
 # runs; MODEL_PARAMS_ONLY=1 stops before the loop model.
 step_only=$([ "${MODEL_PARAMS_ONLY:-0}" = step ] && echo 1 || echo 0)
 
-calc() { python3 -c "import math; print($1)"; }
+measure deck-times "$f_ref" "$n_div" "$f_target" "$coil_scale" "$temp" > times.figures
 
 #------------------------------------------------------------------------------
 # runs and figures
@@ -175,9 +175,7 @@ if [ "$step_only" = 0 ]; then
         measure vco-runs level "$band_lock" "$vtune_lock" 1.15n "vco_temp$hot_cold.txt" "$hot_cold" tank > vco_runs.spice
         simulate "vco_temp$hot_cold" vco.spice
     done
-    f_hot=$(figure <(measure frequency vco_temp105.txt 0.7e-9:1.15e-9) f0_hz)
-    f_cold=$(figure <(measure frequency vco_temp-40.txt 0.7e-9:1.15e-9) f0_hz)
-    calc "f'vco_drift_hz_hot_to_cold = {$f_cold - $f_hot:.6e}'" >> vco.figures
+    measure vco-drift vco_temp105.txt vco_temp-40.txt 0.7e-9:1.15e-9 >> vco.figures
 fi
 
 #------------------------------------------------------------------------------
@@ -187,9 +185,9 @@ fi
 # 8 kicks of 10 fC, three periods apart, each a 1/8 period later in phase
 kicks=8
 kick_charge=10e-15
-period=$(calc "1 / $f_target")
+period=$(figure times.figures period_s)
 t_kick=1.0e-9
-t_isf=$(calc "$t_kick + (3 * $kicks + 2) * $period")
+t_isf=$(figure times.figures t_isf_s)
 isf_runs() { measure vco-runs level "$band_lock" "$vtune_lock" "$t_isf" "$1" - all; }
 # The step mode needs only the tank's level, which the quiet run gives.
 if [ "$step_only" = 0 ]; then
@@ -202,7 +200,7 @@ isf_runs vco_quiet.txt > vco_runs.spice
 simulate vco_quiet vco.spice
 if [ "$step_only" = 0 ]; then
     measure isf vco_kicked.txt vco_quiet.txt "$t_kick" "$period" "$kicks" "$kick_charge" \
-        "$(calc "0.7e-9 * $coil_scale")" > isf.figures
+        "$(figure times.figures coil_l_h)" > isf.figures
 else
     measure tank vco_quiet.txt "$t_kick" "$period" > isf.figures
 fi
@@ -215,7 +213,7 @@ echo "* no kicks" > vco_kicks.spice
 # the tank's own level, through its parallel resistance at Q = 10
 tank_cm=$(figure isf.figures tank_cm_v)
 tank_amp=$(figure isf.figures tank_amplitude_v)
-tank_r=$(calc "10 * 2 * math.pi * $f_target * 0.35e-9 * $coil_scale")
+tank_r=$(figure times.figures tank_r_ohm)
 setup
 if [ "$step_only" = 0 ]; then
     measure vco-runs noise "$tank_amp" > noise_runs.spice
@@ -225,9 +223,7 @@ if [ "$step_only" = 0 ]; then
     } > vco_noise_params.spice
     simulate vco_noise vco_noise.spice
     # the coil's differential L and series R at this temperature, from spice/coil.spice
-    coil_l=$(calc "0.7e-9 * $coil_scale")
-    coil_r=$(calc "2 * 1.7593 * (1 + 3.8e-3 * ($temp - 27))")
-    measure vco-noise isf.figures "$f_target" "$coil_l" "$coil_r" "$temp" \
+    measure vco-noise isf.figures "$f_target" "$(figure times.figures coil_l_h)" "$(figure times.figures coil_r_ohm)" "$temp" \
         $(for p in 0 1 2 3 4 5 6 7; do echo "vco_noise$p.txt"; done) > vco_noise.figures
 fi
 
@@ -243,7 +239,7 @@ measure filter filter_ac.txt > filter.figures
 #------------------------------------------------------------------------------
 
 # The pump code is the one the calibration chose.
-echo ".param f_tank=$(calc "($n_div + 1 / 6) * $f_ref") t_stop=$(calc "7.6 / $f_ref")" > sampler_params.spice
+echo ".param f_tank=$(figure times.figures f_sliding_hz) t_stop=$(figure times.figures sliding_stop_s)" > sampler_params.spice
 simulate sampler sampler.spice
 measure sampler sampler_tran.txt "$f_ref" 1 "$vdd" > sampler.figures
 
@@ -258,14 +254,13 @@ measure sampler sampler_tran.txt "$f_ref" 1 "$vdd" > sampler.figures
 # settled current at two phases either side of the held zero, 6 cycles
 # each, after 6 cycles in which the sampler leaves its operating point.
 clocked_swing=0.03
-clocked_start=$(calc "6 / $f_ref")
-clocked_segment=$(calc "6 / $f_ref")
-# The held zero from the sliding run's aperture delay, against the source's
-# phase at the reference's falling edge (half period plus half its edge).
-phase_zero=$(calc "(-$(figure sampler.figures sampler_delay_s) * $n_div * $f_ref - ($n_div * $f_ref * (0.5 / $f_ref + 15e-12)) % 1) % 1")
+clocked_start=$(figure times.figures clocked_start_s)
+clocked_segment=$(figure times.figures clocked_segment_s)
+measure clocked-phases sampler.figures "$n_div" "$f_ref" "$clocked_swing" > phases.figures
+phase_zero=$(figure phases.figures phase_zero)
 {
     echo ".param f_tank=f_lock t_start=$clocked_start t_segment=$clocked_segment"
-    echo ".param phase_a=$(calc "$phase_zero + $clocked_swing") phase_b=$(calc "$phase_zero - $clocked_swing")"
+    echo ".param phase_a=$(figure phases.figures phase_a) phase_b=$(figure phases.figures phase_b)"
 } > clocked_params.spice
 simulate clocked clocked.spice
 measure clocked clocked_tran.txt "$f_ref" "$vdd" "$clocked_start" "$clocked_segment" clocked_record.txt > clocked.figures

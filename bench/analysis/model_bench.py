@@ -70,6 +70,9 @@ shown = []
 def show(name, value):
     shown.append(("%s = %d" if isinstance(value, int) else "%s = %.6e") % (name, value))
 
+def exact(name, value):
+    shown.append("%s = %r" % (name, value))
+
 # frequency FILE A:B ...  mean frequency from rising crossings in each window
 def frequency(args):
     t, v = columns(args[0], 2)
@@ -1039,6 +1042,54 @@ def printed(args):
     lines += pick(folder, "receiver.figures", "noise_(receiver|cml_divider)_s_rms")
     shown.extend(lines)
 
+# deck-times F_REF N_DIV F_TARGET COIL_SCALE TEMP: the bench's derived times,
+# frequencies and the coil's values, as spice/coil.spice draws it (two halves
+# of 0.35 nH and 1.7593 ohm at 27 C, 3.8e-3 a degree)
+KICKS = 8
+KICK_START = 1.0e-9
+
+def deck_times(args):
+    if len(args) != 5:
+        fail("deck-times needs F_REF N_DIV F_TARGET COIL_SCALE TEMP")
+    f_ref, n_div, f_target, coil_scale, temp = (number(a, "deck-times") for a in args)
+    if min(f_ref, n_div, f_target, coil_scale) <= 0:
+        fail("deck-times needs positive frequencies, ratio and coil scale")
+    period = 1 / f_target
+    exact("period_s", period)
+    exact("t_isf_s", KICK_START + (3 * KICKS + 2) * period)
+    exact("coil_l_h", 0.7e-9 * coil_scale)
+    exact("coil_r_ohm", 2 * 1.7593 * (1 + 3.8e-3 * (temp - 27)))
+    exact("tank_r_ohm", 10 * 2 * math.pi * f_target * 0.35e-9 * coil_scale)
+    exact("f_sliding_hz", (n_div + 1 / 6) * f_ref)
+    exact("sliding_stop_s", 7.6 / f_ref)
+    exact("clocked_start_s", 6 / f_ref)
+    exact("clocked_segment_s", 6 / f_ref)
+
+# clocked-phases SAMPLER_FIGURES N_DIV F_REF SWING: the held zero's phase of
+# the tank source from the sliding run's aperture delay, against the source's
+# phase at the reference's falling edge (half period plus half its edge), and
+# the two phases either side of it
+def clocked_phases(args):
+    if len(args) != 4:
+        fail("clocked-phases needs SAMPLER_FIGURES N_DIV F_REF SWING")
+    delay = need(figures(args[0]), "sampler_delay_s")
+    n_div, f_ref, swing = (number(a, "clocked-phases") for a in args[1:])
+    cycles = n_div * f_ref
+    zero = (-delay * cycles - (cycles * (0.5 / f_ref + 15e-12)) % 1) % 1
+    exact("phase_zero", zero)
+    exact("phase_a", zero + swing)
+    exact("phase_b", zero - swing)
+
+# vco-drift HOT COLD FROM:TO: the frequency from the hot run to the cold one
+def vco_drift(args):
+    if len(args) != 3:
+        fail("vco-drift needs HOT COLD FROM:TO")
+    found = []
+    for path in args[:2]:
+        frequency([path, args[2]])
+        found.append(float(shown.pop().split()[2]))
+    show("vco_drift_hz_hot_to_cold", found[1] - found[0])
+
 # run-log LOG: an ngspice log that ended without error or fallback. A singular
 # matrix is accepted only in an operating point that gmin or source stepping
 # then completed; anywhere else it fails.
@@ -1076,7 +1127,8 @@ commands = {"band-law": band_law, "frequency": frequency,
             "clocked": clocked, "dynamics": dynamics, "dac": dac, "params": params, "printed": printed,
             "vco-runs": vco_runs, "derive": derive, "pfd-chain": pfd_chain,
             "cml-jitter": cml_jitter, "vco-table": vco_table,
-            "run-log": run_log}
+            "run-log": run_log, "deck-times": deck_times, "clocked-phases": clocked_phases,
+            "vco-drift": vco_drift}
 
 
 def run(argv):

@@ -114,10 +114,10 @@ print level_v
 set level = "$&level_v"
 
 * ladder drift at code 255 from 105 C to -40 C
-* The sweep walks down from 105 C in small steps, each from the last
-* point's solution, because a cold first point at ss found no operating
-* point for the bias core.
-dc temp 105 -40 -14.5
+* The sweep walks down from 105 C in 2.5 C steps, each from the last
+* point's solution. A cold first point at ss found no operating point for
+* the bias core, and 14.5 C steps lost it at -40 C at slow.
+dc temp 105 -40 -2.5
 wrdata dac_drift.txt v(vtune)
 destroy
 

@@ -323,6 +323,45 @@ class ModelBenchTest(unittest.TestCase):
         with self.assertRaises(Exception):
             self.dac("dac_ladder.raw", "dac_above.txt", "dac_below.txt", drift="dac_drift_unordered.txt")
 
+    # derived times and coil values of the decks
+    def test_deck_times(self):
+        got = self.measure("deck-times", "3.2e8", "25", "8e9", "1.0", "105")
+        self.expect(got, "period_s", 125e-12, 1e-18)
+        self.expect(got, "t_isf_s", 1e-9 + 26 * 125e-12, 1e-18)
+        self.expect(got, "coil_l_h", 0.7e-9, 1e-15)
+        self.expect(got, "coil_r_ohm", 3.5186 * 1.2964, 1e-3)
+        self.expect(got, "tank_r_ohm", 175.929, 1e-3)
+        self.expect(got, "f_sliding_hz", 8.0533333e9, 1e3)
+        self.expect(got, "sliding_stop_s", 23.75e-9, 1e-15)
+        self.expect(got, "clocked_start_s", 18.75e-9, 1e-15)
+        for bad in (("3.2e8", "25", "8e9", "1.0"), ("3.2e8", "25", "8e9", "zero", "27"), ("0", "25", "8e9", "1", "27")):
+            with self.assertRaises(model_bench.MeasureError):
+                self.measure("deck-times", *bad)
+
+    # 40 ps of aperture delay is 0.32 of a tank cycle back, and the half
+    # period and half edge 12.62 cycles, so the held zero sits at 0.06
+    def test_clocked_phases(self):
+        got = self.measure("clocked-phases", "sampler_delay.figures", "25", "3.2e8", "0.03")
+        cycles = 25 * 3.2e8
+        zero = (-40e-12 * cycles - (cycles * (0.5 / 3.2e8 + 15e-12)) % 1) % 1
+        self.expect(got, "phase_zero", zero, 1e-9)
+        self.expect(got, "phase_a", zero + 0.03, 1e-9)
+        self.expect(got, "phase_b", zero - 0.03, 1e-9)
+        self.assertAlmostEqual(zero, 0.06, places=6)
+        with self.assertRaises(model_bench.MeasureError):
+            self.measure("clocked-phases", "sampler_nodelay.figures", "25", "3.2e8", "0.03")
+        with self.assertRaises(model_bench.MeasureError):
+            self.measure("clocked-phases", "sampler_missing.figures", "25", "3.2e8", "0.03")
+
+    # cold minus hot, with its sign
+    def test_vco_drift(self):
+        got = self.measure("vco-drift", "tone_hot.txt", "tone_cold.txt", "0.1e-9:1.9e-9")
+        self.expect(got, "vco_drift_hz_hot_to_cold", 20e6, 1e6)
+        got = self.measure("vco-drift", "tone_cold.txt", "tone_hot.txt", "0.1e-9:1.9e-9")
+        self.expect(got, "vco_drift_hz_hot_to_cold", -20e6, 1e6)
+        with self.assertRaises(model_bench.MeasureError):
+            self.measure("vco-drift", "tone_hot.txt", "tone_missing.txt", "0.1e-9:1.9e-9")
+
     # a singular matrix passes only in an operating point that stepping completed
     def test_run_log(self):
         for good in ("log_clean.log", "log_gmin_done.log", "log_source_done.log"):

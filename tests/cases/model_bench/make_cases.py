@@ -320,3 +320,13 @@ LOGS = {
 for name, lines in LOGS.items():
     with open(os.path.join(folder, name), "w") as out:
         out.write("\n".join(lines) + "\n")
+
+# the VCO's hot and cold runs, 7.99 and 8.01 GHz
+for name, f in (("tone_hot.txt", 7.99e9), ("tone_cold.txt", 8.01e9)):
+    write(name, [(i * 1e-12, 0.5 * math.sin(2 * math.pi * f * i * 1e-12)) for i in range(2001)])
+
+# the sliding run's aperture delay of 40 ps
+with open(os.path.join(folder, "sampler_delay.figures"), "w") as out:
+    out.write("sampler_delay_s = 4.0e-11\nhold_cm_v = 0.6\n")
+with open(os.path.join(folder, "sampler_nodelay.figures"), "w") as out:
+    out.write("hold_cm_v = 0.6\n")

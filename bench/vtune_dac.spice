@@ -83,16 +83,12 @@ xbias   vcc vdd 0 enable rf_enable ib_vco ib_buffer ib_divider ib_fll_divider
 xfilter vdd 0 pump vtune hold preset tap_select0 tap_select1 tap_select2
 +       tap3 tap4 tap5 tap6 tap7 tap8 tap9 out loop_filter
 
-xdac    vdd_dac 0 tap9 vtune dac_code0 dac_code1 dac_code2 dac_code3
+xdac    vdd_dac 0 vtune dac_code0 dac_code1 dac_code2 dac_code3
 +       dac_code4 dac_code5 dac_code6 dac_code7 dac_enable dac_zero compare out
 +       vtune_dac
 
 * logic input of the flip-flop that samples compare
 XLC     compare   0  cap_cmim w=2u l=2u
-
-* unit resistor of the ladder, read for its current
-vunit   unit_src  0  1
-XRU     unit_src  0  0  rppd w=1u l=3.6u b=0
 
 * Replica of the comparator's output gate with its sample input low, swept
 * for the level of d3 at which the decision turns. Its supply stays at 0 V
@@ -120,7 +116,8 @@ xgate   gate_in   0  gate_out  gate_vdd 0  vtune_dac_nor2
 .nodeset v(xdac.look_b)=1.2 v(xdac.d1)=1.2 v(xdac.d2)=1.2 v(xdac.d3)=1.2
 .nodeset v(xdac.decision)=0 v(xdac.decision_b)=1.2 v(compare)=0
 .nodeset v(tap3)=0.3 v(tap4)=0.4 v(tap5)=0.5 v(tap7)=0.7 v(tap8)=0.8
-.nodeset v(tap9)=0.9 v(out)=0.6 v(xdac.code0)=0.3 v(vtune)=0.6 v(pump)=0.6
+.nodeset v(tap9)=0.9 v(out)=0.6 v(xdac.code0)=0.3 v(xdac.code255)=0.9
+.nodeset v(vtune)=0.6 v(pump)=0.6
 
 * bias core at typical, a start for the later operating points
 .nodeset v(xbias.base)=0.73 v(xbias.coll)=0.73 v(xbias.emit)=0.055
@@ -137,6 +134,12 @@ set filetype=ascii
 option numdgt=12
 option reltol=1e-4
 
+* The stack nodes between two off devices in the DAC's gates have no DC path
+* but leakage, which at -40 C left the temperature walk without a solution
+* on some runs and not on others. A 1e15 ohm shunt at every node gives them
+* one, for about 1 fA a node.
+option rshunt=1e15
+
 *------------------------------------------------------------------------------
 * standby at the corner's temperature
 *------------------------------------------------------------------------------
@@ -147,19 +150,19 @@ alter rpump 1e12
 op
 let high = v(vdd)
 set hi = "$&high"
-set lsb = 2.35294e-3
+let lsb_v = high / 510
+set lsb = "$&lsb_v"
 write ladder.raw
 let held_v_c128 = v(vtune)
 let out_v_c128 = v(out)
-let tap9_v = v(tap9)
+let supply_v = v(vdd_dac)
 let code0_v = v(xdac.code0)
-let unit_ohm = -1/i(vunit)
-let ladder_a = code0_v/(127.5*unit_ohm)
+let code255_v = v(xdac.code255)
 let idd_dac_a = -i(vdac)
-print held_v_c128 out_v_c128 tap9_v code0_v unit_ohm ladder_a idd_dac_a
+print held_v_c128 out_v_c128 supply_v code0_v code255_v idd_dac_a
 set level = "$&out_v_c128"
 
-* code 255, where the ladder stands furthest from the bias block's tap3
+* code 255, the hold path's highest level
 alter vcode0 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode1 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode2 pulse = [ $hi $hi 0 50p 50p 1 2 ]
@@ -253,11 +256,12 @@ print gate_trip_v
 alter vgsup dc = 0
 
 *------------------------------------------------------------------------------
-* ladder drift at code 255, -40 and 105 C
+* held drift at code 255, -40 and 105 C
 *------------------------------------------------------------------------------
 
-* The ladder follows tap9, so the top code drifts most. The pump stand-in
-* is cut off again, as in standby.
+* Held vtune at the top code, and every tap of the ladder, which the tree's
+* junction leakage bows most near mid-scale. The pump stand-in is cut off
+* again, as in standby.
 alter rpump 1e12
 alter vpump pwl = [ 0 $level 1 $level ]
 alter vhold pulse = [ $hi $hi 0 50p 50p 1 2 ]
@@ -270,11 +274,15 @@ alter vcode4 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode5 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 alter vcode6 pulse = [ $hi $hi 0 50p 50p 1 2 ]
 
-* The sweep walks down from 105 C, each point from the last, because a cold
-* first point at ss under mismatch found no operating point for the bias core.
-dc temp 105 -40 -14.5
+* The walk goes down from 105 C in 2.5 C steps, each point from the last,
+* because a cold first point at ss under mismatch found no operating point
+* for the bias core, 14.5 C steps lost a point on two slow seeds, and a
+* fresh point at -40 C after the walk lost one more.
+dc temp 105 -40 -2.5
+write drift.raw
+let last = length(v(vtune)) - 1
 let hot_v_c255 = v(vtune)[0]
-let cold_v_c255 = v(vtune)[10]
+let cold_v_c255 = v(vtune)[last]
 print cold_v_c255
 print hot_v_c255
 

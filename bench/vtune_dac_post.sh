@@ -6,7 +6,7 @@ set -euo pipefail
 
 cd "$SIGNOFF_DIR"
 vdd=$SIGNOFF_VDD
-lsb=$(awk 'BEGIN { printf "%.10e", 0.6 / 255 }')
+lsb=$(awk -v v="$vdd" 'BEGIN { printf "%.10e", v / 510 }')
 
 # reference period and the part of it left for the decision, after the
 # control logic's clock-to-output and the sampling flip-flop's setup
@@ -14,7 +14,7 @@ period=3.125e-9
 window=2.8e-9
 settle_tolerance=$(awk -v l="$lsb" 'BEGIN { printf "%.10e", 0.25 * l }')
 
-for file in run.log ladder.raw compare_above.txt compare_below.txt settle.txt hold.txt; do
+for file in run.log ladder.raw drift.raw compare_above.txt compare_below.txt settle.txt hold.txt; do
     if [ ! -s "$file" ]; then
         echo "vtune_dac_post: $file is missing or empty" >&2
         exit 1
@@ -36,34 +36,45 @@ reading() {
 # ladder: largest step and endpoint INL from the 256 tap voltages
 #------------------------------------------------------------------------------
 
-# Tap c lies at the middle of the subtree that the bits above its lowest set
-# bit select; code 0 and code 255 are the ladder's ends.
-awk '
-    /^Variables:/ { part = 1; next }
-    /^Values:/    { part = 2; next }
-    part == 1 && NF >= 2 { name[$1] = $2 }
-    part == 2 {
-        if (NF == 2) { index_now = $1; value = $2 } else { index_now++; value = $1 }
-        level[name[index_now]] = value
-    }
-    END {
-        if (!(("v(xdac.code0)") in level) || !(("v(tap9)") in level)) { print "ladder ends missing" > "/dev/stderr"; exit 1 }
-        tap[0] = level["v(xdac.code0)"]
-        tap[255] = level["v(tap9)"]
-        for (c = 1; c < 255; c++) {
-            low = 0
-            while (int(c / 2^low) % 2 == 0) low++
-            node = "v(xdac.xtree"
-            for (j = 7; j > low; j--) node = node ".x" (int(c / 2^j) % 2)
-            node = node ".mid)"
-            if (!(node in level)) { print "ladder tap " c " missing" > "/dev/stderr"; exit 1 }
-            tap[c] = level[node]
+# taps FILE POINT: the 256 tap voltages of an ASCII raw file at its first
+# or last point, with its first variable as a comment line. Tap c
+# lies at the middle of the subtree that the bits above its lowest set bit
+# select; code 0 and code 255 are the ladder's ends.
+taps() {
+    awk -v want="$2" '
+        /^Variables:/ { part = 1; next }
+        /^Values:/    { part = 2; points = 0; next }
+        part == 1 && NF >= 2 { name[$1] = $2; first = (first == "" ? $2 : first) }
+        part == 2 {
+            if (NF == 2) {
+                points++; index_now = 0; value = $2
+                if (want == "first" && points > 1) exit_point = 1
+            } else { index_now++; value = $1 }
+            if (!exit_point) level[name[index_now]] = value
         }
-        for (c = 0; c < 256; c++) {
-            if (tap[c] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "ladder tap " c " garbled" > "/dev/stderr"; exit 1 }
-            printf "%d %.12e\n", c, tap[c]
-        }
-    }' ladder.raw > ladder_levels.txt
+        END {
+            if (points < 1) { print "no points" > "/dev/stderr"; exit 1 }
+            if (!(("v(xdac.code0)") in level) || !(("v(xdac.code255)") in level)) { print "ladder ends missing" > "/dev/stderr"; exit 1 }
+            tap[0] = level["v(xdac.code0)"]
+            tap[255] = level["v(xdac.code255)"]
+            for (c = 1; c < 255; c++) {
+                low = 0
+                while (int(c / 2^low) % 2 == 0) low++
+                node = "v(xdac.xtree"
+                for (j = 7; j > low; j--) node = node ".x" (int(c / 2^j) % 2)
+                node = node ".mid)"
+                if (!(node in level)) { print "ladder tap " c " missing" > "/dev/stderr"; exit 1 }
+                tap[c] = level[node]
+            }
+            printf "# %s %s\n", first, level[first]
+            for (c = 0; c < 256; c++) {
+                if (tap[c] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "ladder tap " c " garbled" > "/dev/stderr"; exit 1 }
+                printf "%d %.12e\n", c, tap[c]
+            }
+        }' "$1"
+}
+
+taps ladder.raw first | grep -v '^#' > ladder_levels.txt || { echo "vtune_dac_post: ladder.raw unreadable" >&2; exit 1; }
 
 awk '
     { v[$1] = $2 }
@@ -89,20 +100,21 @@ awk '
 # held vtune against the ideal level
 #------------------------------------------------------------------------------
 
-# Every tap is held against its ideal level, with the largest drop of the
-# hold path measured at codes 128 and 255 added. The ladder's own error
-# takes the line through its two ends in place of the ideal levels, so
-# that the reference's error is left out.
+# Every tap is held against its ideal level, the fraction (127.5 + c) / 510
+# of the DAC's supply, with the largest drop of the hold path measured at
+# codes 128 and 255 added. The ladder's own error takes the line through
+# its two ends in place of the ideal levels.
 held128=$(reading held_v_c128)
 held255=$(reading held_v_c255)
-awk -v h1="$held128" -v h2="$held255" '
+supply=$(reading supply_v)
+awk -v h1="$held128" -v h2="$held255" -v s="$supply" '
     function abs(x) { return x < 0 ? -x : x }
     { v[$1] = $2 }
     END {
         drop = abs(h1 - v[128]); if (abs(h2 - v[255]) > drop) drop = abs(h2 - v[255])
         error = 0
         for (c = 0; c < 256; c++) {
-            e = abs(v[c] - (0.3 + c * 0.6 / 255)) + drop
+            e = abs(v[c] - s * (127.5 + c) / 510) + drop
             if (e > error) error = e
         }
         own = 0
@@ -116,18 +128,38 @@ awk -v h1="$held128" -v h2="$held255" '
     }' ladder_levels.txt
 
 #------------------------------------------------------------------------------
-# ladder drift, standby current
+# held drift, standby current
 #------------------------------------------------------------------------------
 
 cold=$(reading cold_v_c255)
 hot=$(reading hot_v_c255)
 awk -v a="$cold" -v b="$hot" 'BEGIN { d = b - a; if (d < 0) d = -d; printf "dac_drift_mv = %.4f\n", d * 1e3 }'
 
+# Every tap's drift from 105 to -40 C, with the hold path's own change at
+# code 255 added, since the lock voltage sits mostly near mid-scale.
+taps drift.raw first > drift_hot.txt || { echo "vtune_dac_post: drift.raw unreadable" >&2; exit 1; }
+taps drift.raw last > drift_cold.txt || { echo "vtune_dac_post: drift.raw unreadable" >&2; exit 1; }
+awk -v a="$cold" -v b="$hot" '
+    function abs(x) { return x < 0 ? -x : x }
+    FNR == 1 { part++; sweep[part] = $3; next }
+    part == 1 { hot_tap[$1] = $2 }
+    part == 2 { cold_tap[$1] = $2 }
+    END {
+        if (abs(sweep[1] - 105) > 0.01 || abs(sweep[2] + 40) > 0.01) { print "vtune_dac_post: drift.raw is not a walk from 105 to -40 C" > "/dev/stderr"; exit 1 }
+        path = abs((b - hot_tap[255]) - (a - cold_tap[255]))
+        worst = 0
+        for (c = 0; c < 256; c++) {
+            d = abs(hot_tap[c] - cold_tap[c]) + path
+            if (d > worst) { worst = d; code = c }
+        }
+        printf "dac_drift_worst_mv = %.4f\n", worst * 1e3
+        printf "dac_drift_worst_code = %d\n", code
+    }' drift_hot.txt drift_cold.txt
+
 idd=$(reading idd_dac_a)
-ladder=$(reading ladder_a)
 zero_idd=$(reading zero_idd_a)
-awk -v i="$idd" -v l="$ladder" -v z="$zero_idd" 'BEGIN {
-    printf "idd_standby_ua = %.4f\n", (i + l) * 1e6
+awk -v i="$idd" -v z="$zero_idd" 'BEGIN {
+    printf "idd_standby_ua = %.4f\n", i * 1e6
     printf "comparator_idd_ua = %.3f\n", z * 1e6
 }'
 

@@ -349,5 +349,7 @@ table gives the eight findings, each shown by such a run.
        of the plus or minus 10 ps budget, and the DAC's held error takes its 3-sigma mismatch
        figures.
      - Relock at -10 ps, the measured offset and +10 ps with the held error of
-       bench/model/dac_mismatch.txt; fast misses at -10 ps (pending relock). The offset through the
+       bench/model/dac_mismatch.txt, which holds ten-seed figures of the ladder from vdd (design
+       failure notes 10.10 to 10.14); 831.3, 890.7 and 984.4 ns at typical, slow and fast (model
+       bench, signoff sim). The offset through the
        divider chain has no operating point yet (pending pfd_windows).

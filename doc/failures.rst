@@ -1121,13 +1121,24 @@ was made. Figures are from the schematic at the corner named.
    search step took 193 to 201 reference cycles to settle against the sequencer's 196 (by-hand
    runs, schematic). Not mended (pending vtune_dac_crossing).
 
-10.13 Ladder from vdd not adopted (open)
+10.13 Ladder from vdd held back by the model bench (fixed)
    The ladder from vdd of notes 10.10 to 10.12 met dac_step, dac_output_error and dac_drift over ten
    seeds at every corner (vtune_dac bench, schematic, signoff sim), but in the clean-clone signoff run
    the model bench's DAC deck lost its operating point at slow, in the -40 C point of its temperature
    sweep: gmin and source stepping failed and the transient fallback stopped on the bias block's
-   xq1. Without that deck the model bench gave no bandwidth, relock or jitter at slow. The product
-   keeps the ladder from tap9 until the DAC deck starts at every corner. Open.
+   xq1. Without that deck the model bench gave no bandwidth, relock or jitter at slow. The ladder
+   from tap9 came back until note 10.14 found the cause, and the ladder from vdd is now in place.
+
+10.14 Drift sweep of the model bench lost the bias core at -40 C (fixed)
+   The model bench's DAC deck walks the temperature from 105 C to -40 C, each point from the last
+   one's solution. In 14.5 C steps its -40 C point lost its operating point at slow on the bias
+   block's xq1 with the ladder from vdd, and again with the ladder from tap9 once 1 Mohm pull-ups
+   were added to the bias block's enable levels, while a fresh operating point at -40 C converged by
+   dynamic gmin stepping in both builds (by-hand runs of the slow deck). The bias core has a DC state
+   there, and the sweep's step was too long for the solver to follow. Fix: 2.5 C steps, as in the
+   vtune_dac bench (note 10.11). No point then needs gmin stepping, and the deck took 19.9 s of CPU
+   against 42.5 s (by hand, slow). With the ladder from vdd the model bench then gave bandwidth
+   4.109, 4.424 MHz and relock 890.7, 984.4 ns at slow and fast (model bench, signoff sim).
 
 11. Run cost
 ============

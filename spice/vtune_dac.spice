@@ -24,13 +24,15 @@ x1  in1  out  s   sb  vdd vss  vtune_dac_switch
 * ladder unit and plain strings
 *------------------------------------------------------------------------------
 
-* 1.0 kohm: 383 kohm in all, 2.35 uA from tap9, and at most 96 kohm seen
-* from a tap. At 105 C the tree's junctions leak several nA into the string,
-* which the 3.9 kohm unit of the first sizing turned into 3 mV at code 0
-* (slow corner); the string's own substrate capacitance also set a settling
-* tail of over 1 us there.
+* 750 ohm: 383 kohm from vdd to vss, 3.1 uA, and at most 96 kohm seen
+* from a tap. At 105 C the tree's junctions leak about 20 nA net into the
+* string, which bows it by about 1 mV near mid-scale, and the tree's
+* capacitance on the string sets a settling tail of about 165 ns (slow
+* corner). 1 kohm units took 238 reference cycles a bit at slow, more than
+* the store search's 196, and the 3.9 kohm unit of the first sizing moved
+* code 0 by 3 mV on that leakage.
 .subckt vtune_dac_unit a b vss
-XR   a  b  vss  rppd w=1u l=3.6u b=0
+XR   a  b  vss  rppd w=1u l=2.65u b=0
 .ends vtune_dac_unit
 
 .subckt vtune_dac_string2 a b vss
@@ -63,19 +65,19 @@ x0  a  m  vss  vtune_dac_string32
 x1  m  b  vss  vtune_dac_string32
 .ends vtune_dac_string64
 
-* 127.5 units from vss to code 0, so that code 0 sits at tap9 / 3 like the
-* bias block's own tap3; the half unit is two units in parallel
-.subckt vtune_dac_base low vss
-x64   vss  n64  vss  vtune_dac_string64
+* 127.5 units from a rail to an end tap, so that code 0 sits at vdd / 4
+* and code 255 at 3 vdd / 4; the half unit is two units in parallel
+.subckt vtune_dac_end rail tap vss
+x64   rail n64  vss  vtune_dac_string64
 x32   n64  n96  vss  vtune_dac_string32
 x16   n96  n112 vss  vtune_dac_string16
 x8    n112 n120 vss  vtune_dac_string8
 x4    n120 n124 vss  vtune_dac_string4
 x2    n124 n126 vss  vtune_dac_string2
 x1    n126 n127 vss  vtune_dac_unit
-xh0   n127 low  vss  vtune_dac_unit
-xh1   n127 low  vss  vtune_dac_unit
-.ends vtune_dac_base
+xh0   n127 tap  vss  vtune_dac_unit
+xh1   n127 tap  vss  vtune_dac_unit
+.ends vtune_dac_end
 
 *------------------------------------------------------------------------------
 * full subtrees: 2^k units from low to high, taps at the low end of each
@@ -251,15 +253,24 @@ XMQP in   reset    in   vdd  sg13_lv_pmos w={ws/2} l=0.13u as={ws*1.7e-7}   ad={
 * vtune_dac
 *------------------------------------------------------------------------------
 
-.subckt vtune_dac vdd vss tap9 vtune dac_code0 dac_code1 dac_code2 dac_code3
+.subckt vtune_dac vdd vss vtune dac_code0 dac_code1 dac_code2 dac_code3
 + dac_code4 dac_code5 dac_code6 dac_code7 dac_enable dac_zero compare out
 
 *------------------------------------------------------------------------------
 * ladder and tree
 *------------------------------------------------------------------------------
 
-xbase  code0  vss  vtune_dac_base
-xtree  code0  tap9 out s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 s5 sb5 s6 sb6 s7 sb7
+* The ladder hangs from vdd, so every tap is a fixed fraction of the supply
+* (0.3 to 0.9 V at 1.2 V, 2.35 mV steps) with no reference of its own to
+* drift with temperature or npn13G2 mismatch. The store search compares
+* vtune with the same tap that then holds the filter, on the same supply,
+* so the ladder's level against any ideal cancels in the held voltage. The
+* held error is one step, the comparator's offset, the drop of the hold
+* path and the tap's drift between store and wake, which is the tree's
+* junction leakage into the string, and any change of vdd itself.
+xfoot  vss    code0    vss  vtune_dac_end
+xhead  vdd    code255  vss  vtune_dac_end
+xtree  code0  code255 out s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4 s5 sb5 s6 sb6 s7 sb7
 +      vdd vss vtune_dac_top8
 
 xbit0  dac_code0  s0 sb0  vdd vss  vtune_dac_bit

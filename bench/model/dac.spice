@@ -55,7 +55,7 @@ rpump   pump_src  pump         1meg
 
 xfilter vdd 0 pump vtune hold preset tap_select0 tap_select1 tap_select2
 +       tap3 tap4 tap5 tap6 tap7 tap8 tap9 out loop_filter
-xdac    vdd 0 tap9 vtune dac_code0 dac_code1 dac_code2 dac_code3
+xdac    vdd 0 vtune dac_code0 dac_code1 dac_code2 dac_code3
 +       dac_code4 dac_code5 dac_code6 dac_code7 dac_enable dac_zero compare out
 +       vtune_dac
 
@@ -80,7 +80,8 @@ XLC     compare   0  cap_cmim w=2u l=2u
 .nodeset v(xdac.look_b)=1.2 v(xdac.d1)=1.2 v(xdac.d2)=1.2 v(xdac.d3)=1.2
 .nodeset v(xdac.decision)=0 v(xdac.decision_b)=1.2 v(compare)=0
 .nodeset v(tap3)=0.3 v(tap4)=0.4 v(tap5)=0.5 v(tap7)=0.7 v(tap8)=0.8
-.nodeset v(tap9)=0.9 v(out)=0.6 v(xdac.code0)=0.3 v(vtune)=0.6 v(pump)=0.6
+.nodeset v(tap9)=0.9 v(out)=0.6 v(xdac.code0)=0.3 v(xdac.code255)=0.9
+.nodeset v(vtune)=0.6 v(pump)=0.6
 
 * bias core at typical, a start for every corner
 .nodeset v(xbias.base)=0.73 v(xbias.coll)=0.73 v(xbias.emit)=0.055

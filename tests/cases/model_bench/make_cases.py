@@ -213,7 +213,7 @@ def dac_raw(name, leave_out=None, garble=False):
         if c == 0:
             node = "v(xdac.code0)"
         elif c == 255:
-            node = "v(tap9)"
+            node = "v(xdac.code255)"
         else:
             low = (c & -c).bit_length() - 1
             node = "v(xdac.xtree" + "".join(".x%d" % ((c >> j) & 1) for j in range(7, low, -1)) + ".mid)"

@@ -2,21 +2,26 @@
 #------------------------------------------------------------------------------
 # make_case.sh  synthetic vtune_dac bench outputs with known figures
 #------------------------------------------------------------------------------
-# make_case.sh DIR BUMP_LOW BUMP_HIGH DROP128 DROP255 SWAP [RISE [OFFSET]]
+# make_case.sh DIR BUMP_LOW BUMP_HIGH DROP128 DROP255 SWAP [RISE [OFFSET [SUPPLY [BOW]]]]
 # Writes into DIR the files that bench/vtune_dac.spice leaves: an ideal
-# ladder of 2.352941 mV steps with extra volts BUMP_LOW from code 100 up and
-# BUMP_HIGH from code 200 up, held levels DROP128 and DROP255 below their taps,
-# and comparator, settling and hold records. SWAP=1 exchanges the two
-# comparator records. RISE (default 1.5e-9) is when compare crosses 0.6 V in
-# the record above. OFFSET (default 0.5e-3) is the input at which d3 meets
-# the output gate's trip of 0.6 V, with a gain of -50 to d3.
+# ladder of SUPPLY / 510 steps from SUPPLY / 4 (default 1.2 V, 2.352941 mV)
+# with extra volts BUMP_LOW from code 100 up and BUMP_HIGH from code 200 up,
+# held levels DROP128 and DROP255 below their taps, and comparator, settling
+# and hold records. SWAP=1 exchanges the two comparator records. RISE
+# (default 1.5e-9) is when compare crosses 0.6 V in the record above. OFFSET
+# (default 0.5e-3) is the input at which d3 meets the output gate's trip of
+# 0.6 V, with a gain of -50 to d3. The drift sweep moves held vtune at code
+# 255 from 0.899 V at -40 C to 0.9005 V at 105 C, and the drift walk bows
+# every tap at 105 C by BOW (default 1e-3) times 4 c (255 - c) / 255^2 above
+# its cold level.
 set -euo pipefail
 dir=$1 bump_low=$2 bump_high=$3 drop128=$4 drop255=$5 swap=$6 rise=${7:-1.5e-9} offset=${8:-0.5e-3}
+supply=${9:-1.2} bow=${10:-1e-3}
 mkdir -p "$dir"
 
 # ladder taps, named by walking the tree from the top, as ngspice names them
-awk -v bl="$bump_low" -v bh="$bump_high" '
-    function level(c) { return 0.3 + c * 0.6 / 255 + (c >= 100 ? bl : 0) + (c >= 200 ? bh : 0) }
+awk -v bl="$bump_low" -v bh="$bump_high" -v s="$supply" '
+    function level(c) { return s * (127.5 + c) / 510 + (c >= 100 ? bl : 0) + (c >= 200 ? bh : 0) }
     function walk(prefix, low, size,    mid) {
         if (size < 2) return
         mid = low + size / 2
@@ -25,9 +30,9 @@ awk -v bl="$bump_low" -v bh="$bump_high" '
         walk(prefix ".x1", mid, size / 2)
     }
     BEGIN {
-        name[n] = "v(vdd)"; value[n] = 1.2; n++
+        name[n] = "v(vdd)"; value[n] = s; n++
         name[n] = "v(xdac.code0)"; value[n] = level(0); n++
-        name[n] = "v(tap9)"; value[n] = level(255); n++
+        name[n] = "v(xdac.code255)"; value[n] = level(255); n++
         walk("xdac.xtree", 0, 256)
         print "Title: * vtune_dac.spice"
         print "Plotname: Operating Point"
@@ -40,8 +45,8 @@ awk -v bl="$bump_low" -v bh="$bump_high" '
         for (k = 1; k < n; k++) printf "\t%.12e\n", value[k]
     }' > "$dir/ladder.raw"
 
-tap128=$(awk -v bl="$bump_low" 'BEGIN { printf "%.12e", 0.3 + 128 * 0.6 / 255 + bl }')
-tap255=$(awk -v bl="$bump_low" -v bh="$bump_high" 'BEGIN { printf "%.12e", 0.9 + bl + bh }')
+tap128=$(awk -v bl="$bump_low" -v s="$supply" 'BEGIN { printf "%.12e", s * 255.5 / 510 + bl }')
+tap255=$(awk -v bl="$bump_low" -v bh="$bump_high" -v s="$supply" 'BEGIN { printf "%.12e", s * 382.5 / 510 + bl + bh }')
 held128=$(awk -v t="$tap128" -v d="$drop128" 'BEGIN { printf "%.12e", t - d }')
 held255=$(awk -v t="$tap255" -v d="$drop255" 'BEGIN { printf "%.12e", t - d }')
 
@@ -50,8 +55,8 @@ cat > "$dir/run.log" <<LOG
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 held_v_c128 = $held128
 out_v_c128 = $held128
-idd_dac_a = 5.000000000000e-09
-ladder_a = 6.000000000000e-07
+supply_v = $supply
+idd_dac_a = 3.100000000000e-06
 held_v_c255 = $held255
 above_dv = 2.400000000000e-03
 zero_idd_a = 8.000000000000e-05
@@ -60,6 +65,37 @@ cold_v_c255 = 8.990000000000e-01
 hot_v_c255 = 9.005000000000e-01
 gate_trip_v = 6.000000000000e-01
 LOG
+
+# Drift walk from 105 to -40 C in three points. Each tap sits at its ideal
+# level at -40 C, bowed up at 105 C, and halfway at 32.5 C.
+awk -v s="$supply" -v bow="$bow" '
+    function level(c) { return s * (127.5 + c) / 510 }
+    function walk(prefix, low, size,    mid) {
+        if (size < 2) return
+        mid = low + size / 2
+        if (mid != 255) { name[n] = "v(" prefix ".mid)"; code[n] = mid; n++ }
+        walk(prefix ".x0", low, size / 2)
+        walk(prefix ".x1", mid, size / 2)
+    }
+    BEGIN {
+        name[n] = "temp-sweep"; code[n] = -1; n++
+        name[n] = "v(xdac.code0)"; code[n] = 0; n++
+        name[n] = "v(xdac.code255)"; code[n] = 255; n++
+        walk("xdac.xtree", 0, 256)
+        split("105 32.5 -40", temp, " ")
+        print "Title: * vtune_dac.spice"
+        print "Plotname: DC transfer characteristic"
+        print "No. Variables: " n
+        print "No. Points: 3"
+        print "Variables:"
+        for (k = 0; k < n; k++) printf "\t%d\t%s\t%s\n", k, name[k], (k ? "voltage" : "temp-sweep")
+        print "Values:"
+        for (p = 1; p <= 3; p++) {
+            weight = (3 - p) / 2
+            printf " %d\t%.12e\n", p - 1, temp[p]
+            for (k = 1; k < n; k++) printf "\t%.12e\n", level(code[k]) + weight * bow * 4 * code[k] * (255 - code[k]) / 255^2
+        }
+    }' > "$dir/drift.raw"
 
 # Comparator: dac_zero falls through 0.6 V at 0.5 ns. First-stage gain -10
 # and trip point +0.5 mV, so d1 moves by -19 mV (above) and +28 mV (below)

@@ -22,7 +22,7 @@ expect() {
     fi
 }
 
-post() { SIGNOFF_DIR=$work/$1 SIGNOFF_VDD=1.2 bash "$post" > "$work/$1.log" 2>&1; echo $? > "$work/$1.status"; }
+post() { SIGNOFF_DIR=$work/$1 SIGNOFF_VDD=${2:-1.2} bash "$post" > "$work/$1.log" 2>&1; echo $? > "$work/$1.status"; }
 
 # the same worst step, drop and figures with the larger value first and last
 bash "$here/make_case.sh" "$work/low_first" 0.0005 0.0002 0.00002 0.00001 0
@@ -35,7 +35,9 @@ for case in low_first high_first; do
     expect "$log" dac_min_step_mv 2.3529 0.0002
     expect "$log" dac_hold_drop_mv 0.0200 0.0002
     expect "$log" dac_drift_mv 1.5 0.0001
-    expect "$log" idd_standby_ua 0.605 0.0001
+    expect "$log" idd_standby_ua 3.1 0.0001
+    expect "$log" dac_drift_worst_mv 2.5 0.0002
+    expect "$log" dac_drift_worst_code 127 0
     expect "$log" comparator_idd_ua 80 0.001
     expect "$log" comparator_decision 1 0
     expect "$log" comparator_delay_ns 1.5 0.011
@@ -59,6 +61,15 @@ expect "$work/high_first.log" dac_output_error_mv 0.7200 0.0002
 expect "$work/low_first.log" ladder_error_mv 0.2918 0.0002
 expect "$work/high_first.log" ladder_error_mv 0.3663 0.0002
 
+# at 1.26 V the ideal levels are the same fractions of the supply, so an
+# exact ladder reads only its drop; a bow below the cold levels, twice the
+# size, keeps its size
+bash "$here/make_case.sh" "$work/high_supply" 0 0 0.00003 0.00001 0 1.5e-9 0.5e-3 1.26 -2e-3
+post high_supply 1.26
+expect "$work/high_supply.log" dac_step_mv 2.4706 0.0002
+expect "$work/high_supply.log" dac_output_error_mv 0.0300 0.0002
+expect "$work/high_supply.log" dac_drift_worst_mv 3.5 0.0002
+
 # an offset below the ladder, 1.6 times the size, keeps its sign
 bash "$here/make_case.sh" "$work/below_offset" 0 0 0 0 0 1.5e-9 -0.8e-3
 post below_offset
@@ -75,10 +86,13 @@ bash "$here/make_case.sh" "$work/swapped" 0 0 0 0 1
 post swapped
 expect "$work/swapped.log" comparator_decision 0 0
 
-# a missing file, a missing ladder tap, a garbled reading and a record
-# without d3 must fail the run
+# a missing file or drift walk, a missing ladder tap, a garbled reading, a
+# record without d3, a walk that stops short of -40 C and a missing supply
+# reading must fail the run
 bash "$here/make_case.sh" "$work/missing" 0 0 0 0 0
 rm "$work/missing/hold.txt"
+bash "$here/make_case.sh" "$work/no_walk" 0 0 0 0 0
+rm "$work/no_walk/drift.raw"
 bash "$here/make_case.sh" "$work/no_tap" 0 0 0 0 0
 sed -i 's/xtree\.x0\.x1\.mid/xtree.x0.x1.gone/' "$work/no_tap/ladder.raw"
 bash "$here/make_case.sh" "$work/garbled" 0 0 0 0 0
@@ -88,7 +102,11 @@ sed -i '/^gate_trip_v/d' "$work/no_trip/run.log"
 bash "$here/make_case.sh" "$work/no_last" 0 0 0 0 0
 awk '{ $5 = ""; print }' "$work/no_last/compare_below.txt" > "$work/no_last/cut.txt"
 mv "$work/no_last/cut.txt" "$work/no_last/compare_below.txt"
-for case in missing no_tap garbled no_trip no_last; do
+bash "$here/make_case.sh" "$work/short_sweep" 0 0 0 0 0
+sed -i 's/^ 2\t-4\.0*e+01/ 2\t-2.5e+01/' "$work/short_sweep/drift.raw"
+bash "$here/make_case.sh" "$work/no_supply" 0 0 0 0 0
+sed -i '/^supply_v/d' "$work/no_supply/run.log"
+for case in missing no_walk no_tap garbled no_trip no_last short_sweep no_supply; do
     post $case
     if [ "$(cat "$work/$case.status")" = 0 ]; then
         echo "FAIL $case: the post script passed"

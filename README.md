@@ -76,7 +76,7 @@ figures marked model come from the C++ loop model on parameters measured from th
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
 | Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.235 MHz | 4.109 MHz | 4.424 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 903.2 ns | 946.9 ns | 996.9 ns | model, model bench (signoff sim at each corner), held DAC error from ten vtune_dac seeds | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 831.3 ns | 890.7 ns | 984.4 ns | model, model bench (signoff sim at each corner), held DAC error from ten vtune_dac seeds of the vdd ladder | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.372 ps | 0.473 ps | 0.323 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.166 ps | 0.092 ps | 0.150 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
 | Phase error at the start of the run | 20 ps or more | 28.75 ps | 28.45 ps | 28.96 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
@@ -90,8 +90,9 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
-| vtune_dac step, output error, drift | 2.6, 2.35, 2.35 mV | 2.349, 1.544, 0.996 mV | 2.356, 1.161, 1.204 mV | 2.353, 0.324, 0.264 mV | schematic, vtune_dac bench, nominal seed | met |
-| vtune_dac comparator 3-sigma offset, ten seeds | | +2.29 mV | +1.79 mV | +3.13 mV | schematic, vtune_dac bench | |
+| vtune_dac held error against the ratiometric ideal, mean + 3 sigma of ten seeds | 2.35 mV or less | 0.81 mV | 2.01 mV | 0.88 mV | schematic, vtune_dac bench, signoff sim with ten samples | met |
+| vtune_dac top-code drift -40 to 105 C, and worst step, mean + 3 sigma | 2.35, 2.6 mV | 0.709, 2.442 mV | 0.694, 2.324 mV | 0.741, 2.562 mV | schematic, vtune_dac bench, signoff sim with ten samples | met |
+| vtune_dac comparator 3-sigma threshold, ten seeds | | 1.87 mV | 1.15 mV | 2.74 mV | schematic, vtune_dac bench, signoff sim with ten samples | taken into relock |
 | vtune_dac comparator, 1 LSB decision | correct | correct | correct | correct | schematic, vtune_dac bench | met |
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |

@@ -403,6 +403,85 @@ was made. Figures are from the schematic at the corner named.
    decks and is not in the product, because the divider is not adopted and every bench would have
    to run again with it. Open.
 
+4.31 Operating point lost between the bias block and the receivers (open)
+   Notes 4.31 to 4.35 concern the rebuild, run with the receiver of note 6.29 and the bias block's
+   keepers of note 4.30, none of which is in the product. The divider bench of note 4.30 reached its operating point by gmin stepping at all ten fast
+   seeds, but fell back to the transient fallback at typical seeds 3, 4, 7, 8 and 9 and in the
+   nominal decks at typical and slow (divider bench, signoff sim, schematic, seeds 1 to 10, and
+   the same decks by hand without mismatch). Operating-point copies of the deck located it. At
+   typical with the bias block's divider output on 40 kohm and an ideal 50 uA into the divider,
+   dynamic gmin stepping completed in 8.9 s, and with ideal currents for every block and no bias
+   block true gmin stepping completed; with the receivers replaced by 1 Gohm it still fell back.
+   At slow with ideal currents it fell back until the receivers were removed as well (then 7.7
+   s), and with the bias block and no receivers it fell back. Ideal 5 and 15 uA into the divider
+   converged at typical, so the divider solves at low bias. At typical seed 1 the receivers'
+   latches rest at 0.63 and 0.59 V (clock) and 0.625 and 0.617 V (strobe), with the strobe output
+   at 0.45 V, so their DC state is near the latch's metastable point, not at the input's level.
+   Five changes were tried on those copies at typical, slow and fast without mismatch and at
+   typical seed 9 and slow seed 8. A pull-up of 100 k, 300 k or 1 Mohm from vcc on the divider's
+   bias input converged at typical and fast with 300 k only, and not at slow. An hv nmos diode and
+   mirror as the divider's bias input, as the receivers have, converged at fast only. An rshunt of
+   3e6 converged at the three nominal corners and fell back at typical seed 9 and slow seed 8. The
+   bias block held off at time zero (enable low) converged everywhere but slow seed 8, and would
+   add its 150 to 200 ns start to every run. The bias core nodesets of the DAC bench fell back at
+   typical and slow. Each change to the divider also moves which seeds converge (typical seeds 5
+   and 6 changed both ways with notes 4.32 and 4.33), as in note 4.17. Open: the receivers' DC
+   state and the bias block's start-up state, both outside the divider. With notes 4.32 and 4.33 in
+   place the operating point came by gmin stepping at all ten fast seeds, at typical seeds 1, 6, 8,
+   9 and 10 only, and at no slow seed (divider bench, signoff sim, schematic, seeds 1 to 10 at each
+   corner).
+
+4.32 Main divider stalled by its own clear at fast (fixed in part)
+   In the fast run of note 4.31 the main divider gave no output edge in seeds 1, 2 and 6 and
+   stopped after 3 to 5 edges in seeds 5, 8 and 10, so those runs gave no figure, and at typical
+   seeds 2 and 6 it gave 33.4 and 14.0% duty. In fast seed 1 (divider deck by hand, 2.2 ns,
+   schematic) the clear follower's low level sat at 2.30 to 2.38 V against 2.39 to 2.40 V for the
+   counter clock's high level, because the clear latch swung 0.30 V instead of 0.4 V at -40 C. The
+   clear steer then took part of the counter latch's tail in its hold phase, and the set state
+   decayed every cycle. A 10 fF load on the clear node did not help (typical seed 2 stopped
+   dividing, fast seed 1 stayed stalled). Fix: the clear latch's loads are 3.3 um long, 0.5 V of
+   swing. Fast seeds 1, 2 and 5 then divide with 49.12, 49.51 and 49.94% duty, and typical seed 6
+   with 49.09% and clear margins of 26.8 and 30.3 ps (divider bench by hand, schematic). With 3
+   um loads fast seeds 1 and 2 failed again. Open: the larger swing drives the clear latch's hold
+   pair further into saturation, and typical seed 5 stopped with a time step too small at
+   xmain.xf.xq5 at 14.0 ns (signoff sim, typical). The clear hold margin is still 1 to 3 ps at
+   fast seeds 1 and 2 against 10 ps asked. With note 4.33 as well, fast seeds 2 and 6 still give
+   33.4 and 18.7% duty, the copy of seed 2 stays forced (release_low_margin_mv -68.9), and the
+   other eight fast seeds give 48.96 to 50.34% (divider bench, signoff sim, schematic, fast).
+
+4.33 First chain latch clocked through two buffers (open)
+   Two CML buffers on a rail one VBE below vcc now take the main's twin clock to the first chain
+   latch, so that g meets its closing edge later. With 3 fF loads they moved g by 14.5 ps (after
+   86.1 and before 36.6 ps against 100.8 and 22.3 ps at typical seed 1), and with 40 fF loads by
+   about 40 ps: g then clears the closing edge by 67.3 ps after and 56.1 ps before at typical seed
+   6, with every code within 4.5 ps of k x 62.5 ps at the receivers and 2.2 ps at the CML outputs,
+   and by 87.9 and 27.9 ps at slow seed 1, against 2.0 ps after at slow in note 4.29 (divider
+   bench by hand with rshunt of 3e6, schematic). Over the seeds that ran, g clears the closing edge
+   by 66.4 to 73.7 ps after and 48.3 to 56.4 ps before at typical (seeds 1, 6, 8, 9 and 10) and by
+   49.2 to 56.1 ps after and 66.9 to 74.1 ps before at fast (the eight seeds whose main divider
+   runs), and every code of those eight fast seeds lies within 1.4 to 8.7 ps of k x 62.5 ps at the
+   receivers (divider bench, signoff sim, schematic). Open: the before margin at slow, short of 35
+   ps by 7 ps in the one slow run, which no signoff run at slow could confirm (note 4.31).
+
+4.34 Code 0 one VCO period early at typical (open)
+   With notes 4.32 and 4.33 in place, code 0 lies 124.8 to 134.7 ps early at the receivers in
+   typical seeds 1, 8, 9 and 10 and code 5 260 ps early in seed 1, while the other codes of those
+   seeds lie within 10 ps and seed 6 gives 4.2 ps, so the strobe figure there is 117.6 to 258.8 ps
+   (divider bench, signoff sim, schematic, typical). The slips move between codes with every change
+   and seed: codes 2 and 7 in seed 1 before note 4.32, code 5 in seed 6 after it, codes 0 and 5 in
+   seed 5 with note 4.33 (by hand). Every release margin the bench prints in those runs is at least
+   13.8 ps, and the first chain latch's output leads the second latch's closing edge by only 15.1
+   to 18.8 ps, which is the shortest of them. Code 0 has the first slot, the first after the hold
+   is let go at power-up. Open: the cause was not found.
+
+4.35 Twin-bypass fault not yet told apart by the strobe row (open)
+   With the fault that takes the main divider's clock past its polarity twin, every code moved by
+   4.9 to 5.1 ps at the CML outputs in fast seeds 1, 4 and 7, and the strobe figure of the eight
+   fast seeds that run spans 1.3 to 11.2 ps against 1.4 to 8.7 ps without it (divider bench,
+   signoff sim of the patched copy, schematic, fast, seeds 1 to 10). The strobe row fails with and
+   without the fault, both times because seeds 2 and 6 give no figure (note 4.32), so the fault
+   shows nothing until the divider meets the row, and it is not entered.
+
 5. Loop bring-up
 ================
 
@@ -859,6 +938,123 @@ was made. Figures are from the schematic at the corner named.
    (receiver bench, schematic, signoff sim, seeds 1 to 10). It draws 0.80 mA at 3.3 V and 1.43 mA at
    1.2 V at typical, against 0.5 and 0.67 mA planned. It is not in the product, because its matching
    misses the budget and the loop and model benches were not run with it. Open.
+
+6.30 Matching of the edge-coupled receiver spread over the whole edge path (open)
+   Mismatch was kept to one device group at a time on copies of the receiver bench's deck, with
+   mm_ok=0 on every other kit device and on the bench's load capacitors (typical, seeds 1 to 10,
+   schematic, ngspice by hand). The next table gives the sigma of the pair's delay difference and of
+   receiver a's duty for each group.
+
+   ===========================  =========  =========  ==========
+   Group                        Rise (ps)  Fall (ps)  Duty (%)
+   ===========================  =========  =========  ==========
+   set stage                    1.13       1.15       0.19
+   buffers                      1.10       1.25       0.08
+   output driver and dummy      0.96       0.73       0.10
+   input inverters              0.83       0.75       0.10
+   input followers              0.44       0.45       0.04
+   latch                        0.26       0.28       0.05
+   cross-coupled pair           0.27       0.22       0.05
+   coupling and bias resistors  0.17       0.16       0.02
+   level path                   0.11       0.13       0.03
+   bias block                   0.05       0.05       0.06
+   all                          2.93       1.79       0.34
+   ===========================  =========  =========  ==========
+
+   No group dominates, and every stage after the followers is thin-oxide at 0.13 um. By the sum of
+   these figures, area scaling alone would need about four times the device area along the whole
+   path to reach 1.0 ps, with the 1.2 V current growing about in proportion.
+
+6.31 Level offsets at the input inverters decide the latch only when they slow the edges (open)
+   The level path's tail was steered through hv pmos mirrors into the inverters' gates, so each
+   inverter rests off its trip point by the tail current times the 2 kohm bias resistor. With the
+   full latch, 20 uA left 23 of 40 receivers off the input's level (the 1u/1u mirror saturated the
+   npn13G2 pair), and 60 uA through 6u/1u mirrors put all 40 on it but gave 20.8 ps of static
+   recovery and 5.3 ps on the common-mode step (typical, seeds 1 to 10, operating point with the
+   input low and high). With a half-size latch 20 uA decided all 40 at typical but gave 7.7 ps of
+   recovery. Mirrors kept on by a 10 uA bleed brought that to 3.3 ps (seeds 1 and 2), while 6 of 120
+   receivers still started off the input's level (5 at slow). The recovery fell as the mirrors were
+   made faster, so it comes from a level path that has not settled inside a half period. With no
+   latch, all 120 at the three corners start on the input's level, but recovery is 8.8, 16.6 and
+   3.3 ps, the common-mode step moves edges by 3.1, 1.7 and 4.7 ps and duty sigma is 0.46, 0.64 and
+   0.49% at typical, slow and fast (seeds 1 to 10). None of these is adopted.
+
+6.32 Level path into the latch nodes held by the set stage (not adopted)
+   The level tail was mirrored by four and eight hv pmos outputs straight into the latch nodes, which
+   do not filter it. At slow 4 of 40 receivers still started off the input's level with eight
+   outputs (about 200 uA). The set stage's inputs rest at the first inverters' trip points, so it
+   conducts in class A and the latch node moved only 0.38 V (slow, seed 1, by hand).
+
+6.33 Larger set, buffer and pmos instances for matching (open)
+   Three sizings were tried on the receiver bench by hand (seeds 1 to 10, schematic). The set stage
+   and buffers at twice the size as separate instances gave duty sigma 0.26, 0.39 and 0.26% and pair
+   sigma 1.59/1.92, 2.21/3.13 and 1.25/1.55 ps (rise/fall) at typical, slow and fast, against 0.34,
+   0.53 and 0.25% and 2.93/1.79, 4.03/2.91 and 2.28/1.48 ps as drawn, but its static recovery rose
+   to 2.9, 7.9 and 2.8 ps and the common-mode step to 1.3 ps at slow. The whole edge path at twice the size gave 0.31, 0.39 and 0.27%,
+   2.15/1.89, 3.25/2.77 and 1.67/1.44 ps, 8.9 ps of recovery at slow and 2.59 mA at 1.2 V at
+   typical. Every lv pmos split into twice the instances at equal area gave 0.40% and 2.07/1.79 ps
+   against 0.28% and 2.53/1.69 ps as drawn over seeds 1 to 20 at typical, with 11 ps more delay.
+   With the larger set stage, halving the bias resistors stopped the receiver at slow (20% duty). The
+   output driver on the latch nodes with no buffers or cross-coupled pair cut the delay to 113 ps
+   and the 1.2 V current to 1.16 mA at typical, but gave 0.70% and 3.34/2.25 ps. The drawn sizing
+   stays. Open against 0.17% and 1.0 ps, out of reach in this topology at the planned power.
+
+6.34 Bled level mirrors decide the DC state but cost matching at slow (not adopted)
+   An hv nmos pair (4u/0.45u) replaced the npn13G2 level pair, because the pair's collectors sat up
+   to 0.8 V below their bases at slow behind the hv pmos diodes. Its 30 uA tail is mirrored by
+   2u/0.45u hv pmos devices into the inverters' gates, each diode kept on by a 20 uA bleed, with a
+   half-size latch. All 120 receivers at the three corners start on the input's level (operating
+   point with the input low and high, seeds 1 to 10), and every bench run starts by gmin stepping.
+   Static recovery is 2.1, 3.9 and 1.3 ps and the common-mode step moves edges by 1.7, 2.9 and 1.1 ps
+   at typical, slow and fast. Duty sigma is 0.47, 0.98 and 0.30% and the pair's delay difference
+   2.80/1.80, 4.42/3.69 and 2.21/1.38 ps (rise/fall), against 0.34, 0.53 and 0.25% and 2.93/1.79,
+   4.03/2.91 and 2.28/1.48 ps as drawn. The level path's mismatch alone gives 0.26% and 0.92/1.49 ps
+   at slow, as the mirrors' mismatch offsets the inverters' rest levels. It draws 0.89 mA
+   at 3.3 V and 1.38 mA at 1.2 V at typical. A 10 uA bleed with 1.5u/0.45u mirrors left seed 3 at
+   slow to the transient fallback (receiver bench, schematic, by hand). Open: mirrors matched well
+   enough for the rest offsets, or a decision that does not offset the inverters.
+
+6.35 Steered level tail gives the receiver a unique DC state (not adopted, matching open)
+   The bled mirrors of note 6.34 are replaced by one steered tail. A 1.4 kohm rppd in each follower's
+   sink path sets the level pair's gates 0.56 V below the followers. An hv pmos pair (8u/0.45u)
+   steers about 50 uA into the gate of the inverter whose input is high, and hv nmos sinks (2.4u/2u)
+   draw about half of it from both gates, so both sides rest 40 to 60 mV off their trip points
+   (typical operating point). The latch is at half its former size. Without the sinks the current
+   only raised the gates, and the falling edge came 17 ps after the rising one at slow seed 8. At
+   full latch size 26 of 40 receivers at slow still started off the input's level. As drawn, all
+   120 receivers at the three corners start on the input's level (operating point with the input low
+   and high, seeds 1 to 10, by hand), and every bench run starts by gmin stepping. The next table
+   gives the receiver bench's figures against the former level path (signoff sim, seeds 1 to 10,
+   schematic).
+
+   =================================  ===============  ===============  ===============
+   Figure                             Typical          Slow             Fast
+   =================================  ===============  ===============  ===============
+   duty sigma (%)                     0.56 (0.34)      0.93 (0.53)      0.43 (0.25)
+   pair sigma, rise/fall (ps)         2.57/2.19        3.97/3.64        1.95/1.78
+   former pair sigma (ps)             2.93/1.79        4.03/2.91        2.28/1.48
+   static recovery (ps)               0.96 (1.71)      1.08 (1.81)      0.43 (0.63)
+   common-mode step (ps)              0.41 (0.41)      0.77 (0.48)      0.44 (0.38)
+   delay, worst rise/fall (ps)        167.6            251.5            122.7
+   =================================  ===============  ===============  ===============
+
+   The steered tail's own mismatch gives 0.13% and 0.58/0.59 ps at slow, against 0.26% and
+   0.92/1.49 ps for the mirrors of note 6.34, so the wider duty spread comes from the other groups,
+   which were not measured one by one with the smaller latch. It draws 0.74 to 1.14 mA at 3.3 V and 1.35 to 1.37 mA at 1.2 V at
+   typical (seeds 1 to 10). Open against 0.17% and 1.0 ps. It is not in the product, because its
+   duty spread is wider than that of the landed receiver and the rebuilt divider that needs its rest
+   state is not adopted.
+
+6.36 FLL divider beside the rebuilt divider still has no operating point (open)
+   Operating-point copies of the model bench's PFD-offset deck were run at typical with the rebuilt
+   divider of notes 4.31 to 4.35 and the bias block's keepers of note 4.30 (by hand, schematic). With
+   the options of the divider bench (rshunt 1e8, reltol 1e-4, itl1 and itl6 1000) and without the FLL
+   divider, its receiver, the PFD and the FLL pump, true gmin stepping completed in 18.5 s of CPU.
+   With the FLL divider added, gmin stepping, source stepping and the transient fallback all failed
+   after 172 to 217 s, the fallback on the bias block's xq1, and 50 gmin and source steps failed as
+   well. The FLL divider with the bias block and a fixed CML input converged by true gmin stepping in
+   2.2 s. So the FLL divider solves alone, and the pair of dividers does not, which leaves the
+   whole-deck runs on their held start (pending pfd_windows and loop_check_held_start). Open.
 
 7. Control logic
 ================

@@ -98,16 +98,15 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The figures are from the clean-clone `signoff run` of the commit that remade the model parameters,
-except the loop bench's at fast, which come from a `signoff sim` run of the commit after it (that
-clean-clone run stopped the fast check run's supply ramp on a time step, design failure note 11.11),
-and the divider's strobe figures, from the earlier clean-clone run of the commit that centred the PFD.
-In that run `make check` took 299.6 CPU-minutes, on a machine that was also running three loop
-benches, against its 150 CPU-minute budget. The loop bench took 1,571, 1,597 and 940 s of CPU at
-typical, slow and fast (settling runs 673, 706 and 584 s; the fast run stopped at its ramp), and
-1,506, 1,524 and 1,528 s at typical, slow and fast in the `signoff sim` runs of the following commit.
-The model bench's block runs took 185, 222 and 265 s. The whole `signoff run` of `make check` on a
-clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is the
+The rows of the specification were judged again in the clean-clone `.ci/run` of the commit that
+brought back the ladder from vdd and added the divider rebuild's second-round notes: SIGNOFF OPEN,
+26 of 32 items passed (the rest in `signoff/pending`) and both faults caught. Its figures for the
+VCO, bias, model and loop rows are those in the table. The table's vtune_dac rows come from the
+ten-seed runs it names. In that run `make check` took 258.8 CPU-minutes (54 minutes on eight
+cores), against its 150 CPU-minute budget, most of it the thirty divider runs. The loop bench's
+figures per corner are those of its `signoff sim` runs (905, 1,045 and 993 s of CPU at typical, slow
+and fast), and the model bench's block runs took 168 and 185 s of CPU at slow in two `signoff sim`
+runs. The whole `signoff run` of `make check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is the
 reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block

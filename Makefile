@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 FOLLOW  := bash tools/progress/follow.sh
 SIM     := build/signoff/letdiv.sim
 
-.PHONY: all check start-states loop vco divider bias vtune_dac fll_pump model-bench logic bringup plots clean
+.PHONY: all check loop vco divider bias vtune_dac fll_pump model-bench logic bringup plots clean
 
 all: tools
 
@@ -52,18 +52,6 @@ model-bench: tools model
 
 logic: model
 	bash bench/logic.sh
-
-#------------------------------------------------------------------------------
-# divider start states, committed; remake after a change to the divider chain
-#------------------------------------------------------------------------------
-
-START_STATES := bench/start/divider_typical.ic bench/start/divider_slow.ic bench/start/divider_fast.ic
-
-start-states: $(START_STATES)
-
-bench/start/divider_%.ic: bench/start/make_states.sh bench/start/state.awk bench/divider.spice spice/bias.spice \
-		spice/vco_buffer.spice spice/divider.spice spice/cml2cmos.spice
-	bash bench/start/make_states.sh $*
 
 #------------------------------------------------------------------------------
 # bring-up and plots

@@ -7,13 +7,11 @@
 * 100 fF each. All ten strobe codes run in one transient, one 4.5 ns slot
 * each. The request of code k comes 0.5 ns plus (k mod 8) x 15.625 ps after
 * the start of its slot.
-* The deck has no DC solution that ngspice finds, because the divide-by-2.5
-* loop passes the clock through an XOR with its own output and has no stable
-* state with the clock at rest. The operating point therefore holds the
-* divider's nodes at the settled state of the corner, which
-* bench/start/make_states.sh writes from a quiet supply ramp, and solves the
-* rest with the sample's mismatch. Without uic, because the devices' inner
-* nodes can take no .ic and stop a uic start at 0 V. The source starts at once.
+* The operating point is solved from reset with no node held. The landed
+* divider has no DC state of its own (the divide-by-2.5 loop passes the clock
+* through an XOR with its own output), so at most corners and seeds ngspice
+* falls back to its transient operating point, and the post script then
+* refuses the run. The source starts at once.
 
 .include ../spice/bias.spice
 .include ../spice/vco_buffer.spice
@@ -26,17 +24,6 @@
 .param slot    = 4.5n
 .param start   = 9n
 .param low     = 0.5n                       ; release low before each request
-
-*------------------------------------------------------------------------------
-* divider start state of the corner, chosen by its vcc
-*------------------------------------------------------------------------------
-.if (vcc < 3.2)
-.include start/divider_slow.ic
-.elseif (vcc > 3.4)
-.include start/divider_fast.ic
-.else
-.include start/divider_typical.ic
-.endif
 
 *------------------------------------------------------------------------------
 * supplies

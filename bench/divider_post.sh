@@ -15,8 +15,8 @@ slot=4.5e-9
 settle=3.1e-9
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
-# The run must start from its state file without the transient fallback of
-# the operating point, and run to its end.
+# The run must reach its operating point without the transient fallback and
+# run to its end.
 if [ ! -f run.log ] || grep -q -i -E 'transient op started|timestep too small|simulation\(s\) aborted' run.log; then
     echo "divider_post.sh: the run did not start cleanly or stopped early, see run.log" >&2
     exit 1

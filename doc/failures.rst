@@ -482,6 +482,17 @@ was made. Figures are from the schematic at the corner named.
    without the fault, both times because seeds 2 and 6 give no figure (note 4.32), so the fault
    shows nothing until the divider meets the row, and it is not entered.
 
+4.36 Held start states removed from the divider bench (open)
+   The divider bench held the landed divider's nodes through its operating point from .ic start
+   states written by a quiet supply ramp, because that divider has no DC state of its own (notes
+   4.8 and 11.3). The hold hid the missing DC state and cost up to 133 s a run, so the start states,
+   their generator and their test are removed. Without them the operating point of seed 1 fell back
+   to the transient operating point at typical and slow, after gmin and source stepping failed, and
+   converged by source stepping in 8.7 s of CPU at fast (operating-point copies of the clean-clone
+   run's decks, by hand, schematic). The post script refuses a run that falls back, so those runs
+   give no duty or strobe figure. Open until a divider with a DC state from reset is adopted
+   (notes 4.31 to 4.35).
+
 5. Loop bring-up
 ================
 

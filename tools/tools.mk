@@ -58,8 +58,7 @@ test-tools: $(LETDIV_MEASURE) $(STROBE_TEST) $(MEASURE_TEST)
 	@sh tests/run_tool_tests.sh "$(STROBE_TEST)" \
 		"$(MEASURE_TEST) $(LETDIV_MEASURE) $(TOOLS_SCRATCH)" \
 		"bash tests/cases/vco_sweep/run.sh" \
-		"bash tests/cases/vtune_dac/run.sh" \
-		"bash tests/cases/start_state/run.sh"
+		"bash tests/cases/vtune_dac/run.sh"
 
 -include $(TOOLS_DEPENDS)
 

@@ -48,8 +48,10 @@ calibration reaches at each corner and at every band that the keep rule accepts 
 the worst. Relock is judged at the measured PFD offset and at both ends of its plus or minus 10 ps
 budget, with the held error taken from the vtune_dac bench's ten-seed figures.
 
-The divider bench reaches its operating point at every corner and seed from committed divider states
-(`bench/start/`), but the landed divider misses its rows and takes 245 to 533 s on one core a run,
+The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
+operating point. By hand at seed 1 it fell back to the transient operating point at typical and slow
+and converged by source stepping at fast, and a run that falls back gives no figure. It missed its
+rows when it was held, and took 245 to 533 s on one core a run,
 so `make check` stays over its 150 CPU-minute budget. A rebuild of the divider to the plan's release
 scheme (release flip-flop, ten-latch chain with taps one VCO period apart, a hold from the logic, a
 DC state from reset) divides with 48.96 to 50.34% duty on eight of ten fast seeds, but its operating
@@ -86,8 +88,8 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Model against the settling run | 20% or less | 7.13% | 5.57% | 17.70% | model and schematic, loop bench (signoff sim at each corner) | met |
 | Power at typical | 100 mW or less | 70.48 mW | 69.24 mW | 71.88 mW | schematic, loop bench check run | met |
 | Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
-| Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench | pending |
-| Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench | pending |
+| Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench from held start states, since removed | pending |
+| Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench from held start states, since removed | pending |
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
 | Calibration-failure cases raising cal_fail | 1 or more | 2 | | | model with the RTL, logic bench | met |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test | met |
@@ -174,7 +176,7 @@ Other targets are `make vco`, `make divider`, `make bias`, `make vtune_dac`, `ma
 `make model-bench` (one bench at the typical corner), `make logic` (the logic bench), `make reset`
 (the Icarus reset test, non-zero on a failure), `make plan` (the generated plan constants),
 `make model-params` (the committed model parameters, from block runs at the
-three corners), `make start-states` (the divider bench's committed start states), `make bringup`,
+three corners), `make bringup`,
 `make tables` and `make plots` (needs matplotlib from PyPI).
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of
@@ -190,7 +192,7 @@ make, g++, python3 and gawk from Debian's packages, runs `make check` and prints
 | `spice/` | one subcircuit a block, the coil model and the top level `letdiv.spice` |
 | `rtl/` | the control logic, one module a file, and its lint and synthesis rules |
 | `model/` | the C++ loop model and the committed parameters of each corner |
-| `bench/` | ngspice benches of signoff and their scripts; `bench/analysis/` the benches' analysis modules, `bench/model/` the model bench's block decks, `bench/start/` the divider's start states, `bench/standins/` the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
+| `bench/` | ngspice benches of signoff and their scripts; `bench/analysis/` the benches' analysis modules, `bench/model/` the model bench's block decks, `bench/standins/` the fitted stand-ins of the settling run, `bench/bringup/` the behavioural bring-up |
 | `tools/` | the C++ measurement program, the strobe code table with its event model, and the plan constants' generator (`tools/plan/`) |
 | `tables/` | the sizing-table generator and the tables it wrote |
 | `tests/` | unit tests, the analysis tests, the logic bench, the reset test and the fault patches; `tests/cases/` holds inputs the project writes |

@@ -486,11 +486,11 @@ was made. Figures are from the schematic at the corner named.
    The divider bench held the landed divider's nodes through its operating point from .ic start
    states written by a quiet supply ramp, because that divider has no DC state of its own (notes
    4.8 and 11.3). The hold hid the missing DC state and cost up to 133 s a run, so the start states,
-   their generator and their test are removed. Without them the operating point of seed 1 fell back
-   to the transient operating point at typical and slow, after gmin and source stepping failed, and
-   converged by source stepping in 8.7 s of CPU at fast (operating-point copies of the clean-clone
-   run's decks, by hand, schematic). The post script refuses a run that falls back, so those runs
-   give no duty or strobe figure. Open until a divider with a DC state from reset is adopted
+   their generator and their test are removed. Without them the operating point of seed 1 was not found at
+   typical and slow, where gmin stepping, source stepping and the transient fallback all failed after
+   93 and 102 s of CPU on the bias block's xq1, and converged by source stepping in 8.7 s at fast (operating-point copies of the clean-clone
+   run's decks, by hand, schematic). Such a run stops, and the post script refuses any run that
+   needed the fallback, so those runs give no duty or strobe figure. Open until a divider with a DC state from reset is adopted
    (notes 4.31 to 4.35).
 
 5. Loop bring-up

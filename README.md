@@ -49,8 +49,8 @@ the worst. Relock is judged at the measured PFD offset and at both ends of its p
 budget, with the held error taken from the vtune_dac bench's ten-seed figures.
 
 The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
-operating point. By hand at seed 1 it fell back to the transient operating point at typical and slow
-and converged by source stepping at fast, and a run that falls back gives no figure. It missed its
+operating point. By hand at seed 1 no operating point was found at typical and slow, even by the transient
+fallback, and source stepping found one at fast. A run that needs the fallback gives no figure. It missed its
 rows when it was held, and took 245 to 533 s on one core a run,
 so `make check` stays over its 150 CPU-minute budget. A rebuild of the divider to the plan's release
 scheme (release flip-flop, ten-latch chain with taps one VCO period apart, a hold from the logic, a

@@ -183,10 +183,10 @@ fi
 #------------------------------------------------------------------------------
 
 # 8 kicks of 10 fC, three periods apart, each a 1/8 period later in phase
-kicks=8
+kicks=$(figure times.figures kicks)
 kick_charge=10e-15
 period=$(figure times.figures period_s)
-t_kick=1.0e-9
+t_kick=$(figure times.figures t_kick_s)
 t_isf=$(figure times.figures t_isf_s)
 isf_runs() { measure vco-runs level "$band_lock" "$vtune_lock" "$t_isf" "$1" - all; }
 # The step mode needs only the tank's level, which the quiet run gives.

@@ -1055,6 +1055,8 @@ def deck_times(args):
     if min(f_ref, n_div, f_target, coil_scale) <= 0:
         fail("deck-times needs positive frequencies, ratio and coil scale")
     period = 1 / f_target
+    show("kicks", KICKS)
+    exact("t_kick_s", KICK_START)
     exact("period_s", period)
     exact("t_isf_s", KICK_START + (3 * KICKS + 2) * period)
     exact("coil_l_h", 0.7e-9 * coil_scale)

@@ -327,6 +327,8 @@ class ModelBenchTest(unittest.TestCase):
     def test_deck_times(self):
         got = self.measure("deck-times", "3.2e8", "25", "8e9", "1.0", "105")
         self.expect(got, "period_s", 125e-12, 1e-18)
+        self.expect(got, "kicks", 8, 0)
+        self.expect(got, "t_kick_s", 1e-9, 1e-18)
         self.expect(got, "t_isf_s", 1e-9 + 26 * 125e-12, 1e-18)
         self.expect(got, "coil_l_h", 0.7e-9, 1e-15)
         self.expect(got, "coil_r_ohm", 3.5186 * 1.2964, 1e-3)

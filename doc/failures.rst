@@ -490,7 +490,9 @@ was made. Figures are from the schematic at the corner named.
    typical and slow, where gmin stepping, source stepping and the transient fallback all failed after
    93 and 102 s of CPU on the bias block's xq1, and converged by source stepping in 8.7 s at fast (operating-point copies of the clean-clone
    run's decks, by hand, schematic). Such a run stops, and the post script refuses any run that
-   needed the fallback, so those runs give no duty or strobe figure. Open until a divider with a DC state from reset is adopted
+   needed the fallback, so those runs give no duty or strobe figure. In the clean-clone signoff run of that
+   commit 18 of the 30 runs found no operating point (9 typical, 7 slow and 2 fast seeds), and
+   make check took 154.1 CPU-minutes against 258.8 with the held start states. Open until a divider with a DC state from reset is adopted
    (notes 4.31 to 4.35).
 
 5. Loop bring-up

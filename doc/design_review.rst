@@ -293,7 +293,7 @@ table gives the eight findings, each shown by such a run.
        three of seven slow seeds ran a whole VCO cycle off, because the release was an RC node.
      - high
      - Release as section 2.3 of the plan now has it, timed by the selected tap's VCO edge.
-     - None yet. The rebuild of design failure notes 4.14 to 4.35 is not adopted (pending divider_release and
+     - None yet. The rebuild of design failure notes 4.14 to 4.43 is not adopted (pending divider_release and
        strobe_delay).
    * - 21
      - The AC-coupled receiver drifted to its trip point after a static input, went blind for 2.4 ns
@@ -302,8 +302,9 @@ table gives the eight findings, each shown by such a run.
      - A receiver with a defined rest state, sized from separate parallel instances for the matching
        budget of the plan's section 4.6.
      - The receiver bench prints the rest state, the common-mode step and the pair figures. Two
-       DC-coupled receivers and an edge-coupled one with a latch missed their matching and were not
-       adopted (design failure notes 6.21 to 6.35, pending receiver_duty).
+       DC-coupled receivers, an edge-coupled one with a latch and an AC-coupled one without its
+       cross-coupled pair missed their matching and were not adopted (design failure notes 6.21 to
+       6.40, pending receiver_duty).
    * - 22
      - The divider bench's own start and slot starts set the duty figure (76% to 52% settling at
        slow, one 25 to 46% cycle at each slot start).

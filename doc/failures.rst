@@ -404,7 +404,7 @@ was made. Figures are from the schematic at the corner named.
    to run again with it. Open.
 
 4.31 Operating point lost between the bias block and the receivers (open)
-   Notes 4.31 to 4.35 concern the rebuild, run with the receiver of note 6.29 and the bias block's
+   Notes 4.31 to 4.35 and 4.37 to 4.43 concern the rebuild, run with the receiver of note 6.29 and the bias block's
    keepers of note 4.30, none of which is in the product. The divider bench of note 4.30 reached its operating point by gmin stepping at all ten fast
    seeds, but fell back to the transient fallback at typical seeds 3, 4, 7, 8 and 9 and in the
    nominal decks at typical and slow (divider bench, signoff sim, schematic, seeds 1 to 10, and
@@ -431,7 +431,7 @@ was made. Figures are from the schematic at the corner named.
    9 and 10 only, and at no slow seed (divider bench, signoff sim, schematic, seeds 1 to 10 at each
    corner).
 
-4.32 Main divider stalled by its own clear at fast (fixed in part)
+4.32 Main divider stalled by its own clear at fast (fixed at fast)
    In the fast run of note 4.31 the main divider gave no output edge in seeds 1, 2 and 6 and
    stopped after 3 to 5 edges in seeds 5, 8 and 10, so those runs gave no figure, and at typical
    seeds 2 and 6 it gave 33.4 and 14.0% duty. In fast seed 1 (divider deck by hand, 2.2 ns,
@@ -439,15 +439,23 @@ was made. Figures are from the schematic at the corner named.
    counter clock's high level, because the clear latch swung 0.30 V instead of 0.4 V at -40 C. The
    clear steer then took part of the counter latch's tail in its hold phase, and the set state
    decayed every cycle. A 10 fF load on the clear node did not help (typical seed 2 stopped
-   dividing, fast seed 1 stayed stalled). Fix: the clear latch's loads are 3.3 um long, 0.5 V of
-   swing. Fast seeds 1, 2 and 5 then divide with 49.12, 49.51 and 49.94% duty, and typical seed 6
-   with 49.09% and clear margins of 26.8 and 30.3 ps (divider bench by hand, schematic). With 3
-   um loads fast seeds 1 and 2 failed again. Open: the larger swing drives the clear latch's hold
-   pair further into saturation, and typical seed 5 stopped with a time step too small at
-   xmain.xf.xq5 at 14.0 ns (signoff sim, typical). The clear hold margin is still 1 to 3 ps at
-   fast seeds 1 and 2 against 10 ps asked. With note 4.33 as well, fast seeds 2 and 6 still give
-   33.4 and 18.7% duty, the copy of seed 2 stays forced (release_low_margin_mv -68.9), and the
-   other eight fast seeds give 48.96 to 50.34% (divider bench, signoff sim, schematic, fast).
+   dividing, fast seed 1 stayed stalled). Loads 3.3 um long, 0.5 V of swing, let fast seeds 1, 2
+   and 5 divide by hand, but the hold pair then sat further in saturation, typical seed 5 stopped
+   with a time step too small at xmain.xf.xq5 at 14.0 ns, and fast seeds 2 and 6 still gave 33.4
+   and 18.7% duty with clear hold margins of 0.9 and 2.2 ps (divider bench, signoff sim,
+   schematic, fast, seeds 1 to 10). The swing was short because the bias block's divider current
+   spreads from 34.5 to 52.6 uA over the fast seeds (6 kohm of the diode stack, 0.207 to 0.315 V
+   across it in the operating points of that run), and every npn tail of the divider follows it,
+   while the counter clock's high level sits a fixed shift below vcc. In seeds 1, 2 and 6 the
+   clear's low level came only 0.09 to 0.15 V under that high level. Fix: the clear latch runs on
+   an hv nmos tail from the mirror rail, 0.6 mA into 675 ohm, 0.4 V whatever the bias block
+   gives. All ten fast seeds now divide, with 47.51 to 51.22% duty at the receivers (49.52% at
+   the CML output in seed 2, the seed with the least bias current) and main clear margins of
+   15.5 to 17.0 ps hold and 42.3 to 45.0 ps release once running (divider bench, signoff sim,
+   schematic, fast, seeds 1 to 10, before note 4.40). Open: in the first 0.8 ns after the chain
+   is first powered the main's hold margin drops to 4.9 ps (fast seed 3) and 9.6 ps (typical seed
+   1), because the chain's tails switch on from the same mirror rail, and the fixed tail costs
+   the operating point at typical seeds 8 and 9 (note 4.38).
 
 4.33 First chain latch clocked through two buffers (open)
    Two CML buffers on a rail one VBE below vcc now take the main's twin clock to the first chain
@@ -463,16 +471,27 @@ was made. Figures are from the schematic at the corner named.
    receivers (divider bench, signoff sim, schematic). Open: the before margin at slow, short of 35
    ps by 7 ps in the one slow run, which no signoff run at slow could confirm (note 4.31).
 
-4.34 Code 0 one VCO period early at typical (open)
+4.34 Code 0 one VCO period early at typical (cause found, open)
    With notes 4.32 and 4.33 in place, code 0 lies 124.8 to 134.7 ps early at the receivers in
    typical seeds 1, 8, 9 and 10 and code 5 260 ps early in seed 1, while the other codes of those
    seeds lie within 10 ps and seed 6 gives 4.2 ps, so the strobe figure there is 117.6 to 258.8 ps
    (divider bench, signoff sim, schematic, typical). The slips move between codes with every change
-   and seed: codes 2 and 7 in seed 1 before note 4.32, code 5 in seed 6 after it, codes 0 and 5 in
-   seed 5 with note 4.33 (by hand). Every release margin the bench prints in those runs is at least
-   13.8 ps, and the first chain latch's output leads the second latch's closing edge by only 15.1
-   to 18.8 ps, which is the shortest of them. Code 0 has the first slot, the first after the hold
-   is let go at power-up. Open: the cause was not found.
+   and seed. A run of typical seed 8 with the copy's latches saved (divider bench by hand,
+   schematic, the divider of commit f52dfbe) shows g, the first and second chain latches and the
+   selected tap on time in the slot of code 0: g rises 814 ps into the slot, the tap after latch 6
+   296 ps later, as in the other codes, and the pulse falls once, 42.9 ps after a rising edge of
+   the copy's x. The slip is inside the copy. In the preset state x and y are complementary, so
+   after the release f clears on the next rising edge of y, and the toggle stage's master m flips
+   about 37 ps later, while the counter latch s1 sets about 12 ps after the next rising edge of x,
+   both one half-cycle apart. m flips 85 to 89 ps after the release and s1 sets 11.3 to 13.8 ps
+   after it in codes 1 to 4 and 6 to 9. In code 0 m came 8 ps later and s1 set 0.2 ps before it,
+   so m2 took s1 one y window early and the copy ran one count ahead. In steady running the same
+   two edges are 19 ps apart. The race depends on the latches' own delays and not on the
+   release's place in its window, so moving the tap does not widen it (note 4.39). With notes 4.37
+   and 4.40 the gap is 7.9 to 16.9 ps over the ten codes of typical seed 1 (divider bench by hand,
+   schematic). Open: the toggle master and the counter latch need a preset state in which the
+   first cycle after the release has no race, which the half-cycle model of tools/strobe does not
+   represent.
 
 4.35 Twin-bypass fault not yet told apart by the strobe row (open)
    With the fault that takes the main divider's clock past its polarity twin, every code moved by
@@ -494,6 +513,123 @@ was made. Figures are from the schematic at the corner named.
    commit 18 of the 30 runs found no operating point (9 typical, 7 slow and 2 fast seeds), and
    make check took 154.1 CPU-minutes against 258.8 with the held start states. Open until a divider with a DC state from reset is adopted
    (notes 4.31 to 4.35).
+
+4.37 Release pulse held low by a tail on the bias block's current
+   The g pair's tail hung from vb, so at the fast seeds with the least divider current (note 4.32)
+   g low pulled the pulse only about 0.3 V down, and the copy's force level crossed its clock's
+   high level back and forth between 0.6 ns into the slot and g (fast seed 2, divider bench by
+   hand, schematic). Fix: the g pair's tail is an hv nmos on the mirror rail, 0.5 mA as each
+   tap's, so both pulls of the pulse are 0.45 V at every seed.
+
+4.38 Operating point lost at typical seeds 9 and 10 (open)
+   With the clear latch on its fixed tail (note 4.32) the operating point of the divider bench
+   falls to the transient fallback at typical seeds 8 and 9, which reached it before (op decks of
+   the bench by hand, schematic). A series drop of 80 mV in the clear follower in place of the
+   fixed tail failed at seed 8, a 0.5 mA fixed tail with 0.8 kohm loads at seeds 8 and 9, and
+   the g pair's fixed tail alone (note 4.37) kept both. With note 4.40 as well seeds 1, 6 and 8
+   converge by true gmin stepping, and seeds 9 and 10 fall back. As in notes 4.17 and 4.31, the
+   fallback's time step stops on xbias.xq1 in the bias block, and the set of seeds moves with any
+   change to the divider. Open, with the operating point work on the receivers and the bias block.
+
+4.39 Taps half a cycle later tried for the copy's release (not adopted)
+   To move the release away from the race of note 4.34 the taps were put after latches 3, 5, 7,
+   9 and 11 with the decode turned by two codes. The release then fell 99.6 to 110.0 ps after a
+   rising edge of the copy's x, but f cleared either at once or one half-cycle later, so m
+   flipped either 64 to 78 or 137 to 139 ps after the release, and five codes came 125 to 250 ps
+   off (divider bench by hand, schematic, typical seed 1, strobe figure 253.0 ps). The taps stay
+   on the even latches.
+
+4.40 Release pulse of tap 1 too short on the inverted clock
+   On the inverted clock the first two chain latches are transparent together, so the tap after
+   latch 2 rose 42 to 50 ps after g and the pulse of code 5 ended before the copy's preset had
+   settled. Code 5 then came 252 ps off at typical seed 1, and its release fell 4.1 ps after the
+   copy's counted edge at fast seed 2 (divider bench by hand and signoff sim, schematic). Fix:
+   tap 1 sits after a twelfth latch, one output period after latch 2, which gives the same code
+   with a pulse of 10 half-cycles for code 5 and 11 for code 6, one more than section 2.3 of the
+   plan allows. Code 6's release then falls about 2.0 ns into its slot, about 20 ps after the
+   bench turns the chain off, while the keepers take about 0.3 ns to pull the pulse low. The
+   strobe code table places tap 1 on latch 12 and its half-cycle model test passes. With notes
+   4.32, 4.37 and 4.40 every code of typical seeds 1, 6 and 8 lies within 7.5 ps of k x 62.5 ps
+   at the receivers and 4.7 ps at the CML outputs (strobe figures 2.9, 6.0 and 7.5 ps, duty
+   49.40 to 50.45%), and every code of fast seeds 1 to 10 within 11.8 ps at the receivers and
+   5.6 ps at the CML outputs, seed 2 being offset by 8 to 12 ps at the receivers alone (duty
+   48.96 to 50.55%, 3 sigma 48.49% and 13.1 ps). The bench's least chain margins are then 64.0
+   to 68.3 and 54.6 to 58.9 ps for g, 34.0 to 39.3 and 21.6 to 23.0 ps from latch to latch, and
+   35.3 to 38.2 and 60.4 to 79.0 ps for the release window at typical, and 44.9 to 50.7 and 71.9
+   to 78.3, 0.5 to 29.9 and 29.6 to 32.8, and 25.0 to 28.9 and 91.9 to 95.4 ps at fast, each
+   pair after and before (divider
+   bench by hand at typical, signoff sim at fast, schematic). Latch 1 and latch 2 run on clocks
+   whose phase differs by half a VCO period between the two parities, so their margin can't pass
+   a quarter period, 31.25 ps, on both (as note 4.27 for g). The fast after-margins under 10 ps
+   were not examined.
+
+4.41 Receiver latch left the bench without one DC state (fixed in the bench's receivers)
+   The edge-coupled receiver of note 6.29 holds its level in a cross-coupled latch, which at DC has
+   three solutions and rests near the middle one. The divider bench now uses the landed AC-coupled
+   cml2cmos without its cross-coupled pair as a stand-in. Its second stage takes its inputs at the
+   first stage's trip points, so it has one DC state (0.57 and 0.52 V on the clock receiver's
+   pre_p and pre_n, 0.41 and 0.46 V on the strobe receiver's, operating point of the divider bench
+   with ideal 1.2 V gates in the divider, by hand, schematic, slow, seed 1). The stand-in alone did
+   not bring the operating point back at slow seeds 1 and 2 (note 4.42). Open: the stand-in's
+   duty and delay matching, and the receiver bench, which did not run with it.
+
+4.42 Operating point at slow lost on the solver's path inside the divider (open)
+   Operating-point copies of the signoff deck (divider bench, schematic, slow, seed 1 unless named,
+   op only, same options, by hand) located the failure by elimination. Rows that name the
+   stand-in receivers keep the bias block. Each row gives how the operating point came and its CPU
+   time.
+
+   =============================================================  =======================
+   Deck                                                           Operating point
+   =============================================================  =======================
+   as committed, seeds 1 and 2                                    fallback, 178 and 172 s
+   stand-in receivers (note 4.41), seeds 1 and 2                  fallback, 121 and 143 s
+   stand-in receivers, ideal 50 uA for the bias block             fallback, 100 s
+   bias block, no receivers                                       fallback, 109 s
+   ideal 50 uA, no receivers                                      fallback, 100 s
+   ideal 50 uA, no receivers, no chain latches, buffers, taps     dynamic gmin, 6.5 s
+   ideal 50 uA, no receivers, ideal 1.2 V gates                   true gmin, 7.6 s
+   ideal 50 uA, no receivers, no FLL followers and twin           dynamic gmin, 9.4 s
+   ideal 50 uA, no receivers, ideal vb                            fallback, 108 s
+   stand-in receivers, ideal 1.2 V gates                          true gmin, 12.6 s
+   stand-in receivers, ideal chain enable path                    true gmin, 13.6 s
+   stand-in receivers, ideal tap decode                           fallback, 93 s
+   stand-in receivers, ideal request latch                        fallback, 126 s
+   stand-in receivers, no chain latches, buffers, taps            fallback, 101 s
+   stand-in receivers, no chain return switch                     fallback, 193 s
+   stand-in receivers, chain enable gated by reset, seeds 1, 2    fallback, 132 and 140 s
+   stand-in receivers, chain return on a pmos to vdd, seeds 1, 2  fallback, 103 and 104 s
+   stand-in receivers, forces and g clear ideal, seeds 1, 2       fallback, 151 and 129 s
+   stand-in receivers, ideal clock, balanced                      fallback, 117 s
+   stand-in receivers, ideal clock, 100 mV apart                  fallback, 162 s
+   =============================================================  =======================
+
+   No single part accounts for it. The chain enable path converged as an ideal source, but the
+   deck with the chain's return switch removed, so that the chain can't be powered at all, still
+   fell back, and so did the whole deck without the chain, with the forces and the clear of g
+   from ideal sources, and with an ideal clock, balanced or 100 mV apart. Where the operating
+   point was found, every latch is decided. The main divider's force sits 229 mV and the copy's 241 mV above their
+   counter clocks' high level and 191 and 187 mV above the toggle clocks', g and its master are
+   cleared, the chain rests at vcc with its return at 0.48 V, and the only imbalance in the clock
+   is the buffer's own 86 mV offset (whole deck with ideal 1.2 V gates, slow, seed 1). The deck
+   therefore has one sane DC state, and the failure lies in the path that gmin and source stepping
+   take towards it, which each small change moves, as in notes 4.17 and 4.31. Open.
+
+4.43 Divider bench with the stand-in receivers still falls back (open)
+   With the stand-in receivers of note 4.41 the divider bench reached its operating point at
+   typical seeds 1, 5, 6, 7, 9 and 10 (seed 7 by dynamic gmin stepping, the others by true gmin
+   stepping), at fast seeds 1, 2, 3 and 5 to 10 (seeds 3 and 8 by dynamic, the others by true gmin
+   stepping) and at no slow seed. Typical seeds 2, 3, 4 and 8, fast seed 4 and every slow seed fell
+   to the transient fallback, which stopped with a time step too small within 18 to 36 s (divider
+   bench, signoff sim, schematic, seeds 1 to 10 at each corner, two runs at a time). The runs that
+   went on took 133 to 179 s at typical and 187 to 216 s at fast. Duty was 50.40 to 50.92% at
+   typical and 50.24 to 51.56% at fast, with fast seeds 2 and 6 at 41.83 and 34.13% (note 4.32).
+   The strobe error at the receivers was 137.7 to 291.0 ps at typical, set by the code slips of
+   note 4.34 (122.4 to 260.3 ps at the CML outputs, and 1.34 ps there in seed 6, which printed no
+   receiver figure), and 29.5 to 47.4 ps at fast against 0.95 to 8.40 ps at the CML outputs. The
+   fast receiver figure was 1.4 to 8.7 ps with the edge-coupled receiver (note 4.33), so the
+   stand-in brings back the AC-coupled receiver's delay creep after each hold (note 4.26) and is
+   no product receiver. Open.
 
 5. Loop bring-up
 ================
@@ -1068,6 +1204,76 @@ was made. Figures are from the schematic at the corner named.
    well. The FLL divider with the bias block and a fixed CML input converged by true gmin stepping in
    2.2 s. So the FLL divider solves alone, and the pair of dividers does not, which leaves the
    whole-deck runs on their held start (pending pfd_windows and loop_check_held_start). Open.
+
+6.37 Cross-coupled pair of the AC-coupled receiver bistable at rest (not adopted)
+   Notes 6.37 to 6.40 concern a reworked AC-coupled receiver and its bench, neither of which is in
+   the product, whose cml2cmos keeps its cross-coupled pair. With static input every stage of
+   cml2cmos rests at its trip point, and there the weak cross-coupled pair had more gain than the
+   stages that drive it. A by-hand operating point of the landed cell alone (typical, nominal, 50 uA
+   ideal bias, input low, schematic) put pre_p and pre_n at 0.623 V, where the pair's inverter had
+   0.484 mS of transconductance against 0.148 mS of conductance at each node, a loop gain of 3.3 per
+   inverter. On the receiver bench of note 6.38 (typical, seeds 1 to 10) its operating point put
+   each output at 0 or 1.2 V by seed. By those figures a pair with gain below one would be under a
+   quarter of its size, too weak to join the sides. An hv pair (3u/0.45u and 6u/0.45u), off around
+   the trip point, had a loop gain of 0.29, 0.26 and 0.59 per inverter at typical, slow and fast and
+   returned to the symmetric point from a nodeset on one side, but it gave 3.23/4.09 ps of pair
+   sigma (rise/fall), 0.49% duty sigma and 40.9 to 44.0 ps on the common-mode step at typical, no
+   better than no pair, and was not adopted. In the reworked cell the pair is gone, and a 4 fF cap
+   from each side's first output into the other side's gate, which has the same polarity, joins the
+   sides only while the clock runs. With static input low and high, all 60 receivers at the three
+   corners reach their operating point by Newton or dynamic gmin stepping, and that point has no
+   loop with gain, because the caps open the only loop between the sides (receiver bench, signoff
+   sim, seeds 1 to 10, schematic).
+
+6.38 Receiver bench judged the AC-coupled receiver before its bias settled (not adopted)
+   The bench's steady window ran from 2 to 5 ns, which suited the receivers of notes 6.29 to 6.35.
+   The AC-coupled bias takes some 20 ns, so the landed cml2cmos read 69.1 to 71.5% duty, 267 to 294
+   ps of delay and 1,270 ps on the common-mode step (typical, seeds 1 to 10). In the reworked bench
+   the transient starts from a balanced input, the clock runs for 25 ns before the steady window,
+   the static stretches follow, and the figures give the delay error 5, 10 and 20 ns after each
+   static input. Two operating points with the input held low and held high come first.
+
+6.39 Matching of the AC-coupled receiver set by its first inverters (open)
+   Mismatch was kept to one group at a time on the two-instance cell (typical, seeds 1 to 10,
+   signoff sim, schematic). The followers, sinks, bias, caps and resistors alone gave 0.40/0.40 ps
+   of pair sigma and 0.016% duty sigma, and the first inverters alone 2.35/2.67 ps and 0.18%. They
+   switch with only about 0.11 V either side of their trip point, so their delay is the difference
+   of two near-equal currents, as in note 6.26. A by-hand operating point of 60 lv nmos of each
+   kind at 0.6 V gate and drain (typical) gave a current sigma of 6.07% for one 4u/0.13u instance,
+   5.73% for four 1u instances, 3.63% for one 16u instance and 3.41% for four 4u instances, so lv
+   MOS mismatch in this kit falls with gate area and separate instances of equal area gain little.
+   The next table gives the cells tried on the receiver bench of note 6.38 at typical.
+
+   ====================================  ==========  ========  =========  =========
+   Cell                                  Pair (ps)   Duty (%)  Step (ps)  1.2 V mA
+   ====================================  ==========  ========  =========  =========
+   landed, with the cross-coupled pair   3.42/3.21   0.36      20.8-24.3  0.74-0.76
+   pair removed                          3.13/4.80   0.42      41.5-46.4  0.65-0.67
+   pair removed, 4 fF cross caps         3.15/2.22   0.30      28.4-31.1  0.65-0.67
+   pair removed, 8 fF cross caps         3.26/2.17   0.33      24.1-26.9  0.66-0.67
+   two instances, 4 fF cross caps        2.56/1.95   0.34      28.7-30.9  0.96-0.97
+   as above, first stage four            1.04/2.54   0.34      25.6-29.0  1.30-1.32
+   ====================================  ==========  ========  =========  =========
+
+   The cell keeps two instances of every device but the bias diode, with the dummy driver removed.
+   Its pair sigma is 2.56/1.95, 2.68/2.32 and 1.96/1.48 ps and its duty sigma 0.34, 0.53 and 0.22%
+   at typical, slow and fast (receiver a), with 190 to 205, 263 to 277 and 132 to 147 ps of delay.
+   It draws 0.56 to 0.93, 0.65 to 1.06 and 0.48 to 0.78 mA at 3.3 V and 0.96, 0.78 and 1.25 mA at
+   1.2 V, against about 0.5 and 0.67 mA planned, and a bench run took 26 to 48 s of CPU. A first
+   stage at four instances costs another 0.34 mA and 43% more CPU for no clear gain over ten
+   seeds. Open against 1.0 ps and 0.17%.
+
+6.40 AC-coupled receiver moves its edges on a common-mode step and after static input (open)
+   Each gate takes three quarters of a common-mode step, and only the 4 fF cross caps act
+   against it. A 50 mV step of the CML loads moves the edges by 28.7 to 30.9, 51.5 to 54.0 and
+   20.3 to 23.4 ps at typical, slow and fast, and the landed pair gave 20.8 to 24.3 ps at typical.
+   After 20 ns of static input the first output edge comes as much as 2.4, 4.3 and 1.2 ns late,
+   and the delay is then off by up to 23.3, 51.3 and 15.8 ps after 5 ns, 4.7, 4.5 and 4.0 ps after 10 ns and 0.30, 0.09
+   and 0.34 ps after 20 ns (typical, slow, fast). With the input held, the output drifts through a
+   whole swing some 8 ns after the clock stops and settles near 0.63 V (typical, seed 1). All
+   figures are from the receiver bench, signoff sim, seeds 1 to 10, schematic. Open: the plan
+   keeps the copy's static stretches short, but a hold longer than a few nanoseconds needs the
+   20 ns settling before its duty and strobe figures hold.
 
 7. Control logic
 ================

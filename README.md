@@ -54,10 +54,12 @@ fallback, and source stepping found one at fast. A run that needs the fallback g
 rows when it was held, and took 245 to 533 s on one core a run,
 so `make check` stays over its 150 CPU-minute budget. A rebuild of the divider to the plan's release
 scheme (release flip-flop, ten-latch chain with taps one VCO period apart, a hold from the logic, a
-DC state from reset) divides with 48.96 to 50.34% duty on eight of ten fast seeds, but its operating
-point falls back at half the typical seeds and every slow seed. DC-coupled and edge-coupled clock
-receivers missed their matching budget. Neither is adopted (design failure notes 4.14 to 4.35 and
-6.21 to 6.36), and the rebuild is the next piece of work.
+DC state from reset) divides at all ten fast seeds with 48.96 to 50.55% duty and puts every code
+within 11.8 ps of k x 62.5 ps there (signoff sim, fast, schematic), but its operating point falls
+back at every slow seed, and its copy can run one count early from a race in its first cycle.
+DC-coupled, edge-coupled and reworked AC-coupled clock receivers missed their matching budget.
+None of them is adopted (design failure notes 4.14 to 4.43 and 6.21 to 6.40), and the rebuild is the
+next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`

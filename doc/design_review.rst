@@ -304,7 +304,7 @@ table gives the eight findings, each shown by such a run.
      - The receiver bench prints the rest state, the common-mode step and the pair figures. Two
        DC-coupled receivers, an edge-coupled one with a latch and an AC-coupled one without its
        cross-coupled pair missed their matching and were not adopted (design failure notes 6.21 to
-       6.40, pending receiver_duty).
+       6.42, pending receiver_duty).
    * - 22
      - The divider bench's own start and slot starts set the duty figure (76% to 52% settling at
        slow, one 25 to 46% cycle at each slot start).

@@ -58,7 +58,7 @@ DC state from reset) divides at all ten fast seeds with 48.96 to 50.55% duty and
 within 11.8 ps of k x 62.5 ps there (signoff sim, fast, schematic), but its operating point falls
 back at every slow seed, and its copy can run one count early from a race in its first cycle.
 DC-coupled, edge-coupled and reworked AC-coupled clock receivers missed their matching budget.
-None of them is adopted (design failure notes 4.14 to 4.43 and 6.21 to 6.40), and the rebuild is the
+None of them is adopted (design failure notes 4.14 to 4.43 and 6.21 to 6.42), and the rebuild is the
 next piece of work.
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the

@@ -293,7 +293,7 @@ table gives the eight findings, each shown by such a run.
        three of seven slow seeds ran a whole VCO cycle off, because the release was an RC node.
      - high
      - Release as section 2.3 of the plan now has it, timed by the selected tap's VCO edge.
-     - None yet. The rebuild of design failure notes 4.14 to 4.43 is not adopted (pending divider_release and
+     - None yet. The rebuild of design failure notes 4.14 to 4.44 is not adopted (pending divider_release and
        strobe_delay).
    * - 21
      - The AC-coupled receiver drifted to its trip point after a static input, went blind for 2.4 ns

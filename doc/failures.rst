@@ -404,7 +404,7 @@ was made. Figures are from the schematic at the corner named.
    to run again with it. Open.
 
 4.31 Operating point lost between the bias block and the receivers (open)
-   Notes 4.31 to 4.35 and 4.37 to 4.43 concern the rebuild, run with the receiver of note 6.29 and the bias block's
+   Notes 4.31 to 4.35 and 4.37 to 4.44 concern the rebuild, run with the receiver of note 6.29 and the bias block's
    keepers of note 4.30, none of which is in the product. The divider bench of note 4.30 reached its operating point by gmin stepping at all ten fast
    seeds, but fell back to the transient fallback at typical seeds 3, 4, 7, 8 and 9 and in the
    nominal decks at typical and slow (divider bench, signoff sim, schematic, seeds 1 to 10, and
@@ -630,6 +630,49 @@ was made. Figures are from the schematic at the corner named.
    fast receiver figure was 1.4 to 8.7 ps with the edge-coupled receiver (note 4.33), so the
    stand-in brings back the AC-coupled receiver's delay creep after each hold (note 4.26) and is
    no product receiver. Open.
+
+4.44 Inner stack nodes of the 1.2 V gates held the operating point (fixed in the divider, open at slow)
+   Operating-point copies of the slow signoff deck of the build with notes 4.32, 4.37 and 4.40
+   (divider bench, schematic, slow, op only, same options, by hand) were cut down so that one run
+   fails within 30 s. With ideal 50 uA currents for the divider, the clock buffer and both stand-in
+   receivers in place of the bias block, the divider as committed reached its operating point at
+   seeds 5, 6 and 9 of ten, and at seeds 1, 4, 6 and 9 with the receivers removed as well. The
+   decks of note 4.42 still converge, but they hold the divider before note 4.32. On the present
+   build the whole deck fell back at seed 1 with ideal 1.2 V gates and at seeds 1 and 2 with the
+   ideal chain enable path. In the cut-down deck without receivers, the divider without its chain
+   converged at 3 of 10 seeds, ideal sources in place of all 1.2 V gates at all ten, and ideal
+   sources in place of the tap decode alone at all ten as well. With the decode's gates kept but
+   its outputs taken from ideal sources, 3 of 10 converged, so the gates themselves, not the levels
+   they drive, held the solver. A supply sweep of the whole deck solved from 0 to 3.13 V in 10 mV
+   steps, and between a shunt of 100 Mohm and one of 10 Gohm on every node the inner nodes of the
+   nor2 and aoi22 stacks moved by up to 1.0 V (seed 1), because with both devices of a stack off
+   such a node rests on leakage alone. Fix: each of the 25 inner stack nodes has a 0.4 Mohm rhigh
+   bleed to vss, about 3 uA while its node is high. With it the cut-down deck reached its operating
+   point at all ten seeds, with the stand-in receivers (seeds 4 and 6 by dynamic gmin stepping, the
+   others by true gmin stepping, 9 to 14 s of wall time each on a shared machine) and without them
+   (seeds 4, 6 and 8 by dynamic gmin stepping). Bleeds of about 6 uA on the emitter nodes of every
+   CML latch and xor and on the chain's tails converged at 3 of 10 seeds, and a diode clamp on the
+   release pulse at none, so neither was kept.
+
+   The whole deck with the bias block still fell back at all ten seeds with the bleeds, and so did
+   the deck with the bias block and no receivers at seeds 1 to 5. The bias block with the clock
+   buffer and no divider converged by dynamic gmin stepping at seeds 1 to 8 in about 1 s, and with
+   a shunt of 1 Mohm on every node the whole deck as committed converged to the bias block's
+   zero-current state (ib_divider at 0.2 mV, seed 1), so the remaining failure lies in the bias
+   block and the divider together. The divider bench with the bleeds fell back at every slow seed,
+   and the fallback stopped with a time step too small on xbias.xq1 (divider bench, signoff sim,
+   schematic, slow, seeds 1 to 10, four runs at a time). At typical it reached its operating point
+   by true gmin stepping at seeds 1, 2, 4, 5, 6, 7 and 10 and fell back at seeds 3, 8 and 9,
+   against seeds 1, 5, 6, 7, 9 and 10 in note 4.43, and seed 4 then stopped at 16.7 ns with a time
+   step too small at xdiv.xgm.xq6. Duty was 50.33 to 51.28%. The strobe error at the CML outputs
+   was 2.08, 2.94 and 7.83 ps at seeds 6, 1 and 2, and 120.3 to 248.5 ps at seeds 5, 7 and 10 with
+   the code slips of note 4.34, and only seeds 2 and 10 printed a receiver figure, 54.8 and 140.2
+   ps (divider bench, signoff sim, schematic, typical, seeds 1 to 10). At fast every seed reached
+   its operating point, seeds 7, 8 and 9 by dynamic and the others by true gmin stepping, against 9
+   of 10 in note 4.43, with 50.17 to 50.95% duty (3 sigma 51.47%), 25.6 to 40.5 ps of strobe error
+   at the receivers (3 sigma 48.9 ps, the stand-in's delay creep of note 4.43) and 1.05 to 6.49 ps
+   at the CML outputs, in 177 to 217 s of wall time a run (divider bench, signoff sim, schematic,
+   fast, seeds 1 to 10, four runs at a time on a shared machine). Open for the bias block.
 
 5. Loop bring-up
 ================

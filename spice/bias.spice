@@ -26,6 +26,11 @@ XLR2  lrf   lrf        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.
 XLR3  rf_h  lrf        vcc   vcc  sg13_hv_pmos w=0.3u l=2u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 XLR4  rf_h  rf_b       vss   vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
+* The mirror pmos carries no current once en_h or rf_h is high, so those nodes
+* rest on leakage. A 1 Mohm pull-up keeps them defined for the DC solution.
+XKE   vcc   en_h       vss        rhigh        w=0.5u l=360u b=0
+XKR   vcc   rf_h       vss        rhigh        w=0.5u l=360u b=0
+
 *------------------------------------------------------------------------------
 * PTAT core
 *------------------------------------------------------------------------------

@@ -39,7 +39,6 @@ rrf     vdd     rf_enable 1k
 xbias   vcc vdd 0 enable rf_enable ib_vco ib_buffer ib_divider ib_fll_divider
 +       ib_c2c_clock ib_c2c_strobe ib_c2c_fll ib_gm ib_fll_pump
 +       tap3 tap4 tap5 tap6 tap7 tap8 tap9 bias
-.nodeset v(ib_vco)=1.5 v(ib_buffer)=1.5
 * unused outputs rest near 1 V
 rbv     ib_vco          0  20k
 rbb     ib_buffer       0  20k

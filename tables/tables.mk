@@ -2,7 +2,10 @@
 # tables.mk  sizing tables from the kit models
 #------------------------------------------------------------------------------
 
-.PHONY: tables
+.PHONY: tables mismatch-table
 
 tables:
 	python3 tables/generate.py
+
+mismatch-table:
+	python3 tables/mismatch.py

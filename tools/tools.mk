@@ -59,7 +59,8 @@ test-tools: $(LETDIV_MEASURE) $(STROBE_TEST) $(MEASURE_TEST)
 		"$(MEASURE_TEST) $(LETDIV_MEASURE) $(TOOLS_SCRATCH)" \
 		"bash tests/cases/vco_sweep/run.sh" \
 		"bash tests/cases/vtune_dac/run.sh" \
-		"bash tests/cases/start_state/run.sh"
+		"bash tests/cases/start_state/run.sh" \
+		"python3 tables/mismatch.py --self-test"
 
 -include $(TOOLS_DEPENDS)
 

@@ -11,6 +11,8 @@
 using letdiv::OddDividerModel;
 using letdiv::strobe_code_count;
 using letdiv::strobe_code_table;
+using letdiv::strobe_release;
+using letdiv::strobe_tap_count;
 
 namespace {
 
@@ -24,7 +26,8 @@ struct Trace {
 };
 
 // Rising VCO edges fall on even steps. The main divider leaves reset after
-// the edge at main_start and the copy after main_fall + release.
+// the edge at main_start and the copy after main_fall + release. The copy
+// runs on the inverted clock when invert is set.
 Trace simulate(int main_start, int release, bool invert)
 {
     OddDividerModel main_divider;
@@ -36,7 +39,7 @@ Trace simulate(int main_start, int release, bool invert)
     for (int n = 0; n < steps; ++n) {
         bool clock = n % 2 == 0;
         main_divider.clock_edge(clock);
-        copy.clock_edge(clock);
+        copy.clock_edge(clock != invert);
         if (n == main_start)
             main_divider.release();
 
@@ -47,7 +50,7 @@ Trace simulate(int main_start, int release, bool invert)
             copy.release();
 
         trace.main.push_back(main_output);
-        trace.copy.push_back(copy.output() != invert);
+        trace.copy.push_back(copy.output());
     }
     return trace;
 }
@@ -122,14 +125,37 @@ int main()
     for (int k = 0; k < strobe_code_count; ++k) {
         bool ok = true;
         for (int main_start : {0, 1}) {
-            Trace trace = simulate(main_start, strobe_code_table[k].release, strobe_code_table[k].invert);
+            Trace trace = simulate(main_start, strobe_release(k), strobe_code_table[k].invert);
             ok = ok && copy_delayed_by(trace, k);
         }
         report(ok, "code " + std::to_string(k) + " gives main output delayed by " +
                        std::to_string(k) + " half-cycles");
     }
 
-    // Without the complement an odd delay cannot be reached, whatever the
+    // Each tap gives one even delay on the straight clock and one odd delay on
+    // the inverted one, so the five taps cover the ten codes once each.
+    {
+        std::vector<int> seen(strobe_code_count, 0);
+        for (int tap = 1; tap <= strobe_tap_count; ++tap) {
+            for (bool invert : {false, true}) {
+                for (int delay = 0; delay < strobe_code_count; ++delay) {
+                    if (copy_delayed_by(simulate(0, 2 * tap, invert), delay))
+                        ++seen[delay];
+                }
+            }
+        }
+        bool once = true;
+        for (int count : seen)
+            once = once && count == 1;
+        report(once, "five taps on two clock polarities give each of the ten delays once");
+    }
+
+    // A release one half-cycle off its tap repeats its even neighbour on the
+    // straight clock, because the copy changes state only once a VCO period.
+    report(copy_delayed_by(simulate(0, 3, false), 2) && copy_delayed_by(simulate(0, 5, false), 4),
+           "releases 3 and 5 half-cycles after the fall repeat 2 and 4");
+
+    // Without the inverted clock an odd delay cannot be reached, whatever the
     // release offset, so each odd code must fail here.
     for (int k = 1; k < strobe_code_count; k += 2) {
         bool reached = false;
@@ -138,7 +164,7 @@ int main()
                 reached = reached || copy_delayed_by(simulate(main_start, release, false), k);
         }
         report(!reached, "code " + std::to_string(k) +
-                             " cannot be reached with the polarity selector forced off");
+                             " cannot be reached with the polarity stage forced straight");
     }
 
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -1,43 +1,49 @@
 //------------------------------------------------------------------------------
-// strobe_code_table.h  strobe code to copy release and polarity
+// strobe_code_table.h  strobe code to release tap and clock polarity
 //------------------------------------------------------------------------------
 #pragma once
 
 namespace letdiv {
 
-// The release offset is counted in VCO half-cycles from a falling edge of the
-// main divider's output, the toggle that leaves it in its own reset state.
+// Tap j releases the copy 2 j VCO half-cycles after a falling edge of the
+// main divider's output, the toggle that leaves it in its own preset state.
 struct StrobeCode {
-    int  release;
+    int  tap;
     bool invert;
 };
 
 constexpr int strobe_code_count = 10;
+constexpr int strobe_tap_count = 5;
 
-// Odd codes release the copy five half-cycles away and take its complement,
-// because the copy's own edges can only sit an even number of half-cycles
-// from the main divider's.
+// Odd codes run the copy on the inverted clock, because the copy's own edges
+// can only sit an even number of half-cycles from the main divider's on the
+// same clock. There each tap lands one half-cycle earlier.
 constexpr StrobeCode strobe_code_table[strobe_code_count] = {
-    // release  invert
-    {0,         false},     // code 0
-    {6,         true},      // code 1
-    {2,         false},     // code 2
-    {8,         true},      // code 3
-    {4,         false},     // code 4
-    {0,         true},      // code 5
-    {6,         false},     // code 6
-    {2,         true},      // code 7
-    {8,         false},     // code 8
-    {4,         true},      // code 9
+    // tap  invert
+    {5,     false},     // code 0
+    {1,     true},      // code 1
+    {1,     false},     // code 2
+    {2,     true},      // code 3
+    {2,     false},     // code 4
+    {3,     true},      // code 5
+    {3,     false},     // code 6
+    {4,     true},      // code 7
+    {4,     false},     // code 8
+    {5,     true},      // code 9
 };
+
+constexpr int strobe_release(int code)
+{
+    return 2 * strobe_code_table[code].tap;
+}
 
 // table against its rule
 constexpr bool strobe_code_table_follows_rule()
 {
     for (int k = 0; k < strobe_code_count; ++k) {
         bool odd = k % 2 == 1;
-        int release = odd ? (k + 5) % 10 : k;
-        if (strobe_code_table[k].release != release || strobe_code_table[k].invert != odd)
+        int tap = odd ? (k + 1) / 2 : (k == 0 ? strobe_tap_count : k / 2);
+        if (strobe_code_table[k].tap != tap || strobe_code_table[k].invert != odd)
             return false;
     }
     return true;

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mismatch.py  Kit mismatch against device size and instance count
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import shutil
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "tables" / "mismatch"
+TABLE = ROOT / "tables" / "mos_mismatch.txt"
+COMMAND = "make mismatch-table (python3 tables/mismatch.py)"
+SAMPLES = 200
+SEED = 3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Device groups
+# ------------------------------------------------------------------------------
+
+# name, device, instance line, instances in parallel
+GROUPS = [
+    ("n1", "sg13_lv_nmos", "w=1u l=0.13u ng=1", 1),
+    ("n4", "sg13_lv_nmos", "w=4u l=0.13u ng=4", 1),
+    ("n1x4", "sg13_lv_nmos", "w=1u l=0.13u ng=1", 4),
+    ("n4l", "sg13_lv_nmos", "w=4u l=0.26u ng=4", 1),
+    ("p1", "sg13_lv_pmos", "w=1u l=0.13u ng=1", 1),
+    ("p4", "sg13_lv_pmos", "w=4u l=0.13u ng=4", 1),
+    ("p1x4", "sg13_lv_pmos", "w=1u l=0.13u ng=1", 4),
+    ("p4l", "sg13_lv_pmos", "w=4u l=0.26u ng=4", 1),
+    ("q1", "npn13G2", "Nx=1", 1),
+    ("q4", "npn13G2", "Nx=4", 1),
+    ("q1x4", "npn13G2", "Nx=1", 4),
+]
+
+
+def deck_text(samples):
+    lines = ["* kit mismatch against size and instance count",
+             ".lib cornerMOSlv.lib mos_tt_mismatch",
+             ".lib cornerHBT.lib hbt_typ_mismatch",
+             f".option seed={SEED}",
+             ".temp 27",
+             "vdd   vdd   0  1.2",
+             "vgn   gn    0  0.75",
+             "vgp   gp    0  0.45",
+             "vdn   dn    0  0.6",
+             "vdp   dp    0  0.6",
+             ""]
+    for name, device, size, count in GROUPS:
+        for i in range(samples):
+            node = f"{name}_{i}"
+            for k in range(count):
+                if device == "sg13_lv_nmos":
+                    if k == 0:
+                        lines.append(f"v{node} dn {node} 0")
+                    lines.append(f"XM{node}_{k} {node} gn 0 0 {device} {size}")
+                elif device == "sg13_lv_pmos":
+                    if k == 0:
+                        lines.append(f"v{node} {node} dp 0")
+                    lines.append(f"XM{node}_{k} {node} gp vdd vdd {device} {size}")
+                else:
+                    # 100 uA a unit of emitter, as in the receiver followers
+                    units = max(count, int(size.split("=")[1]))
+                    if k == 0:
+                        lines.append(f"i{node} vdd {node} {100e-6 * units:g}")
+                    lines.append(f"XQ{node}_{k} {node} {node} 0 0 {device} {size} selft=0")
+    lines += ["", ".control", "set num_threads=1", "op"]
+    for name, device, size, count in GROUPS:
+        for i in range(samples):
+            node = f"{name}_{i}"
+            if device == "npn13G2":
+                lines.append(f"print v({node})")
+            else:
+                lines.append(f"print i(v{node})")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Reading and statistics
+# ------------------------------------------------------------------------------
+
+def read_values(text, samples):
+    """Printed values of each group, in deck order."""
+    values = {name: {} for name, _, _, _ in GROUPS}
+    for line in text.split("\n"):
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        label = parts[0].strip()
+        if not (label.startswith("i(v") or label.startswith("v(")) or not label.endswith(")"):
+            continue
+        node = label[3:-1] if label.startswith("i(v") else label[2:-1]
+        name, _, index = node.rpartition("_")
+        if name not in values:
+            continue
+        try:
+            values[name][int(index)] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"garbled value for {label}: {parts[1].strip()}")
+    result = {}
+    for name in values:
+        if sorted(values[name]) != list(range(samples)):
+            raise MeasureError(f"{name}: {len(values[name])} of {samples} values printed")
+        result[name] = [values[name][i] for i in range(samples)]
+    return result
+
+
+def spread(samples, relative):
+    """Sigma of the samples, relative to their mean when asked."""
+    if len(samples) < 2:
+        raise MeasureError("fewer than two samples")
+    if any(not math.isfinite(x) for x in samples):
+        raise MeasureError("value not finite")
+    sigma = statistics.stdev(samples)
+    if not relative:
+        return sigma
+    mean = statistics.fmean(samples)
+    if mean == 0:
+        raise MeasureError("mean of zero")
+    return sigma / abs(mean)
+
+
+def table_text(values):
+    lines = [f"# Generated by {COMMAND}. Do not edit by hand.",
+             f"# Kit mismatch at the typical corner (27 C), {SAMPLES} samples a row, seed {SEED}.",
+             "# MOS rows give the drain current spread at |VGS| = 0.75 V and |VDS| = 0.6 V.",
+             "# npn13G2 rows give the VBE spread of diodes at 100 uA a unit of emitter.",
+             "# Instances are separate subcircuits in parallel on one drain or one diode.",
+             "group  device        size               instances  spread"]
+    for name, device, size, count in GROUPS:
+        if device == "npn13G2":
+            figure = f"{1e3 * spread(values[name], False):.2f} mV"
+        else:
+            figure = f"{100 * spread(values[name], True):.2f} %"
+        lines.append(f"{name:<6} {device:<13} {size:<18} {count:<10} {figure}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Self-test
+# ------------------------------------------------------------------------------
+
+def self_test():
+    results = []
+
+    def check(name, condition):
+        results.append(condition)
+        print(("PASS " if condition else "FAIL ") + name)
+
+    # known answer: sigma of 1, 2, 3 is 1, and relative to the mean of 2 is 0.5
+    check("spread of a known set", abs(spread([1.0, 2.0, 3.0], False) - 1.0) < 1e-12)
+    check("relative spread of a known set", abs(spread([1.0, 2.0, 3.0], True) - 0.5) < 1e-12)
+    check("relative spread independent of sample order",
+          spread([3.0, 1.0, 2.0], True) == spread([1.0, 2.0, 3.0], True))
+
+    good = "\n".join(f"i(v{name}_{i}) = {1e-4 * (1 + 0.01 * i):e}"
+                     for name, _, _, _ in GROUPS for i in range(3))
+    try:
+        values = read_values(good, 3)
+        check("printed values read in order", values["n1"] == [1e-4, 1.01e-4, 1.02e-4])
+    except MeasureError:
+        check("printed values read in order", False)
+
+    missing = "\n".join(line for line in good.split("\n") if not line.startswith("i(vq1x4_2)"))
+    for label, text in (("missing value", missing),
+                        ("garbled value", good.replace("= 1.010000e-04", "= 1.0x", 1)),
+                        ("empty output", "")):
+        try:
+            read_values(text, 3)
+            check(f"{label} fails", False)
+        except MeasureError:
+            check(f"{label} fails", True)
+
+    try:
+        spread([1.0], False)
+        check("one sample fails", False)
+    except MeasureError:
+        check("one sample fails", True)
+
+    print(f"{results.count(True)} passed, {results.count(False)} failed")
+    return all(results)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="kit mismatch against size and instance count")
+    parser.add_argument("--self-test", action="store_true", help="test the reading and statistics")
+    args = parser.parse_args()
+    if args.self_test:
+        return 0 if self_test() else 1
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise MeasureError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise MeasureError(f"{spiceinit} not found")
+    RUN.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit, RUN / ".spiceinit")
+
+    print(f"mismatch: one operating point of {SAMPLES} samples in each of {len(GROUPS)} groups")
+    deck = RUN / "mismatch.spice"
+    deck.write_text(deck_text(SAMPLES))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, env=env,
+                            capture_output=True, text=True)
+    (RUN / "mismatch.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {RUN / 'mismatch.log'}")
+
+    TABLE.write_text(table_text(read_values(result.stdout, SAMPLES)))
+    print(f"mismatch: wrote {TABLE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"mismatch.py: {error}", file=sys.stderr)
+        sys.exit(1)

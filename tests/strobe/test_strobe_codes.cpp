@@ -12,6 +12,7 @@ using letdiv::OddDividerModel;
 using letdiv::strobe_code_count;
 using letdiv::strobe_code_table;
 using letdiv::strobe_release;
+using letdiv::strobe_tap_release;
 using letdiv::strobe_tap_count;
 
 namespace {
@@ -139,7 +140,7 @@ int main()
         for (int tap = 1; tap <= strobe_tap_count; ++tap) {
             for (bool invert : {false, true}) {
                 for (int delay = 0; delay < strobe_code_count; ++delay) {
-                    if (copy_delayed_by(simulate(0, 2 * tap, invert), delay))
+                    if (copy_delayed_by(simulate(0, strobe_tap_release(tap, invert), invert), delay))
                         ++seen[delay];
                 }
             }
@@ -148,6 +149,30 @@ int main()
         for (int count : seen)
             once = once && count == 1;
         report(once, "five taps on two clock polarities give each of the ten delays once");
+    }
+
+    // Each table release sits on the first half-cycle of its code's window:
+    // one half-cycle later still gives the code, one earlier the code two
+    // below, on either clock.
+    {
+        bool ok = true;
+        for (int k = 0; k < strobe_code_count; ++k) {
+            bool invert = strobe_code_table[k].invert;
+            int release = strobe_release(k);
+            int below = (k + strobe_code_count - 2) % strobe_code_count;
+            ok = ok && copy_delayed_by(simulate(0, release + 1, invert), k);
+            ok = ok && copy_delayed_by(simulate(0, release - 1, invert), below);
+        }
+        report(ok, "a release one half-cycle late keeps its code and one early gives the code two below");
+    }
+
+    // The same tap gives the straight code one above the inverted one, because
+    // the first chain latch runs on the main's clock.
+    {
+        bool ok = true;
+        for (int k = 1; k < strobe_code_count; k += 2)
+            ok = ok && strobe_code_table[k].tap == strobe_code_table[(k + 1) % strobe_code_count].tap;
+        report(ok, "each tap carries an odd code and the even code above it");
     }
 
     // A release one half-cycle off its tap repeats its even neighbour on the

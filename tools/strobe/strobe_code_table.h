@@ -5,8 +5,11 @@
 
 namespace letdiv {
 
-// Tap j releases the copy 2 j VCO half-cycles after a falling edge of the
-// main divider's output, the toggle that leaves it in its own preset state.
+// g rises with the main output's rising edge, five VCO half-cycles after its
+// fall, and tap j's edge releases the copy 2 j - 1 half-cycles after that on
+// the straight clock. The first chain latch runs on the main's clock, so on
+// the inverted one it is transparent together with the second and every tap
+// comes one half-cycle earlier.
 struct StrobeCode {
     int  tap;
     bool invert;
@@ -17,24 +20,31 @@ constexpr int strobe_tap_count = 5;
 
 // Odd codes run the copy on the inverted clock, because the copy's own edges
 // can only sit an even number of half-cycles from the main divider's on the
-// same clock. There each tap lands one half-cycle earlier.
+// same clock. Taps 1 to 5 take codes 5 and 6, 7 and 8, 9 and 0, 1 and 2, 3
+// and 4, as the decode of the divider does.
 constexpr StrobeCode strobe_code_table[strobe_code_count] = {
     // tap  invert
-    {5,     false},     // code 0
-    {1,     true},      // code 1
-    {1,     false},     // code 2
-    {2,     true},      // code 3
-    {2,     false},     // code 4
-    {3,     true},      // code 5
-    {3,     false},     // code 6
-    {4,     true},      // code 7
-    {4,     false},     // code 8
-    {5,     true},      // code 9
+    {3,     false},     // code 0
+    {4,     true},      // code 1
+    {4,     false},     // code 2
+    {5,     true},      // code 3
+    {5,     false},     // code 4
+    {1,     true},      // code 5
+    {1,     false},     // code 6
+    {2,     true},      // code 7
+    {2,     false},     // code 8
+    {3,     true},      // code 9
 };
+
+// release in half-cycles after the main output's fall
+constexpr int strobe_tap_release(int tap, bool invert)
+{
+    return 5 + 2 * tap - 1 - (invert ? 1 : 0);
+}
 
 constexpr int strobe_release(int code)
 {
-    return 2 * strobe_code_table[code].tap;
+    return strobe_tap_release(strobe_code_table[code].tap, strobe_code_table[code].invert);
 }
 
 // table against its rule
@@ -42,7 +52,7 @@ constexpr bool strobe_code_table_follows_rule()
 {
     for (int k = 0; k < strobe_code_count; ++k) {
         bool odd = k % 2 == 1;
-        int tap = odd ? (k + 1) / 2 : (k == 0 ? strobe_tap_count : k / 2);
+        int tap = ((k + 1) / 2 + 2) % strobe_tap_count + 1;
         if (strobe_code_table[k].tap != tap || strobe_code_table[k].invert != odd)
             return false;
     }

@@ -167,7 +167,7 @@ Xyf   vcc vss y_p y_n ye_p ye_n divider_shift
 * counter, 0.6 mA latches (slow table: 10 ps upper level)
 Xs1   vcc vss xe_p xe_n s1_p s1_n ts1 vb divider_set
 Xm2   vcc vss s1_p s1_n ye_n ye_p m2_p m2_n tm2 vb divider_latch
-Xf    vcc vss m2_p m2_n ye_p ye_n f_p f_n tf vb divider_latch lrl=2.7u   ; 0.4 V swing for the clear margins
+Xf    vcc vss m2_p m2_n ye_p ye_n f_p f_n tf vb divider_latch lrl=3.3u   ; 0.5 V swing for the clear margins
 Xff   vcc vss f_p f_n fe_p fe_n divider_shift
 
 * clear of s1

@@ -63,6 +63,22 @@ XWB   qn   vss  cparasitic c=3f
 .ends divider_chain
 
 *------------------------------------------------------------------------------
+* CML buffer on a rail one VBE below vcc, hv nmos tail
+*------------------------------------------------------------------------------
+* Its levels are those of a follower, so buffers chain without followers and
+* no pair sees more than one VBE across it.
+.subckt divider_buffer vcc vss ip in op on rail vg ret
+XQ1   on   ip   t    vss  npn13G2 Nx=1 selft=0
+XQ2   op   in   t    vss  npn13G2 Nx=1 selft=0
+XMT   t    vg   s    vss  sg13_hv_nmos w=96u l=0.5u ng=48 as=20.64p ad=18.58p ps=151.7u pd=128.9u   ; 0.6 mA, as a chain latch
+XRS   s    ret  vss  rppd w=12u l=7.5u
+XRA   rail op   vss  rppd w=1u l=2u
+XRB   rail on   vss  rppd w=1u l=2u
+XWA   op   vss  cparasitic c=40f
+XWB   on   vss  cparasitic c=40f
+.ends divider_buffer
+
+*------------------------------------------------------------------------------
 * Tail steering into one output, beside the clock pair
 *------------------------------------------------------------------------------
 * The steering base sits 150 mV above the clock high level when active, so it
@@ -339,14 +355,23 @@ XWH1  ch_p vss  cparasitic c=10f
 XWH2  ch_n vss  cparasitic c=10f
 
 * its twin on the main's clock, which also clocks the first latch
-XQT1  vcc  cm_p tw_p vss  npn13G2 Nx=1 selft=0
-XQT2  vcc  cm_n tw_n vss  npn13G2 Nx=1 selft=0
-XMT1  tw_p vgn  st1  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
-XMT2  tw_n vgn  st2  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
+XQT1  vcc  cm_p mt_p vss  npn13G2 Nx=1 selft=0
+XQT2  vcc  cm_n mt_n vss  npn13G2 Nx=1 selft=0
+XMT1  mt_p vgn  st1  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
+XMT2  mt_n vgn  st2  vss  sg13_hv_nmos w=48u l=0.5u ng=24 as=10.32p ad=9.29p ps=75.8u pd=64.5u
 XRST1 st1  rc   vss  rppd w=6u l=7.5u
 XRST2 st2  rc   vss  rppd w=6u l=7.5u
-XWT1  tw_p vss  cparasitic c=10f
-XWT2  tw_n vss  cparasitic c=10f
+XWT1  mt_p vss  cparasitic c=10f
+XWT2  mt_n vss  cparasitic c=10f
+
+* Two buffers delay the first latch's clock by about 40 ps, so that g,
+* which comes through the main output and the release flip-flop, reaches
+* that latch near the middle of its window at every corner.
+Xbd1  vcc vss mt_p mt_n dt_p dt_n drail vgn rc divider_buffer
+Xbd2  vcc vss dt_p dt_n tw_p tw_n drail vgn rc divider_buffer
+XQDR  vcc  vcc  drail vss  npn13G2 Nx=2 selft=0           ; 1.2 mA, constant while both run
+XRDR  drail vss  vss  rhigh w=0.5u l=150u              ; defines it while the chain is off
+XCDR  drail vss  cap_cmim w=10u l=10u                  ; 0.15 pF
 
 * chain power, about 7 mA through the return switch. The switch opens about
 * 0.5 ns after chain_enable falls, once the keepers hold the taps, because an

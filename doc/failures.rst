@@ -403,6 +403,57 @@ was made. Figures are from the schematic at the corner named.
    decks and is not in the product, because the divider is not adopted and every bench would have
    to run again with it. Open.
 
+4.31 Operating point lost between the bias block and the receivers (open)
+   The divider bench of note 4.30 reached its operating point by gmin stepping at all ten fast
+   seeds, but fell back to the transient fallback at typical seeds 3, 4, 7, 8 and 9 and in the
+   nominal decks at typical and slow (divider bench, signoff sim, schematic, seeds 1 to 10, and
+   the same decks by hand without mismatch). Operating-point copies of the deck located it. At
+   typical with the bias block's divider output on 40 kohm and an ideal 50 uA into the divider,
+   dynamic gmin stepping completed in 8.9 s, and with ideal currents for every block and no bias
+   block true gmin stepping completed; with the receivers replaced by 1 Gohm it still fell back.
+   At slow with ideal currents it fell back until the receivers were removed as well (then 7.7
+   s), and with the bias block and no receivers it fell back. Ideal 5 and 15 uA into the divider
+   converged at typical, so the divider solves at low bias. At typical seed 1 the receivers'
+   latches rest at 0.63 and 0.59 V (clock) and 0.625 and 0.617 V (strobe), with the strobe output
+   at 0.45 V, so their DC state is near the latch's metastable point, not at the input's level.
+   Five changes were tried on those copies at typical, slow and fast without mismatch and at
+   typical seed 9 and slow seed 8. A pull-up of 100 k, 300 k or 1 Mohm from vcc on the divider's
+   bias input converged at typical and fast with 300 k only, and not at slow. An hv nmos diode and
+   mirror as the divider's bias input, as the receivers have, converged at fast only. An rshunt of
+   3e6 converged at the three nominal corners and fell back at typical seed 9 and slow seed 8. The
+   bias block held off at time zero (enable low) converged everywhere but slow seed 8, and would
+   add its 150 to 200 ns start to every run. The bias core nodesets of the DAC bench fell back at
+   typical and slow. Each change to the divider also moves which seeds converge (typical seeds 5
+   and 6 changed both ways with notes 4.32 and 4.33), as in note 4.17. Open: the receivers' DC
+   state and the bias block's start-up state, both outside the divider.
+
+4.32 Main divider stalled by its own clear at fast (fixed in part)
+   In the fast run of note 4.31 the main divider gave no output edge in seeds 1, 2 and 6 and
+   stopped after 3 to 5 edges in seeds 5, 8 and 10, so those runs gave no figure, and at typical
+   seeds 2 and 6 it gave 33.4 and 14.0% duty. In fast seed 1 (divider deck by hand, 2.2 ns,
+   schematic) the clear follower's low level sat at 2.30 to 2.38 V against 2.39 to 2.40 V for the
+   counter clock's high level, because the clear latch swung 0.30 V instead of 0.4 V at -40 C. The
+   clear steer then took part of the counter latch's tail in its hold phase, and the set state
+   decayed every cycle. A 10 fF load on the clear node did not help (typical seed 2 stopped
+   dividing, fast seed 1 stayed stalled). Fix: the clear latch's loads are 3.3 um long, 0.5 V of
+   swing. Fast seeds 1, 2 and 5 then divide with 49.12, 49.51 and 49.94% duty, and typical seed 6
+   with 49.09% and clear margins of 26.8 and 30.3 ps (divider bench by hand, schematic). With 3
+   um loads fast seeds 1 and 2 failed again. Open: the larger swing drives the clear latch's hold
+   pair further into saturation, and typical seed 5 stopped with a time step too small at
+   xmain.xf.xq5 at 14.0 ns (signoff sim, typical). The clear hold margin is still 1 to 3 ps at
+   fast seeds 1 and 2 against 10 ps asked.
+
+4.33 First chain latch clocked through two buffers (open)
+   Two CML buffers on a rail one VBE below vcc now take the main's twin clock to the first chain
+   latch, so that g meets its closing edge later. With 3 fF loads they moved g by 14.5 ps (after
+   86.1 and before 36.6 ps against 100.8 and 22.3 ps at typical seed 1), and with 40 fF loads by
+   about 40 ps: g then clears the closing edge by 67.3 ps after and 56.1 ps before at typical seed
+   6, with every code within 4.5 ps of k x 62.5 ps at the receivers and 2.2 ps at the CML outputs,
+   and by 87.9 and 27.9 ps at slow seed 1, against 2.0 ps after at slow in note 4.29 (divider
+   bench by hand with rshunt of 3e6, schematic). Open: the before margin at slow, short of 35 ps
+   by 7 ps, and codes 0 and 5 of typical seed 5 and most codes at slow seed 1 still released one
+   or two periods off while every margin printed was above 20 ps.
+
 5. Loop bring-up
 ================
 

@@ -425,7 +425,10 @@ was made. Figures are from the schematic at the corner named.
    add its 150 to 200 ns start to every run. The bias core nodesets of the DAC bench fell back at
    typical and slow. Each change to the divider also moves which seeds converge (typical seeds 5
    and 6 changed both ways with notes 4.32 and 4.33), as in note 4.17. Open: the receivers' DC
-   state and the bias block's start-up state, both outside the divider.
+   state and the bias block's start-up state, both outside the divider. With notes 4.32 and 4.33 in
+   place the operating point came by gmin stepping at all ten fast seeds, at typical seeds 1, 6, 8,
+   9 and 10 only, and at no slow seed (divider bench, signoff sim, schematic, seeds 1 to 10 at each
+   corner).
 
 4.32 Main divider stalled by its own clear at fast (fixed in part)
    In the fast run of note 4.31 the main divider gave no output edge in seeds 1, 2 and 6 and
@@ -450,9 +453,23 @@ was made. Figures are from the schematic at the corner named.
    about 40 ps: g then clears the closing edge by 67.3 ps after and 56.1 ps before at typical seed
    6, with every code within 4.5 ps of k x 62.5 ps at the receivers and 2.2 ps at the CML outputs,
    and by 87.9 and 27.9 ps at slow seed 1, against 2.0 ps after at slow in note 4.29 (divider
-   bench by hand with rshunt of 3e6, schematic). Open: the before margin at slow, short of 35 ps
-   by 7 ps, and codes 0 and 5 of typical seed 5 and most codes at slow seed 1 still released one
-   or two periods off while every margin printed was above 20 ps.
+   bench by hand with rshunt of 3e6, schematic). Over the seeds that ran, g clears the closing edge
+   by 66.4 to 73.7 ps after and 48.3 to 56.4 ps before at typical (seeds 1, 6, 8, 9 and 10) and by
+   49.2 to 56.1 ps after and 66.9 to 74.1 ps before at fast (the eight seeds whose main divider
+   runs), and every code of those eight fast seeds lies within 1.4 to 8.7 ps of k x 62.5 ps at the
+   receivers (divider bench, signoff sim, schematic). Open: the before margin at slow, short of 35
+   ps by 7 ps in the one slow run, which no signoff run at slow could confirm (note 4.31).
+
+4.34 Code 0 one VCO period early at typical (open)
+   With notes 4.32 and 4.33 in place, code 0 lies 124.8 to 134.7 ps early at the receivers in
+   typical seeds 1, 8, 9 and 10 and code 5 260 ps early in seed 1, while the other codes of those
+   seeds lie within 10 ps and seed 6 gives 4.2 ps, so the strobe figure there is 117.6 to 258.8 ps
+   (divider bench, signoff sim, schematic, typical). The slips move between codes with every change
+   and seed: codes 2 and 7 in seed 1 before note 4.32, code 5 in seed 6 after it, codes 0 and 5 in
+   seed 5 with note 4.33 (by hand). Every release margin the bench prints in those runs is at least
+   13.8 ps, and the first chain latch's output leads the second latch's closing edge by only 15.1
+   to 18.8 ps, which is the shortest of them. Code 0 has the first slot, the first after the hold
+   is let go at power-up. Open: the cause was not found.
 
 5. Loop bring-up
 ================

@@ -444,7 +444,9 @@ was made. Figures are from the schematic at the corner named.
    um loads fast seeds 1 and 2 failed again. Open: the larger swing drives the clear latch's hold
    pair further into saturation, and typical seed 5 stopped with a time step too small at
    xmain.xf.xq5 at 14.0 ns (signoff sim, typical). The clear hold margin is still 1 to 3 ps at
-   fast seeds 1 and 2 against 10 ps asked.
+   fast seeds 1 and 2 against 10 ps asked. With note 4.33 as well, fast seeds 2 and 6 still give
+   33.4 and 18.7% duty, the copy of seed 2 stays forced (release_low_margin_mv -68.9), and the
+   other eight fast seeds give 48.96 to 50.34% (divider bench, signoff sim, schematic, fast).
 
 4.33 First chain latch clocked through two buffers (open)
    Two CML buffers on a rail one VBE below vcc now take the main's twin clock to the first chain

@@ -473,6 +473,14 @@ was made. Figures are from the schematic at the corner named.
    to 18.8 ps, which is the shortest of them. Code 0 has the first slot, the first after the hold
    is let go at power-up. Open: the cause was not found.
 
+4.35 Twin-bypass fault not yet told apart by the strobe row (open)
+   With the fault that takes the main divider's clock past its polarity twin, every code moved by
+   4.9 to 5.1 ps at the CML outputs in fast seeds 1, 4 and 7, and the strobe figure of the eight
+   fast seeds that run spans 1.3 to 11.2 ps against 1.4 to 8.7 ps without it (divider bench,
+   signoff sim of the patched copy, schematic, fast, seeds 1 to 10). The strobe row fails with and
+   without the fault, both times because seeds 2 and 6 give no figure (note 4.32), so the fault's
+   entry shows nothing until the product meets the row.
+
 5. Loop bring-up
 ================
 

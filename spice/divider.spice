@@ -43,6 +43,27 @@ XWB   qn   vss  cparasitic c=3f
 .ends divider_set
 
 *------------------------------------------------------------------------------
+* CML latch on a fixed hv nmos tail, 0.4 V swing
+*------------------------------------------------------------------------------
+* Its current comes from the mirror rail, set from vcc, so its swing follows
+* the rppd and not the bias block's output, which spreads by 25% over the
+* mismatch seeds at fast.
+.subckt divider_latch_fixed vcc vss dp dn cp cn qp qn t vg
+XQ1   sa   cp   t    vss  npn13G2 Nx=1 selft=0
+XQ2   sb   cn   t    vss  npn13G2 Nx=1 selft=0
+XQ3   qn   dp   sa   vss  npn13G2 Nx=1 selft=0
+XQ4   qp   dn   sa   vss  npn13G2 Nx=1 selft=0
+XQ5   qn   qp   sb   vss  npn13G2 Nx=1 selft=0
+XQ6   qp   qn   sb   vss  npn13G2 Nx=1 selft=0
+XMT   t    vg   s    vss  sg13_hv_nmos w=96u l=0.5u ng=48 as=20.64p ad=18.58p ps=151.7u pd=128.9u   ; 0.6 mA, 12 x the diode
+XRS   s    vss  vss  rppd w=12u l=7.5u
+XRA   vcc  qp   vss  rppd w=1u l=2.7u                  ; 675 ohm, 0.4 V
+XRB   vcc  qn   vss  rppd w=1u l=2.7u
+XWA   qp   vss  cparasitic c=3f
+XWB   qn   vss  cparasitic c=3f
+.ends divider_latch_fixed
+
+*------------------------------------------------------------------------------
 * CML latch of the release chain, hv nmos tail
 *------------------------------------------------------------------------------
 * The tail is a MOS so that an unpowered latch leaves no npn13G2 with a high
@@ -167,7 +188,7 @@ XWB   on   vss  cparasitic c=10f
 * The clear of s1 is released through a weak follower, so it outlasts the close
 * of the spurious window by one gate delay. force above the clock high level
 * steers every latch to the preset state: s1 and m2 clear, f set, m and q low.
-.subckt divider_core vcc vss cp cn out_p out_n qe_p qe_n force vb vcas
+.subckt divider_core vcc vss cp cn out_p out_n qe_p qe_n force vb vcas vg
 
 * clock followers, 0.25 mA
 Xcf   vcc vss cp cn ck_p ck_n divider_follow lef=18u
@@ -183,7 +204,7 @@ Xyf   vcc vss y_p y_n ye_p ye_n divider_shift
 * counter, 0.6 mA latches (slow table: 10 ps upper level)
 Xs1   vcc vss xe_p xe_n s1_p s1_n ts1 vb divider_set
 Xm2   vcc vss s1_p s1_n ye_n ye_p m2_p m2_n tm2 vb divider_latch
-Xf    vcc vss m2_p m2_n ye_p ye_n f_p f_n tf vb divider_latch lrl=3.3u   ; 0.5 V swing for the clear margins
+Xf    vcc vss m2_p m2_n ye_p ye_n f_p f_n tf vg divider_latch_fixed   ; fixed swing for the clear margins
 Xff   vcc vss f_p f_n fe_p fe_n divider_shift
 
 * clear of s1
@@ -272,8 +293,8 @@ XWCN  clk_n vss cparasitic c=5f
 *==============================================================================
 * Main divider and strobe copy
 *==============================================================================
-Xmain vcc vss cm_p cm_n clk_out_p clk_out_n qm_p qm_n fm vb vcas divider_core
-Xcopy vcc vss cc_p cc_n strobe_p strobe_n qc_p qc_n fc vb vcas divider_core
+Xmain vcc vss cm_p cm_n clk_out_p clk_out_n qm_p qm_n fm vb vcas vgn divider_core
+Xcopy vcc vss cc_p cc_n strobe_p strobe_n qc_p qc_n fc vb vcas vgn divider_core
 
 * FLL divider input on the clock output, its twin on the strobe output
 XQD1  vcc  strobe_p dd_p vss npn13G2 Nx=1 selft=0
@@ -373,7 +394,7 @@ XQDR  vcc  vcc  drail vss  npn13G2 Nx=2 selft=0           ; 1.2 mA, constant whi
 XRDR  drail vss  vss  rhigh w=0.5u l=150u              ; defines it while the chain is off
 XCDR  drail vss  cap_cmim w=10u l=10u                  ; 0.15 pF
 
-* chain power, about 7 mA through the return switch. The switch opens about
+* chain power, about 8 mA through the return switch. The switch opens about
 * 0.5 ns after chain_enable falls, once the keepers hold the taps, because an
 * unpowered latch puts both tap inputs at vcc within 20 ps.
 Xce1  vdd vss chain_enable ce1 divider_inv
@@ -385,7 +406,10 @@ Xce5  vdd vss ce4 chain_on divider_inv
 XMC   rc   chain_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=17p ad=14p ps=110u pd=90u
 XRBC  rc   vss  vss  rhigh w=0.5u l=40u                ; defines the open return
 
-* one half-cycle a latch, taps after latches 2, 4, 6, 8 and 10
+* One half-cycle a latch, taps after latches 12, 4, 6, 8 and 10. Tap 1 sits
+* one output period after latch 2, because on the inverted clock latch 2 is
+* transparent with the first and ended the pulse about 45 ps after g, too
+* short to preset the copy.
 Xl1   vcc vss g_p g_n tw_p tw_n l1_p l1_n vgn rc divider_chain
 Xl2   vcc vss l1_p l1_n ch_n ch_p l2_p l2_n vgn rc divider_chain
 Xl3   vcc vss l2_p l2_n ch_p ch_n l3_p l3_n vgn rc divider_chain
@@ -396,6 +420,8 @@ Xl7   vcc vss l6_p l6_n ch_p ch_n l7_p l7_n vgn rc divider_chain
 Xl8   vcc vss l7_p l7_n ch_n ch_p l8_p l8_n vgn rc divider_chain
 Xl9   vcc vss l8_p l8_n ch_p ch_n l9_p l9_n vgn rc divider_chain
 Xl10  vcc vss l9_p l9_n ch_n ch_p l10_p l10_n vgn rc divider_chain
+Xl11  vcc vss l10_p l10_n ch_p ch_n l11_p l11_n vgn rc divider_chain
+Xl12  vcc vss l11_p l11_n ch_n ch_p l12_p l12_n vgn rc divider_chain
 
 *==============================================================================
 * Release gate, pulse = g and not tap
@@ -405,18 +431,19 @@ Xl10  vcc vss l9_p l9_n ch_n ch_p l10_p l10_n vgn rc divider_chain
 * Only the decoded tap's tail carries current. Each tap's keeper takes that
 * tail while the chain is off, when the unpowered latches leave both tap
 * inputs at vcc, so the pulse stays low.
-Xt1   vcc vss l2_p l2_n ptap dump vgn on1 keep divider_tap
+Xt1   vcc vss l12_p l12_n ptap dump vgn on1 keep divider_tap
 Xt2   vcc vss l4_p l4_n ptap dump vgn on2 keep divider_tap
 Xt3   vcc vss l6_p l6_n ptap dump vgn on3 keep divider_tap
 Xt4   vcc vss l8_p l8_n ptap dump vgn on4 keep divider_tap
 Xt5   vcc vss l10_p l10_n ptap dump vgn on5 keep divider_tap
 
-* g pair, 0.5 mA
+* g pair, 0.5 mA from the mirror rail as the taps' tails, so that g low pulls
+* the pulse 0.45 V down whatever the bias block gives
 Xgf   vcc vss g_p g_n gf_p gf_n divider_follow lef=30u
 XQG1  dump gf_p tgp  vss  npn13G2 Nx=1 selft=0
 XQG2  ptap gf_n tgp  vss  npn13G2 Nx=1 selft=0
-XQGT  tgp  vb   egp  vss  npn13G2 Nx=1 selft=0
-XRGE  egp  vss  vss  rppd w=1u l=1.9u
+XMGT  tgp  vgn  sgp  vss  sg13_hv_nmos w=80u l=0.5u ng=40 as=17.20p ad=15.48p ps=126.4u pd=107.4u
+XRGT  sgp  vss  vss  rppd w=10u l=7.5u
 
 * dump of the pairs' other sides, one VBE below vcc so that no pair sees
 * more than 1.5 V VCE while its side is off

@@ -6,10 +6,13 @@
 namespace letdiv {
 
 // g rises with the main output's rising edge, five VCO half-cycles after its
-// fall, and tap j's edge releases the copy 2 j - 1 half-cycles after that on
-// the straight clock. The first chain latch runs on the main's clock, so on
-// the inverted one it is transparent together with the second and every tap
-// comes one half-cycle earlier.
+// fall, and the tap after chain latch n releases the copy n - 1 half-cycles
+// after that on the straight clock. The first chain latch runs on the main's
+// clock, so on the inverted one it is transparent together with the second
+// and every tap comes one half-cycle earlier. Tap 1 sits after latch 12, one
+// output period after latch 2, because a tap after latch 2 would end the
+// release pulse within a half-cycle of g on the inverted clock, too short to
+// preset the copy.
 struct StrobeCode {
     int  tap;
     bool invert;
@@ -36,10 +39,15 @@ constexpr StrobeCode strobe_code_table[strobe_code_count] = {
     {3,     true},      // code 9
 };
 
+// chain latch of each tap
+constexpr int strobe_tap_latch(int tap)
+{
+    return tap == 1 ? 12 : 2 * tap;
+}
 // release in half-cycles after the main output's fall
 constexpr int strobe_tap_release(int tap, bool invert)
 {
-    return 5 + 2 * tap - 1 - (invert ? 1 : 0);
+    return 5 + strobe_tap_latch(tap) - 1 - (invert ? 1 : 0);
 }
 
 constexpr int strobe_release(int code)

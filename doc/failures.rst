@@ -537,12 +537,13 @@ was made. Figures are from the schematic at the corner named.
    strobe code table places tap 1 on latch 12 and its half-cycle model test passes. With notes
    4.32, 4.37 and 4.40 every code of typical seeds 1, 6 and 8 lies within 7.5 ps of k x 62.5 ps
    at the receivers and 4.7 ps at the CML outputs (strobe figures 2.9, 6.0 and 7.5 ps, duty
-   49.40 to 50.45%), and every code of fast seeds 1 to 8 within 11.8 ps at the receivers and
+   49.40 to 50.45%), and every code of fast seeds 1 to 10 within 11.8 ps at the receivers and
    5.6 ps at the CML outputs, seed 2 being offset by 8 to 12 ps at the receivers alone (duty
-   48.96 to 50.42%). The bench's least chain margins are then 64.0 to 68.3 and 54.6 to 58.9 ps
-   for g, 34.0 to 39.3 and 21.6 to 23.0 ps from latch to latch, and 35.3 to 38.2 and 60.4 to 79.0
-   ps for the release window at typical, and 44.9 to 50.7 and 71.9 to 78.3, 0.5 to 29.9 and 30.4
-   to 32.8, and 25.0 to 28.9 and 91.9 to 95.4 ps at fast, each pair after and before (divider
+   48.96 to 50.55%, 3 sigma 48.49% and 13.1 ps). The bench's least chain margins are then 64.0
+   to 68.3 and 54.6 to 58.9 ps for g, 34.0 to 39.3 and 21.6 to 23.0 ps from latch to latch, and
+   35.3 to 38.2 and 60.4 to 79.0 ps for the release window at typical, and 44.9 to 50.7 and 71.9
+   to 78.3, 0.5 to 29.9 and 29.6 to 32.8, and 25.0 to 28.9 and 91.9 to 95.4 ps at fast, each
+   pair after and before (divider
    bench by hand at typical, signoff sim at fast, schematic). Latch 1 and latch 2 run on clocks
    whose phase differs by half a VCO period between the two parities, so their margin can't pass
    a quarter period, 31.25 ps, on both (as note 4.27 for g). The fast after-margins under 10 ps

@@ -483,7 +483,7 @@ was made. Figures are from the schematic at the corner named.
    after the release f clears on the next rising edge of y, and the toggle stage's master m flips
    about 37 ps later, while the counter latch s1 sets about 12 ps after the next rising edge of x,
    both one half-cycle apart. m flips 85 to 89 ps after the release and s1 sets 11.3 to 13.8 ps
-   after it in codes 1 to 4 and 6 to 9; in code 0, m came 8 ps later and s1 set 0.2 ps before it,
+   after it in codes 1 to 4 and 6 to 9. In code 0 m came 8 ps later and s1 set 0.2 ps before it,
    so m2 took s1 one y window early and the copy ran one count ahead. In steady running the same
    two edges are 19 ps apart. The race depends on the latches' own delays and not on the
    release's place in its window, so moving the tap does not widen it (note 4.39). With notes 4.37

@@ -481,6 +481,68 @@ was made. Figures are from the schematic at the corner named.
    without the fault, both times because seeds 2 and 6 give no figure (note 4.32), so the fault's
    entry shows nothing until the product meets the row.
 
+4.37 Receiver latch left the bench without one DC state (fixed in the bench's receivers)
+   The edge-coupled receiver of note 6.29 holds its level in a cross-coupled latch, which at DC has
+   three solutions and rests near the middle one. The divider bench now uses the landed AC-coupled
+   cml2cmos without its cross-coupled pair as a stand-in. Its second stage takes its inputs at the
+   first stage's trip points, so it has one DC state (0.57 and 0.52 V on the clock receiver's
+   pre_p and pre_n, 0.41 and 0.46 V on the strobe receiver's, operating point of the divider bench
+   with ideal 1.2 V gates in the divider, by hand, schematic, slow, seed 1). The stand-in alone did
+   not bring the operating point back at slow seeds 1 and 2 (note 4.38). Open: the stand-in's
+   duty and delay matching, and the receiver bench, which did not run with it.
+
+4.38 Operating point at slow lost on the solver's path inside the divider (open)
+   Operating-point copies of the signoff deck (divider bench, schematic, slow, seed 1 unless named,
+   op only, same options, by hand) located the failure by elimination. Each line gives how the
+   operating point came and its CPU time.
+
+   =============================================================  =======================
+   Deck                                                           Operating point
+   =============================================================  =======================
+   as committed, seeds 1 and 2                                    fallback, 178 and 172 s
+   stand-in receivers (note 4.37), seeds 1 and 2                  fallback, 121 and 143 s
+   stand-in receivers, ideal 50 uA for the bias block             fallback, 100 s
+   bias block, no receivers                                       fallback, 109 s
+   ideal 50 uA, no receivers                                      fallback, 100 s
+   ideal 50 uA, no receivers, no chain latches, buffers, taps     dynamic gmin, 6.5 s
+   ideal 50 uA, no receivers, ideal 1.2 V gates                   true gmin, 7.6 s
+   ideal 50 uA, no receivers, no FLL followers and twin           dynamic gmin, 9.4 s
+   ideal 50 uA, no receivers, ideal vb                            fallback, 108 s
+   stand-in receivers, ideal 1.2 V gates                          true gmin, 12.6 s
+   stand-in receivers, ideal chain enable path                    true gmin, 13.6 s
+   stand-in receivers, ideal tap decode                           fallback, 93 s
+   stand-in receivers, ideal request latch                        fallback, 126 s
+   stand-in receivers, no chain latches, buffers, taps            fallback, 101 s
+   stand-in receivers, no chain return switch                     fallback, 193 s
+   stand-in receivers, chain enable gated by reset, seeds 1, 2    fallback, 132 and 140 s
+   stand-in receivers, chain return on a pmos to vdd, seeds 1, 2  fallback, 103 and 104 s
+   =============================================================  =======================
+
+   No single part accounts for it. The chain enable path converged as an ideal source, but the
+   deck with the chain's return switch removed, so that the chain can't be powered at all, still
+   fell back, and so did the whole deck without the chain. Where the operating point was found,
+   every latch is decided. The main divider's force sits 229 mV and the copy's 241 mV above their
+   counter clocks' high level and 191 and 187 mV above the toggle clocks', g and its master are
+   cleared, the chain rests at vcc with its return at 0.48 V, and the only imbalance in the clock
+   is the buffer's own 86 mV offset (whole deck with ideal 1.2 V gates, slow, seed 1). The deck
+   therefore has one sane DC state, and the failure lies in the path that gmin and source stepping
+   take towards it, which each small change moves, as in notes 4.17 and 4.31. Open.
+
+4.39 Divider bench with the stand-in receivers still falls back (open)
+   With the stand-in receivers of note 4.37 the divider bench reached its operating point at
+   typical seeds 1, 5, 6, 7, 9 and 10 (seed 7 by dynamic gmin stepping, the others by true gmin
+   stepping), at fast seeds 1, 2, 3 and 5 to 10 (seeds 3 and 8 by dynamic, the others by true gmin
+   stepping) and at no slow seed. Typical seeds 2, 3, 4 and 8, fast seed 4 and every slow seed fell
+   to the transient fallback, which stopped with a time step too small within 18 to 36 s (divider
+   bench, signoff sim, schematic, seeds 1 to 10 at each corner, two runs at a time). The runs that
+   went on took 133 to 179 s at typical and 187 to 216 s at fast. Duty was 50.40 to 50.92% at
+   typical and 50.24 to 51.56% at fast, with fast seeds 2 and 6 at 41.83 and 34.13% (note 4.32).
+   The strobe error at the receivers was 137.7 to 291.0 ps at typical, where code slips of note 4.34
+   set it (130.5 to 260.3 ps at the CML outputs, 1.34 ps in seed 6), and 29.5 to 47.4 ps at fast
+   against 0.95 to 8.40 ps at the CML outputs. The fast receiver figure was 1.4 to 8.7 ps with the
+   edge-coupled receiver (note 4.33), so the stand-in brings back the AC-coupled receiver's delay
+   creep after each hold (finding of note 4.26) and is no product receiver. Open.
+
 5. Loop bring-up
 ================
 

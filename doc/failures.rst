@@ -537,11 +537,12 @@ was made. Figures are from the schematic at the corner named.
    bench, signoff sim, schematic, seeds 1 to 10 at each corner, two runs at a time). The runs that
    went on took 133 to 179 s at typical and 187 to 216 s at fast. Duty was 50.40 to 50.92% at
    typical and 50.24 to 51.56% at fast, with fast seeds 2 and 6 at 41.83 and 34.13% (note 4.32).
-   The strobe error at the receivers was 137.7 to 291.0 ps at typical, where code slips of note 4.34
-   set it (130.5 to 260.3 ps at the CML outputs, 1.34 ps in seed 6), and 29.5 to 47.4 ps at fast
-   against 0.95 to 8.40 ps at the CML outputs. The fast receiver figure was 1.4 to 8.7 ps with the
-   edge-coupled receiver (note 4.33), so the stand-in brings back the AC-coupled receiver's delay
-   creep after each hold (finding of note 4.26) and is no product receiver. Open.
+   The strobe error at the receivers was 137.7 to 291.0 ps at typical, set by the code slips of
+   note 4.34 (122.4 to 260.3 ps at the CML outputs, and 1.34 ps there in seed 6, which printed no
+   receiver figure), and 29.5 to 47.4 ps at fast against 0.95 to 8.40 ps at the CML outputs. The
+   fast receiver figure was 1.4 to 8.7 ps with the edge-coupled receiver (note 4.33), so the
+   stand-in brings back the AC-coupled receiver's delay creep after each hold (note 4.26) and is
+   no product receiver. Open.
 
 5. Loop bring-up
 ================

@@ -493,8 +493,9 @@ was made. Figures are from the schematic at the corner named.
 
 4.38 Operating point at slow lost on the solver's path inside the divider (open)
    Operating-point copies of the signoff deck (divider bench, schematic, slow, seed 1 unless named,
-   op only, same options, by hand) located the failure by elimination. Each line gives how the
-   operating point came and its CPU time.
+   op only, same options, by hand) located the failure by elimination. Rows that name the
+   stand-in receivers keep the bias block. Each row gives how the operating point came and its CPU
+   time.
 
    =============================================================  =======================
    Deck                                                           Operating point
@@ -516,12 +517,16 @@ was made. Figures are from the schematic at the corner named.
    stand-in receivers, no chain return switch                     fallback, 193 s
    stand-in receivers, chain enable gated by reset, seeds 1, 2    fallback, 132 and 140 s
    stand-in receivers, chain return on a pmos to vdd, seeds 1, 2  fallback, 103 and 104 s
+   stand-in receivers, forces and g clear ideal, seeds 1, 2       fallback, 151 and 129 s
+   stand-in receivers, ideal clock, balanced                      fallback, 117 s
+   stand-in receivers, ideal clock, 100 mV apart                  fallback, 162 s
    =============================================================  =======================
 
    No single part accounts for it. The chain enable path converged as an ideal source, but the
    deck with the chain's return switch removed, so that the chain can't be powered at all, still
-   fell back, and so did the whole deck without the chain. Where the operating point was found,
-   every latch is decided. The main divider's force sits 229 mV and the copy's 241 mV above their
+   fell back, and so did the whole deck without the chain, with the forces and the clear of g
+   from ideal sources, and with an ideal clock, balanced or 100 mV apart. Where the operating
+   point was found, every latch is decided. The main divider's force sits 229 mV and the copy's 241 mV above their
    counter clocks' high level and 191 and 187 mV above the toggle clocks', g and its master are
    cleared, the chain rests at vcc with its return at 0.48 V, and the only imbalance in the clock
    is the buffer's own 86 mV offset (whole deck with ideal 1.2 V gates, slow, seed 1). The deck

@@ -520,6 +520,10 @@ XRT   t    vss  vss  rhigh w=0.5u l=150u               ; defines an unselected t
 *------------------------------------------------------------------------------
 * 1.2 V gates, supply vp
 *------------------------------------------------------------------------------
+* Each inner node of a series stack has a 0.4 Mohm bleed. With both of its
+* devices off such a node rests on leakage alone, and those of the decode
+* kept the operating point from converging at 105 C. A bleed takes about
+* 3 uA while its node is high.
 .subckt divider_inv vp vss i o
 XMN   o    i    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP   o    i    vp   vp   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -530,6 +534,7 @@ XMN1  o    i1   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMN2  o    i2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP1  x    i1   vp   vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2  o    i2   x    vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRX   x    vss  vss  rhigh w=0.5u l=150u               ; stack node bleed
 .ends divider_nor2
 
 * o = not (a1 b1 or a2 b2)
@@ -542,4 +547,7 @@ XMP1  y    a1   vp   vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XMP2  y    b1   vp   vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP3  o    a2   y    vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP4  o    b2   y    vp   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRX1  x1   vss  vss  rhigh w=0.5u l=150u               ; stack node bleeds
+XRX2  x2   vss  vss  rhigh w=0.5u l=150u
+XRY   y    vss  vss  rhigh w=0.5u l=150u
 .ends divider_aoi22

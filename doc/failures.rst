@@ -617,32 +617,43 @@ was made. Figures are from the schematic at the corner named.
    stand-in brings back the AC-coupled receiver's delay creep after each hold (note 4.26) and is
    no product receiver. Open.
 
-4.44 Inner stack nodes of the 1.2 V gates held the operating point at slow (fixed in the divider)
+4.44 Inner stack nodes of the 1.2 V gates held the operating point (fixed in the divider, open at slow)
    Operating-point copies of the slow signoff deck of the build with notes 4.32, 4.37 and 4.40
-   (divider bench, schematic, slow, seeds 1 to 10, op only, same options, by hand) were cut down
-   so that one run fails within 30 s. With ideal 50 uA currents for the divider, the clock buffer
-   and both stand-in receivers in place of the bias block, the divider as committed reached its
-   operating point at seeds 5, 6 and 9 only, and at seeds 1, 4, 6 and 9 with the receivers removed
-   as well. The decks of note 4.42 still converge, but they hold the divider before note 4.32.
-   On the present build the whole deck fell back at seed 1 with ideal 1.2 V gates and at seeds 1
-   and 2 with the ideal chain enable path, and the cut-down deck without the chain converged at 3
-   of 10 seeds. Ideal sources in place of all 1.2 V gates converged at all ten
-   seeds, and so did ideal sources in place of the tap decode alone. With the decode's gates kept
-   but its outputs taken from ideal sources, 3 of 10 converged, so the gates themselves, not the
-   levels they drive, held the solver. A supply sweep of the whole deck from 0 to 3.135 V solved
-   at every 10 mV step, and between a shunt of 100 Mohm and 10 Gohm on every node the inner
-   nodes of the nor2 and aoi22 stacks moved by up to 1.0 V, because with both devices of a stack
-   off such a node rests on leakage alone. Fix: each of the 25 inner stack nodes has a 0.4 Mohm
-   rhigh bleed to vss, about 3 uA while its node is high. With it the divider reached its
-   operating point at all ten seeds, with ideal bias and the stand-in receivers (seeds 4 and 6 by
-   dynamic gmin stepping, the others by true gmin stepping, 9 to 14 s of wall time each) and with
-   ideal bias and no receivers (seeds 4, 6 and 8 by dynamic gmin stepping). Bleeds of about 6 uA
-   on the emitter nodes of every CML latch and xor and on the chain's tails converged at 3 of 10
-   seeds, and a diode clamp on the release pulse at none, so neither was kept. The whole deck with
-   the bias block still fell back at all ten seeds, and so did the deck with the bias block and
-   no receivers at seeds 1 to 5. At rshunt of 1 Mohm the whole deck converged to the bias block's
-   zero-current state, with ib_divider at 0.2 mV, so the remaining failure lies in the bias block's
-   start-up. Open for the bias block.
+   (divider bench, schematic, slow, op only, same options, by hand) were cut down so that one run
+   fails within 30 s. With ideal 50 uA currents for the divider, the clock buffer and both stand-in
+   receivers in place of the bias block, the divider as committed reached its operating point at
+   seeds 5, 6 and 9 of ten, and at seeds 1, 4, 6 and 9 with the receivers removed as well. The
+   decks of note 4.42 still converge, but they hold the divider before note 4.32. On the present
+   build the whole deck fell back at seed 1 with ideal 1.2 V gates and at seeds 1 and 2 with the
+   ideal chain enable path. In the cut-down deck without receivers, the divider without its chain
+   converged at 3 of 10 seeds, ideal sources in place of all 1.2 V gates at all ten, and ideal
+   sources in place of the tap decode alone at all ten as well. With the decode's gates kept but
+   its outputs taken from ideal sources, 3 of 10 converged, so the gates themselves, not the levels
+   they drive, held the solver. A supply sweep of the whole deck solved from 0 to 3.13 V in 10 mV
+   steps, and between a shunt of 100 Mohm and one of 10 Gohm on every node the inner nodes of the
+   nor2 and aoi22 stacks moved by up to 1.0 V (seed 1), because with both devices of a stack off
+   such a node rests on leakage alone. Fix: each of the 25 inner stack nodes has a 0.4 Mohm rhigh
+   bleed to vss, about 3 uA while its node is high. With it the cut-down deck reached its operating
+   point at all ten seeds, with the stand-in receivers (seeds 4 and 6 by dynamic gmin stepping, the
+   others by true gmin stepping, 9 to 14 s of wall time each on a shared machine) and without them
+   (seeds 4, 6 and 8 by dynamic gmin stepping). Bleeds of about 6 uA on the emitter nodes of every
+   CML latch and xor and on the chain's tails converged at 3 of 10 seeds, and a diode clamp on the
+   release pulse at none, so neither was kept.
+
+   The whole deck with the bias block still fell back at all ten seeds with the bleeds, and so did
+   the deck with the bias block and no receivers at seeds 1 to 5. The bias block with the clock
+   buffer and no divider converged by dynamic gmin stepping at seeds 1 to 8 in about 1 s, and with
+   a shunt of 1 Mohm on every node the whole deck as committed converged to the bias block's zero-
+   current state (ib_divider at 0.2 mV, seed 1), so the remaining failure lies in the bias block
+   and the divider together. The divider bench with the bleeds fell back at every slow seed, and
+   the fallback stopped with a time step too small on xbias.xq1 (divider bench, signoff sim,
+   schematic, slow, seeds 1 to 10, four runs at a time). At typical it reached its operating point
+   by true gmin stepping at seeds 1, 2, 4, 5, 6, 7 and 10 and fell back at seeds 3, 8 and 9,
+   against seeds 1, 5, 6, 7, 9 and 10 in note 4.43, and seed 4 then stopped at 16.7 ns with a time
+   step too small at xdiv.xgm.xq6. Duty was 50.33 to 51.28%. The strobe error at the CML outputs
+   was 2.08, 2.94 and 7.83 ps at seeds 6, 1 and 2, and 120.3 to 248.5 ps at seeds 5, 7 and 10 with
+   the code slips of note 4.34, and only seeds 2 and 10 printed a receiver figure, 54.8 and 140.2
+   ps (divider bench, signoff sim, schematic, typical, seeds 1 to 10). Open for the bias block.
 
 5. Loop bring-up
 ================

@@ -653,7 +653,12 @@ was made. Figures are from the schematic at the corner named.
    step too small at xdiv.xgm.xq6. Duty was 50.33 to 51.28%. The strobe error at the CML outputs
    was 2.08, 2.94 and 7.83 ps at seeds 6, 1 and 2, and 120.3 to 248.5 ps at seeds 5, 7 and 10 with
    the code slips of note 4.34, and only seeds 2 and 10 printed a receiver figure, 54.8 and 140.2
-   ps (divider bench, signoff sim, schematic, typical, seeds 1 to 10). Open for the bias block.
+   ps (divider bench, signoff sim, schematic, typical, seeds 1 to 10). At fast every seed reached
+   its operating point, seeds 7, 8 and 9 by dynamic and the others by true gmin stepping, against 9
+   of 10 in note 4.43, with 50.17 to 50.95% duty (3 sigma 51.47%), 25.6 to 40.5 ps of strobe error
+   at the receivers (3 sigma 48.9 ps, the stand-in's delay creep of note 4.43) and 1.05 to 6.49 ps
+   at the CML outputs, in 177 to 217 s of wall time a run (divider bench, signoff sim, schematic,
+   fast, seeds 1 to 10, four runs at a time on a shared machine). Open for the bias block.
 
 5. Loop bring-up
 ================

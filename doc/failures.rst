@@ -643,10 +643,10 @@ was made. Figures are from the schematic at the corner named.
    The whole deck with the bias block still fell back at all ten seeds with the bleeds, and so did
    the deck with the bias block and no receivers at seeds 1 to 5. The bias block with the clock
    buffer and no divider converged by dynamic gmin stepping at seeds 1 to 8 in about 1 s, and with
-   a shunt of 1 Mohm on every node the whole deck as committed converged to the bias block's zero-
-   current state (ib_divider at 0.2 mV, seed 1), so the remaining failure lies in the bias block
-   and the divider together. The divider bench with the bleeds fell back at every slow seed, and
-   the fallback stopped with a time step too small on xbias.xq1 (divider bench, signoff sim,
+   a shunt of 1 Mohm on every node the whole deck as committed converged to the bias block's
+   zero-current state (ib_divider at 0.2 mV, seed 1), so the remaining failure lies in the bias
+   block and the divider together. The divider bench with the bleeds fell back at every slow seed,
+   and the fallback stopped with a time step too small on xbias.xq1 (divider bench, signoff sim,
    schematic, slow, seeds 1 to 10, four runs at a time). At typical it reached its operating point
    by true gmin stepping at seeds 1, 2, 4, 5, 6, 7 and 10 and fell back at seeds 3, 8 and 9,
    against seeds 1, 5, 6, 7, 9 and 10 in note 4.43, and seed 4 then stopped at 16.7 ns with a time

@@ -124,6 +124,54 @@ was made. Figures are from the schematic at the corner named.
    The last time step's source current jumps by 5%, and trap rings on ib_gm at fast. Fix: gear
    integration, the final value averaged over the last 100 ns, and the last 2 ns left out.
 
+2.10 Zero-current state ruled out only through the start-up (fixed at DC, open in the divider bench)
+   The core leaves its zero-current state only while XMS1 holds start high, and XMS1 gives at most
+   0.32 uA at slow. With shunts of 10 kohm, 100 kohm and 1 Mohm on every node, operating-point
+   copies of the divider bench came to states with XQ1 off, its base below 5 mV, start at 1 to 117
+   mV and en_h at 0.04, 0.30 and 1.51 V (divider bench, schematic, slow, seed 2, op only, by hand,
+   with a first 0.15/80 um XMS7). Fix: XMS7, a 0.15/160 um pmos from vdd into XQ1 that is on while
+   enabled, gives 18 to 51 nA over the corners, so that the core has no zero-current state at DC.
+   The outputs rose by 0.20, 0.11 and 0.33% (ib_divider 50.36, 56.38 and 44.55 uA), tap9 by 0.34,
+   0.23 and 0.48 mV and ib_gm not at all, and start-up took 171.1, 202.5 and 153.4 ns against 162.9,
+   193.8 and 145.4 ns before (bias bench, signoff sim, schematic, typical, slow and fast). The
+   oscillator, model, loop and vtune_dac rows were not run again with it.
+
+   Removing that state did not give the divider bench its operating point. Op-only copies of the
+   slow and typical signoff decks (divider bench, schematic, same options, by hand) reached it at
+   slow seeds 6 and 8 by true gmin stepping and at typical seed 9 by dynamic gmin stepping, and
+   fell back at slow seeds 1 to 5, 7, 9 and 10 and typical seeds 3 and 8, each within 18 to 23 s.
+   Without XMS7 all thirteen fell back. The signoff run agreed. Slow seeds 6 and 8 reached the
+   operating point by true gmin stepping and ran in 122 and 119 s of wall time, with 52.22 and
+   51.80% duty and no strobe figure, because the copy gave one rising edge in the window of code
+   0. The other eight fell back and stopped with a time step too small within 24 to 35 s, and the
+   ten runs took 464 s of CPU (divider bench, signoff sim, schematic, slow, seeds 1 to 10, three
+   runs at a time). Probes on the op-only copies give each deck's result at slow, seed 1 unless
+   named. Rows that do not say otherwise hold XMS7 of 0.15/80 um.
+
+   ==============================================================  ==========================
+   Deck                                                            Operating point
+   ==============================================================  ==========================
+   XMS7 of 0.15/80 um, seeds 1 to 3                                fallback
+   XMS7 of 0.15/10 um                                              fallback
+   XMS7 of 0.15/80 um and a like pmos into gmn                     fallback
+   ideal 0.1 or 1 uA into ncas, no XMS7                            fallback
+   ideal 30, 100 or 300 nA from pbias to vss, no XMS7              fallback
+   ideal 1 uA from pbias to vss, no XMS7, seeds 1 to 4             true gmin at seed 1 only
+   en_h and rf_h from vcc, seeds 1 to 3                            fallback
+   start or gmp held at its operating value                        fallback
+   pout, ncas or pbias held at its operating value                 true gmin
+   pbias held at the value of seed 1, seeds 2 to 4                 gmin at each seed
+   divider's ibias from an ideal 50 uA, ib_divider on 20 kohm      true gmin
+   XMS1 of 0.15/2 um, seeds 1 to 4                                 true gmin at each seed
+   XMS1 of 0.15/2 um, XMS2 and XMS3 4 um wide, seeds 1 to 3        true gmin at seed 1 only
+   ==============================================================  ==========================
+
+   The stronger XMS1 leaves start at 0.14 to 0.54 V with its kicks partly on, so it is no fix.
+   With en_h and rf_h from vcc, shunts of 100 kohm and 1 Mohm on every node left the core on,
+   with pbias at 1.28 and 1.84 V, and 10 Mohm fell back (seed 2). The core is then on along the
+   path and the solver still fails, so a unique DC state of the bias block is not enough. The
+   bench converges once the core's current is held, at any of pbias, ncas or pout. Open.
+
 3. Oscillator
 =============
 

@@ -63,6 +63,10 @@ XMS4  start en_b       vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 XMS5  pbias start      vss   vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMS6  gmp   start      vss   vss  sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.1p  ad=0.1p  ps=1.3u pd=1.3u
 
+* Always on while enabled. Its 18 to 51 nA into XQ1 leaves the core no
+* zero-current state at DC and moves the PTAT current by under 0.4%.
+XMS7  base  en_b       vdd   vdd  sg13_lv_pmos w=0.15u l=160u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+
 *------------------------------------------------------------------------------
 * 3.3 V PTAT outputs
 *------------------------------------------------------------------------------

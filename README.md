@@ -74,7 +74,7 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Band coverage margin (project row) | 0 MHz or more | 75.6 MHz | 22.7 MHz | 126.7 MHz | schematic, vco bench, keep margin of 13 counts | met |
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
-| Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
+| Bias start-up (project row) | 1000 ns or less | 171.1 ns | 202.5 ns | 153.4 ns | schematic, bias bench | met |
 | Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.235 MHz | 4.109 MHz | 4.424 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
 | Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 903.2 ns | 946.9 ns | 996.9 ns | model, model bench (signoff sim at each corner), held DAC error from ten vtune_dac seeds | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.372 ps | 0.473 ps | 0.323 ps | model, model bench, worst kept band | met |

@@ -131,10 +131,14 @@ was made. Figures are from the schematic at the corner named.
    mV and en_h at 0.04, 0.30 and 1.51 V (divider bench, schematic, slow, seed 2, op only, by hand,
    with a first 0.15/80 um XMS7). Fix: XMS7, a 0.15/160 um pmos from vdd into XQ1 that is on while
    enabled, gives 18 to 51 nA over the corners, so that the core has no zero-current state at DC.
-   The outputs rose by 0.20, 0.11 and 0.33% (ib_divider 50.36, 56.38 and 44.55 uA), tap9 by 0.34,
-   0.23 and 0.48 mV and ib_gm not at all, and start-up took 171.1, 202.5 and 153.4 ns against 162.9,
-   193.8 and 145.4 ns before (bias bench, signoff sim, schematic, typical, slow and fast). The
-   oscillator, model, loop and vtune_dac rows were not run again with it.
+   With the kicks XMS5 and XMS6 disconnected and a 2 ns supply ramp, ib_divider stayed at 0.4 nA for
+   60 us without XMS7, and with XMS7 alone it passed 28 uA at 31.3 us and settled at 56.4 uA (bias
+   bench deck by hand, schematic, slow, 60 us transient). XMS7 thus starts the core by itself,
+   slowly, and the kicks still set the start-up time. The outputs rose by 0.20, 0.11 and 0.33%
+   (ib_divider 50.36, 56.38 and 44.55 uA), tap9 by 0.34, 0.23 and 0.48 mV and ib_gm not at all, and
+   start-up took 171.1, 202.5 and 153.4 ns against 162.9, 193.8 and 145.4 ns before (bias bench,
+   signoff sim, schematic, typical, slow and fast). The oscillator, model, loop and vtune_dac rows
+   were not run again with it.
 
    Removing that state did not give the divider bench its operating point. Op-only copies of the
    slow and typical signoff decks (divider bench, schematic, same options, by hand) reached it at

@@ -1069,6 +1069,75 @@ was made. Figures are from the schematic at the corner named.
    2.2 s. So the FLL divider solves alone, and the pair of dividers does not, which leaves the
    whole-deck runs on their held start (pending pfd_windows and loop_check_held_start). Open.
 
+6.37 Cross-coupled pair of the AC-coupled receiver bistable at rest (fixed)
+   With static input every stage of cml2cmos rests at its trip point, and there the weak
+   cross-coupled pair had more gain than the stages that drive it. A by-hand operating point of the
+   landed cell alone (typical, nominal, 50 uA ideal bias, input low, schematic) put pre_p and pre_n
+   at 0.623 V, where the pair's inverter had 0.484 mS of transconductance against 0.148 mS of
+   conductance at each node, a loop gain of 3.3 per inverter. On the receiver bench of note 6.38
+   (typical, seeds 1 to 10) its operating point put each output at 0 or 1.2 V by seed. By those
+   figures a pair with gain below one would be under a quarter of its size, too weak to join the
+   sides. An hv pair
+   (3u/0.45u and 6u/0.45u), off around the trip point, had a loop gain of 0.29, 0.26 and 0.59 per
+   inverter at typical, slow and fast and returned to the symmetric point from a nodeset on one
+   side, but it gave 3.23/4.09 ps of pair sigma (rise/fall), 0.49% duty sigma and 40.9 to 44.0 ps
+   on the common-mode step at typical, no better than no pair, and was not adopted. Fix: the pair
+   is gone, and a 4 fF cap from each side's first output into the other side's gate, which has
+   the same polarity, joins the sides only while the clock runs. With static input low and high,
+   all 60 receivers at the three corners reach their operating point by Newton or dynamic gmin
+   stepping, and that point has no loop with gain, because the caps open the only loop between
+   the sides (receiver bench, signoff sim, seeds 1 to 10, schematic).
+
+6.38 Receiver bench judged the AC-coupled receiver before its bias settled (fixed)
+   The bench's steady window ran from 2 to 5 ns, which suited the receivers of notes 6.29 to 6.35.
+   The AC-coupled bias takes some 20 ns, so the landed cml2cmos read 69.1 to 71.5% duty, 267 to
+   294 ps of delay and 1,270 ps on the common-mode step (typical, seeds 1 to 10). Fix: the
+   transient starts from a balanced input, the clock runs for 25 ns before the steady window, the
+   static stretches follow, and the figures give the delay error 5, 10 and 20 ns after each static
+   input. Two operating points with the input held low and held high come first.
+
+6.39 Matching of the AC-coupled receiver set by its first inverters (open)
+   Mismatch was kept to one group at a time on the two-instance cell (typical, seeds 1 to 10,
+   signoff sim, schematic). The followers, sinks, bias, caps and resistors alone gave 0.40/0.40 ps
+   of pair sigma and 0.016% duty sigma, and the first inverters alone 2.35/2.67 ps and 0.18%. They
+   switch with only about 0.11 V either side of their trip point, so their delay is the difference
+   of two near-equal currents, as in note 6.26. A by-hand operating point of 60 lv nmos of each
+   kind at 0.6 V gate and drain (typical) gave a current sigma of 6.07% for one 4u/0.13u instance,
+   5.73% for four 1u instances, 3.63% for one 16u instance and 3.41% for four 4u instances, so lv
+   MOS mismatch in this kit falls with gate area and separate instances of equal area gain little.
+   The next table gives the cells tried on the receiver bench of note 6.38 at typical.
+
+   ==================================  ==========  ========  =========  =========
+   Cell                                Pair (ps)   Duty (%)  Step (ps)  1.2 V mA
+   ==================================  ==========  ========  =========  =========
+   landed, with the cross-coupled pair 3.42/3.21   0.36      20.8-24.3  0.74-0.76
+   pair removed                        3.13/4.80   0.42      41.5-46.4  0.65-0.67
+   pair removed, 4 fF cross caps       3.15/2.22   0.30      28.4-31.1  0.65-0.67
+   pair removed, 8 fF cross caps       3.26/2.17   0.33      24.1-26.9  0.66-0.67
+   two instances, 4 fF cross caps      2.56/1.95   0.34      28.7-30.9  0.96-0.97
+   as above, first stage four          1.04/2.54   0.34      25.6-29.0  1.30-1.32
+   ==================================  ==========  ========  =========  =========
+
+   The cell keeps two instances of every device but the bias diode, with the dummy driver removed.
+   Its pair sigma is 2.56/1.95, 2.68/2.32 and 1.96/1.48 ps and its duty sigma 0.34, 0.53 and 0.22%
+   at typical, slow and fast (receiver a), with 190 to 205, 263 to 277 and 132 to 147 ps of delay.
+   It draws 0.56 to 0.93, 0.65 to 1.06 and 0.48 to 0.78 mA at 3.3 V and 0.96, 0.78 and 1.25 mA at
+   1.2 V, against about 0.5 and 0.67 mA planned, and a bench run took 26 to 48 s of CPU. A first
+   stage at four instances costs another 0.34 mA and 43% more CPU for no clear gain over ten
+   seeds. Open against 1.0 ps and 0.17%.
+
+6.40 AC-coupled receiver moves its edges on a common-mode step and after static input (open)
+   Each gate takes three quarters of a common-mode step, and only the 4 fF cross caps act
+   against it. A 50 mV step of the CML loads moves the edges by 28.7 to 30.9, 51.5 to 54.0 and
+   20.3 to 23.4 ps at typical, slow and fast, and the landed pair gave 20.8 to 24.3 ps at typical.
+   After 20 ns of static input the first output edge comes as much as 2.4, 4.3 and 1.2 ns late,
+   and the delay is then off by up to 23.3, 51.3 and 15.8 ps after 5 ns, 4.7, 4.5 and 4.0 ps after 10 ns and 0.30, 0.09
+   and 0.34 ps after 20 ns (typical, slow, fast). With the input held, the output drifts through a
+   whole swing some 8 ns after the clock stops and settles near 0.63 V (typical, seed 1). All
+   figures are from the receiver bench, signoff sim, seeds 1 to 10, schematic. Open: the plan
+   keeps the copy's static stretches short, but a hold longer than a few nanoseconds needs the
+   20 ns settling before its duty and strobe figures hold.
+
 7. Control logic
 ================
 

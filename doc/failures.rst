@@ -1107,16 +1107,16 @@ was made. Figures are from the schematic at the corner named.
    MOS mismatch in this kit falls with gate area and separate instances of equal area gain little.
    The next table gives the cells tried on the receiver bench of note 6.38 at typical.
 
-   ==================================  ==========  ========  =========  =========
-   Cell                                Pair (ps)   Duty (%)  Step (ps)  1.2 V mA
-   ==================================  ==========  ========  =========  =========
-   landed, with the cross-coupled pair 3.42/3.21   0.36      20.8-24.3  0.74-0.76
-   pair removed                        3.13/4.80   0.42      41.5-46.4  0.65-0.67
-   pair removed, 4 fF cross caps       3.15/2.22   0.30      28.4-31.1  0.65-0.67
-   pair removed, 8 fF cross caps       3.26/2.17   0.33      24.1-26.9  0.66-0.67
-   two instances, 4 fF cross caps      2.56/1.95   0.34      28.7-30.9  0.96-0.97
-   as above, first stage four          1.04/2.54   0.34      25.6-29.0  1.30-1.32
-   ==================================  ==========  ========  =========  =========
+   ====================================  ==========  ========  =========  =========
+   Cell                                  Pair (ps)   Duty (%)  Step (ps)  1.2 V mA
+   ====================================  ==========  ========  =========  =========
+   landed, with the cross-coupled pair   3.42/3.21   0.36      20.8-24.3  0.74-0.76
+   pair removed                          3.13/4.80   0.42      41.5-46.4  0.65-0.67
+   pair removed, 4 fF cross caps         3.15/2.22   0.30      28.4-31.1  0.65-0.67
+   pair removed, 8 fF cross caps         3.26/2.17   0.33      24.1-26.9  0.66-0.67
+   two instances, 4 fF cross caps        2.56/1.95   0.34      28.7-30.9  0.96-0.97
+   as above, first stage four            1.04/2.54   0.34      25.6-29.0  1.30-1.32
+   ====================================  ==========  ========  =========  =========
 
    The cell keeps two instances of every device but the bias diode, with the dummy driver removed.
    Its pair sigma is 2.56/1.95, 2.68/2.32 and 1.96/1.48 ps and its duty sigma 0.34, 0.53 and 0.22%

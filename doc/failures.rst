@@ -1138,6 +1138,61 @@ was made. Figures are from the schematic at the corner named.
    keeps the copy's static stretches short, but a hold longer than a few nanoseconds needs the
    20 ns settling before its duty and strobe figures hold.
 
+6.41 Gain stage tail from the bias current saturated its pair at slow (fixed)
+   An npn13G2 gain pair now sits between the input followers and the coupling caps. With its
+   0.7 mA tail mirrored from ibias, swing and load drop followed the bias current and the rppd
+   corner. At slow the drop grew to 0.51 V and the swing to 0.94 V, so the on side's collector sat
+   0.72 V below its base with 0.09 V of VCE, and at fast the swing fell to 0.56 V (operating point
+   with the input low, nominal, schematic, by hand on the receiver bench's deck). Fix: the tail is
+   an rppd resistor like the loads, so swing and drop are ratios of like resistors. With the input
+   low the off side's VCE is 1.22, 1.10 and 1.31 V and the on side's collector sits 0.38, 0.41 and
+   0.37 V below its base at typical, slow and fast, and the collectors swing 0.76, 0.74 and 0.79 V.
+
+6.42 Receiver with a gain stage meets its duty spread but not its pair matching (open)
+   The gain pair steers 0.7 mA through 1.07 kohm loads hung from a common 0.4 V drop, which keeps
+   every npn13G2 below 1.5 V of DC VCE at -40 C. The followers' sinks fell to 200 uA a side, as they
+   now drive only the pair's bases. The larger swing first made the settling after static input
+   worse, and 20 ns after it the delay was off by 4.3 ps at typical with the mirrored tail and by
+   5.8 and 3.1 ps at slow and fast with the resistor tail. Halving the bias resistors to 100 kohm
+   each brought that to 0.34 and 0.32 ps at typical and slow. The second stage's pmos grew from 11.5
+   to 14.5 um, because the duty read 51.1 to 51.6% (receiver bench, signoff sim, nominal,
+   schematic). The next table gives receiver a's figures (receiver bench, signoff sim, seeds 1 to
+   10, schematic), with those of note 6.39 in brackets.
+
+   ================================  ================  ================  ================
+   Figure                            Typical           Slow              Fast
+   ================================  ================  ================  ================
+   duty sigma (%)                    0.122 (0.34)      0.146 (0.53)      0.102 (0.22)
+   duty sigma, receiver b (%)        0.149             0.176             0.132
+   pair sigma, rise/fall (ps)        1.97/2.25         2.40/2.86         1.59/1.69
+   former pair sigma (ps)            2.56/1.95         2.68/2.32         1.96/1.48
+   duty (%)                          49.88 to 50.26    49.35 to 49.80    50.40 to 50.66
+   delay, rise and fall (ps)         197 to 202        262 to 269        147 to 153
+   common-mode step (ps)             6.4 to 6.7        9.2 to 9.7        4.1 to 4.5
+   first edge after static (ps)      1,130 to 1,816    2,398 to 2,409    518 to 1,202
+   delay error after 5 ns (ps)       18.6 to 19.6      21.2 to 22.7      12.0 to 12.8
+   delay error after 10 ns (ps)      3.8 to 4.3        3.9 to 4.5        2.2 to 2.5
+   delay error after 20 ns (ps)      0.24 to 0.45      0.13 to 0.27      0.12 to 0.27
+   3.3 V current (mA)                0.98 to 1.16      0.94 to 1.14      1.04 to 1.20
+   1.2 V current (mA)                0.91              0.83              1.05 to 1.06
+   time a run, one core (s)          31 to 36          27 to 32          38 to 48
+   ================================  ================  ================  ================
+
+   All 30 runs reached both operating points by Newton or dynamic gmin stepping, without the
+   transient fallback, and each read the same operating point with the input held low and high,
+   because the caps block the input at DC. The duty spread is inside 0.17% for receiver a at every
+   corner, and receiver b reads 0.176% at slow. The common-mode step moves edges by about a fifth of
+   what it did, and what is left comes from the resistor tail, which passes the step. The pair's
+   delay difference is about as before, its rise better and its fall worse. The gates swing 0.42 to
+   0.84 V at typical, only 0.55 of the collectors' swing, as the inverters' own capacitance divides
+   it. With mismatch kept to one group at a time (typical, seeds 1 to 10, signoff decks run by
+   hand), the first inverters alone gave 2.20/1.95 ps and 0.082%, and the followers, gain stage and
+   its resistors 0.83/0.84 ps and 0.010%, and the second inverters and output driver 0.93/1.04 ps
+   and 0.039%. The first inverters still set the matching, as each gate still swings only about 0.21
+   V either side of its trip point. Open against 1.0 ps. A gate swinging most of the way between the
+   rails needs either coupling caps well above the inverters' capacitance or smaller first
+   inverters, with the gain stage sized for the load.
+
 7. Control logic
 ================
 

@@ -58,8 +58,9 @@ DC state from reset) divides with 48.96 to 50.34% duty on eight of ten fast seed
 point falls back at half the typical seeds and every slow seed. DC-coupled and edge-coupled clock
 receivers missed their matching budget. Neither is adopted (design failure notes 4.14 to 4.35 and
 6.21 to 6.36), and the rebuild is the next piece of work. The landed AC-coupled receiver now has
-one DC state, and its matching, common-mode step and settling after static input stay open
-(notes 6.37 to 6.40).
+one DC state and an npn13G2 gain stage ahead of its coupling caps. Its duty spread is inside its
+budget, and its pair matching, common-mode step and settling after static input stay open
+(notes 6.37 to 6.42).
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`

@@ -1184,14 +1184,16 @@ was made. Figures are from the schematic at the corner named.
    corner, and receiver b reads 0.176% at slow. The common-mode step moves edges by about a fifth of
    what it did, and what is left comes from the resistor tail, which passes the step. The pair's
    delay difference is about as before, its rise better and its fall worse. The gates swing 0.42 to
-   0.84 V at typical, only 0.55 of the collectors' swing, as the inverters' own capacitance divides
-   it. With mismatch kept to one group at a time (typical, seeds 1 to 10, signoff decks run by
-   hand), the first inverters alone gave 2.20/1.95 ps and 0.082%, and the followers, gain stage and
-   its resistors 0.83/0.84 ps and 0.010%, and the second inverters and output driver 0.93/1.04 ps
-   and 0.039%. The first inverters still set the matching, as each gate still swings only about 0.21
-   V either side of its trip point. Open against 1.0 ps. A gate swinging most of the way between the
-   rails needs either coupling caps well above the inverters' capacitance or smaller first
-   inverters, with the gain stage sized for the load.
+   0.84 V at typical (nominal, by hand), only 0.55 of the collectors' swing, as the inverters' own
+   capacitance divides it. With mismatch kept to one group at a time (typical, seeds 1 to 10,
+   signoff decks run by hand), the first inverters alone gave 2.20/1.95 ps and 0.082%, and the
+   followers, gain stage and its resistors 0.83/0.84 ps and 0.010%, and the second inverters and
+   output driver 0.93/1.04 ps and 0.039%. The first inverters still set the matching. Their gates
+   swing about 0.21 V either side of the trip point, twice the 0.11 V of note 6.39, yet their part
+   moved only from 2.35/2.67 to 2.20/1.95 ps, so it is not set by the swing alone. Coupling caps of
+   twice the area gave 1.84/2.10 ps and 0.122% with 3.4 to 3.8 ps of delay error 20 ns after static
+   input (typical, seeds 1 to 10, signoff decks run by hand), and were not adopted. Open against 1.0
+   ps.
 
 7. Control logic
 ================

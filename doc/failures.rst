@@ -1192,8 +1192,10 @@ was made. Figures are from the schematic at the corner named.
    swing about 0.21 V either side of the trip point, twice the 0.11 V of note 6.39, yet their part
    moved only from 2.35/2.67 to 2.20/1.95 ps, so it is not set by the swing alone. Coupling caps of
    twice the area gave 1.84/2.10 ps and 0.122% with 3.4 to 3.8 ps of delay error 20 ns after static
-   input (typical, seeds 1 to 10, signoff decks run by hand), and were not adopted. Open against 1.0
-   ps.
+   input (typical, seeds 1 to 10, signoff decks run by hand), and were not adopted. First inverters
+   of twice the width gave 1.66/1.73 ps and 0.137% with the duty moved to 49.19 to 49.61% and 1.29
+   to 1.31 mA at 1.2 V (the same typical seeds, by hand), and were not run at slow and fast. Open
+   against 1.0 ps.
 
 7. Control logic
 ================

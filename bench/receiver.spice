@@ -5,9 +5,8 @@
 * Two receivers, as for clock and strobe, each fed at 1.6 GHz by its own npn13G2
 * CML stage with the divider's 375 ohm loads and loaded by 100 fF. The bench's
 * CML stages carry no mismatch (mm_ok=0), so the difference of the two delays
-* is the receivers' own. The input runs for 25 ns, stops for 20 ns low, runs,
-* stops for 20.6 ns high, runs, and then the CML common mode steps down and
-* back by 50 mV.
+* is the receivers' own. The input stops for 20 ns low, runs, stops for 20 ns
+* high, runs, and then the CML common mode steps down and back by 50 mV.
 
 .include ../spice/bias.spice
 .include ../spice/cml2cmos.spice
@@ -55,16 +54,10 @@ rbp     ib_fll_pump     0  40k
 *------------------------------------------------------------------------------
 * run gates the clock, and hold sets the level it stops at. run falls and
 * rises only while the clock sits at the hold level, so no edge is cut short.
-* The transient starts from a balanced input, so the coupling caps start near
-* their running charge. Before it, two operating points are taken with the
-* input held low and held high, from the DC value of level.
 vclock  clock   0       pulse(0 1 {first} {edge} {edge} {period/2-edge} {period})
-vrun    run     0       pwl(0 1 25.5n 1 25.52n 0 45.5n 0 45.52n 1 75.2n 1 75.22n 0 95.8n 0 95.82n 1)
-vhold   hold    0       pwl(0 0 75n 0 75.02n 1)
-vlevel  level   0       dc 0 pwl(0 0.5 80p 0.5 90p 0)
-vbal    balance 0       dc 1 pwl(0 1 80p 1 90p 0)
-bdrive  drive   0       v = v(balance) * v(level) + (1 - v(balance))
-+                           * (v(clock) * v(run) + v(hold) * (1 - v(run)))
+vrun    run     0       pwl(0 1 5.5n 1 5.52n 0 25.5n 0 25.52n 1 30.2n 1 30.22n 0 50.8n 0 50.82n 1)
+vhold   hold    0       pwl(0 0 30n 0 30.02n 1)
+bdrive  drive   0       v = v(clock) * v(run) + v(hold) * (1 - v(run))
 
 * base drive through 100 ohm
 bbase_p base_s_p 0      v = {vcc} - 0.15 + {swing} * (2 * v(drive) - 1)
@@ -72,8 +65,8 @@ bbase_n base_s_n 0      v = {vcc} - 0.15 - {swing} * (2 * v(drive) - 1)
 rbase_p base_s_p base_p 100
 rbase_n base_s_n base_n 100
 
-* common mode of the CML loads, down at 120.05 ns and back at 121.6 ns
-vtop    vcc     top     pwl(0 0 120.05n 0 120.07n {cmstep} 121.6n {cmstep} 121.62n 0)
+* common mode of the CML loads, down at 53.05 ns and back at 54.3 ns
+vtop    vcc     top     pwl(0 0 53.05n 0 53.07n {cmstep} 54.3n {cmstep} 54.32n 0)
 
 *------------------------------------------------------------------------------
 * CML stages, the divider's output levels
@@ -102,38 +95,27 @@ xclb    out_b   0       cap_cmim w=8u l=8u
 .control
 set num_threads=1
 option method=trap reltol=1e-4
-
-* operating points with the input held low and held high
-op
-echo "rx_op_low_out_a_v = $&out_a"
-echo "rx_op_low_out_b_v = $&out_b"
-alter vlevel dc=1
-op
-echo "rx_op_high_out_a_v = $&out_a"
-echo "rx_op_high_out_b_v = $&out_b"
-alter vlevel dc=0.5
-
 * The step is left to the truncation error, capped at 20 ps, so that the
 * static stretches cost few points.
 save v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(out_a) v(out_b)
 save i(vicc_a) i(vidd_a) i(vicc_b) i(vidd_b) v(vcc_a) v(vdd_a)
-tran 10p 124n 0 20p
+tran 10p 56n 0 20p
 
-* supply currents of receiver a over eight settled cycles
-meas tran icc_a avg i(vicc_a) from=20.1n to=25.1n
-meas tran idd_a avg i(vidd_a) from=20.1n to=25.1n
+* supply currents of receiver a over eight steady cycles
+meas tran icc_a avg i(vicc_a) from=0.1n to=5.1n
+meas tran idd_a avg i(vidd_a) from=0.1n to=5.1n
 let rx_icc_ma   = 1e3 * icc_a
 let rx_idd_ma   = 1e3 * idd_a
-meas tran vcc_a avg v(vcc_a) from=20.1n to=25.1n
-meas tran vdd_a avg v(vdd_a) from=20.1n to=25.1n
+meas tran vcc_a avg v(vcc_a) from=0.1n to=5.1n
+meas tran vdd_a avg v(vdd_a) from=0.1n to=5.1n
 let rx_power_mw = 1e3 * (icc_a * vcc_a + idd_a * vdd_a)
 echo "rx_icc_ma = $&rx_icc_ma"
 echo "rx_idd_ma = $&rx_idd_ma"
 echo "rx_power_mw = $&rx_power_mw"
 
 * output levels at the end of each static input
-meas tran rest_low  find v(out_a) at=45.4n
-meas tran rest_high find v(out_a) at=95.7n
+meas tran rest_low  find v(out_a) at=25.4n
+meas tran rest_high find v(out_a) at=50.7n
 echo "rx_rest_low_v = $&rest_low"
 echo "rx_rest_high_v = $&rest_high"
 

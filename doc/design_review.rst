@@ -301,10 +301,10 @@ table gives the eight findings, each shown by such a run.
      - high
      - A receiver with a defined rest state, sized from separate parallel instances for the matching
        budget of the plan's section 4.6.
-     - The receiver bench prints both static operating points, the settling after static input,
-       the common-mode step and the pair figures. cml2cmos has one DC state and meets the duty
-       spread, and its pair sigma of 1.59 to 2.86 ps misses 1.0 ps (design failure notes 6.21 to
-       6.42, pending receiver_duty).
+     - The receiver bench prints the rest state, the common-mode step and the pair figures. Two
+       DC-coupled receivers, an edge-coupled one with a latch and an AC-coupled one without its
+       cross-coupled pair missed their matching and were not adopted (design failure notes 6.21 to
+       6.43, pending receiver_duty).
    * - 22
      - The divider bench's own start and slot starts set the duty figure (76% to 52% settling at
        slow, one 25 to 46% cycle at each slot start).

@@ -1301,32 +1301,33 @@ was made. Figures are from the schematic at the corner named.
    2.2 s. So the FLL divider solves alone, and the pair of dividers does not, which leaves the
    whole-deck runs on their held start (pending pfd_windows and loop_check_held_start). Open.
 
-6.37 Cross-coupled pair of the AC-coupled receiver bistable at rest (fixed)
-   Notes 6.37 to 6.42 concern the AC-coupled cml2cmos now in the product and its bench. With static
-   input every stage of cml2cmos rests at its trip point, and there the weak cross-coupled pair had
-   more gain than the stages that drive it. A by-hand operating point of the landed cell alone
-   (typical, nominal, 50 uA ideal bias, input low, schematic) put pre_p and pre_n at 0.623 V, where
-   the pair's inverter had 0.484 mS of transconductance against 0.148 mS of conductance at each
-   node, a loop gain of 3.3 per inverter. On the receiver bench of note 6.38 (typical, seeds 1 to
-   10) its operating point put each output at 0 or 1.2 V by seed. By those figures a pair with gain
-   below one would be under a quarter of its size, too weak to join the sides. An hv pair (3u/0.45u
-   and 6u/0.45u), off around the trip point, had a loop gain of 0.29, 0.26 and 0.59 per inverter at
-   typical, slow and fast and returned to the symmetric point from a nodeset on one side, but it
-   gave 3.23/4.09 ps of pair sigma (rise/fall), 0.49% duty sigma and 40.9 to 44.0 ps on the
-   common-mode step at typical, no better than no pair, and was not adopted. Fix: the pair is gone,
-   and a 4 fF cap from each side's first output into the other side's gate, which has the same
-   polarity, joins the sides only while the clock runs. With static input low and high, all 60
-   receivers at the three corners reach their operating point by Newton or dynamic gmin stepping,
-   and that point has no loop with gain, because the caps open the only loop between the sides
-   (receiver bench, signoff sim, seeds 1 to 10, schematic).
+6.37 Cross-coupled pair of the AC-coupled receiver bistable at rest (not adopted)
+   Notes 6.37 to 6.43 concern a reworked AC-coupled receiver and its bench, neither of which is in
+   the product, whose cml2cmos keeps its cross-coupled pair. With static input every stage of
+   cml2cmos rests at its trip point, and there the weak cross-coupled pair had more gain than the
+   stages that drive it. A by-hand operating point of the landed cell alone (typical, nominal, 50 uA
+   ideal bias, input low, schematic) put pre_p and pre_n at 0.623 V, where the pair's inverter had
+   0.484 mS of transconductance against 0.148 mS of conductance at each node, a loop gain of 3.3 per
+   inverter. On the receiver bench of note 6.38 (typical, seeds 1 to 10) its operating point put
+   each output at 0 or 1.2 V by seed. By those figures a pair with gain below one would be under a
+   quarter of its size, too weak to join the sides. An hv pair (3u/0.45u and 6u/0.45u), off around
+   the trip point, had a loop gain of 0.29, 0.26 and 0.59 per inverter at typical, slow and fast and
+   returned to the symmetric point from a nodeset on one side, but it gave 3.23/4.09 ps of pair
+   sigma (rise/fall), 0.49% duty sigma and 40.9 to 44.0 ps on the common-mode step at typical, no
+   better than no pair, and was not adopted. In the reworked cell the pair is gone, and a 4 fF cap
+   from each side's first output into the other side's gate, which has the same polarity, joins the
+   sides only while the clock runs. With static input low and high, all 60 receivers at the three
+   corners reach their operating point by Newton or dynamic gmin stepping, and that point has no
+   loop with gain, because the caps open the only loop between the sides (receiver bench, signoff
+   sim, seeds 1 to 10, schematic).
 
-6.38 Receiver bench judged the AC-coupled receiver before its bias settled (fixed)
+6.38 Receiver bench judged the AC-coupled receiver before its bias settled (not adopted)
    The bench's steady window ran from 2 to 5 ns, which suited the receivers of notes 6.29 to 6.35.
    The AC-coupled bias takes some 20 ns, so the landed cml2cmos read 69.1 to 71.5% duty, 267 to 294
-   ps of delay and 1,270 ps on the common-mode step (typical, seeds 1 to 10). Fix: the transient
-   starts from a balanced input, the clock runs for 25 ns before the steady window, the static
-   stretches follow, and the figures give the delay error 5, 10 and 20 ns after each static input.
-   Two operating points with the input held low and held high come first.
+   ps of delay and 1,270 ps on the common-mode step (typical, seeds 1 to 10). In the reworked bench
+   the transient starts from a balanced input, the clock runs for 25 ns before the steady window,
+   the static stretches follow, and the figures give the delay error 5, 10 and 20 ns after each
+   static input. Two operating points with the input held low and held high come first.
 
 6.39 Matching of the AC-coupled receiver set by its first inverters (open)
    Mismatch was kept to one group at a time on the two-instance cell (typical, seeds 1 to 10,
@@ -1370,15 +1371,16 @@ was made. Figures are from the schematic at the corner named.
    keeps the copy's static stretches short, but a hold longer than a few nanoseconds needs the
    20 ns settling before its duty and strobe figures hold.
 
-6.41 Gain stage tail from the bias current saturated its pair at slow (fixed)
-   An npn13G2 gain pair now sits between the input followers and the coupling caps. With its 0.7 mA
-   tail mirrored from ibias, swing and load drop followed the bias current and the rppd corner. At
-   slow the drop grew to 0.51 V and the swing to 0.94 V, so the on side's collector sat 0.72 V below
-   its base with 0.09 V of VCE, and at fast the swing fell to 0.56 V (operating point with the input
-   low, nominal, schematic, by hand on the receiver bench's deck). Fix: the tail is an rppd resistor
-   like the loads, so swing and drop are ratios of like resistors. With the input low the off side's
-   VCE is 1.22, 1.10 and 1.31 V and the on side's collector sits 0.38, 0.41 and 0.37 V below its
-   base at typical, slow and fast, and the collectors swing 0.76, 0.74 and 0.79 V.
+6.41 Gain stage tail from the bias current saturated its pair at slow (fixed in the reworked cell)
+   In the reworked receiver of notes 6.37 to 6.40 an npn13G2 gain pair sits between the input
+   followers and the coupling caps. With its 0.7 mA tail mirrored from ibias, swing and load drop
+   followed the bias current and the rppd corner. At slow the drop grew to 0.51 V and the swing to
+   0.94 V, so the on side's collector sat 0.72 V below its base with 0.09 V of VCE, and at fast the
+   swing fell to 0.56 V (operating point with the input low, nominal, schematic, by hand on the
+   receiver bench's deck). Fix: the tail is an rppd resistor like the loads, so swing and drop are
+   ratios of like resistors. With the input low the off side's VCE is 1.22, 1.10 and 1.31 V and the
+   on side's collector sits 0.38, 0.41 and 0.37 V below its base at typical, slow and fast, and the
+   collectors swing 0.76, 0.74 and 0.79 V.
 
 6.42 Receiver with a gain stage meets its duty spread but not its pair matching (open)
    The gain pair steers 0.7 mA through 1.07 kohm loads hung from a common 0.4 V drop, which keeps
@@ -1428,6 +1430,15 @@ was made. Figures are from the schematic at the corner named.
    of twice the width gave 1.66/1.73 ps and 0.137% with the duty moved to 49.19 to 49.61% and 1.29
    to 1.31 mA at 1.2 V (the same typical seeds, by hand), and were not run at slow and fast. Open
    against 1.0 ps.
+
+6.43 Reworked receiver stopped the check run's supply ramp at fast (open)
+   With the receiver of notes 6.37 to 6.42 in letdiv.spice the loop bench met every row at typical
+   (lock 0.166 ps, model agreement 7.13%, 78.12 mW, FLL count 25.00056) and the model bench gave
+   4.235 MHz, 831.3 ns and 0.364 ps (signoff sim, typical, schematic). In the clean-clone signoff
+   run of that commit every other row held at every corner as before, but at fast the check run's
+   supply ramp stopped at 2.07 ns with a time step too small on xdut.xvco.xq1, so the check run
+   gave no sign and no FLL count there, and the run ended SIGNOFF FAIL. The receiver was taken out
+   of the product again. Open: the held-start ramp with the reworked receiver at fast.
 
 7. Control logic
 ================

@@ -57,9 +57,10 @@ scheme (release flip-flop, ten-latch chain with taps one VCO period apart, a hol
 DC state from reset) divides at all ten fast seeds with 48.96 to 50.55% duty and puts every code
 within 11.8 ps of k x 62.5 ps there (signoff sim, fast, schematic), but its operating point falls
 back at every slow seed, and its copy can run one count early from a race in its first cycle.
-The rebuild is not adopted and is the next piece of work (design failure notes 4.14 to 4.44). The
-clock receiver cml2cmos now has one DC state of its own and meets its duty spread, but its pair
-matching misses its budget (notes 6.21 to 6.42).
+The rebuild is not adopted and is the next piece of work (design failure notes 4.14 to 4.44).
+DC-coupled, edge-coupled and reworked AC-coupled clock receivers missed their matching budget, and
+the last of them stopped the whole-deck check run's supply ramp at fast, so none is adopted (notes
+6.21 to 6.43).
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`

@@ -1912,3 +1912,11 @@ was made. Figures are from the schematic at the corner named.
    unfinished stepping, the transient fallback, a step too small and an error line. The fault copy
    then gave 2.59 MHz bandwidth at slow, a miss, as it should (model bench, signoff sim, slow, with
    the fault applied). The 155 logs of earlier model bench runs on this machine all pass the check.
+
+11.15 Rebuilt divider bound by device evaluation (open)
+   The rebuilt divider's bench took 272 s at fast without mismatch (divider bench, signoff sim,
+   schematic, the build of note 4.35). An 8 ns copy of its deck took 1,854 accepted and 321 rejected
+   time points at 7.5 Newton iterations each, with 42 of its 55 s of transient spent in device load
+   (ngspice by hand, rusage). reltol of 1e-3 cut the 8 ns run's transient time by 17% and gear
+   integration raised it by 31%, so neither gives the cut to about 120 s a run that the CPU budget
+   needs. Open: fewer devices in the divider and its bench, or a shorter bench.

@@ -107,8 +107,8 @@ The rows of the specification were judged again in the clean-clone `.ci/run` of 
 brought back the ladder from vdd and added the divider rebuild's second-round notes: SIGNOFF OPEN,
 26 of 32 items passed (the rest in `signoff/pending`) and both faults caught. Its figures for the
 VCO, bias, model and loop rows are those in the table. The table's vtune_dac rows come from the
-ten-seed runs it names. A later clean-clone `.ci/run` of the same product tree, with the divider
-bench's held start states removed, ended SIGNOFF OPEN with 26 of 32 items passed and both faults
+ten-seed runs it names. A clean-clone `.ci/run` of the present tree, whose divider bench no
+longer holds start states, ended SIGNOFF OPEN with 26 of 32 items passed and both faults
 caught, and `make check` took 157.7 CPU-minutes (40 minutes on eight cores) against its 150
 CPU-minute budget, most of it the divider runs, 18 of which found no operating point. The loop bench's
 figures per corner are those of its `signoff sim` runs (905, 1,045 and 993 s of CPU at typical, slow

@@ -179,6 +179,21 @@ if [ "$step_only" = 0 ]; then
 fi
 
 #------------------------------------------------------------------------------
+# VCO: return from standby at the lock band and vtune
+#------------------------------------------------------------------------------
+
+# rf_enable rises from a settled standby with the band and vtune held. The
+# frequency is read against a run at the same band and vtune that oscillates
+# from its operating point, as the tuning curve's runs do.
+if [ "$step_only" = 0 ]; then
+    measure vco-runs level "$band_lock" "$vtune_lock" 1.9n vco_steady.txt - tank > vco_runs.spice
+    simulate vco_steady vco.spice
+    measure vco-runs wake "$band_lock" "$vtune_lock" vco_wake.txt > vco_runs.spice
+    simulate vco_wake vco.spice
+    measure wake vco_wake.txt vco_steady.txt 0.7e-9:1.9e-9 > wake.figures
+fi
+
+#------------------------------------------------------------------------------
 # VCO: impulse sensitivity at the lock point, kicked against unkicked
 #------------------------------------------------------------------------------
 

@@ -48,6 +48,10 @@ std::map<std::string, Key> key_table(Params& p)
         real("vco_shape_t" + std::to_string(t + shape_first_tap), &p.vco_shape[t], keys_vco, Range::any);
     integer("vco_band_lock", &p.vco_band_lock, keys_vco, 0, band_count - 1);
     real("vco_drift_hz_hot_to_cold", &p.vco_drift_hz_hot_to_cold, keys_relock, Range::any);
+    for (int w = 0; w < wake_point_count; ++w) {
+        real("vco_wake_time_s_w" + std::to_string(w), &p.vco_wake_time_s[w], keys_relock, Range::non_negative);
+        real("vco_wake_error_hz_w" + std::to_string(w), &p.vco_wake_error_hz[w], keys_relock, Range::any);
+    }
 
     real("sampler_amplitude_v", &p.sampler_amplitude_v, keys_loop, Range::positive);
     real("sampler_delay_s", &p.sampler_delay_s, keys_loop, Range::non_negative);
@@ -178,6 +182,10 @@ Params parse_params(std::istream& input, const std::string& source, unsigned gro
 
     if (params.pfd_inner_s >= params.pfd_outer_s && (groups & keys_acquire))
         throw ParamError(source + ": pfd_inner_s must be below pfd_outer_s");
+    if (groups & keys_relock)
+        for (int w = 1; w < wake_point_count; ++w)
+            if (!(params.vco_wake_time_s[w] > params.vco_wake_time_s[w - 1]))
+                throw ParamError(source + ": vco_wake_time_s_w* must rise");
     if (params.pump_pole_fraction > 1)
         throw ParamError(source + ": pump_pole_fraction must be at most 1");
     if (params.hold_carry_fraction >= 1)

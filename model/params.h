@@ -15,6 +15,7 @@ constexpr int code_count = 16;
 constexpr int shape_first_tap = 3;
 constexpr int shape_tap_count = 7;
 constexpr int max_pump_delay_cycles = 8;
+constexpr int wake_point_count = 8;
 
 struct Params {
     double f_ref_hz = 0;
@@ -25,6 +26,11 @@ struct Params {
     std::array<double, shape_tap_count> vco_shape{};
     int    vco_band_lock = 0;
     double vco_drift_hz_hot_to_cold = 0;
+
+    // VCO frequency less its steady tuning curve after a wake, at times from
+    // the rf_enable edge, rising; held at the last point beyond it
+    std::array<double, wake_point_count> vco_wake_time_s{};
+    std::array<double, wake_point_count> vco_wake_error_hz{};
 
     double sampler_amplitude_v = 0;
     double sampler_delay_s = 0;

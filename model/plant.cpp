@@ -135,6 +135,18 @@ double pump_current(const Params& params, const Controls& controls, double held_
     return -params.pump_gm_s[controls.gm_code] * held_v + params.pump_offset_a;
 }
 
+double wake_error_hz(const Params& params, double since_wake_s)
+{
+    const auto& t = params.vco_wake_time_s;
+    const auto& e = params.vco_wake_error_hz;
+    if (since_wake_s <= t.front())
+        return e.front();
+    for (int w = 1; w < wake_point_count; ++w)
+        if (since_wake_s <= t[w])
+            return e[w - 1] + (e[w] - e[w - 1]) * (since_wake_s - t[w - 1]) / (t[w] - t[w - 1]);
+    return e.back();
+}
+
 PumpDynamics::PumpDynamics(const Params& params)
     : carry_(params.hold_carry_fraction), pole_(params.pump_pole_fraction),
       delayed_(static_cast<std::size_t>(params.pump_delay_cycles), 0.0)
@@ -200,6 +212,7 @@ void Plant::start_locked(int band, int code, double vtune, double phase_error_s)
     referenced_ = true;
     was_reset_ = false;
     vco_on_ = true;
+    started_ = true;
     frequency_ = f;
 }
 
@@ -226,6 +239,11 @@ void Plant::integrate(double dt, double current, const Controls& controls, bool 
             filter.v2 = std::clamp(filter.v2, vtune_floor_v, vtune_ceiling_v);
             f_mid = vco.frequency(controls.band, v_mid);
             f1 = vco.frequency(controls.band, filter.v2);
+        }
+        if (vco_on_ && waking_) {
+            f0 += wake_error_hz(params, now_ - woken_at_);
+            f_mid += wake_error_hz(params, now_ + 0.5 * h - woken_at_);
+            f1 += wake_error_hz(params, now_ + h - woken_at_);
         }
         frequency_ = f1;
         if (!vco_on_)
@@ -260,6 +278,9 @@ void Plant::run_interval(const Controls& c)
     // VCO start keeps the dividers' own count state
     bool on = c.enable && c.rf_enable && !vco_held_off;
     if (on && !vco_on_) {
+        waking_ = started_;
+        started_ = true;
+        woken_at_ = time_;
         double shift = std::floor(phase_) + vco_start_phase - phase_;
         phase_ += shift;
         edge_next_ += shift;

@@ -84,6 +84,10 @@ struct Controls {
 
 double pump_current(const Params& params, const Controls& controls, double held_v);
 
+// VCO frequency less its steady curve a time after the wake, straight between
+// the measured points and held at the end ones
+double wake_error_hz(const Params& params, double since_wake_s);
+
 // Pump current one sample at a time: the hold's carry, the delay in whole
 // reference cycles, then the pole closing a fraction of the gap each cycle.
 class PumpDynamics {
@@ -158,6 +162,9 @@ private:
     bool   vco_on_ = false;
     PumpDynamics pump_;
     double frequency_ = 0;
+    bool   started_ = false;  // the first start follows the bias's own start, not a wake
+    bool   waking_ = false;
+    double woken_at_ = 0;
     bool   phase_valid_ = false;
     double phase_error_s_ = 0;
     bool   inner_ = true, outer_ = true, compare_ = false;

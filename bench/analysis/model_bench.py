@@ -880,10 +880,12 @@ def band_bits(band):
 # vco-runs bands STEP BAND...  every band from 0.3 V, stepped to 0.9 V at 1.15 ns
 # vco-runs level BAND VTUNE STOP FILE TEMP SIGNALS  one run at a held vtune,
 #   TEMP - for the corner's own, SIGNALS tank or all
+# vco-runs wake BAND VTUNE FILE  rf_enable low from the operating point, up at
+#   WAKE_START, and a 10 fC kick 1 ns later
 # vco-runs noise AMPLITUDE  .noise at eight points across the tank's cycle
 def vco_runs(args):
-    if not args or args[0] not in ("bands", "level", "noise"):
-        fail("vco-runs needs bands, level or noise")
+    if not args or args[0] not in ("bands", "level", "wake", "noise"):
+        fail("vco-runs needs bands, level, wake or noise")
     kind, lines = args[0], []
     if kind == "bands":
         lines += control_start() + ["alterparam t_first=1.15n", "alterparam dwell=1n", "alterparam level0=0.3"]
@@ -900,6 +902,16 @@ def vco_runs(args):
         lines += ["alterparam level%d=%.6g" % (level, vtune) for level in range(7)]
         signals = "v(coil_p,coil_n)" + (" v(coil_p) v(coil_n)" if args[6] == "all" else "")
         lines += ["reset", "tran 2.5p %s" % args[3], "wrdata %s %s" % (args[4], signals)]
+    elif kind == "wake":
+        if len(args) != 4:
+            fail("vco-runs wake needs BAND VTUNE FILE")
+        band, vtune = int(args[1]), number(args[2], "vtune")
+        lines += control_start() + band_bits(band)
+        lines += ["alterparam level%d=%.6g" % (level, vtune) for level in range(7)]
+        lines += ["alterparam rf_rest=0", "alterparam t_wake=%g" % WAKE_START,
+                  "alterparam t_kick_start=%g" % (WAKE_START + 1e-9), "alterparam kick_peak=%g" % (10e-15 / 60e-12),
+                  "reset", "tran 2.5p %g" % (WAKE_START + WAKE_WINDOWS[-1][1]),
+                  "wrdata %s v(coil_p,coil_n)" % args[3]]
     else:
         amplitude = number(args[1], "amplitude")
         lines += control_start()
@@ -1010,6 +1022,8 @@ def params(args):
         lines += pick(folder, "pfd_chain.figures", "pfd_offset_s")
     if not step_only:
         lines.append("# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt")
+        lines.append("# vco_wake_* are the wake run's frequency less the steady run's, at the lock band and vtune")
+        lines += pick(folder, "wake.figures", r"vco_wake_(time_s|error_hz)_w\d+")
         lines += pick(folder, "dac.figures", "dac_step_v|dac_drift_v")
         lines += pick(folder, "derived.figures", "dac_offset_v")
         lines += pick(folder, "vco_noise.figures", "noise_vco_(dbc_hz_1mhz|flicker_corner_hz)")
@@ -1026,6 +1040,7 @@ def printed(args):
     lines += pick(folder, "calibrate.figures", "calibrate_gm_code", "gm_code")
     lines += pick(folder, "calibrate.figures", r"calibrate_(kept_bands|keeps_b\d+|rule_gm_code|kvco_counted_mhz_per_v)")
     lines += pick(folder, "isf.figures", "tank_amplitude_v|gamma_rms|gamma_dc")
+    lines += pick(folder, "wake.figures", "vco_steady_hz|vco_wake_(peak_)?error_mhz")
     lines += pick(folder, "filter.figures", "filter_fit_error")
     lines += pick(folder, "bank.figures", "vco_band_fit_miss_hz")
     lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s")
@@ -1092,6 +1107,46 @@ def vco_drift(args):
         found.append(float(shown.pop().split()[2]))
     show("vco_drift_hz_hot_to_cold", found[1] - found[0])
 
+# The wake run's windows, from the rf_enable edge. The row takes the last
+# one; the relock budget gives the VCO's start and the dividers' release 50 ns.
+WAKE_START = 5e-9
+WAKE_WINDOWS = ((2e-9, 10e-9), (10e-9, 20e-9), (20e-9, 35e-9), (35e-9, 50e-9),
+                (50e-9, 65e-9), (65e-9, 80e-9), (80e-9, 100e-9), (100e-9, 120e-9))
+WAKE_RELEASE = 50e-9
+WAKE_RUNNING_V = 0.05
+
+# wake WAKE STEADY FROM:TO: the wake run's frequency in each window against
+# the steady run's over FROM:TO at the same band and vtune, as the model's
+# wake table, the largest error from the release on and the last window's.
+# A window before the release in which the tank swings under 50 mV counts
+# as 0 Hz, because the VCO has not started; after it, that fails.
+def wake(args):
+    if len(args) != 3:
+        fail("wake needs WAKE STEADY FROM:TO")
+    frequency([args[1], args[2]])
+    steady = float(shown.pop().split()[2])
+    t, v = columns(args[0], 2)
+    if t[-1] < WAKE_START + WAKE_WINDOWS[-1][1] * 0.999:
+        fail("%s ends at %.4g s, before the last window" % (args[0], t[-1]))
+    rising = crossings(t, v)
+    errors = []
+    for a, b in WAKE_WINDOWS:
+        start, stop = WAKE_START + a, WAKE_START + b
+        inside = [c for c in rising if start <= c <= stop]
+        swing = max(abs(x) for x, y in zip(v, t) if start <= y <= stop)
+        if swing >= WAKE_RUNNING_V and len(inside) >= 3:
+            errors.append((len(inside) - 1) / (inside[-1] - inside[0]) - steady)
+        elif a < WAKE_RELEASE:
+            errors.append(-steady)
+        else:
+            fail("%s: the tank is not running %.0f to %.0f ns after the wake" % (args[0], a * 1e9, b * 1e9))
+    for k, ((a, b), error) in enumerate(zip(WAKE_WINDOWS, errors)):
+        show("vco_wake_time_s_w%d" % k, 0.5 * (a + b))
+        show("vco_wake_error_hz_w%d" % k, error)
+    show("vco_steady_hz", steady)
+    show("vco_wake_peak_error_mhz", max(abs(e) for (a, _), e in zip(WAKE_WINDOWS, errors) if a >= WAKE_RELEASE) / 1e6)
+    show("vco_wake_error_mhz", abs(errors[-1]) / 1e6)
+
 # run-log LOG: an ngspice log that ended without error or fallback. A singular
 # matrix is accepted only in an operating point that gmin or source stepping
 # then completed; anywhere else it fails.
@@ -1130,7 +1185,7 @@ commands = {"band-law": band_law, "frequency": frequency,
             "vco-runs": vco_runs, "derive": derive, "pfd-chain": pfd_chain,
             "cml-jitter": cml_jitter, "vco-table": vco_table,
             "run-log": run_log, "deck-times": deck_times, "clocked-phases": clocked_phases,
-            "vco-drift": vco_drift}
+            "vco-drift": vco_drift, "wake": wake}
 
 
 def run(argv):

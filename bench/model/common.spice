@@ -22,9 +22,12 @@ cvdd    vdd     0       1n
 * controls through 1 kohm
 *------------------------------------------------------------------------------
 
+* The wake run holds rf_enable low until t_wake. Elsewhere the edge lies
+* past the end of every run.
+.param rf_rest=1 t_wake=1
 venable en_src  0       {vdd}
 renable en_src  enable  1k
-vrf     rf_src  0       {vdd}
+vrf     rf_src  0       pwl(0 {rf_rest*vdd} {t_wake} {rf_rest*vdd} {t_wake + 50p} {vdd})
 rrf     rf_src  rf_enable 1k
 
 * input of the noise analyses, which need a source with an AC value

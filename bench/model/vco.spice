@@ -54,8 +54,10 @@ XLCN    clk_n   0       cap_cmim w=5u l=5u
 .nodeset v(xvco.tail)=2.45 v(xvco.vref)=1.0
 
 * start-up kick, 360 fC across the tank, near the full swing's charge, so
-* that the frequency settles within 1 ns
-ikick   coil_n  coil_p  pulse(0 6m 0 20p 20p 40p 1)
+* that the frequency settles within 1 ns. The wake run gives 10 fC instead,
+* 1 ns after rf_enable, which starts the tank as its own noise would.
+.param kick_peak=6m t_kick_start=0
+ikick   coil_n  coil_p  pulse(0 {kick_peak} {t_kick_start} 20p 20p 40p 1)
 
 * charge kicks of the impulse-sensitivity run, or the same breakpoints at
 * zero charge, so that both runs take the same time steps

@@ -59,6 +59,9 @@ std::string parameter_text()
          << "noise_sampler_v2_hz = 5e-16\nnoise_pump_a2_hz = 7e-25\nnoise_divider_s_rms = 0.3e-12\n"
          << "noise_pump_flicker_corner_hz = 0\nnoise_sampler_flicker_corner_hz = 0\n"
          << "temp_c = 27\n";
+    for (int w = 0; w < wake_point_count; ++w)
+        text << "vco_wake_time_s_w" << w << " = " << (w + 1) * 10e-9 << "\n"
+             << "vco_wake_error_hz_w" << w << " = 0\n";
     return text.str();
 }
 
@@ -292,6 +295,65 @@ void test_vco_phase()
     double expected = (f / params.f_ref_hz - 25) / (params.f_ref_hz * 25);
     check(std::fabs(slope - expected) < 1e-6 * std::fabs(expected), "VCO phase error slope",
           format("%.6g ps a cycle, expected %.6g ps", slope * 1e12, expected * 1e12));
+}
+
+//------------------------------------------------------------------------------
+// VCO frequency after a wake
+//------------------------------------------------------------------------------
+
+// Errors of -40, -20, +10 MHz and then 0 at 10, 20, 30 and 40 to 80 ns: the
+// table is straight between points and held at both ends, and only a start
+// after the first one takes it.
+void test_wake_error()
+{
+    std::string text = parameter_text();
+    text = replace_line(text, "vco_wake_error_hz_w0", "vco_wake_error_hz_w0 = -40e6\n");
+    text = replace_line(text, "vco_wake_error_hz_w1", "vco_wake_error_hz_w1 = -20e6\n");
+    text = replace_line(text, "vco_wake_error_hz_w2", "vco_wake_error_hz_w2 = 10e6\n");
+    Params params = parse(text, keys_loop | keys_relock);
+
+    const double times[] = {0, 10e-9, 15e-9, 25e-9, 30e-9, 35e-9, 1e-6};
+    const double expected[] = {-40e6, -40e6, -30e6, -5e6, 10e6, 5e6, 0};
+    for (int k = 0; k < 7; ++k)
+        check(std::fabs(wake_error_hz(params, times[k]) - expected[k]) < 1,
+              "wake error at " + std::to_string(times[k] * 1e9) + " ns",
+              format("%.6g MHz, expected %.6g MHz", wake_error_hz(params, times[k]) / 1e6, expected[k] / 1e6));
+
+    std::string message;
+    check(rejects(replace_line(text, "vco_wake_time_s_w3", "vco_wake_time_s_w3 = 25e-9\n"), keys_loop | keys_relock,
+                  message) && message.find("rise") != std::string::npos,
+          "wake times must rise", message);
+    check(rejects(replace_line(text, "vco_wake_error_hz_w7", ""), keys_loop | keys_relock, message) &&
+              message.find("vco_wake_error_hz_w7") != std::string::npos,
+          "relock needs every wake point", message);
+    check(!rejects(replace_line(text, "vco_wake_error_hz_w7", ""), keys_loop, message),
+          "wake points not needed outside relock", message);
+
+    // first start, standby, wake: the frequency 15 ns into each start
+    Plant plant(params);
+    Controls controls;
+    controls.enable = controls.rf_enable = true;
+    controls.preset = true;
+    controls.tap_select = 4;
+    controls.band = 9;
+    const double f = plant.vco.frequency(9, 0.7);
+    const double period = 1 / params.f_ref_hz;
+    auto frequency_after = [&](double since) {
+        while (plant.time() < since - 1e-15)
+            plant.run_interval(controls);
+        return plant.frequency();
+    };
+    double first = frequency_after(5 * period);
+    controls.rf_enable = false;
+    frequency_after(20 * period);
+    double woken_at = plant.time();
+    controls.rf_enable = true;
+    double early = frequency_after(woken_at + 5 * period);
+    double late = frequency_after(woken_at + 400 * period);
+    check(std::fabs(first - f) < 1, "no wake error on the first start", format("%.9g, expected %.9g", first, f));
+    check(std::fabs(early - f - wake_error_hz(params, 5 * period)) < 1 && early < f,
+          "wake error 15.6 ns after the wake", format("%.9g GHz against %.9g GHz", early / 1e9, f / 1e9));
+    check(std::fabs(late - f) < 1, "wake error gone after the last point", format("%.9g, expected %.9g", late, f));
 }
 
 //------------------------------------------------------------------------------
@@ -622,6 +684,7 @@ int main()
     test_pump_dynamics();
     test_filter();
     test_vco_phase();
+    test_wake_error();
     test_dividers_and_pfd();
     test_bandwidth();
     test_counted_kvco();

@@ -53,7 +53,7 @@ Vtp     srcv_p  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 0)
 Vtn     srcv_n  vcc     dc 0 sin(0 {amp} {1/tvco} 0 0 180)
 Rtp     srcv_p  tank_p  {rtank}
 Rtn     srcv_n  tank_n  {rtank}
-xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer en vco_buffer
 * sampler input, about 40 fF a side
 xcsp    samp_p  0       cap_cmim w=5u l=5u
 xcsn    samp_n  0       cap_cmim w=5u l=5u

@@ -50,7 +50,7 @@ xbias   vcc vdd 0 enable rf_enable ib_vco ib_buffer ib_divider ib_fll_divider
 +       tap3 tap4 tap5 tap6 tap7 tap8 tap9 bias
 xcoil   coil_p coil_n vcc coil
 xvco    vcc 0 coil_p coil_n vtune band0 band1 band2 band3 ib_vco rf_enable vco
-xbuffer vcc 0 coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 
 *------------------------------------------------------------------------------
 * loads

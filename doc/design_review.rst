@@ -351,6 +351,11 @@ table gives the eight findings, each shown by such a run.
        figures.
      - Relock at -10 ps, the measured offset and +10 ps with the held error of
        bench/model/dac_mismatch.txt, which holds ten-seed figures of the ladder from vdd (design
-       failure notes 10.10 to 10.14); 831.3, 890.7 and 984.4 ns at typical, slow and fast (model
-       bench, signoff sim). The offset through the
-       divider chain has no operating point yet (pending pfd_windows).
+       failure notes 10.10 to 10.14). The offset through the divider chain has no operating point
+       yet (pending pfd_windows).
+   * - 28
+     - The VCO's varactor reference and tail bias were off in standby, so it woke 123 MHz off its
+       held curve.
+     - high
+     - Oscillator bias stays on in standby and only the tails switch.
+     - Model bench wake run, row vco_wake_return, at every corner.

@@ -223,6 +223,22 @@ was made. Figures are from the schematic at the corner named.
    1.4 ns in a 2.8 ns run. The temperature runs set option temp after reset, because reset restores
    the deck's own temperature.
 
+3.10 Tuning curve lost in standby (fixed)
+   The varactor gate reference and the tail gate took their current from ib_vco, which the bias
+   block switched off with rf_enable. In standby the reference fell to 0 V, and after a wake it
+   recovered through about 0.16 Mohm over microseconds. In the model bench's wake run at typical the
+   tank did not swing until 50 to 65 ns after rf_enable, then ran 122.6 MHz above its steady curve
+   100 to 120 ns after it, and relock read 1321.9 ns. Fix: ib_vco and ib_buffer are mirrored from
+   the PTAT core, which stays on in standby, and the VCO and vco_buffer switch only their tails with
+   rf_enable. The switched tails step their mirror gates at a wake, so both gate filters have twice
+   the capacitance at half the resistance, with the same pole. Two earlier fixes were dropped. An
+   always-on master for ib_vco alone left the buffer on the switched master, whose bias came up 30
+   to 90 ns after rf_enable, and the VCO 4.1 MHz off at slow. A second master for both outputs,
+   with a faster rf_enable shifter and a dummy load that held the switched master's drain up in
+   standby, lost the bias block's operating point in the filter, sampler and VCO decks at typical. The VCO now sits 0.28, 0.26 and 1.49 MHz from its steady curve
+   100 to 120 ns after a wake, and relock reads 818.8, 853.2 and 987.5 ns at typical, slow and fast
+   (model bench, signoff sim, schematic).
+
 4. Divider
 ==========
 

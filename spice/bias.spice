@@ -71,9 +71,14 @@ XPRF  pout  rf_h       vcc   vcc  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.
 XPOF  pout  en_h       vcc   vcc  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XWP   pout  vss  cparasitic c=10f
 
+* oscillator outputs, 50 uA each from the core
+* They stay on through standby, so the VCO's and the buffer's mirror gates
+* and the varactor reference hold their running levels and the tuning curve
+* is back when their tail switches close.
+XPO1  ib_vco         pbias vcc vcc sg13_hv_pmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
+XPO2  ib_buffer      pbias vcc vcc sg13_hv_pmos w=50u l=2u ng=10 as=8.5p ad=8.5p ps=60u pd=60u
+
 * 50 uA each, 0.47 master widths, within 1% for loads at 0.7 to 2.5 V
-XPO1  ib_vco         pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
-XPO2  ib_buffer      pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
 XPO3  ib_divider     pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
 XPO4  ib_fll_divider pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u
 XPO5  ib_c2c_clock   pout vcc vcc sg13_hv_pmos w=47u l=2u ng=10 as=8.0p ad=8.0p ps=57u pd=57u

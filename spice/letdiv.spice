@@ -18,7 +18,7 @@ xbias vcc vdd vss enable rf_enable ib_vco ib_buffer ib_divider ib_fll_divider
 * oscillator
 xcoil coil_p coil_n vcc coil
 xvco vcc vss coil_p coil_n vtune band0 band1 band2 band3 ib_vco rf_enable vco
-xbuffer vcc vss coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc vss coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 
 * clock and strobe
 xdivider vcc vdd vss clk_p clk_n div_reset release

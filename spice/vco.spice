@@ -13,8 +13,10 @@ XMD     ibias   ibias   sd      vss     sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=
 XRD     sd      vss     vss     rppd w=1u l=15u
 
 * tail gate filter
-XRF     ibias   ngate   vss     rppd w=0.5u l=40u
-XCF     ngate   vss     cap_cmim w=20u l=20u
+* 1.2 pF against the tail's 0.3 pF of gate, so the tail switch's step at a
+* wake moves ngate little; the RC pole stays near 12 MHz.
+XRF     ibias   ngate   vss     rppd w=0.5u l=20u
+XCF     ngate   vss     cap_cmim w=28u l=28u
 
 * tail, 54 x the diode, 2.7 mA
 * hv device because its drain sits one VBE below vcc
@@ -23,6 +25,9 @@ XRT     st      sw      vss     rppd w=10u l=1.9u
 XMS     sw      enable  vss     vss     sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 
 * varactor gate reference
+* ibias stays on through standby and only the tail switch follows enable,
+* because this reference settles through 0.16 Mohm and the varactors'
+* coupling over microseconds.
 * Two shunt references on 9 uA PTAT mirrors are averaged: a 1.3 x VBE
 * multiplier, flat over process, and a 2.85 x VGS multiplier on an lv nmos, which
 * follows the varactor threshold over process. The mean moves with about 1.4

@@ -14,7 +14,7 @@ btank_p tank_src_p 0    v = tank_cm + tank_amplitude / 2 * sin(2 * pi * (f_tank 
 btank_n tank_src_n 0    v = tank_cm - tank_amplitude / 2 * sin(2 * pi * (f_tank * time + phase_lock))
 rtank_p tank_src_p tank_p {tank_r}
 rtank_n tank_src_n tank_n {tank_r}
-xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 
 *------------------------------------------------------------------------------
 * reference, 320 MHz with 30 ps edges through 50 ohm, and the sampler

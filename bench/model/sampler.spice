@@ -16,7 +16,7 @@ vtank_p tank_src_p 0    sin({tank_cm} {tank_amplitude/2} {f_tank})
 vtank_n tank_src_n 0    sin({tank_cm} {-tank_amplitude/2} {f_tank})
 rtank_p tank_src_p tank_p {tank_r}
 rtank_n tank_src_n tank_n {tank_r}
-xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 XLCP    clk_p   0       cap_cmim w=5u l=5u
 XLCN    clk_n   0       cap_cmim w=5u l=5u
 

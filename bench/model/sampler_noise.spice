@@ -8,7 +8,7 @@
 * tank at its common mode, reference high so that the switches track
 vtank_p tank_p  0       {tank_cm}
 vtank_n tank_n  0       {tank_cm}
-xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 tank_p tank_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 XLCP    clk_p   0       cap_cmim w=5u l=5u
 XLCN    clk_n   0       cap_cmim w=5u l=5u
 vref    ref_src 0       {vdd}

@@ -20,7 +20,7 @@ XCT     vtune   0       cap_cmim w=31.6u l=31.6u
 
 xcoil   coil_p coil_n vcc coil
 xvco    vcc 0 coil_p coil_n vtune band0 band1 band2 band3 ib_vco rf_enable vco
-xbuffer vcc 0 coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer vco_buffer
+xbuffer vcc 0 coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 vref    ref_src 0       {vdd}
 rref    ref_src ref     50
 xsampler vdd 0 samp_p samp_n ref hold_p hold_n sampler

@@ -27,7 +27,7 @@ rn drive_n coil_n 1
 rbias ibias vss 20k
 .ends vco
 
-.subckt vco_buffer vcc vss tank_p tank_n samp_p samp_n clk_p clk_n ibias
+.subckt vco_buffer vcc vss tank_p tank_n samp_p samp_n clk_p clk_n ibias enable
 bsp samp_p vss v = fit_samp_cm + 0.5 * fit_samp_pp / fit_tank_pp * v(tank_p, tank_n)
 bsn samp_n vss v = fit_samp_cm - 0.5 * fit_samp_pp / fit_tank_pp * v(tank_p, tank_n)
 bcp clk_p vss v = v(vcc, vss) - 0.15 + 0.15 * tanh(20 * v(tank_p, tank_n))

@@ -48,6 +48,13 @@ calibration reaches at each corner and at every band that the keep rule accepts 
 the worst. Relock is judged at the measured PFD offset and at both ends of its plus or minus 10 ps
 budget, with the held error taken from the vtune_dac bench's ten-seed figures.
 
+In standby the VCO and vco_buffer switch off their tails alone. Their mirrors and the varactor's
+gate reference run on from the PTAT core, so the tuning curve returns within about 100 ns of a
+wake. The model bench runs that wake on transistors (bias, coil, VCO, buffer and its loads, from
+a settled standby at the calibrated band and vtune) and reads the frequency against a steady run at
+the same point in eight windows up to 120 ns. The model's relock takes that error after every wake,
+held at its last value.
+
 The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
 operating point. By hand at seed 1 no operating point was found at typical and slow, even by the transient
 fallback, and source stepping found one at fast. A run that needs the fallback gives no figure. It missed its
@@ -81,9 +88,10 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
-| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.235 MHz | 4.109 MHz | 4.424 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 831.3 ns | 890.7 ns | 984.4 ns | model, model bench (signoff sim at each corner), held DAC error from ten vtune_dac seeds of the vdd ladder | met |
-| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.372 ps | 0.473 ps | 0.323 ps | model, model bench, worst kept band | met |
+| VCO frequency against its steady curve 100 to 120 ns after a wake (project row) | 2 MHz or less | 0.284 MHz | 0.261 MHz | 1.492 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
+| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 818.8 ns | 853.2 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
+| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.166 ps | 0.092 ps | 0.150 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
 | Phase error at the start of the run | 20 ps or more | 28.75 ps | 28.45 ps | 28.96 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
 | End drift of the settling run (project row) | 2 ps/us or less | 0.88 ps/us | 0.64 ps/us | 0.24 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |

@@ -13,8 +13,8 @@ XMD     ibias   ibias   sd      vss     sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=
 XRD     sd      vss     vss     rppd w=1u l=15u
 
 * tail gate filter
-* 1.2 pF against the tail's 0.3 pF of gate, so the tail switch's step at a
-* wake moves ngate little; the RC pole stays near 12 MHz.
+* 1.2 pF, about four times the tail's gate, so the tail switch's step at a
+* wake moves ngate little. The pole stays near 12 MHz.
 XRF     ibias   ngate   vss     rppd w=0.5u l=20u
 XCF     ngate   vss     cap_cmim w=28u l=28u
 

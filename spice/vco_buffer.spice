@@ -65,9 +65,10 @@ XRLT    slt     sw      vss     rppd w=20u l=15u
 *------------------------------------------------------------------------------
 * standby switch
 *------------------------------------------------------------------------------
-* ibias stays on through standby and only this switch follows enable, so the
-* followers' loading on the tank is back within nanoseconds of a wake.
-* 160 um, about 12 mV at 3 mA
+* ibias stays on through standby and only this switch follows enable. A
+* mirror started from zero biased the followers 30 to 90 ns after a wake, and
+* the tank's frequency followed their loading.
+* 160 um, 12 mV at 3 mA
 XMS     sw      enable  vss     vss     sg13_lv_nmos w=160u l=0.13u ng=32 as=34p ad=34p ps=200u pd=200u
 
 *------------------------------------------------------------------------------

@@ -166,26 +166,18 @@ gm_code=$(figure calibrate.figures calibrate_gm_code)
 setup
 
 #------------------------------------------------------------------------------
-# VCO: drift from 105 C to -40 C at the lock band and vtune
+# VCO: drift from 105 C to -40 C, and return from standby, at the lock point
 #------------------------------------------------------------------------------
 
-# Only these runs override the corner temperature.
+# Only the drift runs override the corner temperature. The wake run raises
+# rf_enable from a settled standby and is read against a run that oscillates
+# from its operating point at the same band and vtune, as the curve's runs do.
 if [ "$step_only" = 0 ]; then
     for hot_cold in 105 -40; do
         measure vco-runs level "$band_lock" "$vtune_lock" 1.15n "vco_temp$hot_cold.txt" "$hot_cold" tank > vco_runs.spice
         simulate "vco_temp$hot_cold" vco.spice
     done
     measure vco-drift vco_temp105.txt vco_temp-40.txt 0.7e-9:1.15e-9 >> vco.figures
-fi
-
-#------------------------------------------------------------------------------
-# VCO: return from standby at the lock band and vtune
-#------------------------------------------------------------------------------
-
-# rf_enable rises from a settled standby with the band and vtune held. The
-# frequency is read against a run at the same band and vtune that oscillates
-# from its operating point, as the tuning curve's runs do.
-if [ "$step_only" = 0 ]; then
     measure vco-runs level "$band_lock" "$vtune_lock" 1.9n vco_steady.txt - tank > vco_runs.spice
     simulate vco_steady vco.spice
     measure vco-runs wake "$band_lock" "$vtune_lock" vco_wake.txt > vco_runs.spice

@@ -83,6 +83,17 @@ bool rejects(const std::string& text, unsigned groups, std::string& message)
     return false;
 }
 
+// VCO on, vtune preset from a ladder tap
+Controls preset_controls(int band, int tap)
+{
+    Controls controls;
+    controls.enable = controls.rf_enable = true;
+    controls.preset = true;
+    controls.tap_select = tap;
+    controls.band = band;
+    return controls;
+}
+
 std::string replace_line(const std::string& text, const std::string& key, const std::string& line)
 {
     std::istringstream input(text);
@@ -268,11 +279,7 @@ void test_vco_phase()
 {
     Params params = parse(parameter_text(), keys_loop);
     Plant plant(params);
-    Controls controls;
-    controls.enable = controls.rf_enable = true;
-    controls.preset = true;
-    controls.tap_select = 4;  // 0.7 V
-    controls.band = 9;
+    Controls controls = preset_controls(9, 4);
     const double f = plant.vco.frequency(9, 0.7);
     const double expected_f = 7.3e9 + 9 * 80e6 + 300e6 * (0.4 / 0.6);
 
@@ -331,11 +338,7 @@ void test_wake_error()
 
     // first start, standby, wake: the frequency 15 ns into each start
     Plant plant(params);
-    Controls controls;
-    controls.enable = controls.rf_enable = true;
-    controls.preset = true;
-    controls.tap_select = 4;
-    controls.band = 9;
+    Controls controls = preset_controls(9, 4);
     const double f = plant.vco.frequency(9, 0.7);
     const double period = 1 / params.f_ref_hz;
     auto frequency_after = [&](double since) {
@@ -368,11 +371,7 @@ void test_dividers_and_pfd()
 
     // no divided edges in reset; the release restarts within one VCO cycle
     Plant plant(params);
-    Controls controls;
-    controls.enable = controls.rf_enable = true;
-    controls.preset = true;
-    controls.tap_select = 3;
-    controls.band = 7;
+    Controls controls = preset_controls(7, 3);
     controls.div_reset = true;
     std::size_t edges_in_reset = 0;
     for (int k = 0; k < 50; ++k) {

@@ -81,24 +81,24 @@ figures marked model come from the C++ loop model on parameters measured from th
 
 | Row | Limit | Typical | Slow | Fast | Source and run | Status |
 |---|---|---|---|---|---|---|
-| VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.674 GHz | schematic, vco bench | met |
-| VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.768 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
-| Least overlap of adjacent bands | 1 MHz or more | 209.2 MHz | 158.7 MHz | 265.0 MHz | schematic, vco bench | met |
-| Band coverage margin (project row) | 0 MHz or more | 75.6 MHz | 22.7 MHz | 126.7 MHz | schematic, vco bench, keep margin of 13 counts | met |
+| VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.675 GHz | schematic, vco bench | met |
+| VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.767 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
+| Least overlap of adjacent bands | 1 MHz or more | 209.5 MHz | 159.7 MHz | 265.1 MHz | schematic, vco bench | met |
+| Band coverage margin (project row) | 0 MHz or more | 76.0 MHz | 24.8 MHz | 126.4 MHz | schematic, vco bench, keep margin of 13 counts | met |
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
-| Bias start-up (project row) | 1000 ns or less | 165.0 ns | 195.8 ns | 148.7 ns | schematic, bias bench | met |
+| Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency against its steady curve 100 to 120 ns after a wake (project row) | 2 MHz or less | 0.284 MHz | 0.261 MHz | 1.492 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
 | Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
 | Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 818.8 ns | 853.2 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
-| Settled phase error, last 40 cycles | 2 ps or less | 0.166 ps | 0.092 ps | 0.150 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| Phase error at the start of the run | 20 ps or more | 28.75 ps | 28.45 ps | 28.96 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 0.88 ps/us | 0.64 ps/us | 0.24 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
-| Pump code before limiting (project row) | 0.5 to 14.5 | 4.06 | 5.81 | 7.41 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 7.13% | 5.57% | 17.70% | model and schematic, loop bench (signoff sim at each corner) | met |
-| Power at typical | 100 mW or less | 70.48 mW | 69.24 mW | 71.88 mW | schematic, loop bench check run | met |
-| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.145 ps | 0.090 ps | 0.153 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Phase error at the start of the run | 20 ps or more | 28.75 ps | 28.46 ps | 28.98 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.71 ps/us | 0.64 ps/us | 0.42 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Pump code before limiting (project row) | 0.5 to 14.5 | 4.17 | 5.74 | 7.39 | schematic, loop bench | met |
+| Model against the settling run | 20% or less | 7.36% | 5.35% | 18.14% | model and schematic, loop bench (signoff sim at each corner) | met |
+| Power at typical | 100 mW or less | 70.84 mW | 69.91 mW | 71.78 mW | schematic, loop bench check run | met |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0013 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
 | Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench from held start states, since removed | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench from held start states, since removed | pending |
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
@@ -111,22 +111,19 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The rows of the specification were judged again in the clean-clone `.ci/run` of the commit that
-brought back the ladder from vdd and added the divider rebuild's second-round notes: SIGNOFF OPEN,
-26 of 32 items passed (the rest in `signoff/pending`) and both faults caught. Its figures for the
-VCO, bias, model and loop rows are those in the table. The table's vtune_dac rows come from the
-ten-seed runs it names. A clean-clone `.ci/run` of the present tree, whose divider bench no
-longer holds start states, ended SIGNOFF OPEN with 26 of 32 items passed and both faults
-caught, and `make check` took 157.7 CPU-minutes (40 minutes on eight cores) against its 150
-CPU-minute budget, most of it the divider runs, 18 of which found no operating point. The loop bench's
-figures per corner are those of its `signoff sim` runs (905, 1,045 and 993 s of CPU at typical, slow
-and fast), and the model bench's block runs took 168 and 185 s of CPU at slow in two `signoff sim`
-runs. The whole `signoff run` of `make check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`) is the
-reference.
+The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that keeps
+the oscillator's bias through standby: SIGNOFF OPEN, 27 of 33 items passed (the rest in
+`signoff/pending`) and both faults caught. The model rows there equal those of the `signoff sim`
+runs named in the table. `make check` took 157.4 CPU-minutes (46 minutes on eight cores) against its
+150 CPU-minute budget, most of it the divider runs, and the model bench's block runs took 266, 280
+and 342 s of CPU at typical, slow and fast, of which the wake run took 126, 121 and 154 s. The
+table's vtune_dac rows come from the ten-seed runs they name. The whole `signoff run` of `make
+check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`)
+is the reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block
-runs as the model bench) give a model cold start that locks in 180.6, 180.6 and 135.7 us of simulated
-time at typical, slow and fast, in 0.04 to 0.05 s of CPU (model, `letdiv-model FILE coldstart` by
+runs as the model bench) give a model cold start that locks in 181.6, 181.6 and 136.8 us of simulated
+time at typical, slow and fast, in 0.06 to 0.09 s of CPU (model, `letdiv-model FILE coldstart` by
 hand). The model's jitter estimate takes the VCO's noise from its impulse sensitivity (kicks in one
 transient) and device noise, and the sampler's and pump's from .noise at their bias points, all
 shaped by the model's transfer functions. The plots are `doc/plots/vco_tuning.png` (tuning curves,

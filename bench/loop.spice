@@ -135,7 +135,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n)
+wrdata phase.txt v(ref) v(xdut.coil_p) v(xdut.coil_n) v(xdut.hold_p) v(xdut.hold_n) v(xdut.fll_clock)
 wrdata check.txt v(xdut.hold_p) v(xdut.hold_n) v(vtune) v(xdut.pump) v(xdut.fll_clock)
 if supply_ramp = 1
   set filetype=ascii

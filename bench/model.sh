@@ -310,36 +310,23 @@ fi
 # PFD windows: divided edges stepped against the reference
 #------------------------------------------------------------------------------
 
-# The step mode runs without the logic, so it needs no PFD window.
+# The step mode runs without the logic, so it needs no PFD window. The
+# chain's delay from the tank to the divided edge at the PFD is typed in
+# from the loop bench's check runs, because no deck of the divider chain
+# alone finds an operating point (pending pfd_windows).
 pfd_cycles=29
 pfd_step=9e-12
+pfd_first=-90e-12
 pfd_period=1.6e-9
 if [ "$step_only" = 0 ]; then
     {
         echo ".param t_ref=$pfd_period cycles=$pfd_cycles"
-        measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd"
+        measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$pfd_first" "$vdd"
     } > pfd_params.spice
     simulate pfd pfd.spice
-    measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$vdd" \
-        "$(figure sampler.figures sampler_delay_s)" "$period" > pfd.figures
-fi
-
-#------------------------------------------------------------------------------
-# PFD offset: divided edges through the whole chain with the tank at lock
-#------------------------------------------------------------------------------
-
-# The receivers' self-bias needs about 20 ns after the release before their
-# delay holds, and four divided edges follow. The deck needs a divider with
-# hold and request ports and an FLL divider with a DC state, which it lacks
-# (design failure note 6.17), so it runs only with MODEL_PFD_CHAIN=1; else
-# the offset stays the window centre's alone, and pfd_chain_measured says so.
-if [ "$step_only" = 0 ] && [ "${MODEL_PFD_CHAIN:-0}" = 1 ]; then
-    echo ".param f_tank=f_lock phase_lock=$phase_zero t_release=1n t_stop=34.2n" > pfd_chain_params.spice
-    simulate pfd_chain pfd_chain.spice
-    measure pfd-chain pfd_chain_tran.txt "$vdd" 21e-9 "$(figure pfd.figures pfd_centre_s)" "$period" > pfd_chain.figures
-    echo "pfd_chain_measured = 1" >> pfd_chain.figures
-elif [ "$step_only" = 0 ]; then
-    { grep -E '^pfd_offset_s ' pfd.figures; echo "pfd_chain_measured = 0"; } > pfd_chain.figures
+    chain_delay=$(figure "$root/bench/model/pfd_chain.txt" "${corner}_chain_delay_s")
+    measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$pfd_first" "$vdd" "$f_ref" \
+        "$(figure sampler.figures sampler_delay_s)" "$chain_delay" "$period" > pfd.figures
 fi
 
 #------------------------------------------------------------------------------

@@ -76,6 +76,11 @@ START_OFFSET  = 27e-12
 CHECK_SKIP   = 0.5
 CHECK_CYCLES = 10
 CHECK_OFFSET = 35e-12
+# The check run's chain delay is read from the FLL clock edges of its second
+# half, where the receivers' bias has settled to within about a picosecond;
+# the model bench reads it from CHAIN_TABLE, typed in from this figure.
+CHAIN_SPREAD = 5e-12
+CHAIN_TABLE  = os.path.join(ROOT, "bench", "model", "pfd_chain.txt")
 
 # The whole deck's start state comes from a supply ramp at 150 ps steps. The
 # bias settles within 500 ns at every corner, and in the last 20 ns no node
@@ -370,6 +375,51 @@ def start_phase(phase_file, start, threshold):
     if not crossings:
         raise BenchError("no VCO crossing after the first sampling edge in %s" % phase_file)
     return crossings[0] - edges[0]
+
+
+def rising_edges(times, values, threshold):
+    """Times where VALUES cross THRESHOLD upward, interpolated."""
+    return falling_edges(times, [-v for v in values], -threshold)
+
+
+def chain_delay(phase_file, start, threshold, t_vco, spread_limit=CHAIN_SPREAD):
+    """Delay from the tank's rising crossing to each rising FLL clock edge at
+    the PFD from START on, folded into one VCO period: any VCO period may
+    hold the divided edge. Circular mean, its largest deviation and the
+    number of edges; fewer than three edges, or edges spread by more than
+    SPREAD_LIMIT about their mean, fail."""
+    if t_vco <= 0:
+        raise BenchError("VCO period of %.4g s is not positive" % t_vco)
+    data = columns(phase_file)
+    for name in ("time", "v(xdut.coil_p)", "v(xdut.coil_n)", "v(xdut.fll_clock)"):
+        if name not in data:
+            raise BenchError("no vector %s in %s" % (name, phase_file))
+    times = data["time"]
+    crossings = rising_crossings(times, data["v(xdut.coil_p)"], data["v(xdut.coil_n)"])
+    delays = []
+    for edge in rising_edges(times, data["v(xdut.fll_clock)"], threshold):
+        before = [c for c in crossings if c <= edge]
+        if edge >= start and before:
+            delays.append(edge - before[-1])
+    if len(delays) < 3:
+        raise BenchError("%d FLL clock edges after %g s in %s, not 3" % (len(delays), start, phase_file))
+    angle = math.atan2(sum(math.sin(2 * math.pi * d / t_vco) for d in delays),
+                       sum(math.cos(2 * math.pi * d / t_vco) for d in delays))
+    folded = (angle / (2 * math.pi) * t_vco) % t_vco
+    spread = max(abs(folded_difference(d, folded, t_vco)) for d in delays)
+    if spread > spread_limit:
+        raise BenchError("FLL clock edges spread by %.3g s about their mean in %s, not settled" % (spread, phase_file))
+    return folded, spread, len(delays)
+
+
+def folded_difference(a, b, period):
+    """A less B, folded into plus or minus half a PERIOD."""
+    return (a - b + period / 2) % period - period / 2
+
+
+def chain_table(path, corner):
+    """The model bench's typed-in chain delay at CORNER."""
+    return figure(path, "%s_chain_delay_s" % corner)
 
 
 def settled(figures, drift=SETTLE_DRIFT, spread=SETTLE_SPREAD):
@@ -946,6 +996,16 @@ def command_check_figures(arguments):
         show("check_fll_ratio", figure("fll.figures", "period_ps") / figure("vco.figures", "period_ps"), 5)
     except BenchError as error:
         sys.stderr.write("loop_bench: no FLL ratio from the check run: %s\n" % error)
+        failed += 1
+    try:
+        delay, spread, edges = chain_delay("check.phase.txt", start + CHECK_CYCLES / 2 * T_REF, vdd / 2, 1 / F_TARGET)
+        show("check_chain_delay_ps", 1e12 * delay, 2)
+        show("check_chain_spread_ps", 1e12 * spread, 2)
+        show("check_chain_edges", "%d" % edges)
+        typed = chain_table(CHAIN_TABLE, environment("SIGNOFF_CORNER"))
+        show("check_chain_table_error_ps", 1e12 * abs(folded_difference(delay, typed, 1 / F_TARGET)), 2)
+    except BenchError as error:
+        sys.stderr.write("loop_bench: no chain delay from the check run: %s\n" % error)
         failed += 1
     try:
         # aimed at the stand-in's lock phase plus CHECK_OFFSET, modulo a VCO period

@@ -455,29 +455,37 @@ def sampler_noise(args):
     show("noise_sampler_v2_hz", held)
     show("noise_sampler_flicker_corner_hz", corner * floor / held)
 
-def pfd_delays(t_ref, cycles, step):
-    # The reference input's centring delay puts the windows' centre near the
-    # sampler delay, so the steps run from well below zero to well above it.
-    return [(k - cycles // 2 + 4) * step for k in range(cycles)]
+def pfd_delays(cycles, step, first):
+    # The reference input's centring delay sets where the windows lie, so
+    # the steps start at FIRST, before the outer window's leading edge.
+    return [first + k * step for k in range(cycles)]
 
-# pfd-source T_REF CYCLES STEP VDD  divided edges stepped against the reference
+# pfd-source T_REF CYCLES STEP FIRST VDD  divided edges stepped against the reference
 def pfd_source(args):
-    t_ref, cycles, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[3], "vdd")
+    t_ref, cycles, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[4], "vdd")
     shown.append("vdiv div_src 0 pwl(0 0")
-    for k, d in enumerate(pfd_delays(t_ref, cycles, step)):
+    for k, d in enumerate(pfd_delays(cycles, step, number(args[3], "first"))):
         rise = (k + 1.25) * t_ref + d
         shown.append("+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" % (rise, rise + 30e-12, vdd, rise + t_ref / 2, vdd, rise + t_ref / 2 + 30e-12))
     shown.append("+ )")
 
-# pfd FILE T_REF CYCLES STEP VDD SAMPLER_DELAY T_VCO  window half-widths
+# pfd FILE T_REF CYCLES STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO
+# window half-widths and centre, and the lock point's offset from the
+# centre: at lock the tank crosses one sampler delay after the reference's
+# falling edge, half a reference period (50% duty) after the rising edge
+# that the PFD compares, and the divided edge reaches the PFD the chain's
+# delay later, modulo one VCO period
 def pfd(args):
+    if len(args) != 10:
+        fail("pfd needs FILE T_REF CYCLES STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO")
     t, inner, outer = columns(args[0], 3)
-    t_ref, cycles, step, vdd = number(args[1], "t_ref"), int(args[2]), number(args[3], "step"), number(args[4], "vdd")
-    sampler_delay, t_vco = number(args[5], "sampler delay"), number(args[6], "t_vco")
+    t_ref, cycles, step = number(args[1], "t_ref"), int(args[2]), number(args[3], "step")
+    first, vdd, f_ref = number(args[4], "first"), number(args[5], "vdd"), number(args[6], "f_ref")
+    sampler_delay, chain_delay, t_vco = number(args[7], "sampler delay"), number(args[8], "chain delay"), number(args[9], "t_vco")
     def level(values, when):
         i = min(range(len(t)), key=lambda j: abs(t[j] - when))
         return 1 if values[i] > vdd / 2 else 0
-    delays = pfd_delays(t_ref, cycles, step)
+    delays = pfd_delays(cycles, step, first)
     results = {}
     for name, values in (("inner", inner), ("outer", outer)):
         flags = [level(values, (k + 2.1) * t_ref) for k in range(cycles)]
@@ -497,39 +505,11 @@ def pfd(args):
         results[name] = centre
     centre = 0.5 * (results["inner"] + results["outer"])
     show("pfd_centre_s", centre)
-    offset = (centre - sampler_delay + t_vco / 2) % t_vco - t_vco / 2
+    show("pfd_chain_delay_s", chain_delay)
+    lock = 0.5 / f_ref + sampler_delay + chain_delay
+    offset = (lock - centre + t_vco / 2) % t_vco - t_vco / 2
     show("pfd_offset_s", offset)
-
-# pfd-chain FILE VDD T_START CENTRE T_VCO  PFD offset through the divider
-# chain: each divided rising edge at the PFD from T_START on against the
-# reference's last rising edge, taken modulo a VCO period, because any VCO
-# period may hold the divided edge, and the window centre less that delay
-def pfd_chain(args):
-    t, ref, divided = columns(args[0], 3)[:3]
-    vdd, start = number(args[1], "vdd"), number(args[2], "t_start")
-    centre, t_vco = number(args[3], "centre"), number(args[4], "t_vco")
-    refs = crossings(t, ref, vdd / 2)
-    edges = [e for e in crossings(t, divided, vdd / 2) if e >= start]
-    if len(edges) < 4:
-        fail("%s: fewer than 4 divided edges after %.4g s" % (args[0], start))
-    delays = []
-    for edge in edges:
-        before = [r for r in refs if r <= edge]
-        if not before:
-            fail("no reference edge before the divided edge at %.4g s" % edge)
-        delays.append(edge - before[-1])
-    # circular mean over a VCO period, then the spread about it
-    angle = math.atan2(sum(math.sin(2 * math.pi * d / t_vco) for d in delays),
-                       sum(math.cos(2 * math.pi * d / t_vco) for d in delays))
-    folded = (angle / (2 * math.pi) * t_vco) % t_vco
-    spread = max(abs((d - folded + t_vco / 2) % t_vco - t_vco / 2) for d in delays)
-    if spread > 0.05 * t_vco:
-        fail("the divided edges spread by %.3g s about their mean, not settled" % spread)
-    show("pfd_chain_delay_s", sum(delays) / len(delays))
-    show("pfd_chain_folded_s", folded)
-    show("pfd_chain_spread_s", spread)
-    show("pfd_chain_edges", len(delays))
-    show("pfd_offset_s", (centre - folded + t_vco / 2) % t_vco - t_vco / 2)
+    show("pfd_lock_offset_ps", offset * 1e12)
 
 # receiver AC_FILE NOISE_FILE F_CLOCK SWING  cml2cmos jitter: noise referred to
 # the input over the passband, against the input slope of a sine of the CML
@@ -1001,9 +981,8 @@ def params(args):
         lines.append("# only the keys of the model's step mode, without the drift, noise, DAC, kicked VCO, FLL pump and PFD runs")
     else:
         lines.append("# noise_* values are estimates from impulse sensitivity and device noise, not simulated phase noise")
-        chain = value(folder, "pfd_chain.figures", "pfd_chain_measured") == 1
-        lines.append("# pfd_offset_s is the PFD window centre less the sampler's lock point, " +
-                     ("through the divider chain" if chain else "without the divider chain's delay"))
+        lines.append("# pfd_offset_s is the divided edge at the PFD with the tank at the sampler's held zero, "
+                     "less the windows' centre, through the divider chain of bench/model/pfd_chain.txt")
     lines += ["f_ref_hz = %s" % plan.REFERENCE_HZ, "n_div = %d" % plan.DIVIDE_RATIO, "temp_c = %g" % temp]
     lines += pick(folder, "vco.figures", r"vco_.*")
     lines += ["# sampler_amplitude_v, pump_offset_a and pump_gm_s_c* come from the pump settled at fixed phases (clocked run)",
@@ -1018,8 +997,7 @@ def params(args):
         lines += pick(folder, "pumps.figures", "fll_pump_up_a|fll_pump_dn_a")
     lines += pick(folder, "filter.figures", "filter_(r_ohm|c1_f|c2_f)")
     if not step_only:
-        lines += pick(folder, "pfd.figures", "pfd_(inner|outer)_s")
-        lines += pick(folder, "pfd_chain.figures", "pfd_offset_s")
+        lines += pick(folder, "pfd.figures", "pfd_(inner|outer|offset)_s")
     if not step_only:
         lines.append("# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt")
         lines.append("# vco_wake_* are the wake run's frequency less the steady run's, at the lock band and vtune")
@@ -1043,8 +1021,7 @@ def printed(args):
     lines += pick(folder, "wake.figures", "vco_steady_hz|vco_wake_(peak_)?error_mhz")
     lines += pick(folder, "filter.figures", "filter_fit_error")
     lines += pick(folder, "bank.figures", "vco_band_fit_miss_hz")
-    lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s")
-    lines += pick(folder, "pfd_chain.figures", r"pfd_chain_.*")
+    lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s|pfd_chain_delay_s|pfd_lock_offset_ps")
     lines += pick(folder, "sampler.figures", "hold_cm_v")
     lines += pick(folder, "derived.figures", "pump_gm_transient_ratio|pump_gm_clocked_ratio|sampler_amplitude_sliding_v")
     lines += pick(folder, "clocked.figures", "pump_gm_clocked_s")
@@ -1182,7 +1159,7 @@ commands = {"band-law": band_law, "frequency": frequency,
             "sampler": sampler, "pumps": pumps, "pump-source": pump_source, "sampler-noise": sampler_noise,
             "pfd-source": pfd_source, "pfd": pfd, "receiver": receiver,
             "clocked": clocked, "dynamics": dynamics, "dac": dac, "params": params, "printed": printed,
-            "vco-runs": vco_runs, "derive": derive, "pfd-chain": pfd_chain,
+            "vco-runs": vco_runs, "derive": derive,
             "cml-jitter": cml_jitter, "vco-table": vco_table,
             "run-log": run_log, "deck-times": deck_times, "clocked-phases": clocked_phases,
             "vco-drift": vco_drift, "wake": wake}

@@ -219,6 +219,65 @@ class StartPhaseTest(unittest.TestCase):
             bench.start_phase(path, 1.9e-9, 0.6)
 
 
+# tank crossings at 40 ps plus whole 125 ps periods; FLL clock rises at the
+# given times, each high for 1.5 ns
+def chain_file(folder, rises, names="time v(xdut.coil_p) v(xdut.coil_n) v(xdut.fll_clock)"):
+    lines = [names]
+    for i in range(0, 14000, 2):
+        t = i * 1e-12
+        vco = 0.2 * math.sin(2 * math.pi * 8e9 * (t - 40e-12))
+        clock = 1.2 if any(r <= t < r + 1.5e-9 for r in rises) else 0.0
+        lines.append("%r %r %r %r" % (t, 3.3 + vco, 3.3 - vco, clock))
+    return write(folder, "chain.txt", "\n".join(lines) + "\n")
+
+
+class ChainDelayTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_known_delay_folds_into_one_period(self):
+        # 1000 ps is 7 periods and 85 ps after the crossing at 40 ps
+        path = chain_file(self.folder, [1001e-12 + k * 3.125e-9 for k in range(4)])
+        delay, spread, edges = bench.chain_delay(path, 0.5e-9, 0.6, 125e-12)
+        self.assertAlmostEqual(delay * 1e12, 85, delta=1.5)
+        self.assertLess(spread * 1e12, 1.0)
+        self.assertEqual(edges, 4)
+        # the first edge is left out when the window starts after it
+        self.assertEqual(bench.chain_delay(path, 1.5e-9, 0.6, 125e-12)[2], 3)
+
+    def test_circular_mean_across_the_period_boundary(self):
+        # edges 1.5 ps before and 2.5 ps after a crossing: mean 0.5 ps, not 62.5 ps
+        rises = [k * 3.125e-9 + 40e-12 + 1000e-12 + (-1.5e-12 if k % 2 else 2.5e-12) for k in range(4)]
+        delay, spread, _ = bench.chain_delay(chain_file(self.folder, rises), 0.5e-9, 0.6, 125e-12)
+        self.assertAlmostEqual(bench.folded_difference(delay, 0.5e-12, 125e-12) * 1e12, 0, delta=1.5)
+        self.assertAlmostEqual(spread * 1e12, 2, delta=1.5)
+
+    def test_unsettled_short_or_garbled_records_fail(self):
+        spread = [1001e-12 + k * 3.125e-9 + k * 4e-12 for k in range(4)]
+        with self.assertRaises(bench.BenchError):
+            bench.chain_delay(chain_file(self.folder, spread), 0.5e-9, 0.6, 125e-12)
+        with self.assertRaises(bench.BenchError):
+            bench.chain_delay(chain_file(self.folder, [1001e-12, 4126e-12]), 0.5e-9, 0.6, 125e-12)
+        nameless = chain_file(self.folder, [1001e-12 + k * 3.125e-9 for k in range(4)],
+                              "time v(xdut.coil_p) v(xdut.coil_n) v(fll)")
+        with self.assertRaises(bench.BenchError):
+            bench.chain_delay(nameless, 0.5e-9, 0.6, 125e-12)
+        with self.assertRaises(bench.BenchError):
+            bench.chain_delay(os.path.join(self.folder, "none.txt"), 0.5e-9, 0.6, 125e-12)
+
+    def test_folded_difference_in_both_orders(self):
+        self.assertAlmostEqual(bench.folded_difference(120e-12, 5e-12, 125e-12) * 1e12, -10)
+        self.assertAlmostEqual(bench.folded_difference(5e-12, 120e-12, 125e-12) * 1e12, 10)
+        self.assertAlmostEqual(bench.folded_difference(30e-12, 20e-12, 125e-12) * 1e12, 10)
+
+    def test_chain_table_by_corner(self):
+        path = write(self.folder, "table.txt", "# typed in\ntypical_chain_delay_s = 2.4e-11\nslow_chain_delay_s = 9.7e-11\n")
+        self.assertAlmostEqual(bench.chain_table(path, "slow"), 9.7e-11)
+        self.assertAlmostEqual(bench.chain_table(path, "typical"), 2.4e-11)
+        with self.assertRaises(bench.BenchError):
+            bench.chain_table(path, "fast")
+
+
 class SettleTest(unittest.TestCase):
     def test_drift_and_spread_must_settle(self):
         self.assertTrue(bench.settled({"drift_ps_per_us": -0.9, "lock_error_ps": 0.45}))

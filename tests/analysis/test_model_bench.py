@@ -267,7 +267,7 @@ class ModelBenchTest(unittest.TestCase):
     #--------------------------------------------------------------------------
 
     def test_pfd_windows(self):
-        args = ("3.125e-9", "40", "4e-12", "1.2", "20e-12", "125e-12")
+        args = ("3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12", "86e-12", "125e-12")
         got = self.measure("pfd", "pfd.txt", *args)
         self.expect(got, "pfd_inner_lag_s", 34e-12, 0.1e-12)
         self.expect(got, "pfd_inner_lead_s", 26e-12, 0.1e-12)
@@ -280,21 +280,34 @@ class ModelBenchTest(unittest.TestCase):
         self.expect(got, "pfd_inner_lead_s", 2e-12, 0.1e-12)
         self.expect(got, "pfd_outer_s", 60e-12, 0.1e-12)
         self.expect(got, "pfd_centre_s", 27e-12, 0.1e-12)
-        self.expect(got, "pfd_offset_s", 7e-12, 0.1e-12)
         self.refuse("pfd", "pfd_never.txt", *args)
         self.refuse("pfd", "pfd_open.txt", *args)
+        self.refuse("pfd", "pfd_centred.txt", *args[:-1])
+        self.refuse("pfd", "no_such_file.txt", *args)
 
-    # 412 ps folds to 37 ps and 470 ps to 95 ps of a 125 ps VCO period, so
-    # with the window centre at 27 ps the offsets are -10 ps and +57 ps
-    def test_pfd_chain(self):
-        got = self.measure("pfd-chain", "chain_412.txt", "1.2", "3e-9", "27e-12", "125e-12")
-        self.expect(got, "pfd_chain_delay_s", 412e-12, 0.5e-12)
-        self.expect(got, "pfd_chain_folded_s", 37e-12, 0.5e-12)
-        self.expect(got, "pfd_offset_s", -10e-12, 0.5e-12)
-        got = self.measure("pfd-chain", "chain_470.txt", "1.2", "3e-9", "27e-12", "125e-12")
-        self.expect(got, "pfd_offset_s", 57e-12, 0.5e-12)
-        self.refuse("pfd-chain", "chain_short.txt", "1.2", "3e-9", "27e-12", "125e-12")
-        self.refuse("pfd-chain", "no_such_file.txt", "1.2", "3e-9", "27e-12", "125e-12")
+    # the k-th divided edge rises FIRST + k STEP after the k-th reference edge
+    def test_pfd_source_starts_at_first(self):
+        lines = model_bench.run(["pfd-source", "1.6e-9", "3", "9e-12", "90e-12", "1.2"])
+        rises = [float(line.split()[1]) for line in lines[1:-1]]
+        for k, rise in enumerate(rises):
+            self.assertAlmostEqual(rise, (k + 1.25) * 1.6e-9 + 90e-12 + k * 9e-12, delta=1e-15)
+        self.assertEqual(len(rises), 3)
+        self.refuse("pfd-source", "1.6e-9", "3", "9e-12", "first", "1.2")
+
+    # With the centre at 27 ps, the tank 20 ps after the falling edge at
+    # 1562.5 ps and 86 ps of chain, the divided edge comes at 1668.5 ps, 16.5
+    # ps after a centre 13 VCO periods on; 30 ps of chain gives 1612.5 ps,
+    # 39.5 ps before one. Dropping the half period, or taking it in whole
+    # reference periods, moves both by 62.5 ps.
+    def test_pfd_lock_offset_through_the_chain(self):
+        base = ["3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12"]
+        got = self.measure("pfd", "pfd_centred.txt", *(base + ["86e-12", "125e-12"]))
+        self.expect(got, "pfd_offset_s", 16.5e-12, 0.1e-12)
+        self.expect(got, "pfd_lock_offset_ps", 16.5, 0.1)
+        self.expect(got, "pfd_chain_delay_s", 86e-12, 0.01e-12)
+        got = self.measure("pfd", "pfd_centred.txt", *(base + ["30e-12", "125e-12"]))
+        self.expect(got, "pfd_offset_s", -39.5e-12, 0.1e-12)
+        self.refuse("pfd", "pfd_centred.txt", *(base + ["none", "125e-12"]))
 
     #--------------------------------------------------------------------------
     # vtune_dac: a double step, comparator offset, drift, broken ladders

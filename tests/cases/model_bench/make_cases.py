@@ -279,25 +279,6 @@ with open(os.path.join(folder, "dynamics_short.txt"), "w") as out:
 with open(os.path.join(folder, "dynamics_flat.txt"), "w") as out:
     out.writelines("%d 1.0e-02 -2.2e-08\n" % (k // 6) for k in range(18))
 
-# divided edges at the PFD 412 ps and 470 ps after each reference edge, the
-# reference rising over 30 ps every 3.125 ns, 1.2 V CMOS
-def chain_case(name, delay, count):
-    rows = []
-    for i in range(int(count * 3.125e-9 / 5e-12)):
-        t = i * 5e-12
-        local = t % 3.125e-9
-        ref = 1.2 * min(1, local / 30e-12) if local < 1.5625e-9 else 1.2 * max(0, 1 - (local - 1.5625e-9) / 30e-12)
-        shifted = (t - delay) % 3.125e-9 if t >= delay else 2e-9
-        divided = 1.2 * min(1, shifted / 30e-12) if shifted < 1.5625e-9 else 1.2 * max(0, 1 - (shifted - 1.5625e-9) / 30e-12)
-        rows.append((t, ref, divided, 0, 0))
-    write(name, rows)
-
-
-chain_case("chain_412.txt", 412e-12, 8)
-chain_case("chain_470.txt", 470e-12, 8)
-chain_case("chain_short.txt", 412e-12, 2)
-
-
 # ngspice logs: a singular matrix is accepted only inside a stepped operating
 # point that completed
 LOGS = {

@@ -314,10 +314,10 @@ fi
 # chain's delay from the tank to the divided edge at the PFD is typed in
 # from the loop bench's check runs, because no deck of the divider chain
 # alone finds an operating point (pending pfd_windows).
-pfd_cycles=29
+pfd_cycles=39
 pfd_step=9e-12
-pfd_first=-90e-12
-pfd_period=1.6e-9
+pfd_first=90e-12
+pfd_period=2.4e-9
 if [ "$step_only" = 0 ]; then
     {
         echo ".param t_ref=$pfd_period cycles=$pfd_cycles"

@@ -351,11 +351,17 @@ table gives the eight findings, each shown by such a run.
        figures.
      - Relock at -10 ps, the measured offset and +10 ps with the held error of
        bench/model/dac_mismatch.txt, which holds ten-seed figures of the ladder from vdd (design
-       failure notes 10.10 to 10.14). The offset through the divider chain has no operating point
-       yet (pending pfd_windows).
+       failure notes 10.10 to 10.14). The offset through the divider chain is row 29's.
    * - 28
      - The VCO's varactor reference and tail bias were off in standby, so it woke 123 MHz off its
        held curve.
      - high
      - Oscillator bias stays on in standby and only the tails switch.
      - Model bench wake run, row vco_wake_return, at every corner.
+   * - 29
+     - Windows centred without the chain's delay or the hold's half period; lock point 20 to 40 ps
+       off.
+     - high
+     - Divider clocked on the VCO's falling crossings; corner-tracking delay in the PFD's reference
+       input.
+     - Row pfd_lock_offset at every corner.

@@ -1053,15 +1053,15 @@ was made. Figures are from the schematic at the corner named.
    -80 ps. The same decks on steps from -79 ps ran, and so did the model bench's 29-cycle deck at
    every corner. A resistor between the pump and that source is not tried.
 
-6.15 PFD offset left out the divider chain (open)
+6.15 PFD offset left out the divider chain (fixed, note 6.44)
    The window centre was measured against the sampler's lock point with ideal edges at the PFD, so
    the delay from the tank through vco_buffer, divider, fll_divider and cml2cmos was missing. The
    model bench now holds a deck of those blocks and the PFD, with the tank at the sampler's lock
    point, that measures each divided edge at the PFD once the receivers have settled and folds it
    into one VCO period. It has not run: with the divider before its redesign, held through its
    operating point by its start state, and with the rebuilt divider, its operating point failed
-   (note 6.17). The bench runs it only with MODEL_PFD_CHAIN=1 and otherwise prints
-   pfd_chain_measured = 0, and relock is judged at both ends of the plus or minus 10 ps budget.
+   (note 6.17). The bench ran it only with MODEL_PFD_CHAIN=1 and otherwise printed
+   pfd_chain_measured = 0, and relock was judged at both ends of the plus or minus 10 ps budget.
 
 6.16 VCO phase noise set by a small swing
    The estimate of -106.8 dBc/Hz at 1 MHz at typical (-105.2 at slow) is well short of what a Q of
@@ -1455,6 +1455,37 @@ was made. Figures are from the schematic at the corner named.
    supply ramp stopped at 2.07 ns with a time step too small on xdut.xvco.xq1, so the check run
    gave no sign and no FLL count there, and the run ended SIGNOFF FAIL. The receiver was taken out
    of the product again. Open: the held-start ramp with the reworked receiver at fast.
+
+6.44 Windows centred without the chain's delay and the hold's half period (fixed)
+   pfd.spice centred the windows one sampler delay after the rising reference edge. At lock the
+   tank crosses one sampler delay after the falling edge, 12.5 VCO periods later, and the divided
+   edge reaches the PFD the chain's delay after that, modulo one VCO period. The loop bench's check
+   run, the one deck that holds the whole chain, gave that delay from the tank's rising crossing to
+   the FLL clock at the PFD as 86.0, 33.4 and 30.0 ps at typical, slow and fast (mean of the five
+   edges of its second half, signoff sim at each corner), so with the windows' centre at 31.5, 49.5
+   and 20.3 ps (model bench, 9 ps steps) the lock point sat 19.9, -40.2 and -33.8 ps from the
+   centre. The committed model parameters with pfd_offset_s at 20.1, -39.6 and -33.8 ps (from the
+   last edges alone) gave relock of 896.9, 1003.2 and 1075.0 ns (letdiv-model relock by hand). The model bench's offset also had the
+   opposite sign to the model's, which reads a positive offset as a late divided edge; relock was
+   judged at plus and minus 10 ps, which hid both.
+   The chain's delay moves with corner by close to a VCO period. A CMOS delay in the reference
+   input alone, with the rising-edge clocking, could not follow it modulo one period: the best
+   length left about 11 ps at fast (kit delay runs and 9 ps PFD runs by hand, not adopted). A
+   dlygate4sd1_1 and a buf_1 with the clocking below left 39.6, 36.6 and 31.5 ps (PFD runs at 3 ps
+   steps by hand, not adopted). Fix: the top level clocks the divider on the VCO's falling
+   crossings, which moved the chain's delay by 62.5 ps to 23.54, 95.85 and 92.49 ps (check runs);
+   and the reference passes a dlygate4sd1_1, an inv_2, 2.7 kohm of rhigh into a 1.4 um square MIM
+   and an inv_1 before its buf_1, about 200 ps at typical, the RC stage's smaller spread at slow
+   bringing slow in line. PFD runs at 3 ps steps by hand put the lock point 4.3, -3.8 and 3.0 ps
+   from the centre, and the model bench 4.94, 0.03 and 3.00 ps (make model-params, 9 ps steps); the
+   windows' widths did not change. The stepped PFD deck's 1.6 ns cycle
+   then left the outer flag clear beyond the window at slow; it now runs 2.4 ns, which gave the same
+   windows as 3.125 ns there. The chain's delay is typed into bench/model/pfd_chain.txt, the loop
+   bench's row pfd_chain_table holds it to the check run, and the model bench's row
+   pfd_lock_offset gives the offset. The offset is taken at the sampler's held zero. In the clocked
+   run before the change the pump current crossed zero 1.6, 0.7 and 3.3 ps later, interpolated
+   between its two phases, and the loop bench's settling run, with its stand-in buffer, settled 5.2,
+   4.9 and 7.4 ps later.
 
 7. Control logic
 ================

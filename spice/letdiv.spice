@@ -20,8 +20,11 @@ xcoil coil_p coil_n vcc coil
 xvco vcc vss coil_p coil_n vtune band0 band1 band2 band3 ib_vco rf_enable vco
 xbuffer vcc vss coil_p coil_n samp_p samp_n clk_p clk_n ib_buffer rf_enable vco_buffer
 
-* clock and strobe
-xdivider vcc vdd vss clk_p clk_n div_reset release
+* clock and strobe: the divider counts the VCO's falling crossings, half a
+* VCO period after its rising ones, so that the divided edge carries the
+* half period by which the sampler's falling-edge hold follows the rising
+* reference edge that the PFD compares (pfd.spice, centring delay)
+xdivider vcc vdd vss clk_n clk_p div_reset release
 + strobe_code0 strobe_code1 strobe_code2 strobe_code3 chain_enable
 + clk_cml_p clk_cml_n strobe_cml_p strobe_cml_n ib_divider divider
 xc2c_clock vcc vdd vss clk_cml_p clk_cml_n clk_out ib_c2c_clock cml2cmos

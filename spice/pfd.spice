@@ -8,15 +8,31 @@
 *==============================================================================
 * Centring delay
 *==============================================================================
-* The reference passes a slow buffer and the divided clock a fast inverter
-* pair, so the windows are centred one sampler delay after the reference edge,
-* where the sub-sampling loop locks. Any CMOS pair adds over 30 ps at typical,
-* more than the sampler delay, hence a pair on both inputs. The difference is
-* 25 ps at typical, 36 ps at slow and 17 ps at fast, and follows the sampler.
+* At lock the tank crosses one sampler delay after the reference's falling
+* edge, and the divided edge reaches the PFD the chain's delay later (tank
+* through vco_buffer, divider, fll_divider and cml2cmos), modulo one VCO
+* period. The top level clocks the divider on the VCO's falling crossings,
+* which takes up the half VCO period between the falling edge and the rising
+* one that the PFD compares at 50% duty. The chain is mostly CML, and its
+* delay moves by about a VCO period from slow to fast, so a fixed delay can't
+* centre the windows at every corner: the reference passes a CMOS delay of
+* about 200 ps at typical whose change with corner follows the chain's, so
+* that the centre stays within a few ps of the lock point (row
+* pfd_lock_offset). An RC stage, whose spread at slow is smaller than the
+* gates', sets its last 35 ps, which brings slow in line with the others.
 
-* smallest kit buffer, 58 ps into the flip-flop at typical
-XREF  ref_late   ref        vdd   vss  sg13g2_buf_1
-* fastest pair tried, 33 ps into the flip-flop at typical
+* 131 ps at typical, the long-channel delay cell
+XCD1  ref_d1     ref        vdd   vss  sg13g2_dlygate4sd1_1
+XCD2  ref_d2     ref_d1     vdd   vss  sg13g2_inv_2
+* 2.7 kohm into 3 fF and the next gate; a 0.1 um wider cap moves the centre
+* by about 2.5 ps
+XCDR  ref_d2     ref_rc     vss   rhigh        w=0.5u l=1u b=0
+XCDC  ref_rc     vss              cap_cmim     w=1.4u l=1.4u
+XCD3  ref_d3     ref_rc     vdd   vss  sg13g2_inv_1
+* smallest kit buffer into the flip-flop
+XREF  ref_late   ref_d3     vdd   vss  sg13g2_buf_1
+* fastest pair tried, 33 ps into the flip-flop at typical; it isolates the
+* receiver's load from the flip-flop
 XDV1  div_b      div        vdd   vss  sg13g2_inv_4
 XDV2  div_late   div_b      vdd   vss  sg13g2_inv_4
 

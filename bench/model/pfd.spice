@@ -14,9 +14,11 @@ rvdd    vdd_pin vdd     0.05
 cvdd    vdd     0       1n
 
 * Reference-like edges of 30 ps through 50 ohm, the divided one stepped by
-* pfd_step a cycle. The cycle is 1.6 ns rather than the reference's 3.125 ns
-* to keep the run short, and both gave the same windows on a 4 ps grid. Time
-* steps above 10 ps move the arbiters' decisions by several ps.
+* pfd_step a cycle. The cycle is 2.4 ns rather than the reference's 3.125 ns
+* to keep the run short; at slow both gave the same windows on the 9 ps grid,
+* while with 1.6 ns the outer flag stayed clear beyond the window, because the
+* centring delay leaves the comparison and reset too little of the cycle.
+* Time steps above 10 ps move the arbiters' decisions by several ps.
 vref    ref_src 0       pulse(0 {vdd} {1.25*t_ref} 30p 30p {t_ref/2 - 30p} {t_ref})
 rref    ref_src ref     50
 rdiv    div_src div     50

@@ -48,6 +48,16 @@ calibration reaches at each corner and at every band that the keep rule accepts 
 the worst. Relock is judged at the measured PFD offset and at both ends of its plus or minus 10 ps
 budget, with the held error taken from the vtune_dac bench's ten-seed figures.
 
+The PFD's windows are centred on the sub-sampling lock point through the divider chain. At lock the
+tank crosses one sampler delay after the reference's falling edge, and the divided edge reaches the
+PFD the chain's delay later, modulo one VCO period. The top level clocks the divider on the VCO's
+falling crossings, which takes up the half VCO period between the falling edge and the rising one
+that the PFD compares at 50% reference duty, and a delay of about 200 ps in the PFD's reference
+input follows the chain's delay over the corners. That delay, from the tank to the FLL clock at the
+PFD, comes from the loop bench's check run and is typed into `bench/model/pfd_chain.txt`, which the
+model bench reads (row pfd_lock_offset); the loop bench's row pfd_chain_table holds the table to the
+check run.
+
 In standby the VCO and vco_buffer switch off their tails alone. Their mirrors and the varactor's
 gate reference run on from the PTAT core, so the tuning curve returns within about 100 ns of a
 wake. The model bench runs that wake on transistors (bias, coil, VCO, buffer and its loads, from
@@ -90,6 +100,8 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency against its steady curve 100 to 120 ns after a wake (project row) | 2 MHz or less | 0.284 MHz | 0.261 MHz | 1.492 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
 | Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
+| Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps (make model-params) with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
+| Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps | 95.85 ps | 92.49 ps | schematic, loop bench check runs (signoff sim at each corner) that the table was typed from | met |
 | Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 818.8 ns | 853.2 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.145 ps | 0.090 ps | 0.153 ps | schematic, loop bench settling run (signoff sim at each corner) | met |

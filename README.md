@@ -100,17 +100,17 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency against its steady curve 100 to 120 ns after a wake (project row) | 2 MHz or less | 0.284 MHz | 0.261 MHz | 1.492 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
 | Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
-| Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps (make model-params) with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
-| Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps | 95.85 ps | 92.49 ps | schematic, loop bench check runs (signoff sim at each corner) that the table was typed from | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 818.8 ns | 853.2 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
+| Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
+| Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps (0.00 ps off) | 95.85 ps (0.00 ps off) | 92.49 ps (0.00 ps off) | schematic, loop bench check run | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 828.2 ns | 859.4 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
-| Settled phase error, last 40 cycles | 2 ps or less | 0.145 ps | 0.090 ps | 0.153 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| Phase error at the start of the run | 20 ps or more | 28.75 ps | 28.46 ps | 28.98 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 0.71 ps/us | 0.64 ps/us | 0.42 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.144 ps | 0.091 ps | 0.155 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Phase error at the start of the run | 20 ps or more | 28.72 ps | 28.43 ps | 28.99 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.71 ps/us | 0.64 ps/us | 0.59 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
 | Pump code before limiting (project row) | 0.5 to 14.5 | 4.17 | 5.74 | 7.39 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 7.36% | 5.35% | 18.14% | model and schematic, loop bench (signoff sim at each corner) | met |
-| Power at typical | 100 mW or less | 70.84 mW | 69.91 mW | 71.78 mW | schematic, loop bench check run | met |
-| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0013 | 1, 1, 25.0034 | 1, 1, 25.0001 | schematic, loop bench check run | met |
+| Model against the settling run | 20% or less | 7.38% | 5.35% | 18.39% | model and schematic, loop bench (signoff sim at each corner) | met |
+| Power at typical | 100 mW or less | 70.86 mW | 69.92 mW | 71.80 mW | schematic, loop bench check run | met |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0002 | schematic, loop bench check run | met |
 | Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench from held start states, since removed | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench from held start states, since removed | pending |
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
@@ -123,15 +123,18 @@ figures marked model come from the C++ loop model on parameters measured from th
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that keeps
-the oscillator's bias through standby: SIGNOFF OPEN, 27 of 33 items passed (the rest in
+The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that centres
+the PFD's windows through the divider chain: SIGNOFF OPEN, 29 of 35 items passed (the rest in
 `signoff/pending`) and both faults caught. The model rows there equal those of the `signoff sim`
-runs named in the table. `make check` took 157.4 CPU-minutes (46 minutes on eight cores) against its
-150 CPU-minute budget, most of it the divider runs, and the model bench's block runs took 266, 280
-and 342 s of CPU at typical, slow and fast, of which the wake run took 126, 121 and 154 s. The
-table's vtune_dac rows come from the ten-seed runs they name. The whole `signoff run` of `make
-check` on a clean clone gives every row at every corner, and its report (`build/signoff/letdiv/`)
-is the reference.
+runs named in the table. There the model relocks at the measured PFD offset in at most 678.2, 800.0
+and 725.0 ns at typical, slow and fast, and the relock row is set by the budget's ends. `make check`
+took 224.3 CPU-minutes (about 52 minutes on eight cores) against its 150 CPU-minute budget, most of
+it the divider and loop runs. Its settling runs took 486, 604 and 472 s for 48,456, 56,884 and
+44,741 time points, against 359, 411 and 338 s for 48,456, 56,870 and 44,738 in the runs of design
+failure note 11.13, so that machine ran about a third slower for each step. The model bench's block runs took 429, 450 and 521 s of CPU,
+of which the wake run took 171, 168 and 229 s and the PFD run 70, 72 and 60 s. The table's vtune_dac
+rows come from the ten-seed runs they name. The whole `signoff run` of `make check` on a clean clone
+gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block
 runs as the model bench) give a model cold start that locks in 181.6, 181.6 and 136.8 us of simulated

@@ -365,3 +365,10 @@ table gives the eight findings, each shown by such a run.
      - Divider clocked on the VCO's falling crossings; corner-tracking delay in the PFD's reference
        input.
      - Row pfd_lock_offset at every corner.
+   * - 30
+     - Documents gave no reference duty or bandwidth definition, and called the slow-cold crossing
+       not run.
+     - medium
+     - README states 50% duty and why, the closed-loop -3 dB definition, and the crossing's
+       failures.
+     - README and pending corner_crossings.

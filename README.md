@@ -6,6 +6,14 @@ XOR and divide-by-2.5 technique of The Design of High Performance CMOS Odd Divid
 Electronica Sinica, 2004, sections 2 and 3). A matched copy of that divider gives a strobe delayed by
 k x 62.5 ps (k = 0 to 9).
 
+The reference must be a 320 MHz clock of 50% duty. The sampler holds on the reference's falling
+edge and the PFD compares rising edges, so 1% of duty error moves the sub-sampling lock point by
+31 ps against the PFD windows, whose outer half-width is 49.5 ps at fast (model bench). A duty error
+of a percent or two was seen to stop lock at the fast corner: with the model's lock point moved by
+31.25 ps for each percent, a reference 1.5% or 2% off in duty, either way, never reached lock at
+fast, and 2% off never at typical either (model, `letdiv-model coldstart` by hand on the committed
+parameters). No run of the project has shown a duty tolerance.
+
 ```
  ref 320 MHz ──┬──────────────────────► sampler ──► gm_pump ──┐
                │                           ▲                   ▼
@@ -78,6 +86,19 @@ The rebuild is not adopted and is the next piece of work (design failure notes 4
 DC-coupled, edge-coupled and reworked AC-coupled clock receivers missed their matching budget, and
 the last of them stopped the whole-deck check run's supply ramp at fast, so none is adopted (notes
 6.21 to 6.43).
+At the slow and cold crossing of the specification's ranges (ss, vdd 1.14 V, vcc 3.135 V, -40 C),
+where the main job and the loop bandwidth row still bind, the built blocks fail. The clock receiver
+stops there: with the divider driven at 8 GHz at the VCO's amplitude, the top level's receivers and
+100 fF on each output, the divider's CML clock and strobe run at 1.6 GHz with about 170 mV of
+differential swing, but clk_out stays high from 37 ns to the end of a 160 ns run and strobe_out has
+no edge (the FLL's own receiver, at 320 MHz, works there). The sampler's hold does not settle within
+a reference cycle: in the model bench's clocked run the held value keeps most of the previous
+cycle's sample, stepping 8.5, 7.2, 6.1 and 5.0 mV on successive cycles at one phase against a carry
+of 0.14 at typical, the pump current does not settle in its second segment, and the bench stops on
+its own checks (its filter fit also misses by 6% against 5%). The model therefore shows no loop
+bandwidth there, and a transistor loop run there identified about 2.4 to 2.9 MHz, at or under the
+2.8 MHz floor. These are by-hand runs on the schematic, and both items stand as failing in
+`signoff/pending` (corner_crossings).
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
@@ -88,6 +109,9 @@ lists them with every row that is not met, and `make check` prints that list.
 The table gives each figure with its corner, the run that made it and its source. Figures marked
 schematic come from ngspice runs of the transistor subcircuits (no layout is extracted yet), and
 figures marked model come from the C++ loop model on parameters measured from those subcircuits.
+The loop bandwidth is the closed-loop -3 dB frequency of the phase transfer. The same model's
+open-loop unity-gain frequency, which some texts also call the loop bandwidth, is 2.37, 2.33 and
+2.48 MHz at typical, slow and fast at the judged band (model bench, clean-clone `.ci/run`).
 
 | Row | Limit | Typical | Slow | Fast | Source and run | Status |
 |---|---|---|---|---|---|---|
@@ -99,7 +123,7 @@ figures marked model come from the C++ loop model on parameters measured from th
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency against its steady curve 100 to 120 ns after a wake (project row) | 2 MHz or less | 0.284 MHz | 0.261 MHz | 1.492 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
-| Loop bandwidth, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
+| Loop bandwidth, closed-loop -3 dB of the phase transfer, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
 | Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
 | Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps (0.00 ps off) | 95.85 ps (0.00 ps off) | 92.49 ps (0.00 ps off) | schematic, loop bench check run | met |
 | Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 828.2 ns | 859.4 ns | 987.5 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |

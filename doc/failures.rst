@@ -1485,7 +1485,9 @@ was made. Figures are from the schematic at the corner named.
    pfd_lock_offset gives the offset. The offset is taken at the sampler's held zero. In the clocked
    run before the change the pump current crossed zero 1.6, 0.7 and 3.3 ps later, interpolated
    between its two phases, and the loop bench's settling run, with its stand-in buffer, settled 5.2,
-   4.9 and 7.4 ps later.
+   4.9 and 7.4 ps later. The first loop bench runs of the fix stopped in their first open-loop run
+   with "device already exists": the new delay's instances took the names XRD1 to XRD3 of the reset
+   delay chain. They are XCD1 to XCD3 now.
 
 7. Control logic
 ================

@@ -8,7 +8,8 @@ k x 62.5 ps (k = 0 to 9).
 
 The reference must be a 320 MHz clock of 50% duty. The sampler holds on the reference's falling
 edge and the PFD compares rising edges, so 1% of duty error moves the sub-sampling lock point by
-31 ps against the PFD windows, whose outer half-width is 49.5 ps at fast (model bench). A duty error
+31 ps against the PFD windows, whose outer half-width is 49.5 ps at fast (schematic, model bench
+PFD run). A duty error
 of a percent or two was seen to stop lock at the fast corner: with the model's lock point moved by
 31.25 ps for each percent, a reference 1.5% or 2% off in duty, either way, never reached lock at
 fast, and 2% off never at typical either (model, `letdiv-model coldstart` by hand on the committed
@@ -61,7 +62,7 @@ tank crosses one sampler delay after the reference's falling edge, and the divid
 PFD the chain's delay later, modulo one VCO period. The top level clocks the divider on the VCO's
 falling crossings, which takes up the half VCO period between the falling edge and the rising one
 that the PFD compares at 50% reference duty, and a delay of about 200 ps in the PFD's reference
-input follows the chain's delay over the corners. That delay, from the tank to the FLL clock at the
+input follows the chain's delay over the corners (schematic, PFD and kit delay runs by hand). That delay, from the tank to the FLL clock at the
 PFD, comes from the loop bench's check run and is typed into `bench/model/pfd_chain.txt`, which the
 model bench reads (row pfd_lock_offset); the loop bench's row pfd_chain_table holds the table to the
 check run.
@@ -111,7 +112,8 @@ schematic come from ngspice runs of the transistor subcircuits (no layout is ext
 figures marked model come from the C++ loop model on parameters measured from those subcircuits.
 The loop bandwidth is the closed-loop -3 dB frequency of the phase transfer. The same model's
 open-loop unity-gain frequency, which some texts also call the loop bandwidth, is 2.37, 2.33 and
-2.48 MHz at typical, slow and fast at the judged band (model bench, clean-clone `.ci/run`).
+2.48 MHz at typical, slow and fast at the judged band (model, model bench in the clean-clone
+`.ci/run`).
 
 | Row | Limit | Typical | Slow | Fast | Source and run | Status |
 |---|---|---|---|---|---|---|

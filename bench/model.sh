@@ -170,19 +170,18 @@ setup
 #------------------------------------------------------------------------------
 
 # Only the drift runs override the corner temperature. The wake run raises
-# rf_enable from a settled standby and is read against a run that oscillates
-# from its operating point at the same band and vtune, as the curve's runs do.
+# rf_enable from a settled standby and is read against its own last window,
+# a microsecond later. A run started from the operating point is no reference,
+# because its tank starts from rest as after a wake.
 if [ "$step_only" = 0 ]; then
     for hot_cold in 105 -40; do
         measure vco-runs level "$band_lock" "$vtune_lock" 1.15n "vco_temp$hot_cold.txt" "$hot_cold" tank > vco_runs.spice
         simulate "vco_temp$hot_cold" vco.spice
     done
     measure vco-drift vco_temp105.txt vco_temp-40.txt 0.7e-9:1.15e-9 >> vco.figures
-    measure vco-runs level "$band_lock" "$vtune_lock" 1.9n vco_steady.txt - tank > vco_runs.spice
-    simulate vco_steady vco.spice
     measure vco-runs wake "$band_lock" "$vtune_lock" vco_wake.txt > vco_runs.spice
     simulate vco_wake vco.spice
-    measure wake vco_wake.txt vco_steady.txt 0.7e-9:1.9e-9 > wake.figures
+    measure wake vco_wake.txt > wake.figures
 fi
 
 #------------------------------------------------------------------------------

@@ -861,7 +861,8 @@ def band_bits(band):
 # vco-runs level BAND VTUNE STOP FILE TEMP SIGNALS  one run at a held vtune,
 #   TEMP - for the corner's own, SIGNALS tank or all
 # vco-runs wake BAND VTUNE FILE  rf_enable low from the operating point, up at
-#   WAKE_START, and a 10 fC kick 1 ns later
+#   WAKE_START, and a 10 fC kick 1 ns later; fixed steps, so that the
+#   integration's frequency error is the same in every window
 # vco-runs noise AMPLITUDE  .noise at eight points across the tank's cycle
 def vco_runs(args):
     if not args or args[0] not in ("bands", "level", "wake", "noise"):
@@ -890,7 +891,8 @@ def vco_runs(args):
         lines += ["alterparam level%d=%.6g" % (level, vtune) for level in range(7)]
         lines += ["alterparam rf_rest=0", "alterparam t_wake=%g" % WAKE_START,
                   "alterparam t_kick_start=%g" % (WAKE_START + 1e-9), "alterparam kick_peak=%g" % (10e-15 / 60e-12),
-                  "reset", "tran 2.5p %g" % (WAKE_START + WAKE_WINDOWS[-1][1]),
+                  "reset", "save coil_p coil_n", "option trtol=100",
+                  "tran %s %g 0 %s" % (WAKE_STEP, WAKE_START + WAKE_WINDOWS[-1][1], WAKE_STEP),
                   "wrdata %s v(coil_p,coil_n)" % args[3]]
     else:
         amplitude = number(args[1], "amplitude")
@@ -1000,7 +1002,7 @@ def params(args):
         lines += pick(folder, "pfd.figures", "pfd_(inner|outer|offset)_s")
     if not step_only:
         lines.append("# dac_offset_v is this run's comparator offset plus the 3-sigma comparator offset and ladder error of bench/model/dac_mismatch.txt")
-        lines.append("# vco_wake_* are the wake run's frequency less the steady run's, at the lock band and vtune")
+        lines.append("# vco_wake_* are the wake run's frequency less its own over its last window, at the lock band and vtune")
         lines += pick(folder, "wake.figures", r"vco_wake_(time_s|error_hz)_w\d+")
         lines += pick(folder, "dac.figures", "dac_step_v|dac_drift_v")
         lines += pick(folder, "derived.figures", "dac_offset_v")
@@ -1018,7 +1020,7 @@ def printed(args):
     lines += pick(folder, "calibrate.figures", "calibrate_gm_code", "gm_code")
     lines += pick(folder, "calibrate.figures", r"calibrate_(kept_bands|keeps_b\d+|rule_gm_code|kvco_counted_mhz_per_v)")
     lines += pick(folder, "isf.figures", "tank_amplitude_v|gamma_rms|gamma_dc")
-    lines += pick(folder, "wake.figures", "vco_steady_hz|vco_wake_(peak_)?error_mhz")
+    lines += pick(folder, "wake.figures", "vco_settled_hz|vco_wake_end_change_mhz|vco_wake_(peak_)?error_mhz")
     lines += pick(folder, "filter.figures", "filter_fit_error")
     lines += pick(folder, "bank.figures", "vco_band_fit_miss_hz")
     lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s|pfd_chain_delay_s|pfd_lock_offset_ps")
@@ -1084,45 +1086,60 @@ def vco_drift(args):
         found.append(float(shown.pop().split()[2]))
     show("vco_drift_hz_hot_to_cold", found[1] - found[0])
 
-# The wake run's windows, from the rf_enable edge. The row takes the last
-# one; the relock budget gives the VCO's start and the dividers' release 50 ns.
+# The wake run's windows, from the rf_enable edge. The last is the settled
+# frequency that the others are read against, and the model's table ends
+# there. The row takes the window 100 to 120 ns after the wake, and the relock
+# budget gives the VCO's start and the dividers' release 50 ns.
 WAKE_START = 5e-9
-WAKE_WINDOWS = ((2e-9, 10e-9), (10e-9, 20e-9), (20e-9, 35e-9), (35e-9, 50e-9),
-                (50e-9, 65e-9), (65e-9, 80e-9), (80e-9, 100e-9), (100e-9, 120e-9))
+WAKE_STEP = "4p"
+WAKE_WINDOWS = ((2e-9, 10e-9), (10e-9, 25e-9), (25e-9, 50e-9), (50e-9, 100e-9),
+                (100e-9, 120e-9), (200e-9, 300e-9), (450e-9, 550e-9), (1000e-9, 1040e-9))
+WAKE_ROW = 4
 WAKE_RELEASE = 50e-9
 WAKE_RUNNING_V = 0.05
 
-# wake WAKE STEADY FROM:TO: the wake run's frequency in each window against
-# the steady run's over FROM:TO at the same band and vtune, as the model's
-# wake table, the largest error from the release on and the last window's.
-# A window before the release in which the tank swings under 50 mV counts
-# as 0 Hz, because the VCO has not started; after it, that fails.
+# wake WAKE: the wake run's frequency in each window against its last
+# window's at the same band and vtune, as the model's wake table, the row's
+# window, the largest error from the release on, and the change between the
+# two halves of the last window. A window before the release in which the
+# tank swings under 50 mV counts as 0 Hz, because the VCO has not started;
+# after it, that fails.
 def wake(args):
-    if len(args) != 3:
-        fail("wake needs WAKE STEADY FROM:TO")
-    frequency([args[1], args[2]])
-    steady = float(shown.pop().split()[2])
+    if len(args) != 1:
+        fail("wake needs WAKE")
     t, v = columns(args[0], 2)
     if t[-1] < WAKE_START + WAKE_WINDOWS[-1][1] * 0.999:
         fail("%s ends at %.4g s, before the last window" % (args[0], t[-1]))
     rising = crossings(t, v)
+
+    def rate(start, stop):
+        inside = [c for c in rising if start <= c <= stop]
+        swing = max((abs(x) for x, y in zip(v, t) if start <= y <= stop), default=0.0)
+        if swing < WAKE_RUNNING_V or len(inside) < 3:
+            return None
+        return (len(inside) - 1) / (inside[-1] - inside[0])
+
+    first, last = WAKE_WINDOWS[-1]
+    halves = [rate(WAKE_START + a, WAKE_START + b) for a, b in ((first, 0.5 * (first + last)), (0.5 * (first + last), last))]
+    settled = rate(WAKE_START + first, WAKE_START + last)
+    if settled is None or None in halves:
+        fail("%s: the tank is not running at the end of the run" % args[0])
     errors = []
     for a, b in WAKE_WINDOWS:
-        start, stop = WAKE_START + a, WAKE_START + b
-        inside = [c for c in rising if start <= c <= stop]
-        swing = max(abs(x) for x, y in zip(v, t) if start <= y <= stop)
-        if swing >= WAKE_RUNNING_V and len(inside) >= 3:
-            errors.append((len(inside) - 1) / (inside[-1] - inside[0]) - steady)
+        found = rate(WAKE_START + a, WAKE_START + b)
+        if found is not None:
+            errors.append(found - settled)
         elif a < WAKE_RELEASE:
-            errors.append(-steady)
+            errors.append(-settled)
         else:
             fail("%s: the tank is not running %.0f to %.0f ns after the wake" % (args[0], a * 1e9, b * 1e9))
     for k, ((a, b), error) in enumerate(zip(WAKE_WINDOWS, errors)):
         show("vco_wake_time_s_w%d" % k, 0.5 * (a + b))
         show("vco_wake_error_hz_w%d" % k, error)
-    show("vco_steady_hz", steady)
+    show("vco_settled_hz", settled)
+    show("vco_wake_end_change_mhz", (halves[1] - halves[0]) / 1e6)
     show("vco_wake_peak_error_mhz", max(abs(e) for (a, _), e in zip(WAKE_WINDOWS, errors) if a >= WAKE_RELEASE) / 1e6)
-    show("vco_wake_error_mhz", abs(errors[-1]) / 1e6)
+    show("vco_wake_error_mhz", abs(errors[WAKE_ROW]) / 1e6)
 
 # run-log LOG: an ngspice log that ended without error or fallback. A singular
 # matrix is accepted only in an operating point that gmin or source stepping

@@ -377,36 +377,38 @@ class ModelBenchTest(unittest.TestCase):
         with self.assertRaises(model_bench.MeasureError):
             self.measure("vco-drift", "tone_hot.txt", "tone_missing.txt", "0.1e-9:1.9e-9")
 
-    # the tank still until 20 ns after the wake counts as 0 Hz; the row is the
-    # last window's error and the peak the largest from the release on,
-    # whichever window holds it
+    # the tank still until 25 ns after the wake counts as 0 Hz; every window is
+    # read against the last, the row is the 100 to 120 ns window and the peak
+    # the largest from the release on, whichever window holds it
     def test_wake(self):
-        got = self.measure("wake", "wake_early_peak.txt", "steady_8ghz.txt", "0.1e-9:1.9e-9")
-        self.expect(got, "vco_steady_hz", 8e9, 0.1e6)
+        got = self.measure("wake", "wake_early_peak.txt")
+        self.expect(got, "vco_settled_hz", 8e9, 0.05e6)
         for k in (0, 1):
             self.expect(got, "vco_wake_error_hz_w%d" % k, -8e9, 0.1e6)
-        for k, error in ((2, 40e6), (3, 40e6), (4, 40e6), (5, -10e6), (6, -10e6), (7, 1.5e6)):
-            self.expect(got, "vco_wake_error_hz_w%d" % k, error, 0.1e6)
+        for k, error in ((2, 60e6), (3, -40e6), (4, 1.5e6), (5, -10e6), (6, 3e6), (7, 0.0)):
+            self.expect(got, "vco_wake_error_hz_w%d" % k, error, 0.05e6)
         self.expect(got, "vco_wake_time_s_w0", 6e-9, 1e-15)
-        self.expect(got, "vco_wake_time_s_w7", 110e-9, 1e-15)
-        self.expect(got, "vco_wake_peak_error_mhz", 40, 0.1)
-        self.expect(got, "vco_wake_error_mhz", 1.5, 0.1)
-        got = self.measure("wake", "wake_late_peak.txt", "steady_8ghz.txt", "0.1e-9:1.9e-9")
-        self.expect(got, "vco_wake_error_hz_w4", -10e6, 0.1e6)
-        self.expect(got, "vco_wake_error_hz_w6", 40e6, 0.1e6)
-        self.expect(got, "vco_wake_peak_error_mhz", 40, 0.1)
-        self.expect(got, "vco_wake_error_mhz", 1.5, 0.1)
-        for bad in (("wake_stalled.txt", "steady_8ghz.txt", "0.1e-9:1.9e-9"),
-                    ("wake_short.txt", "steady_8ghz.txt", "0.1e-9:1.9e-9"),
-                    ("wake_missing.txt", "steady_8ghz.txt", "0.1e-9:1.9e-9"),
-                    ("wake_early_peak.txt", "flat.txt", "0.1e-9:1.9e-9"),
-                    ("wake_early_peak.txt", "steady_8ghz.txt")):
+        self.expect(got, "vco_wake_time_s_w4", 110e-9, 1e-15)
+        self.expect(got, "vco_wake_time_s_w7", 1020e-9, 1e-15)
+        self.expect(got, "vco_wake_peak_error_mhz", 40, 0.05)
+        self.expect(got, "vco_wake_error_mhz", 1.5, 0.05)
+        self.expect(got, "vco_wake_end_change_mhz", 0, 0.05)
+        got = self.measure("wake", "wake_late_peak.txt")
+        self.expect(got, "vco_settled_hz", 8.008e9, 0.05e6)
+        for k, error in ((2, -18e6), (3, -3e6), (4, -1.5e6), (5, 4e6), (6, -40e6), (7, 0.0)):
+            self.expect(got, "vco_wake_error_hz_w%d" % k, error, 0.05e6)
+        self.expect(got, "vco_wake_peak_error_mhz", 40, 0.05)
+        self.expect(got, "vco_wake_error_mhz", 1.5, 0.05)
+        self.expect(got, "vco_wake_end_change_mhz", 2, 0.05)
+        for bad in (("wake_stalled.txt",), ("wake_short.txt",), ("wake_missing.txt",), ("flat.txt",),
+                    ("wake_early_peak.txt", "wake_late_peak.txt"), ()):
             self.refuse("wake", *bad)
 
     def test_vco_runs_wake(self):
         lines = model_bench.run(["vco-runs", "wake", "8", "0.586", "vco_wake.txt"])
         for line in ("alterparam band_bit3=1", "alterparam level6=0.586", "alterparam rf_rest=0",
-                     "alterparam t_wake=5e-09", "alterparam t_kick_start=6e-09", "tran 2.5p 1.25e-07",
+                     "alterparam t_wake=5e-09", "alterparam t_kick_start=6e-09", "save coil_p coil_n",
+                     "option trtol=100", "tran 4p 1.045e-06 0 4p",
                      "wrdata vco_wake.txt v(coil_p,coil_n)"):
             self.assertIn(line, lines)
         with self.assertRaises(model_bench.MeasureError):

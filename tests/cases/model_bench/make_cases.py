@@ -312,21 +312,24 @@ with open(os.path.join(folder, "sampler_delay.figures"), "w") as out:
 with open(os.path.join(folder, "sampler_nodelay.figures"), "w") as out:
     out.write("hold_cm_v = 0.6\n")
 
-# wake runs: rf_enable at 5 ns, the tank still until 25 ns and then swinging
-# 0.5 V at 8 GHz plus the offsets given from each time on; steady at 8 GHz
-def wake_case(name, offsets, stop=125e-9, still_after=None):
-    rows, phase, step = [], 0.0, 4e-12
+# wake runs: rf_enable at 5 ns, the tank still until 30 ns and then swinging
+# 0.5 V at 8 GHz plus the offsets given from each time on, at 5 ps steps
+def wake_case(name, offsets, stop=1.05e-6, still_after=None):
+    rows, phase, step = [], 0.0, 5e-12
     for i in range(int(round(stop / step)) + 1):
         t = i * step
-        running = t >= 25e-9 and (still_after is None or t < still_after)
+        running = t >= 30e-9 and (still_after is None or t < still_after)
         rows.append((t, 0.5 * math.sin(phase) if running else 0.0))
-        offset = [o for start, o in offsets if t >= start][-1]
+        offset = [o for start, o in offsets if t >= start - 1e-15][-1]
         phase += 2 * math.pi * (8e9 + offset) * step
     write(name, rows)
 
 
-wake_case("wake_early_peak.txt", ((0, 40e6), (70e-9, -10e6), (105e-9, 1.5e6)))
-wake_case("wake_late_peak.txt", ((0, -10e6), (70e-9, 40e6), (105e-9, -1.5e6)))
+# offsets change only at window edges (55, 105, 125, 305, 555 and 1025 ns);
+# the late case ends 1 MHz either side of 8.008 GHz in its last window
+wake_case("wake_early_peak.txt", ((0, 60e6), (55e-9, -40e6), (105e-9, 1.5e6), (125e-9, -10e6),
+                                  (305e-9, 3e6), (555e-9, 0.0)))
+wake_case("wake_late_peak.txt", ((0, -10e6), (55e-9, 5e6), (105e-9, 6.5e6), (125e-9, 12e6),
+                                 (305e-9, -32e6), (555e-9, 7e6), (1025e-9, 9e6)))
 wake_case("wake_stalled.txt", ((0, 0.0),), still_after=60e-9)
-wake_case("wake_short.txt", ((0, 0.0),), stop=100e-9)
-write("steady_8ghz.txt", [(i * 1e-12, 0.5 * math.sin(2 * math.pi * 8e9 * i * 1e-12)) for i in range(2001)])
+wake_case("wake_short.txt", ((0, 0.0),), stop=1.0e-6)

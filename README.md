@@ -68,11 +68,10 @@ model bench reads (row pfd_lock_offset); the loop bench's row pfd_chain_table ho
 check run.
 
 In standby the VCO and vco_buffer switch off their tails alone. Their mirrors and the varactor's
-gate reference run on from the PTAT core, so the tuning curve returns within about 100 ns of a
-wake. The model bench runs that wake on transistors (bias, coil, VCO, buffer and its loads, from
-a settled standby at the calibrated band and vtune) and reads the frequency against a steady run at
-the same point in eight windows up to 120 ns. The model's relock takes that error after every wake,
-held at its last value.
+gate reference run on from the PTAT core. The model bench runs the wake on transistors (bias, coil,
+VCO, buffer and its loads, from a settled standby at the calibrated band and vtune) for a
+microsecond and reads the frequency in eight windows against the same run's last, 1000 to 1040 ns
+after the wake. The model's relock takes that error after every wake, held at its last value.
 
 The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
 operating point. By hand at seed 1 no operating point was found at typical and slow, even by the transient

@@ -372,3 +372,9 @@ table gives the eight findings, each shown by such a run.
      - README states 50% duty and why, the closed-loop -3 dB definition, and the crossing's
        failures.
      - README and pending corner_crossings.
+   * - 31
+     - The wake was read against a run with the same slow drift. The varactor reference returned
+       over a microsecond.
+     - high
+     - Wake read against its own end. A follower drives the varactor reference.
+     - Row vco_wake_return and relock at every corner.

@@ -239,6 +239,20 @@ was made. Figures are from the schematic at the corner named.
    100 to 120 ns after a wake, and relock reads 818.8, 853.2 and 987.5 ns at typical, slow and fast
    (model bench, signoff sim, schematic).
 
+3.11 Varactor reference slow after a wake (fixed)
+   The varactor gates draw charge from their reference when the tank starts, and the reference, the
+   mean of two shunt references through 0.32 Mohm each way, returned it over about a microsecond.
+   Read against the same run 1000 to 1040 ns after rf_enable, the tank at typical ran 2.71 MHz high
+   100 to 120 ns after a wake and relock read 1137.5 ns (model bench, signoff sim, schematic). Fix:
+   a unity-gain follower (hv pmos pair in its own well on a 36 uA tail, 1 pF at its output) drives
+   vref from the mean, and the tail gate filter holds 4.7 pF in place of 1.2 pF. With the follower
+   alone the tail switch's step still pulled ngate down 83 mV at a wake at fast (by-hand wake run),
+   the tank then ran 1.1 MHz low from 50 to 150 ns, and relock read 1003.1 ns there. Without the 1 pF a charge step on
+   vref rang on the follower's output, and gate resistors cut to a third gave no clear gain, so
+   neither is kept. The tank now sits 0.37, 0.88 and 0.27 MHz from its settled frequency 100 to
+   120 ns after a wake, and relock reads 837.5, 843.8 and 993.8 ns at typical, slow and fast (model
+   bench, make model-params, schematic).
+
 4. Divider
 ==========
 
@@ -1632,6 +1646,17 @@ was made. Figures are from the schematic at the corner named.
    corner. Fix: each model mode (bandwidth, jitter, relock) prints its figures on its own, and a mode
    that fails leaves only its own rows without a value. In the signoff faults check the fault now
    moves the bandwidth to 2.14 to 2.59 MHz over the three corners.
+
+9.10 Wake read against a run with the same drift (fixed)
+   The wake run was read against a 1.9 ns run started from the operating point. Its tank also
+   starts from rest, so it sat at the same early point of the varactor reference's slow return and
+   the table read 0.28 MHz at 100 to 120 ns at typical while the tank was 2.7 MHz above where it
+   settled. Fix: the wake run lasts 1.045 us and is read against its own last window, 1000 to
+   1040 ns after rf_enable. It takes fixed 4 ps steps (trtol 100), because the integration's
+   frequency error moves with the step. Against a 2.5 ps run at typical, 4 ps steps agreed within
+   0.17 MHz in the first 15 ns and 0.02 MHz from 40 ns on, while 5 ps steps were up to 2 MHz off
+   (by-hand runs of the wake deck). A stop on a whole number of steps left a last step of 5e-24 s
+   that failed at slow, so the run stops half a step later.
 
 10. vtune_dac
 =============

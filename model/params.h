@@ -27,7 +27,7 @@ struct Params {
     int    vco_band_lock = 0;
     double vco_drift_hz_hot_to_cold = 0;
 
-    // VCO frequency less its steady tuning curve after a wake, at times from
+    // VCO frequency less its settled tuning curve after a wake, at times from
     // the rf_enable edge, rising; held at the last point beyond it
     std::array<double, wake_point_count> vco_wake_time_s{};
     std::array<double, wake_point_count> vco_wake_error_hz{};

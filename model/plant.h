@@ -84,7 +84,7 @@ struct Controls {
 
 double pump_current(const Params& params, const Controls& controls, double held_v);
 
-// VCO frequency less its steady curve a time after the wake, straight between
+// VCO frequency less its settled curve a time after the wake, straight between
 // the measured points and held at the end ones
 double wake_error_hz(const Params& params, double since_wake_s);
 

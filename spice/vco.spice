@@ -13,10 +13,11 @@ XMD     ibias   ibias   sd      vss     sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=
 XRD     sd      vss     vss     rppd w=1u l=15u
 
 * tail gate filter
-* 1.2 pF, about four times the tail's gate, so the tail switch's step at a
-* wake moves ngate little. The pole stays near 12 MHz.
+* 4.7 pF, about sixteen times the tail's gate, so the tail switch's step at a
+* wake moves ngate by some 30 mV and the tank's frequency follows it little.
+* The pole is near 3 MHz.
 XRF     ibias   ngate   vss     rppd w=0.5u l=20u
-XCF     ngate   vss     cap_cmim w=28u l=28u
+XCF     ngate   vss     cap_cmim w=56u l=56u
 
 * tail, 54 x the diode, 2.7 mA
 * hv device because its drain sits one VBE below vcc
@@ -26,8 +27,7 @@ XMS     sw      enable  vss     vss     sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p 
 
 * varactor gate reference
 * ibias stays on through standby and only the tail switch follows enable,
-* because this reference settles through 0.16 Mohm and the varactors'
-* coupling over microseconds.
+* because the mean below settles through 0.16 Mohm over microseconds.
 * Two shunt references on 9 uA PTAT mirrors are averaged: a 1.3 x VBE
 * multiplier, flat over process, and a 2.85 x VGS multiplier on an lv nmos, which
 * follows the varactor threshold over process. The mean moves with about 1.4
@@ -53,9 +53,24 @@ XRV4    vth     vgv     vss     rhigh w=0.5u l=277u
 XRV3    vgv     vss     vss     rhigh w=0.5u l=150u
 
 * mean of the two, 0.32 Mohm each way
-XRA     vbe     vref    vss     rhigh w=0.5u l=100u
-XRB     vth     vref    vss     rhigh w=0.5u l=100u
-XCR     vref    vss     cap_cmim w=20u l=20u
+XRA     vbe     vavg    vss     rhigh w=0.5u l=100u
+XRB     vth     vavg    vss     rhigh w=0.5u l=100u
+XCR     vavg    vss     cap_cmim w=20u l=20u
+
+* gate reference buffer
+* The varactor gates draw charge from vref when the tank starts, which the
+* mean's 0.16 Mohm would return only over a microsecond, so a unity-gain
+* follower drives vref and it settles with the gate resistors.
+* 36 uA tail, 4 x the mirror
+XMP4    btail   pref    vcc     vcc     sg13_hv_pmos w=16u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u
+* pair in its own well, so the tail sits one VGS above vref
+XBI1    bda     vavg    btail   btail   sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
+XBI2    vref    vref    btail   btail   sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
+* long load, offset -0.5 to 2.7 mV over the corners and crossings
+XBL1    bda     bda     vss     vss     sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBL2    vref    bda     vss     vss     sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 pF, without which a gate kick rings on the follower's output
+XCB     vref    vss     cap_cmim w=26u l=26u
 
 *------------------------------------------------------------------------------
 * core

@@ -892,7 +892,7 @@ def vco_runs(args):
         lines += ["alterparam rf_rest=0", "alterparam t_wake=%g" % WAKE_START,
                   "alterparam t_kick_start=%g" % (WAKE_START + 1e-9), "alterparam kick_peak=%g" % (10e-15 / 60e-12),
                   "reset", "save coil_p coil_n", "option trtol=100",
-                  "tran %s %g 0 %s" % (WAKE_STEP, WAKE_START + WAKE_WINDOWS[-1][1], WAKE_STEP),
+                  "tran %s %.9g 0 %s" % (WAKE_STEP, WAKE_START + WAKE_WINDOWS[-1][1] + WAKE_OVERRUN, WAKE_STEP),
                   "wrdata %s v(coil_p,coil_n)" % args[3]]
     else:
         amplitude = number(args[1], "amplitude")
@@ -1092,6 +1092,9 @@ def vco_drift(args):
 # budget gives the VCO's start and the dividers' release 50 ns.
 WAKE_START = 5e-9
 WAKE_STEP = "4p"
+# Half a step past the last window, because a stop on a whole number of steps
+# left a last step of 5e-24 s that failed at slow.
+WAKE_OVERRUN = 2e-12
 WAKE_WINDOWS = ((2e-9, 10e-9), (10e-9, 25e-9), (25e-9, 50e-9), (50e-9, 100e-9),
                 (100e-9, 120e-9), (200e-9, 300e-9), (450e-9, 550e-9), (1000e-9, 1040e-9))
 WAKE_ROW = 4

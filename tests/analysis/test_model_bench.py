@@ -408,7 +408,7 @@ class ModelBenchTest(unittest.TestCase):
         lines = model_bench.run(["vco-runs", "wake", "8", "0.586", "vco_wake.txt"])
         for line in ("alterparam band_bit3=1", "alterparam level6=0.586", "alterparam rf_rest=0",
                      "alterparam t_wake=5e-09", "alterparam t_kick_start=6e-09", "save coil_p coil_n",
-                     "option trtol=100", "tran 4p 1.045e-06 0 4p",
+                     "option trtol=100", "tran 4p 1.045002e-06 0 4p",
                      "wrdata vco_wake.txt v(coil_p,coil_n)"):
             self.assertIn(line, lines)
         with self.assertRaises(model_bench.MeasureError):

@@ -249,7 +249,9 @@ was made. Figures are from the schematic at the corner named.
    alone the tail switch's step still pulled ngate down 83 mV at a wake at fast (by-hand wake run),
    the tank then ran 1.1 MHz low from 50 to 150 ns, and relock read 1003.1 ns there. Without the 1 pF a charge step on
    vref rang on the follower's output, and gate resistors cut to a third gave no clear gain, so
-   neither is kept. The tank now sits 0.37, 0.88 and 0.27 MHz from its settled frequency 100 to
+   neither is kept. With the follower's pair in its own well, tied to its tail, the loop bench's
+   check run stalled in its supply ramp at fast (3 ns not reached in 100 s, against 150 ns in 46 s
+   without the follower), so the pair's well is on vcc. The tank now sits 0.37, 0.88 and 0.27 MHz from its settled frequency 100 to
    120 ns after a wake, and relock reads 837.5, 843.8 and 993.8 ns at typical, slow and fast (model
    bench, make model-params, schematic).
 

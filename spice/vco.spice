@@ -63,10 +63,11 @@ XCR     vavg    vss     cap_cmim w=20u l=20u
 * follower drives vref and it settles with the gate resistors.
 * 36 uA tail, 4 x the mirror
 XMP4    btail   pref    vcc     vcc     sg13_hv_pmos w=16u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u
-* pair in its own well, so the tail sits one VGS above vref
-XBI1    bda     vavg    btail   btail   sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
-XBI2    vref    vref    btail   btail   sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
-* long load, offset -0.5 to 2.7 mV over the corners and crossings
+* The pair's well is on vcc. Tied to the tail, it stalled the supply ramp of
+* the loop bench's check run at fast.
+XBI1    bda     vavg    btail   vcc     sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
+XBI2    vref    vref    btail   vcc     sg13_hv_pmos w=20u l=1u ng=4 as=4.2p ad=4.2p ps=26u pd=26u
+* long load, offset -0.5 to 2.4 mV over the corners and crossings
 XBL1    bda     bda     vss     vss     sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBL2    vref    bda     vss     vss     sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 1 pF, without which a gate kick rings on the follower's output

@@ -239,21 +239,23 @@ was made. Figures are from the schematic at the corner named.
    100 to 120 ns after a wake, and relock reads 818.8, 853.2 and 987.5 ns at typical, slow and fast
    (model bench, signoff sim, schematic).
 
-3.11 Varactor reference slow after a wake (fixed)
+3.11 Varactor reference slow after a wake (fixed, fast relock open)
    The varactor gates draw charge from their reference when the tank starts, and the reference, the
    mean of two shunt references through 0.32 Mohm each way, returned it over about a microsecond.
    Read against the same run 1000 to 1040 ns after rf_enable, the tank at typical ran 2.71 MHz high
    100 to 120 ns after a wake and relock read 1137.5 ns (model bench, signoff sim, schematic). Fix:
-   a unity-gain follower (hv pmos pair in its own well on a 36 uA tail, 1 pF at its output) drives
-   vref from the mean, and the tail gate filter holds 4.7 pF in place of 1.2 pF. With the follower
-   alone the tail switch's step still pulled ngate down 83 mV at a wake at fast (by-hand wake run),
-   the tank then ran 1.1 MHz low from 50 to 150 ns, and relock read 1003.1 ns there. Without the 1 pF a charge step on
-   vref rang on the follower's output, and gate resistors cut to a third gave no clear gain, so
-   neither is kept. With the follower's pair in its own well, tied to its tail, the loop bench's
-   check run stalled in its supply ramp at fast (3 ns not reached in 100 s, against 150 ns in 46 s
-   without the follower), so the pair's well is on vcc. The tank now sits 0.37, 0.88 and 0.27 MHz from its settled frequency 100 to
-   120 ns after a wake, and relock reads 837.5, 843.8 and 993.8 ns at typical, slow and fast (model
-   bench, make model-params, schematic).
+   a unity-gain follower (hv pmos pair on a 36 uA tail, 1 pF at its output) drives vref from the
+   mean. The tank now sits 0.06, 0.21 and 0.92 MHz from its settled frequency 100 to 120 ns after a
+   wake, and relock reads 834.4, 856.3 and 1003.1 ns at typical, slow and fast (model bench, make
+   model-params, schematic). At fast the tail switch's step pulls ngate down about 83 mV at a wake
+   and the tank runs about 1 MHz low from 50 to 150 ns (by-hand wake run), which keeps relock 3.1 ns
+   over its limit at the +10 ps end of the PFD offset budget. Three other changes were tried and
+   left out. A tail gate filter of 4.7 pF in place of 1.2 pF cut the step to 30 mV and gave relock
+   of 993.8 ns at fast, but left ib_vco moving 7.1 mV at the end of the check run's 500 ns supply
+   ramp at slow, so the check run's held start failed (clean-clone .ci/run). The follower's pair in a
+   well tied to its tail stalled that ramp at fast (3 ns not reached in 100 s, against 150 ns in 46 s
+   without the follower), so its well is on vcc. Without the 1 pF a charge step on vref rang on the
+   follower's output, and gate resistors cut to a third gave no clear gain.
 
 4. Divider
 ==========

@@ -13,11 +13,10 @@ XMD     ibias   ibias   sd      vss     sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=
 XRD     sd      vss     vss     rppd w=1u l=15u
 
 * tail gate filter
-* 4.7 pF, about sixteen times the tail's gate, so the tail switch's step at a
-* wake moves ngate by some 30 mV and the tank's frequency follows it little.
-* The pole is near 3 MHz.
+* 1.2 pF, about four times the tail's gate, so the tail switch's step at a
+* wake moves ngate little. The pole stays near 12 MHz.
 XRF     ibias   ngate   vss     rppd w=0.5u l=20u
-XCF     ngate   vss     cap_cmim w=56u l=56u
+XCF     ngate   vss     cap_cmim w=28u l=28u
 
 * tail, 54 x the diode, 2.7 mA
 * hv device because its drain sits one VBE below vcc

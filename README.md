@@ -73,9 +73,11 @@ resistors, so the charge that the gates take when the tank starts is returned wi
 nanoseconds. The model bench runs the wake on transistors (bias, coil, VCO, buffer and its loads,
 from a settled standby at the calibrated band and vtune) for a microsecond and reads the frequency
 in eight windows against the same run's last, 1000 to 1040 ns after the wake. The tank is within
-1.23, 1.84 and 0.39 MHz of its settled frequency from 50 ns on and within 0.37, 0.88 and 0.27 MHz from
-100 ns on at typical, slow and fast (schematic, model bench wake run). The model's relock takes
-that error after every wake, held at its last value.
+0.75, 1.24 and 1.02 MHz of its settled frequency from 50 ns on and within 0.12, 0.21 and 0.92 MHz
+from 100 ns on at typical, slow and fast (schematic, model bench wake run of `make model-params`).
+The model's relock takes that error after every wake, held at its last value. At fast the tail
+switch's step at a wake leaves the tank about 1 MHz low from 50 to 150 ns, and relock misses its
+limit there by 3.1 ns at the +10 ps end of the PFD offset budget (pending relock).
 
 The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
 operating point. By hand at seed 1 no operating point was found at typical and slow, even by the transient
@@ -127,11 +129,11 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
 | K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
-| VCO frequency 100 to 120 ns after a wake against the same run 1000 to 1040 ns after it (project row) | 2 MHz or less | 0.368 MHz | 0.880 MHz | 0.274 MHz | schematic, model bench wake run (signoff sim at each corner) | met |
+| VCO frequency 100 to 120 ns after a wake against the same run 1000 to 1040 ns after it (project row) | 2 MHz or less | 0.058 MHz | 0.206 MHz | 0.916 MHz | schematic, model bench wake run (`make model-params` at each corner) | met |
 | Loop bandwidth, closed-loop -3 dB of the phase transfer, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
 | Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
 | Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps (0.00 ps off) | 95.85 ps (0.00 ps off) | 92.49 ps (0.00 ps off) | schematic, loop bench check run | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 837.5 ns | 843.8 ns | 993.8 ns | model, model bench (signoff sim at each corner) with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | met |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 834.4 ns | 856.3 ns | 1003.1 ns | model, `letdiv-model relock` on the parameters of `make model-params` with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | missed at fast |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.144 ps | 0.091 ps | 0.155 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
 | Phase error at the start of the run | 20 ps or more | 28.72 ps | 28.43 ps | 28.99 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
@@ -152,7 +154,9 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that centres
+The wake and relock rows come from the model bench runs of `make model-params` on the present tree, with
+the varactor reference's follower, which no clean-clone `.ci/run` has yet run whole. The table's other
+rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that centres
 the PFD's windows through the divider chain: SIGNOFF OPEN, 29 of 35 items passed (the rest in
 `signoff/pending`) and both faults caught. The model rows there equal those of the `signoff sim`
 runs named in the table. There the model relocks at the measured PFD offset in at most 678.2, 800.0

@@ -306,25 +306,24 @@ if [ "$step_only" = 0 ]; then
 fi
 
 #------------------------------------------------------------------------------
-# PFD windows: divided edges stepped against the reference
+# PFD windows: steady offsets of the divided edge against the reference
 #------------------------------------------------------------------------------
 
 # The step mode runs without the logic, so it needs no PFD window. The
 # chain's delay from the tank to the divided edge at the PFD is typed in
 # from the loop bench's check runs, because no deck of the divider chain
-# alone finds an operating point (pending pfd_windows).
-pfd_cycles=39
-pfd_step=9e-12
-pfd_first=90e-12
+# alone finds an operating point (pending pfd_windows). The offsets run from
+# 102 to 420 ps in 6 ps steps, which holds the outer window with set flags on
+# both sides at every corner; each is held two cycles after a reset.
+pfd_count=54
+pfd_step=6e-12
+pfd_first=102e-12
 pfd_period=2.4e-9
 if [ "$step_only" = 0 ]; then
-    {
-        echo ".param t_ref=$pfd_period cycles=$pfd_cycles"
-        measure pfd-source "$pfd_period" "$pfd_cycles" "$pfd_step" "$pfd_first" "$vdd"
-    } > pfd_params.spice
+    measure pfd-source "$pfd_period" "$pfd_count" "$pfd_step" "$pfd_first" "$vdd" > pfd_params.spice
     simulate pfd pfd.spice
     chain_delay=$(figure "$root/bench/model/pfd_chain.txt" "${corner}_chain_delay_s")
-    measure pfd pfd_tran.txt "$pfd_period" "$pfd_cycles" "$pfd_step" "$pfd_first" "$vdd" "$f_ref" \
+    measure pfd pfd_tran.txt "$pfd_period" "$pfd_count" "$pfd_step" "$pfd_first" "$vdd" "$f_ref" \
         "$(figure sampler.figures sampler_delay_s)" "$chain_delay" "$period" > pfd.figures
 fi
 

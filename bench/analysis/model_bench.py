@@ -455,40 +455,72 @@ def sampler_noise(args):
     show("noise_sampler_v2_hz", held)
     show("noise_sampler_flicker_corner_hz", corner * floor / held)
 
-def pfd_delays(cycles, step, first):
-    # The reference input's centring delay sets where the windows lie, so
-    # the steps start at FIRST, before the outer window's leading edge.
-    return [first + k * step for k in range(cycles)]
+# A window flag keeps the previous cycle's decision near the windows' edges,
+# so a run stepped one way moves the edges it crosses the way it steps, and
+# the centre with them. A locked loop holds one offset, so each offset is taken as a steady run takes it:
+# the PFD is reset, the offset is held for PFD_REPEATS cycles, and the last
+# cycle's flags are read, 0.65 of a period after its reference edge. The
+# reset pulse comes after that read and 0.3 of a period before the next
+# offset's first reference edge.
+PFD_REPEATS = 2
+PFD_READ = 0.65
+PFD_RESET = (0.95, 1.08)
 
-# pfd-source T_REF CYCLES STEP FIRST VDD  divided edges stepped against the reference
+def pfd_delays(count, step, first):
+    # The reference input's centring delay sets where the windows lie, so
+    # the offsets start at FIRST, before the outer window's leading edge.
+    return [first + k * step for k in range(count)]
+
+# pfd-source T_REF COUNT STEP FIRST VDD  COUNT offsets of the divided edge
+# against the reference, each held PFD_REPEATS cycles after a reset
 def pfd_source(args):
-    t_ref, cycles, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[4], "vdd")
+    t_ref, count, step, vdd = number(args[0], "t_ref"), int(args[1]), number(args[2], "step"), number(args[4], "vdd")
+    delays = pfd_delays(count, step, number(args[3], "first"))
+    shown.append(".param t_ref=%.6e cycles=%d" % (t_ref, count * PFD_REPEATS))
     shown.append("vdiv div_src 0 pwl(0 0")
-    for k, d in enumerate(pfd_delays(cycles, step, number(args[3], "first"))):
-        rise = (k + 1.25) * t_ref + d
+    for k in range(count * PFD_REPEATS):
+        rise = (k + 1.25) * t_ref + delays[k // PFD_REPEATS]
         shown.append("+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" % (rise, rise + 30e-12, vdd, rise + t_ref / 2, vdd, rise + t_ref / 2 + 30e-12))
     shown.append("+ )")
+    # cleared through the first half cycle, then before each later offset
+    shown.append("vreset reset_src 0 pwl(0 %.6e %.6e %.6e %.6e 0" % (vdd, t_ref / 2, vdd, t_ref / 2 + 30e-12))
+    for j in range(1, count):
+        start = j * PFD_REPEATS
+        high, low = (start + PFD_RESET[0]) * t_ref, (start + PFD_RESET[1]) * t_ref
+        shown.append("+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" % (high, high + 30e-12, vdd, low, vdd, low + 30e-12))
+    shown.append("+ )")
 
-# pfd FILE T_REF CYCLES STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO
-# window half-widths and centre, and the lock point's offset from the
-# centre: at lock the tank crosses one sampler delay after the reference's
-# falling edge, half a reference period (50% duty) after the rising edge
-# that the PFD compares, and the divided edge reaches the PFD the chain's
-# delay later, modulo one VCO period
+# pfd FILE T_REF COUNT STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO
+# window half-widths and centre from the steady offsets, and the lock
+# point's offset from the centre: at lock the tank crosses one sampler delay
+# after the reference's falling edge, half a reference period (50% duty)
+# after the rising edge that the PFD compares, and the divided edge reaches
+# the PFD the chain's delay later, modulo one VCO period
 def pfd(args):
     if len(args) != 10:
-        fail("pfd needs FILE T_REF CYCLES STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO")
+        fail("pfd needs FILE T_REF COUNT STEP FIRST VDD F_REF SAMPLER_DELAY CHAIN_DELAY T_VCO")
     t, inner, outer = columns(args[0], 3)
-    t_ref, cycles, step = number(args[1], "t_ref"), int(args[2]), number(args[3], "step")
+    t_ref, count, step = number(args[1], "t_ref"), int(args[2]), number(args[3], "step")
     first, vdd, f_ref = number(args[4], "first"), number(args[5], "vdd"), number(args[6], "f_ref")
     sampler_delay, chain_delay, t_vco = number(args[7], "sampler delay"), number(args[8], "chain delay"), number(args[9], "t_vco")
+    cycles = count * PFD_REPEATS
+    if t[-1] < (cycles + 0.25 + PFD_READ) * t_ref:
+        fail("the PFD run stops before its last cycle's flags")
     def level(values, when):
         i = min(range(len(t)), key=lambda j: abs(t[j] - when))
         return 1 if values[i] > vdd / 2 else 0
-    delays = pfd_delays(cycles, step, first)
+    def read(values, k):
+        return level(values, (k + 1.25 + PFD_READ) * t_ref)
+    delays = pfd_delays(count, step, first)
+    # an offset whose cycles disagree after the reset is not steady
+    unsteady = 0
+    for j in range(count):
+        held = [(read(inner, k), read(outer, k)) for k in range(j * PFD_REPEATS, (j + 1) * PFD_REPEATS)]
+        unsteady += int(len(set(held)) > 1)
+    show("pfd_unsteady_offsets", unsteady)
     results = {}
     for name, values in (("inner", inner), ("outer", outer)):
-        flags = [level(values, (k + 2.1) * t_ref) for k in range(cycles)]
+        flags = [read(values, (j + 1) * PFD_REPEATS - 1) for j in range(count)]
         if flags[0] == 0 or flags[-1] == 0:
             fail("%s window: a flag at the end of the steps is clear" % name)
         # An arbiter near balance can resolve either way, so the width is

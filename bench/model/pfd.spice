@@ -1,6 +1,6 @@
 * pfd.spice
 *------------------------------------------------------------------------------
-* pfd.spice  PFD window flags against stepped divided edges
+* pfd.spice  PFD window flags at steady offsets of the divided edge
 *------------------------------------------------------------------------------
 
 .include model_setup.spice
@@ -13,18 +13,19 @@ vdd     vdd_pin 0       {vdd}
 rvdd    vdd_pin vdd     0.05
 cvdd    vdd     0       1n
 
-* Reference-like edges of 30 ps through 50 ohm, the divided one stepped by
-* pfd_step a cycle. The cycle is 2.4 ns rather than the reference's 3.125 ns
-* to keep the run short; at slow both gave the same windows on the 9 ps grid,
-* while with 1.6 ns the outer flag stayed clear beyond the window, because the
-* centring delay leaves the comparison and reset too little of the cycle.
-* Time steps above 10 ps move the arbiters' decisions by several ps.
+* Reference-like edges of 30 ps through 50 ohm. pfd_params.spice holds the
+* divided edge, each offset for two cycles, and the reset pulse before each
+* offset (model_bench.py, pfd-source). The cycle is 2.4 ns rather than the
+* reference's 3.125 ns to keep the run short; at typical and fast the two
+* put the steady windows' centres within 0.7 ps of each other (by-hand runs
+* on 5 and 2.5 ps grids), while with 1.6 ns the outer flag stayed
+* clear beyond the window, because the centring delay leaves the comparison
+* and reset too little of the cycle. Time steps above 10 ps move the
+* arbiters' decisions by several ps.
 vref    ref_src 0       pulse(0 {vdd} {1.25*t_ref} 30p 30p {t_ref/2 - 30p} {t_ref})
 rref    ref_src ref     50
 rdiv    div_src div     50
 
-* cleared through the first half cycle
-vreset  reset_src 0     pwl(0 {vdd} {t_ref/2} {vdd} {t_ref/2 + 30p} 0)
 rreset  reset_src pfd_reset 1k
 
 xpfd    vdd 0 ref div pfd_reset up dn inner outer pfd

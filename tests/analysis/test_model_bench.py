@@ -274,6 +274,7 @@ class ModelBenchTest(unittest.TestCase):
         self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
         self.expect(got, "pfd_outer_lag_s", 70e-12, 0.1e-12)
         self.expect(got, "pfd_outer_lead_s", 58e-12, 0.1e-12)
+        self.expect(got, "pfd_unsteady_offsets", 0, 0)
         got = self.measure("pfd", "pfd_centred.txt", *args)
         self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
         self.expect(got, "pfd_inner_lag_s", 58e-12, 0.1e-12)
@@ -285,13 +286,38 @@ class ModelBenchTest(unittest.TestCase):
         self.refuse("pfd", "pfd_centred.txt", *args[:-1])
         self.refuse("pfd", "no_such_file.txt", *args)
 
-    # the k-th divided edge rises FIRST + k STEP after the k-th reference edge
-    def test_pfd_source_starts_at_first(self):
+    # Each offset's second cycle is read: where the first keeps the previous
+    # offset's flags the windows are unchanged, and the four offsets where
+    # a flag changes count as unsteady. Read on the first cycles, every edge
+    # would move up by one 4 ps step.
+    def test_pfd_reads_the_steady_cycle(self):
+        args = ("3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12", "86e-12", "125e-12")
+        got = self.measure("pfd", "pfd_lagging.txt", *args)
+        self.expect(got, "pfd_inner_lag_s", 34e-12, 0.1e-12)
+        self.expect(got, "pfd_inner_lead_s", 26e-12, 0.1e-12)
+        self.expect(got, "pfd_outer_lag_s", 70e-12, 0.1e-12)
+        self.expect(got, "pfd_outer_lead_s", 58e-12, 0.1e-12)
+        self.expect(got, "pfd_unsteady_offsets", 4, 0)
+        self.refuse("pfd", "pfd_short.txt", *args)
+
+    # each offset rises FIRST + j STEP after its two reference edges, and a
+    # reset pulse comes between the read of one offset and the next offset
+    def test_pfd_source_holds_each_offset(self):
         lines = model_bench.run(["pfd-source", "1.6e-9", "3", "9e-12", "90e-12", "1.2"])
-        rises = [float(line.split()[1]) for line in lines[1:-1]]
+        self.assertEqual(lines[0], ".param t_ref=1.600000e-09 cycles=6")
+        start = lines.index("vdiv div_src 0 pwl(0 0")
+        end = lines.index("+ )", start)
+        rises = [float(line.split()[1]) for line in lines[start + 1:end]]
+        self.assertEqual(len(rises), 6)
         for k, rise in enumerate(rises):
-            self.assertAlmostEqual(rise, (k + 1.25) * 1.6e-9 + 90e-12 + k * 9e-12, delta=1e-15)
-        self.assertEqual(len(rises), 3)
+            self.assertAlmostEqual(rise, (k + 1.25) * 1.6e-9 + 90e-12 + (k // 2) * 9e-12, delta=1e-15)
+        pulses = [[float(x) for x in line.split()[1:]] for line in lines[end + 2:-1]]
+        self.assertEqual(len(pulses), 2)
+        for j, pulse in enumerate(pulses, 1):
+            high, low = pulse[2], pulse[4]
+            read = (2 * j - 1 + 1.25 + 0.65) * 1.6e-9
+            self.assertGreater(high, read)
+            self.assertLess(low + 30e-12, (2 * j + 1.25) * 1.6e-9)
         self.refuse("pfd-source", "1.6e-9", "3", "9e-12", "first", "1.2")
 
     # With the centre at 27 ps, the tank 20 ps after the falling edge at

@@ -83,27 +83,37 @@ write("quiet.txt", quiet)
 write("kicked.txt", kicked)
 write("short_tone.txt", quiet[: len(quiet) // 2])
 
-# PFD flags: inner 34 ps lag and 26 ps lead, outer 70 ps and 58 ps, on steps
-# from -64 to 92 ps as in the bench
-cycles, step = 40, 4e-12
+# PFD flags: inner 34 ps lag and 26 ps lead, outer 70 ps and 58 ps, at
+# offsets from -64 to 92 ps, each held two cycles as in the bench; with
+# LAGGING, the first cycle of each offset keeps the previous offset's flags,
+# as a stepped run without the resets would
+count, step, repeats = 40, 4e-12, 2
 
 
-def pfd_case(name, inner_lag, inner_lead, outer_lag, outer_lead):
+def pfd_case(name, inner_lag, inner_lead, outer_lag, outer_lead, lagging=False):
+    def flags(j):
+        d = (j - count // 2 + 4) * step
+        return (1.2 if d > inner_lag or d < -inner_lead else 0.0,
+                1.2 if d > outer_lag or d < -outer_lead else 0.0)
     rows = []
-    for i in range(int((cycles + 1.5) * 20)):
+    for i in range(int((count * repeats + 1.5) * 20)):
         t = i * t_ref / 20
         k = math.floor(t / t_ref - 1.55)
         if k < 0:
             rows.append((t, 0.0, 0.0))
             continue
-        d = (min(k, cycles - 1) - cycles // 2 + 4) * step
-        inner = 1.2 if d > inner_lag or d < -inner_lead else 0.0
-        outer = 1.2 if d > outer_lag or d < -outer_lead else 0.0
-        rows.append((t, inner, outer))
+        k = min(k, count * repeats - 1)
+        j = k // repeats
+        if lagging and k % repeats == 0 and j > 0:
+            j -= 1
+        rows.append((t,) + flags(j))
     write(name, rows)
+    return rows
 
 
-pfd_case("pfd.txt", 34e-12, 26e-12, 70e-12, 58e-12)
+# the same flags, stopping midway through the last offset's second cycle
+write("pfd_short.txt", pfd_case("pfd.txt", 34e-12, 26e-12, 70e-12, 58e-12)[:-30])
+pfd_case("pfd_lagging.txt", 34e-12, 26e-12, 70e-12, 58e-12, lagging=True)
 pfd_case("pfd_never.txt", 1, 1, 70e-12, 58e-12)
 # centred off zero, inner -2 to 58 ps and outer -34 to 86 ps
 pfd_case("pfd_centred.txt", 58e-12, 2e-12, 86e-12, 34e-12)

@@ -378,3 +378,8 @@ table gives the eight findings, each shown by such a run.
      - high
      - Wake read against its own end. A follower drives the varactor reference.
      - Row vco_wake_return and relock at every corner.
+   * - 32
+     - Windows centred on a one-way stepped run; lock point 5 to 9 ps off the steady centre.
+     - medium
+     - Windows read at steady offsets; wider MIM in the reference delay.
+     - Rows pfd_lock_offset, pfd_steady_flags at every corner.

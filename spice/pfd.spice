@@ -16,18 +16,20 @@
 * one that the PFD compares at 50% duty. The chain is mostly CML, and its
 * delay moves by about a VCO period from slow to fast, so a fixed delay can't
 * centre the windows at every corner: the reference passes a CMOS delay of
-* about 200 ps at typical whose change with corner follows the chain's, so
-* that the centre stays within a few ps of the lock point (row
+* 261 ps at typical (193 ps at fast, 357 ps at slow, pin to flip-flop clock)
+* whose change with corner follows the chain's, so that the windows' centre
+* at a steady offset stays within a few ps of the lock point (row
 * pfd_lock_offset). An RC stage, whose spread at slow is smaller than the
-* gates', sets its last 35 ps, which brings slow in line with the others.
+* gates', and the inverter after it take 60 ps of it, which brings slow in
+* line with the others.
 
 * 131 ps at typical, the long-channel delay cell
 XCD1  ref_d1     ref        vdd   vss  sg13g2_dlygate4sd1_1
 XCD2  ref_d2     ref_d1     vdd   vss  sg13g2_inv_2
-* 2.7 kohm into 3 fF and the next gate; a 0.1 um wider cap moves the centre
-* by about 2.5 ps
+* 2.7 kohm into 4.7 fF and the next gate; a 0.1 um wider cap moves the
+* centre by about 1.2 ps at typical, 1.1 ps at slow and 0.7 ps at fast
 XCDR  ref_d2     ref_rc     vss   rhigh        w=0.5u l=1u b=0
-XCDC  ref_rc     vss              cap_cmim     w=1.4u l=1.4u
+XCDC  ref_rc     vss              cap_cmim     w=2.1u l=1.4u
 XCD3  ref_d3     ref_rc     vdd   vss  sg13g2_inv_1
 * smallest kit buffer into the flip-flop
 XREF  ref_late   ref_d3     vdd   vss  sg13g2_buf_1

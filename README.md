@@ -8,8 +8,8 @@ k x 62.5 ps (k = 0 to 9).
 
 The reference must be a 320 MHz clock of 50% duty. The sampler holds on the reference's falling
 edge and the PFD compares rising edges, so 1% of duty error moves the sub-sampling lock point by
-31 ps against the PFD windows, whose outer half-width is 49.5 ps at fast (schematic, model bench
-PFD run). A duty error
+31 ps against the PFD windows, whose outer half-width is 45 ps at fast (schematic, model bench
+PFD run of `make model-params`). A duty error
 of a percent or two was seen to stop lock at the fast corner: with the model's lock point moved by
 31.25 ps for each percent, a reference 1.5% or 2% off in duty, either way, never reached lock at
 fast, and 2% off never at typical either (model, `letdiv-model coldstart` by hand on the committed
@@ -61,11 +61,20 @@ The PFD's windows are centred on the sub-sampling lock point through the divider
 tank crosses one sampler delay after the reference's falling edge, and the divided edge reaches the
 PFD the chain's delay later, modulo one VCO period. The top level clocks the divider on the VCO's
 falling crossings, which takes up the half VCO period between the falling edge and the rising one
-that the PFD compares at 50% reference duty, and a delay of about 200 ps in the PFD's reference
-input follows the chain's delay over the corners (schematic, PFD and kit delay runs by hand). That delay, from the tank to the FLL clock at the
-PFD, comes from the loop bench's check run and is typed into `bench/model/pfd_chain.txt`, which the
-model bench reads (row pfd_lock_offset); the loop bench's row pfd_chain_table holds the table to the
-check run.
+that the PFD compares at 50% reference duty, and a delay of 261 ps at typical (357 ps at slow,
+193 ps at fast) in the PFD's reference input follows the chain's delay over the corners (schematic,
+by-hand run from the pin to the flip-flop's clock). The chain's delay, from the tank to the FLL
+clock at the PFD, comes from the loop bench's check run and is typed into
+`bench/model/pfd_chain.txt`, which the model bench reads (row pfd_lock_offset); the loop bench's
+row pfd_chain_table holds the table to the check run. A window flag keeps the previous cycle's
+decision near the windows' edges, so the model bench takes the windows as a locked loop sees them,
+at steady offsets: each offset of the divided edge is held for two cycles after a reset of the PFD
+and the second cycle's flags are read (row pfd_steady_flags counts offsets whose two cycles
+differ). There the lock point sits 0.44, -3.71 and 0.01 ps from the windows' centre at typical,
+slow and fast, and the half-widths are 27/60, 39/84 and 21/45 ps (inner/outer; schematic, model
+bench PFD run of `make model-params`, 6 ps steps). The lock point is taken at the sampler's held
+zero; the loop bench's settling run, with its stand-in buffer, settled 4.9 to 7.4 ps later
+(design failure note 6.44).
 
 In standby the VCO and vco_buffer switch off their tails alone. Their mirrors and the varactor's
 gate reference run on from the PTAT core, and a unity-gain follower drives the varactor gates'
@@ -77,7 +86,10 @@ in eight windows against the same run's last, 1000 to 1040 ns after the wake. Th
 from 100 ns on at typical, slow and fast (schematic, model bench wake run of `make model-params`).
 The model's relock takes that error after every wake, held at its last value. At fast the tail
 switch's step at a wake leaves the tank about 1 MHz low from 50 to 150 ns, and relock misses its
-limit there by 3.1 ns at the +10 ps end of the PFD offset budget (pending relock).
+limit there by 6.3 ns at the +10 ps end of the PFD offset budget (pending relock). At the measured
+PFD offset the model relocks in at most 643.8, 828.2 and 534.4 ns at typical, slow and fast, so
+the relock row is set by the budget's ends (model, `letdiv-model relock` on the parameters of
+`make model-params`).
 
 The landed divider has no DC state of its own, and its bench no longer holds its nodes through the
 operating point. By hand at seed 1 no operating point was found at typical and slow, even by the transient
@@ -131,9 +143,10 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency 100 to 120 ns after a wake against the same run 1000 to 1040 ns after it (project row) | 2 MHz or less | 0.058 MHz | 0.206 MHz | 0.916 MHz | schematic, model bench wake run (`make model-params` at each corner) | met |
 | Loop bandwidth, closed-loop -3 dB of the phase transfer, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
-| Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 4.94 ps | 0.03 ps | 3.00 ps | schematic, model bench PFD run at 9 ps steps with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
+| Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 0.44 ps | -3.71 ps | 0.01 ps | schematic, model bench PFD run at steady offsets in 6 ps steps (`make model-params`) with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
+| PFD offsets whose two cycles after a reset give different flags (project row) | 0 | 0 | 0 | 0 | schematic, model bench PFD run (`make model-params`) | met |
 | Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps (0.00 ps off) | 95.85 ps (0.00 ps off) | 92.49 ps (0.00 ps off) | schematic, loop bench check run | met |
-| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 834.4 ns | 856.3 ns | 1003.1 ns | model, `letdiv-model relock` on the parameters of `make model-params` with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | missed at fast |
+| Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 843.8 ns | 871.9 ns | 1006.3 ns | model, `letdiv-model relock` on the parameters of `make model-params` with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | missed at fast |
 | Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
 | Settled phase error, last 40 cycles | 2 ps or less | 0.144 ps | 0.091 ps | 0.155 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
 | Phase error at the start of the run | 20 ps or more | 28.72 ps | 28.43 ps | 28.99 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
@@ -154,13 +167,12 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The wake and relock rows come from the model bench runs of `make model-params` on the present tree, with
-the varactor reference's follower, which no clean-clone `.ci/run` has yet run whole. The table's other
+The wake, PFD and relock rows come from the model bench runs of `make model-params` on the present
+tree, which no clean-clone `.ci/run` has yet run whole. The table's other
 rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that centres
 the PFD's windows through the divider chain: SIGNOFF OPEN, 29 of 35 items passed (the rest in
 `signoff/pending`) and both faults caught. The model rows there equal those of the `signoff sim`
-runs named in the table. There the model relocks at the measured PFD offset in at most 678.2, 800.0
-and 725.0 ns at typical, slow and fast, and the relock row is set by the budget's ends. `make check`
+runs named in the table. `make check`
 took 224.3 CPU-minutes (about 52 minutes on eight cores) against its 150 CPU-minute budget, most of
 it the divider and loop runs. Its settling runs took 486, 604 and 472 s for 48,456, 56,884 and
 44,741 time points, against 359, 411 and 338 s for 48,456, 56,870 and 44,738 in the runs of design

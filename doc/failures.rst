@@ -1686,6 +1686,12 @@ was made. Figures are from the schematic at the corner named.
    (by-hand runs of the wake deck). A stop on a whole number of steps left a last step of 5e-24 s
    that failed at slow, so the run stops half a step later.
 
+9.11 A new row's figure was not printed (fixed)
+   Row pfd_steady_flags gave no value in the first clean-clone .ci/run of the steady PFD run: the
+   bench measured pfd_unsteady_offsets, but the figures it prints are a fixed list of patterns,
+   which left it out. Fix: the list takes it, and a test holds every row of signoff/letdiv.toml that
+   reads a PFD figure of the model bench to that list.
+
 10. vtune_dac
 =============
 

@@ -1055,7 +1055,7 @@ def printed(args):
     lines += pick(folder, "wake.figures", "vco_settled_hz|vco_wake_end_change_mhz|vco_wake_(peak_)?error_mhz")
     lines += pick(folder, "filter.figures", "filter_fit_error")
     lines += pick(folder, "bank.figures", "vco_band_fit_miss_hz")
-    lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s|pfd_chain_delay_s|pfd_lock_offset_ps")
+    lines += pick(folder, "pfd.figures", r"pfd_(inner|outer)_(lag|lead)_s|pfd_centre_s|pfd_chain_delay_s|pfd_lock_offset_ps|pfd_unsteady_offsets")
     lines += pick(folder, "sampler.figures", "hold_cm_v")
     lines += pick(folder, "derived.figures", "pump_gm_transient_ratio|pump_gm_clocked_ratio|sampler_amplitude_sliding_v")
     lines += pick(folder, "clocked.figures", "pump_gm_clocked_s")

@@ -300,6 +300,28 @@ class ModelBenchTest(unittest.TestCase):
         self.expect(got, "pfd_unsteady_offsets", 4, 0)
         self.refuse("pfd", "pfd_short.txt", *args)
 
+    # Every row of signoff/letdiv.toml that reads a PFD figure of the model
+    # bench finds it among the figures that the bench prints.
+    def test_printed_holds_the_pfd_rows(self):
+        import re
+        import tomllib
+        root = os.path.normpath(os.path.join(os.path.dirname(__file__), "..", ".."))
+        with open(os.path.join(root, "signoff", "letdiv.toml"), "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+        wanted = [row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith("model.pfd_")]
+        self.assertGreaterEqual(len(wanted), 2)
+        patterns = []
+        real_pick = model_bench.pick
+        model_bench.pick = lambda folder, name, pattern, rename=None: patterns.append((name, pattern)) or []
+        try:
+            model_bench.run(["printed", "no_such_folder"])
+        finally:
+            model_bench.pick = real_pick
+        printed = [pattern for name, pattern in patterns if name == "pfd.figures"]
+        for figure in wanted:
+            self.assertTrue(any(re.fullmatch(pattern, figure) for pattern in printed), figure)
+        self.assertFalse(any(re.fullmatch(pattern, "pfd_unknown_figure") for pattern in printed))
+
     # each offset rises FIRST + j STEP after its two reference edges, and a
     # reset pulse comes between the read of one offset and the next offset
     def test_pfd_source_holds_each_offset(self):

@@ -73,8 +73,8 @@ and the second cycle's flags are read (row pfd_steady_flags counts offsets whose
 differ). There the lock point sits 0.44, -3.71 and 0.01 ps from the windows' centre at typical,
 slow and fast, and the half-widths are 27/60, 39/84 and 21/45 ps (inner/outer; schematic, model
 bench PFD run of `make model-params`, 6 ps steps). The lock point is taken at the sampler's held
-zero; the loop bench's settling run, with its stand-in buffer, settled 4.9 to 7.4 ps later
-(design failure note 6.44).
+zero; the loop bench's settling run, with its stand-in buffer, settles 5.2, 4.8 and 7.3 ps later
+(schematic, clean-clone `.ci/run`; design failure note 6.44).
 
 In standby the VCO and vco_buffer switch off their tails alone. Their mirrors and the varactor's
 gate reference run on from the PTAT core, and a unity-gain follower drives the varactor gates'
@@ -128,7 +128,7 @@ The table gives each figure with its corner, the run that made it and its source
 schematic come from ngspice runs of the transistor subcircuits (no layout is extracted yet), and
 figures marked model come from the C++ loop model on parameters measured from those subcircuits.
 The loop bandwidth is the closed-loop -3 dB frequency of the phase transfer. The same model's
-open-loop unity-gain frequency, which some texts also call the loop bandwidth, is 2.37, 2.33 and
+open-loop unity-gain frequency, which some texts also call the loop bandwidth, is 2.37, 2.25 and
 2.48 MHz at typical, slow and fast at the judged band (model, model bench in the clean-clone
 `.ci/run`).
 
@@ -136,25 +136,25 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 |---|---|---|---|---|---|---|
 | VCO lowest frequency (band 0, 0.3 V) | 7.8 GHz or less | 7.244 GHz | 6.842 GHz | 7.675 GHz | schematic, vco bench | met |
 | VCO highest frequency (band 15, 0.9 V) | 8.2 GHz or more | 8.767 GHz | 8.289 GHz | 9.247 GHz | schematic, vco bench | met |
-| Least overlap of adjacent bands | 1 MHz or more | 209.5 MHz | 159.7 MHz | 265.1 MHz | schematic, vco bench | met |
-| Band coverage margin (project row) | 0 MHz or more | 76.0 MHz | 24.8 MHz | 126.4 MHz | schematic, vco bench, keep margin of 13 counts | met |
-| Lock band drift, -40 to 105 C | sets the keep margin | 12.9 MHz | 15.2 MHz | 14.9 MHz | schematic, vco bench | keep margin 25.4 MHz |
-| K_VCO at the lock point | | 738 MHz/V | 645 MHz/V | 792 MHz/V | schematic, vco bench | |
+| Least overlap of adjacent bands | 1 MHz or more | 209.6 MHz | 160.0 MHz | 265.1 MHz | schematic, vco bench | met |
+| Band coverage margin (project row) | 0 MHz or more | 76.3 MHz | 25.5 MHz | 126.4 MHz | schematic, vco bench, keep margin of 13 counts | met |
+| Lock band drift, -40 to 105 C | sets the keep margin | 14.5 MHz | 13.0 MHz | 16.7 MHz | schematic, vco bench | keep margin 25.4 MHz |
+| K_VCO at the lock point | | 735 MHz/V | 653 MHz/V | 792 MHz/V | schematic, vco bench | |
 | Bias start-up (project row) | 1000 ns or less | 168.8 ns | 223.8 ns | 129.6 ns | schematic, bias bench | met |
 | VCO frequency 100 to 120 ns after a wake against the same run 1000 to 1040 ns after it (project row) | 2 MHz or less | 0.058 MHz | 0.206 MHz | 0.916 MHz | schematic, model bench wake run (`make model-params` at each corner) | met |
-| Loop bandwidth, closed-loop -3 dB of the phase transfer, worst kept band | 2.8 to 5.2 MHz | 4.236 MHz | 4.286 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
+| Loop bandwidth, closed-loop -3 dB of the phase transfer, worst kept band | 2.8 to 5.2 MHz | 4.233 MHz | 4.113 MHz | 4.379 MHz | model, model bench at the calibrated lock point and every kept band (signoff sim at each corner) | met |
 | Lock point from the PFD windows' centre through the divider chain (project row) | -10 to 10 ps | 0.44 ps | -3.71 ps | 0.01 ps | schematic, model bench PFD run at steady offsets in 6 ps steps (`make model-params`) with the check runs' chain delay of `bench/model/pfd_chain.txt` | met |
 | PFD offsets whose two cycles after a reset give different flags (project row) | 0 | 0 | 0 | 0 | schematic, model bench PFD run (`make model-params`) | met |
-| Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.54 ps (0.00 ps off) | 95.85 ps (0.00 ps off) | 92.49 ps (0.00 ps off) | schematic, loop bench check run | met |
+| Chain delay of the check run, tank to the FLL clock at the PFD, folded; held to `bench/model/pfd_chain.txt` (project row) | within 2 ps of the table | 23.51 ps (0.03 ps off) | 95.84 ps (0.01 ps off) | 92.46 ps (0.03 ps off) | schematic, loop bench check run | met |
 | Relock from standby, worst of the PFD offset at -10 ps, measured and +10 ps | 1000 ns or less | 843.8 ns | 871.9 ns | 1006.3 ns | model, `letdiv-model relock` on the parameters of `make model-params` with the wake run's frequency error, held DAC error from ten vtune_dac seeds of the vdd ladder | missed at fast |
-| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.457 ps | 0.324 ps | model, model bench, worst kept band | met |
-| Settled phase error, last 40 cycles | 2 ps or less | 0.144 ps | 0.091 ps | 0.155 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| Phase error at the start of the run | 20 ps or more | 28.72 ps | 28.43 ps | 28.99 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
-| End drift of the settling run (project row) | 2 ps/us or less | 0.71 ps/us | 0.64 ps/us | 0.59 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
-| Pump code before limiting (project row) | 0.5 to 14.5 | 4.17 | 5.74 | 7.39 | schematic, loop bench | met |
-| Model against the settling run | 20% or less | 7.38% | 5.35% | 18.39% | model and schematic, loop bench (signoff sim at each corner) | met |
-| Power at typical | 100 mW or less | 70.86 mW | 69.92 mW | 71.80 mW | schematic, loop bench check run | met |
-| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0012 | 1, 1, 25.0034 | 1, 1, 25.0002 | schematic, loop bench check run | met |
+| Integrated jitter at 1.6 GHz (estimate) | 1.5 ps or less | 0.366 ps | 0.458 ps | 0.324 ps | model, model bench, worst kept band | met |
+| Settled phase error, last 40 cycles | 2 ps or less | 0.143 ps | 0.091 ps | 0.155 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Phase error at the start of the run | 20 ps or more | 28.72 ps | 28.44 ps | 28.99 ps | schematic, loop bench settling run (signoff sim at each corner) | met |
+| End drift of the settling run (project row) | 2 ps/us or less | 0.71 ps/us | 0.64 ps/us | 0.60 ps/us | schematic, loop bench settling run (signoff sim at each corner) | met |
+| Pump code before limiting (project row) | 0.5 to 14.5 | 4.14 | 5.66 | 7.38 | schematic, loop bench | met |
+| Model against the settling run | 20% or less | 7.43% | 5.72% | 18.39% | model and schematic, loop bench (signoff sim at each corner) | met |
+| Power at typical | 100 mW or less | 70.98 mW | 70.06 mW | 71.90 mW | schematic, loop bench check run | met |
+| Check run: ran, sign, FLL count | 1, 1, 25 +- 0.01 | 1, 1, 25.0011 | 1, 1, 25.0033 | 1, 1, 25.0002 | schematic, loop bench check run | met |
 | Clock duty under mismatch, 3 sigma of ten seeds | 50 +- 1.5% | 47.65 to 53.06% | 47.33 to 54.28% | 47.45 to 53.07% | schematic, divider bench from held start states, since removed | pending |
 | Strobe delay error under mismatch | 6 ps or less | no code-0 edge | no code-0 edge | 246.9 ps in seed 8, no code-0 edge in the others | schematic, divider bench from held start states, since removed | pending |
 | Logic bench failures (54 cases) | 0 | 0 | | | model with the RTL, logic bench | met |
@@ -167,18 +167,14 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The wake, PFD and relock rows come from the model bench runs of `make model-params` on the present
-tree, which no clean-clone `.ci/run` has yet run whole. The table's other
-rows, but for vtune_dac, come from the clean-clone `.ci/run` of the commit that centres
-the PFD's windows through the divider chain: SIGNOFF OPEN, 29 of 35 items passed (the rest in
-`signoff/pending`) and both faults caught. The model rows there equal those of the `signoff sim`
-runs named in the table. `make check`
-took 224.3 CPU-minutes (about 52 minutes on eight cores) against its 150 CPU-minute budget, most of
-it the divider and loop runs. Its settling runs took 486, 604 and 472 s for 48,456, 56,884 and
-44,741 time points, against 359, 411 and 338 s for 48,456, 56,870 and 44,738 in the runs of design
-failure note 11.13, so that machine ran about a third slower for each step. The model bench's block runs took 429, 450 and 521 s of CPU,
-of which the wake run took 171, 168 and 229 s and the PFD run 70, 72 and 60 s. The table's vtune_dac
-rows come from the ten-seed runs they name. The whole `signoff run` of `make check` on a clean clone
+The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the present circuits and benches, before the model bench printed the
+figure of row pfd_steady_flags: SIGNOFF FAIL on that row alone, which gave no value; 28 of 36 items
+passed, the other seven are in `signoff/pending`, and both faults caught. Its model rows equal those of `make
+model-params`. `make check` took 336.8 CPU-minutes (about 72 minutes on eight cores) against its
+150 CPU-minute budget. The model bench took 1,395, 1,418 and 1,658 s of characterisation CPU at
+typical, slow and fast, of which the wake run took 1,043, 1,011 and 1,259 s and the PFD run 200,
+211 and 171 s, and the faults check runs it again; the loop bench took 1,489, 1,569 and 1,621 s.
+The table's vtune_dac rows come from the ten-seed runs they name. The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 
 The committed parameter files (`model/params/`, written by `make model-params` from the same block

@@ -266,14 +266,21 @@ class ModelBenchTest(unittest.TestCase):
     # PFD windows, lag and lead unequal in both orders
     #--------------------------------------------------------------------------
 
-    def test_pfd_windows(self):
-        args = ("3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12", "86e-12", "125e-12")
-        got = self.measure("pfd", "pfd.txt", *args)
+    # the bench's arguments for the cases' 40 offsets from -64 ps in 4 ps steps
+    pfd_args = ("3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12", "86e-12", "125e-12")
+
+    # the windows of pfd.txt: inner 34 ps lag and 26 ps lead, outer 70 and 58 ps
+    def expect_case_windows(self, got):
         self.expect(got, "pfd_inner_lag_s", 34e-12, 0.1e-12)
         self.expect(got, "pfd_inner_lead_s", 26e-12, 0.1e-12)
         self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
         self.expect(got, "pfd_outer_lag_s", 70e-12, 0.1e-12)
         self.expect(got, "pfd_outer_lead_s", 58e-12, 0.1e-12)
+
+    def test_pfd_windows(self):
+        args = self.pfd_args
+        got = self.measure("pfd", "pfd.txt", *args)
+        self.expect_case_windows(got)
         self.expect(got, "pfd_unsteady_offsets", 0, 0)
         got = self.measure("pfd", "pfd_centred.txt", *args)
         self.expect(got, "pfd_inner_s", 30e-12, 0.1e-12)
@@ -291,12 +298,9 @@ class ModelBenchTest(unittest.TestCase):
     # a flag changes count as unsteady. Read on the first cycles, every edge
     # would move up by one 4 ps step.
     def test_pfd_reads_the_steady_cycle(self):
-        args = ("3.125e-9", "40", "4e-12", "-64e-12", "1.2", "320e6", "20e-12", "86e-12", "125e-12")
+        args = self.pfd_args
         got = self.measure("pfd", "pfd_lagging.txt", *args)
-        self.expect(got, "pfd_inner_lag_s", 34e-12, 0.1e-12)
-        self.expect(got, "pfd_inner_lead_s", 26e-12, 0.1e-12)
-        self.expect(got, "pfd_outer_lag_s", 70e-12, 0.1e-12)
-        self.expect(got, "pfd_outer_lead_s", 58e-12, 0.1e-12)
+        self.expect_case_windows(got)
         self.expect(got, "pfd_unsteady_offsets", 4, 0)
         self.refuse("pfd", "pfd_short.txt", *args)
 

@@ -18,10 +18,10 @@ cvdd    vdd     0       1n
 * offset (model_bench.py, pfd-source). The cycle is 2.4 ns rather than the
 * reference's 3.125 ns to keep the run short; at typical and fast the two
 * put the steady windows' centres within 0.7 ps of each other (by-hand runs
-* on 5 and 2.5 ps grids), while with 1.6 ns the outer flag stayed
-* clear beyond the window, because the centring delay leaves the comparison
-* and reset too little of the cycle. Time steps above 10 ps move the
-* arbiters' decisions by several ps.
+* on 5 and 2.5 ps grids), while with 1.6 ns the outer flag stayed clear
+* beyond the window, because the centring delay leaves the comparison and
+* reset too little of the cycle. Time steps above 10 ps move the arbiters'
+* decisions by several ps.
 vref    ref_src 0       pulse(0 {vdd} {1.25*t_ref} 30p 30p {t_ref/2 - 30p} {t_ref})
 rref    ref_src ref     50
 rdiv    div_src div     50

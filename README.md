@@ -167,13 +167,12 @@ open-loop unity-gain frequency, which some texts also call the loop bandwidth, i
 | Reference spur | -40 dBc or less | | | | spur bench (not built) | pending |
 | Flow slack and violations | as specified | | | | flow (not built) | pending |
 
-The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the present circuits and benches, before the model bench printed the
-figure of row pfd_steady_flags: SIGNOFF FAIL on that row alone, which gave no value; 28 of 36 items
-passed, the other seven are in `signoff/pending`, and both faults caught. Its model rows equal those of `make
-model-params`. `make check` took 336.8 CPU-minutes (about 72 minutes on eight cores) against its
-150 CPU-minute budget. The model bench took 1,395, 1,418 and 1,658 s of characterisation CPU at
-typical, slow and fast, of which the wake run took 1,043, 1,011 and 1,259 s and the PFD run 200,
-211 and 171 s, and the faults check runs it again; the loop bench took 1,489, 1,569 and 1,621 s.
+The table's rows, but for vtune_dac, come from the clean-clone `.ci/run` of the present circuits, benches and model: SIGNOFF OPEN, 29 of 36 items
+passed, the other seven in `signoff/pending`, and both faults caught. Its model rows equal those of
+`make model-params`. `make check` took 307.8 CPU-minutes (about 68 minutes on eight cores) against
+its 150 CPU-minute budget. The model bench took 1,133, 1,147 and 1,446 s of characterisation CPU
+at typical, slow and fast, of which the wake run took 836, 828 and 1,057 s and the PFD run 136,
+144 and 173 s, and the faults check runs it again; the loop bench took 1,179, 1,289 and 1,334 s.
 The table's vtune_dac rows come from the ten-seed runs they name. The whole `signoff run` of `make check` on a clean clone
 gives every row at every corner, and its report (`build/signoff/letdiv/`) is the reference.
 

@@ -1510,26 +1510,27 @@ was made. Figures are from the schematic at the corner named.
 6.45 Windows centred on a one-way stepped run (fixed)
    A window flag keeps the previous cycle's decision near the windows' edges, so the model bench's
    PFD run, which stepped the divided edge upward from 90 ps by 9 ps a cycle, moved the edges it
-   crossed the way it stepped, and the centre with them. Steady runs by hand, one offset a run for
-   five cycles from a reset of the PFD (2.5 and 5 ps grids), put the centre at 229.4, 315.6 and
-   168.1 ps at typical, slow and fast, against 234.0, 321.7 and 171.0 ps from the stepped run, and
-   every cycle of every steady run gave the same flags. With the bench reading steady offsets on
-   the unchanged circuit, the lock point sat 9.44, 5.29 and 6.01 ps from the centre where the
-   stepped run gave 4.94, 0.03 and 3.00 ps, and the windows' half-widths read 27/60, 39/84 and
-   21/45 ps (inner/outer) against 31.5/67.5, 49.5/90 and 22.5/49.5 ps (make model-params, 6 ps
-   steps). Relock on those parameters rose from 834.4, 856.3 and 1003.1 ns to 843.8, 871.9 and
-   1006.3 ns (letdiv-model relock), through the narrower windows; at the measured offset it read
-   834.4, 790.7 and 959.4 ns at the worst kept band.
+   crossed the way it stepped, and the centre with them. Steady runs by hand (schematic), one offset
+   a run for five cycles from a reset of the PFD (2.5 and 5 ps grids), put the centre at 229.4,
+   315.6 and 168.1 ps at typical, slow and fast, against 234.0, 321.7 and 171.0 ps from the stepped
+   run, and every cycle of every steady run gave the same flags. With the bench reading steady
+   offsets on the unchanged circuit, the lock point sat 9.44, 5.29 and 6.01 ps from the centre where
+   the stepped run gave 4.94, 0.03 and 3.00 ps, and the windows' half-widths read 27/60, 39/84 and
+   21/45 ps (inner/outer) against 31.5/67.5, 49.5/90 and 22.5/49.5 ps (schematic, make model-params,
+   6 ps steps). Relock on those parameters rose from 834.4, 856.3 and 1003.1 ns to 843.8, 871.9 and
+   1006.3 ns (model, letdiv-model relock), through the narrower windows; at the measured offset it
+   read 834.4, 790.7 and 959.4 ns at the worst kept band.
    Fix: the model bench holds each offset for two cycles after a reset pulse and reads the second,
    and row pfd_steady_flags counts offsets whose two cycles differ. The centring delay's MIM grows
    from 1.4 to 2.1 um wide, which adds 7.8, 10.2 and 5.7 ps to the reference input at typical, slow
-   and fast (by-hand run, pin to flip-flop clock). Steady runs by hand on a 2.5 ps grid put the lock
-   point 0.8, -1.4 and 0.9 ps from the centre with 2.1 um; 1.7 um left 5.2, 3.0 and 3.4 ps and 2.0
-   um 2.7, -0.1 and 0.9 ps. The model bench gives 0.44, -3.71 and 0.01 ps, with no unsteady offset
-   and the windows' widths unchanged (make model-params). Relock at the measured offset is now
-   643.8, 828.2 and 534.4 ns; the row is still set by the budget's ends, 843.8, 871.9 and 1006.3
-   ns, and misses at fast (pending relock). The PFD run takes 180 to 208 s of CPU a corner against
-   51 to 75 s stepped. The offset is still taken at the sampler's held zero (note 6.44).
+   and fast (schematic, by-hand run, pin to flip-flop clock). Steady runs by hand on a 2.5 ps grid
+   put the lock point 0.8, -1.4 and 0.9 ps from the centre with 2.1 um; 1.7 um left 5.2, 3.0 and 3.4
+   ps and 2.0 um 2.7, -0.1 and 0.9 ps. The model bench gives 0.44, -3.71 and 0.01 ps, with no
+   unsteady offset and the windows' widths unchanged (schematic, make model-params). Relock at the
+   measured offset is now 643.8, 828.2 and 534.4 ns (model, letdiv-model relock); the row is still
+   set by the budget's ends, unchanged by the fix, and misses at fast (pending relock). The PFD run
+   took 136 to 173 s of CPU a corner in the clean-clone .ci/run, against 51 to 75 s stepped. The
+   offset is still taken at the sampler's held zero (note 6.44).
 
 7. Control logic
 ================

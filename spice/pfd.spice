@@ -16,12 +16,12 @@
 * one that the PFD compares at 50% duty. The chain is mostly CML, and its
 * delay moves by about a VCO period from slow to fast, so a fixed delay can't
 * centre the windows at every corner: the reference passes a CMOS delay of
-* 261 ps at typical (193 ps at fast, 357 ps at slow, pin to flip-flop clock)
-* whose change with corner follows the chain's, so that the windows' centre
-* at a steady offset stays within a few ps of the lock point (row
-* pfd_lock_offset). An RC stage, whose spread at slow is smaller than the
-* gates', and the inverter after it take 60 ps of it, which brings slow in
-* line with the others.
+* 261 ps at typical (193 ps at fast, 357 ps at slow, pin to flip-flop clock,
+* by-hand run) whose change with corner follows the chain's, so that the
+* windows' centre at a steady offset stays within a few ps of the lock point
+* (row pfd_lock_offset). An RC stage, whose spread at slow is smaller than
+* the gates', and the inverter after it take 60 ps of it, which brings slow
+* in line with the others.
 
 * 131 ps at typical, the long-channel delay cell
 XCD1  ref_d1     ref        vdd   vss  sg13g2_dlygate4sd1_1

@@ -383,3 +383,9 @@ table gives the eight findings, each shown by such a run.
      - medium
      - Windows read at steady offsets; wider MIM in the reference delay.
      - Rows pfd_lock_offset, pfd_steady_flags at every corner.
+   * - 33
+     - Loop bandwidth at ff, 1.26 V, 105 C over the 5.2 MHz ceiling; documents read that crossing
+       as not run.
+     - high
+     - None yet; documents state the failure.
+     - None yet; pending corner_crossings.

@@ -981,6 +981,15 @@ was made. Figures are from the schematic at the corner named.
    transistor buffer cost 70% more a step. The bench keeps the stand-in buffer, because the followers
    take the loop bench to about 1,160 s at fast. Open.
 
+5.23 Loop bandwidth over the ceiling at the fast and hot crossing (open)
+   At ff with the fast corner's resistors, capacitors and HBTs, vdd 1.26 V, vcc 3.465 V and 105 C, a
+   transistor loop (bias block, coil, VCO, vco_buffer with its loads, sampler, gm pump and loop
+   filter) at the band and pump code that the logic picks there, given a reference phase step, read
+   the closed-loop -3 dB frequency over the 5.2 MHz ceiling (by-hand run, schematic). The phase
+   detector's gain is higher there than at the fast corner's -40 C, and the pump code follows the
+   counted K_VCO alone, so the loop gain rises when hot. The model bench runs the three corners
+   only, so no model row covers this crossing. Not mended (pending corner_crossings).
+
 6. Clock receivers, FLL divider, PFD and FLL pump
 =================================================
 

@@ -115,8 +115,12 @@ cycle's sample, stepping 8.5, 7.2, 6.1 and 5.0 mV on successive cycles at one ph
 of 0.14 at typical, the pump current does not settle in its second segment, and the bench stops on
 its own checks (its filter fit also misses by 6% against 5%). The model therefore shows no loop
 bandwidth there, and a transistor loop run there identified about 2.4 to 2.9 MHz, at or under the
-2.8 MHz floor. These are by-hand runs on the schematic, and both items stand as failing in
-`signoff/pending` (corner_crossings).
+2.8 MHz floor. At the fast and hot crossing (ff, vdd 1.26 V, vcc 3.465 V, 105 C) the loop
+bandwidth fails its row: a transistor loop run there, at the band and pump code that the logic
+picks, read the closed-loop -3 dB frequency over the 5.2 MHz ceiling. The phase detector's gain is
+higher there than at the fast corner's -40 C, and the pump code follows K_VCO alone, so the loop
+gain rises when hot. The model bench runs the three corners only. These are by-hand runs on the
+schematic, and all three items stand as failing in `signoff/pending` (corner_crossings).
 vtune_dac, the standby ladder, has its own bench but is not yet placed in the top level, because its
 switch tree would triple the cost of the whole-deck runs. The divider layout, the OpenROAD flow, the
 spur bench, two of the four fault entries and the datasheet are not built yet. `signoff/pending`
